@@ -1,0 +1,42 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := pulse trim leakage linearity noise psrr power stability startup
+CORNER ?= tt
+
+.PHONY: all channel check test signoff blocks mismatch clean
+
+all: channel
+
+# CHANNEL AT ONE CORNER
+channel:
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+
+# TESTS AND SIGN-OFF
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(SIGNOFF_RUNS); do \
+	  signoff run $$config || status=1; \
+	done; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# BLOCK BENCHES
+blocks:
+	@for config in benches/blocks/*.toml; do \
+	  for bench in $$(sed -n 's/^name = "\(.*\)"/\1/p' $$config); do \
+	    signoff sim $$config $$bench --corner $(CORNER) || exit 1; \
+	  done; \
+	done
+
+# LONG MISMATCH RUN (results are recorded in doc/datasheet.rst)
+mismatch:
+	signoff sim signoff/channel.toml leakage --samples 100
+	signoff sim signoff/channel.toml trim --samples 100
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+* Channel test fixture shared by the channel benches. The including deck sets
+* vsup, vstart, ileak, gcode and bcode, and drives node tsrc (the test pulse generator).
+
+xdut vdd 0 in test out iref gain0 gain1 gain2 gain3 gain4 base0 base1 base2 base3 base4 channel
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 dc {vsup} pwl(0 {vstart} 10u {vsup})
+iref_src vdd iref 10u
+rref_out vdd iref 100meg
+
+* DETECTOR
+cdet in 0 2p
+ileak in 0 {ileak}
+
+* TEST PULSE SOURCE IMPEDANCE
+rtest tsrc test 50
+
+* TRIM CODE PINS
+* Static code levels follow vdd, as the logic beside the macro would.
+egain0 g0 0 vdd 0 {floor(gcode/1)-2*floor(gcode/2)}
+egain1 g1 0 vdd 0 {floor(gcode/2)-2*floor(gcode/4)}
+egain2 g2 0 vdd 0 {floor(gcode/4)-2*floor(gcode/8)}
+egain3 g3 0 vdd 0 {floor(gcode/8)-2*floor(gcode/16)}
+egain4 g4 0 vdd 0 {floor(gcode/16)-2*floor(gcode/32)}
+rgain0 g0 gain0 1k
+rgain1 g1 gain1 1k
+rgain2 g2 gain2 1k
+rgain3 g3 gain3 1k
+rgain4 g4 gain4 1k
+ebase0 b0 0 vdd 0 {floor(bcode/1)-2*floor(bcode/2)}
+ebase1 b1 0 vdd 0 {floor(bcode/2)-2*floor(bcode/4)}
+ebase2 b2 0 vdd 0 {floor(bcode/4)-2*floor(bcode/8)}
+ebase3 b3 0 vdd 0 {floor(bcode/8)-2*floor(bcode/16)}
+ebase4 b4 0 vdd 0 {floor(bcode/16)-2*floor(bcode/32)}
+rbase0 b0 base0 1k
+rbase1 b1 base1 1k
+rbase2 b2 base2 1k
+rbase3 b3 base3 1k
+rbase4 b4 base4 1k
+
+* OUTPUT LOAD
+cload out 0 2p
+
+* THERMOMETER
+* A 1 mA source into a 1 kohm resistor with tc1 = 0.01 reads the simulated
+* temperature as 27 C + (V - 1 V) / 10 mV, which the benches print.
+itherm 0 therm 1m
+rtherm therm 0 1k tc1=0.01
+
+* OPERATING POINT HINTS
+* Newton fails from a zero start through the nA pseudo-resistors of the
+* references and the servo integrator. A 10 Tohm shunt on every node, below the
+* junction leakage of any real node, and seeds on the nodes that those loops set
+* bring it home at every corner.
+.option rshunt=1e13
+.nodeset v(xdut.vref)=1.3 v(xdut.vref2)=1.3 v(xdut.vg1)=1.2 v(xdut.vg2)=1.8 v(xdut.vbl)=0.3
+.nodeset v(in)=0.63 v(xdut.xcore.out1)={1.95+0.35*(ileak-1n)/9n} v(xdut.xcore.in2)=1.3 v(xdut.xcore.out2)={0.9-0.2*(ileak-1n)/9n}
+.nodeset v(xdut.sum1)=1.3 v(xdut.xshaper.v1)=1.175 v(xdut.xshaper.v2)=1.55 v(xdut.v3)=0.3 v(out)=0.3
+.nodeset v(xdut.xservo.vint)={1.85-0.3*(ileak-1n)/9n}

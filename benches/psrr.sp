@@ -1,0 +1,33 @@
+psrr: output-referred supply rejection, DC points and .ac on vdd
+.include cells/shaper.sp
+.include cells/channel.sp
+.param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
+.include benches/fixture.sp
+
+vtest tsrc 0 1.5
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out vdd
+op
+let nominal = v(vdd)
+let low = nominal - 0.1
+let high = nominal + 0.1
+set supply_low = $&low
+set supply_high = $&high
+set supply_nominal = $&nominal
+alter vsupply dc = $supply_low
+op
+wrdata op_low.dat v(out)
+alter vsupply dc = $supply_high
+op
+wrdata op_high.dat v(out)
+alter vsupply dc = $supply_nominal
+op
+alter vsupply acmag = 1
+ac dec 20 1 1meg
+wrdata psrr.dat v(out)
+quit 0
+.endc
+.end

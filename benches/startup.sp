@@ -1,0 +1,21 @@
+startup: vdd ramped from 0 in 10 us with the bias reference present
+.include cells/shaper.sp
+.include cells/channel.sp
+.param vsup={vdd} vstart=0 ileak=1n gcode=16 bcode=16
+.include benches/fixture.sp
+
+vtest tsrc 0 1.5
+
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+save out
+op
+wrdata op.dat v(out)
+destroy all
+tran 1u 25m 0 10u uic
+wrdata startup.dat v(out)
+quit 0
+.endc
+.end

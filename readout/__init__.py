@@ -1,0 +1,1 @@
+"""Measurement, trim and bench post-processing for the CZT readout channel."""

@@ -1,0 +1,216 @@
+"""Figures of the channel benches, from the tables that each deck writes into its run folder.
+
+Run as `python3 -m readout.post BENCH [FOLDER]`; FOLDER defaults to $SIGNOFF_DIR.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from readout import measure
+from readout.measure import MeasurementError
+
+TEST_CAPACITANCE = 50e-15     # Ct_nom, F
+PULSE_STEP = 0.1              # V, the 5 fC test step
+PULSE_MID = 2.005e-6          # s, midpoint of the 10 ns test edge
+LEAKAGES = ("1n", "2n", "5n", "10n")
+LINEARITY_CHARGES_FC = (0.5, 1, 2, 4, 6, 8, 10, 12)
+LINEARITY_FIRST_MID = 5.005e-6
+LINEARITY_SPACING = 20e-6
+OP_AGREEMENT = 1e-3           # V, transient baseline against the operating point
+SHOT_CHECK_TOLERANCE = 1.0    # %, modelled leakage noise against 2qI
+
+
+def _print(name, value, digits=5):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def _op_value(folder, name, column):
+    table = measure.read_table(folder / name, [column])
+    return float(np.real(table[column][0]))
+
+
+def _wave(folder, name, column):
+    table = measure.read_table(folder / name, ["time", column])
+    return table["time"], table[column]
+
+
+def _check_op(folder, op_file, time, value, step_mid):
+    """The transient's baseline must sit on the operating point, or the operating point was false."""
+    op_level = _op_value(folder, op_file, "v(out)")
+    base = measure.baseline(time, value, step_mid - 1e-6, step_mid - 5e-9)
+    if abs(base - op_level) > OP_AGREEMENT:
+        raise MeasurementError(
+            f"baseline {base * 1e3:.2f} mV differs from the operating point {op_level * 1e3:.2f} mV")
+    return op_level
+
+
+def pulse_bench(folder):
+    time, value = _wave(folder, "pulse.dat", "v(out)")
+    _check_op(folder, "op.dat", time, value, PULSE_MID)
+    shape = measure.pulse(time, value, PULSE_MID, 4e-6)
+    charge_fc = TEST_CAPACITANCE * PULSE_STEP * 1e15
+    _print("peaking_ns", shape["peaking_time"] * 1e9)
+    _print("amplitude_mv", shape["amplitude"] * 1e3)
+    _print("gain_mv_fc", shape["amplitude"] * 1e3 / charge_fc)
+    _print("baseline_mv", shape["baseline"] * 1e3)
+
+
+def leakage_bench(folder):
+    gains = {}
+    tails = {}
+    for leakage in LEAKAGES:
+        time, value = _wave(folder, f"pulse_{leakage}.dat", "v(out)")
+        _check_op(folder, f"op_{leakage}.dat", time, value, PULSE_MID)
+        shape = measure.pulse(time, value, PULSE_MID, 4e-6)
+        gains[leakage] = shape["amplitude"] / (TEST_CAPACITANCE * PULSE_STEP)
+        tails[leakage] = measure.tail_percent(time, value, shape)
+        _print(f"gain_{leakage}_mv_fc", gains[leakage] * 1e-12)
+        _print(f"tail_{leakage}_pct", tails[leakage])
+        _print(f"peaking_{leakage}_ns", shape["peaking_time"] * 1e9)
+        _print(f"baseline_{leakage}_mv", shape["baseline"] * 1e3)
+    _print("gain_change_pct", measure.largest_change_percent(list(gains.values()), gains["1n"]))
+    _print("tail_pct", measure.largest(tails.values()))
+
+
+def linearity_bench(folder):
+    table = measure.read_table(folder / "linearity.dat", ["time", "v(out)", "v(xdut.xcore.out2)"])
+    time, value = table["time"], table["v(out)"]
+    _check_op(folder, "op.dat", time, value, LINEARITY_FIRST_MID)
+    amplitudes = []
+    for index, charge in enumerate(LINEARITY_CHARGES_FC):
+        mid = LINEARITY_FIRST_MID + index * LINEARITY_SPACING
+        shape = measure.pulse(time, value, mid, 4e-6)
+        amplitudes.append(shape["amplitude"])
+        _print(f"amplitude_{index}_mv", shape["amplitude"] * 1e3)
+    slope, _ = measure.line_fit(LINEARITY_CHARGES_FC, amplitudes)
+    _print("inl_pct", measure.inl_percent(LINEARITY_CHARGES_FC, amplitudes))
+    _print("slope_mv_fc", slope * 1e3)
+    _print("out2_min_mv", float(np.min(table["v(xdut.xcore.out2)"])) * 1e3)
+
+
+def noise_bench(folder):
+    spectrum = measure.read_table(folder / "onoise.dat", ["frequency", "onoise_spectrum"])
+    output_rms = measure.integrate_density(spectrum["frequency"], spectrum["onoise_spectrum"])
+
+    check = measure.read_table(folder / "shotcheck.dat", ["frequency", "onoise_spectrum"])
+    temperature = 27.0 + (_op_value(folder, "op.dat", "v(therm)") - 1.0) / 0.01
+    leakage = _op_value(folder, "op.dat", "ileak_value")
+    resistance = _op_value(folder, "op.dat", "check_ohms")
+    expected = measure.shot_noise_density(leakage) * resistance
+    modelled = float(np.median(np.abs(check["onoise_spectrum"])))
+    error = (modelled / expected - 1.0) * 100.0
+    _print("shot_check_pct", error, 3)
+    _print("noise_temp_c", temperature, 4)
+    if abs(error) > SHOT_CHECK_TOLERANCE:
+        raise MeasurementError(f"modelled leakage noise is {error:+.2f} % from 2qI")
+
+    time, value = _wave(folder, "pulse.dat", "v(out)")
+    _check_op(folder, "op.dat", time, value, PULSE_MID)
+    shape = measure.pulse(time, value, PULSE_MID, 4e-6)
+    charge = TEST_CAPACITANCE * PULSE_STEP
+    _print("output_rms_mv", output_rms * 1e3)
+    _print("enc_e", measure.enc_electrons(output_rms, shape["amplitude"], charge))
+
+
+def psrr_bench(folder):
+    low = _op_value(folder, "op_low.dat", "v(out)")
+    high = _op_value(folder, "op_high.dat", "v(out)")
+    dc_gain = abs(high - low) / 0.2
+    dc_rejection = float(measure.rejection_db(max(dc_gain, 1e-9)))
+    table = measure.read_table(folder / "psrr.dat", ["frequency", "v(out)"])
+    frequency = np.real(table["frequency"])
+    rejection = measure.rejection_db(table["v(out)"])
+    at_1mhz = float(np.interp(math.log10(1e6), np.log10(frequency), rejection))
+    worst_index = int(np.argmin(rejection))
+    _print("psrr_dc_db", dc_rejection)
+    _print("psrr_ac_worst_db", float(rejection[worst_index]))
+    _print("psrr_ac_worst_hz", float(frequency[worst_index]))
+    _print("psrr_db", measure.smallest([dc_rejection, float(rejection[worst_index])]))
+    _print("psrr_1mhz_db", at_1mhz)
+
+
+def power_bench(folder):
+    table = measure.read_table(folder / "supply.dat", ["time", "i(vsupply)", "v(vdd)"])
+    time = table["time"]
+    power = -table["i(vsupply)"] * table["v(vdd)"]
+    average = measure.baseline(time, power, 2e-6, time[-1])
+    if average <= 0:
+        raise MeasurementError("the channel draws no power from vdd")
+    _print("power_mw", average * 1e3)
+    _print("supply_ua", measure.baseline(time, -table["i(vsupply)"], 2e-6, time[-1]) * 1e6)
+
+
+def startup_bench(folder):
+    op_level = _op_value(folder, "op.dat", "v(out)")
+    time, value = _wave(folder, "startup.dat", "v(out)")
+    final = float(value[-1])
+    if abs(final - op_level) > 10e-3:
+        raise MeasurementError(
+            f"output ends at {final * 1e3:.1f} mV, {abs(final - op_level) * 1e3:.1f} mV from "
+            f"its operating point {op_level * 1e3:.1f} mV")
+    ramp_end = 10e-6
+    _print("settle_ms", measure.settle_time(time, value, final, 10e-3, ramp_end) * 1e3)
+    _print("final_mv", final * 1e3)
+    _print("op_out_mv", op_level * 1e3)
+
+
+def stability_bench(folder):
+    loops = [name[len("loop_"):-len("_v.dat")] for name in sorted(os.listdir(folder))
+             if name.startswith("loop_") and name.endswith("_v.dat")]
+    if not loops:
+        raise MeasurementError("no loop tables in the run folder")
+    margins = []
+    for loop in loops:
+        voltage_run = measure.read_table(folder / f"loop_{loop}_v.dat", ["frequency", "v1", "i1"])
+        current_run = measure.read_table(folder / f"loop_{loop}_i.dat", ["frequency", "v2", "i2"])
+        gain = measure.tian_loop_gain((voltage_run["v1"], voltage_run["i1"]),
+                                      (current_run["v2"], current_run["i2"]))
+        crossing, margin = measure.phase_margin(voltage_run["frequency"], gain)
+        _print(f"{loop}_pm_deg", margin)
+        _print(f"{loop}_crossing_hz", crossing)
+        margins.append(margin)
+        amplifier = folder / f"loop_{loop}_a.dat"
+        if amplifier.exists():
+            table = measure.read_table(amplifier, ["frequency", "a"])
+            unity = measure.phase_margin(table["frequency"], table["a"])[0]
+            _print(f"{loop}_opamp_ugf_hz", unity)
+    _print("phase_margin_deg", measure.smallest(margins))
+
+
+BENCHES = {
+    "pulse": pulse_bench,
+    "leakage": leakage_bench,
+    "linearity": linearity_bench,
+    "noise": noise_bench,
+    "psrr": psrr_bench,
+    "power": power_bench,
+    "startup": startup_bench,
+    "stability": stability_bench,
+}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if not arguments or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m readout.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](Path(folder))
+    except MeasurementError as error:
+        print(f"{arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

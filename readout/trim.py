@@ -1,0 +1,111 @@
+"""Production trim of gain and baseline, by charge injected through the test capacitor."""
+
+from dataclasses import dataclass
+
+GAIN_TARGET = 100.0          # mV/fC
+BASELINE_TARGET = 300.0      # mV
+BASELINE_LOW = 200.0         # mV, lowest pre-pulse baseline accepted
+BASELINE_HIGH = 500.0        # mV, highest pre-pulse baseline accepted
+RETURN_BAND = 10.0           # mV, pulse must be back this close to its baseline
+CODE_TOP = 31
+CODE_MID = 16
+
+
+class TrimRefused(RuntimeError):
+    """A reading that the trim will not use."""
+
+
+@dataclass
+class Reading:
+    """One test-pulse reading of the channel output."""
+
+    baseline_mv: float       # mean before the test step
+    peak_mv: float           # highest output after the step
+    end_mv: float            # output at the end of the window
+    charge_fc: float         # Ct_nom x dV of the test step
+
+    def check(self):
+        if not BASELINE_LOW <= self.baseline_mv <= BASELINE_HIGH:
+            raise TrimRefused(
+                f"pre-pulse baseline {self.baseline_mv:.1f} mV lies outside "
+                f"{BASELINE_LOW:.0f} to {BASELINE_HIGH:.0f} mV")
+        if abs(self.end_mv - self.baseline_mv) > RETURN_BAND:
+            raise TrimRefused(
+                f"pulse ends {self.end_mv - self.baseline_mv:+.1f} mV from its baseline, "
+                f"more than {RETURN_BAND:.0f} mV")
+        if self.charge_fc <= 0:
+            raise TrimRefused("test charge must be positive")
+        if self.peak_mv <= self.baseline_mv:
+            raise TrimRefused("no pulse above the baseline")
+        return self
+
+    @property
+    def gain(self):
+        return (self.peak_mv - self.baseline_mv) / self.charge_fc
+
+
+@dataclass
+class Result:
+    gain_code: int
+    baseline_code: int
+    gain_mv_fc: float        # at 27 C and 3.3 V, trimmed codes
+    baseline_mv: float       # at 27 C and 3.3 V, trimmed codes
+    readings: int            # test pulses and baseline readings taken
+
+
+def _closest(candidates, value_of, target):
+    return min(candidates, key=lambda code: (abs(value_of[code] - target), code))
+
+
+def search_monotonic(read, target, low=0, high=CODE_TOP):
+    """Code whose reading lies nearest `target`, for a reading that rises with the code.
+
+    `read(code)` returns a number. Binary search for the first code that reads at
+    least `target`, then that code and the one below are compared. Every code is
+    read at most once, and the end codes only when the target lies beyond them.
+    """
+    seen = {}
+
+    def value(code):
+        if code not in seen:
+            seen[code] = read(code)
+        return seen[code]
+
+    first, last = low, high
+    while first <= last:
+        middle = (first + last) // 2
+        if value(middle) < target:
+            first = middle + 1
+        else:
+            last = middle - 1
+    candidates = [code for code in (first - 1, first) if low <= code <= high]
+    for code in candidates:
+        value(code)
+    return _closest(candidates, seen, target), seen
+
+
+def trim(measure_pulse, measure_baseline):
+    """Pick the gain code, then the baseline code.
+
+    `measure_pulse(gain_code, baseline_code)` returns a Reading at 27 C and 3.3 V;
+    `measure_baseline(gain_code, baseline_code)` returns the output baseline in mV.
+    The baseline code is held at its top during the gain search, because the
+    baseline code does not move the gain and a high baseline keeps the pulse clear
+    of the output floor.
+    """
+    count = 0
+
+    def gain_at(code):
+        nonlocal count
+        count += 1
+        return measure_pulse(code, CODE_TOP).check().gain
+
+    gain_code, gains = search_monotonic(gain_at, GAIN_TARGET)
+
+    def baseline_at(code):
+        nonlocal count
+        count += 1
+        return measure_baseline(gain_code, code)
+
+    baseline_code, baselines = search_monotonic(baseline_at, BASELINE_TARGET)
+    return Result(gain_code, baseline_code, gains[gain_code], baselines[baseline_code], count)

@@ -1,0 +1,146 @@
+"""Trim bench: the production trim run on the channel netlist at one corner or sample.
+
+Trims at 27 C, 3.3 V and 1 nA at the corner's process, then reads the gain at the
+corner's own supply and temperature. Run from the project root by signoff, which
+sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from readout import measure, trim
+from readout.measure import MeasurementError
+from readout.spice import SimulationError, run
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+STEP_VOLTS = 0.1
+STEP_MID = 2.005e-6
+TEST_CAPACITANCE = 50e-15
+CONDITION_TOLERANCE = 0.05     # C and V: simulated against intended conditions
+
+DECK = """trim reading {name}
+.include {header}
+.include {netlist}
+.include {root}/cells/shaper.sp
+.include {root}/cells/channel.sp
+.temp {temp}
+.param vsup={vsup} vstart={vsup} ileak=1n gcode={gain_code} bcode={baseline_code}
+.include {root}/benches/fixture.sp
+vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u {low})
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save out therm vdd i(vtest)
+op
+wrdata {name}_op.dat v(out) v(therm) v(vdd)
+tran {step} {stop} 0 10n
+wrdata {name}_tran.dat v(out) i(vtest)
+quit 0
+.endc
+.end
+"""
+
+
+class Channel:
+    """Reads of the simulated channel through ngspice, one deck a reading."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.count = 0
+
+    def simulate(self, gain_code, baseline_code, temp, vdd, with_pulse):
+        self.count += 1
+        name = f"reading{self.count:02d}"
+        deck = DECK.format(
+            name=name, header=self.header, netlist=self.netlist, root=ROOT, temp=temp,
+            vsup=vdd, gain_code=gain_code, baseline_code=baseline_code,
+            low=1.5 - STEP_VOLTS if with_pulse else 1.5,
+            step="2n" if with_pulse else "10n", stop="11u" if with_pulse else "2u")
+        run(deck, self.folder, name)
+        op = measure.read_table(self.folder / f"{name}_op.dat", ["v(out)", "v(therm)", "v(vdd)"])
+        simulated_temp = 27.0 + (float(op["v(therm)"][0]) - 1.0) / 0.01
+        simulated_vdd = float(op["v(vdd)"][0])
+        if abs(simulated_temp - temp) > CONDITION_TOLERANCE or abs(simulated_vdd - vdd) > CONDITION_TOLERANCE:
+            raise SimulationError(
+                f"{name}: simulated {simulated_temp:.2f} C and {simulated_vdd:.3f} V, "
+                f"meant {temp} C and {vdd} V")
+        wave = measure.read_table(self.folder / f"{name}_tran.dat", ["time", "v(out)", "i(vtest)"])
+        time, out = wave["time"], wave["v(out)"]
+        base = measure.baseline(time, out, STEP_MID - 1e-6, STEP_MID - 5e-9)
+        if abs(base - float(op["v(out)"][0])) > 1e-3:
+            raise SimulationError(f"{name}: transient baseline left the operating point")
+        result = {"baseline": base, "temp": simulated_temp, "vdd": simulated_vdd, "time": time, "out": out}
+        if with_pulse:
+            _, peak_value = measure.peak(time, out, STEP_MID, STEP_MID + 4e-6)
+            window = (time >= STEP_MID - 20e-9) & (time <= STEP_MID + 1e-6)
+            charge = abs(float(np.trapezoid(wave["i(vtest)"][window], time[window])))
+            result.update(peak=peak_value, end=float(out[-1]), charge=charge)
+        return result
+
+    def reading(self, gain_code, baseline_code, temp=TRIM_TEMP, vdd=TRIM_VDD):
+        shot = self.simulate(gain_code, baseline_code, temp, vdd, with_pulse=True)
+        return trim.Reading(
+            baseline_mv=shot["baseline"] * 1e3, peak_mv=shot["peak"] * 1e3,
+            end_mv=shot["end"] * 1e3, charge_fc=TEST_CAPACITANCE * STEP_VOLTS * 1e15), shot
+
+    def pulse_reading(self, gain_code, baseline_code):
+        return self.reading(gain_code, baseline_code)[0]
+
+    def baseline_reading(self, gain_code, baseline_code):
+        return self.simulate(gain_code, baseline_code, TRIM_TEMP, TRIM_VDD, with_pulse=False)["baseline"] * 1e3
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"trim: missing or unreadable corner setting: {error}", file=sys.stderr)
+        return 2
+
+    channel = Channel(folder, header, netlist)
+    try:
+        untrimmed, untrimmed_shot = channel.reading(trim.CODE_MID, trim.CODE_MID)
+        print(f"untrimmed_baseline_mv = {untrimmed.baseline_mv:.2f}")
+        try:
+            print(f"untrimmed_gain_mv_fc = {untrimmed.check().gain:.3f}")
+        except trim.TrimRefused as refusal:
+            print(f"untrimmed gain reading refused: {refusal}")
+
+        result = trim.trim(channel.pulse_reading, channel.baseline_reading)
+        final, final_shot = channel.reading(result.gain_code, result.baseline_code, corner_temp, corner_vdd)
+        final.check()
+    except (trim.TrimRefused, SimulationError, MeasurementError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+
+    true_charge_fc = final_shot["charge"] * 1e15
+    print(f"trim_temp_c = {untrimmed_shot['temp']:.2f}")
+    print(f"trim_vdd_v = {untrimmed_shot['vdd']:.3f}")
+    print(f"read_temp_c = {final_shot['temp']:.2f}")
+    print(f"read_vdd_v = {final_shot['vdd']:.3f}")
+    print(f"gain_code = {result.gain_code}")
+    print(f"baseline_code = {result.baseline_code}")
+    print(f"trimmed_gain_27c_mv_fc = {result.gain_mv_fc:.3f}")
+    print(f"gain_mv_fc = {final.gain:.3f}")
+    print(f"baseline_mv = {result.baseline_mv:.2f}")
+    print(f"baseline_at_corner_mv = {final.baseline_mv:.2f}")
+    print(f"injected_charge_fc = {true_charge_fc:.4f}")
+    print(f"gain_true_mv_fc = {(final.peak_mv - final.baseline_mv) / true_charge_fc:.3f}")
+    print(f"readings = {channel.count}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

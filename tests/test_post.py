@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+from readout import post
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" " + " ".join(names)] + [" " + " ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def semigaussian(time, start, tau, height, base):
+    x = np.clip((time - start) / tau, 0, None)
+    return base + height * (x * x / 4.0) * np.exp(2.0 - x)
+
+
+def test_pulse_bench_known_answer(tmp_path, capsys):
+    time = np.linspace(0, 11e-6, 5501)
+    value = semigaussian(time, post.PULSE_MID, 0.475e-6, 0.5, 0.3)
+    write_table(tmp_path / "pulse.dat", ["time", "v(out)"], [time, value])
+    write_table(tmp_path / "op.dat", ["v(out)", "v(out2)"], [np.array([0.3, 0.3]), np.array([0, 0])])
+    assert post.main(["pulse", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["peaking_ns"]) == pytest.approx(950, abs=2)
+    assert float(printed["gain_mv_fc"]) == pytest.approx(100, rel=1e-3)
+    assert float(printed["baseline_mv"]) == pytest.approx(300, abs=0.01)
+
+
+def test_pulse_bench_false_operating_point(tmp_path):
+    time = np.linspace(0, 11e-6, 5501)
+    value = semigaussian(time, post.PULSE_MID, 0.475e-6, 0.5, 0.3)
+    write_table(tmp_path / "pulse.dat", ["time", "v(out)"], [time, value])
+    write_table(tmp_path / "op.dat", ["v(out)", "x"], [np.array([0.35, 0.35]), np.array([0, 0])])
+    assert post.main(["pulse", str(tmp_path)]) == 1
+
+
+def test_missing_run_folder_fails(tmp_path):
+    assert post.main(["pulse", str(tmp_path / "none")]) == 1
+    assert post.main(["stability", str(tmp_path)]) == 1
+    assert post.main(["nobench", str(tmp_path)]) == 2
+
+
+def test_linearity_bench_known_answer(tmp_path, capsys):
+    time = np.linspace(0, 160e-6, 64001)
+    value = np.full_like(time, 0.3)
+    for index, charge in enumerate(post.LINEARITY_CHARGES_FC):
+        mid = post.LINEARITY_FIRST_MID + index * post.LINEARITY_SPACING
+        height = 0.1 * charge * (1 - 0.002 * charge)
+        value += semigaussian(time, mid, 0.5e-6, height, 0.0)
+    out2 = 0.9 - 0.01 * (time / 160e-6)
+    write_table(tmp_path / "linearity.dat", ["time", "v(out)", "v(xdut.xcore.out2)"], [time, value, out2])
+    write_table(tmp_path / "op.dat", ["v(out)", "x"], [np.array([0.3, 0.3]), np.array([0, 0])])
+    assert post.main(["linearity", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    charges = np.array(post.LINEARITY_CHARGES_FC)
+    heights = 0.1 * charges * (1 - 0.002 * charges)
+    slope, intercept = np.polyfit(charges, heights, 1)
+    expected = np.max(np.abs(heights - slope * charges - intercept)) / (slope * 12 + intercept) * 100
+    assert float(printed["inl_pct"]) == pytest.approx(expected, rel=0.02)
+    assert float(printed["out2_min_mv"]) == pytest.approx(890, abs=0.1)
+
+
+def test_psrr_bench_picks_worst_in_both_orders(tmp_path, capsys):
+    frequency = np.logspace(0, 6, 61)
+    for rising in (True, False):
+        gain = np.where(frequency < 1e5, 0.01, 0.05) if rising else np.where(frequency < 1e5, 0.05, 0.01)
+        write_table(tmp_path / "psrr.dat", ["frequency", "v(out)", "v(out)"], [frequency, gain, 0 * gain])
+        write_table(tmp_path / "op_low.dat", ["v(out)", "x"], [np.array([0.300, 0.3]), np.array([0, 0])])
+        write_table(tmp_path / "op_high.dat", ["v(out)", "x"], [np.array([0.302, 0.3]), np.array([0, 0])])
+        assert post.main(["psrr", str(tmp_path)]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["psrr_dc_db"]) == pytest.approx(40.0, abs=0.01)
+        assert float(printed["psrr_db"]) == pytest.approx(26.02, abs=0.01)
+        expected_1mhz = 40.0 if rising is False else 26.02
+        assert float(printed["psrr_1mhz_db"]) == pytest.approx(expected_1mhz, abs=0.01)
