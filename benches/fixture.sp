@@ -4,8 +4,10 @@
 xdut vdd 0 in test out iref gain0 gain1 gain2 gain3 gain4 base0 base1 base2 base3 base4 channel
 
 * SUPPLY AND REFERENCE
+* With vstart below vsup, vdd ramps over the first 10 us and the reference
+* current follows over the next 10 us, as a reference with its own start-up.
 vsupply vdd 0 dc {vsup} pwl(0 {vstart} 10u {vsup})
-iref_src vdd iref 10u
+iref_src vdd iref dc 10u pwl(0 {10u*vstart/vsup} 10u {10u*vstart/vsup} 20u 10u)
 rref_out vdd iref 100meg
 
 * DETECTOR
@@ -47,13 +49,7 @@ cload out 0 2p
 itherm 0 therm 1m
 rtherm therm 0 1k tc1=0.01
 
-* OPERATING POINT HINTS
-* Newton fails from a zero start through the nA pseudo-resistors of the
-* references and the servo integrator. A 10 Tohm shunt on every node, below the
-* junction leakage of any real node, and seeds on the nodes that those loops set
-* bring it home at every corner.
+* CONVERGENCE
+* A 10 Tohm shunt on every node, below the junction leakage of any real node,
+* keeps Newton out of the nA loops' dead states.
 .option rshunt=1e13
-.nodeset v(xdut.vref)=1.3 v(xdut.vref2)=1.3 v(xdut.vg1)=1.2 v(xdut.vg2)=1.8 v(xdut.vbl)=0.3
-.nodeset v(in)=0.63 v(xdut.xcore.out1)={1.95+0.35*(ileak-1n)/9n} v(xdut.xcore.in2)=1.3 v(xdut.xcore.out2)={0.9-0.2*(ileak-1n)/9n}
-.nodeset v(xdut.sum1)=1.3 v(xdut.xshaper.v1)=1.175 v(xdut.xshaper.v2)=1.55 v(xdut.v3)=0.3 v(out)=0.3
-.nodeset v(xdut.xservo.vint)={1.85-0.3*(ileak-1n)/9n}

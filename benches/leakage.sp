@@ -3,6 +3,7 @@ leakage: 5 fC test pulse at 1, 2, 5 and 10 nA of detector leakage
 .include cells/channel.sp
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
+.include benches/seeds.sp
 
 * TEST STEP
 vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u 1.4)

@@ -3,6 +3,7 @@ linearity: 0.5 to 12 fC test pulses 20 us apart at 1 nA
 .include cells/channel.sp
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
+.include benches/seeds.sp
 
 * TEST STAIRCASE
 * Each step goes down by Q / 50 fF and the source never steps back, so no

@@ -3,6 +3,7 @@ noise: output noise of the channel with the 2 pF detector at 1 nA, and its gain
 .include cells/channel.sp
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
+.include benches/seeds.sp
 
 * TEST STEP
 vtest tsrc 0 dc 1.5 ac 1 pwl(0 1.5 2u 1.5 2.01u 1.4)

@@ -3,6 +3,7 @@ power: idle supply power, bias reference included
 .include cells/channel.sp
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
+.include benches/seeds.sp
 
 vtest tsrc 0 1.5
 

@@ -1,5 +1,6 @@
 stability: loop gain of every feedback loop at the channel's operating point
 .include cells/shaper.sp
+
 .param vsup={vdd} ileak=1n gcode=16 bcode=16
 
 * The channel is composed here from the same blocks as cells/channel.sp,
@@ -94,6 +95,15 @@ cw_vbl vbl 0 10f
 cw_v3 v3 0 20f
 cw_out out 0 50f
 
+* OPERATING POINT HINTS
+* As in the channel fixture: a 10 Tohm shunt on every node and seeds on the
+* nodes that the nA loops set.
+.option rshunt=1e13
+.nodeset v(vref)=1.3 v(vref2)=1.3 v(vg1)=1.2 v(vg2)=1.8 v(vbl)=0.3
+.nodeset v(in)=0.63 v(out1)=1.95 v(in2)=1.3 v(out2)=0.9
+.nodeset v(sum1)=1.3 v(v1)=1.175 v(v2)=1.55 v(v3)=0.3 v(out)=0.3
+.nodeset v(xservo.vint)=1.85
+
 * LOOP PROBES
 vp_a1 out1 x_a1 dc 0 ac 0
 ip_a1 0 x_a1 dc 0 ac 0
@@ -117,13 +127,13 @@ op
 wrdata op.dat v(out)
 
 alter vp_a1 acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v1 = v(x_a1)
 let i1 = i(vp_a1)
 wrdata loop_a1_v.dat v1 i1
 alter vp_a1 acmag = 0
 alter ip_a1 acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v2 = v(x_a1)
 let i2 = i(vp_a1)
 wrdata loop_a1_i.dat v2 i2
@@ -131,13 +141,13 @@ alter ip_a1 acmag = 0
 destroy all
 
 alter vp_a2 acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v1 = v(x_a2)
 let i1 = i(vp_a2)
 wrdata loop_a2_v.dat v1 i1
 alter vp_a2 acmag = 0
 alter ip_a2 acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v2 = v(x_a2)
 let i2 = i(vp_a2)
 wrdata loop_a2_i.dat v2 i2
@@ -145,7 +155,7 @@ alter ip_a2 acmag = 0
 destroy all
 
 alter vp_s1 acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v1 = v(x_s1)
 let i1 = i(vp_s1)
 wrdata loop_s1_v.dat v1 i1
@@ -153,7 +163,7 @@ let a = v(x_s1) / (v(vref) - v(sum1))
 wrdata loop_s1_a.dat a
 alter vp_s1 acmag = 0
 alter ip_s1 acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v2 = v(x_s1)
 let i2 = i(vp_s1)
 wrdata loop_s1_i.dat v2 i2
@@ -161,7 +171,7 @@ alter ip_s1 acmag = 0
 destroy all
 
 alter vp_s2 acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v1 = v(x_s2)
 let i1 = i(vp_s2)
 wrdata loop_s2_v.dat v1 i1
@@ -169,7 +179,7 @@ let a = v(x_s2) / (v(vref) - v(n2))
 wrdata loop_s2_a.dat a
 alter vp_s2 acmag = 0
 alter ip_s2 acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v2 = v(x_s2)
 let i2 = i(vp_s2)
 wrdata loop_s2_i.dat v2 i2
@@ -177,7 +187,7 @@ alter ip_s2 acmag = 0
 destroy all
 
 alter vp_s3 acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v1 = v(x_s3)
 let i1 = i(vp_s3)
 wrdata loop_s3_v.dat v1 i1
@@ -185,7 +195,7 @@ let a = v(x_s3) / (v(vref) - v(n3))
 wrdata loop_s3_a.dat a
 alter vp_s3 acmag = 0
 alter ip_s3 acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v2 = v(x_s3)
 let i2 = i(vp_s3)
 wrdata loop_s3_i.dat v2 i2
@@ -193,13 +203,13 @@ alter ip_s3 acmag = 0
 destroy all
 
 alter vp_buffer acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v1 = v(x_buffer)
 let i1 = i(vp_buffer)
 wrdata loop_buffer_v.dat v1 i1
 alter vp_buffer acmag = 0
 alter ip_buffer acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 1k 2g
 let v2 = v(x_buffer)
 let i2 = i(vp_buffer)
 wrdata loop_buffer_i.dat v2 i2
@@ -207,13 +217,13 @@ alter ip_buffer acmag = 0
 destroy all
 
 alter vp_servo acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 0.1 100k
 let v1 = v(x_servo)
 let i1 = i(vp_servo)
 wrdata loop_servo_v.dat v1 i1
 alter vp_servo acmag = 0
 alter ip_servo acmag = 1
-ac dec 20 0.1 2g
+ac dec 10 0.1 100k
 let v2 = v(x_servo)
 let i2 = i(vp_servo)
 wrdata loop_servo_i.dat v2 i2

@@ -6,7 +6,6 @@ startup: vdd ramped from 0 in 10 us with the bias reference present
 
 vtest tsrc 0 1.5
 
-.option method=gear
 .control
 set wr_singlescale
 set wr_vecnames
@@ -14,7 +13,8 @@ save out
 op
 wrdata op.dat v(out)
 destroy all
-tran 1u 25m 0 10u uic
+option method=gear reltol=1e-4 trtol=1
+tran 10u 25m 0 10u uic
 wrdata startup.dat v(out)
 quit 0
 .endc

@@ -31,8 +31,9 @@ DECK = """trim reading {name}
 .temp {temp}
 .param vsup={vsup} vstart={vsup} ileak=1n gcode={gain_code} bcode={baseline_code}
 .include {root}/benches/fixture.sp
+.include {root}/benches/seeds.sp
 vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u {low})
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 set wr_singlescale
 set wr_vecnames
