@@ -16,8 +16,6 @@ save out
 foreach current 1n 2n 5n 10n
   alterparam ileak = $current
   reset
-  op
-  wrdata op_{$current}.dat v(out)
   tran 2n 11u 0 10n
   wrdata pulse_{$current}.dat v(out)
   destroy all

@@ -17,8 +17,6 @@ vtest tsrc 0 pwl(0 1.5 5u 1.5 5.01u 1.49 25u 1.49 25.01u 1.47 45u 1.47 45.01u 1.
 set wr_singlescale
 set wr_vecnames
 save out xdut.xcore.out2
-op
-wrdata op.dat v(out)
 tran 5n 160u 0 20n
 wrdata linearity.dat v(out) v(xdut.xcore.out2)
 quit 0

@@ -11,10 +11,9 @@ vtest tsrc 0 1.5
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd i(vsupply)
-op
+save vdd out i(vsupply)
 tran 10n 6u 0 20n
-wrdata supply.dat i(vsupply) v(vdd)
+wrdata supply.dat i(vsupply) v(vdd) v(out)
 quit 0
 .endc
 .end

@@ -13,8 +13,6 @@ vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u 1.4)
 set wr_singlescale
 set wr_vecnames
 save out
-op
-wrdata op.dat v(out)
 tran 2n 11u 0 10n
 wrdata pulse.dat v(out)
 quit 0

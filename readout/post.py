@@ -21,6 +21,7 @@ LINEARITY_CHARGES_FC = (0.5, 1, 2, 4, 6, 8, 10, 12)
 LINEARITY_FIRST_MID = 5.005e-6
 LINEARITY_SPACING = 20e-6
 OP_AGREEMENT = 1e-3           # V, transient baseline against the operating point
+BASELINE_RANGE = (0.15, 0.55)  # V, a plausible output baseline at any code
 SHOT_CHECK_TOLERANCE = 1.0    # %, modelled leakage noise against 2qI
 
 
@@ -40,9 +41,14 @@ def _wave(folder, name, column):
     return table["time"], table[column]
 
 
-def _check_op(folder, op_file, time, value, step_mid):
-    """The transient's baseline must sit on the operating point, or the operating point was false."""
-    op_level = _op_value(folder, op_file, "v(out)")
+def _check_op(time, value, step_mid, op_level=None):
+    """The baseline before the step must sit on the operating point, or the operating point was false.
+
+    The operating point is the transient's first sample unless a separate one is given.
+    """
+    op_level = float(value[0]) if op_level is None else op_level
+    if not BASELINE_RANGE[0] <= op_level <= BASELINE_RANGE[1]:
+        raise MeasurementError(f"operating point puts OUT at {op_level * 1e3:.2f} mV")
     base = measure.baseline(time, value, step_mid - 1e-6, step_mid - 5e-9)
     if abs(base - op_level) > OP_AGREEMENT:
         raise MeasurementError(
@@ -52,7 +58,7 @@ def _check_op(folder, op_file, time, value, step_mid):
 
 def pulse_bench(folder):
     time, value = _wave(folder, "pulse.dat", "v(out)")
-    _check_op(folder, "op.dat", time, value, PULSE_MID)
+    _check_op(time, value, PULSE_MID)
     shape = measure.pulse(time, value, PULSE_MID, 4e-6)
     charge_fc = TEST_CAPACITANCE * PULSE_STEP * 1e15
     _print("peaking_ns", shape["peaking_time"] * 1e9)
@@ -66,7 +72,7 @@ def leakage_bench(folder):
     tails = {}
     for leakage in LEAKAGES:
         time, value = _wave(folder, f"pulse_{leakage}.dat", "v(out)")
-        _check_op(folder, f"op_{leakage}.dat", time, value, PULSE_MID)
+        _check_op(time, value, PULSE_MID)
         shape = measure.pulse(time, value, PULSE_MID, 4e-6)
         gains[leakage] = shape["amplitude"] / (TEST_CAPACITANCE * PULSE_STEP)
         tails[leakage] = measure.tail_percent(time, value, shape)
@@ -81,7 +87,7 @@ def leakage_bench(folder):
 def linearity_bench(folder):
     table = measure.read_table(folder / "linearity.dat", ["time", "v(out)", "v(xdut.xcore.out2)"])
     time, value = table["time"], table["v(out)"]
-    _check_op(folder, "op.dat", time, value, LINEARITY_FIRST_MID)
+    _check_op(time, value, LINEARITY_FIRST_MID)
     amplitudes = []
     for index, charge in enumerate(LINEARITY_CHARGES_FC):
         mid = LINEARITY_FIRST_MID + index * LINEARITY_SPACING
@@ -111,7 +117,7 @@ def noise_bench(folder):
         raise MeasurementError(f"modelled leakage noise is {error:+.2f} % from 2qI")
 
     time, value = _wave(folder, "pulse.dat", "v(out)")
-    _check_op(folder, "op.dat", time, value, PULSE_MID)
+    _check_op(time, value, PULSE_MID, _op_value(folder, "op.dat", "v(out)"))
     shape = measure.pulse(time, value, PULSE_MID, 4e-6)
     charge = TEST_CAPACITANCE * PULSE_STEP
     _print("output_rms_mv", output_rms * 1e3)
@@ -121,6 +127,9 @@ def noise_bench(folder):
 def psrr_bench(folder):
     low = _op_value(folder, "op_low.dat", "v(out)")
     high = _op_value(folder, "op_high.dat", "v(out)")
+    for level in (low, high):
+        if not BASELINE_RANGE[0] <= level <= BASELINE_RANGE[1]:
+            raise MeasurementError(f"operating point puts OUT at {level * 1e3:.2f} mV")
     dc_gain = abs(high - low) / 0.2
     dc_rejection = float(measure.rejection_db(max(dc_gain, 1e-9)))
     table = measure.read_table(folder / "psrr.dat", ["frequency", "v(out)"])
@@ -136,8 +145,9 @@ def psrr_bench(folder):
 
 
 def power_bench(folder):
-    table = measure.read_table(folder / "supply.dat", ["time", "i(vsupply)", "v(vdd)"])
+    table = measure.read_table(folder / "supply.dat", ["time", "i(vsupply)", "v(vdd)", "v(out)"])
     time = table["time"]
+    _check_op(time, table["v(out)"], time[-1])
     power = -table["i(vsupply)"] * table["v(vdd)"]
     average = measure.baseline(time, power, 2e-6, time[-1])
     if average <= 0:
@@ -148,6 +158,8 @@ def power_bench(folder):
 
 def startup_bench(folder):
     op_level = _op_value(folder, "op.dat", "v(out)")
+    if not BASELINE_RANGE[0] <= op_level <= BASELINE_RANGE[1]:
+        raise MeasurementError(f"operating point puts OUT at {op_level * 1e3:.2f} mV")
     time, value = _wave(folder, "startup.dat", "v(out)")
     final = float(value[-1])
     if abs(final - op_level) > 10e-3:
@@ -161,6 +173,9 @@ def startup_bench(folder):
 
 
 def stability_bench(folder):
+    op_level = _op_value(folder, "op.dat", "v(out)")
+    if not BASELINE_RANGE[0] <= op_level <= BASELINE_RANGE[1]:
+        raise MeasurementError(f"operating point puts OUT at {op_level * 1e3:.2f} mV")
     loops = [name[len("loop_"):-len("_v.dat")] for name in sorted(os.listdir(folder))
              if name.startswith("loop_") and name.endswith("_v.dat")]
     if not loops:

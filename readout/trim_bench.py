@@ -38,10 +38,8 @@ vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u {low})
 set wr_singlescale
 set wr_vecnames
 save out therm vdd i(vtest)
-op
-wrdata {name}_op.dat v(out) v(therm) v(vdd)
 tran {step} {stop} 0 10n
-wrdata {name}_tran.dat v(out) i(vtest)
+wrdata {name}_tran.dat v(out) i(vtest) v(therm) v(vdd)
 quit 0
 .endc
 .end
@@ -66,17 +64,17 @@ class Channel:
             low=1.5 - STEP_VOLTS if with_pulse else 1.5,
             step="2n" if with_pulse else "10n", stop="11u" if with_pulse else "2u")
         run(deck, self.folder, name)
-        op = measure.read_table(self.folder / f"{name}_op.dat", ["v(out)", "v(therm)", "v(vdd)"])
-        simulated_temp = 27.0 + (float(op["v(therm)"][0]) - 1.0) / 0.01
-        simulated_vdd = float(op["v(vdd)"][0])
+        wave = measure.read_table(self.folder / f"{name}_tran.dat",
+                                  ["time", "v(out)", "i(vtest)", "v(therm)", "v(vdd)"])
+        simulated_temp = 27.0 + (float(wave["v(therm)"][0]) - 1.0) / 0.01
+        simulated_vdd = float(wave["v(vdd)"][0])
         if abs(simulated_temp - temp) > CONDITION_TOLERANCE or abs(simulated_vdd - vdd) > CONDITION_TOLERANCE:
             raise SimulationError(
                 f"{name}: simulated {simulated_temp:.2f} C and {simulated_vdd:.3f} V, "
                 f"meant {temp} C and {vdd} V")
-        wave = measure.read_table(self.folder / f"{name}_tran.dat", ["time", "v(out)", "i(vtest)"])
         time, out = wave["time"], wave["v(out)"]
         base = measure.baseline(time, out, STEP_MID - 1e-6, STEP_MID - 5e-9)
-        if abs(base - float(op["v(out)"][0])) > 1e-3:
+        if abs(base - float(out[0])) > 1e-3:
             raise SimulationError(f"{name}: transient baseline left the operating point")
         result = {"baseline": base, "temp": simulated_temp, "vdd": simulated_vdd, "time": time, "out": out}
         if with_pulse:

@@ -19,7 +19,6 @@ def test_pulse_bench_known_answer(tmp_path, capsys):
     time = np.linspace(0, 11e-6, 5501)
     value = semigaussian(time, post.PULSE_MID, 0.475e-6, 0.5, 0.3)
     write_table(tmp_path / "pulse.dat", ["time", "v(out)"], [time, value])
-    write_table(tmp_path / "op.dat", ["v(out)", "v(out2)"], [np.array([0.3, 0.3]), np.array([0, 0])])
     assert post.main(["pulse", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["peaking_ns"]) == pytest.approx(950, abs=2)
@@ -30,8 +29,11 @@ def test_pulse_bench_known_answer(tmp_path, capsys):
 def test_pulse_bench_false_operating_point(tmp_path):
     time = np.linspace(0, 11e-6, 5501)
     value = semigaussian(time, post.PULSE_MID, 0.475e-6, 0.5, 0.3)
+    value[0] = 0.35
     write_table(tmp_path / "pulse.dat", ["time", "v(out)"], [time, value])
-    write_table(tmp_path / "op.dat", ["v(out)", "x"], [np.array([0.35, 0.35]), np.array([0, 0])])
+    assert post.main(["pulse", str(tmp_path)]) == 1
+    value[:] = 0.1
+    write_table(tmp_path / "pulse.dat", ["time", "v(out)"], [time, value])
     assert post.main(["pulse", str(tmp_path)]) == 1
 
 
@@ -50,7 +52,6 @@ def test_linearity_bench_known_answer(tmp_path, capsys):
         value += semigaussian(time, mid, 0.5e-6, height, 0.0)
     out2 = 0.9 - 0.01 * (time / 160e-6)
     write_table(tmp_path / "linearity.dat", ["time", "v(out)", "v(xdut.xcore.out2)"], [time, value, out2])
-    write_table(tmp_path / "op.dat", ["v(out)", "x"], [np.array([0.3, 0.3]), np.array([0, 0])])
     assert post.main(["linearity", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     charges = np.array(post.LINEARITY_CHARGES_FC)
