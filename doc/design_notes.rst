@@ -22,6 +22,72 @@ Shaper
   each side, so l = 836.6 um gave 425 kohm. The unit is now l = 846.5 um for
   430 kohm, and the ladder lengths were recomputed the same way.
 
+Core
+----
+
+- A plain NMOS cascode over the 0.5 um input device gave A1 only 56 dB of gain,
+  which lost 4.7 % of the charge and left a 0.95 % tail at 10 nA. The cascode is
+  now regulated by a local booster, which brought the gain to 106 dB, the charge
+  ratio to 50.1 and the tail to 0.02 % (core_pulse block bench, tt).
+- The 1:18 mirror that biases the A1 load multiplied the noise of its 10 uA
+  reference to about four times that of the input device. The load gate is
+  filtered to vdd and the load runs at 0.9 V of overdrive.
+- A2 noise reaches IN scaled by about 0.06. The A2 pair now runs at 20 uA a side
+  with a long, strongly inverted mirror, at the cost of about 1 mV of offset.
+- M1 contributes about 96 e- of ENC at tt against the 60 e- planned, because the
+  200 um channel has its cutoff near 6 kHz, below the shaper band, so its channel
+  noise rises above 2qI there. The channel still meets the ENC row (noise bench).
+- The reset loop rings after a leakage step (period near 20 us, damping about
+  0.27, from the 26 us transit time of M1 at 1 nA). The replicas cancel it in the
+  signal, and the leakage bench starts each run from its own operating point.
+
+Bias, baseline DAC, servo and buffer
+------------------------------------
+
+- The VREF noise was 2.99 nV/rtHz at 30 kHz, because the pseudo-resistor
+  conducted 1.6 times its I/UT estimate. Halving its bias to 0.25 nA gave
+  1.96 nV/rtHz, at the cost of a slower settling of VREF at power-up (13.6 ms to
+  1 mV on its own).
+- The baseline DAC filter came out at 1 us instead of the intended 10 us
+  (200 kohm with 5 pF). It is 900 kohm with 10 pF now.
+- The first servo had a 1 Mohm rppd-degenerated PMOS as its V-to-I with the well
+  on vdd. Body effect put VSG at 1.42 V, leaving the integrator 0.68 V at 1.2 uA.
+  The V-to-I is now a long PMOS far into strong inversion, its own degeneration.
+- A linear Gm-C servo slews at only about 60 V/s, so start-up was slow. A boost
+  pair now pulls the integrator down only while the filtered OUT stands more than
+  about 0.5 V above VBL.
+- In the buffer, DC following held past the point where the tail current
+  collapses, so an input-range test by DC error read too wide. The range is now
+  judged by the tail current.
+
+Channel integration
+-------------------
+
+- The channel operating point failed at tt from a zero start, ending in NaN at
+  every node, through the nA pseudo-resistors of the references and the servo
+  integrator. A 10 Tohm shunt on every node (``.option rshunt=1e13``, below any
+  real junction leakage) and seeds on the nodes that those loops set, scaled
+  with the leakage and the baseline code, now converge at every corner. A 10 Gohm
+  shunt moved the output baseline by 170 mV, so the shunt must stay this small.
+- ``reltol=1e-4`` made the operating point fail, so the benches keep the default
+  tolerance for it.
+- At 10 nA and in some mismatch samples the stand-alone ``op`` converged to a
+  dead state with OUT at 105 mV and IN far below vss, while the transient's own
+  operating point was the true one. The benches now take the operating point from
+  the transient's first sample and refuse a run whose baseline leaves it by more
+  than 1 mV, or whose output sits outside 150 to 550 mV.
+- The start-up transient stopped with 'timestep too small' at 1 to 500 us. A
+  tighter truncation error (``trtol=1``) with ``reltol=1e-4`` runs the whole
+  25 ms at a 10 us maximum step. The bench reference follows vdd with a 10 us
+  delay, as a reference with its own start-up. The startup deck carries no seeds,
+  because with them the cold start began from the seeded voltages (OUT read
+  0.29 V 12.5 ns after a start from zero).
+- The first channel PSRR run read 6 dB at 251 kHz against the 20 dB row. A split
+  of the supply by block showed that the preamp alone caused it: the gate of its
+  PMOS load was filtered by a 2 Mohm rppd whose substrate capacitance to vss
+  let the gate lag vdd by 1.4 %, which puts about 5 uA/V into the high-impedance
+  node.
+
 Benches
 -------
 

@@ -27,7 +27,9 @@ def figures(text):
 def run(deck, folder, name, wanted=()):
     """Write `deck` to folder/name.sp, run ngspice in batch mode there, return its figures.
 
-    ngspice errors, a non-zero exit and a missing wanted figure all raise.
+    ngspice errors, a non-zero exit and a missing wanted figure all raise. So does an
+    operating point that only ngspice's transient fallback found, because on this
+    circuit that fallback stops in the half-powered state of a start-up.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -44,7 +46,8 @@ def run(deck, folder, name, wanted=()):
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines()
               if re.match(r"^\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line
-              or "Timestep too small" in line or "timestep too small" in line]
+              or "Timestep too small" in line or "timestep too small" in line
+              or "Transient op started" in line]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed: {detail}")

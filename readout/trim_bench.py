@@ -32,7 +32,7 @@ DECK = """trim reading {name}
 .param vsup={vsup} vstart={vsup} ileak=1n gcode={gain_code} bcode={baseline_code}
 .include {root}/benches/fixture.sp
 .include {root}/benches/seeds.sp
-vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u {low})
+{seed}vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u {low})
 .option method=gear
 .control
 set wr_singlescale
@@ -40,6 +40,7 @@ set wr_vecnames
 save out therm vdd i(vtest)
 tran {step} {stop} 0 10n
 wrdata {name}_tran.dat v(out) i(vtest) v(therm) v(vdd)
+wrnodev {name}_nodes.txt
 quit 0
 .endc
 .end
@@ -54,16 +55,27 @@ class Channel:
         self.header = header
         self.netlist = netlist
         self.count = 0
+        self.seed = None
+        self.first_seed = None
 
     def simulate(self, gain_code, baseline_code, temp, vdd, with_pulse):
         self.count += 1
         name = f"reading{self.count:02d}"
-        deck = DECK.format(
-            name=name, header=self.header, netlist=self.netlist, root=ROOT, temp=temp,
-            vsup=vdd, gain_code=gain_code, baseline_code=baseline_code,
-            low=1.5 - STEP_VOLTS if with_pulse else 1.5,
-            step="2n" if with_pulse else "10n", stop="11u" if with_pulse else "2u")
-        run(deck, self.folder, name)
+        failures = []
+        for attempt, seed in enumerate(self._seed_choices()):
+            deck = DECK.format(
+                name=name, header=self.header, netlist=self.netlist, root=ROOT, temp=temp,
+                vsup=vdd, gain_code=gain_code, baseline_code=baseline_code,
+                low=1.5 - STEP_VOLTS if with_pulse else 1.5,
+                step="2n" if with_pulse else "10n", stop="11u" if with_pulse else "2u",
+                seed=f".include {seed}\n" if seed else "")
+            try:
+                run(deck, self.folder, name if attempt == 0 else f"{name}_retry{attempt}")
+                break
+            except SimulationError as error:
+                failures.append(str(error))
+        else:
+            raise SimulationError("; ".join(failures))
         wave = measure.read_table(self.folder / f"{name}_tran.dat",
                                   ["time", "v(out)", "i(vtest)", "v(therm)", "v(vdd)"])
         simulated_temp = 27.0 + (float(wave["v(therm)"][0]) - 1.0) / 0.01
@@ -76,6 +88,7 @@ class Channel:
         base = measure.baseline(time, out, STEP_MID - 1e-6, STEP_MID - 5e-9)
         if abs(base - float(out[0])) > 1e-3:
             raise SimulationError(f"{name}: transient baseline left the operating point")
+        self._keep_seed(name)
         result = {"baseline": base, "temp": simulated_temp, "vdd": simulated_vdd, "time": time, "out": out}
         if with_pulse:
             _, peak_value = measure.peak(time, out, STEP_MID, STEP_MID + 4e-6)
@@ -83,6 +96,30 @@ class Channel:
             charge = abs(float(np.trapezoid(wave["i(vtest)"][window], time[window])))
             result.update(peak=peak_value, end=float(out[-1]), charge=charge)
         return result
+
+    def _keep_seed(self, name):
+        """Seed the next reading with every node voltage at the end of this one.
+
+        The channel's operating point can fail from the fixed seeds at some codes and
+        corners, and a neighbouring solution brings Newton home.
+        """
+        lines = (self.folder / f"{name}_nodes.txt").read_text().splitlines()
+        seeds = [".nodeset " + line[len(".ic "):] for line in lines if line.startswith(".ic ")]
+        if not seeds:
+            raise SimulationError(f"{name}: no node voltages were written")
+        path = self.folder / f"{name}_seed.sp"
+        path.write_text("\n".join(seeds) + "\n")
+        self.seed = path
+        self.first_seed = self.first_seed or path
+
+    def _seed_choices(self):
+        """Seeds to try in turn: the last reading, the fixed seeds alone, the first reading."""
+        choices = [self.seed, None, self.first_seed]
+        unique = []
+        for choice in choices:
+            if choice not in unique:
+                unique.append(choice)
+        return unique
 
     def reading(self, gain_code, baseline_code, temp=TRIM_TEMP, vdd=TRIM_VDD):
         shot = self.simulate(gain_code, baseline_code, temp, vdd, with_pulse=True)
@@ -125,9 +162,13 @@ def main():
         return 1
 
     true_charge_fc = final_shot["charge"] * 1e15
-    print(f"trim_temp_c = {untrimmed_shot['temp']:.2f}")
+    def conditions(value, digits):
+        text = f"{value:.{digits}f}"
+        return text[1:] if text.startswith("-") and float(text) == 0 else text
+
+    print(f"trim_temp_c = {conditions(untrimmed_shot['temp'], 2)}")
     print(f"trim_vdd_v = {untrimmed_shot['vdd']:.3f}")
-    print(f"read_temp_c = {final_shot['temp']:.2f}")
+    print(f"read_temp_c = {conditions(final_shot['temp'], 2)}")
     print(f"read_vdd_v = {final_shot['vdd']:.3f}")
     print(f"gain_code = {result.gain_code}")
     print(f"baseline_code = {result.baseline_code}")

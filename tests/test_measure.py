@@ -127,7 +127,6 @@ def test_phase_margin_of_two_pole_loop():
     assert margin == pytest.approx(expected, abs=0.3)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed and missing")
 def test_tian_probe_on_ideal_loop(tmp_path):
     shutil.copy(CASES / "tian_loop.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "tian_loop.sp"], cwd=tmp_path, check=True, capture_output=True)
