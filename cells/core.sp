@@ -4,8 +4,6 @@
 
 * bias
 xp0 ib ib vdd vdd sg13_hv_pmos w=6.4u l=8u  ; one finger of the load, 10 uA
-xrf ib vbp vss rppd w=0.5u l=3890u b=0  ; 2 MOhm
-xcf vbp vdd cap_cmim w=81.6u l=81.6u  ; 10 pF, about 6 kHz with xrf and the xp1 gate
 xpa vbn ib vdd vdd sg13_hv_pmos w=3.2u l=8u  ; 5 uA
 xn0 vbn vbn vss vss sg13_hv_nmos w=2u l=4u  ; sink reference
 xnb vbl vbn vss vss sg13_hv_nmos w=2u l=4u  ; 5 uA
@@ -13,7 +11,20 @@ xpb vbl vbl vdd vdd sg13_hv_pmos w=4u l=1u  ; low overdrive, one twelfth of xp3
 xnd vbpc vbn vss vss sg13_hv_nmos w=1u l=4u  ; 2.5 uA
 xpc vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=8u  ; VDD - 1.8 V
 xcbl vbl vdd cap_cmim w=25.8u l=25.8u  ; 1 pF
-xcbpc vbpc vdd cap_cmim w=25.8u l=25.8u  ; 1 pF
+xcbpc vbpc vdd cap_cmim w=51.6u l=51.6u  ; 4 pF against the xp2 gate-drain capacitance
+
+* load gate filter
+* Every parasitic on vbp must be referred to vdd, since 1 ppm/V of gate error is
+* 0.08 uV/V at IN. An rppd here put its substrate capacitance on vbp, so the
+* series element is a pseudo-resistor biased by a replica at zero VDS.
+* Replica and pseudo-resistor share an n-well on ib. On vdd the body effect lifts
+* their threshold above ib at slow_cold and starves the replica sink.
+* Keep xrf near a few MOhm. At 100 MOhm it passes only 0.5 nA, and the gmin steps
+* of the operating point search pull vbp down and fail.
+xpr gr gr ib ib sg13_hv_pmos w=10u l=1u  ; replica, 5 nA per square in weak inversion
+xnr gr vbn vss vss sg13_hv_nmos w=1u l=200u  ; 50 nA, one hundredth of xn0
+xrf vbp gr ib ib sg13_hv_pmos w=10u l=4u  ; a quarter of the replica, 3.4 to 3.7 MOhm
+xcf vbp vdd cap_cmim w=81.6u l=81.6u  ; 10 pF, about 4 kHz with xrf and the xp1 gate
 
 * input branch
 xn1 nc in vss vss sg13_hv_nmos w=800u l=0.5u ng=80  ; 180 uA, 4.3 mS, Cgg 1.05 pF
@@ -26,7 +37,7 @@ xn2 x vcg nc vss sg13_hv_nmos w=60u l=0.5u ng=6  ; cascode
 xna vcg nc vss vss sg13_hv_nmos w=40u l=1u ng=4  ; holds nc near 0.6 V
 xpna vcg vbp vdd vdd sg13_hv_pmos w=6.4u l=8u  ; 10 uA, low gm
 xcg vcg vss cap_cmim w=25.8u l=25.8u  ; 1 pF, local loop well above the A1 crossing
-xp2 x vbpc pc pc sg13_hv_pmos w=128u l=0.5u ng=16  ; cascode in its own well
+xp2 x vbpc pc pc sg13_hv_pmos w=64u l=0.5u ng=8  ; cascode in its own well, half width to carry less vdd ripple into x
 xp1 pc vbp vdd vdd sg13_hv_pmos w=115.2u l=8u ng=18  ; 180 uA at 0.9 V overdrive, gm 0.36 mS
 xcc x vss cap_cmim w=25.8u l=25.8u  ; 1 pF, sets the A1 crossing
 
