@@ -50,6 +50,6 @@ itherm 0 therm 1m
 rtherm therm 0 1k tc1=0.01
 
 * CONVERGENCE
-* A 10 Tohm shunt on every node, below the junction leakage of any real node,
-* keeps Newton out of the nA loops' dead states.
-.option rshunt=1e13
+* A 1 Tohm shunt on every node, 1 pA per volt, about the junction leakage of a
+* small node when hot, keeps Newton out of the dead states of the nA loops.
+.option rshunt=1e12

@@ -96,9 +96,9 @@ cw_v3 v3 0 20f
 cw_out out 0 50f
 
 * OPERATING POINT HINTS
-* As in the channel fixture: a 10 Tohm shunt on every node and seeds on the
+* As in the channel fixture: a 1 Tohm shunt on every node and seeds on the
 * nodes that the nA loops set.
-.option rshunt=1e13
+.option rshunt=1e12
 .nodeset v(vref)=1.3 v(vref2)=1.3 v(vg1)=1.2 v(vg2)=1.8 v(vbl)=0.3
 .nodeset v(in)=0.63 v(out1)=1.95 v(in2)=1.3 v(out2)=0.9
 .nodeset v(sum1)=1.3 v(v1)=1.175 v(v2)=1.55 v(v3)=0.3 v(out)=0.3

@@ -13,7 +13,7 @@ save out
 op
 wrdata op.dat v(out)
 destroy all
-option method=gear reltol=1e-4 trtol=1
+option method=gear reltol=1e-5 trtol=1
 tran 10u 25m 0 10u uic
 wrdata startup.dat v(out)
 quit 0

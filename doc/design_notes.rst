@@ -65,10 +65,13 @@ Channel integration
 
 - The channel operating point failed at tt from a zero start, ending in NaN at
   every node, through the nA pseudo-resistors of the references and the servo
-  integrator. A 10 Tohm shunt on every node (``.option rshunt=1e13``, below any
-  real junction leakage) and seeds on the nodes that those loops set, scaled
-  with the leakage and the baseline code, now converge at every corner. A 10 Gohm
-  shunt moved the output baseline by 170 mV, so the shunt must stay this small.
+  integrator. Seeds on the nodes that those loops set, scaled with the leakage
+  and the baseline code, and a 1 Tohm shunt on every node (``.option
+  rshunt=1e12``, 1 pA per volt, about the junction leakage of a small node when
+  hot) now converge. With a 10 Tohm shunt the operating point of a copy with the
+  planted replica fault fell to the transient fallback, where 1 Tohm converged
+  directly. A 10 Gohm shunt moved the output baseline by 170 mV through the
+  servo's nA integrator. The 1 Tohm shunt moves the baseline by about 2 mV.
 - ``reltol=1e-4`` made the operating point fail, so the benches keep the default
   tolerance for it.
 - At 10 nA and in some mismatch samples the stand-alone ``op`` converged to a
@@ -77,16 +80,32 @@ Channel integration
   the transient's first sample and refuse a run whose baseline leaves it by more
   than 1 mV, or whose output sits outside 150 to 550 mV.
 - The start-up transient stopped with 'timestep too small' at 1 to 500 us. A
-  tighter truncation error (``trtol=1``) with ``reltol=1e-4`` runs the whole
-  25 ms at a 10 us maximum step. The bench reference follows vdd with a 10 us
+  tighter truncation error (``trtol=1``) with ``reltol=1e-4`` ran the whole
+  25 ms at tt, but stopped at 72 us at slow_cold whatever the maximum step.
+  ``reltol=1e-5`` with ``trtol=1`` runs all three corners in about 35 s each. The bench reference follows vdd with a 10 us
   delay, as a reference with its own start-up. The startup deck carries no seeds,
   because with them the cold start began from the seeded voltages (OUT read
   0.29 V 12.5 ns after a start from zero).
 - The first channel PSRR run read 6 dB at 251 kHz against the 20 dB row. A split
-  of the supply by block showed that the preamp alone caused it: the gate of its
-  PMOS load was filtered by a 2 Mohm rppd whose substrate capacitance to vss
-  let the gate lag vdd by 1.4 %, which puts about 5 uA/V into the high-impedance
-  node.
+  of the supply by block (core_psrr block bench) showed that the preamp alone
+  caused it: the gate of its PMOS load was filtered by a 2 Mohm rppd whose
+  substrate capacitance to vss let the gate lag vdd by 1.4 %, which puts about
+  5 uA/V into the high-impedance node. The filter resistor is now a PMOS
+  pseudo-resistor biased at zero VDS by a 50 nA replica, both in an n-well on
+  ib, so every parasitic on the gate is vdd-referred. The cascode gate
+  capacitor went from 1 to 4 pF and the PMOS cascode to half width. The
+  channel now reads 43 dB (worst, at 71 Hz, where the servo loop sets it) and
+  61 dB at 1 MHz at tt (psrr bench, schematic).
+- A first pseudo-resistor with its gate on the cascode bias was so large that
+  the simulator's node shunt pulled the load gate to zero and A1 drew 924 uA.
+  With the replica and the pseudo-resistor in a well on vdd, body effect lifted
+  their threshold above ib at slow_cold and starved the replica. At 100 Mohm the
+  operating point search failed. The pseudo-resistor is now sized for 3.4 to
+  3.7 Mohm over the corners.
+- The planted replica fault at 40 um segments (25 % mismatch) sent the leakage
+  bench's operating point to the dead state, so the fault gave no figure. At
+  45 um segments (11 %) the bench reads a 7.6 % tail at tt, which the fault
+  check needs.
 
 Benches
 -------
