@@ -52,9 +52,9 @@ xp3 out1 vbl vdd vdd sg13_hv_pmos w=48u l=1u ng=12  ; 60 uA, works down to 0.3 V
 .subckt reset_p top bottom gate well
 xcf top bottom cap_cmim w=8.11u l=8.11u  ; 100 fF
 xm1a top gate n1 well sg13_hv_pmos w=1u l=50u  ; 1 nA near IC 3, stack of four
-xm1b n1 gate n2 well sg13_hv_pmos w=1u l=50u
-xm1c n2 gate n3 well sg13_hv_pmos w=1u l=50u
-xm1d n3 gate bottom well sg13_hv_pmos w=1u l=50u
+xm1b n1 gate n2 well sg13_hv_pmos w=1u l=50u  ; second of the stack
+xm1c n2 gate n3 well sg13_hv_pmos w=1u l=50u  ; third of the stack
+xm1d n3 gate bottom well sg13_hv_pmos w=1u l=50u  ; fourth of the stack
 .ends reset_p
 
 * STAGE 2
@@ -69,9 +69,9 @@ xn7 vbn vbn vss vss sg13_hv_nmos w=4u l=1u  ; one seventh of xn6
 * first stage
 xq1 tail ib vdd vdd sg13_hv_pmos w=32u l=2u ng=4  ; 40 uA
 xq2a da in2 tail tail sg13_hv_pmos w=100u l=1u ng=10  ; 0.25 mS for low noise, own well
-xq2b y1 vref2 tail tail sg13_hv_pmos w=100u l=1u ng=10
+xq2b y1 vref2 tail tail sg13_hv_pmos w=100u l=1u ng=10  ; matches xq2a
 xn3a da da vss vss sg13_hv_nmos w=8u l=4u  ; low gm, adds little noise
-xn3b y1 da vss vss sg13_hv_nmos w=8u l=4u
+xn3b y1 da vss vss sg13_hv_nmos w=8u l=4u  ; matches xn3a
 
 * second stage
 * xn4 runs at a lower current density than the mirror, so y1 sits at its VGS and
@@ -90,7 +90,7 @@ xn6 out2 vbn vss vss sg13_hv_nmos w=28u l=1u ng=7  ; 35 uA, works down to 0.2 V
 .subckt reset_n top bottom gate vss
 xcf top bottom cap_cmim w=19.95u l=19.95u  ; 600 fF
 xm2a top gate n1 vss sg13_hv_nmos w=1u l=30u  ; 10 nA near IC 3, stack of two
-xm2b n1 gate bottom vss sg13_hv_nmos w=1u l=30u
+xm2b n1 gate bottom vss sg13_hv_nmos w=1u l=30u  ; second of the stack
 .ends reset_n
 
 * CORE
