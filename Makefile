@@ -4,14 +4,14 @@ SIGNOFF_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := pulse trim leakage linearity noise psrr power stability startup
 CORNER ?= tt
 
-.PHONY: all channel check test signoff blocks mismatch clean
+.PHONY: all channel check test signoff blocks mismatch plots clean
 
 all: channel
 
 # CHANNEL AT ONE CORNER
 channel:
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) || exit 1; \
+	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
 # TESTS AND SIGN-OFF
@@ -28,7 +28,7 @@ signoff:
 # BLOCK BENCHES
 blocks:
 	@for config in benches/blocks/*.toml; do \
-	  for bench in $$(sed -n 's/^name = "\(.*\)"/\1/p' $$config); do \
+	  for bench in $$(awk '/^\[\[bench\]\]/ {wanted = 1; next} wanted && /^name/ {gsub(/"/, "", $$3); print $$3; wanted = 0}' $$config); do \
 	    signoff sim $$config $$bench --corner $(CORNER) || exit 1; \
 	  done; \
 	done
@@ -40,3 +40,7 @@ mismatch:
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS (needs matplotlib, see requirements-plots.txt)
+plots:
+	$(PYTHON) doc/plots.py

@@ -33,7 +33,121 @@ test source current) is printed beside it, and moves with the cap_cmim corner.
 Figures at every corner
 -----------------------
 
-CORNER_TABLES
+From the sign-off run of 2026-12-22 (``make check``), schematic. Corners:
+tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, rppd, MIM and HBT wcs) and
+fast_hot (ff, 3.6 V, 70 C, bcs). Mismatch rows are ten fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Peaking time (ns)
+     - 750 to 1250 (900 to 1100 at tt)
+     - 975
+     - 1165
+     - 807
+   * - Trimmed gain (mV/fC)
+     - 98 to 102
+     - 100.01
+     - GAIN_SC
+     - 100.17
+   * - Trimmed baseline at 27 C, 3.3 V (mV)
+     - 290 to 310
+     - 298.2
+     - BASE_SC
+     - 300.3
+   * - Gain change, 1 to 10 nA (%)
+     - at most 2
+     - 0.48
+     - 0.37
+     - 0.63
+   * - Tail five peaking times after the peak (%)
+     - at most 1
+     - 0.104
+     - 0.096
+     - 0.108
+   * - INL, 0.5 to 12 fC (% of 12 fC)
+     - at most 1
+     - 0.026
+     - 0.031
+     - 0.033
+   * - ENC, 2 pF at 1 nA (e- rms)
+     - at most 400 (250 stretch)
+     - 155
+     - 147
+     - 168
+   * - PSRR, worst DC to 1 MHz (dB)
+     - at least 20
+     - 42.9
+     - 42.6
+     - 39.5
+   * - PSRR at 1 MHz (dB)
+     - at least 30 (stretch)
+     - 61.3
+     - 60.3
+     - 78.3
+   * - Smallest loop phase margin (deg)
+     - at least 45
+     - 65.5
+     - 64.3
+     - 67.0
+   * - Start-up settling (ms)
+     - at most 20
+     - 6.6
+     - 7.1
+     - 6.1
+   * - Power (mW)
+     - at most 8 at tt
+     - 2.76
+     - not bounded
+     - not bounded
+
+Over the ten mismatch samples the trimmed gain spans 99.78 to 100.24 mV/fC, the
+trimmed baseline 297.5 to 302.1 mV, the gain change with leakage reaches 0.61 %
+and the tail 0.26 %.
+
+Trim records
+------------
+
+The trim bench prints what it started from and what it chose. Untrimmed means
+codes 16 and 16 at 27 C and 3.3 V. The absolute gain is against the charge that
+crossed Ct in the simulation, so it carries the cap_cmim corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed gain (mV/fC)
+     - Untrimmed baseline (mV)
+     - Gain code
+     - Baseline code
+     - Injected charge (fC)
+     - Absolute gain (mV/fC)
+   * - tt
+     - 100.65
+     - 303.2
+     - 15
+     - 15
+     - 4.944
+     - 101.1
+   * - slow_cold
+     - TRIM_SC_ROW
+   * - fast_hot
+     - 100.86
+     - 273.2
+     - 15
+     - 22
+     - 4.459
+     - 112.3
+
+The baseline shift over leakage is below 0.6 mV from 1 to 10 nA at tt (leakage
+bench, 303.2 to 303.8 mV). Over supply and temperature the trimmed baseline
+read at the corner's own conditions moves by 2 to 4 mV from its 27 C, 3.3 V
+value in the trim bench records.
 
 Plots
 -----

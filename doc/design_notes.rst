@@ -102,6 +102,14 @@ Channel integration
   their threshold above ib at slow_cold and starved the replica. At 100 Mohm the
   operating point search failed. The pseudo-resistor is now sized for 3.4 to
   3.7 Mohm over the corners.
+- The trim bench runs a dozen decks a corner, and at slow_cold some codes sent
+  the operating point to the transient fallback from the fixed seeds. Each
+  reading now tries, in turn, the node voltages of the previous reading, the
+  fixed seeds alone and the node voltages of the first reading. When all of
+  them fail it powers the channel up from zero as the startup bench does,
+  waits 14 ms and then steps the test input, so no reading rests on a false
+  operating point. The rest check before the step then compares the last
+  0.2 ms with the output 1 ms earlier.
 - The planted replica fault at 40 um segments (25 % mismatch) sent the leakage
   bench's operating point to the dead state, so the fault gave no figure. At
   45 um segments (11 %) the bench reads a 7.6 % tail at tt, which the fault

@@ -31,7 +31,6 @@ DECK = """trim reading {name}
 .temp {temp}
 .param vsup={vsup} vstart={vsup} ileak=1n gcode={gain_code} bcode={baseline_code}
 .include {root}/benches/fixture.sp
-.include {root}/benches/seeds.sp
 {seed}vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u {low})
 .option method=gear
 .control
@@ -41,6 +40,31 @@ save out therm vdd i(vtest)
 tran {step} {stop} 0 10n
 wrdata {name}_tran.dat v(out) i(vtest) v(therm) v(vdd)
 wrnodev {name}_nodes.txt
+quit 0
+.endc
+.end
+"""
+
+# The supply and the reference ramp up from zero, as in the startup bench, and
+# the channel settles for 14 ms, twice its start-up time at any corner, before
+# the test step. This reading stands in when no operating point converges.
+POWER_UP_STEP = 14e-3
+POWER_UP = """power-up reading {name}
+.include {header}
+.include {netlist}
+.include {root}/cells/shaper.sp
+.include {root}/cells/channel.sp
+.temp {temp}
+.param vsup={vsup} vstart=0 ileak=1n gcode={gain_code} bcode={baseline_code}
+.include {root}/benches/fixture.sp
+vtest tsrc 0 pwl(0 1.5 14m 1.5 14.00001m {low})
+.control
+set wr_singlescale
+set wr_vecnames
+save out therm vdd i(vtest)
+option method=gear reltol=1e-5 trtol=1
+tran 10u {power_up_stop} 0 10u uic
+wrdata {name}_tran.dat v(out) i(vtest) v(therm) v(vdd)
 quit 0
 .endc
 .end
@@ -62,13 +86,22 @@ class Channel:
         self.count += 1
         name = f"reading{self.count:02d}"
         failures = []
-        for attempt, seed in enumerate(self._seed_choices()):
-            deck = DECK.format(
-                name=name, header=self.header, netlist=self.netlist, root=ROOT, temp=temp,
-                vsup=vdd, gain_code=gain_code, baseline_code=baseline_code,
-                low=1.5 - STEP_VOLTS if with_pulse else 1.5,
-                step="2n" if with_pulse else "10n", stop="11u" if with_pulse else "2u",
-                seed=f".include {seed}\n" if seed else "")
+        settings = dict(
+            name=name, header=self.header, netlist=self.netlist, root=ROOT, temp=temp,
+            vsup=vdd, gain_code=gain_code, baseline_code=baseline_code,
+            low=1.5 - STEP_VOLTS if with_pulse else 1.5,
+            step="2n" if with_pulse else "10n", stop="11u" if with_pulse else "2u")
+        step_mid = STEP_MID
+        for attempt, seed in enumerate(self._seed_choices() + ["power-up"]):
+            if seed == "power-up":
+                step_mid = POWER_UP_STEP + STEP_MID - 2e-6
+                stop = POWER_UP_STEP + (9e-6 if with_pulse else 1e-6)
+                deck = POWER_UP.format(power_up_stop=f"{stop:.6e}", **settings)
+            else:
+                seeds = f".include {ROOT}/benches/seeds.sp\n"
+                if seed:
+                    seeds += f".include {seed}\n"
+                deck = DECK.format(seed=seeds, **settings)
             try:
                 run(deck, self.folder, name if attempt == 0 else f"{name}_retry{attempt}")
                 break
@@ -78,39 +111,52 @@ class Channel:
             raise SimulationError("; ".join(failures))
         wave = measure.read_table(self.folder / f"{name}_tran.dat",
                                   ["time", "v(out)", "i(vtest)", "v(therm)", "v(vdd)"])
-        simulated_temp = 27.0 + (float(wave["v(therm)"][0]) - 1.0) / 0.01
-        simulated_vdd = float(wave["v(vdd)"][0])
+        simulated_temp = 27.0 + (float(wave["v(therm)"][-1]) - 1.0) / 0.01
+        simulated_vdd = float(wave["v(vdd)"][-1])
         if abs(simulated_temp - temp) > CONDITION_TOLERANCE or abs(simulated_vdd - vdd) > CONDITION_TOLERANCE:
             raise SimulationError(
                 f"{name}: simulated {simulated_temp:.2f} C and {simulated_vdd:.3f} V, "
                 f"meant {temp} C and {vdd} V")
         time, out = wave["time"], wave["v(out)"]
-        base = measure.baseline(time, out, STEP_MID - 1e-6, STEP_MID - 5e-9)
-        if abs(base - float(out[0])) > 1e-3:
-            raise SimulationError(f"{name}: transient baseline left the operating point")
-        self._keep_seed(name)
+        if step_mid == STEP_MID:
+            base = measure.baseline(time, out, step_mid - 1e-6, step_mid - 5e-9)
+            rest = float(out[0])
+        else:
+            base = measure.baseline(time, out, step_mid - 0.2e-3, step_mid - 5e-9)
+            rest = measure.value_at(time, out, step_mid - 1e-3)
+        if abs(base - rest) > 1e-3:
+            raise SimulationError(f"{name}: output not at rest before the test step")
+        if step_mid == STEP_MID:
+            self._keep_seed(name)
         result = {"baseline": base, "temp": simulated_temp, "vdd": simulated_vdd, "time": time, "out": out}
         if with_pulse:
-            _, peak_value = measure.peak(time, out, STEP_MID, STEP_MID + 4e-6)
-            window = (time >= STEP_MID - 20e-9) & (time <= STEP_MID + 1e-6)
+            _, peak_value = measure.peak(time, out, step_mid, step_mid + 4e-6)
+            window = (time >= step_mid - 20e-9) & (time <= step_mid + 1e-6)
             charge = abs(float(np.trapezoid(wave["i(vtest)"][window], time[window])))
             result.update(peak=peak_value, end=float(out[-1]), charge=charge)
         return result
+
+    def _node_file(self, name, card):
+        """Node voltages that ngspice wrote at the end of a run, as .ic or .nodeset cards."""
+        try:
+            lines = (self.folder / f"{name}_nodes.txt").read_text().splitlines()
+        except OSError as error:
+            raise SimulationError(f"{name}: no node voltages: {error}") from error
+        cards = [f"{card} " + line[len(".ic "):] for line in lines if line.startswith(".ic ")]
+        if not cards:
+            raise SimulationError(f"{name}: no node voltages were written")
+        path = self.folder / f"{name}{card.replace('.', '_')}.sp"
+        path.write_text("\n".join(cards) + "\n")
+        return path
 
     def _keep_seed(self, name):
         """Seed the next reading with every node voltage at the end of this one.
 
         The channel's operating point can fail from the fixed seeds at some codes and
-        corners, and a neighbouring solution brings Newton home.
+        corners, and a neighbouring solution often brings Newton home.
         """
-        lines = (self.folder / f"{name}_nodes.txt").read_text().splitlines()
-        seeds = [".nodeset " + line[len(".ic "):] for line in lines if line.startswith(".ic ")]
-        if not seeds:
-            raise SimulationError(f"{name}: no node voltages were written")
-        path = self.folder / f"{name}_seed.sp"
-        path.write_text("\n".join(seeds) + "\n")
-        self.seed = path
-        self.first_seed = self.first_seed or path
+        self.seed = self._node_file(name, ".nodeset")
+        self.first_seed = self.first_seed or self.seed
 
     def _seed_choices(self):
         """Seeds to try in turn: the last reading, the fixed seeds alone, the first reading."""

@@ -43,7 +43,27 @@ from the sign-off run named in the last column, on the schematic (every block
 as transistors, estimated wire loads). The figures at the other corners and the
 open rows are in doc/datasheet.rst and signoff/pending.
 
-RESULTS_TABLE
+| row | limit | figure at tt | run | view |
+| --- | --- | --- | --- | --- |
+| function_tt (peaking time) | 900 to 1100 ns | 975 ns | sign-off run, 2026-12-22 | schematic |
+| function (peaking time, every corner) | 750 to 1250 ns | 975 ns (807 to 1165 over the corners) | sign-off run, 2026-12-22 | schematic |
+| gain (trimmed) | 98 to 102 mV/fC | 100.01 mV/fC | sign-off run, 2026-12-22 | schematic |
+| gain_mismatch (10 samples) | 98 to 102 mV/fC | 99.78 to 100.24 mV/fC | sign-off run, 2026-12-22 | schematic |
+| baseline (trimmed) | 290 to 310 mV | 298.2 mV | sign-off run, 2026-12-22 | schematic |
+| baseline_mismatch (10 samples) | 290 to 310 mV | 297.5 to 302.1 mV | sign-off run, 2026-12-22 | schematic |
+| leakage_gain (1 to 10 nA) | at most 2 % | 0.48 % | sign-off run, 2026-12-22 | schematic |
+| leakage_gain_mismatch (10 samples) | at most 2 % | 0.61 % worst | sign-off run, 2026-12-22 | schematic |
+| tail (five peaking times after the peak) | at most 1 % | 0.10 % | sign-off run, 2026-12-22 | schematic |
+| tail_mismatch (10 samples) | at most 1 % | 0.26 % worst | sign-off run, 2026-12-22 | schematic |
+| inl (0.5 to 12 fC) | at most 1 % | 0.026 % | sign-off run, 2026-12-22 | schematic |
+| enc (2 pF, 1 nA) | at most 400 e- rms | 155 e- rms | sign-off run, 2026-12-22 | schematic |
+| enc_stretch | at most 250 e- rms | 155 e- rms | sign-off run, 2026-12-22 | schematic |
+| psrr (DC to 1 MHz) | at least 20 dB | 42.9 dB | sign-off run, 2026-12-22 | schematic |
+| psrr_stretch (1 MHz) | at least 30 dB | 61.3 dB | sign-off run, 2026-12-22 | schematic |
+| power | at most 8 mW | 2.76 mW | sign-off run, 2026-12-22 | schematic |
+| stability (smallest phase margin) | at least 45 deg | 65.5 deg | sign-off run, 2026-12-22 | schematic |
+| startup (settling after a 10 us vdd ramp) | at most 20 ms | 6.6 ms | sign-off run, 2026-12-22 | schematic |
+| model (peak error of the model) | at most 3 % | not built, in signoff/pending | none | none |
 
 ## Ports
 
@@ -72,7 +92,8 @@ signoff/pending with its reason.
 Other targets: `make blocks` runs the block benches in benches/blocks at one
 corner (CORNER=tt by default), `make mismatch` runs 100 mismatch samples of the
 leakage and trim benches, and `make plots` redraws the datasheet plots from the
-runs that `make` leaves in build/.
+runs that `make` leaves in build/ (it needs matplotlib, listed in
+requirements-plots.txt).
 
 ## Layout of the project
 
