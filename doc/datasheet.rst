@@ -53,12 +53,12 @@ fast_hot (ff, 3.6 V, 70 C, bcs). Mismatch rows are ten fixed-seed samples at tt.
    * - Trimmed gain (mV/fC)
      - 98 to 102
      - 100.01
-     - GAIN_SC
+     - 99.68
      - 100.17
    * - Trimmed baseline at 27 C, 3.3 V (mV)
      - 290 to 310
      - 298.2
-     - BASE_SC
+     - 300.3
      - 300.3
    * - Gain change, 1 to 10 nA (%)
      - at most 2
@@ -110,6 +110,53 @@ Over the ten mismatch samples the trimmed gain spans 99.78 to 100.24 mV/fC, the
 trimmed baseline 297.5 to 302.1 mV, the gain change with leakage reaches 0.61 %
 and the tail 0.26 %.
 
+Loops
+-----
+
+Phase margin and crossing of every loop from its loop gain at the operating
+point (stability bench, Tian's double injection), with the open-loop unity-gain
+frequency of each shaper opamp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - tt
+     - slow_cold
+     - fast_hot
+   * - A1 with Cf1, M1 and the 2 pF detector
+     - 65.5 deg at 15.5 MHz
+     - 64.3 deg at 16.5 MHz
+     - 67.0 deg at 14.0 MHz
+   * - A2 with Cf2 and M2
+     - 85.7 deg at 12.8 MHz
+     - 90.4 deg at 12.6 MHz
+     - 80.4 deg at 12.6 MHz
+   * - S1 (opamp unity gain)
+     - 89.7 deg at 11.4 MHz (30.4 MHz)
+     - 91.1 deg at 10.9 MHz (30.3 MHz)
+     - 87.9 deg at 11.4 MHz (30.3 MHz)
+   * - S2 (opamp unity gain)
+     - 84.4 deg at 39.4 MHz (39.1 MHz)
+     - 89.4 deg at 39.2 MHz (39.0 MHz)
+     - 78.8 deg at 38.4 MHz (37.9 MHz)
+   * - S3 (opamp unity gain)
+     - 94.4 deg at 41.0 MHz (44.3 MHz)
+     - 98.8 deg at 40.7 MHz (44.0 MHz)
+     - 89.6 deg at 39.9 MHz (43.3 MHz)
+   * - Buffer into 2 pF
+     - 78.6 deg at 23.1 MHz
+     - 83.0 deg at 22.5 MHz
+     - 73.9 deg at 22.6 MHz
+   * - Servo
+     - 88.7 deg at 125 Hz
+     - 88.7 deg at 121 Hz
+     - 88.6 deg at 124 Hz
+
+The lowest OUT2 in the linearity run, with 12 fC at 1 nA, is 695 mV at tt,
+776 mV at slow_cold and 616 mV at fast_hot, well above the 250 mV floor of its
+follower.
+
 Trim records
 ------------
 
@@ -135,7 +182,12 @@ crossed Ct in the simulation, so it carries the cap_cmim corner.
      - 4.944
      - 101.1
    * - slow_cold
-     - TRIM_SC_ROW
+     - 100.44
+     - 333.3
+     - 15
+     - 10
+     - 5.429
+     - 91.8
    * - fast_hot
      - 100.86
      - 273.2
@@ -144,16 +196,20 @@ crossed Ct in the simulation, so it carries the cap_cmim corner.
      - 4.459
      - 112.3
 
-The baseline shift over leakage is below 0.6 mV from 1 to 10 nA at tt (leakage
-bench, 303.2 to 303.8 mV). Over supply and temperature the trimmed baseline
-read at the corner's own conditions moves by 2 to 4 mV from its 27 C, 3.3 V
-value in the trim bench records.
+The baseline shift over leakage is 0.6 mV from 1 to 10 nA at tt (leakage bench,
+303.2 to 303.8 mV at codes 16 and 16). Over supply and temperature, the trimmed
+baseline read at the corner's own supply and temperature moves by -2.1 mV at
+slow_cold and +3.7 mV at fast_hot from its value at 27 C and 3.3 V (trim bench
+records). At slow_cold the trim bench found no operating point for four of its twelve
+readings (the gain search at baseline code 31) and took them from a power-up
+start instead. No tt run and no mismatch sample needed that.
 
 Plots
 -----
 
-The plots are drawn by doc/plots.py from the typical-corner runs of ``make``
-(schematic).
+The plots are drawn by doc/plots.py (``make plots``) from the typical-corner
+runs of the pulse, leakage and linearity benches that ``make`` leaves in build/,
+on the schematic, and are committed as generated files.
 
 .. image:: pulse.png
 .. image:: leakage.png

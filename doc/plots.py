@@ -28,17 +28,24 @@ def run_folder(bench):
     return folder
 
 
+def finish(figure, axes, labels, name):
+    """Label, grid and save one plot as doc/NAME.png."""
+    xlabel, ylabel, title = labels
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / f"{name}.png")
+
+
 def pulse_plot():
     table = measure.read_table(run_folder("pulse") / "pulse.dat", ["time", "v(out)"])
     time = (table["time"] - post.PULSE_MID) * 1e6
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(time, table["v(out)"] * 1e3)
-    axes.set_xlabel("time from test step (us)")
-    axes.set_ylabel("OUT (mV)")
-    axes.set_title("5 fC at 1 nA, codes 16/16, tt, schematic")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(DOC / "pulse.png")
+    finish(figure, axes, ("time from test step (us)", "OUT (mV)",
+                          "5 fC at 1 nA, codes 16/16, tt, schematic"), "pulse")
 
 
 def leakage_plot():
@@ -49,13 +56,9 @@ def leakage_plot():
         time = (table["time"] - post.PULSE_MID) * 1e6
         base = measure.baseline(table["time"], table["v(out)"], post.PULSE_MID - 1e-6, post.PULSE_MID - 5e-9)
         axes.plot(time, (table["v(out)"] - base) * 1e3, label=f"{leakage}A")
-    axes.set_xlabel("time from test step (us)")
-    axes.set_ylabel("OUT - baseline (mV)")
-    axes.set_title("5 fC at 1 to 10 nA leakage, tt, schematic")
     axes.legend()
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(DOC / "leakage.png")
+    finish(figure, axes, ("time from test step (us)", "OUT - baseline (mV)",
+                          "5 fC at 1 to 10 nA leakage, tt, schematic"), "leakage")
 
 
 def linearity_plot():
@@ -73,12 +76,8 @@ def linearity_plot():
     axes.plot(charges, error, "o-")
     axes.axhline(1, color="grey", linestyle=":")
     axes.axhline(-1, color="grey", linestyle=":")
-    axes.set_xlabel("test charge (fC)")
-    axes.set_ylabel("deviation from line (% of 12 fC)")
-    axes.set_title("Integral non-linearity, tt, schematic")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(DOC / "linearity.png")
+    finish(figure, axes, ("test charge (fC)", "deviation from line (% of 12 fC)",
+                          "Integral non-linearity, tt, schematic"), "linearity")
 
 
 if __name__ == "__main__":
