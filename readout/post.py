@@ -41,14 +41,19 @@ def _wave(folder, name, column):
     return table["time"], table[column]
 
 
+def _check_level(level):
+    """An output level outside the plausible baseline range marks a false operating point."""
+    if not BASELINE_RANGE[0] <= level <= BASELINE_RANGE[1]:
+        raise MeasurementError(f"operating point puts OUT at {level * 1e3:.2f} mV")
+    return level
+
+
 def _check_op(time, value, step_mid, op_level=None):
     """The baseline before the step must sit on the operating point, or the operating point was false.
 
     The operating point is the transient's first sample unless a separate one is given.
     """
-    op_level = float(value[0]) if op_level is None else op_level
-    if not BASELINE_RANGE[0] <= op_level <= BASELINE_RANGE[1]:
-        raise MeasurementError(f"operating point puts OUT at {op_level * 1e3:.2f} mV")
+    op_level = _check_level(float(value[0]) if op_level is None else op_level)
     base = measure.baseline(time, value, step_mid - 1e-6, step_mid - 5e-9)
     if abs(base - op_level) > OP_AGREEMENT:
         raise MeasurementError(
@@ -128,8 +133,7 @@ def psrr_bench(folder):
     low = _op_value(folder, "op_low.dat", "v(out)")
     high = _op_value(folder, "op_high.dat", "v(out)")
     for level in (low, high):
-        if not BASELINE_RANGE[0] <= level <= BASELINE_RANGE[1]:
-            raise MeasurementError(f"operating point puts OUT at {level * 1e3:.2f} mV")
+        _check_level(level)
     dc_gain = abs(high - low) / 0.2
     dc_rejection = float(measure.rejection_db(max(dc_gain, 1e-9)))
     table = measure.read_table(folder / "psrr.dat", ["frequency", "v(out)"])
@@ -157,9 +161,7 @@ def power_bench(folder):
 
 
 def startup_bench(folder):
-    op_level = _op_value(folder, "op.dat", "v(out)")
-    if not BASELINE_RANGE[0] <= op_level <= BASELINE_RANGE[1]:
-        raise MeasurementError(f"operating point puts OUT at {op_level * 1e3:.2f} mV")
+    op_level = _check_level(_op_value(folder, "op.dat", "v(out)"))
     time, value = _wave(folder, "startup.dat", "v(out)")
     final = float(value[-1])
     if abs(final - op_level) > 10e-3:
@@ -173,9 +175,7 @@ def startup_bench(folder):
 
 
 def stability_bench(folder):
-    op_level = _op_value(folder, "op.dat", "v(out)")
-    if not BASELINE_RANGE[0] <= op_level <= BASELINE_RANGE[1]:
-        raise MeasurementError(f"operating point puts OUT at {op_level * 1e3:.2f} mV")
+    op_level = _check_level(_op_value(folder, "op.dat", "v(out)"))
     loops = [name[len("loop_"):-len("_v.dat")] for name in sorted(os.listdir(folder))
              if name.startswith("loop_") and name.endswith("_v.dat")]
     if not loops:

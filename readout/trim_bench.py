@@ -19,7 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 STEP_VOLTS = 0.1
-STEP_MID = 2.005e-6
+STEP_START = 2e-6
+STEP_MID = STEP_START + 5e-9   # middle of the 10 ns test edge
 TEST_CAPACITANCE = 50e-15
 CONDITION_TOLERANCE = 0.05     # C and V: simulated against intended conditions
 
@@ -94,7 +95,7 @@ class Channel:
         step_mid = STEP_MID
         for attempt, seed in enumerate(self._seed_choices() + ["power-up"]):
             if seed == "power-up":
-                step_mid = POWER_UP_STEP + STEP_MID - 2e-6
+                step_mid = POWER_UP_STEP + (STEP_MID - STEP_START)
                 stop = POWER_UP_STEP + (9e-6 if with_pulse else 1e-6)
                 deck = POWER_UP.format(power_up_stop=f"{stop:.6e}", **settings)
             else:
@@ -136,26 +137,21 @@ class Channel:
             result.update(peak=peak_value, end=float(out[-1]), charge=charge)
         return result
 
-    def _node_file(self, name, card):
-        """Node voltages that ngspice wrote at the end of a run, as .ic or .nodeset cards."""
-        try:
-            lines = (self.folder / f"{name}_nodes.txt").read_text().splitlines()
-        except OSError as error:
-            raise SimulationError(f"{name}: no node voltages: {error}") from error
-        cards = [f"{card} " + line[len(".ic "):] for line in lines if line.startswith(".ic ")]
-        if not cards:
-            raise SimulationError(f"{name}: no node voltages were written")
-        path = self.folder / f"{name}{card.replace('.', '_')}.sp"
-        path.write_text("\n".join(cards) + "\n")
-        return path
-
     def _keep_seed(self, name):
         """Seed the next reading with every node voltage at the end of this one.
 
         The channel's operating point can fail from the fixed seeds at some codes and
         corners, and a neighbouring solution often brings Newton home.
         """
-        self.seed = self._node_file(name, ".nodeset")
+        try:
+            lines = (self.folder / f"{name}_nodes.txt").read_text().splitlines()
+        except OSError as error:
+            raise SimulationError(f"{name}: no node voltages: {error}") from error
+        cards = [".nodeset " + line[len(".ic "):] for line in lines if line.startswith(".ic ")]
+        if not cards:
+            raise SimulationError(f"{name}: no node voltages were written")
+        self.seed = self.folder / f"{name}_nodeset.sp"
+        self.seed.write_text("\n".join(cards) + "\n")
         self.first_seed = self.first_seed or self.seed
 
     def _seed_choices(self):
