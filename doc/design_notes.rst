@@ -123,3 +123,14 @@ Benches
 - A relative ``wrdata`` path lands in the run folder, which the next run of the
   same bench empties first. Post-processing reads the tables from there, in the
   same run.
+- ``.noise`` failed with a misleading message while its input source had no
+  AC value, and saved nothing after a narrowed ``save`` list. The noise bench
+  gives the test source ``ac 1`` and runs the noise analyses before it narrows
+  the saved vectors.
+- A transient's operating point takes each source's DC value, not its PWL value
+  at zero time. The startup bench therefore starts with ``uic`` from zero.
+- signoff gives a deck only the listed cells that it instantiates, so the
+  stability bench found no ``preamp``. The inner subcircuits that the loop
+  probes use are named in the configuration with the file that holds them.
+- Two bias devices once shared a name and ngspice refused the deck. They were
+  renamed.
