@@ -198,6 +198,31 @@ def stability_bench(folder):
     _print("phase_margin_deg", measure.smallest(margins))
 
 
+OP_PAIRS = (
+    ("out", "v(out)", "v(out_ref)"),
+    ("out1", "v(out1)", "v(xref.xcore.out1)"),
+    ("out2", "v(out2)", "v(xref.xcore.out2)"),
+    ("sum1", "v(sum1)", "v(xref.sum1)"),
+    ("v1", "v(v1)", "v(xref.xshaper.v1)"),
+    ("v2", "v(v2)", "v(xref.xshaper.v2)"),
+    ("v3", "v(v3)", "v(xref.v3)"),
+    ("vg1", "v(vg1)", "v(xref.vg1)"),
+    ("vg2", "v(vg2)", "v(xref.vg2)"),
+)
+
+
+def stability_op_bench(folder):
+    """The probed loop rig must rest where cells/channel.sp rests."""
+    columns = [column for _, rig, channel in OP_PAIRS for column in (rig, channel)]
+    table = measure.read_table(folder / "op_nodes.dat", columns)
+    differences = {node: float(np.real(table[rig][0]) - np.real(table[channel][0]))
+                   for node, rig, channel in OP_PAIRS}
+    _check_level(float(np.real(table["v(out_ref)"][0])))
+    for node, difference in differences.items():
+        _print(f"{node}_difference_mv", difference * 1e3)
+    _print("op_difference_mv", measure.largest(abs(value) for value in differences.values()) * 1e3)
+
+
 BENCHES = {
     "pulse": pulse_bench,
     "leakage": leakage_bench,
@@ -207,6 +232,7 @@ BENCHES = {
     "power": power_bench,
     "startup": startup_bench,
     "stability": stability_bench,
+    "stability_op": stability_op_bench,
 }
 
 

@@ -23,6 +23,7 @@ STEP_START = 2e-6
 STEP_MID = STEP_START + 5e-9   # middle of the 10 ns test edge
 TEST_CAPACITANCE = 50e-15
 CONDITION_TOLERANCE = 0.05     # C and V: simulated against intended conditions
+PIN_RESISTANCE = 1e3           # rgainN and rbaseN of the fixture
 
 DECK = """trim reading {name}
 .include {header}
@@ -40,6 +41,31 @@ set wr_vecnames
 save out therm vdd i(vtest)
 tran {step} {stop} 0 10n
 wrdata {name}_tran.dat v(out) i(vtest) v(therm) v(vdd)
+wrnodev {name}_nodes.txt
+quit 0
+.endc
+.end
+"""
+
+# A reading at new codes starts from the operating point of the last reading,
+# carried over in a DC sweep. At vhold = 1 a current into each changed pin holds
+# it at its old level through the fixture's pin resistor, and at vhold = 0 every
+# pin sits at its new level. From fixed seeds alone the operating point fell to
+# the transient fallback at slow_cold for many codes.
+STEP = """code step {name}
+.include {header}
+.include {netlist}
+.include {root}/cells/shaper.sp
+.include {root}/cells/channel.sp
+.temp {temp}
+.param vsup={vsup} vstart={vsup} ileak=1n gcode={gain_code} bcode={baseline_code}
+.include {root}/benches/fixture.sp
+.include {seed}
+vtest tsrc 0 1.5
+vhold hold 0 1
+{holds}
+.control
+dc vhold 1 0 -0.05
 wrnodev {name}_nodes.txt
 quit 0
 .endc
@@ -66,10 +92,26 @@ save out therm vdd i(vtest)
 option method=gear reltol=1e-5 trtol=1
 tran 10u {power_up_stop} 0 10u uic
 wrdata {name}_tran.dat v(out) i(vtest) v(therm) v(vdd)
+wrnodev {name}_nodes.txt
 quit 0
 .endc
 .end
 """
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def hold_sources(old_codes, new_codes, vdd):
+    """Current sources that hold each pin whose bit changes at its old level while vhold = 1."""
+    lines = []
+    for pin, old, new in zip(("gain", "base"), old_codes, new_codes):
+        for bit, (was, now) in enumerate(zip(code_bits(old), code_bits(new))):
+            if was != now:
+                current = (was - now) * vdd / PIN_RESISTANCE
+                lines.append(f"ghold_{pin}{bit} 0 {pin}{bit} hold 0 {current:.6e}")
+    return "\n".join(lines)
 
 
 class Channel:
@@ -80,8 +122,7 @@ class Channel:
         self.header = header
         self.netlist = netlist
         self.count = 0
-        self.seed = None
-        self.first_seed = None
+        self.last = None
 
     def simulate(self, gain_code, baseline_code, temp, vdd, with_pulse):
         self.count += 1
@@ -93,18 +134,20 @@ class Channel:
             low=1.5 - STEP_VOLTS if with_pulse else 1.5,
             step="2n" if with_pulse else "10n", stop="11u" if with_pulse else "2u")
         step_mid = STEP_MID
-        for attempt, seed in enumerate(self._seed_choices() + ["power-up"]):
-            if seed == "power-up":
-                step_mid = POWER_UP_STEP + (STEP_MID - STEP_START)
-                stop = POWER_UP_STEP + (9e-6 if with_pulse else 1e-6)
-                deck = POWER_UP.format(power_up_stop=f"{stop:.6e}", **settings)
-            else:
-                seeds = f".include {ROOT}/benches/seeds.sp\n"
-                if seed:
-                    seeds += f".include {seed}\n"
-                deck = DECK.format(seed=seeds, **settings)
+        for attempt, start in enumerate(self._starts(gain_code, baseline_code, temp, vdd)):
+            label = name if attempt == 0 else f"{name}_retry{attempt}"
+            seeds = f".include {ROOT}/benches/seeds.sp\n"
             try:
-                run(deck, self.folder, name if attempt == 0 else f"{name}_retry{attempt}")
+                if start == "power-up":
+                    step_mid = POWER_UP_STEP + (STEP_MID - STEP_START)
+                    stop = POWER_UP_STEP + (9e-6 if with_pulse else 1e-6)
+                    deck = POWER_UP.format(power_up_stop=f"{stop:.6e}", **settings)
+                elif start == "step":
+                    seeds += f".include {self._step(label, gain_code, baseline_code, temp, vdd)}\n"
+                    deck = DECK.format(seed=seeds, **settings)
+                else:
+                    deck = DECK.format(seed=seeds, **settings)
+                run(deck, self.folder, label)
                 break
             except SimulationError as error:
                 failures.append(str(error))
@@ -127,8 +170,8 @@ class Channel:
             rest = measure.value_at(time, out, step_mid - 1e-3)
         if abs(base - rest) > 1e-3:
             raise SimulationError(f"{name}: output not at rest before the test step")
-        if step_mid == STEP_MID:
-            self._keep_seed(name)
+        self.last = dict(codes=(gain_code, baseline_code), conditions=(temp, vdd),
+                         nodeset=self._nodeset(name))
         result = {"baseline": base, "temp": simulated_temp, "vdd": simulated_vdd, "time": time, "out": out}
         if with_pulse:
             _, peak_value = measure.peak(time, out, step_mid, step_mid + 4e-6)
@@ -137,12 +180,8 @@ class Channel:
             result.update(peak=peak_value, end=float(out[-1]), charge=charge)
         return result
 
-    def _keep_seed(self, name):
-        """Seed the next reading with every node voltage at the end of this one.
-
-        The channel's operating point can fail from the fixed seeds at some codes and
-        corners, and a neighbouring solution often brings Newton home.
-        """
+    def _nodeset(self, name):
+        """The node voltages at the end of a run, as .nodeset cards in a file."""
         try:
             lines = (self.folder / f"{name}_nodes.txt").read_text().splitlines()
         except OSError as error:
@@ -150,18 +189,28 @@ class Channel:
         cards = [".nodeset " + line[len(".ic "):] for line in lines if line.startswith(".ic ")]
         if not cards:
             raise SimulationError(f"{name}: no node voltages were written")
-        self.seed = self.folder / f"{name}_nodeset.sp"
-        self.seed.write_text("\n".join(cards) + "\n")
-        self.first_seed = self.first_seed or self.seed
+        path = self.folder / f"{name}_nodeset.sp"
+        path.write_text("\n".join(cards) + "\n")
+        return path
 
-    def _seed_choices(self):
-        """Seeds to try in turn: the last reading, the fixed seeds alone, the first reading."""
-        choices = [self.seed, None, self.first_seed]
-        unique = []
-        for choice in choices:
-            if choice not in unique:
-                unique.append(choice)
-        return unique
+    def _starts(self, gain_code, baseline_code, temp, vdd):
+        """Ways to start a reading, in turn: from the last reading, from the fixed seeds, from power-up."""
+        starts = ["seeds", "power-up"]
+        if self.last and self.last["conditions"] == (temp, vdd):
+            starts.insert(0, "step")
+        return starts
+
+    def _step(self, name, gain_code, baseline_code, temp, vdd):
+        """Carry the last operating point over to new codes; returns the nodeset file."""
+        if self.last["codes"] == (gain_code, baseline_code):
+            return self.last["nodeset"]
+        step_name = f"{name}_step"
+        run(STEP.format(name=step_name, header=self.header, netlist=self.netlist, root=ROOT,
+                        temp=temp, vsup=vdd, gain_code=gain_code, baseline_code=baseline_code,
+                        seed=self.last["nodeset"],
+                        holds=hold_sources(self.last["codes"], (gain_code, baseline_code), vdd)),
+            self.folder, step_name)
+        return self._nodeset(step_name)
 
     def reading(self, gain_code, baseline_code, temp=TRIM_TEMP, vdd=TRIM_VDD):
         shot = self.simulate(gain_code, baseline_code, temp, vdd, with_pulse=True)

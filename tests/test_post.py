@@ -75,3 +75,38 @@ def test_psrr_bench_picks_worst_in_both_orders(tmp_path, capsys):
         assert float(printed["psrr_db"]) == pytest.approx(26.02, abs=0.01)
         expected_1mhz = 40.0 if rising is False else 26.02
         assert float(printed["psrr_1mhz_db"]) == pytest.approx(expected_1mhz, abs=0.01)
+
+
+def write_op_nodes(path, rig, channel):
+    names, columns = [], []
+    for (_, rig_name, channel_name), rig_value, channel_value in zip(post.OP_PAIRS, rig, channel):
+        names += [rig_name, channel_name]
+        columns += [np.array([rig_value]), np.array([channel_value])]
+    write_table(path / "op_nodes.dat", names, columns)
+
+
+def test_stability_op_largest_difference(tmp_path, capsys):
+    channel = [0.3, 1.95, 0.9, 1.3, 1.175, 1.55, 0.3, 1.2, 1.8]
+    rig = list(channel)
+    rig[1] += 0.4e-3
+    rig[4] -= 2.5e-3
+    write_op_nodes(tmp_path, rig, channel)
+    assert post.main(["stability_op", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["op_difference_mv"]) == pytest.approx(2.5, abs=1e-3)
+    assert float(printed["v1_difference_mv"]) == pytest.approx(-2.5, abs=1e-3)
+    assert float(printed["out1_difference_mv"]) == pytest.approx(0.4, abs=1e-3)
+    write_op_nodes(tmp_path, channel, rig)
+    assert post.main(["stability_op", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["op_difference_mv"]) == pytest.approx(2.5, abs=1e-3)
+    assert float(printed["v1_difference_mv"]) == pytest.approx(2.5, abs=1e-3)
+
+
+def test_stability_op_missing_or_false_fails(tmp_path):
+    assert post.main(["stability_op", str(tmp_path)]) == 1
+    channel = [0.05, 1.95, 0.9, 1.3, 1.175, 1.55, 0.3, 1.2, 1.8]
+    write_op_nodes(tmp_path, channel, channel)
+    assert post.main(["stability_op", str(tmp_path)]) == 1
+    (tmp_path / "op_nodes.dat").write_text(" v(out) v(out_ref)\n 0.3 0.3\n")
+    assert post.main(["stability_op", str(tmp_path)]) == 1

@@ -54,15 +54,49 @@ def test_search_reads_each_code_once_and_nearest_wins():
         reads.append(code)
         return 10.0 * code
 
-    code, seen = trim.search_monotonic(read, 123.0)
+    code, seen = trim.search_predicted(read, 123.0, 16, 7.0)
     assert code == 12
     assert len(reads) == len(set(reads))
-    assert trim.search_monotonic(lambda c: 10.0 * c, 127.0)[0] == 13
+    assert {12, 13} <= set(reads)
+    assert trim.search_predicted(lambda c: 10.0 * c, 127.0, 16, 7.0)[0] == 13
+    assert trim.search_predicted(lambda c: 10.0 * c, 127.0, 2, 25.0)[0] == 13
 
 
 def test_search_beyond_range_picks_end_code():
-    assert trim.search_monotonic(lambda c: float(c), 100.0)[0] == 31
-    assert trim.search_monotonic(lambda c: float(c), -5.0)[0] == 0
+    assert trim.search_predicted(lambda c: float(c), 100.0, 16, 1.0)[0] == 31
+    assert trim.search_predicted(lambda c: float(c), -5.0, 16, 1.0)[0] == 0
+
+
+def test_search_confirms_with_the_neighbour():
+    reads = []
+
+    def read(code):
+        reads.append(code)
+        return 100.0 * (1 + 0.006 * (code - 16))
+
+    code, _ = trim.search_predicted(read, 103.1, 16, 0.6)
+    assert code == 21
+    assert reads[:2] == [16, 21]
+    assert 22 in reads and len(reads) == 3
+
+
+def test_search_with_wrong_nominal_step_still_brackets():
+    for nominal in (0.1, 3.0):
+        code, seen = trim.search_predicted(lambda c: 100.0 * (1 + 0.006 * (c - 16)), 96.5, 16, nominal)
+        assert code == 10
+        assert 10 in seen and 11 in seen
+
+
+def test_search_refuses_a_falling_reading():
+    with pytest.raises(TrimRefused):
+        trim.search_predicted(lambda c: -float(c), -20.0, 16, 1.0)
+
+
+def test_trim_takes_few_readings():
+    channel = FakeChannel(gain_error=0.03, baseline_offset=30.0)
+    result = trim.trim(channel.pulse, channel.baseline)
+    assert (result.gain_code, result.baseline_code) == (11, 10)
+    assert result.readings <= 6
 
 
 @pytest.mark.parametrize("reading", [
