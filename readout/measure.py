@@ -174,6 +174,43 @@ def smallest(values):
     return float(min(values))
 
 
+# LOOP DAMPING
+
+def step_overshoot_percent(time, value, step_time, settle_start, settle_stop, sign):
+    """Overshoot of a step response past its settled level, in percent of the step.
+
+    The level before the step is the mean over the last 100 ns before it. The settled
+    level is a straight line fitted over [settle_start, settle_stop] and extended back
+    to the extreme, so a slow droop after the step does not count as overshoot.
+    `sign` is +1 for a step up and -1 for a step down.
+    """
+    if sign not in (1, -1):
+        raise MeasurementError("sign must be 1 or -1")
+    time, value = _check_wave(time, value)
+    before = baseline(time, value, step_time - 100e-9, step_time)
+    mask = _window(time, settle_start, settle_stop)
+    slope, intercept = np.polyfit(time[mask], value[mask], 1)
+    extreme_time, extreme = peak(time, value, step_time, settle_start, sign)
+    settled = slope * extreme_time + intercept
+    step = settled - before
+    if sign * step <= 0:
+        raise MeasurementError("the response does not step the stated way")
+    return 100.0 * (extreme - settled) / step
+
+
+def equivalent_phase_margin(overshoot_percent):
+    """Phase margin of the second-order loop that gives this overshoot, in degrees.
+
+    No overshoot is read as critical damping, 76.3 degrees, which is a lower bound.
+    """
+    if overshoot_percent <= 0.01:
+        damping = 1.0
+    else:
+        decrement = math.log(overshoot_percent / 100.0)
+        damping = -decrement / math.sqrt(math.pi ** 2 + decrement ** 2)
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+
+
 # LINEARITY
 
 def line_fit(charges, amplitudes):

@@ -198,6 +198,25 @@ def stability_bench(folder):
     _print("phase_margin_deg", measure.smallest(margins))
 
 
+CORE_STEP_TIME = 1.0005e-6   # s, midpoint of the 1 ns test edge
+CORE_SETTLE = (0.2e-6, 0.5e-6)  # s after the step, where the level is fitted
+
+
+def core_step_bench(folder):
+    """Damping of the A1 and A2 loops inside the core, from the step of OUT1 (up) and OUT2 (down)."""
+    table = measure.read_table(folder / "core_step.dat", ["time", "v(xdut.xcore.out1)", "v(xdut.xcore.out2)"])
+    time = table["time"]
+    settle = (CORE_STEP_TIME + CORE_SETTLE[0], CORE_STEP_TIME + CORE_SETTLE[1])
+    margins = []
+    for loop, column, sign in (("a1", "v(xdut.xcore.out1)", 1), ("a2", "v(xdut.xcore.out2)", -1)):
+        overshoot = measure.step_overshoot_percent(time, table[column], CORE_STEP_TIME, *settle, sign)
+        margin = measure.equivalent_phase_margin(overshoot)
+        _print(f"{loop}_overshoot_pct", overshoot)
+        _print(f"{loop}_equivalent_pm_deg", margin)
+        margins.append(margin)
+    _print("loops_pm_deg", measure.smallest(margins))
+
+
 OP_PAIRS = (
     ("out", "v(out)", "v(out_ref)"),
     ("out1", "v(out1)", "v(xref.xcore.out1)"),
@@ -233,6 +252,7 @@ BENCHES = {
     "startup": startup_bench,
     "stability": stability_bench,
     "stability_op": stability_op_bench,
+    "core_step": core_step_bench,
 }
 
 

@@ -179,3 +179,28 @@ def test_read_table_missing(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 1 2\n")
     with pytest.raises(MeasurementError):
         measure.read_table(path, ["v(out)"])
+
+
+def second_order_step(time, start, damping, natural, height, droop=0.0):
+    t = np.clip(time - start, 0, None)
+    damped = natural * math.sqrt(1 - damping ** 2)
+    shape = 1 - np.exp(-damping * natural * t) * (np.cos(damped * t)
+                                                   + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * t))
+    return height * shape * (1 - droop * t / 1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_overshoot_known_damping(sign):
+    time = np.linspace(0, 1.6e-6, 16001)
+    value = 1.0 + sign * second_order_step(time, 1e-6, 0.5, 2 * math.pi * 20e6, 5e-3, droop=0.03)
+    overshoot = measure.step_overshoot_percent(time, value, 1e-6, 1.2e-6, 1.5e-6, sign)
+    assert overshoot == pytest.approx(16.30, abs=0.3)
+    with pytest.raises(measure.MeasurementError):
+        measure.step_overshoot_percent(time, value, 1e-6, 1.2e-6, 1.5e-6, -sign)
+
+
+def test_equivalent_phase_margin_known_answers():
+    assert measure.equivalent_phase_margin(16.30) == pytest.approx(51.8, abs=0.2)
+    assert measure.equivalent_phase_margin(4.6) == pytest.approx(65.2, abs=0.3)
+    assert measure.equivalent_phase_margin(0.0) == pytest.approx(76.3, abs=0.1)
+    assert measure.equivalent_phase_margin(30.0) < measure.equivalent_phase_margin(15.0)

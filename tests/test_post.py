@@ -110,3 +110,32 @@ def test_stability_op_missing_or_false_fails(tmp_path):
     assert post.main(["stability_op", str(tmp_path)]) == 1
     (tmp_path / "op_nodes.dat").write_text(" v(out) v(out_ref)\n 0.3 0.3\n")
     assert post.main(["stability_op", str(tmp_path)]) == 1
+
+
+def test_core_step_bench_smaller_margin_wins(tmp_path, capsys):
+    import math
+    time = np.linspace(0, 1.6e-6, 16001)
+
+    def response(damping, height):
+        t = np.clip(time - post.CORE_STEP_TIME, 0, None)
+        natural = 2 * math.pi * 15e6
+        damped = natural * math.sqrt(1 - damping ** 2)
+        return height * (1 - np.exp(-damping * natural * t) * (
+            np.cos(damped * t) + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * t)))
+
+    for first, second in ((0.5, 0.7), (0.7, 0.5)):
+        out1 = 1.95 + response(first, 5e-3)
+        out2 = 0.9 - response(second, 8e-3)
+        write_table(tmp_path / "core_step.dat", ["time", "v(xdut.xcore.out1)", "v(xdut.xcore.out2)"],
+                    [time, out1, out2])
+        assert post.main(["core_step", str(tmp_path)]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["loops_pm_deg"]) == pytest.approx(51.8, abs=0.5)
+
+
+def test_core_step_bench_missing_or_wrong_way_fails(tmp_path):
+    assert post.main(["core_step", str(tmp_path)]) == 1
+    time = np.linspace(0, 1.6e-6, 1601)
+    flat = np.full_like(time, 1.0)
+    write_table(tmp_path / "core_step.dat", ["time", "v(xdut.xcore.out1)", "v(xdut.xcore.out2)"], [time, flat, flat])
+    assert post.main(["core_step", str(tmp_path)]) == 1

@@ -1,0 +1,61 @@
+import pytest
+
+from readout import extracted
+from readout.measure import MeasurementError
+
+CASE = "tests/cases/extracted_core.spice"
+UNIT_P = 1.5e-3 * 8.11e-6 ** 2 + 2 * 40e-18 * 2 * 8.11e-6
+UNIT_N = 1.5e-3 * 19.95e-6 ** 2 + 2 * 40e-18 * 2 * 19.95e-6
+
+
+def read_case():
+    with open(CASE) as handle:
+        return extracted.capacitors(handle.read())
+
+
+def test_values_with_suffixes():
+    assert extracted.value("4.1f") == pytest.approx(4.1e-15)
+    assert extracted.value("8.11u") == pytest.approx(8.11e-6)
+    assert extracted.value("1.3e-17") == pytest.approx(1.3e-17)
+    with pytest.raises(MeasurementError):
+        extracted.value("abc")
+
+
+def test_between_sums_both_orders():
+    found = read_case()
+    total, devices = extracted.between(found, "vdd", "in")
+    assert total == pytest.approx(0.033e-15)
+    assert devices == 0
+    assert extracted.between(found, "in", "out1")[0] == pytest.approx(UNIT_P + 0.5e-15)
+
+
+def test_balance_known_answer_and_sign():
+    found = read_case()
+    balance = extracted.balance_percent(found, ("out1", "in"), ("out1", "in2"), 2)
+    expected = 100 * ((UNIT_P + 0.5e-15) / ((2 * UNIT_P + 0.8e-15) / 2) - 1)
+    assert balance == pytest.approx(expected, rel=1e-9)
+    assert balance > 0
+    assert extracted.balance_percent(found, ("in2", "out2"), ("out2", "sum1"), 1) == pytest.approx(
+        100 * ((UNIT_N + 1.0e-15) / (UNIT_N + 0.6e-15) - 1))
+
+
+def test_balance_refuses_wrong_unit_count():
+    with pytest.raises(MeasurementError):
+        extracted.balance_percent(read_case(), ("out1", "in"), ("out1", "in2"), 10)
+
+
+def test_main_prints_figures(capsys):
+    assert extracted.main([CASE]) == 1  # the case has two PMOS and one NMOS replica unit
+    captured = capsys.readouterr()
+    assert "in_vdd_ff = 0.0330" in captured.out
+    assert "expected 1 and 10" in captured.err
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    assert extracted.main([str(tmp_path / "none.spice")]) == 1
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt core in vdd\nC0 in vdd four\n.ends\n")
+    assert extracted.main([str(garbled)]) == 1
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt preamp in vdd\nC0 in vdd 1f\n.ends\n")
+    assert extracted.main([str(other)]) == 1
