@@ -1,5 +1,6 @@
 """Draws the preamp and reset core of cells/core.sp into build/layout/core.gds."""
 
+import math
 import os
 import re
 import sys
@@ -71,13 +72,22 @@ class Drawing:
         self.layout.technology_name = "sg13g2"
         self.layers = {name: self.layout.layer(*spec) for name, spec in LAYER.items()}
         self.labels = {name: self.layout.layer(*spec) for name, spec in LABEL.items()}
+        self.variants = {}
+        self.units = {}
 
     def pcell(self, name, **params):
         """One variant of a kit PCell (parameters as strings, such as '2u')."""
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"the kit has no PCell {name}")
-        return cell
+        key = (name, *sorted(params.items()))
+        if key not in self.variants:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"the kit has no PCell {name}")
+            self.variants[key] = cell
+        return self.variants[key]
+
+    def extent(self, cell, layer):
+        """Bounding box of one layer of a cell, in microns."""
+        return db.Region(cell.begin_shapes_rec(self.layers[layer])).bbox().to_dtype(self.layout.dbu)
 
     def place(self, parent, child, x, y, rotation=0, mirror=False):
         transform = db.DCplxTrans(1.0, rotation, mirror, x, y)
@@ -85,6 +95,9 @@ class Drawing:
 
     def rect(self, cell, layer, x1, y1, x2, y2):
         cell.shapes(self.layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, cell, layer, x, y, size):
+        self.rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, cell, layer, x, y, text):
         cell.shapes(self.labels[layer]).insert(db.DText(text, x, y))
@@ -99,6 +112,152 @@ def draw_stage2(drawing, circuits):
     raise NotImplementedError
 
 
+# RESET UNITS
+# A unit stands with its cap at the bottom and its series devices above it, each
+# device turned upright. The chain starts and ends at the foot of the devices, so
+# both terminals reach the cap across a short zone between cap and devices.
+GAP = 1.0  # between device actives, and from the tie strip to the first device
+TIE = 0.5  # width of the tie strip beside the first device
+
+
+def chain(circuit):
+    """The series devices of a reset unit, from port top to port bottom, and its cap."""
+    devices = circuit["devices"]
+    cap = next(device for device in devices.values() if device["model"] == "cap_cmim")
+    top, bottom = circuit["ports"][:2]
+    mos = [device for device in devices.values() if device["model"] != "cap_cmim"]
+    order, node = [], top
+    while mos:
+        device = next(one for one in mos if node in (one["nets"][0], one["nets"][2]))
+        mos.remove(device)
+        order.append(device)
+        drain, _, source, _ = device["nets"]
+        node = source if node == drain else drain
+    if node != bottom or len(order) % 2:
+        raise ValueError("a reset unit must be an even series chain from top to bottom")
+    return order, cap
+
+
+def unit_name(subckt, dummy):
+    return subckt + ("_dummy" if dummy else "_unit")
+
+
+def draw_reset_unit(drawing, circuits, subckt, dummy=False):
+    """One reset unit as a cell, and the places the row wires to.
+
+    A dummy unit is drawn alike, with every device terminal and both cap plates
+    tied to its top net, so that LVS drops it.
+    """
+    name = unit_name(subckt, dummy)
+    if drawing.layout.has_cell(name):
+        return drawing.units[name]
+    order, cap = chain(circuits[subckt])
+    pmos = order[0]["model"].endswith("pmos")
+    width = microns(order[0]["params"]["w"])
+    length = microns(order[0]["params"]["l"])
+    cap_w, cap_l = microns(cap["params"]["w"]), microns(cap["params"]["l"])
+    cell = drawing.layout.create_cell(name)
+
+    # floor plan of the unit
+    tie_x = 1.0
+    first_x = tie_x + TIE + GAP
+    pitch = width + GAP
+    active_x = [first_x + index * pitch for index in range(len(order))]
+    right = active_x[-1] + width
+    span = max(right + 1.0, cap_w + 2.4)
+    span = math.ceil(span * 10) / 10
+    cap_x = round((span - cap_w) / 2, 3)
+    plate_top = cap_l + 1.2
+    pad_y = cap_l + 2.4
+    foot = cap_l + 3.9
+    device = drawing.pcell("pmosHV" if pmos else "nmosHV", w=f"{width:g}u", l=f"{length:g}u", ng="1")
+    extent = drawing.extent(device, "Activ").width()  # along the channel once upright
+    head = foot + extent
+    gate_y = foot + extent / 2
+
+    # cap, bottom plate on Metal5 from 0 to plate_top
+    drawing.place(cell, drawing.pcell("cmim", w=f"{cap_w:g}u", l=f"{cap_l:g}u"), cap_x, 0.6)
+
+    # devices
+    for x in active_x:
+        drawing.place(cell, device, x + width, foot, rotation=90)
+    for index in range(len(order) - 1):
+        at_head = index % 2 == 0
+        y = head - 0.27 if at_head else foot + 0.03
+        drawing.rect(cell, "Metal1", active_x[index], y, active_x[index + 1] + width, y + 0.24)
+        drawing.rect(cell, "GatPoly", active_x[index] + width + 0.1, gate_y - 0.25, active_x[index + 1] - 0.1, gate_y + 0.25)
+    middle = (len(order) - 2) // 2
+    contact_x = (active_x[middle] + width + active_x[middle + 1]) / 2
+    drawing.square(cell, "Cont", contact_x, gate_y, 0.16)
+    drawing.square(cell, "Metal1", contact_x, gate_y, 0.42)
+    if not dummy:
+        drawing.square(cell, "Via1", contact_x, gate_y, 0.19)
+    drawing.rect(cell, "Metal2", 0, gate_y - 0.25, span, gate_y + 0.25)
+
+    # implants and wells over the whole unit, so that units abut into one row
+    drawing.rect(cell, "ThickGateOx", 0, foot - 1.0, span, head + 1.0)
+    if pmos:
+        drawing.rect(cell, "NWell", 0, foot - 1.0, span, head + 1.0)
+        drawing.rect(cell, "pSD", active_x[0] - 0.4, foot - 0.3, right + 0.4, head + 0.3)
+    else:
+        drawing.rect(cell, "pSD", tie_x - 0.1, foot - 0.1, tie_x + TIE + 0.1, head + 0.1)
+
+    # tie strip: the n-well on top for PMOS, the substrate on vss for NMOS
+    drawing.rect(cell, "Activ", tie_x, foot, tie_x + TIE, head)
+    drawing.rect(cell, "Metal1", tie_x, foot, tie_x + TIE, head)
+    y = foot + 0.2
+    while y + 0.2 < head:
+        drawing.square(cell, "Cont", tie_x + TIE / 2, y, 0.16)
+        y += 1.0
+    if pmos:
+        drawing.rect(cell, "Metal1", tie_x, foot + 0.03, active_x[0] + width, foot + 0.27)
+    else:
+        drawing.rect(cell, "Metal1", 0, head + 0.5, span, head + 1.5)
+        drawing.rect(cell, "Metal1", tie_x, head - 0.5, tie_x + TIE, head + 0.5)
+
+    # top net: cap top plate up to a pad, then down to the first device
+    top_x = active_x[0] + width / 2
+    drawing.rect(cell, "TopMetal1", top_x - 0.82, cap_l, top_x + 0.82, pad_y)
+    drawing.place(cell, drawing.pcell("via_stack", b_layer="Metal1", t_layer="TopMetal1"), top_x, pad_y)
+    drawing.rect(cell, "Metal1", top_x - 0.35, pad_y - 0.31, top_x + 0.35, foot + 0.27)
+
+    # bottom net: a tab on the bottom plate, then up to the last device
+    bottom_x = active_x[-1] + width / 2
+    drawing.rect(cell, "Metal5", bottom_x - 0.5, plate_top - 0.5, bottom_x + 0.5, plate_top + 1.0)
+    drawing.place(cell, drawing.pcell("via_stack", b_layer="Metal1", t_layer="Metal5"), bottom_x, plate_top + 0.6)
+    drawing.rect(cell, "Metal1", bottom_x - 0.35, plate_top + 0.29, bottom_x + 0.35, foot + 0.27)
+
+    if dummy:
+        for index in range(len(order) - 1):
+            drawing.rect(cell, "Metal1", active_x[index] + width + 0.25, foot + 0.03, active_x[index + 1] - 0.25, head - 0.03)
+        drawing.rect(cell, "Metal1", active_x[0], foot + 0.03, right, foot + 0.27)
+        drawing.rect(cell, "Metal1", active_x[0], head - 0.27, right, head - 0.03)
+
+    places = {
+        "span": span, "height": head + (1.5 if not pmos else 1.0), "pmos": pmos,
+        "top": ("TopMetal1", db.DBox(top_x - 0.82, pad_y - 0.82, top_x + 0.82, pad_y + 0.82)),
+        "bottom": ("Metal5", db.DBox(cap_x - 0.6, 0, cap_x + cap_w + 0.6, plate_top)),
+        "top_plate": ("TopMetal1", db.DBox(cap_x + 0.275, 0.875, cap_x + cap_w - 0.275, cap_l + 0.325)),
+        "gate": ("Metal2", db.DBox(0, gate_y - 0.25, span, gate_y + 0.25)),
+        "vss": None if pmos else ("Metal1", db.DBox(0, head + 0.5, span, head + 1.5)),
+    }
+    drawing.units[name] = (cell, places)
+    return cell, places
+
+
+def draw_unit_alone(drawing, circuits, subckt):
+    """A reset unit with its ports labelled, for checking it on its own."""
+    unit, places = draw_reset_unit(drawing, circuits, subckt)
+    cell = drawing.layout.create_cell(subckt + "_alone")
+    drawing.place(cell, unit, 0, 0)
+    for port in ("top", "bottom", "gate", "vss"):
+        if places.get(port):
+            layer, box = places[port]
+            drawing.label(cell, layer, box.center().x, box.center().y, port)
+    return cell
+
+
+# CORE
 def draw_core(drawing, circuits):
     raise NotImplementedError
 
@@ -106,8 +265,16 @@ def draw_core(drawing, circuits):
 def main():
     drawing = Drawing()
     circuits = read_netlist()
-    draw_core(drawing, circuits)
-    out = ROOT / "build" / "layout" / "core.gds"
+    name = sys.argv[1] if len(sys.argv) > 1 else "core"
+    if name in ("reset_p", "reset_n"):
+        top = draw_unit_alone(drawing, circuits, name)
+    elif name == "preamp":
+        top = draw_preamp(drawing, circuits)[0]
+    elif name == "stage2":
+        top = draw_stage2(drawing, circuits)[0]
+    else:
+        top = draw_core(drawing, circuits)
+    out = ROOT / "build" / "layout" / f"{top.name}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(out))
 
