@@ -138,19 +138,30 @@ def chain(circuit):
     return order, cap
 
 
-def unit_name(subckt, dummy):
-    return subckt + ("_dummy" if dummy else "_unit")
+STUB = 2.5  # the unit's own wire below its cap, on the plate that differs along the row
 
 
-def draw_reset_unit(drawing, circuits, subckt, dummy=False):
+def frame(circuits, subckts):
+    """Heights shared by every unit of a row: cap room and gate bus height."""
+    rooms, offsets = [], []
+    for subckt in subckts:
+        order, cap = chain(circuits[subckt])
+        rooms.append(microns(cap["params"]["l"]))
+        offsets.append((microns(order[0]["params"]["l"]) + 0.68) / 2)
+    return {"cap_room": max(rooms), "gate": min(offsets)}
+
+
+def draw_reset_unit(drawing, circuits, subckt, dummy=False, shared=None, stub="bottom"):
     """One reset unit as a cell, and the places the row wires to.
 
     A dummy unit is drawn alike, with every device terminal and both cap plates
-    tied to its top net, so that LVS drops it.
+    tied to its top net, so that LVS drops it. The plate named by stub gets a
+    short wire below the cap, the same in every unit of a row.
     """
-    name = unit_name(subckt, dummy)
-    if drawing.layout.has_cell(name):
+    name = subckt + ("_dummy" if dummy else "_unit")
+    if name in drawing.units:
         return drawing.units[name]
+    shared = shared or frame(circuits, [subckt])
     order, cap = chain(circuits[subckt])
     pmos = order[0]["model"].endswith("pmos")
     width = microns(order[0]["params"]["w"])
@@ -168,12 +179,12 @@ def draw_reset_unit(drawing, circuits, subckt, dummy=False):
     span = math.ceil(span * 10) / 10
     cap_x = round((span - cap_w) / 2, 3)
     plate_top = cap_l + 1.2
-    pad_y = cap_l + 2.4
-    foot = cap_l + 3.9
+    pad_y = shared["cap_room"] + 3.0
+    foot = shared["cap_room"] + 4.5
     device = drawing.pcell("pmosHV" if pmos else "nmosHV", w=f"{width:g}u", l=f"{length:g}u", ng="1")
     extent = drawing.extent(device, "Activ").width()  # along the channel once upright
     head = foot + extent
-    gate_y = foot + extent / 2
+    gate_y = foot + shared["gate"]
 
     # cap, bottom plate on Metal5 from 0 to plate_top
     drawing.place(cell, drawing.pcell("cmim", w=f"{cap_w:g}u", l=f"{cap_l:g}u"), cap_x, 0.6)
@@ -227,6 +238,13 @@ def draw_reset_unit(drawing, circuits, subckt, dummy=False):
     drawing.place(cell, drawing.pcell("via_stack", b_layer="Metal1", t_layer="Metal5"), bottom_x, plate_top + 0.6)
     drawing.rect(cell, "Metal1", bottom_x - 0.35, plate_top + 0.29, bottom_x + 0.35, foot + 0.27)
 
+    # own wire below the cap
+    middle_x = span / 2
+    if stub == "bottom":
+        drawing.rect(cell, "Metal5", middle_x - 0.5, -STUB, middle_x + 0.5, 0.1)
+    else:
+        drawing.rect(cell, "TopMetal1", middle_x - 0.82, -STUB, middle_x + 0.82, 2.0)
+
     if dummy:
         for index in range(len(order) - 1):
             drawing.rect(cell, "Metal1", active_x[index] + width + 0.25, foot + 0.03, active_x[index + 1] - 0.25, head - 0.03)
@@ -234,7 +252,10 @@ def draw_reset_unit(drawing, circuits, subckt, dummy=False):
         drawing.rect(cell, "Metal1", active_x[0], head - 0.27, right, head - 0.03)
 
     places = {
-        "span": span, "height": head + (1.5 if not pmos else 1.0), "pmos": pmos,
+        "span": span, "height": head + (1.5 if not pmos else 1.0), "pmos": pmos, "stub": stub,
+        "stub_end": ("Metal5" if stub == "bottom" else "TopMetal1",
+                     db.DBox(middle_x - (0.5 if stub == "bottom" else 0.82), -STUB,
+                             middle_x + (0.5 if stub == "bottom" else 0.82), -STUB + 1.0)),
         "top": ("TopMetal1", db.DBox(top_x - 0.82, pad_y - 0.82, top_x + 0.82, pad_y + 0.82)),
         "bottom": ("Metal5", db.DBox(cap_x - 0.6, 0, cap_x + cap_w + 0.6, plate_top)),
         "top_plate": ("TopMetal1", db.DBox(cap_x + 0.275, 0.875, cap_x + cap_w - 0.275, cap_l + 0.325)),
@@ -257,6 +278,154 @@ def draw_unit_alone(drawing, circuits, subckt):
     return cell
 
 
+# RESET ROWS
+def draw_reset_row(drawing, circuits, feedback, replicas, name):
+    """Feedback unit in the middle of its replica units, a dummy unit at each end.
+
+    The net that every unit of the row shares is bussed across the row; the
+    other plate leaves each unit through the same stub below its cap.
+    """
+    devices = circuits["core"]["devices"]
+    members = [feedback, *replicas]
+    subckts = [devices[member]["model"] for member in members]
+    shared = frame(circuits, subckts)
+    common_top = len({devices[member]["nets"][0] for member in members}) == 1
+    stub = "bottom" if common_top else "top"
+    half = len(replicas) // 2
+    sequence = [None, *replicas[:half], feedback, *replicas[half:], None]
+
+    cell = drawing.layout.create_cell(name)
+    x, units, plate_tops = 0.0, [], []
+    for member in sequence:
+        subckt = devices[member]["model"] if member else devices[feedback]["model"]
+        unit, places = draw_reset_unit(drawing, circuits, subckt, dummy=member is None, shared=shared, stub=stub)
+        drawing.place(cell, unit, x, 0)
+        end_layer, end = places["stub_end"]
+        units.append({"member": member, "x": x, "stub": (end_layer, end.moved(db.DVector(x, 0)))})
+        plate_tops.append(places["bottom"][1].top)
+        x += places["span"]
+    width = x
+
+    # shared net
+    if common_top:
+        pad = places["top"][1]
+        bus = ("TopMetal1", db.DBox(0, pad.bottom, width, pad.top))
+    else:
+        bus = ("Metal5", db.DBox(0, min(plate_tops) - 1.5, width, min(plate_tops)))
+    drawing.rect(cell, bus[0], bus[1].left, bus[1].bottom, bus[1].right, bus[1].top)
+
+    gate = places["gate"][1]
+    rail = places["vss"]
+    return cell, {
+        "width": width, "height": max(places["height"], 0), "units": units, "shared": bus,
+        "gate": ("Metal2", db.DBox(0, gate.bottom, width, gate.top)),
+        "vss": rail and ("Metal1", db.DBox(0, rail[1].bottom, width, rail[1].top)),
+        "stub_layer": units[0]["stub"][0],
+    }
+
+
+# ROWS AND CHANNEL
+# Both rows stand on y = 0 with their caps down. Below them runs a channel:
+# track A (in2 under the PMOS row, sum1 under the NMOS row) where the replica
+# stubs end, then track B with the vss shield rail under the PMOS row and in2
+# under the NMOS row. The two feedback stubs go on down: IN to Ct and the
+# preamp, in2 to track B.
+TRACK_A = -2.0
+TRACK_B = -5.0
+ROW_GAP = 6.0
+
+
+def replicas_of(circuits, feedback, pmos):
+    devices = circuits["core"]["devices"]
+    kind = devices[feedback]["model"]
+    prefix = "xrp" if pmos else "xrn"
+    return sorted((name for name in devices if name.startswith(prefix)), key=lambda name: int(name[len(prefix):]))
+
+
+def via(drawing, cell, bottom, top, x, y):
+    drawing.place(cell, drawing.pcell("via_stack", b_layer=bottom, t_layer=top), x, y)
+
+
+def draw_reset_rows(drawing, circuits, cell):
+    """Both reset rows and their channel in cell, with the places the core wires to."""
+    prow, pplaces = draw_reset_row(drawing, circuits, "xfb1", replicas_of(circuits, "xfb1", True), "reset_p_row")
+    nrow, nplaces = draw_reset_row(drawing, circuits, "xfb2", replicas_of(circuits, "xfb2", False), "reset_n_row")
+    nx = pplaces["width"] + ROW_GAP
+    drawing.place(cell, prow, 0, 0)
+    drawing.place(cell, nrow, nx, 0)
+    pstubs = {unit["member"]: unit["stub"][1] for unit in pplaces["units"]}
+    nstubs = {unit["member"]: unit["stub"][1].moved(db.DVector(nx, 0)) for unit in nplaces["units"]}
+    jog = pplaces["width"] + ROW_GAP / 2
+
+    # track A under the PMOS row: in2 from every replica stub
+    xs = [box.center().x for member, box in pstubs.items() if member and member != "xfb1"]
+    for x in xs:
+        via(drawing, cell, "Metal3", "Metal5", x, TRACK_A)
+    drawing.rect(cell, "Metal3", min(xs) - 0.5, TRACK_A - 0.5, jog + 0.5, TRACK_A + 0.5)
+    drawing.rect(cell, "Metal3", jog - 0.5, TRACK_B - 0.5, jog + 0.5, TRACK_A + 0.5)
+
+    # IN crosses track A over a vss patch, then runs down past the shield rail
+    feed = pstubs["xfb1"].center().x
+    drawing.rect(cell, "Metal4", feed - 1.5, TRACK_B - 0.5, feed + 1.5, TRACK_A + 1.2)
+    drawing.rect(cell, "Metal4", 0, TRACK_B - 0.5, jog - 1.5, TRACK_B + 0.5)
+    in_bottom = TRACK_B - 1.5
+    drawing.rect(cell, "Metal5", feed - 0.5, in_bottom, feed + 0.5, -STUB + 0.1)
+
+    # track A under the NMOS row: sum1 from every replica stub
+    xs = [box.center().x for member, box in nstubs.items() if member and member != "xfb2"]
+    for x in xs:
+        via(drawing, cell, "Metal3", "TopMetal1", x, TRACK_A)
+    sum1_right = nx + nplaces["width"] + 2.0
+    drawing.rect(cell, "Metal3", min(xs) - 0.5, TRACK_A - 0.5, sum1_right, TRACK_A + 0.5)
+
+    # track B under the NMOS row: in2 to the M2 feedback stub
+    back = nstubs["xfb2"].center().x
+    drawing.rect(cell, "TopMetal1", back - 0.82, TRACK_B - 0.82, back + 0.82, -STUB + 0.1)
+    via(drawing, cell, "Metal3", "TopMetal1", back, TRACK_B)
+    drawing.rect(cell, "Metal3", jog - 0.5, TRACK_B - 0.5, back + 0.5, TRACK_B + 0.5)
+
+    pgate, ngate = pplaces["gate"][1], nplaces["gate"][1].moved(db.DVector(nx, 0))
+    nshared = nplaces["shared"][1].moved(db.DVector(nx, 0))
+    return {
+        "in": ("Metal5", db.DBox(feed - 0.5, in_bottom, feed + 0.5, in_bottom + 1.0)),
+        "in2": ("Metal3", db.DBox(jog - 0.5, TRACK_B - 0.5, jog + 0.5, TRACK_A + 0.5)),
+        "out1": pplaces["shared"],
+        "out2": ("Metal5", nshared),
+        "sum1": ("Metal3", db.DBox(sum1_right - 1.0, TRACK_A - 0.5, sum1_right, TRACK_A + 0.5)),
+        "vg1": ("Metal2", pgate),
+        "vg2": ("Metal2", ngate),
+        "vss": ("Metal1", nplaces["vss"][1].moved(db.DVector(nx, 0))),
+        "shield": ("Metal4", db.DBox(0, TRACK_B - 0.5, jog - 1.5, TRACK_B + 0.5)),
+        "width": nx + nplaces["width"], "height": max(pplaces["height"], nplaces["height"]),
+    }
+
+
+def draw_ct(drawing, circuits, cell, places):
+    """Ct hangs on the IN stub, its top plate led out to the left on TopMetal1."""
+    ct = circuits["core"]["devices"]["xct"]
+    width, length = microns(ct["params"]["w"]), microns(ct["params"]["l"])
+    feed = places["in"][1].center().x
+    x = feed - 0.5 - width - 0.6
+    y = TRACK_B - 1.5 - length - 0.6
+    drawing.place(cell, drawing.pcell("cmim", w=f"{width:g}u", l=f"{length:g}u"), x, y)
+    drawing.rect(cell, "Metal5", feed - 0.5, y - 0.6, feed + 0.5, TRACK_B - 1.0)
+    middle = y + length / 2
+    drawing.rect(cell, "TopMetal1", -4.0, middle - 0.82, x + 1.0, middle + 0.82)
+    places["in"] = ("Metal5", db.DBox(feed - 0.5, y - 0.6, feed + 0.5, y + 0.4))
+    places["test"] = ("TopMetal1", db.DBox(-4.0, middle - 0.82, -2.36, middle + 0.82))
+
+
+def draw_rows_alone(drawing, circuits):
+    """Rows, channel and Ct with their nets labelled, for checking without the amplifiers."""
+    cell = drawing.layout.create_cell("rows")
+    places = draw_reset_rows(drawing, circuits, cell)
+    draw_ct(drawing, circuits, cell, places)
+    for port in ("in", "in2", "out1", "out2", "sum1", "vg1", "vg2", "vss", "test"):
+        layer, box = places[port]
+        drawing.label(cell, layer, box.center().x, box.center().y, port)
+    return cell
+
+
 # CORE
 def draw_core(drawing, circuits):
     raise NotImplementedError
@@ -266,7 +435,9 @@ def main():
     drawing = Drawing()
     circuits = read_netlist()
     name = sys.argv[1] if len(sys.argv) > 1 else "core"
-    if name in ("reset_p", "reset_n"):
+    if name == "rows":
+        top = draw_rows_alone(drawing, circuits)
+    elif name in ("reset_p", "reset_n"):
         top = draw_unit_alone(drawing, circuits, name)
     elif name == "preamp":
         top = draw_preamp(drawing, circuits)[0]
