@@ -155,8 +155,8 @@ def draw_reset_unit(drawing, circuits, subckt, dummy=False, shared=None, stub="b
     """One reset unit as a cell, and the places the row wires to.
 
     A dummy unit is drawn alike, with every device terminal and both cap plates
-    tied to its top net, so that LVS drops it. The plate named by stub gets a
-    short wire below the cap, the same in every unit of a row.
+    tied together, so that LVS drops it. The row ties that net to its shared net or to vss. The plate
+    named by stub gets a short wire below the cap, the same in every unit.
     """
     name = subckt + ("_dummy" if dummy else "_unit")
     if name in drawing.units:
@@ -220,9 +220,9 @@ def draw_reset_unit(drawing, circuits, subckt, dummy=False, shared=None, stub="b
     while y + 0.2 < head:
         drawing.square(cell, "Cont", tie_x + TIE / 2, y, 0.16)
         y += 1.0
-    if pmos:
+    if pmos != dummy:
         drawing.rect(cell, "Metal1", tie_x, foot + 0.03, active_x[0] + width, foot + 0.27)
-    else:
+    if not pmos:
         drawing.rect(cell, "Metal1", 0, head + 0.5, span, head + 1.5)
         drawing.rect(cell, "Metal1", tie_x, head - 0.5, tie_x + TIE, head + 0.5)
 
@@ -295,7 +295,7 @@ def draw_reset_row(drawing, circuits, feedback, replicas, name):
     sequence = [None, *replicas[:half], feedback, *replicas[half:], None]
 
     cell = drawing.layout.create_cell(name)
-    x, units, plate_tops = 0.0, [], []
+    x, units, plate_tops, real = 0.0, [], [], []
     for member in sequence:
         subckt = devices[member]["model"] if member else devices[feedback]["model"]
         unit, places = draw_reset_unit(drawing, circuits, subckt, dummy=member is None, shared=shared, stub=stub)
@@ -303,15 +303,22 @@ def draw_reset_row(drawing, circuits, feedback, replicas, name):
         end_layer, end = places["stub_end"]
         units.append({"member": member, "x": x, "stub": (end_layer, end.moved(db.DVector(x, 0)))})
         plate_tops.append(places["bottom"][1].top)
+        if member:
+            real += [x, x + places["span"]]
         x += places["span"]
     width = x
 
-    # shared net
+    # vss strips between neighbouring caps, down to the channel roof
+    for unit in units[1:] if common_top else []:
+        drawing.rect(cell, "Metal5", unit["x"] - 0.2, 0.3, unit["x"] + 0.2, min(plate_tops) - (0.4 if common_top else 2.1))
+        via(drawing, cell, "Metal4", "Metal5", unit["x"], 0.5)
+
+    # shared net; the PMOS dummies sit on it, the NMOS dummies on vss
     if common_top:
         pad = places["top"][1]
         bus = ("TopMetal1", db.DBox(0, pad.bottom, width, pad.top))
     else:
-        bus = ("Metal5", db.DBox(0, min(plate_tops) - 1.5, width, min(plate_tops)))
+        bus = ("Metal5", db.DBox(min(real), min(plate_tops) - 1.5, max(real), min(plate_tops)))
     drawing.rect(cell, bus[0], bus[1].left, bus[1].bottom, bus[1].right, bus[1].top)
 
     gate = places["gate"][1]
@@ -320,66 +327,107 @@ def draw_reset_row(drawing, circuits, feedback, replicas, name):
         "width": width, "height": max(places["height"], 0), "units": units, "shared": bus,
         "gate": ("Metal2", db.DBox(0, gate.bottom, width, gate.top)),
         "vss": rail and ("Metal1", db.DBox(0, rail[1].bottom, width, rail[1].top)),
-        "stub_layer": units[0]["stub"][0],
+        "stub_layer": units[0]["stub"][0], "dummies_shared": common_top,
     }
 
 
 # ROWS AND CHANNEL
-# Both rows stand on y = 0 with their caps down. Below them runs a channel:
-# track A (in2 under the PMOS row, sum1 under the NMOS row) where the replica
-# stubs end, then track B with the vss shield rail under the PMOS row and in2
-# under the NMOS row. The two feedback stubs go on down: IN to Ct and the
-# preamp, in2 to track B.
+# Both rows stand on y = 0 with their caps down. Below them runs a channel.
+# Track A holds one Metal3 segment under every unit, on the net of that unit's
+# stub, so that each cap sees the same wiring below it. The replica segments
+# abut into the in2 and sum1 buses, which pass under their feedback unit on a
+# lower metal. Track B holds the vss rail under the PMOS row and in2 under the
+# NMOS row. IN goes on down from its stub to Ct and the preamp.
 TRACK_A = -2.0
 TRACK_B = -5.0
 ROW_GAP = 6.0
 
 
-def replicas_of(circuits, feedback, pmos):
-    devices = circuits["core"]["devices"]
-    kind = devices[feedback]["model"]
+def replicas_of(circuits, pmos):
     prefix = "xrp" if pmos else "xrn"
-    return sorted((name for name in devices if name.startswith(prefix)), key=lambda name: int(name[len(prefix):]))
+    names = [name for name in circuits["core"]["devices"] if name.startswith(prefix)]
+    return sorted(names, key=lambda name: int(name[len(prefix):]))
 
 
 def via(drawing, cell, bottom, top, x, y):
     drawing.place(cell, drawing.pcell("via_stack", b_layer=bottom, t_layer=top), x, y)
 
 
+def draw_track(drawing, cell, places, origin, feedback, link, shield=None):
+    """Track A under one row; returns the x span of the replica bus on each side of the feedback unit."""
+    stub_layer = places["stub_layer"]
+    units = places["units"]
+    for unit in units:
+        if unit["member"] is None and places["dummies_shared"]:
+            continue
+        box = unit["stub"][1]
+        x = origin + box.center().x
+        via(drawing, cell, "Metal3", stub_layer, x, TRACK_A)
+        left, right = origin + unit["x"] + 0.3, origin + unit["x"] + (box.center().x - unit["x"]) * 2 - 0.3
+        drawing.rect(cell, "Metal3", left, TRACK_A - 0.5, right, TRACK_A + 0.5)
+    # abut the replica segments
+    spans = [(origin + unit["x"] + 0.3, origin + unit["x"] + (unit["stub"][1].center().x - unit["x"]) * 2 - 0.3)
+             for unit in units]
+    members = [unit["member"] for unit in units]
+    for index in range(len(units) - 1):
+        if members[index] and members[index + 1] and feedback not in members[index:index + 2]:
+            drawing.rect(cell, "Metal3", spans[index][1] - 0.1, TRACK_A - 0.5, spans[index + 1][0] + 0.1, TRACK_A + 0.5)
+    # link under the feedback unit
+    at = members.index(feedback)
+    start, stop = spans[at - 1][1] - 1.0, spans[at + 1][0] + 1.0
+    via(drawing, cell, link, "Metal3", start, TRACK_A)
+    via(drawing, cell, link, "Metal3", stop, TRACK_A)
+    drawing.rect(cell, link, start - 0.35, TRACK_A - 0.3, stop + 0.35, TRACK_A + 0.3)
+    if shield:
+        drawing.rect(cell, shield, start + 0.6, TRACK_A - 0.5, stop - 0.6, TRACK_B - 0.35)
+        via(drawing, cell, shield, "Metal4", start + 1.5, TRACK_B)
+    return spans[1][0], spans[-2][1]
+
+
 def draw_reset_rows(drawing, circuits, cell):
     """Both reset rows and their channel in cell, with the places the core wires to."""
-    prow, pplaces = draw_reset_row(drawing, circuits, "xfb1", replicas_of(circuits, "xfb1", True), "reset_p_row")
-    nrow, nplaces = draw_reset_row(drawing, circuits, "xfb2", replicas_of(circuits, "xfb2", False), "reset_n_row")
+    prow, pplaces = draw_reset_row(drawing, circuits, "xfb1", replicas_of(circuits, True), "reset_p_row")
+    nrow, nplaces = draw_reset_row(drawing, circuits, "xfb2", replicas_of(circuits, False), "reset_n_row")
     nx = pplaces["width"] + ROW_GAP
+    right = nx + nplaces["width"]
     drawing.place(cell, prow, 0, 0)
     drawing.place(cell, nrow, nx, 0)
-    pstubs = {unit["member"]: unit["stub"][1] for unit in pplaces["units"]}
-    nstubs = {unit["member"]: unit["stub"][1].moved(db.DVector(nx, 0)) for unit in nplaces["units"]}
+    pstubs = {unit["member"]: unit["stub"][1].center().x for unit in pplaces["units"]}
+    nstubs = {unit["member"]: unit["stub"][1].center().x + nx for unit in nplaces["units"]}
+    pdummies = [unit["stub"][1].center().x for unit in pplaces["units"] if unit["member"] is None]
+    ndummies = [unit["stub"][1].center().x + nx for unit in nplaces["units"] if unit["member"] is None]
     jog = pplaces["width"] + ROW_GAP / 2
 
-    # track A under the PMOS row: in2 from every replica stub
-    xs = [box.center().x for member, box in pstubs.items() if member and member != "xfb1"]
-    for x in xs:
-        via(drawing, cell, "Metal3", "Metal5", x, TRACK_A)
-    drawing.rect(cell, "Metal3", min(xs) - 0.5, TRACK_A - 0.5, jog + 0.5, TRACK_A + 0.5)
+    # track A
+    _, in2_end = draw_track(drawing, cell, pplaces, 0, "xfb1", "Metal1", shield="Metal2")
+    sum1_start, sum1_end = draw_track(drawing, cell, nplaces, nx, "xfb2", "Metal2")
+    via(drawing, cell, "Metal2", "Metal3", in2_end - 1.0, TRACK_A)
+    via(drawing, cell, "Metal2", "Metal3", jog, TRACK_A)
+    drawing.rect(cell, "Metal2", in2_end - 1.35, TRACK_A - 0.3, jog + 0.35, TRACK_A + 0.3)
     drawing.rect(cell, "Metal3", jog - 0.5, TRACK_B - 0.5, jog + 0.5, TRACK_A + 0.5)
 
-    # IN crosses track A over a vss patch, then runs down past the shield rail
-    feed = pstubs["xfb1"].center().x
-    drawing.rect(cell, "Metal4", feed - 1.5, TRACK_B - 0.5, feed + 1.5, TRACK_A + 1.2)
-    drawing.rect(cell, "Metal4", 0, TRACK_B - 0.5, jog - 1.5, TRACK_B + 0.5)
+    # vss shield: a roof over track A, open at every stub, and a rail on track B
+    holes = sorted([*[x for member, x in pstubs.items() if member], *nstubs.values()])
+    drawing.rect(cell, "Metal4", 0, -1.4, right, 1.0)
+    for left, stop in zip([0, *[x + 0.6 for x in holes]], [*[x - 0.6 for x in holes], right]):
+        drawing.rect(cell, "Metal4", left, TRACK_A - 0.8, stop, -1.4)
+    drawing.rect(cell, "Metal4", 0, TRACK_B - 0.5, ndummies[0] + 1.0, TRACK_B + 0.5)
+    drawing.rect(cell, "Metal4", jog - 2.5, TRACK_B + 0.5, jog - 1.5, -0.5)
+    drawing.rect(cell, "Metal5", nx, -1.35, right, -0.65)
+    for unit in nplaces["units"]:
+        via(drawing, cell, "Metal4", "Metal5", nx + unit["x"] + 0.6, -1.0)
+
+    # NMOS dummies down to the rail
+    drawing.rect(cell, "TopMetal1", ndummies[0] - 0.82, TRACK_B - 0.82, ndummies[0] + 0.82, -STUB + 0.1)
+    via(drawing, cell, "Metal4", "TopMetal1", ndummies[0], TRACK_B)
+
+    # IN on down past the rail
+    feed = pstubs["xfb1"]
     in_bottom = TRACK_B - 1.5
     drawing.rect(cell, "Metal5", feed - 0.5, in_bottom, feed + 0.5, -STUB + 0.1)
 
-    # track A under the NMOS row: sum1 from every replica stub
-    xs = [box.center().x for member, box in nstubs.items() if member and member != "xfb2"]
-    for x in xs:
-        via(drawing, cell, "Metal3", "TopMetal1", x, TRACK_A)
-    sum1_right = nx + nplaces["width"] + 2.0
-    drawing.rect(cell, "Metal3", min(xs) - 0.5, TRACK_A - 0.5, sum1_right, TRACK_A + 0.5)
-
-    # track B under the NMOS row: in2 to the M2 feedback stub
-    back = nstubs["xfb2"].center().x
+    # in2 on track B to the M2 feedback stub
+    back = nstubs["xfb2"]
     drawing.rect(cell, "TopMetal1", back - 0.82, TRACK_B - 0.82, back + 0.82, -STUB + 0.1)
     via(drawing, cell, "Metal3", "TopMetal1", back, TRACK_B)
     drawing.rect(cell, "Metal3", jog - 0.5, TRACK_B - 0.5, back + 0.5, TRACK_B + 0.5)
@@ -391,12 +439,12 @@ def draw_reset_rows(drawing, circuits, cell):
         "in2": ("Metal3", db.DBox(jog - 0.5, TRACK_B - 0.5, jog + 0.5, TRACK_A + 0.5)),
         "out1": pplaces["shared"],
         "out2": ("Metal5", nshared),
-        "sum1": ("Metal3", db.DBox(sum1_right - 1.0, TRACK_A - 0.5, sum1_right, TRACK_A + 0.5)),
+        "sum1": ("Metal3", db.DBox(sum1_end - 1.0, TRACK_A - 0.5, sum1_end, TRACK_A + 0.5)),
         "vg1": ("Metal2", pgate),
         "vg2": ("Metal2", ngate),
         "vss": ("Metal1", nplaces["vss"][1].moved(db.DVector(nx, 0))),
-        "shield": ("Metal4", db.DBox(0, TRACK_B - 0.5, jog - 1.5, TRACK_B + 0.5)),
-        "width": nx + nplaces["width"], "height": max(pplaces["height"], nplaces["height"]),
+        "shield": ("Metal4", db.DBox(0, TRACK_B - 0.5, 2.0, TRACK_B + 0.5)),
+        "width": right, "height": max(pplaces["height"], nplaces["height"]),
     }
 
 
