@@ -1,5 +1,6 @@
 """Draws the preamp and reset core of cells/core.sp into build/layout/core.gds."""
 
+import math
 import os
 import re
 import sys
@@ -91,8 +92,351 @@ class Drawing:
 
 
 # BLOCKS
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+WIRE = 0.4  # stubs, tracks and via pads
+PITCH = 1.0  # track pitch in a channel
+MIM_AREA = 5600.0  # largest MIM per device, under the kit's limit of 5625 um2
+
+
+def boxes(drawing, cell, layer):
+    """Boxes of one layer of a kit cell, left to right."""
+    found = [shape.dbbox() for shape in cell.each_shape(drawing.layout.layer(*LAYER[layer]))]
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def vias(drawing, cell, x, y, bottom, top):
+    """A via on every level from one metal to another, centred on (x, y)."""
+    low, high = sorted((METALS.index(bottom), METALS.index(top)))
+    for level in range(low, high + 1):
+        drawing.rect(cell, METALS[level], x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+    for level in range(low, high):
+        drawing.rect(cell, VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+class Wiring:
+    """Vertical Metal3 stubs from device terminals to horizontal Metal4 tracks.
+
+    Every stub and track is kept per net, and `finish` draws the tracks and
+    refuses two nets whose shapes touch on the same metal.
+    """
+
+    def __init__(self, drawing, cell):
+        self.drawing, self.cell = drawing, cell
+        self.tracks = {}
+        self.shapes = []
+
+    def add(self, net, layer, x1, y1, x2, y2):
+        self.drawing.rect(self.cell, layer, x1, y1, x2, y2)
+        self.shapes.append((net, layer, db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+
+    def reach(self, net, y, x):
+        """Marks a point that the Metal4 track of net at height y must cover."""
+        low, high = self.tracks.get((net, y), (x, x))
+        self.tracks[(net, y)] = (min(low, x), max(high, x))
+
+    def stub(self, net, terminal, track, dx=0.0, layer="Metal4"):
+        """Terminal up or down to a track of net (or to a Metal2 rail at track)."""
+        metal, box, x = terminal
+        x += dx
+        y = box.center().y
+        vias(self.drawing, self.cell, x, y, metal, "Metal3")
+        self.add(net, "Metal3", x - WIRE / 2, min(y, track) - WIRE / 2, x + WIRE / 2, max(y, track) + WIRE / 2)
+        vias(self.drawing, self.cell, x, track, "Metal3", layer)
+        if layer == "Metal4":
+            self.reach(net, track, x)
+
+    def tab(self, net, layer, x, y1, y2, landings):
+        """A cap plate tab (TopMetal1 or Metal5) with landings on lower tracks or rails."""
+        width = 1.7 if layer == "TopMetal1" else 1.0
+        low, high = min(y1, y2, *(y - 0.7 for y, _ in landings)), max(y1, y2, *(y + 0.7 for y, _ in landings))
+        self.add(net, layer, x - width / 2, low, x + width / 2, high)
+        for y, metal in landings:
+            if layer == "TopMetal1":
+                self.drawing.rect(self.cell, "Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+                self.drawing.rect(self.cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            vias(self.drawing, self.cell, x, y, "Metal5", metal)
+            if metal == "Metal4":
+                self.reach(net, y, x)
+
+    def finish(self):
+        for (net, y), (low, high) in self.tracks.items():
+            self.add(net, "Metal4", low - WIRE / 2, y - WIRE / 2, high + WIRE / 2, y + WIRE / 2)
+        clashes = [f"{net} and {other} on {layer} at {box.center()}"
+                   for index, (net, layer, box) in enumerate(self.shapes)
+                   for other, other_layer, other_box in self.shapes[index + 1:]
+                   if net != other and layer == other_layer and box.enlarged(0.3, 0.3).overlaps(other_box)]
+        if clashes:
+            raise RuntimeError("wires touch: " + "; ".join(clashes))
+
+
+def mos(drawing, parent, name, device, x, y, share=1, flip=False, tied=True):
+    """One of `share` equal parts of a netlist MOS, as a cell placed at (x, y).
+
+    The active's lower left corner lands on (x, y); flip turns the cell upside
+    down. Gates are joined by a contacted poly bar above the active, drains by a
+    Metal2 bus across its middle and sources by a Metal1 bus below it, with the
+    body tie strip under that. A tied body shares the source bus. Returns the
+    terminals g, d, s (and b when not tied) as (metal, box, stub x) in the
+    parent's coordinates, and the cell's extent.
+    """
+    nmos = device["model"].endswith("nmos")
+    params = device["params"]
+    width = microns(params["w"]) / share
+    fingers = int(params.get("ng", "1")) // share
+    cell = drawing.layout.create_cell(f"{parent.name}_{name}")
+    kit_cell = drawing.pcell("nmosHV" if nmos else "pmosHV", w=f"{width:g}u", l=params["l"], ng=str(fingers))
+    drawing.place(cell, kit_cell, 0, 0)
+    active = max(boxes(drawing, kit_cell, "Activ"), key=lambda box: box.area())
+    gates = boxes(drawing, kit_cell, "GatPoly")
+    strips = boxes(drawing, kit_cell, "Metal1")
+    top, right = active.top, active.right
+
+    # gate bar
+    drawing.rect(cell, "GatPoly", gates[0].left, top + 0.18, gates[-1].right, top + 0.72)
+    for gate in gates:
+        drawing.rect(cell, "Cont", gate.center().x - 0.08, top + 0.37, gate.center().x + 0.08, top + 0.53)
+    gate_bar = db.DBox(-0.8, top + 0.25, gates[-1].right, top + 0.65)
+
+    # drain bus
+    drains = strips[1::2]
+    for strip in drains:
+        middle = strip.center().x
+        drawing.rect(cell, "Metal1", middle - 0.105, top / 2 - 0.2, middle + 0.105, top / 2 + 0.2)
+        drawing.rect(cell, "Via1", middle - 0.095, top / 2 - 0.095, middle + 0.095, top / 2 + 0.095)
+    drain_bus = db.DBox(drains[0].center().x - 0.2, top / 2 - 0.2, drains[-1].center().x + 0.2, top / 2 + 0.2)
+
+    # source bus and body tie
+    for strip in strips[0::2]:
+        drawing.rect(cell, "Metal1", strip.left, -0.6, strip.right, strip.bottom)
+    source_bus = db.DBox(strips[0].left, -1.0, right + 0.8, -0.6)
+    tap = drawing.pcell("ptap1" if nmos else "ntap1", w=f"{right:g}u", l="1u")
+    drawing.place(cell, tap, 0, -2.3)
+    tap_metal = db.DBox(0.08, -2.12, right - 0.08, -1.48)
+    if tied:
+        drawing.rect(cell, "Metal1", 0.08, -1.6, right - 0.08, -0.6)
+    if not nmos:
+        drawing.rect(cell, "NWell", -0.62, -2.92, right + 0.62, top + 0.62)
+
+    for box, layer in ((gate_bar, "Metal1"), (drain_bus, "Metal2"), (source_bus, "Metal1")):
+        drawing.rect(cell, layer, box.left, box.bottom, box.right, box.top)
+    transform = db.DCplxTrans(1.0, 0, flip, x, y)
+    drawing.place(parent, cell, x, y, mirror=flip)
+    terminals = {
+        "g": ("Metal1", gate_bar.transformed(transform), x - 0.6),
+        "d": ("Metal2", drain_bus.transformed(transform), x + drain_bus.center().x),
+        "s": ("Metal1", source_bus.transformed(transform), x + right + 0.6),
+        "extent": cell.dbbox().transformed(transform),
+    }
+    if not tied:
+        terminals["b"] = ("Metal1", tap_metal.transformed(transform), x + right / 2)
+    return terminals
+
+
+def mim_pieces(device):
+    """Side of the square pieces that a netlist cap_cmim is drawn as, and their count.
+
+    The kit allows 5625 um2 per MIM device, so a larger cap is split into equal
+    squares in parallel. LVS adds their areas.
+    """
+    area = microns(device["params"]["w"]) * microns(device["params"]["l"])
+    count = math.ceil(area / MIM_AREA)
+    return round(math.sqrt(area / count), 2), count
+
+
+def mim(drawing, cell, device, x, y, side=None):
+    """One square piece of a netlist cap with its MIM's lower left corner at (x, y)."""
+    side = side or mim_pieces(device)[0]
+    drawing.place(cell, drawing.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
+    return db.DBox(x, y, x + side, y + side)
+
+
+def rails(drawing, cell, width, spans):
+    """Horizontal Metal1 and Metal2 rails over the cell's width, joined by Via1."""
+    pins = {}
+    for net, (bottom, top) in spans.items():
+        drawing.rect(cell, "Metal1", 0, bottom, width, top)
+        drawing.rect(cell, "Metal2", 0, bottom, width, top)
+        x = 0.5
+        while x + 0.5 < width:
+            for y in (bottom + 0.5, top - 0.5):
+                drawing.rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            x += 1.0
+        drawing.label(cell, "Metal2", width / 2, (bottom + top) / 2, net)
+        pins[net] = ("Metal2", db.DBox(0, bottom, width, top))
+    return pins
+
+
+def pin(drawing, cell, pins, net, layer, box):
+    drawing.label(cell, layer, box.center().x, box.center().y, net)
+    pins[net] = (layer, box)
+
+
+def active_width(device, share=1):
+    """Active width of a part of a netlist MOS, as the kit's PCell draws it."""
+    fingers = int(device["params"].get("ng", "1")) // share
+    return fingers * (microns(device["params"]["l"]) + 0.38) + 0.3
+
+
+def finger_width(device, share=1):
+    return microns(device["params"]["w"]) / int(device["params"].get("ng", "1"))
+
+
+def row(drawing, cell, devices, items, x, y, flip=False):
+    """MOS parts left to right: items of (name, device, share, gap before, tied)."""
+    placed = {}
+    for name, device, share, gap, tied in items:
+        x += gap
+        placed[name] = mos(drawing, cell, name, device, x, y, share, flip, tied)
+        x += active_width(device, share)
+    return placed, x
+
+
 def draw_preamp(drawing, circuits):
-    raise NotImplementedError
+    """Rows from the top: vss rail, input row, channel 1, load row, channel 2,
+    bias PMOS row (upside down), channel C, bias NMOS row, caps, vdd rail.
+
+    Pins: in and out1 on Metal3 at the top edge (in over the middle of xn1),
+    ib on Metal4 at the left edge, vss and vdd on the top and bottom rails.
+    """
+    devices = circuits["preamp"]["devices"]
+    cell = drawing.layout.create_cell("preamp")
+    wiring = Wiring(drawing, cell)
+    top_of = lambda items: max(finger_width(device) for _, device, *_ in items) + 0.72
+
+    # widths
+    load_row = [("xp1a", devices["xp1"], 2, 3.0, True), ("xp1b", devices["xp1"], 2, 2.5, True),
+                ("xp2", devices["xp2"], 1, 3.5, True), ("xpf", devices["xpf"], 1, 3.5, True)]
+    bias_p_row = [("xp3", devices["xp3"], 1, 3.0, True), ("xpna", devices["xpna"], 1, 2.5, True),
+                  ("xp0", devices["xp0"], 1, 2.5, True), ("xpa", devices["xpa"], 1, 2.5, True),
+                  ("xpb", devices["xpb"], 1, 2.5, True), ("xpc", devices["xpc"], 1, 2.5, True),
+                  ("xpr", devices["xpr"], 1, 3.5, True), ("xrf", devices["xrf"], 1, 2.0, True)]
+    bias_n_row = [("xn0", devices["xn0"], 1, 4.0, True), ("xnb", devices["xnb"], 1, 2.5, True),
+                  ("xnd", devices["xnd"], 1, 2.5, True), ("xnr", devices["xnr"], 1, 2.5, True)]
+    input_row = [("xn1", devices["xn1"], 1, 0.0, True), ("xn2", devices["xn2"], 1, 2.5, False),
+                 ("xna", devices["xna"], 1, 2.5, True)]
+    sides = {name: mim_pieces(devices[name]) for name in ("xcf", "xcbpc", "xcc", "xcbl", "xcg")}
+    caps_width = 3.0 + sides["xcf"][0] * sides["xcf"][1] + sides["xcbpc"][0] + sides["xcc"][0] \
+        + max(sides["xcbl"][0], sides["xcg"][0]) + 2.5 * (sides["xcf"][1] + 2) + 6.0
+    width = max(caps_width, *(sum(active_width(device, share) + gap for _, device, share, gap, _ in items) + 6.0
+                              for items in (load_row, bias_p_row, bias_n_row)))
+    width = math.ceil(width)
+
+    # heights
+    caps_y = 4.0
+    stack_y = caps_y + sides["xcbl"][0] + 2.5
+    caps_top = max(caps_y + sides["xcf"][0], stack_y + sides["xcg"][0])
+    bias_n_y = caps_top + 3.6
+    channel_c = ["vss", "vbn", "gr", "vbl", "vbp", "vbpc", "vcg", "ib"]
+    channel_c_y = bias_n_y + top_of(bias_n_row) + 1.5
+    bias_p_y = channel_c_y + len(channel_c) * PITCH + 1.0 + top_of(bias_p_row)
+    channel_2 = ["vdd", "pc", "out1"]
+    channel_2_y = bias_p_y + 3.92
+    load_y = channel_2_y + len(channel_2) * PITCH + 3.92
+    channel_1 = ["vss", "vbpc", "vbp", "x", "vcg", "nc"]
+    channel_1_y = load_y + top_of(load_row) + 1.0
+    input_y = channel_1_y + len(channel_1) * PITCH + 3.33
+    vss_y = input_y + top_of(input_row) + 1.5
+    height = vss_y + 2.0
+    tracks = lambda names, bottom: {net: bottom + (index + 0.5) * PITCH for index, net in enumerate(names)}
+    ch_c, ch_2, ch_1 = tracks(channel_c, channel_c_y), tracks(channel_2, channel_2_y), tracks(channel_1, channel_1_y)
+
+    # devices
+    placed, _ = row(drawing, cell, devices, load_row, 0.0, load_y)
+    placed.update(row(drawing, cell, devices, bias_p_row, 0.0, bias_p_y, flip=True)[0])
+    placed.update(row(drawing, cell, devices, bias_n_row, 0.0, bias_n_y)[0])
+    input_x = width / 2 - active_width(devices["xn1"]) / 2
+    placed.update(row(drawing, cell, devices, input_row, input_x, input_y)[0])
+    drawing.rect(cell, "ThickGateOx", 1.5, bias_n_y - 3.0, width - 1.5, vss_y - 0.5)
+
+    # caps
+    pieces = {}
+    x = 3.0
+    for name in ("xcf", "xcbpc", "xcc"):
+        side, count = sides[name]
+        for index in range(count):
+            pieces[f"{name}{index}"] = mim(drawing, cell, devices[name], x, caps_y, side)
+            x += side + 2.5
+    pieces["xcbl"] = mim(drawing, cell, devices["xcbl"], x, caps_y)
+    pieces["xcg"] = mim(drawing, cell, devices["xcg"], x, stack_y)
+
+    # wiring
+    rail_pins = rails(drawing, cell, width, {"vdd": (0.0, 2.0), "vss": (vss_y, height)})
+    rail = {"vdd": (1.0, "Metal2"), "vss": (vss_y + 1.0, "Metal2")}
+    links = {
+        "xn1": {"d": ("nc", ch_1), "s": ("vss", rail)},
+        "xn2": {"g": ("vcg", ch_1), "d": ("x", ch_1), "s": ("nc", ch_1), "b": ("vss", ch_1, 1.2)},
+        "xna": {"g": ("nc", ch_1), "d": ("vcg", ch_1), "s": ("vss", rail)},
+        "xp1a": {"g": ("vbp", ch_1), "d": ("pc", ch_2), "s": ("vdd", ch_2)},
+        "xp1b": {"g": ("vbp", ch_1), "d": ("pc", ch_2), "s": ("vdd", ch_2)},
+        "xp2": {"g": ("vbpc", ch_1), "d": ("x", ch_1), "s": ("pc", ch_2)},
+        "xpf": {"g": ("x", ch_1), "d": ("vss", ch_1), "s": ("out1", ch_2)},
+        "xp3": {"g": ("vbl", ch_c), "d": ("out1", ch_2), "s": ("vdd", ch_2)},
+        "xpna": {"g": ("vbp", ch_c), "d": ("vcg", ch_c), "s": ("vdd", ch_2)},
+        "xp0": {"g": ("ib", ch_c), "d": ("ib", ch_c), "s": ("vdd", ch_2)},
+        "xpa": {"g": ("ib", ch_c), "d": ("vbn", ch_c), "s": ("vdd", ch_2)},
+        "xpb": {"g": ("vbl", ch_c), "d": ("vbl", ch_c), "s": ("vdd", ch_2)},
+        "xpc": {"g": ("vbpc", ch_c), "d": ("vbpc", ch_c), "s": ("vdd", ch_2)},
+        "xpr": {"g": ("gr", ch_c), "d": ("gr", ch_c), "s": ("ib", ch_c)},
+        "xrf": {"g": ("gr", ch_c), "d": ("vbp", ch_c), "s": ("ib", ch_c)},
+        "xn0": {"g": ("vbn", ch_c), "d": ("vbn", ch_c), "s": ("vss", ch_c)},
+        "xnb": {"g": ("vbn", ch_c), "d": ("vbl", ch_c), "s": ("vss", ch_c)},
+        "xnd": {"g": ("vbn", ch_c), "d": ("vbpc", ch_c), "s": ("vss", ch_c)},
+        "xnr": {"g": ("vbn", ch_c), "d": ("gr", ch_c), "s": ("vss", ch_c)},
+    }
+    for name, terminals in links.items():
+        for terminal, (net, channel, *dx) in terminals.items():
+            y, *layer = channel[net] if isinstance(channel[net], tuple) else (channel[net], "Metal4")
+            wiring.stub(net, placed[name][terminal], y, *dx, layer=layer[0])
+
+    # cap plates: top plates on TopMetal1 to their tracks, vdd bottom plates down to the rail
+    to = lambda *channels_and_net: [(channel[net], "Metal4") for channel, net in channels_and_net]
+    for name, landings in (("xcf0", to((ch_c, "vbp"), (ch_1, "vbp"))), ("xcf1", to((ch_c, "vbp"))),
+                           ("xcbpc0", to((ch_c, "vbpc"), (ch_1, "vbpc"))), ("xcc0", to((ch_1, "x"))),
+                           ("xcg", to((ch_c, "vcg"), (ch_1, "vcg")))):
+        box = pieces[name]
+        net = {"xcf": "vbp", "xcbpc": "vbpc", "xcc": "x", "xcg": "vcg"}[name.rstrip("01")]
+        wiring.tab(net, "TopMetal1", box.center().x, box.top - 1.0, box.top, landings)
+    for name in ("xcf0", "xcf1", "xcbpc0", "xcbl"):
+        box = pieces[name]
+        wiring.tab("vdd", "Metal5", box.center().x, 1.0, box.bottom, [(1.0, "Metal2")])
+    for name in ("xcc0", "xcg"):
+        box = pieces[name]
+        wiring.tab("vss", "Metal5", box.left + 0.5, box.top, ch_c["vss"], [(ch_c["vss"], "Metal4")])
+
+    # xcbl sits under xcg, so its top plate leaves sideways
+    box = pieces["xcbl"]
+    side_x = box.right + 2.7
+    wiring.add("vbl", "TopMetal1", box.right - 1.0, box.center().y - 0.85, side_x + 0.85, box.center().y + 0.85)
+    wiring.tab("vbl", "TopMetal1", side_x, box.center().y - 0.85, box.center().y, to((ch_c, "vbl")))
+
+    # vss spine on the left, vdd spine on the right
+    for y in (ch_c["vss"], ch_1["vss"]):
+        vias(drawing, cell, 1.0, y, "Metal3", "Metal4")
+        wiring.reach("vss", y, 1.0)
+    vias(drawing, cell, 1.0, vss_y + 1.0, "Metal3", "Metal2")
+    wiring.add("vss", "Metal3", 0.8, ch_c["vss"] - 0.2, 1.2, vss_y + 1.2)
+    vias(drawing, cell, width - 1.0, ch_2["vdd"], "Metal3", "Metal4")
+    wiring.reach("vdd", ch_2["vdd"], width - 1.0)
+    vias(drawing, cell, width - 1.0, 1.0, "Metal3", "Metal2")
+    wiring.add("vdd", "Metal3", width - 1.2, 0.8, width - 0.8, ch_2["vdd"] + 0.2)
+
+    # pins
+    pins = dict(rail_pins)
+    metal, gate_bar, _ = placed["xn1"]["g"]
+    x = gate_bar.center().x
+    vias(drawing, cell, x, gate_bar.center().y, "Metal1", "Metal3")
+    wiring.add("in", "Metal3", x - 0.2, gate_bar.center().y - 0.2, x + 0.2, height)
+    pin(drawing, cell, pins, "in", "Metal3", db.DBox(x - 0.2, height - 1.0, x + 0.2, height))
+    x = width - 3.0
+    vias(drawing, cell, x, ch_2["out1"], "Metal3", "Metal4")
+    wiring.reach("out1", ch_2["out1"], x)
+    wiring.add("out1", "Metal3", x - 0.2, ch_2["out1"] - 0.2, x + 0.2, height)
+    pin(drawing, cell, pins, "out1", "Metal3", db.DBox(x - 0.2, height - 1.0, x + 0.2, height))
+    wiring.reach("ib", ch_c["ib"], 0.2)
+    pin(drawing, cell, pins, "ib", "Metal4", db.DBox(0.0, ch_c["ib"] - 0.2, 0.4, ch_c["ib"] + 0.2))
+    wiring.finish()
+    return cell, pins
 
 
 def draw_stage2(drawing, circuits):
@@ -106,8 +450,9 @@ def draw_core(drawing, circuits):
 def main():
     drawing = Drawing()
     circuits = read_netlist()
-    draw_core(drawing, circuits)
-    out = ROOT / "build" / "layout" / "core.gds"
+    name = sys.argv[1] if len(sys.argv) > 1 else "core"
+    {"core": draw_core, "preamp": draw_preamp, "stage2": draw_stage2}[name](drawing, circuits)
+    out = ROOT / "build" / "layout" / f"{name}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(out))
 
