@@ -292,6 +292,14 @@ def row(drawing, cell, devices, items, x, y, flip=False):
     return placed, x
 
 
+def link(wiring, placed, links):
+    """Stubs from each device terminal to its net in a channel, {net: y} or {net: (y, rail metal)}."""
+    for name, terminals in links.items():
+        for terminal, (net, channel, *dx) in terminals.items():
+            y, layer = channel[net] if isinstance(channel[net], tuple) else (channel[net], "Metal4")
+            wiring.stub(net, placed[name][terminal], y, *dx, layer=layer)
+
+
 def draw_preamp(drawing, circuits):
     """Rows from the top: vss rail, input row, channel 1, load row, channel 2,
     bias PMOS row (upside down), channel C, bias NMOS row, caps, vdd rail.
@@ -384,10 +392,7 @@ def draw_preamp(drawing, circuits):
         "xnd": {"g": ("vbn", ch_c), "d": ("vbpc", ch_c), "s": ("vss", ch_c)},
         "xnr": {"g": ("vbn", ch_c), "d": ("gr", ch_c), "s": ("vss", ch_c)},
     }
-    for name, terminals in links.items():
-        for terminal, (net, channel, *dx) in terminals.items():
-            y, *layer = channel[net] if isinstance(channel[net], tuple) else (channel[net], "Metal4")
-            wiring.stub(net, placed[name][terminal], y, *dx, layer=layer[0])
+    link(wiring, placed, links)
 
     # cap plates: top plates on TopMetal1 to their tracks, vdd bottom plates down to the rail
     to = lambda *channels_and_net: [(channel[net], "Metal4") for channel, net in channels_and_net]
@@ -440,7 +445,104 @@ def draw_preamp(drawing, circuits):
 
 
 def draw_stage2(drawing, circuits):
-    raise NotImplementedError
+    """Rows from the top: vdd rail, PMOS row, channel 1, NMOS row, channel 2,
+    vss rail, with the zero resistor and the compensation cap at the right.
+
+    Pins: in2 on Metal3 at the top edge, out2 on Metal3 at the bottom edge,
+    vref2 and ib on Metal4 at the left edge, vdd and vss on the top and bottom rails.
+    """
+    devices = circuits["stage2"]["devices"]
+    cell = drawing.layout.create_cell("stage2")
+    wiring = Wiring(drawing, cell)
+    top_of = lambda items: max(finger_width(device) for _, device, *_ in items) + 0.72
+
+    # input pair in ABBA order in one n-well on tail
+    p_row = [("xq0", devices["xq0"], 1, 3.0, True), ("xq4", devices["xq4"], 1, 2.5, True),
+             ("xq1", devices["xq1"], 1, 2.5, True), ("xq2a0", devices["xq2a"], 2, 3.5, True),
+             ("xq2b0", devices["xq2b"], 2, 2.0, True), ("xq2b1", devices["xq2b"], 2, 2.0, True),
+             ("xq2a1", devices["xq2a"], 2, 2.0, True), ("xq3", devices["xq3"], 1, 3.5, True)]
+    n_row = [("xn7", devices["xn7"], 1, 4.5, True), ("xn3a", devices["xn3a"], 1, 2.5, True),
+             ("xn3b", devices["xn3b"], 1, 2.5, True), ("xn4", devices["xn4"], 1, 2.5, True),
+             ("xn6", devices["xn6"], 1, 2.5, True), ("xn5", devices["xn5"], 1, 2.5, False)]
+
+    # heights
+    channel_2 = ["zc", "out2"]
+    channel_2_y = 2.5
+    n_y = channel_2_y + len(channel_2) * PITCH + 3.33
+    channel_1 = ["vdd", "z", "y1", "da", "vbn", "vref2", "in2", "tail", "ib"]
+    channel_1_y = n_y + top_of(n_row) + 1.0
+    p_y = channel_1_y + len(channel_1) * PITCH + 3.92
+    vdd_y = p_y + top_of(p_row) + 1.5
+    height = vdd_y + 2.0
+    tracks = lambda names, bottom: {net: bottom + (index + 0.5) * PITCH for index, net in enumerate(names)}
+    ch_1, ch_2 = tracks(channel_1, channel_1_y), tracks(channel_2, channel_2_y)
+
+    # devices
+    placed, p_right = row(drawing, cell, devices, p_row, 0.0, p_y)
+    n_placed, n_right = row(drawing, cell, devices, n_row, 0.0, n_y)
+    placed.update(n_placed)
+    rows_right = max(p_right, n_right)
+    drawing.rect(cell, "ThickGateOx", 1.5, n_y - 3.0, rows_right + 1.0, vdd_y - 0.5)
+    pair = [placed[name]["extent"] for name in ("xq2a0", "xq2a1")]
+    drawing.rect(cell, "NWell", pair[0].left, p_y - 2.92, pair[1].right, p_y + finger_width(devices["xq2a"]) + 0.62)
+
+    # zero resistor, upright, and the compensation cap
+    resistor = devices["xrz"]["params"]
+    resistor_x, resistor_y = rows_right + 3.0, ch_2["out2"] + 1.5
+    drawing.place(cell, drawing.pcell("rppd", w=resistor["w"], l=resistor["l"], b=resistor["b"]), resistor_x, resistor_y)
+    length = microns(resistor["l"])
+    resistor_ends = {end: ("Metal1", db.DBox(resistor_x + 0.02, y - 0.15, resistor_x + 0.98, y + 0.15), resistor_x + 0.5)
+                     for end, y in (("zc", resistor_y - 0.28), ("z", resistor_y + length + 0.28))}
+    cap = mim(drawing, cell, devices["xcc"], resistor_x + 4.0, ch_2["zc"] + 2.0)
+    width = math.ceil(cap.right + 3.0)
+
+    # wiring
+    pins = rails(drawing, cell, width, {"vss": (0.0, 2.0), "vdd": (vdd_y, height)})
+    rail = {"vdd": (vdd_y + 1.0, "Metal2"), "vss": (1.0, "Metal2")}
+    links = {
+        "xq0": {"g": ("ib", ch_1), "d": ("ib", ch_1), "s": ("vdd", rail)},
+        "xq4": {"g": ("ib", ch_1), "d": ("vbn", ch_1), "s": ("vdd", rail)},
+        "xq1": {"g": ("ib", ch_1), "d": ("tail", ch_1), "s": ("vdd", rail)},
+        "xq2a0": {"g": ("in2", ch_1), "d": ("da", ch_1), "s": ("tail", ch_1)},
+        "xq2b0": {"g": ("vref2", ch_1), "d": ("y1", ch_1), "s": ("tail", ch_1)},
+        "xq2b1": {"g": ("vref2", ch_1), "d": ("y1", ch_1), "s": ("tail", ch_1)},
+        "xq2a1": {"g": ("in2", ch_1), "d": ("da", ch_1), "s": ("tail", ch_1)},
+        "xq3": {"g": ("ib", ch_1), "d": ("z", ch_1), "s": ("vdd", rail)},
+        "xn7": {"g": ("vbn", ch_1), "d": ("vbn", ch_1), "s": ("vss", rail)},
+        "xn3a": {"g": ("da", ch_1), "d": ("da", ch_1), "s": ("vss", rail)},
+        "xn3b": {"g": ("da", ch_1), "d": ("y1", ch_1), "s": ("vss", rail)},
+        "xn4": {"g": ("y1", ch_1), "d": ("z", ch_1), "s": ("vss", rail)},
+        "xn6": {"g": ("vbn", ch_1, 1.0), "d": ("out2", ch_2), "s": ("vss", rail)},
+        "xn5": {"g": ("z", ch_1), "d": ("vdd", ch_1), "s": ("out2", ch_2), "b": ("vss", rail)},
+    }
+    link(wiring, placed, links)
+    wiring.stub("z", resistor_ends["z"], ch_1["z"])
+    wiring.stub("zc", resistor_ends["zc"], ch_2["zc"])
+    wiring.tab("zc", "TopMetal1", cap.center().x, cap.bottom, cap.bottom + 1.0, [(ch_2["zc"], "Metal4")])
+    vias(drawing, cell, cap.left - 0.3, ch_1["y1"], "Metal4", "Metal5")
+    wiring.reach("y1", ch_1["y1"], cap.left - 0.3)
+
+    # vdd from channel 1 to the rail beside the rows
+    x = rows_right + 1.5
+    vias(drawing, cell, x, ch_1["vdd"], "Metal3", "Metal4")
+    wiring.reach("vdd", ch_1["vdd"], x)
+    vias(drawing, cell, x, vdd_y + 1.0, "Metal3", "Metal2")
+    wiring.add("vdd", "Metal3", x - 0.2, ch_1["vdd"] - 0.2, x + 0.2, vdd_y + 1.2)
+
+    # pins
+    x = placed["xq2a0"]["extent"].left - 0.5
+    vias(drawing, cell, x, ch_1["in2"], "Metal3", "Metal4")
+    wiring.reach("in2", ch_1["in2"], x)
+    wiring.add("in2", "Metal3", x - 0.2, ch_1["in2"] - 0.2, x + 0.2, height)
+    pin(drawing, cell, pins, "in2", "Metal3", db.DBox(x - 0.2, height - 1.0, x + 0.2, height))
+    x = placed["xn6"]["d"][2]
+    wiring.add("out2", "Metal3", x - 0.2, 0.0, x + 0.2, ch_2["out2"] + 0.2)
+    pin(drawing, cell, pins, "out2", "Metal3", db.DBox(x - 0.2, 0.0, x + 0.2, 1.0))
+    for net in ("vref2", "ib"):
+        wiring.reach(net, ch_1[net], 0.2)
+        pin(drawing, cell, pins, net, "Metal4", db.DBox(0.0, ch_1[net] - 0.2, 0.4, ch_1[net] + 0.2))
+    wiring.finish()
+    return cell, pins
 
 
 def draw_core(drawing, circuits):
