@@ -445,35 +445,37 @@ def draw_preamp(drawing, circuits):
 
 
 def draw_stage2(drawing, circuits):
-    """Rows from the top: vdd rail, PMOS row, channel 1, NMOS row, channel 2,
-    vss rail, with the zero resistor and the compensation cap at the right.
+    """Rows from the top: vss rail, PMOS row, channel 1, NMOS row, channel 2,
+    vdd rail, with the zero resistor and the compensation cap at the right.
 
-    Pins: in2 on Metal3 at the top edge, out2 on Metal3 at the bottom edge,
-    vref2 and ib on Metal4 at the left edge, vdd and vss on the top and bottom rails.
+    Pins: in2 on Metal3 at the top edge over the left A part of the input pair,
+    out2 on Metal3 at the bottom edge, vref2 and ib on Metal4 at the left edge,
+    vss and vdd on the top and bottom rails.
     """
     devices = circuits["stage2"]["devices"]
     cell = drawing.layout.create_cell("stage2")
     wiring = Wiring(drawing, cell)
     top_of = lambda items: max(finger_width(device) for _, device, *_ in items) + 0.72
 
-    # input pair in ABBA order in one n-well on tail
-    p_row = [("xq0", devices["xq0"], 1, 3.0, True), ("xq4", devices["xq4"], 1, 2.5, True),
-             ("xq1", devices["xq1"], 1, 2.5, True), ("xq2a0", devices["xq2a"], 2, 3.5, True),
-             ("xq2b0", devices["xq2b"], 2, 2.0, True), ("xq2b1", devices["xq2b"], 2, 2.0, True),
-             ("xq2a1", devices["xq2a"], 2, 2.0, True), ("xq3", devices["xq3"], 1, 3.5, True)]
-    n_row = [("xn7", devices["xn7"], 1, 4.5, True), ("xn3a", devices["xn3a"], 1, 2.5, True),
+    # input pair in ABBA order in one n-well on tail, 6 um from the vdd wells and
+    # at the end of the row, so that no vdd wire runs under its gate wiring
+    p_row = [("xq3", devices["xq3"], 1, 3.0, True), ("xq0", devices["xq0"], 1, 2.5, True),
+             ("xq4", devices["xq4"], 1, 2.5, True), ("xq1", devices["xq1"], 1, 2.5, True),
+             ("xq2a0", devices["xq2a"], 2, 6.0, True), ("xq2b0", devices["xq2b"], 2, 2.0, True),
+             ("xq2b1", devices["xq2b"], 2, 2.0, True), ("xq2a1", devices["xq2a"], 2, 2.0, True)]
+    n_row = [("xn7", devices["xn7"], 1, 7.0, True), ("xn3a", devices["xn3a"], 1, 2.5, True),
              ("xn3b", devices["xn3b"], 1, 2.5, True), ("xn4", devices["xn4"], 1, 2.5, True),
              ("xn6", devices["xn6"], 1, 2.5, True), ("xn5", devices["xn5"], 1, 2.5, False)]
 
     # heights
-    channel_2 = ["zc", "out2"]
+    channel_2 = ["zc", "out2", "vss"]
     channel_2_y = 2.5
     n_y = channel_2_y + len(channel_2) * PITCH + 3.33
-    channel_1 = ["vdd", "z", "y1", "da", "vbn", "vref2", "in2", "tail", "ib"]
+    channel_1 = ["in2", "z", "y1", "da", "vbn", "vref2", "tail", "ib", "vdd"]
     channel_1_y = n_y + top_of(n_row) + 1.0
     p_y = channel_1_y + len(channel_1) * PITCH + 3.92
-    vdd_y = p_y + top_of(p_row) + 1.5
-    height = vdd_y + 2.0
+    vss_y = p_y + top_of(p_row) + 1.5
+    height = vss_y + 2.0
     tracks = lambda names, bottom: {net: bottom + (index + 0.5) * PITCH for index, net in enumerate(names)}
     ch_1, ch_2 = tracks(channel_1, channel_1_y), tracks(channel_2, channel_2_y)
 
@@ -482,38 +484,38 @@ def draw_stage2(drawing, circuits):
     n_placed, n_right = row(drawing, cell, devices, n_row, 0.0, n_y)
     placed.update(n_placed)
     rows_right = max(p_right, n_right)
-    drawing.rect(cell, "ThickGateOx", 1.5, n_y - 3.0, rows_right + 1.0, vdd_y - 0.5)
+    drawing.rect(cell, "ThickGateOx", 1.5, n_y - 3.0, rows_right + 1.0, vss_y - 0.5)
     pair = [placed[name]["extent"] for name in ("xq2a0", "xq2a1")]
     drawing.rect(cell, "NWell", pair[0].left, p_y - 2.92, pair[1].right, p_y + finger_width(devices["xq2a"]) + 0.62)
 
     # zero resistor, upright, and the compensation cap
     resistor = devices["xrz"]["params"]
-    resistor_x, resistor_y = rows_right + 3.0, ch_2["out2"] + 1.5
+    resistor_x, resistor_y = rows_right + 3.5, ch_2["vss"] + 1.5
     drawing.place(cell, drawing.pcell("rppd", w=resistor["w"], l=resistor["l"], b=resistor["b"]), resistor_x, resistor_y)
     length = microns(resistor["l"])
     resistor_ends = {end: ("Metal1", db.DBox(resistor_x + 0.02, y - 0.15, resistor_x + 0.98, y + 0.15), resistor_x + 0.5)
                      for end, y in (("zc", resistor_y - 0.28), ("z", resistor_y + length + 0.28))}
-    cap = mim(drawing, cell, devices["xcc"], resistor_x + 4.0, ch_2["zc"] + 2.0)
+    cap = mim(drawing, cell, devices["xcc"], resistor_x + 4.0, ch_2["vss"] + 2.0)
     width = math.ceil(cap.right + 3.0)
 
     # wiring
-    pins = rails(drawing, cell, width, {"vss": (0.0, 2.0), "vdd": (vdd_y, height)})
-    rail = {"vdd": (vdd_y + 1.0, "Metal2"), "vss": (1.0, "Metal2")}
+    pins = rails(drawing, cell, width, {"vdd": (0.0, 2.0), "vss": (vss_y, height)})
+    rail = {"vdd": (1.0, "Metal2")}
     links = {
-        "xq0": {"g": ("ib", ch_1), "d": ("ib", ch_1), "s": ("vdd", rail)},
-        "xq4": {"g": ("ib", ch_1), "d": ("vbn", ch_1), "s": ("vdd", rail)},
-        "xq1": {"g": ("ib", ch_1), "d": ("tail", ch_1), "s": ("vdd", rail)},
+        "xq0": {"g": ("ib", ch_1), "d": ("ib", ch_1), "s": ("vdd", ch_1)},
+        "xq4": {"g": ("ib", ch_1), "d": ("vbn", ch_1), "s": ("vdd", ch_1)},
+        "xq1": {"g": ("ib", ch_1), "d": ("tail", ch_1), "s": ("vdd", ch_1)},
         "xq2a0": {"g": ("in2", ch_1), "d": ("da", ch_1), "s": ("tail", ch_1)},
         "xq2b0": {"g": ("vref2", ch_1), "d": ("y1", ch_1), "s": ("tail", ch_1)},
         "xq2b1": {"g": ("vref2", ch_1), "d": ("y1", ch_1), "s": ("tail", ch_1)},
         "xq2a1": {"g": ("in2", ch_1), "d": ("da", ch_1), "s": ("tail", ch_1)},
-        "xq3": {"g": ("ib", ch_1), "d": ("z", ch_1), "s": ("vdd", rail)},
-        "xn7": {"g": ("vbn", ch_1), "d": ("vbn", ch_1), "s": ("vss", rail)},
-        "xn3a": {"g": ("da", ch_1), "d": ("da", ch_1), "s": ("vss", rail)},
-        "xn3b": {"g": ("da", ch_1), "d": ("y1", ch_1), "s": ("vss", rail)},
-        "xn4": {"g": ("y1", ch_1), "d": ("z", ch_1), "s": ("vss", rail)},
-        "xn6": {"g": ("vbn", ch_1, 1.0), "d": ("out2", ch_2), "s": ("vss", rail)},
-        "xn5": {"g": ("z", ch_1), "d": ("vdd", ch_1), "s": ("out2", ch_2), "b": ("vss", rail)},
+        "xq3": {"g": ("ib", ch_1), "d": ("z", ch_1), "s": ("vdd", ch_1)},
+        "xn7": {"g": ("vbn", ch_1), "d": ("vbn", ch_1), "s": ("vss", ch_2)},
+        "xn3a": {"g": ("da", ch_1), "d": ("da", ch_1), "s": ("vss", ch_2)},
+        "xn3b": {"g": ("da", ch_1), "d": ("y1", ch_1), "s": ("vss", ch_2)},
+        "xn4": {"g": ("y1", ch_1), "d": ("z", ch_1), "s": ("vss", ch_2)},
+        "xn6": {"g": ("vbn", ch_1), "d": ("out2", ch_2), "s": ("vss", ch_2)},
+        "xn5": {"g": ("z", ch_1), "d": ("vdd", rail), "s": ("out2", ch_2), "b": ("vss", ch_2, 1.6)},
     }
     link(wiring, placed, links)
     wiring.stub("z", resistor_ends["z"], ch_1["z"])
@@ -522,18 +524,20 @@ def draw_stage2(drawing, circuits):
     vias(drawing, cell, cap.left - 0.3, ch_1["y1"], "Metal4", "Metal5")
     wiring.reach("y1", ch_1["y1"], cap.left - 0.3)
 
-    # vdd from channel 1 to the rail beside the rows
+    # vdd spine on the left, vss spine beside the rows
+    vias(drawing, cell, 1.0, ch_1["vdd"], "Metal3", "Metal4")
+    wiring.reach("vdd", ch_1["vdd"], 1.0)
+    vias(drawing, cell, 1.0, 1.0, "Metal3", "Metal2")
+    wiring.add("vdd", "Metal3", 0.8, 0.8, 1.2, ch_1["vdd"] + 0.2)
     x = rows_right + 1.5
-    vias(drawing, cell, x, ch_1["vdd"], "Metal3", "Metal4")
-    wiring.reach("vdd", ch_1["vdd"], x)
-    vias(drawing, cell, x, vdd_y + 1.0, "Metal3", "Metal2")
-    wiring.add("vdd", "Metal3", x - 0.2, ch_1["vdd"] - 0.2, x + 0.2, vdd_y + 1.2)
+    vias(drawing, cell, x, ch_2["vss"], "Metal3", "Metal4")
+    wiring.reach("vss", ch_2["vss"], x)
+    vias(drawing, cell, x, vss_y + 1.0, "Metal3", "Metal2")
+    wiring.add("vss", "Metal3", x - 0.2, ch_2["vss"] - 0.2, x + 0.2, vss_y + 1.2)
 
     # pins
-    x = placed["xq2a0"]["extent"].left - 0.5
-    vias(drawing, cell, x, ch_1["in2"], "Metal3", "Metal4")
-    wiring.reach("in2", ch_1["in2"], x)
-    wiring.add("in2", "Metal3", x - 0.2, ch_1["in2"] - 0.2, x + 0.2, height)
+    metal, gate_bar, x = placed["xq2a0"]["g"]
+    wiring.add("in2", "Metal3", x - 0.2, gate_bar.center().y, x + 0.2, height)
     pin(drawing, cell, pins, "in2", "Metal3", db.DBox(x - 0.2, height - 1.0, x + 0.2, height))
     x = placed["xn6"]["d"][2]
     wiring.add("out2", "Metal3", x - 0.2, 0.0, x + 0.2, ch_2["out2"] + 0.2)
