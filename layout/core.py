@@ -278,11 +278,11 @@ def active_width(device, share=1):
     return fingers * (microns(device["params"]["l"]) + 0.38) + 0.3
 
 
-def finger_width(device, share=1):
+def finger_width(device):
     return microns(device["params"]["w"]) / int(device["params"].get("ng", "1"))
 
 
-def row(drawing, cell, devices, items, x, y, flip=False):
+def row(drawing, cell, items, x, y, flip=False):
     """MOS parts left to right: items of (name, device, share, gap before, tied)."""
     placed = {}
     for name, device, share, gap, tied in items:
@@ -350,11 +350,11 @@ def draw_preamp(drawing, circuits):
     ch_c, ch_2, ch_1 = tracks(channel_c, channel_c_y), tracks(channel_2, channel_2_y), tracks(channel_1, channel_1_y)
 
     # devices
-    placed, _ = row(drawing, cell, devices, load_row, 0.0, load_y)
-    placed.update(row(drawing, cell, devices, bias_p_row, 0.0, bias_p_y, flip=True)[0])
-    placed.update(row(drawing, cell, devices, bias_n_row, 0.0, bias_n_y)[0])
+    placed, _ = row(drawing, cell, load_row, 0.0, load_y)
+    placed.update(row(drawing, cell, bias_p_row, 0.0, bias_p_y, flip=True)[0])
+    placed.update(row(drawing, cell, bias_n_row, 0.0, bias_n_y)[0])
     input_x = width / 2 - active_width(devices["xn1"]) / 2
-    placed.update(row(drawing, cell, devices, input_row, input_x, input_y)[0])
+    placed.update(row(drawing, cell, input_row, input_x, input_y)[0])
     drawing.rect(cell, "ThickGateOx", 1.5, bias_n_y - 3.0, width - 1.5, vss_y - 0.5)
 
     # caps
@@ -394,26 +394,24 @@ def draw_preamp(drawing, circuits):
     }
     link(wiring, placed, links)
 
-    # cap plates: top plates on TopMetal1 to their tracks, vdd bottom plates down to the rail
-    to = lambda *channels_and_net: [(channel[net], "Metal4") for channel, net in channels_and_net]
-    for name, landings in (("xcf0", to((ch_c, "vbp"), (ch_1, "vbp"))), ("xcf1", to((ch_c, "vbp"))),
-                           ("xcbpc0", to((ch_c, "vbpc"), (ch_1, "vbpc"))), ("xcc0", to((ch_1, "x"))),
-                           ("xcg", to((ch_c, "vcg"), (ch_1, "vcg")))):
-        box = pieces[name]
-        net = {"xcf": "vbp", "xcbpc": "vbpc", "xcc": "x", "xcg": "vcg"}[name.rstrip("01")]
-        wiring.tab(net, "TopMetal1", box.center().x, box.top - 1.0, box.top, landings)
-    for name in ("xcf0", "xcf1", "xcbpc0", "xcbl"):
-        box = pieces[name]
-        wiring.tab("vdd", "Metal5", box.center().x, 1.0, box.bottom, [(1.0, "Metal2")])
-    for name in ("xcc0", "xcg"):
-        box = pieces[name]
-        wiring.tab("vss", "Metal5", box.left + 0.5, box.top, ch_c["vss"], [(ch_c["vss"], "Metal4")])
+    # cap plates: top plates up on TopMetal1 to their tracks, bottom plates on Metal5
+    plates = {"xcf": ("vbp", "vdd", (ch_c, ch_1)), "xcbpc": ("vbpc", "vdd", (ch_c, ch_1)),
+              "xcc": ("x", "vss", (ch_1,)), "xcg": ("vcg", "vss", (ch_c, ch_1)), "xcbl": ("vbl", "vdd", ())}
+    for name, box in pieces.items():
+        top, bottom, channels = plates[name.rstrip("0123456789")]
+        if channels:
+            landings = [(channel[top], "Metal4") for channel in channels]
+            wiring.tab(top, "TopMetal1", box.center().x, box.top - 1.0, box.top, landings)
+        if bottom == "vdd":
+            wiring.tab("vdd", "Metal5", box.center().x, 1.0, box.bottom, [(1.0, "Metal2")])
+        else:
+            wiring.tab("vss", "Metal5", box.left + 0.5, box.top, ch_c["vss"], [(ch_c["vss"], "Metal4")])
 
     # xcbl sits under xcg, so its top plate leaves sideways
     box = pieces["xcbl"]
     side_x = box.right + 2.7
     wiring.add("vbl", "TopMetal1", box.right - 1.0, box.center().y - 0.85, side_x + 0.85, box.center().y + 0.85)
-    wiring.tab("vbl", "TopMetal1", side_x, box.center().y - 0.85, box.center().y, to((ch_c, "vbl")))
+    wiring.tab("vbl", "TopMetal1", side_x, box.center().y - 0.85, box.center().y, [(ch_c["vbl"], "Metal4")])
 
     # vss spine on the left, vdd spine on the right
     for y in (ch_c["vss"], ch_1["vss"]):
@@ -480,8 +478,8 @@ def draw_stage2(drawing, circuits):
     ch_1, ch_2 = tracks(channel_1, channel_1_y), tracks(channel_2, channel_2_y)
 
     # devices
-    placed, p_right = row(drawing, cell, devices, p_row, 0.0, p_y)
-    n_placed, n_right = row(drawing, cell, devices, n_row, 0.0, n_y)
+    placed, p_right = row(drawing, cell, p_row, 0.0, p_y)
+    n_placed, n_right = row(drawing, cell, n_row, 0.0, n_y)
     placed.update(n_placed)
     rows_right = max(p_right, n_right)
     drawing.rect(cell, "ThickGateOx", 1.5, n_y - 3.0, rows_right + 1.0, vss_y - 0.5)
