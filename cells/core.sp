@@ -122,9 +122,4 @@ xrn3 sum1 out2 vg2 vss reset_n
 xrn4 sum1 out2 vg2 vss reset_n
 xrn5 sum1 out2 vg2 vss reset_n
 
-cwin in vss 5f  ; wire load estimate
-cwout1 out1 vss 20f  ; wire load estimate
-cwin2 in2 vss 10f  ; wire load estimate
-cwout2 out2 vss 20f  ; wire load estimate
-cwsum1 sum1 vss 20f  ; wire load estimate
 .ends core
