@@ -976,7 +976,7 @@ def draw_core(drawing, circuits):
     via(drawing, cell, "Metal3", "TopMetal1", x, TRACK_C)
     drawing.rect(cell, "TopMetal1", up - 0.82, TRACK_C - 0.82, x + 0.82, TRACK_C + 0.82)
     drawing.rect(cell, "TopMetal1", up - 0.82, TRACK_C - 0.82, up + 0.82, 3.0)
-    drawing.rect(cell, "Metal4", up - 1.0, TRACK_B - 0.5, x - 1.0, TRACK_C - 1.2)
+    drawing.rect(cell, "Metal4", up - 1.0, TRACK_B + 0.8, x - 1.0, TRACK_C - 1.2)
     labels["out1"] = row["out1"]
 
     # in2 along track B to the stage 2 pin
