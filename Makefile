@@ -1,15 +1,20 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := pulse trim leakage linearity noise psrr power stability startup
 CORNER ?= tt
 
-.PHONY: all channel check test signoff blocks mismatch plots clean
+.PHONY: all layout channel check test signoff blocks mismatch plots clean
 
 all: channel
 
+# CORE LAYOUT
+layout:
+	$(PYTHON_EXE) layout/core.py
+
 # CHANNEL AT ONE CORNER
-channel:
+channel: layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
@@ -20,7 +25,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(SIGNOFF_RUNS); do \
 	  signoff run $$config || status=1; \
 	done; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -1,4 +1,11 @@
 pulse: 5 fC test pulse at 1 nA, mid codes
+.include cells/opamp.sp
+.include cells/gain_trim.sp
+.include cells/baseline_dac.sp
+.include cells/servo.sp
+.include cells/buffer.sp
+.include cells/bias.sp
+.include cells/core.sp
 .include cells/shaper.sp
 .include cells/channel.sp
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
