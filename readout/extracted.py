@@ -71,18 +71,18 @@ def capacitors(text, cell=CELL):
     return found
 
 
-def between(found, first, second):
+def between(found, first, second, wiring_only=False):
     """Total capacitance between two nets, and the number of cmim devices among it."""
     pair = {first, second}
-    total = sum(farads for a, b, farads, _ in found if {a, b} == pair)
+    total = sum(farads for a, b, farads, device in found if {a, b} == pair and not (wiring_only and device))
     devices = sum(1 for a, b, _, device in found if device and {a, b} == pair)
     return total, devices
 
 
-def balance_percent(found, feedback, replica, units):
+def balance_percent(found, feedback, replica, units, wiring_only=False):
     """Capacitance across the feedback unit against the mean across one replica unit, in percent."""
-    feedback_total, feedback_devices = between(found, *feedback)
-    replica_total, replica_devices = between(found, *replica)
+    feedback_total, feedback_devices = between(found, *feedback, wiring_only=wiring_only)
+    replica_total, replica_devices = between(found, *replica, wiring_only=wiring_only)
     if feedback_devices != 1 or replica_devices != units:
         raise MeasurementError(
             f"expected 1 and {units} cmim units, found {feedback_devices} across {feedback} "
@@ -107,6 +107,8 @@ def main(arguments=None):
             balance = balance_percent(found, feedback, replica, units)
             print(f"{name}_balance_pct = {balance:.4f}")
             print(f"{name}_imbalance_pct = {abs(balance):.4f}")
+            wiring = balance_percent(found, feedback, replica, units, wiring_only=True)
+            print(f"{name}_wiring_balance_pct = {wiring:.3f}")
         wiring = sum(farads for *_, farads, device in found if not device)
         print(f"wiring_ff = {wiring * 1e15:.2f}")
     except (OSError, MeasurementError) as error:

@@ -59,3 +59,11 @@ def test_missing_or_garbled_netlist_fails(tmp_path):
     other = tmp_path / "other.spice"
     other.write_text(".subckt preamp in vdd\nC0 in vdd 1f\n.ends\n")
     assert extracted.main([str(other)]) == 1
+
+
+def test_wiring_only_balance():
+    found = read_case()
+    assert extracted.balance_percent(found, ("out1", "in"), ("out1", "in2"), 2, wiring_only=True) == pytest.approx(
+        100 * (0.5 / 0.4 - 1))
+    assert extracted.balance_percent(found, ("in2", "out2"), ("out2", "sum1"), 1, wiring_only=True) == pytest.approx(
+        100 * (1.0 / 0.6 - 1))
