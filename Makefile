@@ -10,8 +10,10 @@ CORNER ?= tt
 all: channel
 
 # CORE LAYOUT
+# The kit's PCell library writes scratch modules under TMPDIR at import, and two
+# runs that share it (fault copies built side by side) fail, so each run has its own.
 layout:
-	$(PYTHON_EXE) layout/core.py
+	@scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/core.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # CHANNEL AT ONE CORNER
 channel: layout
