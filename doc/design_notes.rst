@@ -115,6 +115,62 @@ Channel integration
   45 um segments (11 %) the bench reads a 7.6 % tail at tt, which the fault
   check needs.
 
+- The trim bench spent 343 s at slow_cold against 92 to 99 s elsewhere,
+  because many readings fell to the transient fallback and then to the 14 ms
+  power-up. The seed from the last reading carried the code decoders at the old
+  logic levels, and the fixed seeds sit far from the slow_cold levels (VREF
+  1.43 V against 1.3 V). Leaving the decoders out of the seed helped at some
+  codes and not at others. Each reading at new codes now starts from the
+  operating point of the last reading, carried over in a DC sweep in which a
+  current into each changed code pin moves it from its old to its new level.
+  That converges on the first try at every code we ran, and the reading that
+  follows finds its operating point in one Newton pass. The trim also predicts
+  each code from a measured step and confirms it with its neighbour, so it
+  takes 7 readings in place of 14 (72 s at slow_cold, schematic).
+
+Core layout
+-----------
+
+- The 10 pF load-gate capacitor (81.6 um square) broke MIM.g, which allows at
+  most 5625 um2 in one MIM. It is drawn as two 57.7 um squares in parallel.
+  LVS adds parallel cap_cmim areas, so it still matches the one device.
+- TopVia1 needs 0.42 um of TopMetal1 around it (TV1.d), so every top-plate
+  tab runs at least 0.63 um past its via centre.
+- The first stage 2 had 1.29 fF from in2 to vdd, from the in2 wire crossing
+  the vdd rail beside a vdd source wire. vss now runs on top, the input pair
+  sits at the end of its row 6 um from the vdd wells and no vdd track runs
+  under it. 0.078 fF is left.
+- A gate stub placed off the end of its poly bar gave an LVS open, which the
+  script's short check could not see.
+- A Metal3 spine 0.6 um from a 0.4 um stub left 0.2 um, under the 0.21 um of
+  M3.b.
+- The kit's PCell library writes scratch modules into TMPDIR at import and
+  deletes them, so two layout runs at once failed. ``make layout`` gives each
+  run its own folder.
+- Separate thick-oxide boxes per device broke TGO.b and TGO.e against the tap
+  strips. One thick-oxide rectangle covers each device row.
+- The length of a series device was read across the unturned PCell, so the
+  links of the reset stacks landed at the wrong height. LVS showed open
+  internal nodes and DRC gave LU.a and pSD.b.
+- A notch of 1.64 um between a cap's top plate and its pad broke TM1.b. The
+  pad moved up.
+- A floating Metal5 shield strip coupled 1.7 fF between SUM1 and OUT2. It is
+  tied to the vss roof now.
+- Metal5 wider than 5 um needs 0.6 um of space (M5.f), so no vss strip fits
+  between the NMOS caps, 1.25 um apart.
+- The kit's via stack draws a pad on every metal between its ends, and one
+  touched the Metal2 shield, shorting in2 to vss. The in2 extension also ran
+  over a dummy's track segment. It runs on Metal2 underneath now.
+- The vref2 and ib2 fan-out wires crossed on Metal4. Their order is swapped.
+- The replica wiring first read 10 % high across each replica unit with the
+  dummies on OUT1, and 1.5 % low with them on vss, and a Metal3 bus under the
+  whole row coupled unevenly. Each unit now has its own track segment, vss
+  strips run between the PMOS caps and the PMOS dummies sit on OUT1. Devices
+  and wiring together, Cf1 and one replica unit agree within 0.005 %, and so do
+  Cf2 and one NMOS unit (extracted bench, core configuration). The wiring
+  alone differs by 0.3 % on the PMOS row and 1.3 % on the NMOS row, where
+  0.022 fF of stage 2's own in2 to OUT2 coupling lands across Cf2 alone.
+
 Benches
 -------
 

@@ -4,7 +4,7 @@ Design review
 The channel plan was reviewed before any circuit was drawn, by reviewers who had
 only the requirements and the plan. Each line below is a fault they showed with a
 failing case, restated here, with the fix as it stands in the circuits and the row,
-bench or run that covers it. A second reading of the plan added case 7.
+bench or run that covers it. A second reading of the plan added case S1.
 
 .. list-table::
    :header-rows: 1
@@ -77,13 +77,105 @@ bench or run that covers it. A second reading of the plan added case 7.
        inside a measurement window.
      - rows gain and gain_mismatch (trim bench); unit tests of the trim with
        clipped, unreturned and garbled readings
-   * - 7
+   * - S1
      - No planned run judges the drawn core after extraction. A 1 fF coupling
        from a vdd-tied shape to IN adds about 0.14 at the output (PSRR near
        17 dB) while the schematic still reads above 20 dB, and unequal wiring
        across Cf1 and its replica units adds to the tail unseen.
      - serious
-     - Not built yet. The drawn core will get its own configuration of kind
-       analog (DRC, LVS, extraction), and the pulse, leakage and psrr benches
-       will run with the extracted core in the channel against the same limits.
-     - pending (core_layout in signoff/pending)
+     - The core is drawn (layout/core.py) and signed off in its own
+       configuration of kind analog: zero DRC errors, an LVS match and
+       core_function at every corner on the extracted netlist. The channel
+       configuration simulates the extracted core in every channel bench, so
+       psrr, tail and the rest are judged with it. The extraction shows no
+       capacitance from vdd to IN, and Cf1 and one replica unit agree within
+       0.005 %.
+     - rows core_function, core_in_coupling, core_pmos_balance and
+       core_nmos_balance (core configuration); every channel row, psrr among
+       them, on the extracted core
+
+Review of the drawn-core and model plan
+---------------------------------------
+
+A second review read the plan for the drawn core and the model, the locked
+rows and the first sign-off logs. Its cases and where they stand:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Covered by
+   * - 7
+     - Once the channel simulates the extracted core, a planted fault that
+       patches cells/core.sp alone leaves the old GDS in place, so the replica
+       fault moves nothing and is not caught.
+     - blocker
+     - layout/core.py reads every device size from cells/core.sp, and the
+       fault entries that patch the core rebuild the layout first
+       (``build = "make layout"``). The replica fault reads a 7.4 % tail at tt
+       on the extracted core.
+     - fault check of the channel configuration (replica_short_l)
+   * - 8
+     - core_function cannot run on a pulse bench that only includes the levels
+       above the leaves, because the core configuration lists the core alone.
+     - serious
+     - benches/pulse.sp includes every leaf file itself; signoff drops the
+       deck's copy of each listed cell, so the channel configuration is not
+       affected.
+     - row core_function
+   * - 9
+     - Extraction, a second channel in every stability sweep and three more
+       configurations bring CI to 25 to 30 minutes on 8 cores.
+     - serious
+     - The trim predicts each code from a measured step and carries the
+       operating point across codes, so it takes 7 readings and converges on
+       the first try at slow_cold. The stability rig's operating point is
+       checked in an op-only run of its own. The buffer fault aims at a
+       buffer-loop row.
+     - CI time in the README
+   * - 10
+     - Case 4 (ss with bcs passives, 0 C, 3.0 V, 10 nA with 12 fC) is run by
+       nothing.
+     - serious
+     - The linearity bench runs at 1 and 10 nA in the channel configuration
+       and prints the lowest OUT2, and the crossings run at 10 nA as well.
+     - row inl_10na; the crossings configuration and table
+   * - 11
+     - A model with only the stage gains and ratios is linear by
+       construction and would read 0.000 % INL.
+     - minor
+     - Waits for the model, which is not built yet.
+     - pending (model in signoff/pending)
+
+Repairs after the review of the first-cut channel
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Finding
+     - Repair
+     - Covered by
+   * - A run log was committed at the root of the project.
+     - Removed; run logs are ignored by git.
+     - .gitignore
+   * - The stability bench builds the channel by hand and could drift from
+       cells/channel.sp unseen.
+     - The probed rig is one include shared by the stability bench and an
+       op-only bench that sets the macro from cells/channel.sp beside it.
+     - row stability_op (OUT, OUT1, OUT2, SUM1, V1 to V3, VG1 and VG2 within
+       1 mV)
+   * - Linearity ran only at 1 nA and leakage only at 5 fC.
+     - The linearity bench takes its leakage from the row and prints it with
+       the lowest OUT2 and highest OUT1.
+     - row inl_10na
+   * - CI took 59 CPU-minutes before extraction, most of it in trim retries
+       at slow_cold.
+     - Trim by prediction and confirmation, operating point carried across
+       codes, op-only rig check, short buffer fault row.
+     - CI time and CPU-minutes in the README
