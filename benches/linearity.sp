@@ -1,4 +1,4 @@
-linearity: 0.5 to 12 fC test pulses 20 us apart at 1 nA
+linearity: 0.5 to 12 fC test pulses 20 us apart, 1 nA of leakage unless ileak is set
 .include cells/shaper.sp
 .include cells/channel.sp
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
@@ -16,9 +16,9 @@ vtest tsrc 0 pwl(0 1.5 5u 1.5 5.01u 1.49 25u 1.49 25.01u 1.47 45u 1.47 45.01u 1.
 .control
 set wr_singlescale
 set wr_vecnames
-save out xdut.xcore.out2
+save out xdut.xcore.out1 xdut.xcore.out2 @ileak[current]
 tran 5n 160u 0 20n
-wrdata linearity.dat v(out) v(xdut.xcore.out2)
+wrdata linearity.dat v(out) v(xdut.xcore.out1) v(xdut.xcore.out2) @ileak[current]
 quit 0
 .endc
 .end

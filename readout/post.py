@@ -90,8 +90,12 @@ def leakage_bench(folder):
 
 
 def linearity_bench(folder):
-    table = measure.read_table(folder / "linearity.dat", ["time", "v(out)", "v(xdut.xcore.out2)"])
+    table = measure.read_table(folder / "linearity.dat", ["time", "v(out)", "v(xdut.xcore.out1)",
+                                                          "v(xdut.xcore.out2)", "@ileak[current]"])
     time, value = table["time"], table["v(out)"]
+    leakage = measure.baseline(time, table["@ileak[current]"], time[0], time[-1])
+    if leakage <= 0:
+        raise MeasurementError(f"the leakage source draws {leakage * 1e9:.3g} nA from IN")
     _check_op(time, value, LINEARITY_FIRST_MID)
     amplitudes = []
     for index, charge in enumerate(LINEARITY_CHARGES_FC):
@@ -102,7 +106,9 @@ def linearity_bench(folder):
     slope, _ = measure.line_fit(LINEARITY_CHARGES_FC, amplitudes)
     _print("inl_pct", measure.inl_percent(LINEARITY_CHARGES_FC, amplitudes))
     _print("slope_mv_fc", slope * 1e3)
-    _print("out2_min_mv", float(np.min(table["v(xdut.xcore.out2)"])) * 1e3)
+    _print("ileak_na", leakage * 1e9)
+    _print("out1_max_v", measure.largest(table["v(xdut.xcore.out1)"]))
+    _print("out2_min_v", measure.smallest(table["v(xdut.xcore.out2)"]))
 
 
 def noise_bench(folder):

@@ -43,15 +43,27 @@ def test_missing_run_folder_fails(tmp_path):
     assert post.main(["nobench", str(tmp_path)]) == 2
 
 
-def test_linearity_bench_known_answer(tmp_path, capsys):
+LINEARITY_COLUMNS = ["time", "v(out)", "v(xdut.xcore.out1)", "v(xdut.xcore.out2)", "@ileak[current]"]
+
+
+def linearity_run(out1_bumps=(0.05, 0.02), out2_dips=(0.03, 0.08), leakage=10e-9):
+    """A staircase run with a slightly compressive gain, and OUT1 and OUT2 each with two unequal excursions."""
     time = np.linspace(0, 160e-6, 64001)
     value = np.full_like(time, 0.3)
     for index, charge in enumerate(post.LINEARITY_CHARGES_FC):
         mid = post.LINEARITY_FIRST_MID + index * post.LINEARITY_SPACING
         height = 0.1 * charge * (1 - 0.002 * charge)
         value += semigaussian(time, mid, 0.5e-6, height, 0.0)
-    out2 = 0.9 - 0.01 * (time / 160e-6)
-    write_table(tmp_path / "linearity.dat", ["time", "v(out)", "v(xdut.xcore.out2)"], [time, value, out2])
+    out1 = np.full_like(time, 2.2)
+    out2 = np.full_like(time, 0.6)
+    for start, bump, dip in zip((40e-6, 120e-6), out1_bumps, out2_dips):
+        out1 += semigaussian(time, start, 0.5e-6, bump, 0.0)
+        out2 -= semigaussian(time, start, 0.5e-6, dip, 0.0)
+    return [time, value, out1, out2, np.full_like(time, leakage)]
+
+
+def test_linearity_bench_known_answer(tmp_path, capsys):
+    write_table(tmp_path / "linearity.dat", LINEARITY_COLUMNS, linearity_run())
     assert post.main(["linearity", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     charges = np.array(post.LINEARITY_CHARGES_FC)
@@ -59,7 +71,37 @@ def test_linearity_bench_known_answer(tmp_path, capsys):
     slope, intercept = np.polyfit(charges, heights, 1)
     expected = np.max(np.abs(heights - slope * charges - intercept)) / (slope * 12 + intercept) * 100
     assert float(printed["inl_pct"]) == pytest.approx(expected, rel=0.02)
-    assert float(printed["out2_min_mv"]) == pytest.approx(890, abs=0.1)
+    assert float(printed["ileak_na"]) == pytest.approx(10.0, rel=1e-4)
+    assert float(printed["out1_max_v"]) == pytest.approx(2.25, abs=1e-4)
+    assert float(printed["out2_min_v"]) == pytest.approx(0.52, abs=1e-4)
+
+
+def test_linearity_bench_picks_extremes_in_both_orders(tmp_path, capsys):
+    for bumps, dips in (((0.05, 0.02), (0.03, 0.08)), ((0.02, 0.05), (0.08, 0.03))):
+        write_table(tmp_path / "linearity.dat", LINEARITY_COLUMNS, linearity_run(bumps, dips, 1e-9))
+        assert post.main(["linearity", str(tmp_path)]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["ileak_na"]) == pytest.approx(1.0, rel=1e-4)
+        assert float(printed["out1_max_v"]) == pytest.approx(2.25, abs=1e-4)
+        assert float(printed["out2_min_v"]) == pytest.approx(0.52, abs=1e-4)
+
+
+def test_linearity_bench_refuses_bad_tables(tmp_path):
+    table = tmp_path / "linearity.dat"
+    write_table(table, LINEARITY_COLUMNS, linearity_run(leakage=-10e-9))
+    assert post.main(["linearity", str(tmp_path)]) == 1
+
+    write_table(table, LINEARITY_COLUMNS[:-1], linearity_run()[:-1])
+    assert post.main(["linearity", str(tmp_path)]) == 1
+
+    write_table(table, LINEARITY_COLUMNS, linearity_run())
+    lines = table.read_text().splitlines()
+    lines[5000] = lines[5000].replace("e-", "x-", 1)
+    table.write_text("\n".join(lines) + "\n")
+    assert post.main(["linearity", str(tmp_path)]) == 1
+
+    table.unlink()
+    assert post.main(["linearity", str(tmp_path)]) == 1
 
 
 def test_psrr_bench_picks_worst_in_both_orders(tmp_path, capsys):
