@@ -1,11 +1,15 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_RUNS := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
 BENCHES := pulse trim leakage linearity noise psrr power stability startup
 CORNER ?= tt
+CROSSING_CORNERS := slow_cold_bcs fast_hot_3v0_bcs fast_hot_3v0_wcs
+CROSSING_BENCHES := pulse linearity psrr
+# the shortest bench of each block configuration, by its run time at tt
+CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
 
-.PHONY: all layout channel check test signoff blocks mismatch plots clean
+.PHONY: all layout channel check test signoff blocks crossings mismatch plots clean
 
 all: channel
 
@@ -39,6 +43,21 @@ blocks:
 	    signoff sim $$config $$bench --corner $(CORNER) || exit 1; \
 	  done; \
 	done
+
+# CROSSINGS (outside CI, results are recorded in doc/datasheet.rst)
+# Each run keeps its own folder under build/crossings, so every corner's figures stay.
+crossings:
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner \
+	      --out build/crossings/$$corner/crossings.$$bench $(SIGNOFF_FLAGS) || status=1; \
+	  done; \
+	  for pair in $(CROSSING_BLOCKS); do \
+	    config=$${pair%%:*}; bench=$${pair#*:}; \
+	    signoff sim benches/blocks/$$config.toml $$bench --corner $$corner \
+	      --out build/crossings/$$corner/$$config.$$bench $(SIGNOFF_FLAGS) || status=1; \
+	  done; \
+	done; exit $$status
 
 # LONG MISMATCH RUN (results are recorded in doc/datasheet.rst)
 mismatch:

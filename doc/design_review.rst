@@ -54,8 +54,9 @@ bench or run that covers it. A second reading of the plan added case S1.
      - serious
      - VG1 and VG2 each track a diode-connected unit of M1 or M2 run at the
        minimum current; Cf2 is 600 fF, so the 12 fC swing at OUT2 is 200 mV.
-     - the linearity bench prints the lowest OUT2; the crossing runs are not
-       built yet and stand in signoff/pending
+     - the linearity bench prints the lowest OUT2 and runs at 1 and 10 nA (row
+       inl_10na); signoff/crossings.toml holds the inl row at both leakages on
+       the three crossings
    * - 5
      - The tail five peaking times after the peak was counted for stage 1 only.
        Through three poles both reset stages add to it, and with W = 0.5 um the

@@ -118,7 +118,9 @@ meas dc n4_vgs_10n find v(gn) when in4=10n
 meas dc n4_gmid_1n find gn4 when in4=1n
 meas dc n4_gmid_10n find gn4 when in4=10n
 
-dc Vgp -0.05 -2.5 -0.002
+* The PMOS sweep starts at 0.3 V. Below that the ten-device stack carries about
+* 1e-17 A at ss and 0 C, where the solved current dithers through zero and ln fails.
+dc Vgp -0.3 -2.5 -0.002
 let ip1 = -i(vp1)
 let ip2 = -i(vp2)
 let ip3 = -i(vp3)
