@@ -46,7 +46,7 @@ blocks:
 
 # CROSSINGS (outside CI, results are recorded in doc/datasheet.rst)
 # Each run keeps its own folder under build/crossings, so every corner's figures stay.
-crossings:
+crossings: layout
 	@status=0; for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    signoff sim signoff/crossings.toml $$bench --corner $$corner \

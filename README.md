@@ -97,6 +97,16 @@ leakage and trim benches, and `make plots` redraws the datasheet plots from the
 runs that `make` leaves in build/ (it needs matplotlib, listed in
 requirements-plots.txt).
 
+`make crossings` runs the pulse, linearity and psrr benches and the shortest
+bench of each block configuration at the three crossings of
+signoff/crossings.corners.toml, which pair process, passives, supply and
+temperature in ways that the sign-off corners do not (ss at 0 C with bcs
+passives, ff at 70 C with bcs and with wcs passives, all at 3.0 V). Each run
+keeps its folder under build/crossings. It stays outside CI. CI runs
+signoff/crossings.toml, which holds the specification's function, inl (at 1 and
+10 nA) and psrr rows at the same corners and took 8.4 CPU-minutes with the
+extracted core.
+
 ## Layout of the project
 
 | path | contents |
