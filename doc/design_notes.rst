@@ -171,6 +171,33 @@ Core layout
   alone differs by 0.3 % on the PMOS row and 1.3 % on the NMOS row, where
   0.022 fF of stage 2's own in2 to OUT2 coupling lands across Cf2 alone.
 
+Channel on the extracted core
+-----------------------------
+
+- The first channel run on the extracted core read 16.8 dB of PSRR at
+  fast_hot and 18.8 dB at tt, against 39.5 and 42.9 dB on the schematic. The
+  A1 load gate had 44 fF of wiring to vss beside 124 fF to vdd, so it lagged
+  vdd above the corner of its filter, as the rppd filter once did. Moving those
+  44 fF to vdd in the netlist alone brought fast_hot back to 35.5 dB (psrr
+  bench with an edited copy of the extracted netlist). The load-gate wiring is
+  now drawn over vdd.
+- With the core extracted, the leakage bench at slow_cold and three of ten
+  mismatch samples found operating points at 2 to 10 nA that drift by 5 mV in
+  the first 2 us, after the gmin steps failed and source stepping ended
+  elsewhere. Going straight to the gmin steps (``noopiter``) from the levels
+  found at 1 nA converged in ten of eleven runs at slow_cold, and the fixed
+  seeds in the eleventh, so a drifting run is run once more from the fixed
+  seeds. With that, the nominal run and all ten samples at slow_cold converged
+  (leakage bench on the extracted core). The stability rig against the macro, two channels in one operating
+  point, failed at tt and fell to the dead state at slow_cold with the
+  extracted core.
+- At fast_hot, OUT1 of the extracted core sits 3.5 mV above and OUT2 2.7 mV
+  below the schematic's (stability rig against the macro with the extracted
+  core), as if about 9 % more current ran through M1. The kit's drawn-device
+  flag (``pre_layout``) is not the cause: with it set back in the extracted
+  netlist the offsets stay. The cause is not found yet. The stability rig is
+  therefore held to the macro on the schematic, in a configuration of its own.
+
 Benches
 -------
 

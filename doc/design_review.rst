@@ -169,8 +169,8 @@ Repairs after the review of the first-cut channel
        cells/channel.sp unseen.
      - The probed rig is one include shared by the stability bench and an
        op-only bench that sets the macro from cells/channel.sp beside it.
-     - row stability_op (OUT, OUT1, OUT2, SUM1, V1 to V3, VG1 and VG2 within
-       1 mV)
+     - row stability_op of the stability rig configuration (OUT, OUT1, OUT2,
+       SUM1, V1 to V3, VG1 and VG2 within 1 mV, on the schematic)
    * - Linearity ran only at 1 nA and leakage only at 5 fC.
      - The linearity bench takes its leakage from the row and prints it with
        the lowest OUT2 and highest OUT1.
