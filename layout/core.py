@@ -111,6 +111,12 @@ def mim(drawing, cell, width, length, x, y):
     return db.DBox(x, y, x + width, y + length)
 
 
+def plate(drawing, box):
+    """The TopMetal1 top plate that the cmim PCell draws on a MIM box."""
+    cell = drawing.pcell("cmim", w=f"{box.width():g}u", l=f"{box.height():g}u")
+    return drawing.boxes(cell, "TopMetal1")[0].moved(db.DVector(box.left, box.bottom))
+
+
 def mim_pieces(device):
     """Side and count of the equal squares that a large cap is split into."""
     area = microns(device["params"]["w"]) * microns(device["params"]["l"])
@@ -185,7 +191,7 @@ class Wiring:
 
 
 def tracks(names, bottom):
-    return {net: bottom + (index + 0.5) * PITCH for index, net in enumerate(names)}
+    return {net: bottom + (index + 0.5) * PITCH for index, net in enumerate(names) if net}
 
 
 def rails(drawing, cell, width, spans):
@@ -262,8 +268,9 @@ def mos(drawing, parent, name, device, share, x, y, flip=False):
     tied = device["nets"][3] == device["nets"][2]
     if tied:
         drawing.rect(cell, "Metal1", 0.08, -1.6, right - 0.08, -0.6)
+    well = db.DBox(-0.62, -2.92, right + 0.62, top + 0.62)
     if not nmos:
-        drawing.rect(cell, "NWell", -0.62, -2.92, right + 0.62, top + 0.62)
+        drawing.box(cell, "NWell", well)
 
     for layer, box in (("Metal1", gate_bar), ("Metal2", drain_bus), ("Metal1", source_bus)):
         drawing.box(cell, layer, box)
@@ -277,6 +284,8 @@ def mos(drawing, parent, name, device, share, x, y, flip=False):
     }
     if not tied:
         terminals["b"] = ("Metal1", db.DBox(0.08, -2.12, right - 0.08, -1.48).transformed(transform), x + right / 2)
+    if not nmos:
+        terminals["well"] = well.transformed(transform)
     return terminals
 
 
@@ -308,13 +317,59 @@ def link(wiring, placed, channels, rails=None):
 
 
 # PREAMP
+# Every parasitic on vbp turns supply ripple into load current. The xcf plates and the one wire
+# from them to xrf, xpna and xp1 therefore run on TopMetal1 between vdd walls, over a vdd floor
+# on Metal5, and vbp has no channel track.
+TM1 = 1.64  # TopMetal1 width and space
+
+
+def area(box):
+    return db.Region(box.to_itype(0.001))
+
+
+def draw_load_gate(drawing, cell, plates, x, drops, floor_end):
+    """xcf top plates and the vbp shaft at x, landing at drops of (y, metal), inside vdd walls and floor."""
+    hull = plates[0] + plates[-1]
+    top = max(y for y, _ in drops) + 0.85
+    ring_in, ring_out = hull.enlarged(TM1, TM1), hull.enlarged(2 * TM1, 2 * TM1)
+    shaft_in = db.DBox(x - 0.85 - TM1, hull.top, x + 0.85 + TM1, top + TM1)
+    shaft_out = db.DBox(x - 0.85 - 2 * TM1, hull.top, x + 0.85 + 2 * TM1, top + 2 * TM1)
+    walls = (area(ring_out) + area(shaft_out)).merged() - area(ring_in) - area(shaft_in)
+    floor = area(ring_out) + area(shaft_out) + area(db.DBox(hull.right, ring_out.bottom, floor_end, ring_out.top))
+    for y, _ in drops:
+        floor -= area(db.DBox(x - 1.1, y - 1.1, x + 1.1, y + 1.1))
+    cell.shapes(drawing.layers["TopMetal1"]).insert(walls.merged())
+    cell.shapes(drawing.layers["Metal5"]).insert(floor.merged())
+
+    # walls tied to the floor
+    middle = 1.5 * TM1
+    for spot in range(1, 6):
+        drawing.square(cell, "TopVia1", round(hull.left + hull.width() * spot / 6, 2), hull.bottom - middle, 0.42)
+    for side in (hull.left - middle, hull.right + middle):
+        drawing.square(cell, "TopVia1", side, round(hull.center().y, 2), 0.42)
+    y = hull.top + 2 * TM1 + 1.0
+    while y < top:
+        for side in (x - 0.85 - middle, x + 0.85 + middle):
+            drawing.square(cell, "TopVia1", side, y, 0.42)
+        y += 10.0
+
+    # plates bridged across their gap, shaft up from the plates
+    for left, right in zip(plates, plates[1:]):
+        drawing.rect(cell, "TopMetal1", left.right - 0.5, left.bottom + 0.7, right.left + 0.5, left.top - 0.7)
+    drawing.rect(cell, "TopMetal1", x - 0.85, hull.top - 1.0, x + 0.85, top)
+    for y, metal in drops:
+        drawing.square(cell, "TopVia1", x, y, 0.42)
+        drawing.square(cell, "Metal5", x, y, 1.0)
+        drawing.via(cell, x, y, "Metal5", metal)
+
+
 def draw_preamp(drawing, circuits):
     devices = circuits["preamp"]["devices"]
     cell = drawing.layout.create_cell("preamp")
     wiring = Wiring(drawing, cell)
     load_row = [("xp1a", 3.0), ("xp1b", 2.5), ("xp2", 3.5), ("xpf", 3.5)]
-    bias_p_row = [("xp3", 3.0), ("xpna", 2.5), ("xp0", 2.5), ("xpa", 2.5), ("xpb", 2.5), ("xpc", 2.5),
-                  ("xpr", 3.5), ("xrf", 2.0)]
+    bias_p_row = [("xp3", 3.0), ("xp0", 2.5), ("xpa", 2.5), ("xpb", 2.5), ("xpc", 2.5), ("xpr", 3.5),
+                  ("xrf", 2.0), ("xpna", 3.5)]
     bias_n_row = [("xn0", 4.0), ("xnb", 2.5), ("xnd", 2.5), ("xnr", 2.5)]
     input_row = [("xn1", 0.0), ("xn2", 2.5), ("xna", 2.5)]
     sides = {name: mim_pieces(devices[name]) for name in ("xcf", "xcbpc", "xcc", "xcbl", "xcg")}
@@ -323,26 +378,28 @@ def draw_preamp(drawing, circuits):
     caps_y = 4.0
     stack_y = caps_y + sides["xcbl"][0] + 2.5
     bias_n_y = max(caps_y + sides["xcf"][0], stack_y + sides["xcg"][0]) + 3.6
-    channel_c = ["vss", "vbn", "gr", "vbl", "vbp", "vbpc", "vcg", "ib"]
+    channel_c = ["vss", "vbn", "gr", "vbl", None, "vbpc", "vcg", "ib"]
     channel_c_y = bias_n_y + row_top(devices, bias_n_row) + 1.5
     bias_p_y = channel_c_y + len(channel_c) * PITCH + 1.0 + row_top(devices, bias_p_row)
-    channel_2 = ["vdd", "pc", "out1"]
+    channel_2 = ["out1", "pc", "vdd"]
     channel_2_y = bias_p_y + 3.92
     load_y = channel_2_y + len(channel_2) * PITCH + 3.92
-    channel_1 = ["vss", "vbpc", "vbp", "x", "vcg", "nc"]
+    channel_1 = ["vss", "vbpc", None, "x", "vcg", "nc"]
     channel_1_y = load_y + row_top(devices, load_row) + 1.0
     input_y = channel_1_y + len(channel_1) * PITCH + 3.33
     vss_y = input_y + row_top(devices, input_row) + 1.5
     height = vss_y + 2.0
     ch_c, ch_2, ch_1 = tracks(channel_c, channel_c_y), tracks(channel_2, channel_2_y), tracks(channel_1, channel_1_y)
 
-    # caps
+    # caps, the xcf pieces bridged across a narrow gap, then room for a vdd wall before xcbpc
     pieces, x = [], 3.0
     for name in ("xcf", "xcbpc", "xcc"):
         side, count = sides[name]
+        if name == "xcbpc":
+            x = plate(drawing, pieces[-1][1]).right + 3 * TM1 - plate(drawing, db.DBox(0, 0, side, side)).left
         for _ in range(count):
             pieces.append((name, mim(drawing, cell, side, side, x, caps_y)))
-            x += side + 2.5
+            x += side + (0.7 if name == "xcf" else 2.5)
     pieces.append(("xcbl", mim(drawing, cell, sides["xcbl"][0], sides["xcbl"][0], x, caps_y)))
     pieces.append(("xcg", mim(drawing, cell, sides["xcg"][0], sides["xcg"][0], x, stack_y)))
     caps_end = x + max(sides["xcbl"][0], sides["xcg"][0])
@@ -364,7 +421,7 @@ def draw_preamp(drawing, circuits):
     wiring.stub("vss", inputs["xn2"]["b"], ch_1["vss"], 1.2)
 
     # cap plates, top plate (first net) on TopMetal1 and bottom plate on Metal5
-    landings = {"xcf": (ch_c, ch_1), "xcbpc": (ch_c, ch_1), "xcc": (ch_1,), "xcg": (ch_c, ch_1), "xcbl": ()}
+    landings = {"xcf": (), "xcbpc": (ch_c, ch_1), "xcc": (ch_1,), "xcg": (ch_c, ch_1), "xcbl": ()}
     for name, box in pieces:
         top, bottom = devices[name]["nets"]
         if landings[name]:
@@ -380,6 +437,27 @@ def draw_preamp(drawing, circuits):
     side_x = box.right + 2.7
     wiring.add("vbl", "TopMetal1", box.right - 1.0, box.center().y - 0.85, side_x + 0.85, box.center().y + 0.85)
     wiring.tab("vbl", "TopMetal1", side_x, box.center().y - 0.85, box.center().y, [(ch_c["vbl"], "Metal4")])
+
+    # load gate: xp1 gate bars joined, the shaft landing on them and on the xpna gate bar
+    first, second, sink, drain = load["xp1a"]["g"][1], load["xp1b"]["g"][1], bias_p["xpna"]["g"], bias_p["xrf"]["d"][1]
+    drawing.rect(cell, "Metal1", first.right - 0.2, first.bottom, second.left + 0.2, first.top)
+    shaft_x, low = sink[2], sink[1].center().y
+    plates = [plate(drawing, box) for name, box in pieces if name == "xcf"]
+    draw_load_gate(drawing, cell, plates, shaft_x, [(low, "Metal1"), (first.center().y, "Metal1")],
+                   pieces[len(plates)][1].left - 0.6)
+    drawing.rect(cell, "Metal2", shaft_x - 0.2, low - 0.2, shaft_x + 0.2, drain.center().y + 0.2)
+    drawing.rect(cell, "Metal2", drain.left, drain.bottom, shaft_x + 0.2, drain.top)
+
+    # vdd line over the xp1 gate bars, tied to the floor under the shaft wall
+    guard_y = first.top + 0.5
+    drawing.rect(cell, "Metal1", first.left - 0.5, guard_y - 0.2, second.right + 0.5, guard_y + 0.2)
+    drawing.via(cell, shaft_x - 0.85 - 1.5 * TM1, guard_y, "Metal1", "Metal5")
+
+    # n-wells on vdd carried past the vbp gate bars
+    wells = [load[name]["well"] for name in ("xp1a", "xp1b")]
+    drawing.rect(cell, "NWell", wells[0].left - 1.4, wells[0].bottom, wells[1].right, first.top + 3.0)
+    well = bias_p["xpna"]["well"]
+    drawing.rect(cell, "NWell", well.left - 0.3, sink[1].bottom - 2.0, well.right, well.top)
 
     # vss spine left, vdd spine right
     wiring.spine("vss", 1.0, vss_y + 1.0, ch_c["vss"], ch_1["vss"])
