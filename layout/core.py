@@ -106,6 +106,10 @@ class Drawing:
         return max(self.boxes(cell, "Activ"), key=lambda box: box.area())
 
 
+def area(box):
+    return db.Region(box.to_itype(0.001))
+
+
 def mim(drawing, cell, width, length, x, y):
     drawing.place(cell, drawing.pcell("cmim", w=f"{width:g}u", l=f"{length:g}u"), x, y)
     return db.DBox(x, y, x + width, y + length)
@@ -230,10 +234,12 @@ def row_top(devices, items):
     return max(finger_width(part(devices, name)[0]) for name, _ in items) + 0.72
 
 
-def mos(drawing, parent, name, device, share, x, y, flip=False):
+def mos(drawing, parent, name, device, share, x, y, flip=False, screen=False):
     """One part of a MOS with its active's lower left corner at (x, y), flip turning it upside down.
 
-    Returns the terminals as (metal, box, stub x) and the extent, in the parent's coordinates.
+    screen puts the drain bus on Metal3 over a Metal2 screen on the source, so that the gates see
+    the source rather than the drain bus. Returns the terminals as (metal, box, stub x) and the
+    extent, in the parent's coordinates.
     """
     nmos = device["model"].endswith("nmos")
     params = device["params"]
@@ -258,6 +264,18 @@ def mos(drawing, parent, name, device, share, x, y, flip=False):
         drawing.rect(cell, "Metal1", strip.center().x - 0.105, top / 2 - 0.2, strip.center().x + 0.105, top / 2 + 0.2)
         drawing.square(cell, "Via1", strip.center().x, top / 2, 0.19)
     drain_bus = db.DBox(drains[0].center().x - 0.2, top / 2 - 0.2, drains[-1].center().x + 0.2, top / 2 + 0.2)
+    bus_metal = "Metal2"
+    if screen:
+        bus_metal = "Metal3"
+        band = area(db.DBox(strips[0].left - 0.3, 0.2, strips[-1].right, top - 0.2))
+        for strip in drains:
+            drawing.square(cell, "Metal2", strip.center().x, top / 2, 0.4)
+            drawing.square(cell, "Via2", strip.center().x, top / 2, 0.19)
+            band -= area(db.DBox(strip.center().x - 0.45, top / 2 - 0.45, strip.center().x + 0.45, top / 2 + 0.45))
+        cell.shapes(drawing.layers["Metal2"]).insert(band)
+        for strip in strips[0::2]:
+            drawing.rect(cell, "Metal1", strip.center().x - 0.105, top / 2 - 0.2, strip.center().x + 0.105, top / 2 + 0.2)
+            drawing.square(cell, "Via1", strip.center().x, top / 2, 0.19)
 
     # source bus and body tie
     for strip in strips[0::2]:
@@ -272,14 +290,14 @@ def mos(drawing, parent, name, device, share, x, y, flip=False):
     if not nmos:
         drawing.box(cell, "NWell", well)
 
-    for layer, box in (("Metal1", gate_bar), ("Metal2", drain_bus), ("Metal1", source_bus)):
+    for layer, box in (("Metal1", gate_bar), (bus_metal, drain_bus), ("Metal1", source_bus)):
         drawing.box(cell, layer, box)
     transform = db.DCplxTrans(1.0, 0, flip, x, y)
     drawing.place(parent, cell, x, y, mirror=flip)
     terminals = {
         "nets": device["nets"], "extent": cell.dbbox().transformed(transform),
         "g": ("Metal1", gate_bar.transformed(transform), x - 0.6),
-        "d": ("Metal2", drain_bus.transformed(transform), x + drain_bus.center().x),
+        "d": (bus_metal, drain_bus.transformed(transform), x + drain_bus.center().x),
         "s": ("Metal1", source_bus.transformed(transform), x + right + 0.6),
     }
     if not tied:
@@ -289,13 +307,13 @@ def mos(drawing, parent, name, device, share, x, y, flip=False):
     return terminals
 
 
-def row(drawing, cell, devices, items, x, y, flip=False):
+def row(drawing, cell, devices, items, x, y, flip=False, screened=()):
     """MOS parts left to right, items of (name, gap before); returns them and the row's end."""
     placed = {}
     for name, gap in items:
         device, share = part(devices, name)
         x += gap
-        placed[name] = mos(drawing, cell, name, device, share, x, y, flip)
+        placed[name] = mos(drawing, cell, name, device, share, x, y, flip, screen=name in screened)
         x += active_width(device, share)
     return placed, x
 
@@ -321,10 +339,6 @@ def link(wiring, placed, channels, rails=None):
 # from them to xrf, xpna and xp1 therefore run on TopMetal1 between vdd walls, over a vdd floor
 # on Metal5, and vbp has no channel track.
 TM1 = 1.64  # TopMetal1 width and space
-
-
-def area(box):
-    return db.Region(box.to_itype(0.001))
 
 
 def draw_load_gate(drawing, cell, plates, x, drops, floor_end):
@@ -405,7 +419,7 @@ def draw_preamp(drawing, circuits):
     caps_end = x + max(sides["xcbl"][0], sides["xcg"][0])
 
     # devices
-    load, load_end = row(drawing, cell, devices, load_row, 0.0, load_y)
+    load, load_end = row(drawing, cell, devices, load_row, 0.0, load_y, screened=("xp1a", "xp1b"))
     bias_p, bias_p_end = row(drawing, cell, devices, bias_p_row, 0.0, bias_p_y, flip=True)
     bias_n, bias_n_end = row(drawing, cell, devices, bias_n_row, 0.0, bias_n_y)
     width = math.ceil(max(caps_end, load_end, bias_p_end, bias_n_end) + 6.0)
@@ -455,7 +469,7 @@ def draw_preamp(drawing, circuits):
 
     # n-wells on vdd carried past the vbp gate bars
     wells = [load[name]["well"] for name in ("xp1a", "xp1b")]
-    drawing.rect(cell, "NWell", wells[0].left - 1.4, wells[0].bottom, wells[1].right, first.top + 3.0)
+    drawing.rect(cell, "NWell", wells[0].left - 1.4, wells[0].bottom - 2.9, wells[1].right, first.top + 4.5)
     well = bias_p["xpna"]["well"]
     drawing.rect(cell, "NWell", well.left - 0.3, sink[1].bottom - 2.0, well.right, well.top)
 
