@@ -392,7 +392,7 @@ def draw_preamp(drawing, circuits):
     caps_y = 4.0
     stack_y = caps_y + sides["xcbl"][0] + 2.5
     bias_n_y = max(caps_y + sides["xcf"][0], stack_y + sides["xcg"][0]) + 3.6
-    channel_c = ["vss", "vbn", "gr", "vbl", None, "vbpc", "vcg", "ib"]
+    channel_c = ["vss", "gr", "vbn", "vcg", "ib", "vbpc", "vdd", "vbl"]
     channel_c_y = bias_n_y + row_top(devices, bias_n_row) + 1.5
     bias_p_y = channel_c_y + len(channel_c) * PITCH + 1.0 + row_top(devices, bias_p_row)
     channel_2 = ["out1", "pc", "vdd"]
@@ -473,9 +473,10 @@ def draw_preamp(drawing, circuits):
     well = bias_p["xpna"]["well"]
     drawing.rect(cell, "NWell", well.left - 0.3, sink[1].bottom - 2.0, well.right, well.top)
 
-    # vss spine left, vdd spine right
+    # vss spine left, vdd spine right, the vdd track in channel C a guard between vbpc and vbl
     wiring.spine("vss", 1.0, vss_y + 1.0, ch_c["vss"], ch_1["vss"])
-    wiring.spine("vdd", width - 1.0, 1.0, ch_2["vdd"])
+    wiring.reach("vdd", ch_c["vdd"], 2.0)
+    wiring.spine("vdd", width - 1.0, 1.0, ch_c["vdd"], ch_2["vdd"])
 
     # pins
     gate_bar = inputs["xn1"]["g"][1]
