@@ -341,31 +341,30 @@ def link(wiring, placed, channels, rails=None):
 TM1 = 1.64  # TopMetal1 width and space
 
 
-def draw_load_gate(drawing, cell, plates, x, drops, floor_end):
-    """xcf top plates and the vbp shaft at x, landing at drops of (y, metal), inside vdd walls and floor."""
+def vdd_shield(drawing, cell, walls, floor):
+    """TopMetal1 walls over a Metal5 floor that reaches a vdd bottom plate, each wall tied to the floor."""
+    walls = walls.merged()
+    cell.shapes(drawing.layers["TopMetal1"]).insert(walls)
+    cell.shapes(drawing.layers["Metal5"]).insert(floor.merged())
+    for piece in walls.sized(-630).each():  # TopVia1 enclosure and half the via
+        corner = next(piece.each_point_hull()).to_dtype(0.001)
+        drawing.square(cell, "TopVia1", corner.x, corner.y, 0.42)
+
+
+def draw_load_gate(drawing, cell, plates, x, drops):
+    """xcf top plates and the vbp shaft at x, landing at drops of (y, metal).
+
+    Returns the vdd walls and floor that enclose them, and the centres of the two shaft walls.
+    """
     hull = plates[0] + plates[-1]
     top = max(y for y, _ in drops) + 0.85
     ring_in, ring_out = hull.enlarged(TM1, TM1), hull.enlarged(2 * TM1, 2 * TM1)
     shaft_in = db.DBox(x - 0.85 - TM1, hull.top, x + 0.85 + TM1, top + TM1)
     shaft_out = db.DBox(x - 0.85 - 2 * TM1, hull.top, x + 0.85 + 2 * TM1, top + 2 * TM1)
     walls = (area(ring_out) + area(shaft_out)).merged() - area(ring_in) - area(shaft_in)
-    floor = area(ring_out) + area(shaft_out) + area(db.DBox(hull.right, ring_out.bottom, floor_end, ring_out.top))
+    floor = area(ring_out) + area(shaft_out)
     for y, _ in drops:
         floor -= area(db.DBox(x - 1.1, y - 1.1, x + 1.1, y + 1.1))
-    cell.shapes(drawing.layers["TopMetal1"]).insert(walls.merged())
-    cell.shapes(drawing.layers["Metal5"]).insert(floor.merged())
-
-    # walls tied to the floor
-    middle = 1.5 * TM1
-    for spot in range(1, 6):
-        drawing.square(cell, "TopVia1", round(hull.left + hull.width() * spot / 6, 2), hull.bottom - middle, 0.42)
-    for side in (hull.left - middle, hull.right + middle):
-        drawing.square(cell, "TopVia1", side, round(hull.center().y, 2), 0.42)
-    y = hull.top + 2 * TM1 + 1.0
-    while y < top:
-        for side in (x - 0.85 - middle, x + 0.85 + middle):
-            drawing.square(cell, "TopVia1", side, y, 0.42)
-        y += 10.0
 
     # plates bridged across their gap, shaft up from the plates
     for left, right in zip(plates, plates[1:]):
@@ -375,6 +374,7 @@ def draw_load_gate(drawing, cell, plates, x, drops, floor_end):
         drawing.square(cell, "TopVia1", x, y, 0.42)
         drawing.square(cell, "Metal5", x, y, 1.0)
         drawing.via(cell, x, y, "Metal5", metal)
+    return walls, floor, (x - 0.85 - 1.5 * TM1, x + 0.85 + 1.5 * TM1)
 
 
 def draw_preamp(drawing, circuits):
@@ -383,7 +383,7 @@ def draw_preamp(drawing, circuits):
     wiring = Wiring(drawing, cell)
     load_row = [("xp1a", 3.0), ("xp1b", 2.5), ("xp2", 3.5), ("xpf", 3.5)]
     bias_p_row = [("xp3", 3.0), ("xp0", 2.5), ("xpa", 2.5), ("xpb", 2.5), ("xpc", 2.5), ("xpr", 3.5),
-                  ("xrf", 2.0), ("xpna", 3.5)]
+                  ("xrf", 2.0), ("xpna", 3.5)]  # xrf drain and xpna gate meet under the vbp shaft
     bias_n_row = [("xn0", 4.0), ("xnb", 2.5), ("xnd", 2.5), ("xnr", 2.5)]
     input_row = [("xn1", 0.0), ("xn2", 2.5), ("xna", 2.5)]
     sides = {name: mim_pieces(devices[name]) for name in ("xcf", "xcbpc", "xcc", "xcbl", "xcg")}
@@ -398,7 +398,7 @@ def draw_preamp(drawing, circuits):
     channel_2 = ["out1", "pc", "vdd"]
     channel_2_y = bias_p_y + 3.92
     load_y = channel_2_y + len(channel_2) * PITCH + 3.92
-    channel_1 = ["vss", "vbpc", None, "x", "vcg", "nc"]
+    channel_1 = ["vss", "vbpc", None, "x", "vcg", "nc"]  # the empty slot keeps the outline
     channel_1_y = load_y + row_top(devices, load_row) + 1.0
     input_y = channel_1_y + len(channel_1) * PITCH + 3.33
     vss_y = input_y + row_top(devices, input_row) + 1.5
@@ -453,25 +453,40 @@ def draw_preamp(drawing, circuits):
     wiring.tab("vbl", "TopMetal1", side_x, box.center().y - 0.85, box.center().y, [(ch_c["vbl"], "Metal4")])
 
     # load gate: xp1 gate bars joined, the shaft landing on them and on the xpna gate bar
-    first, second, sink, drain = load["xp1a"]["g"][1], load["xp1b"]["g"][1], bias_p["xpna"]["g"], bias_p["xrf"]["d"][1]
-    drawing.rect(cell, "Metal1", first.right - 0.2, first.bottom, second.left + 0.2, first.top)
-    shaft_x, low = sink[2], sink[1].center().y
+    bars = [load[name]["g"][1] for name in ("xp1a", "xp1b")]
+    _, xpna_gate, shaft_x = bias_p["xpna"]["g"]
+    xrf_drain = bias_p["xrf"]["d"][1]
+    drawing.rect(cell, "Metal1", bars[0].right - 0.2, bars[0].bottom, bars[1].left + 0.2, bars[0].top)
+    low = xpna_gate.center().y
     plates = [plate(drawing, box) for name, box in pieces if name == "xcf"]
-    draw_load_gate(drawing, cell, plates, shaft_x, [(low, "Metal1"), (first.center().y, "Metal1")],
-                   pieces[len(plates)][1].left - 0.6)
-    drawing.rect(cell, "Metal2", shaft_x - 0.2, low - 0.2, shaft_x + 0.2, drain.center().y + 0.2)
-    drawing.rect(cell, "Metal2", drain.left, drain.bottom, shaft_x + 0.2, drain.top)
+    walls, floor, shaft_walls = draw_load_gate(drawing, cell, plates, shaft_x,
+                                               [(low, "Metal1"), (bars[0].center().y, "Metal1")])
+    drawing.rect(cell, "Metal2", shaft_x - 0.2, low - 0.2, shaft_x + 0.2, xrf_drain.center().y + 0.2)
+    drawing.rect(cell, "Metal2", xrf_drain.left, xrf_drain.bottom, shaft_x + 0.2, xrf_drain.top)
 
-    # vdd line over the xp1 gate bars, tied to the floor under the shaft wall
-    guard_y = first.top + 0.5
-    drawing.rect(cell, "Metal1", first.left - 0.5, guard_y - 0.2, second.right + 0.5, guard_y + 0.2)
-    drawing.via(cell, shaft_x - 0.85 - 1.5 * TM1, guard_y, "Metal1", "Metal5")
+    # xcbpc walled below and above from the xcf ring on, open for its tab
+    mim_box = pieces[len(plates)][1]
+    bpc, start = plate(drawing, mim_box), plates[-1].right + 2 * TM1
+    end, tab = bpc.right + 1.0, mim_box.center().x
+    walls += area(db.DBox(start - TM1, bpc.bottom - 2 * TM1, end, bpc.bottom - TM1))
+    walls += area(db.DBox(start, bpc.top + TM1, end, bpc.top + 2 * TM1)) - area(
+        db.DBox(tab - 0.85 - TM1, bpc.top, tab + 0.85 + TM1, bpc.top + 2 * TM1))
+    floor += area(db.DBox(start, bpc.bottom - 2 * TM1, end, mim_box.bottom))
+    floor += area(db.DBox(start, mim_box.top, end, bpc.top + 2 * TM1))
+    floor += area(db.DBox(start, bpc.bottom - 2 * TM1, mim_box.left - 0.6, bpc.top + 2 * TM1))
+    vdd_shield(drawing, cell, walls, floor)
 
-    # n-wells on vdd carried past the vbp gate bars
+    # vdd line over the xp1 gate bars, tied to the floor under a shaft wall
+    guard_y = bars[0].top + 0.5
+    drawing.rect(cell, "Metal1", bars[0].left - 0.5, guard_y - 0.2, bars[1].right + 0.5, guard_y + 0.2)
+    drawing.via(cell, shaft_walls[0], guard_y, "Metal1", "Metal5")
+
+    # The extraction sends the fringe of a gate bar that ends near a well edge to the substrate,
+    # so the vdd wells under the vbp bars run well past them.
     wells = [load[name]["well"] for name in ("xp1a", "xp1b")]
-    drawing.rect(cell, "NWell", wells[0].left - 1.4, wells[0].bottom - 2.9, wells[1].right, first.top + 4.5)
+    drawing.rect(cell, "NWell", wells[0].left - 1.4, wells[0].bottom - 2.9, wells[1].right, bars[0].top + 4.5)
     well = bias_p["xpna"]["well"]
-    drawing.rect(cell, "NWell", well.left - 0.3, sink[1].bottom - 2.0, well.right, well.top)
+    drawing.rect(cell, "NWell", well.left - 0.3, xpna_gate.bottom - 2.0, well.right, well.top)
 
     # vss spine left, vdd spine right, the vdd track in channel C a guard between vbpc and vbl
     wiring.spine("vss", 1.0, vss_y + 1.0, ch_c["vss"], ch_1["vss"])
