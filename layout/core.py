@@ -106,9 +106,19 @@ class Drawing:
         return max(self.boxes(cell, "Activ"), key=lambda box: box.area())
 
 
+def area(box):
+    return db.Region(box.to_itype(0.001))
+
+
 def mim(drawing, cell, width, length, x, y):
     drawing.place(cell, drawing.pcell("cmim", w=f"{width:g}u", l=f"{length:g}u"), x, y)
     return db.DBox(x, y, x + width, y + length)
+
+
+def plate(drawing, box):
+    """The TopMetal1 top plate that the cmim PCell draws on a MIM box."""
+    cell = drawing.pcell("cmim", w=f"{box.width():g}u", l=f"{box.height():g}u")
+    return drawing.boxes(cell, "TopMetal1")[0].moved(db.DVector(box.left, box.bottom))
 
 
 def mim_pieces(device):
@@ -185,7 +195,7 @@ class Wiring:
 
 
 def tracks(names, bottom):
-    return {net: bottom + (index + 0.5) * PITCH for index, net in enumerate(names)}
+    return {net: bottom + (index + 0.5) * PITCH for index, net in enumerate(names) if net}
 
 
 def rails(drawing, cell, width, spans):
@@ -224,10 +234,12 @@ def row_top(devices, items):
     return max(finger_width(part(devices, name)[0]) for name, _ in items) + 0.72
 
 
-def mos(drawing, parent, name, device, share, x, y, flip=False):
+def mos(drawing, parent, name, device, share, x, y, flip=False, screen=False):
     """One part of a MOS with its active's lower left corner at (x, y), flip turning it upside down.
 
-    Returns the terminals as (metal, box, stub x) and the extent, in the parent's coordinates.
+    screen puts the drain bus on Metal3 over a Metal2 screen on the source, so that the gates see
+    the source rather than the drain bus. Returns the terminals as (metal, box, stub x) and the
+    extent, in the parent's coordinates.
     """
     nmos = device["model"].endswith("nmos")
     params = device["params"]
@@ -252,6 +264,18 @@ def mos(drawing, parent, name, device, share, x, y, flip=False):
         drawing.rect(cell, "Metal1", strip.center().x - 0.105, top / 2 - 0.2, strip.center().x + 0.105, top / 2 + 0.2)
         drawing.square(cell, "Via1", strip.center().x, top / 2, 0.19)
     drain_bus = db.DBox(drains[0].center().x - 0.2, top / 2 - 0.2, drains[-1].center().x + 0.2, top / 2 + 0.2)
+    bus_metal = "Metal2"
+    if screen:
+        bus_metal = "Metal3"
+        band = area(db.DBox(strips[0].left - 0.3, 0.2, strips[-1].right, top - 0.2))
+        for strip in drains:
+            drawing.square(cell, "Metal2", strip.center().x, top / 2, 0.4)
+            drawing.square(cell, "Via2", strip.center().x, top / 2, 0.19)
+            band -= area(db.DBox(strip.center().x - 0.45, top / 2 - 0.45, strip.center().x + 0.45, top / 2 + 0.45))
+        cell.shapes(drawing.layers["Metal2"]).insert(band)
+        for strip in strips[0::2]:
+            drawing.rect(cell, "Metal1", strip.center().x - 0.105, top / 2 - 0.2, strip.center().x + 0.105, top / 2 + 0.2)
+            drawing.square(cell, "Via1", strip.center().x, top / 2, 0.19)
 
     # source bus and body tie
     for strip in strips[0::2]:
@@ -262,31 +286,34 @@ def mos(drawing, parent, name, device, share, x, y, flip=False):
     tied = device["nets"][3] == device["nets"][2]
     if tied:
         drawing.rect(cell, "Metal1", 0.08, -1.6, right - 0.08, -0.6)
+    well = db.DBox(-0.62, -2.92, right + 0.62, top + 0.62)
     if not nmos:
-        drawing.rect(cell, "NWell", -0.62, -2.92, right + 0.62, top + 0.62)
+        drawing.box(cell, "NWell", well)
 
-    for layer, box in (("Metal1", gate_bar), ("Metal2", drain_bus), ("Metal1", source_bus)):
+    for layer, box in (("Metal1", gate_bar), (bus_metal, drain_bus), ("Metal1", source_bus)):
         drawing.box(cell, layer, box)
     transform = db.DCplxTrans(1.0, 0, flip, x, y)
     drawing.place(parent, cell, x, y, mirror=flip)
     terminals = {
         "nets": device["nets"], "extent": cell.dbbox().transformed(transform),
         "g": ("Metal1", gate_bar.transformed(transform), x - 0.6),
-        "d": ("Metal2", drain_bus.transformed(transform), x + drain_bus.center().x),
+        "d": (bus_metal, drain_bus.transformed(transform), x + drain_bus.center().x),
         "s": ("Metal1", source_bus.transformed(transform), x + right + 0.6),
     }
     if not tied:
         terminals["b"] = ("Metal1", db.DBox(0.08, -2.12, right - 0.08, -1.48).transformed(transform), x + right / 2)
+    if not nmos:
+        terminals["well"] = well.transformed(transform)
     return terminals
 
 
-def row(drawing, cell, devices, items, x, y, flip=False):
+def row(drawing, cell, devices, items, x, y, flip=False, screened=()):
     """MOS parts left to right, items of (name, gap before); returns them and the row's end."""
     placed = {}
     for name, gap in items:
         device, share = part(devices, name)
         x += gap
-        placed[name] = mos(drawing, cell, name, device, share, x, y, flip)
+        placed[name] = mos(drawing, cell, name, device, share, x, y, flip, screen=name in screened)
         x += active_width(device, share)
     return placed, x
 
@@ -308,13 +335,55 @@ def link(wiring, placed, channels, rails=None):
 
 
 # PREAMP
+# Every parasitic on vbp turns supply ripple into load current. The xcf plates and the one wire
+# from them to xrf, xpna and xp1 therefore run on TopMetal1 between vdd walls, over a vdd floor
+# on Metal5, and vbp has no channel track.
+TM1 = 1.64  # TopMetal1 width and space
+
+
+def vdd_shield(drawing, cell, walls, floor):
+    """TopMetal1 walls over a Metal5 floor that reaches a vdd bottom plate, each wall tied to the floor."""
+    walls = walls.merged()
+    cell.shapes(drawing.layers["TopMetal1"]).insert(walls)
+    cell.shapes(drawing.layers["Metal5"]).insert(floor.merged())
+    for piece in walls.sized(-630).each():  # TopVia1 enclosure and half the via
+        corner = next(piece.each_point_hull()).to_dtype(0.001)
+        drawing.square(cell, "TopVia1", corner.x, corner.y, 0.42)
+
+
+def draw_load_gate(drawing, cell, plates, x, drops):
+    """xcf top plates and the vbp shaft at x, landing at drops of (y, metal).
+
+    Returns the vdd walls and floor that enclose them, and the centres of the two shaft walls.
+    """
+    hull = plates[0] + plates[-1]
+    top = max(y for y, _ in drops) + 0.85
+    ring_in, ring_out = hull.enlarged(TM1, TM1), hull.enlarged(2 * TM1, 2 * TM1)
+    shaft_in = db.DBox(x - 0.85 - TM1, hull.top, x + 0.85 + TM1, top + TM1)
+    shaft_out = db.DBox(x - 0.85 - 2 * TM1, hull.top, x + 0.85 + 2 * TM1, top + 2 * TM1)
+    walls = (area(ring_out) + area(shaft_out)).merged() - area(ring_in) - area(shaft_in)
+    floor = area(ring_out) + area(shaft_out)
+    for y, _ in drops:
+        floor -= area(db.DBox(x - 1.1, y - 1.1, x + 1.1, y + 1.1))
+
+    # plates bridged across their gap, shaft up from the plates
+    for left, right in zip(plates, plates[1:]):
+        drawing.rect(cell, "TopMetal1", left.right - 0.5, left.bottom + 0.7, right.left + 0.5, left.top - 0.7)
+    drawing.rect(cell, "TopMetal1", x - 0.85, hull.top - 1.0, x + 0.85, top)
+    for y, metal in drops:
+        drawing.square(cell, "TopVia1", x, y, 0.42)
+        drawing.square(cell, "Metal5", x, y, 1.0)
+        drawing.via(cell, x, y, "Metal5", metal)
+    return walls, floor, (x - 0.85 - 1.5 * TM1, x + 0.85 + 1.5 * TM1)
+
+
 def draw_preamp(drawing, circuits):
     devices = circuits["preamp"]["devices"]
     cell = drawing.layout.create_cell("preamp")
     wiring = Wiring(drawing, cell)
     load_row = [("xp1a", 3.0), ("xp1b", 2.5), ("xp2", 3.5), ("xpf", 3.5)]
-    bias_p_row = [("xp3", 3.0), ("xpna", 2.5), ("xp0", 2.5), ("xpa", 2.5), ("xpb", 2.5), ("xpc", 2.5),
-                  ("xpr", 3.5), ("xrf", 2.0)]
+    bias_p_row = [("xp3", 3.0), ("xp0", 2.5), ("xpa", 2.5), ("xpb", 2.5), ("xpc", 2.5), ("xpr", 3.5),
+                  ("xrf", 2.0), ("xpna", 3.5)]  # xrf drain and xpna gate meet under the vbp shaft
     bias_n_row = [("xn0", 4.0), ("xnb", 2.5), ("xnd", 2.5), ("xnr", 2.5)]
     input_row = [("xn1", 0.0), ("xn2", 2.5), ("xna", 2.5)]
     sides = {name: mim_pieces(devices[name]) for name in ("xcf", "xcbpc", "xcc", "xcbl", "xcg")}
@@ -323,32 +392,34 @@ def draw_preamp(drawing, circuits):
     caps_y = 4.0
     stack_y = caps_y + sides["xcbl"][0] + 2.5
     bias_n_y = max(caps_y + sides["xcf"][0], stack_y + sides["xcg"][0]) + 3.6
-    channel_c = ["vss", "vbn", "gr", "vbl", "vbp", "vbpc", "vcg", "ib"]
+    channel_c = ["vss", "gr", "vbn", "vcg", "ib", "vbpc", "vdd", "vbl"]
     channel_c_y = bias_n_y + row_top(devices, bias_n_row) + 1.5
     bias_p_y = channel_c_y + len(channel_c) * PITCH + 1.0 + row_top(devices, bias_p_row)
-    channel_2 = ["vdd", "pc", "out1"]
+    channel_2 = ["out1", "pc", "vdd"]
     channel_2_y = bias_p_y + 3.92
     load_y = channel_2_y + len(channel_2) * PITCH + 3.92
-    channel_1 = ["vss", "vbpc", "vbp", "x", "vcg", "nc"]
+    channel_1 = ["vss", "vbpc", None, "x", "vcg", "nc"]  # the empty slot keeps the outline
     channel_1_y = load_y + row_top(devices, load_row) + 1.0
     input_y = channel_1_y + len(channel_1) * PITCH + 3.33
     vss_y = input_y + row_top(devices, input_row) + 1.5
     height = vss_y + 2.0
     ch_c, ch_2, ch_1 = tracks(channel_c, channel_c_y), tracks(channel_2, channel_2_y), tracks(channel_1, channel_1_y)
 
-    # caps
+    # caps, the xcf pieces bridged across a narrow gap, then room for a vdd wall before xcbpc
     pieces, x = [], 3.0
     for name in ("xcf", "xcbpc", "xcc"):
         side, count = sides[name]
+        if name == "xcbpc":
+            x = plate(drawing, pieces[-1][1]).right + 3 * TM1 - plate(drawing, db.DBox(0, 0, side, side)).left
         for _ in range(count):
             pieces.append((name, mim(drawing, cell, side, side, x, caps_y)))
-            x += side + 2.5
+            x += side + (0.7 if name == "xcf" else 2.5)
     pieces.append(("xcbl", mim(drawing, cell, sides["xcbl"][0], sides["xcbl"][0], x, caps_y)))
     pieces.append(("xcg", mim(drawing, cell, sides["xcg"][0], sides["xcg"][0], x, stack_y)))
     caps_end = x + max(sides["xcbl"][0], sides["xcg"][0])
 
     # devices
-    load, load_end = row(drawing, cell, devices, load_row, 0.0, load_y)
+    load, load_end = row(drawing, cell, devices, load_row, 0.0, load_y, screened=("xp1a", "xp1b"))
     bias_p, bias_p_end = row(drawing, cell, devices, bias_p_row, 0.0, bias_p_y, flip=True)
     bias_n, bias_n_end = row(drawing, cell, devices, bias_n_row, 0.0, bias_n_y)
     width = math.ceil(max(caps_end, load_end, bias_p_end, bias_n_end) + 6.0)
@@ -364,7 +435,7 @@ def draw_preamp(drawing, circuits):
     wiring.stub("vss", inputs["xn2"]["b"], ch_1["vss"], 1.2)
 
     # cap plates, top plate (first net) on TopMetal1 and bottom plate on Metal5
-    landings = {"xcf": (ch_c, ch_1), "xcbpc": (ch_c, ch_1), "xcc": (ch_1,), "xcg": (ch_c, ch_1), "xcbl": ()}
+    landings = {"xcf": (), "xcbpc": (ch_c, ch_1), "xcc": (ch_1,), "xcg": (ch_c, ch_1), "xcbl": ()}
     for name, box in pieces:
         top, bottom = devices[name]["nets"]
         if landings[name]:
@@ -381,9 +452,46 @@ def draw_preamp(drawing, circuits):
     wiring.add("vbl", "TopMetal1", box.right - 1.0, box.center().y - 0.85, side_x + 0.85, box.center().y + 0.85)
     wiring.tab("vbl", "TopMetal1", side_x, box.center().y - 0.85, box.center().y, [(ch_c["vbl"], "Metal4")])
 
-    # vss spine left, vdd spine right
+    # load gate: xp1 gate bars joined, the shaft landing on them and on the xpna gate bar
+    bars = [load[name]["g"][1] for name in ("xp1a", "xp1b")]
+    _, xpna_gate, shaft_x = bias_p["xpna"]["g"]
+    xrf_drain = bias_p["xrf"]["d"][1]
+    drawing.rect(cell, "Metal1", bars[0].right - 0.2, bars[0].bottom, bars[1].left + 0.2, bars[0].top)
+    low = xpna_gate.center().y
+    plates = [plate(drawing, box) for name, box in pieces if name == "xcf"]
+    walls, floor, shaft_walls = draw_load_gate(drawing, cell, plates, shaft_x,
+                                               [(low, "Metal1"), (bars[0].center().y, "Metal1")])
+    drawing.rect(cell, "Metal2", shaft_x - 0.2, low - 0.2, shaft_x + 0.2, xrf_drain.center().y + 0.2)
+    drawing.rect(cell, "Metal2", xrf_drain.left, xrf_drain.bottom, shaft_x + 0.2, xrf_drain.top)
+
+    # xcbpc walled below and above from the xcf ring on, open for its tab
+    mim_box = pieces[len(plates)][1]
+    bpc, start = plate(drawing, mim_box), plates[-1].right + 2 * TM1
+    end, tab = bpc.right + 1.0, mim_box.center().x
+    walls += area(db.DBox(start - TM1, bpc.bottom - 2 * TM1, end, bpc.bottom - TM1))
+    walls += area(db.DBox(start, bpc.top + TM1, end, bpc.top + 2 * TM1)) - area(
+        db.DBox(tab - 0.85 - TM1, bpc.top, tab + 0.85 + TM1, bpc.top + 2 * TM1))
+    floor += area(db.DBox(start, bpc.bottom - 2 * TM1, end, mim_box.bottom))
+    floor += area(db.DBox(start, mim_box.top, end, bpc.top + 2 * TM1))
+    floor += area(db.DBox(start, bpc.bottom - 2 * TM1, mim_box.left - 0.6, bpc.top + 2 * TM1))
+    vdd_shield(drawing, cell, walls, floor)
+
+    # vdd line over the xp1 gate bars, tied to the floor under a shaft wall
+    guard_y = bars[0].top + 0.5
+    drawing.rect(cell, "Metal1", bars[0].left - 0.5, guard_y - 0.2, bars[1].right + 0.5, guard_y + 0.2)
+    drawing.via(cell, shaft_walls[0], guard_y, "Metal1", "Metal5")
+
+    # The extraction sends the fringe of a gate bar that ends near a well edge to the substrate,
+    # so the vdd wells under the vbp bars run well past them.
+    wells = [load[name]["well"] for name in ("xp1a", "xp1b")]
+    drawing.rect(cell, "NWell", wells[0].left - 1.4, wells[0].bottom - 2.9, wells[1].right, bars[0].top + 4.5)
+    well = bias_p["xpna"]["well"]
+    drawing.rect(cell, "NWell", well.left - 0.3, xpna_gate.bottom - 2.0, well.right, well.top)
+
+    # vss spine left, vdd spine right, the vdd track in channel C a guard between vbpc and vbl
     wiring.spine("vss", 1.0, vss_y + 1.0, ch_c["vss"], ch_1["vss"])
-    wiring.spine("vdd", width - 1.0, 1.0, ch_2["vdd"])
+    wiring.reach("vdd", ch_c["vdd"], 2.0)
+    wiring.spine("vdd", width - 1.0, 1.0, ch_c["vdd"], ch_2["vdd"])
 
     # pins
     gate_bar = inputs["xn1"]["g"][1]
