@@ -179,18 +179,32 @@ Channel on the extracted core
   A1 load gate had 44 fF of wiring to vss beside 124 fF to vdd, so it lagged
   vdd above the corner of its filter, as the rppd filter once did. Moving those
   44 fF to vdd in the netlist alone brought fast_hot back to 35.5 dB (psrr
-  bench with an edited copy of the extracted netlist). The load-gate wiring is
-  now drawn over vdd.
-- With the core extracted, the leakage bench at slow_cold and three of ten
-  mismatch samples found operating points at 2 to 10 nA that drift by 5 mV in
-  the first 2 us, after the gmin steps failed and source stepping ended
-  elsewhere. Going straight to the gmin steps (``noopiter``) from the levels
-  found at 1 nA converged in ten of eleven runs at slow_cold, and the fixed
-  seeds in the eleventh, so a drifting run is run once more from the fixed
-  seeds. With that, the nominal run and all ten samples at slow_cold converged
-  (leakage bench on the extracted core). The stability rig against the macro, two channels in one operating
-  point, failed at tt and fell to the dead state at slow_cold with the
-  extracted core.
+  bench with an edited copy of the extracted netlist). The load-gate wire now
+  runs on TopMetal1 between vdd walls over a vdd Metal5 floor, straight from
+  the filter capacitor to the gate bars, and a vdd line covers the xp1 gates.
+  The gate has 2.5 fF to vss and 9.9 fF to every net but vdd, against 44 and
+  78 fF before, and the channel reads 39.5 dB at fast_hot again.
+- The kit's cmim cell draws its top plate 0.5 um inside the cap at 57.7 um,
+  0.3 um inside at 25.8 um and 0.03 um outside at 51.6 um, so a vdd wall placed
+  on an assumed inset broke TM1.b. Walls are placed from the plate as drawn.
+- TopVia1 placed at fractions of a plate width fell off the 5 nm grid.
+- Two TopMetal1 walls overlapping by 1.1 um left a neck that broke TM1.a, and
+  a Metal2 screen that began at the first source contact broke M2.c1.
+- Magic still extracts fringe from a wire edge to the substrate over a metal
+  plate below it, and from a gate bar past the edge of the n-well under it.
+  Only same-layer neighbours stop it, so the load-gate wire has vdd walls on
+  both sides and the wells run well past the gate bars.
+- With the core extracted, the leakage bench at slow_cold and four of ten
+  mismatch samples at tt found operating points from which the output runs
+  away by 5 to 8 mV within 2 us, growing by about e every 0.3 us. Newton had
+  stopped on an unstable equilibrium after the gmin steps failed and source
+  stepping ended there. Going straight to the gmin steps (``noopiter``) from
+  the levels found at 1 nA helped in most runs but not all, and neither did
+  the fixed seeds alone. The bench now checks each run for movement before the
+  test step and runs it again, first from the levels it ran away to, then from
+  the fixed seeds. The post-processing still refuses any run that moved. The
+  stability rig against the macro, two channels in one operating point, failed
+  at tt and fell to the dead state at slow_cold with the extracted core.
 - At fast_hot, OUT1 of the extracted core sits 3.5 mV above and OUT2 2.7 mV
   below the schematic's (stability rig against the macro with the extracted
   core), as if about 9 % more current ran through M1. The kit's drawn-device
