@@ -20,11 +20,10 @@ vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u 1.4)
 set wr_singlescale
 set wr_vecnames
 save out in xdut.vref xdut.vref2 xdut.vg1 xdut.vg2 xdut.xcore.out1 xdut.xcore.in2 xdut.xcore.out2 xdut.sum1 xdut.xservo.vint
-let runs = 0
 foreach current 1n 2n 5n 10n
-  let runs = runs + 1
   alterparam ileak = $current
-  if runs gt 1
+  strcmp first $current 1n
+  if $first ne 0
     alterparam seed_vref = $found_vref
     alterparam seed_vref2 = $found_vref2
     alterparam seed_vg1 = $found_vg1
@@ -38,9 +37,7 @@ foreach current 1n 2n 5n 10n
   end
   reset
   tran 2n 11u 0 10n
-  let attempt = 0
   foreach start moved fixed moved
-    let attempt = attempt + 1
     meas tran out_start find v(out) at=0
     meas tran out_rest find v(out) at=1.99u
     let drift = abs(out_rest - out_start)
@@ -66,7 +63,8 @@ foreach current 1n 2n 5n 10n
       set moved_sum1 = $&at_sum1
       meas tran at_vint find v(xdut.xservo.vint) at=1.99u
       set moved_vint = $&at_vint
-      if attempt eq 2
+      strcmp moved $start moved
+      if $moved ne 0
         alterparam seed_vref = 1.3
         alterparam seed_vref2 = 1.3
         alterparam seed_vg1 = 1.2
@@ -94,7 +92,7 @@ foreach current 1n 2n 5n 10n
     end
   end
   wrdata pulse_{$current}.dat v(out)
-  if runs eq 1
+  if $first eq 0
     meas tran at_vref find v(xdut.vref) at=1.99u
     set found_vref = $&at_vref
     meas tran at_vref2 find v(xdut.vref2) at=1.99u
