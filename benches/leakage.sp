@@ -29,11 +29,14 @@ foreach current 1n 2n 5n 10n
     alterparam seed_vg1 = $found_vg1
     alterparam seed_vg2 = $found_vg2
     alterparam seed_in = $found_in
-    alterparam seed_out1 = $found_out1
+    let level = $found_out1 + 0.35*($current - 1n)/9n
+    alterparam seed_out1 = $&level
     alterparam seed_in2 = $found_in2
-    alterparam seed_out2 = $found_out2
+    let level = $found_out2 - 0.2*($current - 1n)/9n
+    alterparam seed_out2 = $&level
     alterparam seed_sum1 = $found_sum1
-    alterparam seed_vint = $found_vint
+    let level = $found_vint - 0.3*($current - 1n)/9n
+    alterparam seed_vint = $&level
   end
   reset
   tran 2n 11u 0 10n
@@ -70,11 +73,14 @@ foreach current 1n 2n 5n 10n
         alterparam seed_vg1 = 1.2
         alterparam seed_vg2 = 1.8
         alterparam seed_in = 0.63
-        alterparam seed_out1 = 1.95
+        let level = 1.95 + 0.35*($current - 1n)/9n
+        alterparam seed_out1 = $&level
         alterparam seed_in2 = 1.3
-        alterparam seed_out2 = 0.9
+        let level = 0.9 - 0.2*($current - 1n)/9n
+        alterparam seed_out2 = $&level
         alterparam seed_sum1 = 1.3
-        alterparam seed_vint = 1.85
+        let level = 1.85 - 0.3*($current - 1n)/9n
+        alterparam seed_vint = $&level
       else
         alterparam seed_vref = $moved_vref
         alterparam seed_vref2 = $moved_vref2
