@@ -18,14 +18,15 @@ let high = nominal + 0.1
 set supply_low = $&low
 set supply_high = $&high
 set supply_nominal = $&nominal
-alter vsupply dc = $supply_low
-op
+
+* DC POINTS
+* Each side is swept from the nominal supply, so the operating point moves by
+* continuation. A fresh op at 3.1 V fell to the dead state at slow_cold.
+dc vsupply $supply_nominal $supply_low -0.025
 wrdata op_low.dat v(out)
-alter vsupply dc = $supply_high
-op
+dc vsupply $supply_nominal $supply_high 0.025
 wrdata op_high.dat v(out)
 alter vsupply dc = $supply_nominal
-op
 alter vsupply acmag = 1
 ac dec 20 1 1meg
 wrdata psrr.dat v(out)

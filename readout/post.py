@@ -31,9 +31,9 @@ def _print(name, value, digits=5):
     print(f"{name} = {value:.{digits}g}")
 
 
-def _op_value(folder, name, column):
+def _op_value(folder, name, column, row=0):
     table = measure.read_table(folder / name, [column])
-    return float(np.real(table[column][0]))
+    return float(np.real(table[column][row]))
 
 
 def _wave(folder, name, column):
@@ -136,8 +136,8 @@ def noise_bench(folder):
 
 
 def psrr_bench(folder):
-    low = _op_value(folder, "op_low.dat", "v(out)")
-    high = _op_value(folder, "op_high.dat", "v(out)")
+    low = _op_value(folder, "op_low.dat", "v(out)", row=-1)
+    high = _op_value(folder, "op_high.dat", "v(out)", row=-1)
     for level in (low, high):
         _check_level(level)
     dc_gain = abs(high - low) / 0.2

@@ -109,8 +109,8 @@ def test_psrr_bench_picks_worst_in_both_orders(tmp_path, capsys):
     for rising in (True, False):
         gain = np.where(frequency < 1e5, 0.01, 0.05) if rising else np.where(frequency < 1e5, 0.05, 0.01)
         write_table(tmp_path / "psrr.dat", ["frequency", "v(out)", "v(out)"], [frequency, gain, 0 * gain])
-        write_table(tmp_path / "op_low.dat", ["v(out)", "x"], [np.array([0.300, 0.3]), np.array([0, 0])])
-        write_table(tmp_path / "op_high.dat", ["v(out)", "x"], [np.array([0.302, 0.3]), np.array([0, 0])])
+        write_table(tmp_path / "op_low.dat", ["v-sweep", "v(out)"], [np.array([3.3, 3.2]), np.array([0.301, 0.300])])
+        write_table(tmp_path / "op_high.dat", ["v-sweep", "v(out)"], [np.array([3.3, 3.4]), np.array([0.301, 0.302])])
         assert post.main(["psrr", str(tmp_path)]) == 0
         printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert float(printed["psrr_dc_db"]) == pytest.approx(40.0, abs=0.01)
