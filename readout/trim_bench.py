@@ -25,15 +25,17 @@ TEST_CAPACITANCE = 50e-15
 CONDITION_TOLERANCE = 0.05     # C and V: simulated against intended conditions
 PIN_RESISTANCE = 1e3           # rgainN and rbaseN of the fixture
 
-DECK = """trim reading {name}
-.include {header}
+CHANNEL = """.include {header}
 .include {netlist}
 .include {root}/cells/shaper.sp
 .include {root}/cells/channel.sp
 .temp {temp}
-.param vsup={vsup} vstart={vsup} ileak=1n gcode={gain_code} bcode={baseline_code}
+.param vsup={vsup} vstart={vstart} ileak=1n gcode={gain_code} bcode={baseline_code}
 .include {root}/benches/fixture.sp
-{seed}vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u {low})
+"""
+
+DECK = """trim reading {name}
+""" + CHANNEL + """{seed}vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u {low})
 .option method=gear
 .control
 set wr_singlescale
@@ -53,14 +55,7 @@ quit 0
 # pin sits at its new level. From fixed seeds alone the operating point fell to
 # the transient fallback at slow_cold for many codes.
 STEP = """code step {name}
-.include {header}
-.include {netlist}
-.include {root}/cells/shaper.sp
-.include {root}/cells/channel.sp
-.temp {temp}
-.param vsup={vsup} vstart={vsup} ileak=1n gcode={gain_code} bcode={baseline_code}
-.include {root}/benches/fixture.sp
-.include {seed}
+""" + CHANNEL + """.include {seed}
 vtest tsrc 0 1.5
 vhold hold 0 1
 {holds}
@@ -77,14 +72,7 @@ quit 0
 # the test step. This reading stands in when no operating point converges.
 POWER_UP_STEP = 14e-3
 POWER_UP = """power-up reading {name}
-.include {header}
-.include {netlist}
-.include {root}/cells/shaper.sp
-.include {root}/cells/channel.sp
-.temp {temp}
-.param vsup={vsup} vstart=0 ileak=1n gcode={gain_code} bcode={baseline_code}
-.include {root}/benches/fixture.sp
-vtest tsrc 0 pwl(0 1.5 14m 1.5 14.00001m {low})
+""" + CHANNEL + """vtest tsrc 0 pwl(0 1.5 14m 1.5 14.00001m {low})
 .control
 set wr_singlescale
 set wr_vecnames
@@ -130,7 +118,7 @@ class Channel:
         failures = []
         settings = dict(
             name=name, header=self.header, netlist=self.netlist, root=ROOT, temp=temp,
-            vsup=vdd, gain_code=gain_code, baseline_code=baseline_code,
+            vsup=vdd, vstart=vdd, gain_code=gain_code, baseline_code=baseline_code,
             low=1.5 - STEP_VOLTS if with_pulse else 1.5,
             step="2n" if with_pulse else "10n", stop="11u" if with_pulse else "2u")
         step_mid = STEP_MID
@@ -141,7 +129,7 @@ class Channel:
                 if start == "power-up":
                     step_mid = POWER_UP_STEP + (STEP_MID - STEP_START)
                     stop = POWER_UP_STEP + (9e-6 if with_pulse else 1e-6)
-                    deck = POWER_UP.format(power_up_stop=f"{stop:.6e}", **settings)
+                    deck = POWER_UP.format(power_up_stop=f"{stop:.6e}", **{**settings, "vstart": 0})
                 elif start == "step":
                     seeds += f".include {self._step(label, gain_code, baseline_code, temp, vdd)}\n"
                     deck = DECK.format(seed=seeds, **settings)
@@ -206,7 +194,7 @@ class Channel:
             return self.last["nodeset"]
         step_name = f"{name}_step"
         run(STEP.format(name=step_name, header=self.header, netlist=self.netlist, root=ROOT,
-                        temp=temp, vsup=vdd, gain_code=gain_code, baseline_code=baseline_code,
+                        temp=temp, vsup=vdd, vstart=vdd, gain_code=gain_code, baseline_code=baseline_code,
                         seed=self.last["nodeset"],
                         holds=hold_sources(self.last["codes"], (gain_code, baseline_code), vdd)),
             self.folder, step_name)
