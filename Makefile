@@ -60,14 +60,18 @@ crossings: layout
 	done; exit $$status
 
 # LONG MISMATCH RUN (results are recorded in doc/datasheet.rst)
+# Both benches run and both summaries print even when samples fail; the exit
+# status still says that some did.
 mismatch: layout
-	signoff sim signoff/channel.toml leakage --samples 100
+	@status=0; \
+	signoff sim signoff/channel.toml leakage --samples 100 || status=1; \
 	$(PYTHON) -m readout.samples build/signoff/channel.sim.leakage/spec/leakage post.log \
-	  gain_change_pct\<=2 tail_pct\<=1 gain_1n_mv_fc baseline_1n_mv
-	signoff sim signoff/channel.toml trim --samples 100
+	  gain_change_pct\<=2 tail_pct\<=1 gain_1n_mv_fc baseline_1n_mv || status=1; \
+	signoff sim signoff/channel.toml trim --samples 100 || status=1; \
 	$(PYTHON) -m readout.samples build/signoff/channel.sim.trim/spec/trim command.log \
 	  gain_mv_fc\>=98 gain_mv_fc\<=102 baseline_mv\>=290 baseline_mv\<=310 \
-	  untrimmed_gain_mv_fc untrimmed_baseline_mv gain_code baseline_code readings
+	  untrimmed_gain_mv_fc untrimmed_baseline_mv gain_code baseline_code readings || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -52,4 +52,8 @@ rtherm therm 0 1k tc1=0.01
 * CONVERGENCE
 * A 1 Tohm shunt on every node, 1 pA per volt, about the junction leakage of a
 * small node when hot, keeps Newton out of the dead states of the nA loops.
-.option rshunt=1e12
+* With the core extracted, many operating points fell back to source stepping,
+* which ended on a state that moves by 5 to 8 mV at OUT within the first 2 us.
+* Going straight to the gmin steps (noopiter) and a gmin of 1e-14 S in place of
+* 1e-12 S gave operating points at rest in a case that always moved before.
+.option rshunt=1e12 gmin=1e-14 noopiter
