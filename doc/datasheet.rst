@@ -2,120 +2,237 @@ CZT readout channel, datasheet
 ==============================
 
 The channel turns the charge of one CZT pixel into a unipolar pulse of
-100 mV/fC peaking at 1 us, on a trimmed 300 mV baseline, into a 2 pF load. Every
-figure below is from the schematic (every block as sg13_hv transistors, rppd and
-cap_cmim, with estimated wire loads), simulated in ngspice by the channel
-benches. The run that made each table is named above it. No figure here comes
-from the model or from an extracted layout yet, because neither exists.
+100 mV/fC peaking at 1 us, on a trimmed 300 mV baseline, into a 2 pF load. It is
+a hard analog macro on sg13_hv devices, rppd resistors and cap_cmim capacitors,
+DC-coupled to a 2 pF pixel with 1 to 10 nA of leakage, and runs from one 3.0 to
+3.6 V supply over 0 to 70 C. The preamplifier and reset core with its replicas
+is drawn (layout/core.py) and every channel bench simulates it as extracted.
+
+Each figure below names the run that made it and its view: extracted (the core
+from its layout, every other block as transistors from its schematic, the
+schematic's estimated wire loads on the other blocks) or schematic (every block
+from its schematic). The macro has no clocked or synthesised logic, so no logic
+bench, flow or logic fault applies.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Use
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V; vss is the reference of in, test and every bias
+   * - in
+     - analog input
+     - detector anode, DC-coupled; signal electrons and leakage leave the node
+   * - test
+     - analog input
+     - a negative step dV injects Ct_nom x dV (Ct_nom = 50 fF)
+   * - out
+     - analog output
+     - positive pulse on a 300 mV baseline, 1.2 V full scale at 12 fC, into 2 pF
+   * - iref
+     - bias input
+     - 10 uA sourced into the pin by the reference
+   * - gain0 to gain4
+     - static logic, vdd levels
+     - gain code, binary, 0 to 31
+   * - base0 to base4
+     - static logic, vdd levels
+     - baseline code, binary, 0 to 31
 
 Operation
 ---------
 
 A negative step dV on ``test`` injects Ct_nom x dV through the 50 fF test
-capacitor. The preamplifier holds ``in`` at the VGS of its input device, about
-0.6 V, and its reset PMOS (W = 1 um, L = 200 um) carries the detector leakage.
-Ten replica units of the feedback pair hand the input current to stage 2, and
-five replica units of stage 2 hand 50 times the input current to the shaper,
-with both feedback poles cancelled. The shaper (tau = 465 ns, gains 1, -2, -4)
-and the buffer form the pulse, and the servo holds the output baseline at VBL.
+capacitor. The preamplifier holds ``in`` at the VGS of its input device, and its
+reset PMOS (W = 1 um, L = 200 um as four series devices) carries
+the detector leakage. Ten replica units of the feedback pair hand the input
+current to stage 2, and five replica units of stage 2 hand 50 times the input
+current to the shaper, with both feedback poles cancelled. The shaper
+(tau = 465 ns, gains 1, -2 and -4) and the buffer form the pulse, and the servo
+holds the output baseline at VBL.
 
 Production trim
 ---------------
 
-The trim runs at 27 C, 3.3 V and 1 nA. With the baseline code at 31 it reads
-5 fC pulses and picks the gain code nearest to 100 mV/fC by binary search, then
-picks the baseline code nearest to 300 mV. A reading is refused when its
-pre-pulse baseline lies outside 200 to 500 mV or when the pulse is not back
-within 10 mV of it by the end of the window. The gain is referred to Ct_nom x dV.
-The absolute gain against the charge that really crossed Ct (integrated from the
-test source current) is printed beside it, and moves with the cap_cmim corner.
+The trim runs at 27 C, 3.3 V and 1 nA (readout/trim.py). With the baseline code
+at 31 it reads a 5 fC pulse at gain code 16, predicts the code for 100 mV/fC from
+the nominal step of 0.6 mV/fC per code, reads it, and from then on predicts from
+the step measured between its last two readings. It stops when two adjacent
+codes bracket 100 mV/fC, or an end code falls short, and keeps the nearer. The
+baseline code is found the same way from the baseline read at code 31, with a
+nominal step of 5 mV per code. A trim takes 6 to 8 readings, untrimmed reading
+and final reading included. A reading is refused when its pre-pulse baseline
+lies outside 200 to 500 mV, when the pulse is not back within 10 mV of it by the
+end of the window, or when a reading falls as the code rises. The gain is
+referred to Ct_nom x dV.
 
 Figures at every corner
 -----------------------
 
-From the sign-off run of 2026-12-22 (``make check``), schematic. Corners:
-tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, rppd, MIM and HBT wcs) and
-fast_hot (ff, 3.6 V, 70 C, bcs). Mismatch rows are ten fixed-seed samples at tt.
+Extracted (ext.) figures are from the CI sign-off run of 2026-12-22 (.ci/run
+on a fresh clone), schematic (sch.) figures from the schematic run of the same
+day: the channel configuration with the core's schematic in place of its
+layout, run with ``signoff run --only spec`` (its psrr at slow_cold was run
+again after the bench's DC points moved to sweeps, as noted in the design
+notes). Corners: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, rppd, MIM and
+HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - tt
-     - slow_cold
-     - fast_hot
+     - tt ext.
+     - tt sch.
+     - slow_cold ext.
+     - slow_cold sch.
+     - fast_hot ext.
+     - fast_hot sch.
    * - Peaking time (ns)
      - 750 to 1250 (900 to 1100 at tt)
-     - 975
-     - 1165
-     - 807
+     - 976.1
+     - 974.9
+     - 1165.9
+     - 1164.6
+     - 807.7
+     - 806.6
    * - Trimmed gain (mV/fC)
      - 98 to 102
+     - 100.12
      - 100.01
+     - 99.75
      - 99.68
-     - 100.17
+     - 99.72
+     - 100.18
    * - Trimmed baseline at 27 C, 3.3 V (mV)
      - 290 to 310
      - 298.2
+     - 298.2
      - 300.3
      - 300.3
+     - 300.2
+     - 300.2
    * - Gain change, 1 to 10 nA (%)
      - at most 2
+     - 0.65
      - 0.48
+     - 0.53
      - 0.37
+     - 0.80
      - 0.63
    * - Tail five peaking times after the peak (%)
      - at most 1
+     - 0.129
      - 0.104
+     - 0.134
      - 0.096
-     - 0.108
-   * - INL, 0.5 to 12 fC (% of 12 fC)
+     - 0.119
+     - 0.109
+   * - INL, 0.5 to 12 fC at 1 nA (% of 12 fC)
      - at most 1
+     - 0.035
      - 0.026
+     - 0.040
      - 0.031
+     - 0.041
      - 0.033
+   * - INL at 10 nA (% of 12 fC)
+     - at most 1
+     - 0.012
+     - 0.008
+     - 0.019
+     - 0.015
+     - 0.019
+     - 0.015
+   * - Lowest OUT2, 12 fC at 10 nA (V)
+     - at least 0.25
+     - 0.453
+     - 0.454
+     - 0.539
+     - 0.541
+     - 0.362
+     - 0.363
    * - ENC, 2 pF at 1 nA (e- rms)
      - at most 400 (250 stretch)
+     - 153
      - 155
+     - 146
      - 147
+     - 165
      - 168
    * - PSRR, worst DC to 1 MHz (dB)
      - at least 20
+     - 41.9
      - 42.9
+     - 42.5
      - 42.6
+     - 39.5
      - 39.5
    * - PSRR at 1 MHz (dB)
      - at least 30 (stretch)
-     - 61.3
+     - 44.3
+     - 61.4
+     - 47.6
      - 60.3
-     - 78.3
+     - 41.0
+     - 78.2
    * - Smallest loop phase margin (deg)
      - at least 45
      - 65.5
+     - 65.5
      - 64.3
+     - 64.3
+     - 67.0
      - 67.0
    * - Start-up settling (ms)
      - at most 20
-     - 6.6
-     - 7.1
-     - 6.1
+     - 6.61
+     - 6.62
+     - 7.09
+     - 7.11
+     - 6.13
+     - 6.14
    * - Power (mW)
      - at most 8 at tt
      - 2.76
+     - 2.76
+     - not bounded
+     - not bounded
      - not bounded
      - not bounded
 
-Over the ten mismatch samples the trimmed gain spans 99.78 to 100.24 mV/fC, the
-trimmed baseline 297.5 to 302.1 mV, the gain change with leakage reaches 0.61 %
-and the tail 0.26 %.
+Over the ten mismatch samples at tt of the sign-off, extracted, the trimmed gain
+spans 99.71 to 100.28 mV/fC, the trimmed baseline 297.5 to 302.0 mV, the gain
+change with leakage reaches 0.84 % and the tail 0.43 %. On the schematic the
+same samples give 99.77 to 100.23 mV/fC, 297.5 to 302.1 mV, 0.63 % and 0.27 %.
+
+The extracted core raises the gain at mid codes by 0.7 % at tt (pulse bench,
+101.4 against 100.6 mV/fC), and the extraction puts 0.6 fF of wiring between
+``test`` and ``in`` beside the 50 fF Ct. The trim takes the difference out. The
+gain change with leakage and the tail grow by 25 to 60 % on the extracted core
+and stay below half of their limits. The PSRR at 1 MHz falls from 61 to 44 dB
+at tt on the extracted core, and its worst point from DC to 1 MHz stays above
+39 dB at every corner.
 
 Loops
 -----
 
 Phase margin and crossing of every loop from its loop gain at the operating
-point (stability bench, Tian's double injection), with the open-loop unity-gain
-frequency of each shaper opamp.
+point (stability bench, Tian's double injection, CI run of 2026-12-22), with the
+open-loop unity-gain frequency of each shaper opamp. The probed rig is built
+from the schematic inner cells, and the stability rig configuration holds its
+operating point to the macro's within 1 mV (0.0004 mV worst, schematic, CI run). A1 and
+A2 inside the flat extracted core are judged by the overshoot of OUT1 and OUT2
+after a 0.5 fC step with a 1 ns edge, read as the phase margin of the
+second-order loop with that overshoot (core_step bench, core configuration, CI
+run of 2026-12-22, extracted). At tt the two methods agree within 1 degree for
+A1.
 
 .. list-table::
    :header-rows: 1
@@ -124,14 +241,22 @@ frequency of each shaper opamp.
      - tt
      - slow_cold
      - fast_hot
-   * - A1 with Cf1, M1 and the 2 pF detector
+   * - A1 with Cf1, M1 and the 2 pF detector, probed (schematic rig)
      - 65.5 deg at 15.5 MHz
      - 64.3 deg at 16.5 MHz
      - 67.0 deg at 14.0 MHz
-   * - A2 with Cf2 and M2
+   * - A1 in the extracted core, from the OUT1 overshoot
+     - 64.6 deg (5.0 %)
+     - 63.3 deg (6.0 %)
+     - 66.1 deg (3.9 %)
+   * - A2 with Cf2 and M2, probed (schematic rig)
      - 85.7 deg at 12.8 MHz
      - 90.4 deg at 12.6 MHz
      - 80.4 deg at 12.6 MHz
+   * - A2 in the extracted core, from the OUT2 overshoot
+     - no overshoot, at least 76.3 deg
+     - no overshoot
+     - no overshoot
    * - S1 (opamp unity gain)
      - 89.7 deg at 11.4 MHz (30.4 MHz)
      - 91.1 deg at 10.9 MHz (30.3 MHz)
@@ -148,21 +273,81 @@ frequency of each shaper opamp.
      - 78.6 deg at 23.1 MHz
      - 83.0 deg at 22.5 MHz
      - 73.9 deg at 22.6 MHz
+   * - Buffer alone into 2.2 pF at 0.3 and 1.5 V
+     - 78.5 and 78.6 deg
+     - 82.9 and 83.2 deg
+     - 73.7 and 73.4 deg
    * - Servo
      - 88.7 deg at 125 Hz
      - 88.7 deg at 121 Hz
      - 88.6 deg at 124 Hz
 
-The lowest OUT2 in the linearity run, with 12 fC at 1 nA, is 695 mV at tt,
-776 mV at slow_cold and 616 mV at fast_hot, well above the 250 mV floor of its
-follower.
+Drawn core
+----------
+
+.. image:: core_layout.png
+
+The core is 374.9 x 214.1 um (80,277 um2 of drawn area), drawn from the kit's
+PCells by layout/core.py, which takes every device size from cells/core.sp. The
+preamplifier sits at the lower left and stage 2 to its right. Above them run the
+two matched rows:
+
+- M1 and the ten PMOS replica units, each unit four series 1/50 um devices with
+  its 100 fF Cf1 below them, stand in one row of thirteen with the feedback unit
+  in the middle and a dummy unit at each end. All units share one n-well on
+  OUT1, each unit has its own track segment for its plate net, and vss strips
+  run between the caps. The dummies sit on OUT1.
+- M2 and the five NMOS replica units with their 600 fF Cf2 form the second row
+  of eight, feedback unit third of the six units (six cannot put it in the
+  middle), a dummy at each end on vss.
+- The A1 input device is one 80-finger device with its gate bar at the top,
+  and the A2 input pair is split into four 5-finger parts placed A B B A in one
+  n-well on its tail, with identical drain wiring.
+- IN is a Metal5 stub about 14.5 um long from the Cf1 plate straight down to
+  the input gate bar, over a vss roof. Ct hangs beside it and ``test`` leaves
+  to the left on TopMetal1. The A1 load-gate wire runs on TopMetal1 between vdd
+  walls over a vdd floor.
+
+No run can see placement: LVS drops the shorted dummies and the mismatch samples
+ignore where a device sits, so the rows above are read from the layout.
+
+From the extraction of the core configuration (``signoff run
+signoff/core.toml``, 2026-12-22, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Extracted
+   * - Capacitance from vdd to IN (fF)
+     - at most 0.05
+     - 0.0000 (none extracted)
+   * - Cf1 against one PMOS replica unit, devices and wiring (%)
+     - within 1
+     - -0.0042
+   * - Cf2 against one NMOS replica unit, devices and wiring (%)
+     - within 1
+     - +0.0040
+   * - The same, wiring alone, PMOS and NMOS (%)
+     - not a row
+     - -0.32 and +1.32
+   * - Wiring capacitance in all (fF)
+     - not a row
+     - 1994
+   * - A1 load gate to every net but vdd (fF)
+     - not a row
+     - 9.9 (2.5 to vss)
+
+The wiring alone across Cf2 differs by 1.3 % because 0.022 fF of stage 2's
+own in2 to OUT2 coupling lands across the feedback unit only. Against the
+600 fF unit it is a ratio error of 0.004 %, which is what the tail sees.
 
 Trim records
 ------------
 
-The trim bench prints what it started from and what it chose. Untrimmed means
-codes 16 and 16 at 27 C and 3.3 V. The absolute gain is against the charge that
-crossed Ct in the simulation, so it carries the cap_cmim corner.
+The trim bench prints what it started from and what it chose (CI run of
+2026-12-22, extracted). Untrimmed means codes 16 and 16 at 27 C and 3.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -172,44 +357,73 @@ crossed Ct in the simulation, so it carries the cap_cmim corner.
      - Untrimmed baseline (mV)
      - Gain code
      - Baseline code
-     - Injected charge (fC)
-     - Absolute gain (mV/fC)
+     - Readings
+     - Absolute gain, schematic (mV/fC)
    * - tt
-     - 100.65
+     - 101.39
      - 303.2
+     - 14
      - 15
-     - 15
-     - 4.944
+     - 7
      - 101.1
    * - slow_cold
-     - 100.44
+     - 101.13
      - 333.3
-     - 15
+     - 14
      - 10
-     - 5.429
+     - 8
      - 91.8
    * - fast_hot
-     - 100.86
+     - 101.67
      - 273.2
-     - 15
+     - 13
      - 22
-     - 4.459
-     - 112.3
+     - 8
+     - 112.4
 
-The baseline shift over leakage is 0.6 mV from 1 to 10 nA at tt (leakage bench,
-303.2 to 303.8 mV at codes 16 and 16). Over supply and temperature, the trimmed
-baseline read at the corner's own supply and temperature moves by -2.1 mV at
-slow_cold and +3.7 mV at fast_hot from its value at 27 C and 3.3 V (trim bench
-records). At slow_cold the trim bench found no operating point for four of its twelve
-readings (the gain search at baseline code 31) and took them from a power-up
-start instead. No tt run and no mismatch sample needed that.
+The absolute gain is against the charge that left the test source, which
+carries the cap_cmim corner, so it spreads by about +-10 % (schematic run).
+On the extracted core that charge also includes 6.9 fF of test wiring to vss,
+which never reaches ``in``, so the extracted trim bench reads 80.8 to
+95.8 mV/fC there, and that figure is not a gain against true charge.
+
+Baseline shift
+--------------
+
+From the CI run of 2026-12-22, extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Leakage 1 to 10 nA, codes 16 and 16 (leakage bench)
+     - +0.55 mV
+     - +0.57 mV
+     - +0.61 mV
+   * - Supply and temperature of the corner against 27 C and 3.3 V, trimmed codes (trim bench)
+     - 0
+     - -2.1 mV
+     - +3.8 mV
+
+Crossings
+---------
+
+@@CROSSINGS@@
+
+Mismatch record
+---------------
+
+@@MISMATCH@@
 
 Plots
 -----
 
 The plots are drawn by doc/plots.py (``make plots``) from the typical-corner
 runs of the pulse, leakage and linearity benches that ``make`` leaves in build/,
-on the schematic, and are committed as generated files.
+and are committed as generated files. @@PLOTS@@
 
 .. image:: pulse.png
 .. image:: leakage.png
@@ -219,10 +433,7 @@ What is not shown yet
 ---------------------
 
 - The model of gain error, leakage dependence and ENC is not built, so the
-  model row has no figure.
-- The crossing runs (slow transistors with fast passives and the reverse) are
-  not built.
-- The core is not drawn, so nothing here is extracted.
-- The 100-seed mismatch run of the leakage and trim benches has not been
-  recorded; the ten-sample runs of the sign-off stand in.
-- The baseline shift over count rate is outside this release.
+  model row has no figure and the model's records (full linearity, ENC against
+  leakage and capacitance, trim yield) are not made.
+- Overload recovery is not simulated.
+- Baseline holding against count rate is a later mode of the servo.

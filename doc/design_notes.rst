@@ -126,7 +126,7 @@ Channel integration
   That converges on the first try at every code we ran, and the reading that
   follows finds its operating point in one Newton pass. The trim also predicts
   each code from a measured step and confirms it with its neighbour, so it
-  takes 7 readings in place of 14 (72 s at slow_cold, schematic).
+  takes 7 or 8 readings in place of 14 (72 s at slow_cold, schematic).
 
 Core layout
 -----------
@@ -195,16 +195,25 @@ Channel on the extracted core
   Only same-layer neighbours stop it, so the load-gate wire has vdd walls on
   both sides and the wells run well past the gate bars.
 - With the core extracted, the leakage bench at slow_cold and four of ten
-  mismatch samples at tt found operating points from which the output runs
-  away by 5 to 8 mV within 2 us, growing by about e every 0.3 us. Newton had
-  stopped on an unstable equilibrium after the gmin steps failed and source
-  stepping ended there. Going straight to the gmin steps (``noopiter``) from
-  the levels found at 1 nA helped in most runs but not all, and neither did
-  the fixed seeds alone. The bench now checks each run for movement before the
-  test step and runs it again, first from the levels it ran away to, then from
-  the fixed seeds. The post-processing still refuses any run that moved. The
-  stability rig against the macro, two channels in one operating point, failed
-  at tt and fell to the dead state at slow_cold with the extracted core.
+  mismatch samples at tt found operating points from which the output moves
+  by 5 to 8 mV within 2 us, and the 100-sample run lost 14 samples that way.
+  Each time the gmin steps had failed and source stepping had ended the
+  search. The bias filter nodes of VG1 and VG2 moved first, then stage 2 and
+  S1, and OUT followed through the shaper. Retrying from other seeds mended
+  most runs but not all. With ``gmin=1e-14`` in place of the default
+  1e-12 S, the state that source stepping left stayed at rest within 0.06 mV
+  in a case that always moved, and going straight to the gmin steps
+  (``noopiter``) avoided source stepping there altogether. Both options now
+  stand in the fixture of every channel bench. The leakage and linearity
+  benches still check the rest level before the test step and start again
+  from where a run moved, and the post-processing refuses any run that moved.
+- The psrr bench took its DC points from fresh operating points at the
+  nominal supply less and plus 0.1 V, and at slow_cold the one at 3.1 V fell
+  to the dead state of the channel (schematic run). The DC points are now
+  reached by sweeps from the nominal supply.
+- The stability rig against the macro, two channels in one operating point,
+  failed at tt and fell to the dead state at slow_cold with the extracted
+  core.
 - At fast_hot, OUT1 of the extracted core sits 3.5 mV above and OUT2 2.7 mV
   below the schematic's (stability rig against the macro with the extracted
   core), as if about 9 % more current ran through M1. The kit's drawn-device

@@ -66,7 +66,8 @@ bench or run that covers it. A second reading of the plan added case S1.
      - M1 and M2 are 1 um wide (M1 200 um long, M2 60 um), every replica unit a
        separate instance with its own mismatch draw. A 100-seed run is a make
        target.
-     - rows tail and tail_mismatch (leakage bench); ``make mismatch``
+     - rows tail and tail_mismatch (leakage bench); ``make mismatch``, whose
+       100-sample record is in the datasheet
    * - 6
      - A part whose untrimmed baseline sits near the output floor reads a
        clipped pulse during the gain search and is trimmed 4 % high; a test
@@ -90,7 +91,9 @@ bench or run that covers it. A second reading of the plan added case S1.
        configuration simulates the extracted core in every channel bench, so
        psrr, tail and the rest are judged with it. The extraction shows no
        capacitance from vdd to IN, and Cf1 and one replica unit agree within
-       0.005 %.
+       0.005 %. The first channel run on the extracted core did read 16.8 dB of
+       PSRR, from 44 fF of wiring between the A1 load gate and vss; that wire
+       now runs between vdd walls and the channel reads 39.5 dB at worst.
      - rows core_function, core_in_coupling, core_pmos_balance and
        core_nmos_balance (core configuration); every channel row, psrr among
        them, on the extracted core
@@ -133,8 +136,8 @@ rows and the first sign-off logs. Its cases and where they stand:
        configurations bring CI to 25 to 30 minutes on 8 cores.
      - serious
      - The trim predicts each code from a measured step and carries the
-       operating point across codes, so it takes 7 readings and converges on
-       the first try at slow_cold. The stability rig's operating point is
+       operating point across codes, so it takes 6 to 8 readings and converges
+       on the first try at slow_cold. The stability rig's operating point is
        checked in an op-only run of its own. The buffer fault aims at a
        buffer-loop row.
      - CI time in the README

@@ -45,7 +45,7 @@ def pulse_plot():
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(time, table["v(out)"] * 1e3)
     finish(figure, axes, ("time from test step (us)", "OUT (mV)",
-                          "5 fC at 1 nA, codes 16/16, tt, schematic"), "pulse")
+                          "5 fC at 1 nA, codes 16/16, tt, extracted core"), "pulse")
 
 
 def leakage_plot():
@@ -58,7 +58,7 @@ def leakage_plot():
         axes.plot(time, (table["v(out)"] - base) * 1e3, label=f"{leakage}A")
     axes.legend()
     finish(figure, axes, ("time from test step (us)", "OUT - baseline (mV)",
-                          "5 fC at 1 to 10 nA leakage, tt, schematic"), "leakage")
+                          "5 fC at 1 to 10 nA leakage, tt, extracted core"), "leakage")
 
 
 def linearity_plot():
@@ -77,7 +77,7 @@ def linearity_plot():
     axes.axhline(1, color="grey", linestyle=":")
     axes.axhline(-1, color="grey", linestyle=":")
     finish(figure, axes, ("test charge (fC)", "deviation from line (% of 12 fC)",
-                          "Integral non-linearity, tt, schematic"), "linearity")
+                          "Integral non-linearity, tt, extracted core"), "linearity")
 
 
 if __name__ == "__main__":

@@ -38,32 +38,46 @@ pin, and a slow servo holds the output at a trimmed baseline.
 
 ## Results
 
-Every locked row of the specification at the typical corner (tt, 3.3 V, 27 C),
-from the sign-off run named in the last column, on the schematic (every block
-as transistors, estimated wire loads). The figures at the other corners and the
-open rows are in doc/datasheet.rst and signoff/pending.
+Every locked row of the specification at the typical corner (tt, 3.3 V, 27 C)
+and at its worst corner, with the core drawn and extracted ("extracted": the
+core from build/layout/core.gds, every other block as transistors from its
+schematic), from the CI sign-off run of 2026-12-22 (.ci/run on a fresh clone).
+The schematic column is the same configuration with the core's schematic in
+place of its layout (schematic run of 2026-12-22). The figures at every corner
+are in doc/datasheet.rst, and the open rows in signoff/pending.
 
-| row | limit | figure at tt | run | view |
+| row | limit | extracted at tt | extracted, worst corner | schematic at tt |
 | --- | --- | --- | --- | --- |
-| function_tt (peaking time) | 900 to 1100 ns | 975 ns | sign-off run, 2026-12-22 | schematic |
-| function (peaking time, every corner) | 750 to 1250 ns | 975 ns (807 to 1165 over the corners) | sign-off run, 2026-12-22 | schematic |
-| gain (trimmed) | 98 to 102 mV/fC | 100.01 mV/fC | sign-off run, 2026-12-22 | schematic |
-| gain_mismatch (10 samples) | 98 to 102 mV/fC | 99.78 to 100.24 mV/fC | sign-off run, 2026-12-22 | schematic |
-| baseline (trimmed) | 290 to 310 mV | 298.2 mV | sign-off run, 2026-12-22 | schematic |
-| baseline_mismatch (10 samples) | 290 to 310 mV | 297.5 to 302.1 mV | sign-off run, 2026-12-22 | schematic |
-| leakage_gain (1 to 10 nA) | at most 2 % | 0.48 % | sign-off run, 2026-12-22 | schematic |
-| leakage_gain_mismatch (10 samples) | at most 2 % | 0.61 % worst | sign-off run, 2026-12-22 | schematic |
-| tail (five peaking times after the peak) | at most 1 % | 0.10 % | sign-off run, 2026-12-22 | schematic |
-| tail_mismatch (10 samples) | at most 1 % | 0.26 % worst | sign-off run, 2026-12-22 | schematic |
-| inl (0.5 to 12 fC) | at most 1 % | 0.026 % | sign-off run, 2026-12-22 | schematic |
-| enc (2 pF, 1 nA) | at most 400 e- rms | 155 e- rms | sign-off run, 2026-12-22 | schematic |
-| enc_stretch | at most 250 e- rms | 155 e- rms | sign-off run, 2026-12-22 | schematic |
-| psrr (DC to 1 MHz) | at least 20 dB | 42.9 dB | sign-off run, 2026-12-22 | schematic |
-| psrr_stretch (1 MHz) | at least 30 dB | 61.3 dB | sign-off run, 2026-12-22 | schematic |
-| power | at most 8 mW | 2.76 mW | sign-off run, 2026-12-22 | schematic |
-| stability (smallest phase margin) | at least 45 deg | 65.5 deg | sign-off run, 2026-12-22 | schematic |
-| startup (settling after a 10 us vdd ramp) | at most 20 ms | 6.6 ms | sign-off run, 2026-12-22 | schematic |
-| model (peak error of the model) | at most 3 % | not built, in signoff/pending | none | none |
+| function_tt (peaking time) | 900 to 1100 ns | 976 ns | tt only | 975 ns |
+| function (peaking time) | 750 to 1250 ns | 976 ns | 808 ns (fast_hot), 1166 ns (slow_cold) | 975 ns |
+| gain (trimmed) | 98 to 102 mV/fC | 100.12 mV/fC | 99.72 mV/fC (fast_hot) | 100.01 mV/fC |
+| gain_mismatch (10 samples) | 98 to 102 mV/fC | 99.71 to 100.28 mV/fC | tt only | 99.77 to 100.23 mV/fC |
+| baseline (trimmed) | 290 to 310 mV | 298.2 mV | 298.2 to 300.3 mV over the corners | 298.2 mV |
+| baseline_mismatch (10 samples) | 290 to 310 mV | 297.5 to 302.0 mV | tt only | 297.5 to 302.1 mV |
+| leakage_gain (1 to 10 nA) | at most 2 % | 0.65 % | 0.80 % (fast_hot) | 0.48 % |
+| leakage_gain_mismatch (10 samples) | at most 2 % | 0.84 % worst | tt only | 0.63 % worst |
+| tail (five peaking times after the peak) | at most 1 % | 0.13 % | 0.13 % (slow_cold) | 0.10 % |
+| tail_mismatch (10 samples) | at most 1 % | 0.43 % worst | tt only | 0.27 % worst |
+| inl (0.5 to 12 fC) | at most 1 % | 0.035 % | 0.041 % (fast_hot) | 0.026 % |
+| enc (2 pF, 1 nA) | at most 400 e- rms | 153 e- rms | 165 e- rms (fast_hot) | 155 e- rms |
+| enc_stretch | at most 250 e- rms | 153 e- rms | 165 e- rms (fast_hot) | 155 e- rms |
+| psrr (DC to 1 MHz) | at least 20 dB | 41.9 dB | 39.5 dB (fast_hot) | 42.9 dB |
+| psrr_stretch (1 MHz) | at least 30 dB | 44.3 dB | 41.0 dB (fast_hot) | 61.4 dB |
+| power | at most 8 mW | 2.76 mW | tt only | 2.76 mW |
+| stability (smallest phase margin) | at least 45 deg | 65.5 deg | 64.3 deg (slow_cold) | 65.5 deg |
+| startup (settling after a 10 us vdd ramp) | at most 20 ms | 6.6 ms | 7.1 ms (slow_cold) | 6.6 ms |
+| core_function (core configuration) | 750 to 1250 ns | 976 ns | 808 ns (fast_hot), 1166 ns (slow_cold) | not a schematic row |
+| model (peak error of the model) | at most 3 % | not built, in signoff/pending | | |
+
+The stability row probes every loop in a rig built from the schematic inner
+cells, since no probe can break a loop inside the flat extracted core. On the
+extracted core, A1 and A2 show an equivalent phase margin of at least 63.3 deg
+from their step overshoot (row core_loops of the core configuration). The
+drawn core itself passes the kit's DRC with no error, matches its schematic in
+LVS, has no extracted capacitance from vdd to IN (limit 0.05 fF), and its
+feedback and replica units agree within 0.005 % in extracted capacitance.
+
+![Core layout](doc/core_layout.png)
 
 ## Ports
 
@@ -79,41 +93,53 @@ open rows are in doc/datasheet.rst and signoff/pending.
 
 ## Use
 
-    make            # runs every channel bench at the typical corner and prints its figures
+    make            # draws the core, then runs every channel bench at the typical corner
     make check      # runs the unit tests, then the whole sign-off on each configuration in signoff/
 
 `make check` is the test command of the project and of CI (.ci/run). It needs
-ngspice, the IHP SG13G2 kit under PDK_ROOT, Python 3 with the packages in
-requirements.txt, and `signoff`, the sign-off tool that this project is judged
-by. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed stands in
-signoff/pending with its reason. A whole CI run (.ci/run on a fresh clone) took
-12 min 24 s on an 8-core machine, about 76 CPU-minutes, most of it in the trim
-bench at every corner and on ten mismatch samples.
+ngspice, Magic, Netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT, a Python
+with the klayout module for the layout script (PYTHON_EXE), Python 3 with the
+packages in requirements.txt, and `signoff`, the sign-off tool that this project
+is judged by. The last line of a `signoff run` is its verdict, and only SIGNOFF
+PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
+signoff/pending with its reason.
 
-Other targets: `make blocks` runs the block benches in benches/blocks at one
-corner (CORNER=tt by default), `make mismatch` runs 100 mismatch samples of the
-leakage and trim benches, and `make plots` redraws the datasheet plots from the
-runs that `make` leaves in build/ (it needs matplotlib, listed in
-requirements-plots.txt).
+The last whole CI run (.ci/run on a fresh clone, 2026-12-22, 8-core machine)
+took 15 min 22 s and 99 CPU-minutes. By configuration, as the sum of the
+durations of its single-threaded simulator runs:
 
-`make crossings` runs the pulse, linearity and psrr benches and the shortest
-bench of each block configuration at the three crossings of
-signoff/crossings.corners.toml, which pair process, passives, supply and
-temperature in ways that the sign-off corners do not (ss at 0 C with bcs
-passives, ff at 70 C with bcs and with wcs passives, all at 3.0 V). Each run
-keeps its folder under build/crossings. It stays outside CI. CI runs
-signoff/crossings.toml, which holds the specification's function, inl (at 1 and
-10 nA) and psrr rows at the same corners and took 8.4 CPU-minutes with the
-extracted core.
+| configuration | what it holds | CPU-minutes | verdict |
+| --- | --- | --- | --- |
+| signoff/channel.toml | every locked row, three corners and ten mismatch samples, the planted circuit faults | 81 | OPEN (model) |
+| signoff/core.toml | the drawn core: DRC, LVS, extraction, core_function and the core's own rows, the layout fault | 6 | PASS |
+| signoff/crossings.toml | function, inl at 1 and 10 nA, and psrr at the three crossings | 11 | PASS |
+| signoff/stability_rig.toml | the stability rig's operating point against the macro, on the schematic | 1 | PASS |
+
+Other targets:
+
+- `make layout` draws the core (layout/core.py) into build/layout/core.gds.
+  The GDS is built from source and never committed.
+- `make blocks` runs the block benches in benches/blocks at one corner
+  (CORNER=tt by default).
+- `make crossings` runs the pulse, linearity and psrr benches and the shortest
+  bench of each block configuration at the three crossings of
+  signoff/crossings.corners.toml (ss at 0 C with bcs passives, ff at 70 C with
+  bcs and with wcs passives, all at 3.0 V), each run in its own folder under
+  build/crossings. It stays outside CI, and its table is in the datasheet.
+- `make mismatch` runs 100 mismatch samples of the leakage and trim benches and
+  prints their spread. It stays outside CI, and its record is in the datasheet.
+- `make plots` redraws the datasheet plots from the runs that `make` leaves in
+  build/ (it needs matplotlib, listed in requirements-plots.txt), and
+  `$PYTHON_EXE doc/layout_plot.py` redraws the core layout picture.
 
 ## Layout of the project
 
 | path | contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit file per block; shaper.sp and channel.sp are the levels above the leaves |
+| layout/ | the klayout.db script that draws the core from the kit's PCells |
 | benches/ | channel benches (plain ngspice decks) and the shared fixture; benches/blocks holds the block benches |
 | readout/ | measurement code, bench post-processing and the production trim procedure (Python) |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | tests/ | unit tests of the measurement and trim code, test cases and planted faults |
 | doc/ | datasheet, design review, design notes and plots |
