@@ -9,7 +9,7 @@ CROSSING_BENCHES := pulse linearity psrr
 # the shortest bench of each block configuration, by its run time at tt
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
 
-.PHONY: all layout channel check test signoff blocks crossings mismatch plots clean
+.PHONY: all layout channel check test signoff blocks crossings schematic mismatch plots clean
 
 all: channel
 
@@ -58,6 +58,12 @@ crossings: layout
 	      --out build/crossings/$$corner/$$config.$$bench $(SIGNOFF_FLAGS) || status=1; \
 	  done; \
 	done; exit $$status
+
+# CHANNEL ON THE SCHEMATIC CORE (for the datasheet's side-by-side figures)
+schematic:
+	@mkdir -p build
+	sed -e '/^layout = "build\/layout\/{cell}.gds"$$/d' signoff/channel.toml > build/channel_schematic.toml
+	signoff run build/channel_schematic.toml --only spec
 
 # LONG MISMATCH RUN (results are recorded in doc/datasheet.rst)
 # Both benches run and both summaries print even when samples fail; the exit

@@ -78,7 +78,8 @@ Figures at every corner
 Extracted (ext.) figures are from the CI sign-off run of 2026-12-22 (.ci/run
 on a fresh clone), schematic (sch.) figures from the schematic run of the same
 day: the channel configuration with the core's schematic in place of its
-layout, run with ``signoff run --only spec`` (its psrr at slow_cold was run
+layout, run with ``signoff run --only spec`` as ``make schematic`` runs it (its
+psrr at slow_cold was run
 again after the bench's DC points moved to sweeps, as noted in the design
 notes). Corners: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, rppd, MIM and
 HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).

@@ -43,7 +43,7 @@ and at its worst corner, with the core drawn and extracted ("extracted": the
 core from build/layout/core.gds, every other block as transistors from its
 schematic), from the CI sign-off run of 2026-12-22 (.ci/run on a fresh clone).
 The schematic column is the same configuration with the core's schematic in
-place of its layout (schematic run of 2026-12-22). The figures at every corner
+place of its layout (schematic run of 2026-12-22, as `make schematic` runs it). The figures at every corner
 are in doc/datasheet.rst, and the open rows in signoff/pending.
 
 | row | limit | extracted at tt | extracted, worst corner | schematic at tt |
@@ -126,6 +126,8 @@ Other targets:
   signoff/crossings.corners.toml (ss at 0 C with bcs passives, ff at 70 C with
   bcs and with wcs passives, all at 3.0 V), each run in its own folder under
   build/crossings. It stays outside CI, and its table is in the datasheet.
+- `make schematic` runs every row of signoff/channel.toml with the core's
+  schematic in place of its layout, for the datasheet's side-by-side figures.
 - `make mismatch` runs 100 mismatch samples of the leakage and trim benches and
   prints their spread. It stays outside CI, and its record is in the datasheet.
 - `make plots` redraws the datasheet plots from the runs that `make` leaves in
