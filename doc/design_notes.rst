@@ -123,8 +123,9 @@ Channel integration
   codes and not at others. Each reading at new codes now starts from the
   operating point of the last reading, carried over in a DC sweep in which a
   current into each changed code pin moves it from its old to its new level.
-  That converges on the first try at every code we ran, and the reading that
-  follows finds its operating point in one Newton pass. The trim also predicts
+  In the sign-off (three corners and ten mismatch samples) no reading needed a
+  second start, and the reading that follows a step finds its operating point
+  in one Newton pass. The trim also predicts
   each code from a measured step and confirms it with its neighbour, so it
   takes 7 or 8 readings in place of 14 (72 s at slow_cold, schematic).
 
@@ -196,7 +197,8 @@ Channel on the extracted core
   both sides and the wells run well past the gate bars.
 - With the core extracted, the leakage bench at slow_cold and four of ten
   mismatch samples at tt found operating points from which the output moves
-  by 5 to 8 mV within 2 us, and the 100-sample run lost 14 samples that way.
+  by 5 to 8 mV within 2 us, and a 100-sample run with a first retry scheme
+  still lost 14 samples that way.
   Each time the gmin steps had failed and source stepping had ended the
   search. The bias filter nodes of VG1 and VG2 moved first, then stage 2 and
   S1, and OUT followed through the shaper. Retrying from other seeds mended
@@ -240,3 +242,10 @@ Benches
   probes use are named in the configuration with the file that holds them.
 - Two bias devices once shared a name and ngspice refused the deck. They were
   renamed.
+- A vector made by ``let`` in a control block belongs to the plot that is
+  current, so a counter made before a ``tran`` is gone once the next analysis
+  makes its own plot. The retry loops keep their state in ``set`` variables
+  and compare names with ``strcmp``.
+- A ``meas ... at=`` the last time point of a run finds nothing, and signoff
+  voids a run whose figures rest on a failed measure. The linearity bench's
+  rest check measures 50 ns before the end of its short run.
