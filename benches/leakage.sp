@@ -12,9 +12,10 @@ vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u 1.4)
 * equilibrium, from which the output runs away by 5 to 8 mV within the first
 * 2 us. The runs go straight to the gmin steps (noopiter), and each leakage above
 * 1 nA starts from the levels found at 1 nA. A run that moves by more than 0.5 mV
-* before the test step is run again from the levels it ran away to, then from the
-* fixed seeds, then once more from where it went. The post-processing still
-* refuses a run that moved.
+* before the test step, or rests outside 150 to 550 mV (the dead state that the
+* transient fallback can reach), is run again from the levels it went to, then
+* from the fixed seeds, then once more from where it went. The post-processing
+* still refuses a run that moved or rests outside that range.
 .option method=gear noopiter
 .control
 set wr_singlescale
@@ -43,8 +44,9 @@ foreach current 1n 2n 5n 10n
   foreach start moved fixed moved
     meas tran out_start find v(out) at=0
     meas tran out_rest find v(out) at=1.99u
-    let drift = abs(out_rest - out_start)
-    if drift gt 0.5e-3
+    let drifted = abs(out_rest - out_start) gt 0.5e-3
+    let dead = (out_rest lt 0.15) + (out_rest gt 0.55)
+    if drifted + dead gt 0
       echo leakage $current: operating point moved, starting again from the $start seeds
       meas tran at_vref find v(xdut.vref) at=1.99u
       set moved_vref = $&at_vref

@@ -15,7 +15,8 @@ vtest tsrc 0 pwl(0 1.5 5u 1.5 5.01u 1.49 25u 1.49 25.01u 1.47 45u 1.47 45.01u 1.
 * With the core extracted, the operating point at 10 nA sometimes came from
 * source stepping and was not at rest: the bias filters and OUT moved by several
 * mV in the first microseconds. A short run checks the rest level before the
-* staircase, and a run that moves starts again from the levels it moved to.
+* staircase, and a run that moves, or rests outside 150 to 550 mV, starts again
+* from the levels it went to.
 .option method=gear
 .control
 set wr_singlescale
@@ -25,8 +26,9 @@ foreach attempt 1 2 3
   tran 5n 4.9u 0 20n
   meas tran out_start find v(out) at=0
   meas tran out_rest find v(out) at=4.85u
-  let drift = abs(out_rest - out_start)
-  if drift gt 0.5e-3
+  let drifted = abs(out_rest - out_start) gt 0.5e-3
+  let dead = (out_rest lt 0.15) + (out_rest gt 0.55)
+  if drifted + dead gt 0
     echo linearity: operating point moved, starting again from the levels it moved to
     meas tran at_vref find v(xdut.vref) at=4.85u
     alterparam seed_vref = $&at_vref

@@ -77,11 +77,9 @@ Figures at every corner
 
 Extracted (ext.) figures are from the CI sign-off run of 2026-12-22 (.ci/run
 on a fresh clone), schematic (sch.) figures from the schematic run of the same
-day: the channel configuration with the core's schematic in place of its
-layout, run with ``signoff run --only spec`` as ``make schematic`` runs it (its
-psrr at slow_cold was run
-again after the bench's DC points moved to sweeps, as noted in the design
-notes). Corners: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, rppd, MIM and
+day (``make schematic``: the channel configuration with the core's schematic
+in place of its layout). Corners: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
+0 C, rppd, MIM and
 HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
 
 .. list-table::
@@ -110,7 +108,7 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - 99.75
      - 99.68
      - 99.72
-     - 100.18
+     - 100.16
    * - Trimmed baseline at 27 C, 3.3 V (mV)
      - 290 to 310
      - 298.2
@@ -211,7 +209,12 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
 Over the ten mismatch samples at tt of the sign-off, extracted, the trimmed gain
 spans 99.71 to 100.28 mV/fC, the trimmed baseline 297.5 to 302.0 mV, the gain
 change with leakage reaches 0.84 % and the tail 0.43 %. On the schematic the
-same samples give 99.77 to 100.23 mV/fC, 297.5 to 302.1 mV, 0.63 % and 0.27 %.
+same samples give 99.77 to 100.23 mV/fC, 297.5 to 302.1 mV, 0.61 % and
+0.26 %. In the schematic run, sample 3 gave no leakage figures: at 2 nA every
+start, the retries included, ended in the transient fallback's dead state (OUT
+at 104 mV), which the bench refuses. That sample is not in the CI
+configuration, which simulates the extracted core, where all ten samples and
+the 100-sample record below converged.
 
 The extracted core raises the gain at mid codes by 0.7 % at tt (pulse bench,
 101.4 against 100.6 mV/fC), and the extraction puts 0.6 fF of wiring between
@@ -412,7 +415,91 @@ From the CI run of 2026-12-22, extracted:
 Crossings
 ---------
 
-@@CROSSINGS@@
+The crossings that the specification's ranges allow and the sign-off corners
+leave out were run once by ``make crossings`` on 2026-12-22: the channel's pulse,
+linearity (1 and 10 nA) and psrr benches with the core extracted, and the
+shortest bench of each block configuration on the schematic. Trim codes are 16
+and 16. The corners are those of signoff/crossings.corners.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - rppd, MIM and HBT
+   * - slow_cold_bcs
+     - ss
+     - 3.0 V
+     - 0 C
+     - bcs
+   * - fast_hot_3v0_bcs
+     - ff
+     - 3.0 V
+     - 70 C
+     - bcs
+   * - fast_hot_3v0_wcs
+     - ff
+     - 3.0 V
+     - 70 C
+     - wcs
+
+Channel, extracted core:
+
+================  ==============  ================  ========================  =============  ================  ================
+block or channel  bench           figure            limit                     slow_cold_bcs  fast_hot_3v0_bcs  fast_hot_3v0_wcs
+================  ==============  ================  ========================  =============  ================  ================
+channel           pulse           peaking_ns        750 to 1250 ns            791.7          807.8             1188
+channel           pulse           gain_mv_fc        none (mid codes)          101.6          101.5             101
+channel           pulse           baseline_mv       none (mid codes)          271            274.6             335.4
+channel           linearity 1nA   inl_pct           at most 1 %               0.0437         0.0444            0.0304
+channel           linearity 1nA   ileak_na          1 nA set                  1              1                 1
+channel           linearity 1nA   out1_max_v        none                      1.877          1.915             2.313
+channel           linearity 1nA   out2_min_v        at least 0.25 V           0.5879         0.6006            0.7884
+channel           linearity 10nA  inl_pct           at most 1 %               0.0182         0.02              0.0342
+channel           linearity 10nA  ileak_na          10 nA set                 10             10                10
+channel           linearity 10nA  out1_max_v        none                      2.142          2.195             2.581
+channel           linearity 10nA  out2_min_v        at least 0.25 V           0.3553         0.3521            0.5408
+channel           psrr            psrr_db           at least 20 dB            40.54          39.71             43.78
+channel           psrr            psrr_ac_worst_hz  none                      6.31e+05       6.31e+05          3.55e+05
+channel           psrr            psrr_1mhz_db      at least 30 dB (stretch)  41.82          41.13             48.36
+================  ==============  ================  ========================  =============  ================  ================
+
+
+Blocks, schematic:
+
+================  ============  =====================  =================  =============  ================  ================
+block or channel  bench         figure                 limit              slow_cold_bcs  fast_hot_3v0_bcs  fast_hot_3v0_wcs
+================  ============  =====================  =================  =============  ================  ================
+core              core_devices  vsg_m1_1n              none               0.8209         0.6446            0.6446
+core              core_devices  vgs_m2_10n             none               0.9862         0.8263            0.8263
+core              core_devices  gmid_m1_1n             none               13.59          11.99             11.99
+shaper            shaper_trim   g3_code16              none               3.997          3.998             4
+shaper            shaper_trim   step_min_pct           none               0.579          0.579             0.575
+shaper            shaper_trim   step_max_pct           none               0.7            0.7               0.695
+shaper            shaper_trim   monotonic              1                  1              1                 1
+shaper            shaper_trim   condition_drift_pct    none               0.177          0.106             0.0869
+support           bias_devices  rppd_ohm_sq            none               230.9          233.8             285.6
+support           bias_devices  n4_vgs_10n             none               0.7846         0.6308            0.6308
+support           bias_devices  p4_vsg_1n              none               0.7738         0.5886            0.5886
+core_psrr         core_psrr     g250                   none               0.000778       0.00285           0.00589
+core_psrr         core_psrr     g1m                    none               0.00214        0.00309           0.00226
+core_psrr_a1      core_psrr_a1  op_ok_cell             1                  1              1                 1
+core_psrr_a1      core_psrr_a1  in_uv_per_v_251k_cell  at most 31.6 uV/V  4.262          10.51             7.696
+core_psrr_a1      core_psrr_a1  in_uv_per_v_1m_cell    none               17.97          26.77             28.08
+================  ============  =====================  =================  =============  ================  ================
+
+
+No block stops working and no row is missed at a crossing. The lowest OUT2, with
+12 fC at 10 nA, is 0.352 V at fast_hot_3v0_bcs, above the 0.25 V that the
+follower's sink needs (design review, case 4), so the tracking VG2 holds. The
+A1 input-referred supply figure stays within its 31.6 uV/V budget. The one
+block bench that stopped, bias_devices at slow_cold_bcs (and at slow_cold), did
+so in its own sweep: the PMOS stack carried about 1e-17 A at the start, and the
+sweep now starts at 0.3 V, below every point it measures. signoff/crossings.toml
+holds the function, inl and psrr rows at these corners and runs in CI, since
+they are short.
 
 Mismatch record
 ---------------

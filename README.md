@@ -55,9 +55,9 @@ are in doc/datasheet.rst, and the open rows in signoff/pending.
 | baseline (trimmed) | 290 to 310 mV | 298.2 mV | 298.2 to 300.3 mV over the corners | 298.2 mV |
 | baseline_mismatch (10 samples) | 290 to 310 mV | 297.5 to 302.0 mV | tt only | 297.5 to 302.1 mV |
 | leakage_gain (1 to 10 nA) | at most 2 % | 0.65 % | 0.80 % (fast_hot) | 0.48 % |
-| leakage_gain_mismatch (10 samples) | at most 2 % | 0.84 % worst | tt only | 0.63 % worst |
+| leakage_gain_mismatch (10 samples) | at most 2 % | 0.84 % worst | tt only | 0.61 % worst (9 samples) |
 | tail (five peaking times after the peak) | at most 1 % | 0.13 % | 0.13 % (slow_cold) | 0.10 % |
-| tail_mismatch (10 samples) | at most 1 % | 0.43 % worst | tt only | 0.27 % worst |
+| tail_mismatch (10 samples) | at most 1 % | 0.43 % worst | tt only | 0.26 % worst (9 samples) |
 | inl (0.5 to 12 fC) | at most 1 % | 0.035 % | 0.041 % (fast_hot) | 0.026 % |
 | enc (2 pF, 1 nA) | at most 400 e- rms | 153 e- rms | 165 e- rms (fast_hot) | 155 e- rms |
 | enc_stretch | at most 250 e- rms | 153 e- rms | 165 e- rms (fast_hot) | 155 e- rms |
@@ -69,7 +69,8 @@ are in doc/datasheet.rst, and the open rows in signoff/pending.
 | core_function (core configuration) | 750 to 1250 ns | 976 ns | 808 ns (fast_hot), 1166 ns (slow_cold) | not a schematic row |
 | model (peak error of the model) | at most 3 % | not built, in signoff/pending | | |
 
-The stability row probes every loop in a rig built from the schematic inner
+In the schematic run, one of the ten leakage samples found no operating point
+at 2 nA (datasheet). The stability row probes every loop in a rig built from the schematic inner
 cells, since no probe can break a loop inside the flat extracted core. On the
 extracted core, A1 and A2 show an equivalent phase margin of at least 63.3 deg
 from their step overshoot (row core_loops of the core configuration). The
