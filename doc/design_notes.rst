@@ -209,6 +209,12 @@ Channel on the extracted core
   stand in the fixture of every channel bench. The leakage and linearity
   benches still check the rest level before the test step and start again
   from where a run moved, and the post-processing refuses any run that moved.
+- With those options, schematic mismatch sample 3 reached the dead state at
+  2 nA (OUT at 104 mV, no movement to see), through the transient fallback.
+  The leakage and linearity benches now also start again from a run that rests
+  outside 150 to 550 mV, but for that sample every start ended there. The
+  extracted core, which CI simulates, converged in all 110 samples run with the
+  final options.
 - The psrr bench took its DC points from fresh operating points at the
   nominal supply less and plus 0.1 V, and at slow_cold the one at 3.1 V fell
   to the dead state of the channel (schematic run). The DC points are now
