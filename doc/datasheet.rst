@@ -511,7 +511,8 @@ Plots
 
 The plots are drawn by doc/plots.py (``make plots``) from the typical-corner
 runs of the pulse, leakage and linearity benches that ``make`` leaves in build/,
-and are committed as generated files. @@PLOTS@@
+and are committed as generated files. They were drawn from the tt runs of
+2026-12-22 with the core extracted (``signoff sim`` of each bench at tt).
 
 .. image:: pulse.png
 .. image:: leakage.png
