@@ -43,8 +43,9 @@ and at its worst corner, with the core drawn and extracted ("extracted": the
 core from build/layout/core.gds, every other block as transistors from its
 schematic), from the CI sign-off run of 2026-12-22 (.ci/run on a fresh clone).
 The schematic column is the same configuration with the core's schematic in
-place of its layout (schematic run of 2026-12-22, as `make schematic` runs it). The figures at every corner
-are in doc/datasheet.rst, and the open rows in signoff/pending.
+place of its layout (schematic run of 2026-12-22, as `make schematic` runs it).
+The figures at every corner are in doc/datasheet.rst, and the open rows in
+signoff/pending.
 
 | row | limit | extracted at tt | extracted, worst corner | schematic at tt |
 | --- | --- | --- | --- | --- |
@@ -70,8 +71,9 @@ are in doc/datasheet.rst, and the open rows in signoff/pending.
 | model (peak error of the model) | at most 3 % | not built, in signoff/pending | | |
 
 In the schematic run, one of the ten leakage samples found no operating point
-at 2 nA (datasheet). The stability row probes every loop in a rig built from the schematic inner
-cells, since no probe can break a loop inside the flat extracted core. On the
+at 2 nA (datasheet). The stability row probes every loop in a rig built from
+the schematic inner cells, since no probe can break a loop inside the flat
+extracted core. On the
 extracted core, A1 and A2 show an equivalent phase margin of at least 63.3 deg
 from their step overshoot (row core_loops of the core configuration). The
 drawn core itself passes the kit's DRC with no error, matches its schematic in
