@@ -504,7 +504,80 @@ they are short.
 Mismatch record
 ---------------
 
-@@MISMATCH@@
+``make mismatch`` ran 100 fixed-seed mismatch samples at tt of the leakage and
+trim benches on 2026-12-22, with the core extracted (76 min on 8 cores, shared
+with other runs, 486 CPU-minutes). Every sample gave its figures and every one
+meets its limit, so no sample stands in signoff/pending. One leakage sample
+(95) needed two fresh starts at 10 nA before its operating point was at rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Least
+     - Greatest
+     - Mean
+     - Sigma
+   * - Trimmed gain (mV/fC)
+     - 98 to 102
+     - 99.67
+     - 100.28
+     - 99.99
+     - 0.18
+   * - Trimmed baseline (mV)
+     - 290 to 310
+     - 297.5
+     - 302.4
+     - 300.0
+     - 1.36
+   * - Gain change, 1 to 10 nA (%)
+     - at most 2
+     - 0.39
+     - 0.84
+     - 0.65
+     - 0.091
+   * - Tail five peaking times after the peak (%)
+     - at most 1
+     - 0.030
+     - 0.456
+     - 0.189
+     - 0.082
+   * - Untrimmed gain, codes 16 and 16 (mV/fC)
+     - none
+     - 100.6
+     - 102.3
+     - 101.4
+     - 0.30
+   * - Untrimmed baseline, codes 16 and 16 (mV)
+     - none
+     - 290.6
+     - 315.8
+     - 302.4
+     - 5.1
+   * - Gain code
+     - 0 to 31
+     - 12
+     - 15
+     - 13.7
+     - 0.56
+   * - Baseline code
+     - 0 to 31
+     - 13
+     - 18
+     - 15.5
+     - 1.07
+   * - Trim readings
+     - none
+     - 7
+     - 7
+     - 7
+     - 0
+
+The chosen gain codes lie 12 or more codes from either end and the baseline
+codes 13 or more, so the trim ranges keep a wide margin at 100 samples (about
+2.6 sigma). With a sigma of 0.082 % and a mean of 0.19 %, the tail stays near
+0.43 % at three sigma against its 1 % limit.
 
 Plots
 -----
