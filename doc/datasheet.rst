@@ -576,7 +576,7 @@ meets its limit, so no sample stands in signoff/pending. One leakage sample
 
 The chosen gain codes lie 12 or more codes from either end and the baseline
 codes 13 or more, so the trim ranges keep a wide margin at 100 samples (about
-2.6 sigma). With a sigma of 0.082 % and a mean of 0.19 %, the tail stays near
+2.5 sigma). With a sigma of 0.082 % and a mean of 0.19 %, the tail stays near
 0.43 % at three sigma against its 1 % limit.
 
 Plots
