@@ -66,8 +66,8 @@ the nominal step of 0.6 mV/fC per code, reads it, and from then on predicts from
 the step measured between its last two readings. It stops when two adjacent
 codes bracket 100 mV/fC, or an end code falls short, and keeps the nearer. The
 baseline code is found the same way from the baseline read at code 31, with a
-nominal step of 5 mV per code. A trim takes 6 to 8 readings, untrimmed reading
-and final reading included. A reading is refused when its pre-pulse baseline
+nominal step of 5 mV per code. A trim took 7 or 8 readings in every run of
+2026-12-22, the untrimmed and the final reading included. A reading is refused when its pre-pulse baseline
 lies outside 200 to 500 mV, when the pulse is not back within 10 mV of it by the
 end of the window, or when a reading falls as the code rises. The gain is
 referred to Ct_nom x dV.
@@ -231,8 +231,8 @@ Phase margin and crossing of every loop from its loop gain at the operating
 point (stability bench, Tian's double injection, CI run of 2026-12-22), with the
 open-loop unity-gain frequency of each shaper opamp. The probed rig is built
 from the schematic inner cells, and the stability rig configuration holds its
-operating point to the macro's within 1 mV (0.0004 mV worst, schematic, CI run). A1 and
-A2 inside the flat extracted core are judged by the overshoot of OUT1 and OUT2
+operating point to the macro's within 1 mV (0.0004 mV worst, schematic, CI
+run). A1 and A2 inside the flat extracted core are judged by the overshoot of OUT1 and OUT2
 after a 0.5 fC step with a 1 ns edge, read as the phase margin of the
 second-order loop with that overshoot (core_step bench, core configuration, CI
 run of 2026-12-22, extracted). At tt the two methods agree within 1 degree for

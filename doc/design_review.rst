@@ -136,7 +136,7 @@ rows and the first sign-off logs. Its cases and where they stand:
        configurations bring CI to 25 to 30 minutes on 8 cores.
      - serious
      - The trim predicts each code from a measured step and carries the
-       operating point across codes, so it takes 6 to 8 readings and converges
+       operating point across codes, so it takes 7 or 8 readings and converges
        on the first try at slow_cold. The stability rig's operating point is
        checked in an op-only run of its own. The buffer fault aims at a
        buffer-loop row.
