@@ -20,6 +20,7 @@ LEAKAGES = ("1n", "2n", "5n", "10n")
 LINEARITY_CHARGES_FC = (0.5, 1, 2, 4, 6, 8, 10, 12)
 LINEARITY_FIRST_MID = 5.005e-6
 LINEARITY_SPACING = 20e-6
+PSRR_DC_SPAN = 0.2            # V, nominal supply less and plus 0.1 V
 OP_AGREEMENT = 1e-3           # V, transient baseline against the operating point
 BASELINE_RANGE = (0.15, 0.55)  # V, a plausible output baseline at any code
 SHOT_CHECK_TOLERANCE = 1.0    # %, modelled leakage noise against 2qI
@@ -140,7 +141,10 @@ def psrr_bench(folder):
     high = _op_value(folder, "op_high.dat", "v(out)", row=-1)
     for level in (low, high):
         _check_level(level)
-    dc_gain = abs(high - low) / 0.2
+    span = _op_value(folder, "op_high.dat", "v-sweep", row=-1) - _op_value(folder, "op_low.dat", "v-sweep", row=-1)
+    if abs(span - PSRR_DC_SPAN) > 1e-3:
+        raise MeasurementError(f"the DC sweeps end {span:.3f} V apart, not {PSRR_DC_SPAN} V")
+    dc_gain = abs(high - low) / span
     dc_rejection = float(measure.rejection_db(max(dc_gain, 1e-9)))
     table = measure.read_table(folder / "psrr.dat", ["frequency", "v(out)"])
     frequency = np.real(table["frequency"])

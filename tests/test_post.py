@@ -119,6 +119,15 @@ def test_psrr_bench_picks_worst_in_both_orders(tmp_path, capsys):
         assert float(printed["psrr_1mhz_db"]) == pytest.approx(expected_1mhz, abs=0.01)
 
 
+def test_psrr_bench_refuses_a_short_sweep(tmp_path):
+    frequency = np.logspace(0, 6, 61)
+    gain = np.full_like(frequency, 0.01)
+    write_table(tmp_path / "psrr.dat", ["frequency", "v(out)", "v(out)"], [frequency, gain, 0 * gain])
+    write_table(tmp_path / "op_low.dat", ["v-sweep", "v(out)"], [np.array([3.3, 3.25]), np.array([0.301, 0.3005])])
+    write_table(tmp_path / "op_high.dat", ["v-sweep", "v(out)"], [np.array([3.3, 3.4]), np.array([0.301, 0.302])])
+    assert post.main(["psrr", str(tmp_path)]) == 1
+
+
 def write_op_nodes(path, rig, channel):
     names, columns = [], []
     for (_, rig_name, channel_name), rig_value, channel_value in zip(post.OP_PAIRS, rig, channel):
