@@ -63,6 +63,8 @@ crossings: layout
 schematic:
 	@mkdir -p build
 	sed -e '/^layout = "build\/layout\/{cell}.gds"$$/d' signoff/channel.toml > build/channel_schematic.toml
+	@if cmp -s signoff/channel.toml build/channel_schematic.toml; then \
+	  echo "schematic: no core layout key was removed from signoff/channel.toml" >&2; exit 1; fi
 	signoff run build/channel_schematic.toml --only spec
 
 # LONG MISMATCH RUN (results are recorded in doc/datasheet.rst)

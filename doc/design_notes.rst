@@ -132,6 +132,10 @@ Channel integration
 Core layout
 -----------
 
+The capacitances in this section come from the extraction of the core
+configuration (``signoff extract``, extracted), and the other figures from the
+run each bullet names.
+
 - The 10 pF load-gate capacitor (81.6 um square) broke MIM.g, which allows at
   most 5625 um2 in one MIM. It is drawn as two 57.7 um squares in parallel.
   LVS adds parallel cap_cmim areas, so it still matches the one device.
@@ -174,6 +178,9 @@ Core layout
 
 Channel on the extracted core
 -----------------------------
+
+The figures here come from the channel benches run with the core extracted,
+unless a bullet names the schematic.
 
 - The first channel run on the extracted core read 16.8 dB of PSRR at
   fast_hot and 18.8 dB at tt, against 39.5 and 42.9 dB on the schematic. The
