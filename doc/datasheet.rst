@@ -419,7 +419,8 @@ The crossings that the specification's ranges allow and the sign-off corners
 leave out were run once by ``make crossings`` on 2026-12-22: the channel's pulse,
 linearity (1 and 10 nA) and psrr benches with the core extracted, and the
 shortest bench of each block configuration on the schematic. Trim codes are 16
-and 16. The corners are those of signoff/crossings.corners.toml:
+and 16. The tables below list the figures that each run printed in its folder
+under build/crossings. The corners are those of signoff/crossings.corners.toml:
 
 .. list-table::
    :header-rows: 1
