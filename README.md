@@ -42,7 +42,7 @@ Every locked row of the specification at the typical corner (tt, 3.3 V, 27 C)
 and at its worst corner, with the core drawn and extracted ("extracted": the
 core from build/layout/core.gds, every other block as transistors from its
 schematic), from the CI sign-off runs of 2026-12-22 (.ci/run on a fresh clone; the last
-two runs gave the same figures).
+three runs gave the same figures).
 The schematic column is the same configuration with the core's schematic in
 place of its layout (schematic run of 2026-12-22, as `make schematic` runs it).
 The figures at every corner are in doc/datasheet.rst, and the open rows in
@@ -109,12 +109,12 @@ PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
 The last whole CI run (.ci/run on a fresh clone, 2026-12-22, 8-core machine)
-took 15 min 5 s and 97 CPU-minutes. By configuration, as the sum of the
+took 15 min 24 s and 100 CPU-minutes. By configuration, as the sum of the
 durations of its single-threaded simulator runs:
 
 | configuration | what it holds | CPU-minutes | verdict |
 | --- | --- | --- | --- |
-| signoff/channel.toml | every locked row, three corners and ten mismatch samples, the planted circuit faults | 78 | OPEN (model) |
+| signoff/channel.toml | every locked row, three corners and ten mismatch samples, the planted circuit faults | 81 | OPEN (model) |
 | signoff/core.toml | the drawn core: DRC, LVS, extraction, core_function and the core's own rows, the layout fault | 6 | PASS |
 | signoff/crossings.toml | function, inl at 1 and 10 nA, and psrr at the three crossings | 11 | PASS |
 | signoff/stability_rig.toml | the stability rig's operating point against the macro, on the schematic | 1 | PASS |
