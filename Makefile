@@ -85,5 +85,6 @@ clean:
 	rm -rf build
 
 # DATASHEET PLOTS (needs matplotlib, see requirements-plots.txt)
+# RUNS names another run root than build/signoff/channel/spec.
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(RUNS)

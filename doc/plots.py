@@ -1,10 +1,20 @@
-"""Datasheet plots from the typical-corner runs that `make` leaves in build/signoff.
+"""Datasheet plots of the whole channel with the extracted core at tt, slow_cold and fast_hot.
 
-Writes doc/pulse.png, doc/leakage.png and doc/linearity.png. The plots are
-generated files; rerun `make plots` after the circuits change.
+Writes doc/pulse.png, doc/leakage.png, doc/linearity.png, doc/noise.png and
+doc/psrr.png from the pulse, leakage, linearity (1 nA), noise and psrr folders of
+a whole sign-off run of signoff/channel.toml. The run root defaults to
+build/signoff/channel/spec, where `signoff run signoff/channel.toml` leaves it,
+and `make plots RUNS=FOLDER` or `python3 doc/plots.py FOLDER` reads another one.
+
+The PNGs are generated files, redrawn with `make plots` after a sign-off run.
+Every table is read before anything is drawn, so a missing folder or table, or a
+run on the core's schematic, stops the script with exit status 1 and no plot written.
 """
 
+import argparse
+import re
 import sys
+from functools import partial
 from pathlib import Path
 
 import matplotlib
@@ -13,74 +23,164 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from readout import measure, post  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff"
+sys.path.insert(0, str(ROOT))
+from readout import measure, post  # noqa: E402
+from readout.measure import MeasurementError  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff" / "channel" / "spec"
 DOC = ROOT / "doc"
+CORNERS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
+EXTRACTED = re.compile(r"^\*\s*core, extracted", re.MULTILINE)
+
+plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7})
 
 
-def run_folder(bench):
-    folder = RUNS / f"channel.sim.{bench}" / "spec" / bench / "tt"
+class InputError(Exception):
+    """A run folder or table that the plots need and cannot have."""
+
+
+# RUN FOLDERS
+
+def run_folder(runs, bench, corner):
+    folder = runs / bench / corner
     if not folder.is_dir():
-        raise SystemExit(f"plots: no tt run of {bench} in {folder}; run `make` first")
+        raise InputError(f"no {corner} run of the {bench} bench in {folder}")
+    try:
+        cells = (folder / "cells.spice").read_text()
+    except OSError as error:
+        raise InputError(f"cannot tell which core {folder} simulated: {error}") from error
+
+    # The titles say "extracted core", so a run on the core's schematic
+    # (make schematic) is refused rather than drawn under that title.
+    if not EXTRACTED.search(cells):
+        raise InputError(f"{folder} simulated the core's schematic, not its extraction")
     return folder
 
 
-def finish(figure, axes, labels, name):
-    """Label, grid and save one plot as doc/NAME.png."""
-    xlabel, ylabel, title = labels
+def each_corner(runs, bench, read):
+    """The data of one bench at every corner, keyed by corner."""
+    return {corner: read(run_folder(runs, bench, corner)) for corner in CORNERS}
+
+
+# READERS
+
+def read_pulse(folder):
+    time, value, shape = post.checked_pulse(folder, "pulse.dat")
+    return (time - post.PULSE_MID) * 1e6, (value - shape["baseline"]) * 1e3
+
+
+def read_leakage(folder):
+    pulses = post.leakage_pulses(folder)
+    gains = [shape["gain"] for shape in pulses.values()]
+    currents = [float(leakage.rstrip("n")) for leakage in pulses]
+    return currents, measure.change_percent(gains, pulses["1n"]["gain"])
+
+
+def read_linearity(folder):
+    table = measure.read_table(folder / "linearity.dat", ["time", "v(out)"])
+    amplitudes = post.linearity_amplitudes(table["time"], table["v(out)"])
+    return post.LINEARITY_CHARGES_FC, measure.line_deviation_percent(post.LINEARITY_CHARGES_FC, amplitudes)
+
+
+def read_noise(folder):
+    spectrum = measure.read_table(folder / "onoise.dat", ["frequency", "onoise_spectrum"])
+    return np.real(spectrum["frequency"]), np.abs(spectrum["onoise_spectrum"]) * 1e9
+
+
+def read_psrr(folder):
+    return post.psrr_rejection(folder)
+
+
+# PLOTS
+
+def axes_for(title, xlabel, ylabel):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.set_title(title)
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.set_title(title)
-    axes.grid(True, alpha=0.3)
+    axes.grid(True, which="both", alpha=0.3)
+    return figure, axes
+
+
+def save(figure, axes, name):
+    axes.legend()
     figure.tight_layout()
     figure.savefig(DOC / f"{name}.png")
+    plt.close(figure)
 
 
-def pulse_plot():
-    table = measure.read_table(run_folder("pulse") / "pulse.dat", ["time", "v(out)"])
-    time = (table["time"] - post.PULSE_MID) * 1e6
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(time, table["v(out)"] * 1e3)
-    finish(figure, axes, ("time from test step (us)", "OUT (mV)",
-                          "5 fC at 1 nA, codes 16/16, tt, extracted core"), "pulse")
+def draw_pulse(curves):
+    figure, axes = axes_for("5 fC at 1 nA, codes 16/16, extracted core",
+                            "time from test step (us)", "OUT - baseline (mV)")
+    for corner, (time, output) in curves.items():
+        axes.plot(time, output, color=CORNERS[corner], label=corner)
+    save(figure, axes, "pulse")
 
 
-def leakage_plot():
-    folder = run_folder("leakage")
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for leakage in post.LEAKAGES:
-        table = measure.read_table(folder / f"pulse_{leakage}.dat", ["time", "v(out)"])
-        time = (table["time"] - post.PULSE_MID) * 1e6
-        base = measure.baseline(table["time"], table["v(out)"], post.PULSE_MID - 1e-6, post.PULSE_MID - 5e-9)
-        axes.plot(time, (table["v(out)"] - base) * 1e3, label=f"{leakage}A")
-    axes.legend()
-    finish(figure, axes, ("time from test step (us)", "OUT - baseline (mV)",
-                          "5 fC at 1 to 10 nA leakage, tt, extracted core"), "leakage")
+def draw_leakage(curves):
+    figure, axes = axes_for("Gain against leakage, 5 fC, codes 16/16, extracted core",
+                            "leakage current (nA)", "gain change from 1 nA (%)")
+    for corner, (currents, change) in curves.items():
+        axes.plot(currents, change, "o-", color=CORNERS[corner], label=corner)
+    axes.set_xscale("log")
+    axes.set_xticks([1, 2, 5, 10], ["1", "2", "5", "10"])
+    save(figure, axes, "leakage")
 
 
-def linearity_plot():
-    folder = run_folder("linearity")
-    table = measure.read_table(folder / "linearity.dat", ["time", "v(out)"])
-    amplitudes = []
-    for index, _ in enumerate(post.LINEARITY_CHARGES_FC):
-        mid = post.LINEARITY_FIRST_MID + index * post.LINEARITY_SPACING
-        amplitudes.append(measure.pulse(table["time"], table["v(out)"], mid, 4e-6)["amplitude"])
-    charges = np.array(post.LINEARITY_CHARGES_FC)
-    amplitudes = np.array(amplitudes)
-    slope, intercept = measure.line_fit(charges, amplitudes)
-    error = (amplitudes - (slope * charges + intercept)) / (slope * charges.max() + intercept) * 100
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(charges, error, "o-")
-    axes.axhline(1, color="grey", linestyle=":")
-    axes.axhline(-1, color="grey", linestyle=":")
-    finish(figure, axes, ("test charge (fC)", "deviation from line (% of 12 fC)",
-                          "Integral non-linearity, tt, extracted core"), "linearity")
+def draw_linearity(curves):
+    figure, axes = axes_for("Integral non-linearity at 1 nA, codes 16/16, extracted core",
+                            "test charge (fC)", "deviation from line (% of 12 fC)")
+    for corner, (charges, deviation) in curves.items():
+        axes.plot(charges, deviation, "o-", color=CORNERS[corner], label=corner)
+    save(figure, axes, "linearity")
+
+
+def draw_noise(curves):
+    figure, axes = axes_for("Output noise, 2 pF detector at 1 nA, extracted core",
+                            "frequency (Hz)", "output noise (nV/sqrt(Hz))")
+    for corner, (frequency, density) in curves.items():
+        axes.loglog(frequency, density, color=CORNERS[corner], label=corner)
+    save(figure, axes, "noise")
+
+
+def draw_psrr(curves):
+    figure, axes = axes_for("Output-referred PSRR, 1 nA, codes 16/16, extracted core",
+                            "supply frequency (Hz)", "PSRR (dB)")
+    for corner, (dc_rejection, frequency, rejection) in curves.items():
+        axes.semilogx(frequency, rejection, color=CORNERS[corner], label=f"{corner}, DC {dc_rejection:.1f} dB")
+    save(figure, axes, "psrr")
+
+
+PLOTS = (
+    ("pulse", partial(each_corner, bench="pulse", read=read_pulse), draw_pulse),
+    ("leakage", partial(each_corner, bench="leakage", read=read_leakage), draw_leakage),
+    ("linearity", partial(each_corner, bench="linearity", read=read_linearity), draw_linearity),
+    ("noise", partial(each_corner, bench="noise", read=read_noise), draw_noise),
+    ("psrr", partial(each_corner, bench="psrr", read=read_psrr), draw_psrr),
+)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet plots from a sign-off run of signoff/channel.toml.")
+    parser.add_argument("runs", nargs="?", type=Path, default=RUNS,
+                        help=f"run root holding one folder per bench (default {RUNS.relative_to(ROOT)})")
+    runs = parser.parse_args(arguments).runs
+    if not runs.is_dir():
+        print(f"plots: no run root {runs}; run `signoff run signoff/channel.toml` or give RUNS", file=sys.stderr)
+        return 1
+
+    try:
+        data = [(name, read(runs), draw) for name, read, draw in PLOTS]
+    except (InputError, MeasurementError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+
+    for name, curves, draw in data:
+        draw(curves)
+        print(f"plots: wrote {DOC / name}.png")
+    return 0
 
 
 if __name__ == "__main__":
-    pulse_plot()
-    leakage_plot()
-    linearity_plot()
+    sys.exit(main())

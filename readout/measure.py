@@ -151,11 +151,16 @@ def tail_percent(time, value, shape):
     return 100.0 * abs(value_at(time, value, when) - shape["baseline"]) / shape["amplitude"]
 
 
-def largest_change_percent(gains, reference):
-    """Largest |G/G_ref - 1| over a set of gains, in percent."""
+def change_percent(gains, reference):
+    """G/G_ref - 1 of each gain in a set, in percent."""
     if reference == 0 or not len(gains):
         raise MeasurementError("need a non-zero reference and at least one gain")
-    return float(max(abs(gain / reference - 1.0) for gain in gains) * 100.0)
+    return (np.asarray(gains, dtype=float) / reference - 1.0) * 100.0
+
+
+def largest_change_percent(gains, reference):
+    """Largest |G/G_ref - 1| over a set of gains, in percent."""
+    return float(np.max(np.abs(change_percent(gains, reference))))
 
 
 def largest(values):
@@ -223,15 +228,20 @@ def line_fit(charges, amplitudes):
     return float(slope), float(intercept)
 
 
-def inl_percent(charges, amplitudes):
-    """Largest distance from the least-squares line, as a share of the line at the top charge."""
+def line_deviation_percent(charges, amplitudes):
+    """Distance of each amplitude from the least-squares line, as a share of the line at the top charge."""
     slope, intercept = line_fit(charges, amplitudes)
     charges = np.asarray(charges, dtype=float)
     line = slope * charges + intercept
     full_scale = slope * charges.max() + intercept
     if full_scale <= 0:
         raise MeasurementError("the fitted line is not positive at full scale")
-    return float(np.max(np.abs(np.asarray(amplitudes) - line)) / full_scale * 100.0)
+    return (np.asarray(amplitudes, dtype=float) - line) / full_scale * 100.0
+
+
+def inl_percent(charges, amplitudes):
+    """Largest distance from the least-squares line, as a share of the line at the top charge."""
+    return float(np.max(np.abs(line_deviation_percent(charges, amplitudes))))
 
 
 # NOISE

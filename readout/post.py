@@ -62,10 +62,15 @@ def _check_op(time, value, step_mid, op_level=None):
     return op_level
 
 
+def checked_pulse(folder, name, op_level=None):
+    """Time, OUT and shape of the 5 fC pulse in one table, once its baseline is found on the operating point."""
+    time, value = _wave(folder, name, "v(out)")
+    _check_op(time, value, PULSE_MID, op_level)
+    return time, value, measure.pulse(time, value, PULSE_MID, 4e-6)
+
+
 def pulse_bench(folder):
-    time, value = _wave(folder, "pulse.dat", "v(out)")
-    _check_op(time, value, PULSE_MID)
-    shape = measure.pulse(time, value, PULSE_MID, 4e-6)
+    _, _, shape = checked_pulse(folder, "pulse.dat")
     charge_fc = TEST_CAPACITANCE * PULSE_STEP * 1e15
     _print("peaking_ns", shape["peaking_time"] * 1e9)
     _print("amplitude_mv", shape["amplitude"] * 1e3)
@@ -73,21 +78,37 @@ def pulse_bench(folder):
     _print("baseline_mv", shape["baseline"] * 1e3)
 
 
-def leakage_bench(folder):
-    gains = {}
-    tails = {}
+def leakage_pulses(folder):
+    """Shape of the pulse at each leakage, with its gain in V/C and its tail in percent."""
+    pulses = {}
     for leakage in LEAKAGES:
-        time, value = _wave(folder, f"pulse_{leakage}.dat", "v(out)")
-        _check_op(time, value, PULSE_MID)
-        shape = measure.pulse(time, value, PULSE_MID, 4e-6)
-        gains[leakage] = shape["amplitude"] / (TEST_CAPACITANCE * PULSE_STEP)
-        tails[leakage] = measure.tail_percent(time, value, shape)
-        _print(f"gain_{leakage}_mv_fc", gains[leakage] * 1e-12)
-        _print(f"tail_{leakage}_pct", tails[leakage])
+        time, value, shape = checked_pulse(folder, f"pulse_{leakage}.dat")
+        shape["gain"] = shape["amplitude"] / (TEST_CAPACITANCE * PULSE_STEP)
+        shape["tail_pct"] = measure.tail_percent(time, value, shape)
+        pulses[leakage] = shape
+    return pulses
+
+
+def leakage_bench(folder):
+    pulses = leakage_pulses(folder)
+    for leakage, shape in pulses.items():
+        _print(f"gain_{leakage}_mv_fc", shape["gain"] * 1e-12)
+        _print(f"tail_{leakage}_pct", shape["tail_pct"])
         _print(f"peaking_{leakage}_ns", shape["peaking_time"] * 1e9)
         _print(f"baseline_{leakage}_mv", shape["baseline"] * 1e3)
-    _print("gain_change_pct", measure.largest_change_percent(list(gains.values()), gains["1n"]))
-    _print("tail_pct", measure.largest(tails.values()))
+    gains = [shape["gain"] for shape in pulses.values()]
+    _print("gain_change_pct", measure.largest_change_percent(gains, pulses["1n"]["gain"]))
+    _print("tail_pct", measure.largest(shape["tail_pct"] for shape in pulses.values()))
+
+
+def linearity_amplitudes(time, value):
+    """Amplitude of every step of the charge staircase, once its baseline is found on the operating point."""
+    _check_op(time, value, LINEARITY_FIRST_MID)
+    amplitudes = []
+    for index in range(len(LINEARITY_CHARGES_FC)):
+        mid = LINEARITY_FIRST_MID + index * LINEARITY_SPACING
+        amplitudes.append(measure.pulse(time, value, mid, 4e-6)["amplitude"])
+    return amplitudes
 
 
 def linearity_bench(folder):
@@ -97,13 +118,9 @@ def linearity_bench(folder):
     leakage = measure.baseline(time, table["@ileak[current]"], time[0], time[-1])
     if leakage <= 0:
         raise MeasurementError(f"the leakage source draws {leakage * 1e9:.3g} nA from IN")
-    _check_op(time, value, LINEARITY_FIRST_MID)
-    amplitudes = []
-    for index, charge in enumerate(LINEARITY_CHARGES_FC):
-        mid = LINEARITY_FIRST_MID + index * LINEARITY_SPACING
-        shape = measure.pulse(time, value, mid, 4e-6)
-        amplitudes.append(shape["amplitude"])
-        _print(f"amplitude_{index}_mv", shape["amplitude"] * 1e3)
+    amplitudes = linearity_amplitudes(time, value)
+    for index, amplitude in enumerate(amplitudes):
+        _print(f"amplitude_{index}_mv", amplitude * 1e3)
     slope, _ = measure.line_fit(LINEARITY_CHARGES_FC, amplitudes)
     _print("inl_pct", measure.inl_percent(LINEARITY_CHARGES_FC, amplitudes))
     _print("slope_mv_fc", slope * 1e3)
@@ -128,15 +145,17 @@ def noise_bench(folder):
     if abs(error) > SHOT_CHECK_TOLERANCE:
         raise MeasurementError(f"modelled leakage noise is {error:+.2f} % from 2qI")
 
-    time, value = _wave(folder, "pulse.dat", "v(out)")
-    _check_op(time, value, PULSE_MID, _op_value(folder, "op.dat", "v(out)"))
-    shape = measure.pulse(time, value, PULSE_MID, 4e-6)
+    _, _, shape = checked_pulse(folder, "pulse.dat", _op_value(folder, "op.dat", "v(out)"))
     charge = TEST_CAPACITANCE * PULSE_STEP
     _print("output_rms_mv", output_rms * 1e3)
     _print("enc_e", measure.enc_electrons(output_rms, shape["amplitude"], charge))
 
 
-def psrr_bench(folder):
+def psrr_rejection(folder):
+    """Output-referred rejection in dB: one DC figure from the two supply sweeps, and the .ac curve.
+
+    Returns the DC figure, the frequencies and the rejection at each.
+    """
     low = _op_value(folder, "op_low.dat", "v(out)", row=-1)
     high = _op_value(folder, "op_high.dat", "v(out)", row=-1)
     for level in (low, high):
@@ -149,6 +168,11 @@ def psrr_bench(folder):
     table = measure.read_table(folder / "psrr.dat", ["frequency", "v(out)"])
     frequency = np.real(table["frequency"])
     rejection = measure.rejection_db(table["v(out)"])
+    return dc_rejection, frequency, rejection
+
+
+def psrr_bench(folder):
+    dc_rejection, frequency, rejection = psrr_rejection(folder)
     at_1mhz = float(np.interp(math.log10(1e6), np.log10(frequency), rejection))
     worst_index = int(np.argmin(rejection))
     _print("psrr_dc_db", dc_rejection)

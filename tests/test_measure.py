@@ -68,6 +68,13 @@ def test_largest_change_in_both_orders():
     assert measure.largest_change_percent([100, 101.5, 99], 100) == pytest.approx(1.5)
 
 
+def test_change_keeps_its_sign():
+    change = measure.change_percent([100, 101, 97], 100)
+    assert change == pytest.approx([0.0, 1.0, -3.0])
+    with pytest.raises(MeasurementError):
+        measure.change_percent([], 100)
+
+
 def test_largest_and_smallest_in_both_orders():
     assert measure.largest([0.2, 0.9]) == 0.9
     assert measure.largest([0.9, 0.2]) == 0.9
@@ -90,6 +97,8 @@ def test_inl_of_one_offset_point():
     amplitudes[2] += 0.5
     # Fit: slope 1, intercept 0.1, so the worst residue is 0.4 at q = 2 against a full scale of 4.1.
     assert measure.inl_percent(charges, amplitudes) == pytest.approx(0.4 / 4.1 * 100, rel=1e-6)
+    deviation = measure.line_deviation_percent(charges, amplitudes)
+    assert deviation == pytest.approx(np.array([-0.1, -0.1, 0.4, -0.1, -0.1]) / 4.1 * 100, rel=1e-6)
 
 
 # NOISE

@@ -119,6 +119,18 @@ def test_psrr_bench_picks_worst_in_both_orders(tmp_path, capsys):
         assert float(printed["psrr_1mhz_db"]) == pytest.approx(expected_1mhz, abs=0.01)
 
 
+def test_psrr_rejection_gives_dc_and_curve(tmp_path):
+    frequency = np.logspace(0, 6, 61)
+    gain = np.where(frequency < 1e3, 0.01, 0.1)
+    write_table(tmp_path / "psrr.dat", ["frequency", "v(out)", "v(out)"], [frequency, 0 * gain, gain])
+    write_table(tmp_path / "op_low.dat", ["v-sweep", "v(out)"], [np.array([3.3, 3.2]), np.array([0.301, 0.300])])
+    write_table(tmp_path / "op_high.dat", ["v-sweep", "v(out)"], [np.array([3.3, 3.4]), np.array([0.301, 0.302])])
+    dc_rejection, swept, rejection = post.psrr_rejection(tmp_path)
+    assert dc_rejection == pytest.approx(40.0, abs=0.01)
+    assert swept == pytest.approx(frequency)
+    assert rejection == pytest.approx(np.where(frequency < 1e3, 40.0, 20.0), abs=1e-6)
+
+
 def test_psrr_bench_refuses_a_short_sweep(tmp_path):
     frequency = np.logspace(0, 6, 61)
     gain = np.full_like(frequency, 0.01)
