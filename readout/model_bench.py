@@ -1,0 +1,512 @@
+"""Model bench: block runs that parameterise readout.model, then the whole channel against it.
+
+Run by signoff at each corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set. `--parameters FILE` stops after the
+block runs and writes the parameter set, for the long records.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from readout import measure, model
+from readout.measure import MeasurementError
+from readout.spice import SimulationError, run
+from readout.trim_bench import STEP_VOLTS, Channel
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAKAGES = (1e-9, 2e-9, 5e-9, 10e-9)
+CORE_BAND = (1e3, 2e6)           # Hz, below the A1 and A2 crossings
+STAGE_BAND = (1e3, 3e6)          # Hz
+SERVO_BAND = (1.0, 300.0)        # Hz, where the servo loop is strong
+NOISE_BAND = (1e2, 1e6)          # Hz
+CHARGE_FREQUENCY = 4e5           # Hz, above every reset pole and below the amplifiers
+OUT_REST = 0.3                   # V, OUT of the open shaper during its AC and noise runs
+SWEEP_TOP = 1.5e-6               # A out of SUM1, V1 about 0.78 V above its rest
+SECOND_DETECTOR = 4e-12          # F
+MIDDLE_CODE = 16
+
+PREAMBLE = """.include {header}
+.include {netlist}
+.include {root}/cells/shaper.sp
+.option rshunt=1e12 gmin=1e-14
+vsupply vdd 0 {vdd}
+"""
+
+# The core sinks its replica current from a copy of VREF, as S1's virtual ground
+# would hold SUM1.
+CORE = """core block at {leakage}
+""" + PREAMBLE + """
+* BIAS AND CORE
+iref_src vdd iref 10u
+xbias iref vref vref2 vg1 vg2 ib_a1 ib_a2 vdd vdd vdd vdd vdd vdd vdd 0 bias
+xcore in test sum1 vg1 vg2 vref2 ib_a1 ib_a2 vdd 0 core
+cdet in 0 2p
+ileak in 0 dc {leakage} ac 1
+rtest tsrc test 50
+vtest tsrc 0 dc 1.5 ac 0
+
+* S1 VIRTUAL GROUND
+esum1 hold 0 vref 0 1
+vsum hold sum1 dc 0
+hsense sense 0 vsum 1
+
+.option noopiter
+.nodeset v(vref)=1.3 v(vref2)=1.3 v(vg1)=1.2 v(vg2)=1.8 v(in)=0.63
+.nodeset v(xcore.out1)={out1} v(xcore.in2)=1.3 v(xcore.out2)={out2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+dc ileak {leakage} {leakage_high} {leakage_step}
+wrdata {name}_dc.dat v(xcore.out1) v(xcore.out2) i(vsum)
+ac dec 20 100 100meg
+wrdata {name}_ac.dat v(xcore.out1) v(xcore.out2) i(vsum)
+noise v(sense) ileak dec 20 100 10meg
+setplot previous
+wrdata {name}_noise.dat inoise_spectrum
+alter cdet {second_detector}
+noise v(sense) ileak dec 20 100 10meg
+setplot previous
+wrdata {name}_noise_second.dat inoise_spectrum
+alter cdet 2p
+alter @ileak[acmag] = 0
+alter @vtest[acmag] = 1
+ac dec 20 100 100meg
+wrdata {name}_test.dat i(vsum)
+quit 0
+.endc
+.end
+"""
+
+# The five Cf2 units of the NMOS replica stand on SUM1 as the core loads it.
+SHAPER = """.subckt shaper_rig sum1 out vdd
+iref_src vdd iref 10u
+xbias iref vref vref2 vg1 vg2 vdd vdd ib_s1 ib_s2 ib_s3 ib_buf ib_servo ib_dac vdd 0 bias
+xshaper sum1 v3 vref 0 0 0 0 vdd ib_s1 ib_s2 ib_s3 vdd 0 shaper
+xbuffer v3 out ib_buf vdd 0 buffer
+cload out 0 2p
+cw_v3 v3 0 20f
+cw_out out 0 50f
+xcs1 sum1 0 cap_cmim w=19.95u l=19.95u
+xcs2 sum1 0 cap_cmim w=19.95u l=19.95u
+xcs3 sum1 0 cap_cmim w=19.95u l=19.95u
+xcs4 sum1 0 cap_cmim w=19.95u l=19.95u
+xcs5 sum1 0 cap_cmim w=19.95u l=19.95u
+{servo}
+.ends shaper_rig
+"""
+
+SERVO = """xdac vbl 0 0 0 0 vdd ib_dac vdd 0 baseline_dac
+xservo out vbl sum1 ib_servo vdd 0 servo
+cw_vbl vbl 0 10f"""
+
+SHAPER_SWEEP = """shaper sweep
+""" + PREAMBLE + SHAPER.format(servo="") + """
+xopen sum1 out vdd shaper_rig
+isig sum1 0 0
+.control
+set wr_singlescale
+set wr_vecnames
+dc isig {low} {high} {step}
+wrdata {name}.dat v(sum1) v(xopen.xshaper.v1) v(xopen.xshaper.v2) v(xopen.v3) v(out)
+quit 0
+.endc
+.end
+"""
+
+SHAPER_AC = """shaper and servo
+""" + PREAMBLE + SHAPER.format(servo="") + SHAPER.format(servo=SERVO).replace(
+    "shaper_rig", "servo_rig") + """
+xopen sum1 out vdd shaper_rig
+isig sum1 0 dc {rest} ac 1
+xclosed sumc outc vdd servo_rig
+isigc sumc 0 dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let rest_closed = v(outc)
+echo "rest_closed = $&rest_closed"
+ac dec 20 1 100meg
+wrdata {name}_ac.dat v(xopen.xshaper.v1) v(xopen.xshaper.v2) v(xopen.v3) v(out) v(outc)
+noise v(out) isig dec 20 1 100meg
+setplot previous
+wrdata {name}_noise.dat onoise_spectrum
+quit 0
+.endc
+.end
+"""
+
+TRIM = """gain trim codes
+""" + PREAMBLE + """
+vv2 v2 0 1.55
+vn3 n3 0 1.3
+vv3 v3 0 0.3
+xnet v2 n3 v3 g0 g1 g2 g3 g4 vdd 0 shaper_net3
+vcode code 0 0
+bg0 g0 0 v = v(vdd) * (floor(v(code) + 0.5) - 2 * floor((floor(v(code) + 0.5)) / 2))
+bg1 g1 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bg2 g2 0 v = v(vdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bg3 g3 0 v = v(vdd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bg4 g4 0 v = v(vdd) * floor((v(code) + 0.5) / 16)
+.control
+set wr_singlescale
+set wr_vecnames
+dc vcode 0 31 1
+let gain = (i(vv2) / 0.25) / (-i(vv3) / 1.0)
+wrdata {name}.dat gain
+quit 0
+.endc
+.end
+"""
+
+DAC = """baseline dac codes
+""" + PREAMBLE + """
+iref_src vdd iref 10u
+xbias iref vref vref2 vg1 vg2 vdd vdd vdd vdd vdd vdd vdd ib_dac vdd 0 bias
+xdac vbl b0 b1 b2 b3 b4 ib_dac vdd 0 baseline_dac
+cw_vbl vbl 0 10f
+vcode code 0 0
+bb0 b0 0 v = v(vdd) * (floor(v(code) + 0.5) - 2 * floor((floor(v(code) + 0.5)) / 2))
+bb1 b1 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bb2 b2 0 v = v(vdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bb3 b3 0 v = v(vdd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bb4 b4 0 v = v(vdd) * floor((v(code) + 0.5) / 16)
+.control
+set wr_singlescale
+set wr_vecnames
+dc vcode 0 31 1
+wrdata {name}.dat v(vbl)
+quit 0
+.endc
+.end
+"""
+
+
+# EXTRACTION
+
+def _band(frequency, low, high):
+    frequency = np.real(np.asarray(frequency))
+    mask = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(mask) < 4:
+        raise MeasurementError(f"fewer than four points between {low:g} and {high:g} Hz")
+    return mask
+
+
+def _solve(columns, target):
+    """Least squares over real and imaginary parts, with each column scaled to one."""
+    matrix = np.stack(columns, axis=1)
+    matrix = np.concatenate([matrix.real, matrix.imag])
+    target = np.concatenate([np.real(target), np.imag(target)])
+    scale = np.max(np.abs(matrix), axis=0)
+    if np.any(scale == 0):
+        raise MeasurementError("a fit column is zero")
+    solution = np.linalg.lstsq(matrix / scale, target, rcond=None)[0] / scale
+    return solution
+
+
+def reset_time_constant(dc_transresistance, frequency, transimpedance, at=CHARGE_FREQUENCY):
+    """tau = R_dc C, with C from the charge sensitivity |Z| = 1 / (omega C) above the reset pole."""
+    frequency = np.real(np.asarray(frequency))
+    index = int(np.argmin(np.abs(frequency - at)))
+    sensitivity = 2 * math.pi * frequency[index] * abs(transimpedance[index])
+    if sensitivity <= 0 or dc_transresistance == 0:
+        raise MeasurementError("no charge sensitivity or DC transresistance")
+    return abs(dc_transresistance) / sensitivity
+
+
+def core_fit(frequency, ratio, tau1, tau2, band=CORE_BAND):
+    """N_q, e1, e2, a and b of N(s) from its measured values, at known tau1 and tau2."""
+    mask = _band(frequency, *band)
+    s = 2j * math.pi * np.real(np.asarray(frequency))[mask]
+    value = np.asarray(ratio)[mask]
+    constant, first, second, delay, delay2 = _solve(
+        [np.ones_like(s), 1 / (1 + s * tau1), 1 / (1 + s * tau2), -s * value, -s * s * value], value)
+    if constant == 0:
+        raise MeasurementError("no charge ratio")
+    return {"charge_ratio": float(constant), "error1": float(first / constant),
+            "error2": float(second / constant), "delay": float(delay), "delay2": float(delay2)}
+
+
+def stage_fit(frequency, transfer, band=STAGE_BAND):
+    """G, S and P of G / (1 + S s + P s^2) from a measured transfer; G from its lowest frequency."""
+    transfer = np.asarray(transfer)
+    gain = float(np.real(transfer[0]))
+    if gain == 0:
+        raise MeasurementError("stage gain is zero")
+    mask = _band(frequency, *band)
+    s = 2j * math.pi * np.real(np.asarray(frequency))[mask]
+    first, second = _solve([s, s * s], gain / transfer[mask] - 1)
+    return {"gain": gain, "first": float(first), "second": float(max(second, 0.0))}
+
+
+def servo_fit(frequency, admittance, band=SERVO_BAND):
+    """K and tau_f of Y = K / (s (1 + s tau_f)), from 1/Y = s/K + s^2 tau_f/K."""
+    mask = _band(frequency, *band)
+    s = 2j * math.pi * np.real(np.asarray(frequency))[mask]
+    inverse, filter_over = _solve([s, s * s], 1 / np.asarray(admittance)[mask])
+    if inverse <= 0:
+        raise MeasurementError("servo admittance does not integrate")
+    return {"integrator": float(1 / inverse), "filter": float(max(filter_over / inverse, 0.0))}
+
+
+def noise_split(frequency, density, density_second, first=model.DETECTOR_CAPACITANCE, second=SECOND_DETECTOR,
+                band=NOISE_BAND):
+    """Parallel, series 1/f and series white noise at IN, and C_in, from two detector capacitances.
+
+    The series noise e_n^2 (f) = e_w^2 + K_f / f reaches IN as (2 pi f C_T)^2 e_n^2, with
+    C_T = C_det + C_in, and the parallel noise does not depend on C_det. The difference of
+    the two densities therefore holds the series noise alone,
+
+        dS = (2 pi f)^2 (e_w^2 + K_f / f) ((second + C_in)^2 - (first + C_in)^2),
+
+    and S_first = parallel + rho dS, with rho = (first + C_in)^2 / (the bracket).
+    Densities in A^2/Hz; returns A^2/Hz, A^2/Hz^2, A^2/Hz^3 and F.
+    """
+    frequency = np.real(np.asarray(frequency))
+    mask = _band(frequency, *band)
+    f = frequency[mask]
+    low, high = np.asarray(density)[mask], np.asarray(density_second)[mask]
+    if np.any(low <= 0) or np.any(high <= 0):
+        raise MeasurementError("noise density must be positive")
+    difference = high - low
+    if np.any(difference <= 0):
+        raise MeasurementError("series noise must grow with the detector capacitance")
+    weights = 1 / low
+    matrix = np.stack([np.ones_like(f), difference], axis=1) * weights[:, None]
+    scale = np.max(np.abs(matrix), axis=0)
+    parallel, rho = np.linalg.lstsq(matrix / scale, low * weights, rcond=None)[0] / scale
+    if rho <= 0:
+        raise MeasurementError("no series noise in the core")
+    omega = 2 * math.pi * f
+    matrix = np.stack([omega ** 2, omega ** 2 / f], axis=1) / difference[:, None]
+    scale = np.max(np.abs(matrix), axis=0)
+    white, flicker = np.linalg.lstsq(matrix / scale, np.ones_like(f), rcond=None)[0] / scale
+    # (first + C_in)^2 = rho ((second + C_in)^2 - (first + C_in)^2), solved for x = first + C_in
+    gap = second - first
+    x = rho * gap + math.sqrt((rho * gap) ** 2 + rho * gap * gap)
+    scale_two = (2 * math.pi) ** 2 * rho
+    return {"parallel": float(max(parallel, 0.0)), "flicker": float(max(flicker, 0.0) * scale_two),
+            "series": float(max(white, 0.0) * scale_two), "input_capacitance": float(x - first)}
+
+
+def crossing(x, y, level):
+    """x where y first reaches level, by linear interpolation; y must rise there."""
+    x, y = np.asarray(x), np.asarray(y)
+    above = np.flatnonzero(y >= level)
+    if not above.size or above[0] == 0:
+        raise MeasurementError(f"the sweep does not cross {level:g}")
+    index = above[0]
+    return float(x[index - 1] + (level - y[index - 1]) * (x[index] - x[index - 1]) / (y[index] - y[index - 1]))
+
+
+# BLOCK RUNS
+
+class Bench:
+    def __init__(self, folder, header, netlist, vdd, temp):
+        self.folder = Path(folder)
+        self.settings = dict(header=header, netlist=netlist, root=ROOT, vdd=vdd)
+        self.temp = temp
+
+    def _run(self, template, name, wanted=(), **values):
+        return run(template.format(name=name, **self.settings, **values), self.folder, name, wanted)
+
+    def _table(self, name, columns):
+        return measure.read_table(self.folder / name, columns)
+
+    def core(self, leakage):
+        name = f"core_{leakage * 1e9:g}n"
+        rise = (leakage - 1e-9) / 9e-9
+        self._run(CORE, name, leakage=f"{leakage:.4g}", leakage_high=f"{leakage * 1.05:.5g}",
+                  leakage_step=f"{leakage * 0.05:.4g}", second_detector=f"{SECOND_DETECTOR:g}",
+                  out1=f"{1.95 + 0.3 * rise:.3f}", out2=f"{0.9 - 0.23 * rise:.3f}")
+        dc = self._table(f"{name}_dc.dat", ["i-sweep", "v(xcore.out1)", "v(xcore.out2)", "i(vsum)"])
+        ac = self._table(f"{name}_ac.dat", ["frequency", "v(xcore.out1)", "v(xcore.out2)", "i(vsum)"])
+        step = float(np.diff(dc["i-sweep"])[0])
+        resistance1 = float(np.diff(dc["v(xcore.out1)"])[0]) / step
+        resistance2 = float(np.diff(dc["v(xcore.out2)"])[0]) / step
+        dc_ratio = float(np.diff(dc["i(vsum)"])[0]) / step
+        frequency = np.real(ac["frequency"])
+        tau1 = reset_time_constant(resistance1, frequency, ac["v(xcore.out1)"])
+        tau2 = reset_time_constant(resistance2, frequency, ac["v(xcore.out2)"])
+        fit = core_fit(frequency, ac["i(vsum)"], tau1, tau2)
+
+        test = self._table(f"{name}_test.dat", ["frequency", "i(vsum)"])
+        index = int(np.argmin(np.abs(frequency - CHARGE_FREQUENCY)))
+        omega = 2 * math.pi * frequency[index]
+        test_capacitance = abs(test["i(vsum)"][index] / (omega * ac["i(vsum)"][index]))
+
+        noise = self._table(f"{name}_noise.dat", ["frequency", "inoise_spectrum"])
+        second = self._table(f"{name}_noise_second.dat", ["frequency", "inoise_spectrum"])
+        if not np.allclose(np.real(noise["frequency"]), np.real(second["frequency"])):
+            raise MeasurementError("the two core noise runs differ in frequency")
+        split = noise_split(noise["frequency"], np.abs(noise["inoise_spectrum"]) ** 2,
+                            np.abs(second["inoise_spectrum"]) ** 2)
+        return model.Core(
+            leakage=leakage, charge_ratio=fit["charge_ratio"], dc_ratio=dc_ratio,
+            error1=fit["error1"], error2=fit["error2"], tau1=tau1, tau2=tau2,
+            delay=fit["delay"], delay2=fit["delay2"], test_capacitance=test_capacitance,
+            noise_parallel=split["parallel"], noise_flicker=split["flicker"], noise_series=split["series"],
+            input_capacitance=split["input_capacitance"])
+
+    def shaper(self):
+        self._run(SHAPER_SWEEP, "shaper_sweep", low="-0.35u", high=f"{SWEEP_TOP:g}", step="0.005u")
+        sweep = self._table("shaper_sweep.dat", ["i-sweep", "v(xopen.xshaper.v1)", "v(xopen.xshaper.v2)",
+                                                  "v(xopen.v3)", "v(out)"])
+        current = np.real(sweep["i-sweep"])
+        rest = crossing(current, np.real(sweep["v(out)"]), OUT_REST)
+
+        printed = self._run(SHAPER_AC, "shaper", wanted=("rest_closed",), rest=f"{rest:.6e}")
+        ac = self._table("shaper_ac.dat", ["frequency", "v(xopen.xshaper.v1)", "v(xopen.xshaper.v2)",
+                                           "v(xopen.v3)", "v(out)", "v(outc)"])
+        frequency = np.real(ac["frequency"])
+        v1, v2, v3, out = (ac[key] for key in ("v(xopen.xshaper.v1)", "v(xopen.xshaper.v2)",
+                                               "v(xopen.v3)", "v(out)"))
+        stages = {"s1": stage_fit(frequency, v1), "s2": stage_fit(frequency, v2 / v1),
+                  "s3": stage_fit(frequency, v3 / v2), "buffer": stage_fit(frequency, out / v3)}
+        admittance = (out / ac["v(outc)"] - 1) / out
+        servo = servo_fit(frequency, admittance)
+
+        nodes = [current, *(np.real(sweep[key]) for key in ("v(xopen.xshaper.v1)", "v(xopen.xshaper.v2)",
+                                                            "v(xopen.v3)", "v(out)"))]
+        rests = [float(np.interp(rest, current, node)) for node in nodes]
+        result = {}
+        for index, name in enumerate(("s1", "s2", "s3", "buffer")):
+            stage = stages[name]
+            x = nodes[index] - rests[index]
+            y = nodes[index + 1] - rests[index + 1]
+            order = np.argsort(x)
+            result[name] = model.Stage(stage["gain"], stage["first"], stage["second"],
+                                       [float(v) for v in x[order]], [float(v) for v in y[order]])
+        noise = self._table("shaper_noise.dat", ["frequency", "onoise_spectrum"])
+        return result, servo, noise, printed["rest_closed"]
+
+    def trim(self):
+        self._run(TRIM, "trim_codes")
+        table = self._table("trim_codes.dat", ["v-sweep", "gain"])
+        codes = [int(round(float(code))) for code in np.real(table["v-sweep"])]
+        gains = np.real(table["gain"])
+        if codes != list(range(32)) or np.any(gains <= 0):
+            raise MeasurementError("the gain trim sweep does not hold codes 0 to 31")
+        return codes, [float(value) for value in gains / gains[codes.index(MIDDLE_CODE)]]
+
+    def dac(self):
+        self._run(DAC, "dac_codes")
+        table = self._table("dac_codes.dat", ["v-sweep", "v(vbl)"])
+        codes = [int(round(float(code))) for code in np.real(table["v-sweep"])]
+        levels = np.real(table["v(vbl)"])
+        if codes != list(range(32)) or np.any(np.diff(levels) <= 0):
+            raise MeasurementError("the baseline DAC sweep does not rise over codes 0 to 31")
+        return codes, [float(value) for value in levels]
+
+    def parameters(self, corner, leakages=LEAKAGES):
+        cores = [self.core(leakage) for leakage in leakages]
+        stages, servo, noise, rest = self.shaper()
+        codes, ratios = self.trim()
+        baseline_codes, levels = self.dac()
+        return model.Parameters(
+            corner=corner, cores=cores, s1=stages["s1"], s2=stages["s2"], s3=stages["s3"],
+            buffer=stages["buffer"], servo_integrator=servo["integrator"], servo_filter=servo["filter"],
+            trim_codes=codes, trim_ratio=ratios, trim_reference=MIDDLE_CODE,
+            shaper_noise_frequency=[float(v) for v in np.real(noise["frequency"])],
+            shaper_noise_density=[float(v) for v in np.abs(noise["onoise_spectrum"]) ** 2],
+            baseline_codes=baseline_codes, baseline_levels=levels, baseline_rest=rest)
+
+
+# FIGURES
+
+def report(parameters, measured_amplitude):
+    """Print the model's figures; measured_amplitude is the transistors' 5 fC peak in volts."""
+    core = parameters.core(LEAKAGES[0])
+    charge = core.test_capacitance * STEP_VOLTS
+    predicted = model.pulse_figures(parameters, charge, LEAKAGES[0], MIDDLE_CODE)
+    error = (predicted["amplitude"] / measured_amplitude - 1.0) * 100.0
+    print(f"amplitude_mv = {predicted['amplitude'] * 1e3:.3f}")
+    print(f"channel_amplitude_mv = {measured_amplitude * 1e3:.3f}")
+    print(f"peaking_ns = {predicted['peaking_time'] * 1e9:.1f}")
+    print(f"peak_error_pct = {abs(error):.3f}")
+    print(f"peak_error_signed_pct = {error:.3f}")
+
+    gains, tails = {}, {}
+    for leakage in LEAKAGES:
+        figures = model.pulse_figures(parameters, charge, leakage, MIDDLE_CODE)
+        label = f"{leakage * 1e9:g}n"
+        gains[label] = figures["amplitude"] / charge * 1e-12
+        tails[label] = abs(figures["tail_pct"])
+        print(f"gain_{label}_mv_fc = {gains[label]:.3f}")
+        print(f"tail_{label}_pct = {tails[label]:.4f}")
+    print(f"gain_change_pct = {measure.largest_change_percent(list(gains.values()), gains['1n']):.4f}")
+    print(f"tail_pct = {measure.largest(list(tails.values())):.4f}")
+
+    test_charge = 50e-15 * STEP_VOLTS
+    for code in (0, MIDDLE_CODE, 31):
+        figures = model.pulse_figures(parameters, charge, LEAKAGES[0], code)
+        print(f"gain_code{code}_mv_fc = {figures['amplitude'] / test_charge * 1e-12:.3f}")
+
+    noise = model.enc(parameters, LEAKAGES[0])
+    for name, value in noise.items():
+        print(f"enc_{name}_e = {value:.2f}")
+    print(f"enc_e = {noise['total']:.2f}")
+    print(f"c1_pf = {parameters.c1 * 1e12:.4f}")
+    print(f"charge_ratio = {core.charge_ratio:.4f}")
+
+
+def spread_report(parameters):
+    """Figures of one mismatch sample, whose spread sets the model parts of the trim yield."""
+    core = parameters.cores[0]
+    print(f"charge_ratio = {core.charge_ratio:.5f}")
+    print(f"test_capacitance_ff = {core.test_capacitance * 1e15:.4f}")
+    print(f"c1_pf = {parameters.c1 * 1e12:.5f}")
+    print(f"g2 = {abs(parameters.s2.gain):.5f}")
+    print(f"g3 = {abs(parameters.s3.gain):.5f}")
+    print(f"buffer_gain = {parameters.buffer.gain:.5f}")
+    for code in (0, 31):
+        print(f"trim_ratio_{code} = {parameters.code_ratio(code):.5f}")
+    print(f"baseline_rest_mv = {parameters.baseline_rest * 1e3:.3f}")
+    step = (parameters.baseline_levels[-1] - parameters.baseline_levels[0]) / (len(parameters.baseline_levels) - 1)
+    print(f"baseline_step_mv = {step * 1e3:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--parameters", help="write the parameter set here and stop")
+    parser.add_argument("--spread", action="store_true",
+                        help="block runs at 1 nA only, printing the figures whose spread the trim yield uses")
+    arguments = parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"model: missing or unreadable corner setting: {error}", file=sys.stderr)
+        return 2
+
+    bench = Bench(folder, header, netlist, vdd, temp)
+    try:
+        parameters = bench.parameters(corner, LEAKAGES[:1] if arguments.spread else LEAKAGES)
+        model.save(parameters, Path(folder) / "model_parameters.json")
+        if arguments.spread:
+            spread_report(parameters)
+            return 0
+        if arguments.parameters:
+            model.save(parameters, arguments.parameters)
+            return 0
+        shot = Channel(folder, header, netlist).simulate(MIDDLE_CODE, MIDDLE_CODE, temp, vdd, with_pulse=True)
+        report(parameters, shot["peak"] - shot["baseline"])
+    except (SimulationError, MeasurementError, model.ModelError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,266 @@
+"""Long records from the channel model: linearity, noise and trim yield.
+
+    python3 -m readout.records linearity PARAMETERS... [--bench RUNS]
+    python3 -m readout.records noise PARAMETERS...
+    python3 -m readout.records yield PARAMETERS... --spread SAMPLES [--parts N]
+
+PARAMETERS are model_parameters.json files that the model bench wrote at one corner
+each; RUNS holds the linearity bench's run folders, one per corner; SAMPLES holds
+the run folders of the spread bench over mismatch samples.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from readout import measure, model, post, trim
+from readout.measure import MeasurementError
+
+LINEARITY_CHARGES_FC = np.round(np.arange(1, 121) * 0.1, 1)
+LEAKAGE_RECORD = (1e-9, 1.5e-9, 2e-9, 3e-9, 5e-9, 7e-9, 10e-9)
+DETECTOR_RECORD = (1e-12, 1.5e-12, 2e-12, 3e-12, 4e-12)
+LINES_KEV = (59.5, 122.0)
+TEST_CHARGE_FC = 5.0
+NOMINAL_TEST_CAPACITANCE = 50e-15
+SPREAD_FIGURES = ("charge_ratio", "test_capacitance_ff", "c1_pf", "g2", "g3", "buffer_gain",
+                  "trim_ratio_0", "trim_ratio_31", "baseline_rest_mv", "baseline_step_mv")
+KIT_RPPD_SIGMA = 0.033         # sheet resistance, one sigma, from the kit's statistical library
+KIT_CMIM_SIGMA = 0.033         # area capacitance, one sigma, from the kit's statistical library
+GAIN_LIMITS = (98.0, 102.0)    # mV/fC
+BASELINE_LIMITS = (290.0, 310.0)  # mV
+
+
+def _load_all(paths):
+    loaded = []
+    for path in paths:
+        loaded.append(model.load(path))
+    if not loaded:
+        raise model.ModelError("no parameter file given")
+    return loaded
+
+
+# LINEARITY
+
+def linearity_record(parameters, charges_fc=LINEARITY_CHARGES_FC):
+    """Deviation from the best straight line of each charge, percent of the line at the top charge."""
+    charges = np.asarray(charges_fc) * 1e-15
+    heights = model.linearity(parameters, charges)
+    return np.asarray(charges_fc), measure.line_deviation_percent(charges_fc, heights)
+
+
+def linearity(arguments):
+    for parameters in _load_all(arguments.parameters):
+        charges, deviation = linearity_record(parameters)
+        print(f"[{parameters.corner}] model, 0.1 to 12 fC in 0.1 fC steps at 1 nA, mid codes")
+        print(f"model_inl_pct = {np.max(np.abs(deviation)):.4f}")
+        worst = int(np.argmax(np.abs(deviation)))
+        print(f"model_inl_charge_fc = {charges[worst]:.1f}")
+        shown = [0.1, 0.5, 1, 2, 4, 6, 8, 10, 12]
+        print("charge_fc  model_pct")
+        for charge in shown:
+            index = int(np.argmin(np.abs(charges - charge)))
+            print(f"{charge:9.1f}  {deviation[index]:+.4f}")
+        if arguments.bench:
+            folder = Path(arguments.bench) / parameters.corner
+            table = measure.read_table(folder / "linearity.dat", ["time", "v(out)"])
+            amplitudes = post.linearity_amplitudes(table["time"], table["v(out)"])
+            bench_charges = post.LINEARITY_CHARGES_FC
+            bench = measure.line_deviation_percent(bench_charges, amplitudes)
+            print("transistors, linearity bench (extracted core), 0.5 to 12 fC")
+            print("charge_fc  transistors_pct")
+            for charge, value in zip(bench_charges, bench):
+                print(f"{charge:9.1f}  {value:+.4f}")
+            print(f"bench_inl_pct = {np.max(np.abs(bench)):.4f}")
+
+
+# NOISE
+
+def enc_at(parameters, leakage, detector=model.DETECTOR_CAPACITANCE):
+    """ENC with the core parameters taken between the measured leakages."""
+    core = model.interpolate_core(parameters, leakage)
+    scaled = model.Parameters(**{**parameters.__dict__, "cores": [core]})
+    return model.enc(scaled, leakage, detector)
+
+
+def noise(arguments):
+    for parameters in _load_all(arguments.parameters):
+        print(f"[{parameters.corner}] model, electronics alone, 4.64 eV per electron-hole pair")
+        print("leakage_na  enc_e  shot_e  parallel_e  flicker_e  white_e  shaper_e  fwhm_ev  "
+              + "  ".join(f"fwhm_{line:g}kev_pct" for line in LINES_KEV))
+        for leakage in LEAKAGE_RECORD:
+            parts = enc_at(parameters, leakage)
+            width = model.line_width_ev(parts["total"])
+            lines = f"{width:7.0f}  " + "  ".join(f"{width / (line * 1e3) * 100:.3f}" for line in LINES_KEV)
+            print(f"{leakage * 1e9:10.1f}  {parts['total']:5.1f}  {parts['shot']:6.1f}  {parts['parallel']:10.1f}  "
+                  f"{parts['series_flicker']:9.1f}  {parts['series_white']:7.1f}  {parts['shaper']:8.1f}  {lines}")
+        print("detector_pf  enc_e_at_1na  fwhm_ev  " + "  ".join(f"fwhm_{line:g}kev_pct" for line in LINES_KEV))
+        for detector in DETECTOR_RECORD:
+            parts = enc_at(parameters, 1e-9, detector)
+            width = model.line_width_ev(parts["total"])
+            print(f"{detector * 1e12:11.1f}  {parts['total']:12.1f}  {width:7.0f}  "
+                  + "  ".join(f"{width / (line * 1e3) * 100:.3f}" for line in LINES_KEV))
+
+
+# TRIM YIELD
+
+def spread(folders):
+    """Relative sigma of each spread figure over mismatch samples, and the sample count."""
+    values = {name: [] for name in SPREAD_FIGURES}
+    for folder in folders:
+        log = Path(folder) / "command.log"
+        try:
+            text = log.read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read {log}: {error}") from error
+        figures = {}
+        for line in text.splitlines():
+            parts = line.split("=")
+            if len(parts) == 2 and parts[0].strip() in SPREAD_FIGURES:
+                figures[parts[0].strip()] = float(parts[1])
+        missing = [name for name in SPREAD_FIGURES if name not in figures]
+        if missing:
+            raise MeasurementError(f"{log}: missing {', '.join(missing)}")
+        for name in SPREAD_FIGURES:
+            values[name].append(figures[name])
+    if len(folders) < 5:
+        raise MeasurementError("a spread needs five samples or more")
+    sigmas = {}
+    for name, series in values.items():
+        series = np.asarray(series)
+        if name == "baseline_rest_mv":
+            sigmas[name] = float(np.std(series, ddof=1))
+        else:
+            sigmas[name] = float(np.std(series, ddof=1) / abs(np.mean(series)))
+    return sigmas, len(folders)
+
+
+class Part:
+    """One model part: the corner's parameters moved by its own draws."""
+
+    def __init__(self, parameters, draws):
+        self.parameters = parameters
+        self.gain_scale = draws["gain"]
+        self.code_scale = draws["code"]
+        self.baseline_shift = draws["baseline_shift"]
+        self.baseline_scale = draws["baseline_scale"]
+        self.test_capacitance = draws["test_capacitance"]
+
+    def gain(self, code, nominal):
+        ratio = self.parameters.code_ratio(code) * (1 + self.code_scale * (code - 16) / 15)
+        return nominal * self.gain_scale * ratio
+
+    def baseline(self, code):
+        """VBL scales with the DAC's rppd, and the servo adds its offset; in mV."""
+        parameters = self.parameters
+        reference = parameters.baseline_levels[parameters.baseline_codes.index(parameters.trim_reference)]
+        level = parameters.baseline_levels[parameters.baseline_codes.index(code)]
+        offset = parameters.baseline_rest - reference + self.baseline_shift
+        return (level * self.baseline_scale + offset) * 1e3
+
+
+def draw_parts(parameters, sigmas, count, generator, kit_rppd=True, kit_cmim=True):
+    """Normal draws of each part's spread; rppd and cap_cmim spreads only where the corner is typical."""
+    normal = generator.standard_normal
+    gain = ((1 + sigmas["charge_ratio"] * normal(count)) * (1 + sigmas["test_capacitance_ff"] * normal(count))
+            / (1 + sigmas["c1_pf"] * normal(count)) * (1 + sigmas["g2"] * normal(count))
+            * (1 + sigmas["g3"] * normal(count)) * (1 + sigmas["buffer_gain"] * normal(count)))
+    code = 0.5 * (sigmas["trim_ratio_0"] + sigmas["trim_ratio_31"]) * normal(count)
+    shift = sigmas["baseline_rest_mv"] * 1e-3 * normal(count)
+    scale = 1 + (KIT_RPPD_SIGMA * normal(count) if kit_rppd else 0) + sigmas["baseline_step_mv"] * normal(count)
+    cmim = 1 + (KIT_CMIM_SIGMA * normal(count) if kit_cmim else 0)
+    return [{"gain": gain[index], "code": code[index], "baseline_shift": shift[index],
+             "baseline_scale": scale[index], "test_capacitance": cmim[index]} for index in range(count)]
+
+
+def trim_part(part, nominal):
+    """The production trim, driven by the part's model readings."""
+    def pulse(gain_code, baseline_code):
+        base = part.baseline(baseline_code)
+        peak = base + part.gain(gain_code, nominal) * TEST_CHARGE_FC
+        return trim.Reading(baseline_mv=base, peak_mv=peak, end_mv=base, charge_fc=TEST_CHARGE_FC)
+
+    return trim.trim(pulse, lambda gain_code, baseline_code: part.baseline(baseline_code))
+
+
+def yield_record(parameters, sigmas, count, seed):
+    generator = np.random.default_rng(seed)
+    nominal = model.gain_mv_fc(parameters, code=parameters.trim_reference) \
+        * parameters.cores[0].test_capacitance / NOMINAL_TEST_CAPACITANCE
+    typical = parameters.corner == "tt"
+    corner_capacitance = parameters.cores[0].test_capacitance
+    parts = [Part(parameters, draws) for draws in
+             draw_parts(parameters, sigmas, count, generator, kit_rppd=typical, kit_cmim=typical)]
+    untrimmed_gain = np.array([part.gain(16, nominal) for part in parts])
+    untrimmed_baseline = np.array([part.baseline(16) for part in parts])
+    gains, baselines, absolute, refused = [], [], [], 0
+    for part in parts:
+        try:
+            result = trim_part(part, nominal)
+        except trim.TrimRefused:
+            refused += 1
+            continue
+        gains.append(part.gain(result.gain_code, nominal))
+        baselines.append(result.baseline_mv)
+        absolute.append(gains[-1] * NOMINAL_TEST_CAPACITANCE / (corner_capacitance * part.test_capacitance))
+    gains, baselines, absolute = map(np.asarray, (gains, baselines, absolute))
+    inside = ((gains >= GAIN_LIMITS[0]) & (gains <= GAIN_LIMITS[1])
+              & (baselines >= BASELINE_LIMITS[0]) & (baselines <= BASELINE_LIMITS[1]))
+    return {
+        "parts": count, "refused": refused,
+        "untrimmed_gain": untrimmed_gain, "untrimmed_baseline": untrimmed_baseline,
+        "gain": gains, "baseline": baselines, "absolute_gain": absolute,
+        "yield_pct": 100.0 * np.count_nonzero(inside) / count,
+    }
+
+
+def _summary(name, values, unit):
+    return (f"{name}: mean {np.mean(values):.2f} {unit}, sigma {np.std(values, ddof=1):.2f}, "
+            f"min {np.min(values):.2f}, max {np.max(values):.2f}")
+
+
+def yield_(arguments):
+    folders = sorted(path for path in Path(arguments.spread).iterdir() if path.is_dir())
+    sigmas, samples = spread(folders)
+    print(f"spreads from {samples} mismatch samples of the block runs at tt (relative sigma, "
+          f"baseline rest in mV): " + ", ".join(f"{name} {value:.5f}" for name, value in sigmas.items()))
+    print(f"kit tolerances at tt: rppd sheet sigma {KIT_RPPD_SIGMA * 100:.1f} %, "
+          f"cap_cmim area sigma {KIT_CMIM_SIGMA * 100:.1f} %")
+    for parameters in _load_all(arguments.parameters):
+        record = yield_record(parameters, sigmas, arguments.parts, arguments.seed)
+        print(f"[{parameters.corner}] model, {record['parts']} parts, seed {arguments.seed}")
+        print(_summary("untrimmed gain", record["untrimmed_gain"], "mV/fC"))
+        print(_summary("untrimmed baseline", record["untrimmed_baseline"], "mV"))
+        print(_summary("trimmed gain", record["gain"], "mV/fC"))
+        print(_summary("trimmed baseline", record["baseline"], "mV"))
+        print(_summary("gain against true charge", record["absolute_gain"], "mV/fC"))
+        print(f"refused = {record['refused']}")
+        print(f"yield_pct = {record['yield_pct']:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("linearity")
+    command.add_argument("parameters", nargs="+")
+    command.add_argument("--bench")
+    command = commands.add_parser("noise")
+    command.add_argument("parameters", nargs="+")
+    command = commands.add_parser("yield")
+    command.add_argument("parameters", nargs="+")
+    command.add_argument("--spread", required=True)
+    command.add_argument("--parts", type=int, default=10000)
+    command.add_argument("--seed", type=int, default=1)
+    arguments = parser.parse_args(argv)
+    try:
+        {"linearity": linearity, "noise": noise, "yield": yield_}[arguments.command](arguments)
+    except (model.ModelError, MeasurementError, OSError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
