@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -9,7 +11,7 @@ CROSSING_BENCHES := pulse linearity psrr
 # the shortest bench of each block configuration, by its run time at tt
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
 
-.PHONY: all layout channel check test signoff blocks crossings schematic mismatch plots clean
+.PHONY: all layout channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records plots clean
 
 all: channel
 
@@ -80,6 +82,30 @@ mismatch: layout
 	  gain_mv_fc\>=98 gain_mv_fc\<=102 baseline_mv\>=290 baseline_mv\<=310 \
 	  untrimmed_gain_mv_fc untrimmed_baseline_mv gain_code baseline_code readings || status=1; \
 	exit $$status
+
+# MODEL RECORDS (outside CI, results are recorded in doc/datasheet.rst)
+# The model bench runs its block runs at each corner and leaves its parameter set in
+# build/model/CORNER; the spread bench runs the same block runs at 1 nA over mismatch
+# samples. The linearity record sets the transistor points of a whole sign-off run
+# (LINEARITY_RUNS) beside the model's.
+MODEL_CORNERS := tt slow_cold fast_hot
+MODEL_SAMPLES ?= 20
+LINEARITY_RUNS ?= build/signoff/channel/spec/linearity
+MODEL_FILES = $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)/model_parameters.json)
+
+model-parameters: layout
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/channel.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+
+model-spread: layout
+	signoff sim benches/records.toml model_spread --samples $(MODEL_SAMPLES) --out build/model/spread
+
+records: model-parameters model-spread
+	@mkdir -p build/records
+	$(PYTHON) -m readout.records linearity $(MODEL_FILES) --bench $(LINEARITY_RUNS) | tee build/records/linearity.txt
+	$(PYTHON) -m readout.records noise $(MODEL_FILES) | tee build/records/noise.txt
+	$(PYTHON) -m readout.records yield $(MODEL_FILES) --spread build/model/spread/spec/model_spread | tee build/records/yield.txt
 
 clean:
 	rm -rf build

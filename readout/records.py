@@ -169,8 +169,10 @@ def draw_parts(parameters, sigmas, count, generator, kit_rppd=True, kit_cmim=Tru
             * (1 + sigmas["g3"] * normal(count)) * (1 + sigmas["buffer_gain"] * normal(count)))
     code = 0.5 * (sigmas["trim_ratio_0"] + sigmas["trim_ratio_31"]) * normal(count)
     shift = sigmas["baseline_rest_mv"] * 1e-3 * normal(count)
-    scale = 1 + (KIT_RPPD_SIGMA * normal(count) if kit_rppd else 0) + sigmas["baseline_step_mv"] * normal(count)
-    cmim = 1 + (KIT_CMIM_SIGMA * normal(count) if kit_cmim else 0)
+    scale = 1 + sigmas["baseline_step_mv"] * normal(count)
+    if kit_rppd:
+        scale = scale + KIT_RPPD_SIGMA * normal(count)
+    cmim = 1 + KIT_CMIM_SIGMA * normal(count) if kit_cmim else np.ones(count)
     return [{"gain": gain[index], "code": code[index], "baseline_shift": shift[index],
              "baseline_scale": scale[index], "test_capacitance": cmim[index]} for index in range(count)]
 
@@ -187,7 +189,7 @@ def trim_part(part, nominal):
 
 def yield_record(parameters, sigmas, count, seed):
     generator = np.random.default_rng(seed)
-    nominal = model.gain_mv_fc(parameters, code=parameters.trim_reference) \
+    nominal = model.gain_mv_fc(parameters) \
         * parameters.cores[0].test_capacitance / NOMINAL_TEST_CAPACITANCE
     typical = parameters.corner == "tt"
     corner_capacitance = parameters.cores[0].test_capacitance
