@@ -8,8 +8,9 @@ CROSSING_CORNERS := slow_cold_bcs fast_hot_3v0_bcs fast_hot_3v0_wcs
 CROSSING_BENCHES := pulse linearity psrr
 # the shortest bench of each block configuration, by its run time at tt
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
+OVERLOAD_CORNERS := tt slow_cold fast_hot
 
-.PHONY: all layout channel check test signoff blocks crossings schematic mismatch plots clean
+.PHONY: all layout channel check test signoff blocks crossings schematic mismatch overload plots clean
 
 all: channel
 
@@ -80,6 +81,15 @@ mismatch: layout
 	  gain_mv_fc\>=98 gain_mv_fc\<=102 baseline_mv\>=290 baseline_mv\<=310 \
 	  untrimmed_gain_mv_fc untrimmed_baseline_mv gain_code baseline_code readings || status=1; \
 	exit $$status
+
+# OVERLOAD RECOVERY (outside CI, results are recorded in doc/datasheet.rst)
+# benches/overload.toml lies outside signoff/, so no signoff run takes it up.
+# The corners run one after the other, each about 2.5 CPU-minutes.
+overload: layout
+	@status=0; for corner in $(OVERLOAD_CORNERS); do \
+	  signoff sim benches/overload.toml overload --corner $$corner \
+	    --out build/overload/$$corner $(SIGNOFF_FLAGS) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -321,3 +321,57 @@ def settle_time(time, value, final, band, start):
     if last == time.size - 1:
         raise MeasurementError("the waveform has not settled by the end of the run")
     return float(time[last + 1] - start)
+
+
+# RETURN FROM AN OVERLOAD
+
+def _band_crossing(time, deviation, inside, band):
+    """Instant between samples inside - 1 (outside) and inside where the deviation meets the band's edge."""
+    before, after = deviation[inside - 1], deviation[inside]
+    edge = math.copysign(band, before)
+    fraction = (before - edge) / (before - after)
+    return float(time[inside - 1] + fraction * (time[inside] - time[inside - 1]))
+
+
+def settled_at(time, value, level, band, start):
+    """Instant after `start` from which the waveform stays within `band` of `level`.
+
+    The band's edge is met by linear interpolation between the last sample outside
+    and the next one. A waveform that never leaves the band after `start`, or is
+    still outside it at its last sample, has no such instant.
+    """
+    if band <= 0:
+        raise MeasurementError("the band must be positive")
+    time, value = _check_wave(time, value)
+    deviation = value - level
+    outside = np.flatnonzero((time >= start) & (np.abs(deviation) > band))
+    if outside.size == 0:
+        raise MeasurementError(f"the waveform never leaves {band * 1e3:g} mV of {level:g} V after {start:g} s")
+    if outside[-1] == time.size - 1:
+        raise MeasurementError(f"the waveform is not back within {band * 1e3:g} mV by the end of the run")
+    return _band_crossing(time, deviation, outside[-1] + 1, band)
+
+
+def first_return(time, value, level, band, start):
+    """First instant after `start` at which the waveform, having left the band, is back within it."""
+    if band <= 0:
+        raise MeasurementError("the band must be positive")
+    time, value = _check_wave(time, value)
+    deviation = value - level
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(deviation) > band))
+    if outside.size == 0:
+        raise MeasurementError(f"the waveform never leaves {band * 1e3:g} mV of {level:g} V after {start:g} s")
+    back = np.flatnonzero((np.arange(time.size) > outside[0]) & (np.abs(deviation) <= band))
+    if back.size == 0:
+        raise MeasurementError(f"the waveform never comes back within {band * 1e3:g} mV")
+    return _band_crossing(time, deviation, back[0], band)
+
+
+def largest_deviation(time, value, level, start, stop):
+    """Time and signed distance from `level` of the sample farthest from it in [start, stop]."""
+    time, value = _check_wave(time, value)
+    indices = np.flatnonzero(_window(time, start, stop))
+    deviation = value[indices] - level
+    worst = int(np.argmax(np.abs(deviation)))
+    return float(time[indices[worst]]), float(deviation[worst])

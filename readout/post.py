@@ -49,13 +49,13 @@ def _check_level(level):
     return level
 
 
-def _check_op(time, value, step_mid, op_level=None):
+def _check_op(time, value, step_mid, op_level=None, settle=1e-6):
     """The baseline before the step must sit on the operating point, or the operating point was false.
 
     The operating point is the transient's first sample unless a separate one is given.
     """
     op_level = _check_level(float(value[0]) if op_level is None else op_level)
-    base = measure.baseline(time, value, step_mid - 1e-6, step_mid - 5e-9)
+    base = measure.baseline(time, value, step_mid - settle, step_mid - 5e-9)
     if abs(base - op_level) > OP_AGREEMENT:
         raise MeasurementError(
             f"baseline {base * 1e3:.2f} mV differs from the operating point {op_level * 1e3:.2f} mV")
@@ -252,6 +252,70 @@ def stability_op_bench(folder):
     _print("op_difference_mv", measure.largest(abs(value) for value in differences.values()) * 1e3)
 
 
+PAIR_FIRST_MID = 5.005e-6      # s, the 5 fC pulse before the overload
+OVERLOAD_MID = 40.005e-6       # s, midpoint of the 60 fC edge in every run
+SECOND_MID = OVERLOAD_MID + 200e-6  # s, the 5 fC pulse after the overload
+RECOVERY_REST = 20e-6          # s, the recovery run's 2 us steps need a longer baseline window
+RUN_AGREEMENT = 0.1e-3         # V, rest of the overload run against the recovery run
+FINE_MARGIN = 10e-6            # s
+SETTLE_BANDS = (10e-3, 1e-3)   # V
+SHIFT_DELAY = 5e-6             # s, five peaking times, so the overload's own fall stays out of the shift
+
+
+def _settled_at(fine, coarse, band):
+    """Instant from which OUT stays within `band` of its rest, from the overload and recovery runs.
+
+    Each run is (time, value, rest). The recovery run finds the instant. When that lies
+    inside the overload run, the overload run's finer steps read it again.
+    """
+    time, value, rest = coarse
+    instant = measure.settled_at(time, value, rest, band, OVERLOAD_MID)
+    time, value, rest = fine
+    if instant < time[-1] - FINE_MARGIN:
+        instant = measure.settled_at(time, value, rest, band, OVERLOAD_MID)
+    return instant
+
+
+def overload_bench(folder):
+    """Return from a 60 fC overload, and the gain of a 5 fC pulse 200 us after it against one before it.
+
+    The shift is the farthest OUT gets from its rest from SHIFT_DELAY after the first
+    return within 10 mV to the second pulse's step.
+    """
+    time, value = _wave(folder, "overload.dat", "v(out)")
+    _check_op(time, value, OVERLOAD_MID)
+    base = measure.baseline(time, value, OVERLOAD_MID - 1e-6, OVERLOAD_MID - 5e-9)
+    fine = (time, value, base)
+    back = measure.first_return(time, value, base, SETTLE_BANDS[0], OVERLOAD_MID)
+    shift_time, shift = measure.largest_deviation(time, value, base, back + SHIFT_DELAY, SECOND_MID - 5e-9)
+
+    time, value = _wave(folder, "recovery.dat", "v(out)")
+    _check_op(time, value, OVERLOAD_MID, settle=OVERLOAD_MID - RECOVERY_REST)
+    rest = measure.baseline(time, value, RECOVERY_REST, OVERLOAD_MID - 5e-9)
+    if abs(rest - base) > RUN_AGREEMENT:
+        raise MeasurementError(
+            f"recovery run rests at {rest * 1e3:.3f} mV, the overload run at {base * 1e3:.3f} mV")
+    coarse = (time, value, rest)
+
+    _print("baseline_mv", base * 1e3)
+    _print("out_max_v", measure.largest(fine[1]))
+    _print("first_return_us", (back - OVERLOAD_MID) * 1e6)
+    for band in SETTLE_BANDS:
+        _print(f"settle_{band * 1e3:.0f}mv_us", (_settled_at(fine, coarse, band) - OVERLOAD_MID) * 1e6)
+    _print("shift_mv", shift * 1e3)
+    _print("shift_at_us", (shift_time - OVERLOAD_MID) * 1e6)
+
+    time, value = _wave(folder, "pair.dat", "v(out)")
+    _check_op(time, value, PAIR_FIRST_MID)
+    charge_fc = TEST_CAPACITANCE * PULSE_STEP * 1e15
+    before = measure.pulse(time, value, PAIR_FIRST_MID, 4e-6)
+    after = measure.pulse(time, value, SECOND_MID, 4e-6)
+    _print("gain_before_mv_fc", before["amplitude"] * 1e3 / charge_fc)
+    _print("gain_after_mv_fc", after["amplitude"] * 1e3 / charge_fc)
+    _print("gain_ratio_pct", 100.0 * after["amplitude"] / before["amplitude"])
+    _print("pair_shift_mv", (after["baseline"] - before["baseline"]) * 1e3)
+
+
 BENCHES = {
     "pulse": pulse_bench,
     "leakage": leakage_bench,
@@ -263,6 +327,7 @@ BENCHES = {
     "stability": stability_bench,
     "stability_op": stability_op_bench,
     "core_step": core_step_bench,
+    "overload": overload_bench,
 }
 
 

@@ -154,6 +154,61 @@ def test_unsettled_waveform_refused():
         measure.settle_time(time, time, 0.0, 1e-6, 0.0)
 
 
+# RETURN FROM AN OVERLOAD
+
+def test_settled_at_interpolates_between_coarse_steps():
+    time = np.linspace(0, 10e-3, 501)
+    value = 0.3 + 0.5 * np.exp(-time / 1e-3)
+    expected = 1e-3 * math.log(50)
+    assert measure.settled_at(time, value, 0.3, 0.01, 0.0) == pytest.approx(expected, rel=2e-3)
+    assert measure.settled_at(time, 0.6 - value, 0.3, 0.01, 0.0) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settled_at_after_a_late_excursion():
+    time = np.linspace(0, 100e-6, 10001)
+    value = np.where((time > 20e-6) & (time < 30e-6), 0.32, 0.3)
+    assert measure.settled_at(time, value, 0.3, 0.01, 0.0) == pytest.approx(30e-6, abs=20e-9)
+    assert measure.first_return(time, value, 0.3, 0.01, 0.0) == pytest.approx(30e-6, abs=20e-9)
+
+
+def test_first_return_before_a_second_excursion():
+    time = np.linspace(0, 100e-6, 10001)
+    value = 0.3 + 0.05 * ((time > 10e-6) & (time < 20e-6)) - 0.02 * ((time > 50e-6) & (time < 60e-6))
+    assert measure.first_return(time, value, 0.3, 0.01, 5e-6) == pytest.approx(20e-6, abs=20e-9)
+    assert measure.settled_at(time, value, 0.3, 0.01, 5e-6) == pytest.approx(60e-6, abs=20e-9)
+
+
+def test_return_refused_without_excursion_or_return():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasurementError):
+        measure.settled_at(time, np.full_like(time, 0.3), 0.3, 0.01, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.first_return(time, np.full_like(time, 0.3), 0.3, 0.01, 0.0)
+    rising = 0.3 + 0.1 * time / time[-1]
+    with pytest.raises(MeasurementError):
+        measure.settled_at(time, rising, 0.3, 0.01, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.first_return(time, rising, 0.3, 0.01, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.settled_at(time, rising, 0.3, 0.0, 0.0)
+
+
+def test_largest_deviation_in_both_orders():
+    time = np.linspace(0, 100e-6, 1001)
+    dip = -0.005 * ((time > 30e-6) & (time < 40e-6))
+    bump = 0.003 * ((time > 60e-6) & (time < 70e-6))
+    when, deviation = measure.largest_deviation(time, 0.3 + dip + bump, 0.3, 10e-6, 90e-6)
+    assert deviation == pytest.approx(-0.005, abs=1e-9)
+    assert 30e-6 < when < 40e-6
+    when, deviation = measure.largest_deviation(time, 0.3 - dip - bump, 0.3, 10e-6, 90e-6)
+    assert deviation == pytest.approx(0.005, abs=1e-9)
+    when, deviation = measure.largest_deviation(time, 0.3 + 0.6 * dip - 2 * bump, 0.3, 10e-6, 90e-6)
+    assert deviation == pytest.approx(-0.006, abs=1e-9)
+    assert 60e-6 < when < 70e-6
+    with pytest.raises(MeasurementError):
+        measure.largest_deviation(time, 0.3 + dip, 0.3, 95e-6, 95.05e-6)
+
+
 # TABLES
 
 def test_read_table_joins_complex(tmp_path):

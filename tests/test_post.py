@@ -190,3 +190,106 @@ def test_core_step_bench_missing_or_wrong_way_fails(tmp_path):
     flat = np.full_like(time, 1.0)
     write_table(tmp_path / "core_step.dat", ["time", "v(xdut.xcore.out1)", "v(xdut.xcore.out2)"], [time, flat, flat])
     assert post.main(["core_step", str(tmp_path)]) == 1
+
+
+OVERLOAD_CLIP = 2e-6       # s that OUT stays clipped after the 60 fC step
+OVERLOAD_FALL = 0.7e-6     # s, fall from the clip
+SHIFT = -5e-3              # V, undershoot reached 100 us after the step
+SHIFT_RISE = 100e-6
+SHIFT_DECAY = 1.3e-3
+
+
+def overload_shape(time, shift_decay=SHIFT_DECAY, shift=SHIFT):
+    """Clip, exponential fall and a slow undershoot, all after the overload step."""
+    after = time - post.OVERLOAD_MID
+    fall = np.where(after < OVERLOAD_CLIP, 2.5,
+                    2.5 * np.exp(-np.clip(after - OVERLOAD_CLIP, 0, None) / OVERLOAD_FALL))
+    undershoot = np.where(after < SHIFT_RISE, shift * after / SHIFT_RISE,
+                          shift * np.exp(-np.clip(after - SHIFT_RISE, 0, None) / shift_decay))
+    return np.where(after < 0, 0.0, fall + undershoot)
+
+
+def expected_return(band, shift=SHIFT):
+    """Instant after the step where the analytic shape falls to `band`, by bisection."""
+    low, high = OVERLOAD_CLIP, 20e-6
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        level = overload_shape(np.array([post.OVERLOAD_MID + middle]), shift=shift)[0]
+        low, high = (middle, high) if level > band else (low, middle)
+    return low
+
+
+def write_overload_runs(folder, shift_decay=SHIFT_DECAY, rest=0.3, shift=SHIFT):
+    time = np.linspace(0, 246e-6, 2461)
+    write_table(folder / "overload.dat", ["time", "v(out)"], [time, 0.3 + overload_shape(time, shift=shift)])
+    time = np.linspace(0, 8e-3, 4001)
+    write_table(folder / "recovery.dat", ["time", "v(out)"],
+                [time, rest + overload_shape(time, shift_decay, shift)])
+    time = np.linspace(0, 246e-6, 2461)
+    value = 0.3 + overload_shape(time, shift=shift)
+    value = semigaussian(time, post.PAIR_FIRST_MID, 0.475e-6, 0.5, value)
+    value = semigaussian(time, post.SECOND_MID, 0.475e-6, 0.49, value)
+    write_table(folder / "pair.dat", ["time", "v(out)"], [time, value])
+
+
+def test_overload_bench_known_answer(tmp_path, capsys):
+    write_overload_runs(tmp_path)
+    assert post.main(["overload", str(tmp_path)]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["baseline_mv"] == pytest.approx(300, abs=1e-3)
+    assert printed["out_max_v"] == pytest.approx(2.8, abs=1e-3)
+    assert printed["settle_10mv_us"] == pytest.approx(expected_return(10e-3) * 1e6, abs=0.01)
+    assert printed["first_return_us"] == pytest.approx(printed["settle_10mv_us"], abs=1e-6)
+    assert printed["shift_mv"] == pytest.approx(SHIFT * 1e3, abs=0.01)
+    assert printed["shift_at_us"] == pytest.approx(SHIFT_RISE * 1e6, abs=0.2)
+    settle = SHIFT_RISE + SHIFT_DECAY * np.log(abs(SHIFT) / 1e-3)
+    assert printed["settle_1mv_us"] == pytest.approx(settle * 1e6, abs=2)
+    assert printed["gain_before_mv_fc"] == pytest.approx(100, rel=1e-3)
+    assert printed["gain_after_mv_fc"] == pytest.approx(98, rel=1e-3)
+    assert printed["gain_ratio_pct"] == pytest.approx(98, abs=0.02)
+    assert printed["pair_shift_mv"] == pytest.approx(SHIFT * np.exp(-100e-6 / SHIFT_DECAY) * 1e3, abs=0.01)
+
+
+def test_overload_bench_undershoot_beyond_10mv(tmp_path, capsys):
+    write_overload_runs(tmp_path, shift=-20e-3)
+    assert post.main(["overload", str(tmp_path)]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["first_return_us"] == pytest.approx(expected_return(10e-3, -20e-3) * 1e6, abs=0.01)
+    settle = SHIFT_RISE + SHIFT_DECAY * np.log(2)
+    assert printed["settle_10mv_us"] == pytest.approx(settle * 1e6, abs=2)
+    settle = SHIFT_RISE + SHIFT_DECAY * np.log(20)
+    assert printed["settle_1mv_us"] == pytest.approx(settle * 1e6, abs=2)
+    assert printed["shift_mv"] == pytest.approx(-20, abs=0.01)
+
+
+def test_overload_bench_refuses_missing_or_unsettled_runs(tmp_path):
+    write_overload_runs(tmp_path, shift_decay=10e-3)
+    assert post.main(["overload", str(tmp_path)]) == 1
+
+    write_overload_runs(tmp_path, rest=0.305)
+    assert post.main(["overload", str(tmp_path)]) == 1
+
+    write_overload_runs(tmp_path)
+    (tmp_path / "recovery.dat").unlink()
+    assert post.main(["overload", str(tmp_path)]) == 1
+
+    write_overload_runs(tmp_path)
+    pair = tmp_path / "pair.dat"
+    lines = pair.read_text().splitlines()
+    lines[1000] = lines[1000].replace("e-", "x-", 1)
+    pair.write_text("\n".join(lines) + "\n")
+    assert post.main(["overload", str(tmp_path)]) == 1
+
+
+def test_overload_bench_refuses_a_run_with_no_overload(tmp_path):
+    write_overload_runs(tmp_path)
+    time = np.linspace(0, 246e-6, 2461)
+    write_table(tmp_path / "overload.dat", ["time", "v(out)"], [time, np.full_like(time, 0.3)])
+    assert post.main(["overload", str(tmp_path)]) == 1
+
+    value = 0.3 + overload_shape(time)
+    value[0] = 0.31
+    write_table(tmp_path / "overload.dat", ["time", "v(out)"], [time, value])
+    assert post.main(["overload", str(tmp_path)]) == 1
