@@ -10,8 +10,9 @@ CROSSING_CORNERS := slow_cold_bcs fast_hot_3v0_bcs fast_hot_3v0_wcs
 CROSSING_BENCHES := pulse linearity psrr
 # the shortest bench of each block configuration, by its run time at tt
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
+OVERLOAD_CORNERS := tt slow_cold fast_hot
 
-.PHONY: all layout channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records plots clean
+.PHONY: all layout channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records overload plots clean
 
 all: channel
 
@@ -106,6 +107,15 @@ records: model-parameters model-spread
 	$(PYTHON) -m readout.records linearity $(MODEL_FILES) --bench $(LINEARITY_RUNS) | tee build/records/linearity.txt
 	$(PYTHON) -m readout.records noise $(MODEL_FILES) | tee build/records/noise.txt
 	$(PYTHON) -m readout.records yield $(MODEL_FILES) --spread build/model/spread/spec/model_spread | tee build/records/yield.txt
+
+# OVERLOAD RECOVERY (outside CI, results are recorded in doc/datasheet.rst)
+# benches/records.toml lies outside signoff/, so no signoff run takes it up.
+# The corners run one after the other, each about 2.5 CPU-minutes.
+overload: layout
+	@status=0; for corner in $(OVERLOAD_CORNERS); do \
+	  signoff sim benches/records.toml overload --corner $$corner \
+	    --out build/overload/$$corner $(SIGNOFF_FLAGS) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
