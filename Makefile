@@ -12,7 +12,7 @@ CROSSING_BENCHES := pulse linearity psrr
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
 OVERLOAD_CORNERS := tt slow_cold fast_hot
 
-.PHONY: all layout channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records overload plots clean
+.PHONY: all layout channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records overload baseline-shift plots clean
 
 all: channel
 
@@ -36,7 +36,7 @@ test:
 
 signoff: layout
 	@status=0; for config in $(SIGNOFF_RUNS); do \
-	  signoff run $$config || status=1; \
+	  signoff run --release $$config || status=1; \
 	done; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # BLOCK BENCHES
@@ -107,6 +107,12 @@ records: model-parameters model-spread
 	$(PYTHON) -m readout.records linearity $(MODEL_FILES) --bench $(LINEARITY_RUNS) | tee build/records/linearity.txt
 	$(PYTHON) -m readout.records noise $(MODEL_FILES) | tee build/records/noise.txt
 	$(PYTHON) -m readout.records yield $(MODEL_FILES) --spread build/model/spread/spec/model_spread | tee build/records/yield.txt
+
+# BASELINE SHIFT OVER SUPPLY AND TEMPERATURE (outside CI, recorded in doc/datasheet.rst)
+# The pulse bench at tt and mid codes, its supply and its temperature moved one at a time.
+baseline-shift: layout
+	signoff sim signoff/channel.toml pulse --corner tt --at vdd=3.0,3.3,3.6 --out build/baseline/supply
+	signoff sim signoff/channel.toml pulse --corner tt --at temp=0,27,70 --out build/baseline/temperature
 
 # OVERLOAD RECOVERY (outside CI, results are recorded in doc/datasheet.rst)
 # benches/records.toml lies outside signoff/, so no signoff run takes it up.

@@ -5,8 +5,11 @@ noise: output noise of the channel with the 2 pF detector at 1 nA, and its gain
 .include benches/fixture.sp
 .include benches/seeds.sp
 
-* TEST STEP
-vtest tsrc 0 dc 1.5 ac 1 pwl(0 1.5 2u 1.5 2.01u 1.4)
+* TEST PIN AND SIGNAL CHARGE
+* The gain for the ENC comes from 5 fC drawn from IN as the detector delivers it.
+* A step on the test pin carries the cap_cmim corner of Ct (+-10 %) into the charge.
+vtest tsrc 0 dc 1.5 ac 1
+iq in 0 pwl(0 0 2u 0 2.001u 0.5u 2.010u 0.5u 2.011u 0)
 
 * LEAKAGE SHOT NOISE
 * The ideal leakage source is silent. A resistor of 2kT/(qI) at 27 C with

@@ -1,8 +1,10 @@
 """Datasheet plots of the whole channel with the extracted core at tt, slow_cold and fast_hot.
 
-Writes doc/pulse.png, doc/leakage.png, doc/linearity.png, doc/noise.png and
-doc/psrr.png from the pulse, leakage, linearity (1 nA), noise and psrr folders of
-a whole sign-off run of signoff/channel.toml. The run root defaults to
+Writes doc/pulse.png, doc/leakage.png, doc/linearity.png, doc/noise.png,
+doc/psrr.png and doc/enc.png from the pulse, leakage, linearity (1 nA), noise,
+psrr and model folders of a whole sign-off run of signoff/channel.toml. The ENC
+plot draws the model from the parameter set that the model bench left at each
+corner, with the noise bench's figure at 1 nA beside it. The run root defaults to
 build/signoff/channel/spec, where `signoff run signoff/channel.toml` leaves it,
 and `make plots RUNS=FOLDER` or `python3 doc/plots.py FOLDER` reads another one.
 
@@ -25,7 +27,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from readout import measure, post  # noqa: E402
+from readout import measure, model, post, records  # noqa: E402
 from readout.measure import MeasurementError  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "channel" / "spec"
@@ -92,6 +94,19 @@ def read_psrr(folder):
     return post.psrr_rejection(folder)
 
 
+def read_model(folder):
+    return model.load(folder / "model_parameters.json")
+
+
+def read_enc(runs):
+    """Model ENC from 1 to 10 nA and the noise bench's ENC at 1 nA, at every corner."""
+    parameters = each_corner(runs, "model", read_model)
+    bench = each_corner(runs, "noise", lambda folder: post.noise_enc(folder)[0])
+    leakages = np.logspace(-9, -8, 13)
+    return {corner: (leakages * 1e9, [records.enc_at(parameters[corner], leakage)["total"] for leakage in leakages],
+                     bench[corner]) for corner in CORNERS}
+
+
 # PLOTS
 
 def axes_for(title, xlabel, ylabel):
@@ -152,12 +167,24 @@ def draw_psrr(curves):
     save(figure, axes, "psrr")
 
 
+def draw_enc(curves):
+    figure, axes = axes_for("ENC against leakage, 2 pF detector, model and extracted core",
+                            "leakage current (nA)", "ENC (e- rms)")
+    for corner, (currents, enc, bench) in curves.items():
+        axes.plot(currents, enc, color=CORNERS[corner], label=f"{corner}, model")
+        axes.plot([1.0], [bench], "o", color=CORNERS[corner], label=f"{corner}, noise bench")
+    axes.set_xscale("log")
+    axes.set_xticks([1, 2, 5, 10], ["1", "2", "5", "10"])
+    save(figure, axes, "enc")
+
+
 PLOTS = (
     ("pulse", partial(each_corner, bench="pulse", read=read_pulse), draw_pulse),
     ("leakage", partial(each_corner, bench="leakage", read=read_leakage), draw_leakage),
     ("linearity", partial(each_corner, bench="linearity", read=read_linearity), draw_linearity),
     ("noise", partial(each_corner, bench="noise", read=read_noise), draw_noise),
     ("psrr", partial(each_corner, bench="psrr", read=read_psrr), draw_psrr),
+    ("enc", read_enc, draw_enc),
 )
 
 

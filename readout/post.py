@@ -24,6 +24,7 @@ PSRR_DC_SPAN = 0.2            # V, nominal supply less and plus 0.1 V
 OP_AGREEMENT = 1e-3           # V, transient baseline against the operating point
 BASELINE_RANGE = (0.15, 0.55)  # V, a plausible output baseline at any code
 SHOT_CHECK_TOLERANCE = 1.0    # %, modelled leakage noise against 2qI
+NOISE_CHARGE = 5e-15          # C, the current pulse that the noise bench draws from IN
 
 
 def _print(name, value, digits=5):
@@ -129,9 +130,15 @@ def linearity_bench(folder):
     _print("out2_min_v", measure.smallest(table["v(xdut.xcore.out2)"]))
 
 
-def noise_bench(folder):
+def noise_enc(folder):
+    """ENC in electrons and output rms in volts, from the noise spectrum and the pulse of the same run."""
     spectrum = measure.read_table(folder / "onoise.dat", ["frequency", "onoise_spectrum"])
     output_rms = measure.integrate_density(spectrum["frequency"], spectrum["onoise_spectrum"])
+    _, _, shape = checked_pulse(folder, "pulse.dat", _op_value(folder, "op.dat", "v(out)"))
+    return measure.enc_electrons(output_rms, shape["amplitude"], NOISE_CHARGE), output_rms
+
+
+def noise_bench(folder):
 
     check = measure.read_table(folder / "shotcheck.dat", ["frequency", "onoise_spectrum"])
     temperature = 27.0 + (_op_value(folder, "op.dat", "v(therm)") - 1.0) / 0.01
@@ -145,10 +152,9 @@ def noise_bench(folder):
     if abs(error) > SHOT_CHECK_TOLERANCE:
         raise MeasurementError(f"modelled leakage noise is {error:+.2f} % from 2qI")
 
-    _, _, shape = checked_pulse(folder, "pulse.dat", _op_value(folder, "op.dat", "v(out)"))
-    charge = TEST_CAPACITANCE * PULSE_STEP
+    enc, output_rms = noise_enc(folder)
     _print("output_rms_mv", output_rms * 1e3)
-    _print("enc_e", measure.enc_electrons(output_rms, shape["amplitude"], charge))
+    _print("enc_e", enc)
 
 
 def psrr_rejection(folder):
