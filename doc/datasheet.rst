@@ -11,8 +11,11 @@ is drawn (layout/core.py) and every channel bench simulates it as extracted.
 Each figure below names the run that made it and its view: extracted (the core
 from its layout, every other block as transistors from its schematic, the
 schematic's estimated wire loads on the other blocks) or schematic (every block
-from its schematic). The macro has no clocked or synthesised logic, so no logic
-bench, flow or logic fault applies.
+from its schematic), or model (readout/model.py, whose parameters come from
+block runs of the extracted core and the other blocks at the same corner). The
+macro has no clocked or synthesised logic, so no logic bench, flow or logic
+fault applies. Baseline holding against count rate is a later mode of the servo
+and is not part of this macro.
 
 Ports
 -----
@@ -159,12 +162,12 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - 0.363
    * - ENC, 2 pF at 1 nA (e- rms)
      - at most 400 (250 stretch)
-     - 153
-     - 155
-     - 146
-     - 147
-     - 165
-     - 168
+     - 154.9
+     - 154.8
+     - 161.9
+     - 161.3
+     - 150.5
+     - 151.3
    * - PSRR, worst DC to 1 MHz (dB)
      - at least 20
      - 41.9
@@ -205,6 +208,36 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - not bounded
      - not bounded
      - not bounded
+   * - Model against transistors, 5 fC peak (%)
+     - at most 3
+     - 0.020
+     - not run
+     - 0.023
+     - not run
+     - 0.081
+     - not run
+   * - Model gain change, 1 to 10 nA (%)
+     - at most 2 (project row)
+     - 0.74
+     - not run
+     - 0.65
+     - not run
+     - 0.84
+     - not run
+   * - Model tail, 1 to 10 nA (%)
+     - at most 1 (project row)
+     - 0.141
+     - not run
+     - 0.134
+     - not run
+     - 0.145
+     - not run
+
+The ENC is referred to charge drawn from ``in`` (noise bench, 5 fC current
+pulse). Its schematic figures come from the noise bench alone on the schematic
+configuration (``signoff sim``, 2026-12-22), run after the bench took this
+reference. The three model rows come from the model bench, whose block runs
+simulate the extracted core, so the schematic run does not make them.
 
 Over the ten mismatch samples at tt of the sign-off, extracted, the trimmed gain
 spans 99.71 to 100.28 mV/fC, the trimmed baseline 297.5 to 302.0 mV, the gain
@@ -394,23 +427,36 @@ which never reaches ``in``, so the extracted trim bench reads 80.8 to
 Baseline shift
 --------------
 
-From the CI run of 2026-12-22, extracted:
+The output baseline at codes 16 and 16 from the pulse bench, one condition moved
+at a time from tt, 3.3 V and 27 C (``make baseline-shift`` and the leakage
+bench of the CI run, 2026-12-22, extracted).
 
 .. list-table::
    :header-rows: 1
 
-   * - Cause
-     - tt
-     - slow_cold
-     - fast_hot
-   * - Leakage 1 to 10 nA, codes 16 and 16 (leakage bench)
-     - +0.55 mV
-     - +0.57 mV
-     - +0.61 mV
-   * - Supply and temperature of the corner against 27 C and 3.3 V, trimmed codes (trim bench)
-     - 0
-     - -2.1 mV
-     - +3.8 mV
+   * - Condition
+     - Range
+     - Baseline
+     - Shift
+   * - Leakage (leakage bench)
+     - 1 to 10 nA
+     - 303.24 to 303.79 mV
+     - +0.55 mV (+0.57 at slow_cold, +0.61 at fast_hot)
+   * - Supply
+     - 3.0, 3.3, 3.6 V
+     - 302.61, 303.24, 304.43 mV
+     - -0.63 and +1.19 mV
+   * - Temperature
+     - 0, 27, 70 C
+     - 301.71, 303.24, 305.98 mV
+     - -1.53 and +2.74 mV
+   * - Corner supply and temperature against 27 C and 3.3 V, trimmed codes (trim bench)
+     - slow_cold, fast_hot
+     - 
+     - -2.1 and +3.8 mV
+
+The untrimmed baseline sits at 303 mV at tt, 331 mV at slow_cold and 277 mV at
+fast_hot (pulse bench), because VBL is I x rppd and follows the rppd corner.
 
 Crossings
 ---------
@@ -580,23 +626,357 @@ codes 13 or more, so the trim ranges keep a wide margin at 100 samples (about
 2.5 sigma). With a sigma of 0.082 % and a mean of 0.19 %, the tail stays near
 0.43 % at three sigma against its 1 % limit.
 
+Model against the transistors
+-----------------------------
+
+The model (readout/model.py) computes the pulse from the equations of the blocks
+(charge ratio N with the pole-zero error of each reset stage, S1 as R1 || C1,
+S2 and S3 as -G2 and -G3 with their time constants and amplifier delays, the
+buffer, the servo and each stage's static transfer). The model bench
+(readout/model_bench.py) measures every parameter in block runs at the corner:
+the core alone with its bias at 1, 2, 5 and 10 nA (DC sweep, AC and two noise
+runs), the shaper and buffer alone (DC sweep, AC and noise, and once more with
+the servo closed), the gain trim and the baseline DAC over their codes. It then
+runs the whole channel with 5 fC at 1 nA and mid codes, and compares peaks.
+Figures from the model bench at each corner (``make model-parameters``,
+2026-12-22, extracted core in every block run), with the leakage and noise
+benches of the CI run beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Peak of 5 fC test charge, model and transistors (mV)
+     - 507.05 and 506.95
+     - 505.10 and 505.21
+     - 508.33 and 507.92
+   * - Model against transistors (%)
+     - +0.020
+     - -0.023
+     - +0.081
+   * - Gain change 1 to 10 nA, model and leakage bench (%)
+     - 0.74 and 0.65
+     - 0.65 and 0.53
+     - 0.84 and 0.80
+   * - Tail at 1 nA, model and leakage bench (%)
+     - 0.141 and 0.129
+     - 0.134 and 0.134
+     - 0.145 and 0.119
+   * - Tail at 10 nA, model and leakage bench (%)
+     - 0.067 and 0.111
+     - 0.074 and 0.094
+     - 0.056 and 0.119
+   * - ENC at 1 nA, model and noise bench (e- rms)
+     - 150.9 and 154.9
+     - 157.8 and 161.9
+     - 146.5 and 150.5
+   * - Model gain at codes 0, 16 and 31, test-referred (mV/fC)
+     - 92.0, 101.4, 112.1
+     - 91.7, 101.0, 111.6
+     - 92.3, 101.7, 112.4
+   * - Charge ratio N at 1 and 10 nA
+     - 49.82 and 50.38
+     - 49.85 and 50.37
+     - 49.79 and 50.39
+   * - Pole-zero errors e1 and e2 at 1 nA (%)
+     - -0.19 and +0.55
+     - -0.21 and +0.51
+     - -0.19 and +0.61
+   * - Reset time constants at 1 nA (us)
+     - 7.5 and 3.5
+     - 7.8 and 3.8
+     - 7.4 and 3.3
+   * - C1 (pF), R1 (kohm), G2, G3 at code 16
+     - 1.057, 429.7, 2.00, 3.99
+     - 1.166, 470.7, 2.00, 3.98
+     - 0.946, 389.8, 2.00, 3.99
+
+The model's ENC runs 2.6 to 2.7 % below the noise bench at every corner,
+because its output noise integrates 2.5 % lower. The model's ENC parts at tt and 1 nA are 85.7 e- of leakage shot noise, 75.6 e-
+of other parallel noise (M1 and the replicas), 75.3 e- of series 1/f noise,
+33.4 e- of series white noise and 54.2 e- from the shaper. The model's tail
+runs lower than the bench's at 10 nA because the core's response near 20 kHz
+is not a single pole per stage (design notes). With the PMOS replica units
+drawn at L = 45 um in place of 50 um (planted fault), the model's tail rises to
+4.3 % at tt and its row fails.
+
+Long records (model)
+--------------------
+
+Made by ``make records`` on 2026-12-22 from the model bench's parameter sets at
+each corner and the spread bench over 20 mismatch samples at tt (both with the
+core extracted). Every figure in this section is a model figure unless it says
+transistors.
+
+Linearity from 0.1 to 12 fC in 0.1 fC steps at 1 nA, mid codes, as deviation
+from the best straight line in percent of the 12 fC output, with the linearity
+bench of the CI run (transistors, extracted) beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge (fC)
+     - tt model
+     - tt transistors
+     - slow_cold model
+     - slow_cold transistors
+     - fast_hot model
+     - fast_hot transistors
+   * - 0.1
+     - +0.015
+     - 
+     - +0.034
+     - 
+     - +0.016
+     - 
+   * - 0.5
+     - +0.010
+     - +0.030
+     - +0.025
+     - +0.037
+     - +0.009
+     - +0.036
+   * - 1
+     - +0.006
+     - +0.017
+     - +0.016
+     - +0.019
+     - +0.005
+     - +0.019
+   * - 2
+     - +0.000
+     - -0.005
+     - +0.002
+     - -0.006
+     - -0.000
+     - -0.006
+   * - 4
+     - -0.004
+     - -0.027
+     - -0.011
+     - -0.033
+     - -0.004
+     - -0.033
+   * - 6
+     - -0.004
+     - -0.032
+     - -0.013
+     - -0.036
+     - -0.004
+     - -0.036
+   * - 8
+     - -0.002
+     - -0.021
+     - -0.006
+     - -0.023
+     - -0.002
+     - -0.024
+   * - 10
+     - +0.002
+     - +0.002
+     - +0.005
+     - +0.004
+     - +0.002
+     - +0.002
+   * - 12
+     - +0.007
+     - +0.035
+     - +0.021
+     - +0.040
+     - +0.006
+     - +0.041
+   * - INL over the range
+     - 0.015
+     - 0.035
+     - 0.034
+     - 0.040
+     - 0.016
+     - 0.041
+
+The model carries the static transfers of S1, S2, S3 and the buffer and holds
+the core linear, so it shows the same bow as the transistors at a third to a half
+of its size. The rest comes from the core.
+
+ENC against leakage (2 pF detector) and against detector capacitance (1 nA),
+with the line width (FWHM) that the electronics alone set in CZT at 4.64 eV
+per electron-hole pair, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leakage (nA)
+     - ENC (e- rms)
+     - FWHM (eV)
+     - At 59.5 keV (%)
+     - At 122 keV (%)
+   * - 1
+     - 150.9
+     - 1649
+     - 2.77
+     - 1.35
+   * - 2
+     - 185.4
+     - 2026
+     - 3.41
+     - 1.66
+   * - 3
+     - 213.4
+     - 2332
+     - 3.92
+     - 1.91
+   * - 5
+     - 254.9
+     - 2785
+     - 4.68
+     - 2.28
+   * - 7
+     - 290.4
+     - 3173
+     - 5.33
+     - 2.60
+   * - 10
+     - 333.5
+     - 3644
+     - 6.12
+     - 2.99
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector (pF)
+     - ENC at tt (e- rms)
+     - ENC at slow_cold
+     - ENC at fast_hot
+     - FWHM at tt (eV)
+   * - 1
+     - 145.0
+     - 152.7
+     - 139.1
+     - 1584
+   * - 2
+     - 150.9
+     - 157.8
+     - 146.5
+     - 1649
+   * - 3
+     - 157.4
+     - 163.4
+     - 154.7
+     - 1720
+   * - 4
+     - 164.5
+     - 169.4
+     - 163.5
+     - 1798
+
+At 10 nA the ENC is 359 e- at slow_cold and 309 e- at fast_hot. Above about
+6 nA the leakage shot noise alone passes the 250 e- stretch figure, so the
+specification's 1 nA operating point is where the stretch holds.
+
+Trim yield over 10,000 model parts at each corner (seed 1). Each part's charge
+ratio, test capacitance, C1, G2, G3, buffer gain, trim-ladder ratio, servo
+offset and DAC step are drawn from normal spreads whose sigmas come from the
+spread bench's 20 mismatch samples (relative sigma 0.16 % for N, 0.11 % for C1,
+G2 and G3, 3.8 mV for the baseline at rest). At tt the kit's rppd sheet
+tolerance (sigma 3.3 %, one third of the bcs to wcs span) scales VBL and the
+kit's cap_cmim tolerance (sigma 3.3 %) scales Ct; at slow_cold and fast_hot both
+sit at their corner values. Each part is trimmed by readout/trim.py itself,
+reading the part's model, and read with the same corner's parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Untrimmed gain, codes 16 and 16 (mV/fC)
+     - 101.40, sigma 0.30
+     - 101.00, sigma 0.30
+     - 101.67, sigma 0.30
+   * - Untrimmed baseline (mV)
+     - 302.4, sigma 10.9 (259.2 to 340.7)
+     - 330.3, sigma 4.9
+     - 275.8, sigma 4.6
+   * - Trimmed gain (mV/fC)
+     - 99.69 to 100.31
+     - 99.68 to 100.32
+     - 99.69 to 100.31
+   * - Trimmed baseline (mV)
+     - 297.3 to 302.8
+     - 297.2 to 302.8
+     - 297.7 to 302.3
+   * - Parts within 98 to 102 mV/fC and 290 to 310 mV (%)
+     - 100.0
+     - 100.0
+     - 100.0
+   * - Gain against true charge (mV/fC)
+     - 98.96, sigma 3.34 (87.3 to 113.7)
+     - 90.12
+     - 109.46
+
+The trim takes out the untrimmed spread entirely, so the absolute gain against
+the charge at ``in`` spreads only with cap_cmim: about +-10 % at three sigma
+at tt, and -9.9 % and +9.5 % at the slow_cold and fast_hot corners. The model's
+untrimmed gain sigma (0.30 mV/fC) and trimmed baseline sigma (1.4 mV) agree with
+the 100-sample transistor record above (0.30 mV/fC and 1.36 mV). Its untrimmed
+baseline sigma is larger than the transistor record's 5.1 mV because it adds
+the rppd sheet tolerance, which a mismatch run does not draw.
+
+Overload recovery
+-----------------
+
+A 60 fC charge (five times full scale) through the test capacitor at 1 nA and
+codes 16 and 16, between two 5 fC pulses 235 us apart, on transistors with the
+core extracted (``make overload``, 2026-12-22). Times are from the overload
+step. The largest shift is searched from 5 us after the first return within
+10 mV up to the second pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Back within 10 mV
+     - Back within 1 mV
+     - Largest baseline shift
+     - 5 fC gain 200 us after, against before
+   * - tt
+     - 5.7 us
+     - 2.28 ms
+     - -5.1 mV at 106 us
+     - 99.98 %
+   * - slow_cold
+     - 7.0 us
+     - 2.09 ms
+     - -4.7 mV at 102 us
+     - 100.02 %
+   * - fast_hot
+     - 1.04 ms
+     - 3.95 ms
+     - -20.9 mV at 71 us
+     - 99.94 %
+
+OUT rises to 2.85 V at tt (3.26 V at fast_hot) and OUT2 is pulled to vss for
+the duration. The return within 1 mV takes the servo's 1 ms time constant at
+every corner. At fast_hot the overload turns on the servo's start-up boost,
+which leaves the baseline 20.9 mV low for about 1 ms (design notes). The gain
+of the next pulse is unchanged within 0.06 %.
+
 Plots
 -----
 
-The plots are drawn by doc/plots.py (``make plots``) from the typical-corner
-runs of the pulse, leakage and linearity benches that ``make`` leaves in build/,
-and are committed as generated files. They were drawn from the tt runs of
-2026-12-22 with the core extracted (``signoff sim`` of each bench at tt).
+doc/plots.py (``make plots``) draws every plot below from the run folders of a
+whole sign-off run of signoff/channel.toml, here the CI run of 2026-12-22
+(extracted), and the PNGs are committed as generated files. The ENC plot draws
+the model from the parameter sets that the model bench left in that run, with
+the noise bench's figure at 1 nA. doc/layout_plot.py draws the core layout.
 
 .. image:: pulse.png
 .. image:: leakage.png
 .. image:: linearity.png
-
-What is not shown yet
----------------------
-
-- The model of gain error, leakage dependence and ENC is not built, so the
-  model row has no figure and the model's records (full linearity, ENC against
-  leakage and capacitance, trim yield) are not made.
-- Overload recovery is not simulated.
-- Baseline holding against count rate is a later mode of the servo.
+.. image:: noise.png
+.. image:: enc.png
+.. image:: psrr.png

@@ -262,3 +262,49 @@ Benches
 - A ``meas ... at=`` the last time point of a run finds nothing, and signoff
   voids a run whose figures rest on a failed measure. The linearity bench's
   rest check measures 50 ns before the end of its short run.
+- The noise bench took the gain for its ENC from a step on the test pin,
+  divided by Ct_nom x dV. Ct carries the cap_cmim corner, so the figure was
+  10 % high at fast_hot (165 e-) and 8 % low at slow_cold (146 e-). The model
+  exposed it: its ENC, referred to charge at IN, ran the other way over the
+  corners while its output noise agreed with the bench within 3 %. The bench
+  now draws 5 fC from IN with a current pulse, as the detector does, and
+  fast_hot reads 150.5 e- (``signoff sim`` of the noise bench, extracted).
+
+Model
+-----
+
+The figures here come from the model bench at each corner (``make
+model-parameters``, extracted core in every block run).
+
+- The core is not a plain pole-zero pair. OUT1 against input current rises from
+  74 Mohm at DC to 170 Mohm near 10 kHz and then falls with a steep, lightly
+  damped edge near 20 kHz (tt, 1 nA): the replica and feedback gates on VG1
+  couple OUT1 into the 5 pF VG1 filter. A one-pole fit of the charge ratio left
+  errors of 0.5 % in the shaper's band. The model therefore measures the reset
+  time constants from the DC transresistance and the charge sensitivity of
+  OUT1 and OUT2, and fits the charge ratio, both pole-zero errors and a
+  second-order A1 and A2 response together by linear least squares from 1 kHz
+  to 2 MHz, which holds 0.1 %.
+- The gain change with leakage comes from the charge ratio itself, which rises
+  from 49.82 at 1 nA to 50.38 at 10 nA (tt), while both pole-zero errors stay
+  below 0.7 %. The feedback and replica capacitances include the gate
+  capacitance of M1, M2 and their units, which moves with their bias.
+- A first split of the core's noise into parallel, 1/f and white terms from
+  one spectrum traded the 1/f and white terms between leakages. The model now
+  takes the series noise from the difference of two noise runs (2 and 4 pF
+  detector), where the parallel noise cancels. The input capacitance that this
+  gives (5.2 pF at 1 nA, tt) is an effective one: A1's loop gain also falls
+  with the detector capacitance, so it is larger than the input gate's 1.05 pF.
+- The static transfer of S1 first ended 0.6 V above rest, and the model
+  refused 12 fC at fast_hot, where the smaller C1 lifts the V1 peak to
+  0.61 V. The block sweep now reaches 0.78 V above rest.
+
+Overload
+--------
+
+- A 60 fC charge at fast_hot (``make overload``, extracted) pulls OUT 20.9 mV
+  below its baseline, and OUT stays outside 10 mV of it until 1.04 ms after the
+  overload (5.7 us at tt). The filtered OUT reaches 0.81 V against VBL at
+  0.27 V, which turns on the servo's start-up boost, and the boost moves the
+  integrator by 8 mV against 1.7 mV at tt. No row of the specification covers
+  overload, so the circuit is unchanged and the datasheet states the figure.

@@ -45,8 +45,10 @@ schematic), from the CI sign-off runs of 2026-12-22 (.ci/run on a fresh clone; t
 three runs gave the same figures).
 The schematic column is the same configuration with the core's schematic in
 place of its layout (schematic run of 2026-12-22, as `make schematic` runs it).
-The figures at every corner are in doc/datasheet.rst, and the open rows in
-signoff/pending.
+The figures at every corner are in doc/datasheet.rst. signoff/pending is
+empty: every row of the specification is met, and `make check` applies the
+release bars (`signoff run --release`). The model rows are model figures,
+parameterised from block runs of the extracted core and the other blocks.
 
 | row | limit | extracted at tt | extracted, worst corner | schematic at tt |
 | --- | --- | --- | --- | --- |
@@ -61,18 +63,22 @@ signoff/pending.
 | tail (five peaking times after the peak) | at most 1 % | 0.13 % | 0.13 % (slow_cold) | 0.10 % |
 | tail_mismatch (10 samples) | at most 1 % | 0.43 % worst | tt only | 0.26 % worst (9 samples) |
 | inl (0.5 to 12 fC) | at most 1 % | 0.035 % | 0.041 % (fast_hot) | 0.026 % |
-| enc (2 pF, 1 nA) | at most 400 e- rms | 153 e- rms | 165 e- rms (fast_hot) | 155 e- rms |
-| enc_stretch | at most 250 e- rms | 153 e- rms | 165 e- rms (fast_hot) | 155 e- rms |
+| enc (2 pF, 1 nA) | at most 400 e- rms | 154.9 e- rms | 161.9 e- rms (slow_cold) | 154.8 e- rms |
+| enc_stretch | at most 250 e- rms | 154.9 e- rms | 161.9 e- rms (slow_cold) | 154.8 e- rms |
 | psrr (DC to 1 MHz) | at least 20 dB | 41.9 dB | 39.5 dB (fast_hot) | 42.9 dB |
 | psrr_stretch (1 MHz) | at least 30 dB | 44.3 dB | 41.0 dB (fast_hot) | 61.4 dB |
 | power | at most 8 mW | 2.76 mW | tt only | 2.76 mW |
 | stability (smallest phase margin) | at least 45 deg | 65.5 deg | 64.3 deg (slow_cold) | 65.5 deg |
 | startup (settling after a 10 us vdd ramp) | at most 20 ms | 6.6 ms | 7.1 ms (slow_cold) | 6.6 ms |
 | core_function (core configuration) | 750 to 1250 ns | 976 ns | 808 ns (fast_hot), 1166 ns (slow_cold) | not a schematic row |
-| model (peak error of the model) | at most 3 % | not built, in signoff/pending | | |
+| model (peak of the model against the transistors) | at most 3 % | 0.020 % (model) | 0.081 % (fast_hot) | not a schematic row |
+| model_gain_change (project row) | at most 2 % | 0.74 % (model) | 0.84 % (fast_hot) | not a schematic row |
+| model_tail (project row) | at most 1 % | 0.141 % (model) | 0.145 % (fast_hot) | not a schematic row |
 
 In the schematic run, one of the ten leakage samples found no operating point
-at 2 nA (datasheet). The stability row probes every loop in a rig built from
+at 2 nA (datasheet). The schematic ENC comes from the noise bench alone on
+the schematic configuration, run after the bench began to refer the ENC to
+charge drawn from `in`. The stability row probes every loop in a rig built from
 the schematic inner cells, since no probe can break a loop inside the flat
 extracted core. On the
 extracted core, A1 and A2 show an equivalent phase margin of at least 63.3 deg
@@ -134,9 +140,20 @@ Other targets:
   schematic in place of its layout, for the datasheet's side-by-side figures.
 - `make mismatch` runs 100 mismatch samples of the leakage and trim benches and
   prints their spread. It stays outside CI, and its record is in the datasheet.
-- `make plots` redraws the datasheet plots from the runs that `make` leaves in
-  build/ (it needs matplotlib, listed in requirements-plots.txt), and
-  `$PYTHON_EXE doc/layout_plot.py` redraws the core layout picture.
+- `make model-parameters` runs the model bench at the three corners and keeps
+  each parameter set in build/model; `make model-spread` runs the model's block
+  runs over 20 mismatch samples; `make records` makes the model's long records
+  from both (linearity from 0.1 to 12 fC, ENC against leakage and detector
+  capacitance with the line widths, trim yield over 10,000 parts a corner).
+  They stay outside CI, and their records are in the datasheet.
+- `make overload` runs a 60 fC overload on transistors at the three corners,
+  and `make baseline-shift` moves the supply and temperature of the pulse bench
+  at tt. Both stay outside CI, with their records in the datasheet.
+- `make plots RUNS=FOLDER` redraws the datasheet plots from the run folders of
+  a whole sign-off run of signoff/channel.toml (default
+  build/signoff/channel/spec). It needs matplotlib, listed in
+  requirements-plots.txt, which CI does not install. `$PYTHON_EXE
+  doc/layout_plot.py` redraws the core layout picture.
 
 ## Layout of the project
 
@@ -144,8 +161,8 @@ Other targets:
 | --- | --- |
 | cells/ | one SPICE subcircuit file per block; shaper.sp and channel.sp are the levels above the leaves |
 | layout/ | the klayout.db script that draws the core from the kit's PCells |
-| benches/ | channel benches (plain ngspice decks) and the shared fixture; benches/blocks holds the block benches |
-| readout/ | measurement code, bench post-processing and the production trim procedure (Python) |
+| benches/ | channel benches (plain ngspice decks) and the shared fixture; benches/blocks holds the block benches, benches/records.toml the long records outside CI |
+| readout/ | measurement code, bench post-processing, the production trim procedure, the channel model and its records (Python) |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | tests/ | unit tests of the measurement and trim code, test cases and planted faults |
 | doc/ | datasheet, design review, design notes and plots |
