@@ -640,7 +640,9 @@ the servo closed), the gain trim and the baseline DAC over their codes. It then
 runs the whole channel with 5 fC at 1 nA and mid codes, and compares peaks.
 Figures from the model bench at each corner (``make model-parameters``,
 2026-12-22, extracted core in every block run), with the leakage and noise
-benches of the CI run beside them.
+benches of the CI run beside them. The model bench of the last CI run (the same
+day) printed the same peak errors, gain changes, tails, ENC, code gains, C1 and
+N at each corner.
 
 .. list-table::
    :header-rows: 1
