@@ -27,7 +27,8 @@ from pathlib import Path
 
 import numpy as np
 
-ELECTRON = 1.602176634e-19     # C
+from readout.measure import ELECTRON_CHARGE, integrate_density, shot_noise_density
+
 PAIR_ENERGY_EV = 4.64          # eV per electron-hole pair in CZT
 FWHM_PER_SIGMA = 2.0 * math.sqrt(2.0 * math.log(2.0))
 TEST_EDGE = 10e-9              # s, rise of the test step
@@ -419,7 +420,7 @@ def core_noise(core, frequency, detector=DETECTOR_CAPACITANCE):
         "parallel": np.full(frequency.shape, core.noise_parallel),
         "series_flicker": core.noise_flicker * frequency * scale,
         "series_white": core.noise_series * frequency ** 2 * scale,
-        "shot": np.full(frequency.shape, 2.0 * ELECTRON * core.leakage),
+        "shot": np.full(frequency.shape, shot_noise_density(core.leakage) ** 2),
     }
 
 
@@ -430,14 +431,14 @@ def enc(parameters, leakage=1e-9, detector=DETECTOR_CAPACITANCE, volts_per_charg
     weight = np.abs(current * shaper * sensitivity) ** 2
     if volts_per_charge is None:
         volts_per_charge = gain_mv_fc(parameters, leakage) * 1e12
-    volts_per_electron = volts_per_charge * ELECTRON
+    volts_per_electron = volts_per_charge * ELECTRON_CHARGE
     parts = {}
     for name, density in core_noise(parameters.core(leakage), frequency, detector).items():
-        parts[name] = math.sqrt(np.trapezoid(density * weight, frequency)) / volts_per_electron
+        parts[name] = integrate_density(frequency, np.sqrt(density * weight)) / volts_per_electron
     shaper_frequency = np.asarray(parameters.shaper_noise_frequency)
     _, _, shaper_sensitivity = transfers(parameters, shaper_frequency, leakage)
     shaper_density = np.asarray(parameters.shaper_noise_density) * np.abs(shaper_sensitivity) ** 2
-    parts["shaper"] = math.sqrt(np.trapezoid(shaper_density, shaper_frequency)) / volts_per_electron
+    parts["shaper"] = integrate_density(shaper_frequency, np.sqrt(shaper_density)) / volts_per_electron
     parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
     return parts
 

@@ -85,6 +85,11 @@ def enc_at(parameters, leakage, detector=model.DETECTOR_CAPACITANCE):
     return model.enc(scaled, leakage, detector)
 
 
+def _line_shares(width_ev):
+    """The line width as a share of each CZT line energy, in percent."""
+    return "  ".join(f"{width_ev / (line * 1e3) * 100:.3f}" for line in LINES_KEV)
+
+
 def noise(arguments):
     for parameters in _load_all(arguments.parameters):
         print(f"[{parameters.corner}] model, electronics alone, 4.64 eV per electron-hole pair")
@@ -93,15 +98,14 @@ def noise(arguments):
         for leakage in LEAKAGE_RECORD:
             parts = enc_at(parameters, leakage)
             width = model.line_width_ev(parts["total"])
-            lines = f"{width:7.0f}  " + "  ".join(f"{width / (line * 1e3) * 100:.3f}" for line in LINES_KEV)
+            lines = f"{width:7.0f}  {_line_shares(width)}"
             print(f"{leakage * 1e9:10.1f}  {parts['total']:5.1f}  {parts['shot']:6.1f}  {parts['parallel']:10.1f}  "
                   f"{parts['series_flicker']:9.1f}  {parts['series_white']:7.1f}  {parts['shaper']:8.1f}  {lines}")
         print("detector_pf  enc_e_at_1na  fwhm_ev  " + "  ".join(f"fwhm_{line:g}kev_pct" for line in LINES_KEV))
         for detector in DETECTOR_RECORD:
             parts = enc_at(parameters, 1e-9, detector)
             width = model.line_width_ev(parts["total"])
-            print(f"{detector * 1e12:11.1f}  {parts['total']:12.1f}  {width:7.0f}  "
-                  + "  ".join(f"{width / (line * 1e3) * 100:.3f}" for line in LINES_KEV))
+            print(f"{detector * 1e12:11.1f}  {parts['total']:12.1f}  {width:7.0f}  {_line_shares(width)}")
 
 
 # TRIM YIELD

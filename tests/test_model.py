@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from readout import model, model_bench
+from readout import measure, model, model_bench
 from readout.measure import MeasurementError
 
 TAU = 465e-9
@@ -64,7 +64,7 @@ def test_servo_pulls_the_tail_down():
 
 def test_shot_noise_enc_of_an_ideal_shaper():
     # ENC^2 = 2 I tau / q * 3 / (32 * 0.2707^2) for three equal poles
-    expected = math.sqrt(2 * 1e-9 * TAU / model.ELECTRON * 3 / (32 * (2 * math.exp(-2)) ** 2))
+    expected = math.sqrt(2 * 1e-9 * TAU / measure.ELECTRON_CHARGE * 3 / (32 * (2 * math.exp(-2)) ** 2))
     assert model.enc(ideal())["shot"] == pytest.approx(expected, rel=0.02)
     assert expected == pytest.approx(86.2, abs=0.5)
 
