@@ -114,16 +114,20 @@ is judged by. The last line of a `signoff run` is its verdict, and only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
-The last whole CI run (.ci/run on a fresh clone, 2026-12-22, 8-core machine)
-took 22 min 12 s and about 130 CPU-minutes; every configuration ended SIGNOFF
-PASS under the release bars. By configuration, as the sum of the durations of
-its single-threaded simulator runs (read from the run folders' file times):
+The last whole CI run (.ci/run on a fresh clone with nothing beside it,
+2026-12-22, 8-core machine) took 21 min 7 s and about 124 CPU-minutes; every
+configuration ended SIGNOFF PASS under the release bars. With no locked limits
+folder beside that clone, its lock check was not applicable; the run before it,
+on a clone with the locked limits beside it, passed the lock check of each
+configuration with the same figures. By configuration, as the sum of the
+durations of its single-threaded simulator runs (read from the run folders'
+file times):
 
 | configuration | what it holds | CPU-minutes | verdict |
 | --- | --- | --- | --- |
-| signoff/channel.toml | every locked row, three corners and ten mismatch samples, the model bench, the planted circuit faults | 107 | PASS |
-| signoff/core.toml | the drawn core: DRC, LVS, extraction, core_function and the core's own rows, the layout fault | 8 | PASS |
-| signoff/crossings.toml | function, inl at 1 and 10 nA, and psrr at the three crossings | 14 | PASS |
+| signoff/channel.toml | every locked row, three corners and ten mismatch samples, the model bench, the planted circuit faults | 104 | PASS |
+| signoff/core.toml | the drawn core: DRC, LVS, extraction, core_function and the core's own rows, the layout fault | 7 | PASS |
+| signoff/crossings.toml | function, inl at 1 and 10 nA, and psrr at the three crossings | 12 | PASS |
 | signoff/stability_rig.toml | the stability rig's operating point against the macro, on the schematic | 1 | PASS |
 
 Other targets:
