@@ -2,23 +2,54 @@
 
 * BIAS
 xref ib ib vdd vdd sg13_hv_pmos w=20u l=10u ng=20             ; twenty 1u/10u units at 0.5 uA
-xsrca sa ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; one unit, 0.5 uA per side
-xsrcb sb ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; one unit, 0.5 uA per side
+xtail ta ib vdd vdd sg13_hv_pmos w=2u l=10u ng=2              ; two units, 1 uA for the amplifier
+xsrct nt ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; one unit, 0.5 uA into the 50 nA diode
+xnt nt nt vss vss sg13_hv_nmos w=10u l=10u ng=10              ; ten 1u/10u units at 50 nA
+xsrcp np ib vdd vdd sg13_hv_pmos w=1u l=100u                  ; a tenth of a unit, 50 nA into the 5 nA diode
+xnp np np vss vss sg13_hv_nmos w=10u l=10u ng=10              ; ten 1u/10u units at 5 nA
 
-* INPUT FILTER
-* The 10 us input pole keeps a full-scale pulse within the linear range of the pair, so the loop stays linear.
-xrpf out os vss rppd w=0.5u l=1953u b=0                       ; 1 MOhm
-xcpf os vss cap_cmim w=81.6u l=81.6u                          ; 10 pF
+* DIFFERENTIAL AMPLIFIER
+* OUT against VBL with a gain near 10. A falls as OUT rises, so the NMOS followers
+* below pass a fall of OUT at once and a rise only at their slew rate.
+xpa na out ta ta sg13_hv_pmos w=40u l=2u ng=4                 ; weak inversion at 0.5 uA, 80 um2 for offset
+xpb nb vbl ta ta sg13_hv_pmos w=40u l=2u ng=4                 ; matches xpa
+xna na na vss vss sg13_hv_nmos w=4u l=10u ng=2                ; two 2u/10u units, balances the drains
+xnb nb nb vss vss sg13_hv_nmos w=4u l=10u ng=2                ; matches xna
+xma a nb vss vss sg13_hv_nmos w=4u l=10u ng=2                 ; copies the VBL side into the load
+xrl vdd a vss rppd w=0.5u l=3700u b=0                         ; 1.88 MOhm, gain gm x R / 2 near 10
 
-* DEGENERATED PAIR
-xma da os sa sa sg13_hv_pmos w=20u l=5u ng=2                  ; weak inversion, 100 um2 for offset
-xmb db vbl sb sb sg13_hv_pmos w=20u l=5u ng=2                 ; matches xma
-xrdeg sa sb vss rppd w=0.5u l=1094u b=0                       ; 560 kOhm, linear to about 0.38 V
-xla da da vss vss sg13_hv_nmos w=40u l=10u ng=20              ; twenty 2u/10u units at 25 nA
-xlb db db vss vss sg13_hv_nmos w=40u l=10u ng=20              ; matches xla
+* REFERENCE LEVELS
+* Half of each side together sink half the tail whatever the input, so AREF sits where A
+* rests and TGATE half the swing below it, the boost threshold.
+xmra tgate na vss vss sg13_hv_nmos w=2u l=10u                 ; one unit of xna
+xmrb tgate nb vss vss sg13_hv_nmos w=2u l=10u                 ; one unit of xnb
+xrra vdd aref vss rppd w=0.5u l=3700u b=0                     ; matches xrl
+xrrb aref tgate vss rppd w=0.5u l=1850u b=0                   ; half of xrl
+
+* SLEW-LIMITED FOLLOWER
+xfp vdd a f vss sg13_hv_nmos w=1u l=10u                       ; follower, weak inversion at 5 nA
+xip f np vss vss sg13_hv_nmos w=1u l=10u                      ; unit of xnp, 5 nA
+xcp f vss cap_cmim w=36.5u l=36.5u                            ; 2 pF, 2.5 V/ms slew, pole near 10 kHz
+xfr vdd aref fr vss sg13_hv_nmos w=1u l=10u                   ; matches xfp
+xipr fr np vss vss sg13_hv_nmos w=1u l=10u                    ; matches xip
+xcpr fr vss cap_cmim w=36.5u l=36.5u                          ; matches xcp
+
+* INTEGRATOR OTA
+* Degenerated far past 1/gm and divided by 800 at the output, so the loop still crosses near
+* 150 Hz with the amplifier's gain in front.
+xsrca sa ib vdd vdd sg13_hv_pmos w=1u l=40u                   ; a quarter of a unit, 0.125 uA per side
+xsrcb sb ib vdd vdd sg13_hv_pmos w=1u l=40u                   ; matches xsrca
+xia da fr sa sa sg13_hv_pmos w=20u l=5u ng=2                  ; weak inversion, 100 um2 for offset
+xib db f sb sb sg13_hv_pmos w=20u l=5u ng=2                   ; matches xia
+xrd0 sa rd0 vss rppd w=0.5u l=1094u b=0                       ; four 560 kOhm units, linear to about 0.28 V
+xrd1 rd0 rd1 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
+xrd2 rd1 rd2 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
+xrd3 rd2 sb vss rppd w=0.5u l=1094u b=0                       ; next unit of the degeneration
+xla da da vss vss sg13_hv_nmos w=80u l=10u ng=40              ; forty 2u/10u units
+xlb db db vss vss sg13_hv_nmos w=80u l=10u ng=40              ; matches xla
 
 * DIVIDED OUTPUT
-* Each output is twenty load units in series, a four-hundredth of the side current, which sets the 1 ms integrator.
+* Each output is twenty load units in series, an eight-hundredth of the side current.
 xoa0 pm da oa0 vss sg13_hv_nmos w=2u l=10u                    ; unit of xla, twenty in series
 xoa1 oa0 da oa1 vss sg13_hv_nmos w=2u l=10u                   ; next unit of the series string
 xoa2 oa1 da oa2 vss sg13_hv_nmos w=2u l=10u                   ; next unit of the series string
@@ -59,7 +90,7 @@ xob16 ob15 db ob16 vss sg13_hv_nmos w=2u l=10u                ; next unit of the
 xob17 ob16 db ob17 vss sg13_hv_nmos w=2u l=10u                ; next unit of the series string
 xob18 ob17 db ob18 vss sg13_hv_nmos w=2u l=10u                ; next unit of the series string
 xob19 ob18 db vss vss sg13_hv_nmos w=2u l=10u                 ; next unit of the series string
-xpm0 pm pm pm0 vdd sg13_hv_pmos w=4u l=10u                    ; 1.25 nA mirror, 160 um2 a side for offset
+xpm0 pm pm pm0 vdd sg13_hv_pmos w=4u l=10u                    ; 0.16 nA mirror, 160 um2 a side for offset
 xpm1 pm0 pm pm1 vdd sg13_hv_pmos w=4u l=10u                   ; next unit of the series string
 xpm2 pm1 pm pm2 vdd sg13_hv_pmos w=4u l=10u                   ; next unit of the series string
 xpm3 pm2 pm vdd vdd sg13_hv_pmos w=4u l=10u                   ; next unit of the series string
@@ -72,33 +103,23 @@ xpo3 po2 pm vdd vdd sg13_hv_pmos w=4u l=10u                   ; next unit of the
 xcint vint vdd cap_cmim w=122u l=122u                         ; 22 pF for 150 Hz, bottom plate on vdd
 
 * START-UP BOOST
-* Only while the filtered OUT stands more than about 0.5 V above VBL does this pair pull the integrator down,
-* at forty times the OTA's full current. A pulse after the input filter stays far below that, so the loop stays linear.
-xbt0 t0 ib vdd vdd sg13_hv_pmos w=1u l=10u                    ; ten units in series, 50 nA
-xbt1 t1 ib t0 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbt2 t2 ib t1 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbt3 t3 ib t2 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbt4 t4 ib t3 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbt5 t5 ib t4 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbt6 t6 ib t5 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbt7 t7 ib t6 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbt8 t8 ib t7 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbt9 bt ib t8 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbf0 f0 ib vdd vdd sg13_hv_pmos w=1u l=10u                    ; ten units in series, 50 nA
-xbf1 f1 ib f0 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbf2 f2 ib f1 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbf3 f3 ib f2 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbf4 f4 ib f3 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbf5 f5 ib f4 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbf6 f6 ib f5 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbf7 f7 ib f6 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbf8 f8 ib f7 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
-xbf9 vsh ib f8 vdd sg13_hv_pmos w=1u l=10u                    ; next unit of the series string
-xfol vss vbl vsh vsh sg13_hv_pmos w=10u l=2u                  ; VBL plus one VSG, about 0.55 V
-xbo vss os bt bt sg13_hv_pmos w=4u l=4u                       ; takes the tail while OUT is low
-xbs bd vsh bt bt sg13_hv_pmos w=4u l=4u                       ; matches xbo
-xbd bd bd vss vss sg13_hv_nmos w=1u l=10u                     ; mirror diode
-xbm vint bd vss vss sg13_hv_nmos w=1u l=10u                   ; 50 nA pull-down at most
+* A second follower on A falls a hundred times slower than the holder's, so only an error that
+* lasts for milliseconds, as at power-up, takes it below TGATE's follower. The comparator then
+* lets 50 nA pull the integrator down. Its cap on vss starts it low, so the boost acts at once.
+xfd vdd a d vss sg13_hv_nmos w=1u l=10u                       ; matches xfp
+xid d np vss vss sg13_hv_nmos w=1u l=100u                     ; a tenth of a unit of xnp, 0.5 nA
+xcd d vss cap_cmim w=36.5u l=36.5u                            ; 2 pF, 0.25 V/ms
+xft vdd tgate t vss sg13_hv_nmos w=1u l=10u                   ; matches xfd
+xit t np vss vss sg13_hv_nmos w=1u l=100u                     ; matches xid
+xctail ct ib vdd vdd sg13_hv_pmos w=1u l=100u                 ; a tenth of a unit, 50 nA
+xcmd cl d ct ct sg13_hv_pmos w=4u l=4u                        ; takes the tail while D is low
+xcmt c t ct ct sg13_hv_pmos w=4u l=4u                         ; matches xcmd
+xcl cl cl vss vss sg13_hv_nmos w=1u l=10u                     ; mirror diode
+xcm c cl vss vss sg13_hv_nmos w=1u l=10u                      ; C falls while D is below T
+xgs g c vss vss sg13_hv_nmos w=1u l=10u                       ; second stage, pulls G to vss when idle
+xgl g ib vdd vdd sg13_hv_pmos w=1u l=100u                     ; 50 nA load
+xsw vint g sw vss sg13_hv_nmos w=1u l=10u                     ; switch, gate at vss when idle
+xbm sw nt vss vss sg13_hv_nmos w=1u l=10u                     ; unit of xnt, 50 nA pull-down
 
 * V-TO-I
 * A long PMOS far into strong inversion is its own degeneration, with gate and source on vdd-referred nodes,

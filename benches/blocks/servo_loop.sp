@@ -63,13 +63,13 @@ let error_mv = (v(out)-v(vbl))*1000
 let supply_ua = -i(vdd)*1e6
 let own_ua = supply_ua-10
 let vint_v = v(xservo.vint)
-let vsh_v = v(xservo.vsh)
+let follower_mv = (v(xservo.f)-v(xservo.fr))*1000
 echo "iservo_ua = $&iservo_ua"
 echo "error_mv = $&error_mv"
 echo "supply_ua = $&supply_ua"
 echo "own_ua = $&own_ua"
 echo "vint_v = $&vint_v"
-echo "vsh_v = $&vsh_v"
+echo "follower_mv = $&follower_mv"
 
 * LOOP GAIN
 alter @vi[acmag]=1
@@ -133,7 +133,9 @@ meas tran iservo_1ms find i(vsum) at=1m
 let settle_ms = t_settle*1e3
 echo "settle_ms = $&settle_ms"
 
-* LINEARITY OF THE UNDERSHOOT
+* UNDERSHOOT AFTER A PULSE
+* The holder follows a pulse at its slew rate only, so the undershoot is far below
+* the linear loop's and no longer scales with the pulse.
 meas tran base_a find v(out) at=19.99m
 meas tran after_a find v(out) at=20.06m
 meas tran base_b find v(out) at=24.99m
@@ -141,9 +143,7 @@ meas tran after_b find v(out) at=25.06m
 meas tran peak_a max v(out) from=20m to=20.01m
 let undershoot_1v2_mv = (base_a-after_a)*1000
 let undershoot_0v6_mv = (base_b-after_b)*1000
-let undershoot_ratio = undershoot_1v2_mv/(2*undershoot_0v6_mv)
 echo "undershoot_1v2_mv = $&undershoot_1v2_mv"
 echo "undershoot_0v6_mv = $&undershoot_0v6_mv"
-echo "undershoot_ratio = $&undershoot_ratio"
 .endc
 .end
