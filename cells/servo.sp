@@ -9,22 +9,29 @@ xsrcp np ib vdd vdd sg13_hv_pmos w=1u l=100u                  ; a tenth of a uni
 xnp np np vss vss sg13_hv_nmos w=10u l=10u ng=10              ; ten 1u/10u units at 5 nA
 
 * DIFFERENTIAL AMPLIFIER
-* OUT against VBL with a gain near 10. A falls as OUT rises, so the NMOS followers
-* below pass a fall of OUT at once and a rise only at their slew rate.
+* OUT against VBL with a gain near 40. A falls as OUT rises, so the NMOS followers
+* below pass a fall of OUT at once and a rise only at their slew rate. A bleed of half the
+* load current keeps the drop across the long load within the headroom at 3.0 V.
 xpa na out ta ta sg13_hv_pmos w=40u l=2u ng=4                 ; weak inversion at 0.5 uA, 80 um2 for offset
 xpb nb vbl ta ta sg13_hv_pmos w=40u l=2u ng=4                 ; matches xpa
 xna na na vss vss sg13_hv_nmos w=4u l=10u ng=2                ; two 2u/10u units, balances the drains
 xnb nb nb vss vss sg13_hv_nmos w=4u l=10u ng=2                ; matches xna
 xma a nb vss vss sg13_hv_nmos w=4u l=10u ng=2                 ; copies the VBL side into the load
-xrl vdd a vss rppd w=0.5u l=3700u b=0                         ; 1.88 MOhm, gain gm x R / 2 near 10
+xrl vdd a vss rppd w=0.5u l=11100u b=0                        ; 5.64 MOhm, gain gm x R / 2 near 40
+xbl0 bl0 ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; two units in series, 0.25 uA bleed
+xbl1 a ib bl0 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
 
 * REFERENCE LEVELS
-* Half of each side together sink half the tail whatever the input, so AREF sits where A
-* rests and TGATE half the swing below it, the boost threshold.
-xmra tgate na vss vss sg13_hv_nmos w=2u l=10u                 ; one unit of xna
-xmrb tgate nb vss vss sg13_hv_nmos w=2u l=10u                 ; one unit of xnb
-xrra vdd aref vss rppd w=0.5u l=3700u b=0                     ; matches xrl
-xrrb aref tgate vss rppd w=0.5u l=1850u b=0                   ; half of xrl
+* A fixed half-tail current through a copy of the load sets AREF where A rests and TGATE
+* below it, the boost threshold. Taken from the pair's own currents, both levels jumped by
+* 0.3 V as OUT came off the rail after 1 pC, nearly firing the boost.
+xsrcr nr ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; one unit, 0.5 uA, half the tail
+xnr nr nr vss vss sg13_hv_nmos w=4u l=10u ng=2                ; matches xnb
+xmr tgate nr vss vss sg13_hv_nmos w=4u l=10u ng=2             ; matches xma
+xrra vdd aref vss rppd w=0.5u l=11100u b=0                    ; matches xrl
+xbr0 br0 ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; matches xbl0
+xbr1 aref ib br0 vdd sg13_hv_pmos w=1u l=10u                  ; matches xbl1
+xrrb aref tgate vss rppd w=0.5u l=1600u b=0                   ; 0.4 V below AREF, within the swing at 3.0 V
 
 * SLEW-LIMITED FOLLOWER
 xfp vdd a f vss sg13_hv_nmos w=1u l=10u                       ; follower, weak inversion at 5 nA
@@ -41,10 +48,20 @@ xsrca sa ib vdd vdd sg13_hv_pmos w=1u l=40u                   ; a quarter of a u
 xsrcb sb ib vdd vdd sg13_hv_pmos w=1u l=40u                   ; matches xsrca
 xia da fr sa sa sg13_hv_pmos w=20u l=5u ng=2                  ; weak inversion, 100 um2 for offset
 xib db f sb sb sg13_hv_pmos w=20u l=5u ng=2                   ; matches xia
-xrd0 sa rd0 vss rppd w=0.5u l=1094u b=0                       ; four 560 kOhm units, linear to about 0.28 V
+xrd0 sa rd0 vss rppd w=0.5u l=1094u b=0                       ; fourteen 560 kOhm units, linear to about 0.98 V
 xrd1 rd0 rd1 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
 xrd2 rd1 rd2 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
-xrd3 rd2 sb vss rppd w=0.5u l=1094u b=0                       ; next unit of the degeneration
+xrd3 rd2 rd3 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
+xrd4 rd3 rd4 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
+xrd5 rd4 rd5 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
+xrd6 rd5 rd6 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
+xrd7 rd6 rd7 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
+xrd8 rd7 rd8 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
+xrd9 rd8 rd9 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
+xrd10 rd9 rd10 vss rppd w=0.5u l=1094u b=0                    ; next unit of the degeneration
+xrd11 rd10 rd11 vss rppd w=0.5u l=1094u b=0                   ; next unit of the degeneration
+xrd12 rd11 rd12 vss rppd w=0.5u l=1094u b=0                   ; next unit of the degeneration
+xrd13 rd12 sb vss rppd w=0.5u l=1094u b=0                     ; next unit of the degeneration
 xla da da vss vss sg13_hv_nmos w=80u l=10u ng=40              ; forty 2u/10u units
 xlb db db vss vss sg13_hv_nmos w=80u l=10u ng=40              ; matches xla
 

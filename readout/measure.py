@@ -385,3 +385,41 @@ def largest_deviation(time, value, level, start, stop):
     deviation = value[indices] - level
     worst = int(np.argmax(np.abs(deviation)))
     return float(time[indices[worst]]), float(deviation[worst])
+
+
+# BASELINE UNDER A PULSE TRAIN
+
+def train_starts(time, value, level, threshold):
+    """Instants at which the waveform rises through `level + threshold`, one per pulse."""
+    time, value = _check_wave(time, value)
+    above = value - level > threshold
+    rising = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    if rising.size < 2:
+        raise MeasurementError("fewer than two pulses in the train")
+    return time[rising]
+
+
+def levels_before(time, value, starts, lead):
+    """The waveform `lead` before each pulse start, where it rests between pulses."""
+    return np.array([value_at(time, value, start - lead) for start in starts])
+
+
+def interval_means(levels, size):
+    """Means of consecutive groups of `size` levels, the last partial group dropped."""
+    levels = np.asarray(levels, dtype=float)
+    count = levels.size // size if size >= 1 else 0
+    if count < 3:
+        raise MeasurementError("a train must hold at least three whole intervals")
+    return levels[: count * size].reshape(count, size).mean(axis=1)
+
+
+def steady_level(first, second, third, floor=1e-6):
+    """Limit of three equally spaced points of an exponential approach (Aitken's extrapolation).
+
+    A train too short for the approach to show its curve (changes below `floor`, or
+    not shrinking) gives the last point.
+    """
+    step, next_step = second - first, third - second
+    if abs(next_step) < floor or abs(step) <= abs(next_step) or step * next_step <= 0:
+        return float(third)
+    return float(third - next_step * next_step / (next_step - step))

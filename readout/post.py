@@ -283,67 +283,107 @@ def stability_op_bench(folder):
 
 
 PAIR_FIRST_MID = 5.005e-6      # s, the 5 fC pulse before the overload
-OVERLOAD_MID = 40.005e-6       # s, midpoint of the 60 fC edge in every run
+OVERLOAD_MID = 40.005e-6       # s, midpoint of the 60 fC edge
 SECOND_MID = OVERLOAD_MID + 200e-6  # s, the 5 fC pulse after the overload
-RECOVERY_REST = 20e-6          # s, the recovery run's 2 us steps need a longer baseline window
-RUN_AGREEMENT = 0.1e-3         # V, rest of the overload run against the recovery run
-FINE_MARGIN = 10e-6            # s
+REST_WINDOW = (30e-6, 39.9e-6)  # s, rest before the overload or the event
 SETTLE_BANDS = (10e-3, 1e-3)   # V
 SHIFT_DELAY = 5e-6             # s, five peaking times, so the overload's own fall stays out of the shift
 
 
-def _settled_at(fine, coarse, band):
-    """Instant from which OUT stays within `band` of its rest, from the overload and recovery runs.
+def _rest(time, value, first_mid, settle=1e-6):
+    _check_op(time, value, first_mid, settle=settle)
+    return measure.baseline(time, value, *REST_WINDOW)
 
-    Each run is (time, value, rest). The recovery run finds the instant. When that lies
-    inside the overload run, the overload run's finer steps read it again.
-    """
-    time, value, rest = coarse
-    instant = measure.settled_at(time, value, rest, band, OVERLOAD_MID)
-    time, value, rest = fine
-    if instant < time[-1] - FINE_MARGIN:
-        instant = measure.settled_at(time, value, rest, band, OVERLOAD_MID)
-    return instant
+
+def _gain_pair(time, value, first_mid, second_mid, charge_fc, settle=1e-6):
+    before = measure.pulse(time, value, first_mid, 4e-6, settle)
+    after = measure.pulse(time, value, second_mid, 4e-6, settle)
+    _print("gain_before_mv_fc", before["amplitude"] * 1e3 / charge_fc)
+    _print("gain_after_mv_fc", after["amplitude"] * 1e3 / charge_fc)
+    _print("gain_change_pct", 100.0 * (after["amplitude"] / before["amplitude"] - 1.0))
 
 
 def overload_bench(folder):
-    """Return from a 60 fC overload, and the gain of a 5 fC pulse 200 us after it against one before it.
+    """Return from 60 fC through Ct, and the gain of 5 fC 200 us after it against 5 fC before it.
 
     The shift is the farthest OUT gets from its rest from SHIFT_DELAY after the first
     return within 10 mV to the second pulse's step.
     """
     time, value = _wave(folder, "overload.dat", "v(out)")
-    _check_op(time, value, OVERLOAD_MID)
-    base = measure.baseline(time, value, OVERLOAD_MID - 1e-6, OVERLOAD_MID - 5e-9)
-    fine = (time, value, base)
-    back = measure.first_return(time, value, base, SETTLE_BANDS[0], OVERLOAD_MID)
-    shift_time, shift = measure.largest_deviation(time, value, base, back + SHIFT_DELAY, SECOND_MID - 5e-9)
+    rest = _rest(time, value, PAIR_FIRST_MID)
+    before_second = time <= SECOND_MID - 5e-9
+    early_time, early_value = time[before_second], value[before_second]
+    back = measure.first_return(early_time, early_value, rest, SETTLE_BANDS[0], OVERLOAD_MID)
+    shift_time, shift = measure.largest_deviation(time, value, rest, back + SHIFT_DELAY, SECOND_MID - 5e-9)
 
-    time, value = _wave(folder, "recovery.dat", "v(out)")
-    _check_op(time, value, OVERLOAD_MID, settle=OVERLOAD_MID - RECOVERY_REST)
-    rest = measure.baseline(time, value, RECOVERY_REST, OVERLOAD_MID - 5e-9)
-    if abs(rest - base) > RUN_AGREEMENT:
-        raise MeasurementError(
-            f"recovery run rests at {rest * 1e3:.3f} mV, the overload run at {base * 1e3:.3f} mV")
-    coarse = (time, value, rest)
-
-    _print("baseline_mv", base * 1e3)
-    _print("out_max_v", measure.largest(fine[1]))
+    _print("baseline_mv", rest * 1e3)
+    _print("out_max_v", measure.largest(early_value))
     _print("first_return_us", (back - OVERLOAD_MID) * 1e6)
     for band in SETTLE_BANDS:
-        _print(f"settle_{band * 1e3:.0f}mv_us", (_settled_at(fine, coarse, band) - OVERLOAD_MID) * 1e6)
+        instant = measure.settled_at(early_time, early_value, rest, band, OVERLOAD_MID)
+        _print(f"settle_{band * 1e3:.0f}mv_us", (instant - OVERLOAD_MID) * 1e6)
     _print("shift_mv", shift * 1e3)
     _print("shift_at_us", (shift_time - OVERLOAD_MID) * 1e6)
+    _gain_pair(time, value, PAIR_FIRST_MID, SECOND_MID, TEST_CAPACITANCE * PULSE_STEP * 1e15)
 
-    time, value = _wave(folder, "pair.dat", "v(out)")
-    _check_op(time, value, PAIR_FIRST_MID)
-    charge_fc = TEST_CAPACITANCE * PULSE_STEP * 1e15
-    before = measure.pulse(time, value, PAIR_FIRST_MID, 4e-6)
-    after = measure.pulse(time, value, SECOND_MID, 4e-6)
-    _print("gain_before_mv_fc", before["amplitude"] * 1e3 / charge_fc)
-    _print("gain_after_mv_fc", after["amplitude"] * 1e3 / charge_fc)
-    _print("gain_ratio_pct", 100.0 * after["amplitude"] / before["amplitude"])
-    _print("pair_shift_mv", (after["baseline"] - before["baseline"]) * 1e3)
+
+# LARGE EVENTS AT IN
+PROBE_FIRST_MID = 10.005e-6    # s, the 5 fC current pulse before the event
+EVENT_START = 40e-6            # s, leading edge of the 100 ns event
+EVENT_QUIET = 50e-6            # s, the event's own return, left out of the excursion
+EVENT_SETTLE = 1e-3            # s, by when OUT must be back within 1 mV
+PROBE_SECOND_MID = 1060.005e-6  # s, the 5 fC current pulse after the event
+EVENT_PROBE_SETTLE = 5e-6      # s, the run's 1 us steps need a longer baseline window
+
+
+def events_bench(folder):
+    """Deepest excursion from 50 us after a large event, its return within 1 mV, and the gain after it."""
+    time, value = _wave(folder, "events.dat", "v(out)")
+    rest = _rest(time, value, PROBE_FIRST_MID, EVENT_PROBE_SETTLE)
+    before_probe = time <= PROBE_SECOND_MID - 5e-9
+    early_time, early_value = time[before_probe], value[before_probe]
+    deep_time, deep = measure.largest_deviation(
+        early_time, early_value, rest, EVENT_START + EVENT_QUIET, PROBE_SECOND_MID - 5e-9)
+    settled = measure.settled_at(early_time, early_value, rest, SETTLE_BANDS[1], EVENT_START)
+
+    _print("baseline_mv", rest * 1e3)
+    _print("out_max_v", measure.largest(early_value))
+    _print("excursion_mv", deep * 1e3)
+    _print("excursion_at_us", (deep_time - EVENT_START) * 1e6)
+    _print("settle_1mv_us", (settled - EVENT_START) * 1e6)
+    _gain_pair(time, value, PROBE_FIRST_MID, PROBE_SECOND_MID, NOISE_CHARGE * 1e15, EVENT_PROBE_SETTLE)
+
+
+# BASELINE UNDER A PULSE TRAIN
+TRAIN_START = 20e-6            # s, the first current pulse
+TRAIN_REST = (10e-6, 19.9e-6)  # s, rest before the train
+TRAIN_THRESHOLD = 0.5          # V above rest, where each 1 V pulse is counted
+TRAIN_LEAD = 20e-9             # s, the level is read this long before each current pulse
+TRAIN_INTERVAL = 100e-6        # s, length of the intervals whose mean shifts are compared
+
+
+def rate_bench(folder):
+    """Shift of the level between pulses against the rest before the train.
+
+    The shift is read over 100 us intervals. steady_shift_mv is the limit of the last
+    three intervals' exponential approach, settle_mv the change over the last two.
+    """
+    time, value = _wave(folder, "rate.dat", "v(out)")
+    _check_op(time, value, TRAIN_START)
+    rest = measure.baseline(time, value, *TRAIN_REST)
+    starts = measure.train_starts(time, value, rest, TRAIN_THRESHOLD)
+    period = float(np.median(np.diff(starts)))
+    count = int(round((time[-1] - TRAIN_START) / period))
+    pulses = TRAIN_START + period * np.arange(1, count)
+    levels = measure.levels_before(time, value, pulses, TRAIN_LEAD) - rest
+    intervals = measure.interval_means(levels, max(1, int(round(TRAIN_INTERVAL / period))))
+
+    _print("rate_kcps", 1e-3 / period)
+    _print("baseline_mv", rest * 1e3)
+    _print("pulses", float(count))
+    _print("shift_mv", intervals[-1] * 1e3)
+    _print("settle_mv", abs(intervals[-1] - intervals[-2]) * 1e3)
+    _print("steady_shift_mv", measure.steady_level(*intervals[-3:]) * 1e3)
 
 
 BENCHES = {
@@ -358,6 +398,8 @@ BENCHES = {
     "stability_op": stability_op_bench,
     "core_step": core_step_bench,
     "overload": overload_bench,
+    "events": events_bench,
+    "rate": rate_bench,
 }
 
 

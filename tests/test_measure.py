@@ -268,3 +268,54 @@ def test_equivalent_phase_margin_known_answers():
     assert measure.equivalent_phase_margin(4.6) == pytest.approx(65.2, abs=0.3)
     assert measure.equivalent_phase_margin(0.0) == pytest.approx(76.3, abs=0.1)
     assert measure.equivalent_phase_margin(30.0) < measure.equivalent_phase_margin(15.0)
+
+
+# BASELINE UNDER A PULSE TRAIN
+
+def pulse_train(period, count, sag, tau=0.3e-6, start=20e-6, step=10e-9):
+    """1 V pulses from `start` whose resting level sinks by `sag` volts per pulse."""
+    time = np.arange(0, start + count * period, step)
+    value = np.full(time.size, 0.3)
+    for index in range(count):
+        begin = start + index * period
+        value += semigaussian(time, begin, tau, 1.0, base=0.0)
+        value -= sag * (time >= begin)
+    return time, value
+
+
+def test_train_levels_known_sag():
+    time, value = pulse_train(10e-6, 40, 0.1e-3)
+    starts = measure.train_starts(time, value, 0.3, 0.5)
+    assert starts.size == 40
+    assert np.median(np.diff(starts)) == pytest.approx(10e-6, rel=1e-3)
+    levels = measure.levels_before(time, value, 20e-6 + 10e-6 * np.arange(1, 40), 20e-9) - 0.3
+    assert levels[0] == pytest.approx(-0.1e-3, abs=2e-6)
+    assert levels[-1] == pytest.approx(-3.9e-3, abs=2e-6)
+
+
+def test_interval_means_drop_partial_group():
+    means = measure.interval_means([1, 2, 3, 4, 5, 6, 7], 2)
+    assert list(means) == [1.5, 3.5, 5.5]
+
+
+@pytest.mark.parametrize("levels, size", [([1, 2, 3, 4, 5], 2), ([1, 2, 3], 0)])
+def test_interval_means_too_short(levels, size):
+    with pytest.raises(MeasurementError):
+        measure.interval_means(levels, size)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_steady_level_of_an_exponential(sign):
+    points = [sign * 4e-3 * (1 - math.exp(-k * 0.25)) for k in (2, 3, 4)]
+    assert measure.steady_level(*points) == pytest.approx(sign * 4e-3, rel=1e-9)
+
+
+def test_steady_level_of_a_flat_or_ringing_train():
+    assert measure.steady_level(1e-3, 1e-3, 1e-3) == 1e-3
+    assert measure.steady_level(1e-3, 2e-3, 1.5e-3) == 1.5e-3
+
+
+def test_train_starts_needs_pulses():
+    time = np.linspace(0, 1e-3, 1000)
+    with pytest.raises(MeasurementError):
+        measure.train_starts(time, np.full(time.size, 0.3), 0.3, 0.5)

@@ -206,14 +206,14 @@ def test_core_step_bench_missing_or_wrong_way_fails(tmp_path):
 
 OVERLOAD_CLIP = 2e-6       # s that OUT stays clipped after the 60 fC step
 OVERLOAD_FALL = 0.7e-6     # s, fall from the clip
-SHIFT = -5e-3              # V, undershoot reached 100 us after the step
-SHIFT_RISE = 100e-6
-SHIFT_DECAY = 1.3e-3
+SHIFT = -5e-3              # V, undershoot reached 20 us after the step
+SHIFT_RISE = 20e-6
+SHIFT_DECAY = 15e-6
 
 
-def overload_shape(time, shift_decay=SHIFT_DECAY, shift=SHIFT):
-    """Clip, exponential fall and a slow undershoot, all after the overload step."""
-    after = time - post.OVERLOAD_MID
+def overload_shape(time, shift_decay=SHIFT_DECAY, shift=SHIFT, start=None):
+    """Clip, exponential fall and an undershoot, all after the overload step."""
+    after = time - (post.OVERLOAD_MID if start is None else start)
     fall = np.where(after < OVERLOAD_CLIP, 2.5,
                     2.5 * np.exp(-np.clip(after - OVERLOAD_CLIP, 0, None) / OVERLOAD_FALL))
     undershoot = np.where(after < SHIFT_RISE, shift * after / SHIFT_RISE,
@@ -231,24 +231,23 @@ def expected_return(band, shift=SHIFT):
     return low
 
 
-def write_overload_runs(folder, shift_decay=SHIFT_DECAY, rest=0.3, shift=SHIFT):
-    time = np.linspace(0, 246e-6, 2461)
-    write_table(folder / "overload.dat", ["time", "v(out)"], [time, 0.3 + overload_shape(time, shift=shift)])
-    time = np.linspace(0, 8e-3, 4001)
-    write_table(folder / "recovery.dat", ["time", "v(out)"],
-                [time, rest + overload_shape(time, shift_decay, shift)])
-    time = np.linspace(0, 246e-6, 2461)
-    value = 0.3 + overload_shape(time, shift=shift)
+def write_overload_run(folder, shift_decay=SHIFT_DECAY, shift=SHIFT):
+    time = np.linspace(0, 246e-6, 24601)
+    value = 0.3 + overload_shape(time, shift_decay, shift)
     value = semigaussian(time, post.PAIR_FIRST_MID, 0.475e-6, 0.5, value)
     value = semigaussian(time, post.SECOND_MID, 0.475e-6, 0.49, value)
-    write_table(folder / "pair.dat", ["time", "v(out)"], [time, value])
+    write_table(folder / "overload.dat", ["time", "v(out)"], [time, value])
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 def test_overload_bench_known_answer(tmp_path, capsys):
-    write_overload_runs(tmp_path)
+    write_overload_run(tmp_path)
     assert post.main(["overload", str(tmp_path)]) == 0
-    printed = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    printed = printed_figures(capsys)
     assert printed["baseline_mv"] == pytest.approx(300, abs=1e-3)
     assert printed["out_max_v"] == pytest.approx(2.8, abs=1e-3)
     assert printed["settle_10mv_us"] == pytest.approx(expected_return(10e-3) * 1e6, abs=0.01)
@@ -256,47 +255,39 @@ def test_overload_bench_known_answer(tmp_path, capsys):
     assert printed["shift_mv"] == pytest.approx(SHIFT * 1e3, abs=0.01)
     assert printed["shift_at_us"] == pytest.approx(SHIFT_RISE * 1e6, abs=0.2)
     settle = SHIFT_RISE + SHIFT_DECAY * np.log(abs(SHIFT) / 1e-3)
-    assert printed["settle_1mv_us"] == pytest.approx(settle * 1e6, abs=2)
+    assert printed["settle_1mv_us"] == pytest.approx(settle * 1e6, abs=0.1)
     assert printed["gain_before_mv_fc"] == pytest.approx(100, rel=1e-3)
     assert printed["gain_after_mv_fc"] == pytest.approx(98, rel=1e-3)
-    assert printed["gain_ratio_pct"] == pytest.approx(98, abs=0.02)
-    assert printed["pair_shift_mv"] == pytest.approx(SHIFT * np.exp(-100e-6 / SHIFT_DECAY) * 1e3, abs=0.01)
+    assert printed["gain_change_pct"] == pytest.approx(-2, abs=0.02)
 
 
 def test_overload_bench_undershoot_beyond_10mv(tmp_path, capsys):
-    write_overload_runs(tmp_path, shift=-20e-3)
+    write_overload_run(tmp_path, shift=-20e-3)
     assert post.main(["overload", str(tmp_path)]) == 0
-    printed = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    printed = printed_figures(capsys)
     assert printed["first_return_us"] == pytest.approx(expected_return(10e-3, -20e-3) * 1e6, abs=0.01)
     settle = SHIFT_RISE + SHIFT_DECAY * np.log(2)
-    assert printed["settle_10mv_us"] == pytest.approx(settle * 1e6, abs=2)
+    assert printed["settle_10mv_us"] == pytest.approx(settle * 1e6, abs=0.1)
     settle = SHIFT_RISE + SHIFT_DECAY * np.log(20)
-    assert printed["settle_1mv_us"] == pytest.approx(settle * 1e6, abs=2)
+    assert printed["settle_1mv_us"] == pytest.approx(settle * 1e6, abs=0.1)
     assert printed["shift_mv"] == pytest.approx(-20, abs=0.01)
 
 
-def test_overload_bench_refuses_missing_or_unsettled_runs(tmp_path):
-    write_overload_runs(tmp_path, shift_decay=10e-3)
+def test_overload_bench_refuses_missing_unsettled_or_garbled_runs(tmp_path):
     assert post.main(["overload", str(tmp_path)]) == 1
 
-    write_overload_runs(tmp_path, rest=0.305)
+    write_overload_run(tmp_path, shift_decay=1e-3)
     assert post.main(["overload", str(tmp_path)]) == 1
 
-    write_overload_runs(tmp_path)
-    (tmp_path / "recovery.dat").unlink()
-    assert post.main(["overload", str(tmp_path)]) == 1
-
-    write_overload_runs(tmp_path)
-    pair = tmp_path / "pair.dat"
-    lines = pair.read_text().splitlines()
+    write_overload_run(tmp_path)
+    run = tmp_path / "overload.dat"
+    lines = run.read_text().splitlines()
     lines[1000] = lines[1000].replace("e-", "x-", 1)
-    pair.write_text("\n".join(lines) + "\n")
+    run.write_text("\n".join(lines) + "\n")
     assert post.main(["overload", str(tmp_path)]) == 1
 
 
 def test_overload_bench_refuses_a_run_with_no_overload(tmp_path):
-    write_overload_runs(tmp_path)
     time = np.linspace(0, 246e-6, 2461)
     write_table(tmp_path / "overload.dat", ["time", "v(out)"], [time, np.full_like(time, 0.3)])
     assert post.main(["overload", str(tmp_path)]) == 1
@@ -305,3 +296,65 @@ def test_overload_bench_refuses_a_run_with_no_overload(tmp_path):
     value[0] = 0.31
     write_table(tmp_path / "overload.dat", ["time", "v(out)"], [time, value])
     assert post.main(["overload", str(tmp_path)]) == 1
+
+
+# LARGE EVENTS
+EVENT_SHIFT_DECAY = 200e-6
+
+
+def write_event_run(folder, shift, decay=EVENT_SHIFT_DECAY, after_gain=0.5):
+    time = np.linspace(0, 1080e-6, 108001)
+    value = 0.3 + overload_shape(time, decay, shift, start=post.EVENT_START)
+    value = semigaussian(time, post.PROBE_FIRST_MID, 0.475e-6, 0.5, value)
+    value = semigaussian(time, post.PROBE_SECOND_MID, 0.475e-6, after_gain, value)
+    write_table(folder / "events.dat", ["time", "v(out)"], [time, value])
+
+
+@pytest.mark.parametrize("shift", [-8e-3, 6e-3])
+def test_events_bench_known_answer(tmp_path, capsys, shift):
+    write_event_run(tmp_path, shift, after_gain=0.501)
+    assert post.main(["events", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    depth = shift * np.exp(-(post.EVENT_QUIET - SHIFT_RISE) / EVENT_SHIFT_DECAY)
+    assert printed["excursion_mv"] == pytest.approx(depth * 1e3, abs=0.01)
+    assert printed["excursion_at_us"] == pytest.approx(post.EVENT_QUIET * 1e6, abs=0.1)
+    settle = SHIFT_RISE + EVENT_SHIFT_DECAY * np.log(abs(shift) / 1e-3)
+    assert printed["settle_1mv_us"] == pytest.approx(settle * 1e6, abs=0.1)
+    assert printed["gain_change_pct"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_events_bench_refuses_missing_or_unsettled_runs(tmp_path):
+    assert post.main(["events", str(tmp_path)]) == 1
+    write_event_run(tmp_path, -20e-3, decay=2e-3)
+    assert post.main(["events", str(tmp_path)]) == 1
+
+
+# PULSE TRAIN
+def write_train_run(folder, period, sag, count):
+    time = np.arange(0, post.TRAIN_START + count * period, 10e-9)
+    value = np.full(time.size, 0.3)
+    for index in range(count):
+        begin = post.TRAIN_START + index * period
+        value = semigaussian(time, begin, 0.3e-6, 1.0, value)
+        value -= sag * (1 - np.exp(-index / 30.0)) * ((time >= begin) & (time < begin + period))
+    write_table(folder / "rate.dat", ["time", "v(out)"], [time, value])
+
+
+@pytest.mark.parametrize("period", [10e-6, 5e-6])
+def test_rate_bench_known_answer(tmp_path, capsys, period):
+    count = int(round(600e-6 / period))
+    write_train_run(tmp_path, period, 3e-3, count)
+    assert post.main(["rate", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    assert printed["rate_kcps"] == pytest.approx(1e-3 / period, rel=1e-3)
+    assert printed["baseline_mv"] == pytest.approx(300, abs=1e-3)
+    assert -3.0 < printed["shift_mv"] < -2.0
+    assert printed["steady_shift_mv"] == pytest.approx(-3.0, abs=0.05)
+    assert 0 < printed["settle_mv"] < 0.5
+
+
+def test_rate_bench_refuses_missing_or_flat_runs(tmp_path):
+    assert post.main(["rate", str(tmp_path)]) == 1
+    time = np.linspace(0, 500e-6, 5001)
+    write_table(tmp_path / "rate.dat", ["time", "v(out)"], [time, np.full_like(time, 0.3)])
+    assert post.main(["rate", str(tmp_path)]) == 1
