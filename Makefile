@@ -12,15 +12,30 @@ CROSSING_BENCHES := pulse linearity psrr
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
 OVERLOAD_CORNERS := tt slow_cold fast_hot
 
-.PHONY: all layout channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records overload baseline-shift plots clean
+.PHONY: all gds layout channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records overload baseline-shift plots clean
 
 all: channel
 
 # CORE LAYOUT
 # The kit's PCell library writes scratch modules under TMPDIR at import, and two
 # runs that share it (fault copies built side by side) fail, so each run has its own.
-layout:
+# A new drawing removes the joined netlist of the old one, so nothing simulates a
+# netlist of another layout.
+gds:
+	@rm -f build/layout/core.spice
 	@scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/core.py; status=$$?; rm -rf $$scratch; exit $$status
+
+# SIMULATED CORE NETLIST
+# signoff refuses to extract while the extracted key names a netlist not yet written,
+# so Magic's netlist comes from a copy of signoff/core.toml without that key. The
+# joined netlist has one device per schematic device, with every extracted capacitance.
+layout: gds
+	@mkdir -p build/layout
+	sed -e '/^extracted = "build\/layout\/{cell}.spice"$$/d' signoff/core.toml > build/layout/extract.toml
+	@if cmp -s signoff/core.toml build/layout/extract.toml; then \
+	  echo "layout: no extracted key was removed from signoff/core.toml" >&2; exit 1; fi
+	signoff extract build/layout/extract.toml core
+	$(PYTHON) -m readout.fingers join build/extracted/core.spice build/layout/core.spice
 
 # CHANNEL AT ONE CORNER
 channel: layout

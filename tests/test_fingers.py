@@ -1,0 +1,86 @@
+import pytest
+
+from readout import fingers
+from readout.measure import MeasurementError
+
+CASE = "tests/cases/fingers_core.spice"
+SCHEMATIC = "tests/cases/fingers_schematic.sp"
+
+
+def joined_devices(text):
+    devices = {}
+    for line in fingers.logical_lines(text):
+        device = fingers.parse_mos(line)
+        if device:
+            devices[device[0]] = device
+    return devices
+
+
+def read_case():
+    with open(CASE) as handle:
+        return handle.read()
+
+
+def test_values_with_suffixes():
+    assert fingers.value("1.67516n") == pytest.approx(1.67516e-9)
+    assert fingers.value("2.68u") == pytest.approx(2.68e-6)
+    assert fingers.value("0.2m") == pytest.approx(2e-4)
+    with pytest.raises(MeasurementError):
+        fingers.value("2.68um")
+
+
+def test_join_known_answer():
+    text, count, devices = fingers.join_text(read_case())
+    assert (count, devices) == (6, 3)
+    joined = joined_devices(text)
+    assert set(joined) == {"X0", "X3", "X5"}
+    name, nets, model, params = joined["X0"]
+    assert nets == ["mid", "in", "vss", "vss"]
+    assert fingers.value(params["w"]) == pytest.approx(6e-6)
+    assert params["ng"] == "3"
+    assert fingers.value(params["l"]) == pytest.approx(0.5e-6)
+    # the flipped finger X1 puts its source area on mid and its drain area on vss
+    assert fingers.value(params["ad"]) == pytest.approx(3e-12)
+    assert fingers.value(params["pd"]) == pytest.approx(12e-6)
+    assert fingers.value(params["as"]) == pytest.approx(5e-12)
+    assert fingers.value(params["ps"]) == pytest.approx(14e-6)
+    assert params["pre_layout"] == "0"
+
+
+def test_join_keeps_capacitors_and_other_lengths():
+    text, _, _ = fingers.join_text(read_case())
+    lines = text.splitlines()
+    assert "C0 in mid 1.5f" in lines
+    assert "C1 out vss 0.2f" in lines
+    assert "X6 out vss cap_cmim l=5u w=5u" in lines
+    assert fingers.value(joined_devices(text)["X5"][3]["l"]) == pytest.approx(1e-6)
+    assert "X4" not in joined_devices(text)
+
+
+def test_count_against_schematic(tmp_path, capsys):
+    joined = tmp_path / "joined.spice"
+    assert fingers.main(["join", CASE, str(joined)]) == 0
+    assert fingers.main(["count", str(joined), "--schematic", SCHEMATIC]) == 0
+    assert "mos_difference = 0" in capsys.readouterr().out
+    assert fingers.main(["count", CASE, "--schematic", SCHEMATIC]) == 0
+    output = capsys.readouterr().out
+    assert "mos_simulated = 6" in output
+    assert "mos_difference = 3" in output
+
+
+def test_garbled_or_missing_input_fails(tmp_path):
+    assert fingers.main(["join", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+    short = tmp_path / "short.spice"
+    short.write_text(".subckt core a b\nX0 a b sg13_hv_nmos w=1u l=1u\n.ends\n")
+    assert fingers.main(["join", str(short), str(tmp_path / "out.spice")]) == 1
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt core a b\nX0 a b a b sg13_hv_nmos w=one l=1u\n.ends\n")
+    assert fingers.main(["join", str(garbled), str(tmp_path / "out.spice")]) == 1
+    multiplied = tmp_path / "multiplied.spice"
+    multiplied.write_text(".subckt core a b\nX0 a b a b sg13_hv_nmos w=1u l=1u m=2\n.ends\n")
+    assert fingers.main(["join", str(multiplied), str(tmp_path / "out.spice")]) == 1
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt core a b\nC0 a b 1f\n.ends\n")
+    assert fingers.main(["join", str(empty), str(tmp_path / "out.spice")]) == 1
+    assert fingers.main(["count", str(empty), "--schematic", SCHEMATIC, "--cell", "other"]) == 1
+    assert fingers.main(["count", str(tmp_path / "none.spice"), "--schematic", SCHEMATIC]) == 1
