@@ -12,7 +12,7 @@ CROSSING_BENCHES := pulse linearity psrr
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
 OVERLOAD_CORNERS := tt slow_cold fast_hot
 
-.PHONY: all gds layout channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records overload baseline-shift plots clean
+.PHONY: all gds layout seeds channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records overload baseline-shift plots clean
 
 all: channel
 
@@ -36,6 +36,18 @@ layout: gds
 	  echo "layout: no extracted key was removed from signoff/core.toml" >&2; exit 1; fi
 	signoff extract build/layout/extract.toml core
 	$(PYTHON) -m readout.fingers join build/extracted/core.spice build/layout/core.spice
+
+# OPERATING POINT SEEDS
+# Rewrite benches/seeds_corners.sp after a change of any cell or of the layout: the
+# operating point of every node at each sign-off corner, found by the gmin steps.
+SEED_CORNERS := tt slow_cold fast_hot
+
+seeds: layout
+	@for corner in $(SEED_CORNERS); do \
+	  signoff sim benches/records.toml operating_point --corner $$corner --out build/seeds/$$corner || exit 1; \
+	done
+	$(PYTHON) -m readout.seeds $(foreach corner,$(SEED_CORNERS),build/seeds/$(corner)/spec/operating_point/$(corner)/nodes.txt) > build/seeds/seeds_corners.sp
+	mv build/seeds/seeds_corners.sp benches/seeds_corners.sp
 
 # CHANNEL AT ONE CORNER
 channel: layout
@@ -80,7 +92,7 @@ crossings: layout
 # CHANNEL ON THE SCHEMATIC CORE (for the datasheet's side-by-side figures)
 schematic:
 	@mkdir -p build
-	sed -e '/^layout = "build\/layout\/{cell}.gds"$$/d' signoff/channel.toml > build/channel_schematic.toml
+	sed -e '/^layout = "build\/layout\/{cell}.gds"$$/d' -e '/^extracted = "build\/layout\/{cell}.spice"$$/d' signoff/channel.toml > build/channel_schematic.toml
 	@if cmp -s signoff/channel.toml build/channel_schematic.toml; then \
 	  echo "schematic: no core layout key was removed from signoff/channel.toml" >&2; exit 1; fi
 	signoff run build/channel_schematic.toml --only spec

@@ -4,19 +4,20 @@ leakage: 5 fC test pulse at 1, 2, 5 and 10 nA of detector leakage
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
 .include benches/seeds.sp
+.include benches/seeds_corners.sp
 
 * TEST STEP
 vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u 1.4)
 
 * With the core extracted, operating points that ended in source stepping moved
 * by 5 to 8 mV at OUT within the first 2 us, and the fixture's gmin and noopiter
-* settings mend most of them. Each leakage above 1 nA starts from the levels
-* found at 1 nA. A run that moves by more than 0.5 mV before the test step, or
+* settings mend most of them. The corner seeds let Newton converge directly. Each
+* leakage above 1 nA starts from the levels found at 1 nA. A run that moves by more than 0.5 mV before the test step, or
 * rests outside 150 to 550 mV (the dead state that the transient fallback can
 * reach), is run again from the levels it went to, then from the fixed seeds,
 * then once more from where it went. The post-processing still refuses a run
 * that moved or rests outside that range.
-.option method=gear noopiter
+.option method=gear
 .control
 set wr_singlescale
 set wr_vecnames

@@ -4,6 +4,7 @@ noise: output noise of the channel with the 2 pF detector at 1 nA, and its gain
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
 .include benches/seeds.sp
+.include benches/seeds_corners.sp
 
 * TEST PIN AND SIGNAL CHARGE
 * The gain for the ENC comes from 5 fC drawn from IN as the detector delivers it.

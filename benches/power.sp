@@ -4,6 +4,7 @@ power: idle supply power, bias reference included
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
 .include benches/seeds.sp
+.include benches/seeds_corners.sp
 
 vtest tsrc 0 1.5
 

@@ -11,6 +11,7 @@ pulse: 5 fC test pulse at 1 nA, mid codes
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
 .include benches/seeds.sp
+.include benches/seeds_corners.sp
 
 * TEST STEP
 vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u 1.4)

@@ -3,6 +3,8 @@ startup: vdd ramped from 0 in 10 us with the bias reference present
 .include cells/channel.sp
 .param vsup={vdd} vstart=0 ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
+.include benches/seeds.sp
+.include benches/seeds_corners.sp
 
 vtest tsrc 0 1.5
 

@@ -238,7 +238,7 @@ def stability_bench(folder):
     _print("phase_margin_deg", measure.smallest(margins))
 
 
-CORE_STEP_TIME = 1.0005e-6   # s, midpoint of the 1 ns test edge
+CORE_STEP_TIME = 0.2005e-6   # s, midpoint of the 1 ns test edge
 CORE_SETTLE = (0.2e-6, 0.5e-6)  # s after the step, where the level is fitted
 
 
@@ -249,6 +249,9 @@ def core_step_bench(folder):
     settle = (CORE_STEP_TIME + CORE_SETTLE[0], CORE_STEP_TIME + CORE_SETTLE[1])
     margins = []
     for loop, column, sign in (("a1", "v(xdut.xcore.out1)", 1), ("a2", "v(xdut.xcore.out2)", -1)):
+        before = measure.baseline(time, table[column], CORE_STEP_TIME - 100e-9, CORE_STEP_TIME - 1e-9)
+        if abs(before - float(table[column][0])) > OP_AGREEMENT:
+            raise MeasurementError(f"{column} moves by {abs(before - table[column][0]) * 1e3:.2f} mV before the step")
         overshoot = measure.step_overshoot_percent(time, table[column], CORE_STEP_TIME, *settle, sign)
         margin = measure.equivalent_phase_margin(overshoot)
         _print(f"{loop}_overshoot_pct", overshoot)

@@ -204,6 +204,16 @@ def test_core_step_bench_missing_or_wrong_way_fails(tmp_path):
     assert post.main(["core_step", str(tmp_path)]) == 1
 
 
+def test_core_step_bench_refuses_a_start_not_at_rest(tmp_path, capsys):
+    time = np.linspace(0, 0.8e-6, 8001)
+    step = np.where(time > post.CORE_STEP_TIME, 5e-3, 0.0)
+    drift = np.where(time < post.CORE_STEP_TIME - 100e-9, 2e-3 * (1 - time / post.CORE_STEP_TIME), 0.0)
+    write_table(tmp_path / "core_step.dat", ["time", "v(xdut.xcore.out1)", "v(xdut.xcore.out2)"],
+                [time, 1.95 + step + drift, 0.9 - step])
+    assert post.main(["core_step", str(tmp_path)]) == 1
+    assert "before the step" in capsys.readouterr().err
+
+
 OVERLOAD_CLIP = 2e-6       # s that OUT stays clipped after the 60 fC step
 OVERLOAD_FALL = 0.7e-6     # s, fall from the clip
 SHIFT = -5e-3              # V, undershoot reached 100 us after the step
