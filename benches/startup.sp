@@ -3,8 +3,10 @@ startup: vdd ramped from 0 in 10 us with the bias reference present
 .include cells/channel.sp
 .param vsup={vdd} vstart=0 ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
-.include benches/seeds.sp
-.include benches/seeds_corners.sp
+
+* NO SEEDS
+* With uic, ngspice starts the transient from the .nodeset levels, so a seeded
+* start-up would begin at rest instead of from zero.
 
 vtest tsrc 0 1.5
 
