@@ -4,6 +4,10 @@ startup: vdd ramped from 0 in 10 us with the bias reference present
 .param vsup={vdd} vstart=0 ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
 
+* NO SEEDS
+* With uic, ngspice starts the transient from the .nodeset levels, so a seeded
+* start-up would begin at rest instead of from zero.
+
 vtest tsrc 0 1.5
 
 .control
