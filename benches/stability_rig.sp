@@ -40,7 +40,7 @@ rbase4 b4 base4 1k
 xbias iref vref vref2 vg1 vg2 ib_a1 ib_a2 ib_s1 ib_s2 ib_s3 ib_buf ib_servo ib_dac vdd 0 bias
 
 * CORE
-xct test in cap_cmim w=5.72u l=5.72u
+xct test in cap_cmim w=5.685u l=5.685u
 xpre in x_a1 ib_a1 vdd 0 preamp
 xfb1 out1 in vg1 out1 reset_p
 xrp1 out1 in2 vg1 out1 reset_p

@@ -96,7 +96,10 @@ xm2b n1 gate bottom vss sg13_hv_nmos w=1u l=30u  ; second of the stack
 * CORE
 
 .subckt core in test sum1 vg1 vg2 vref2 ib1 ib2 vdd vss
-xct test in cap_cmim w=5.72u l=5.72u  ; 50 fF
+* Ct is drawn 0.59 fF short of Ct_nom, the fringe of its plates and the test
+* lead that extraction finds across it. LVS refuses an ideal wiring capacitor
+* here, so a run on this schematic injects 1.2 % less than Ct_nom x dV.
+xct test in cap_cmim w=5.685u l=5.685u  ; 49.39 fF, 50 fF with its extracted wiring
 xpre in out1 ib1 vdd vss preamp
 xfb1 out1 in vg1 out1 reset_p
 

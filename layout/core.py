@@ -840,7 +840,7 @@ def draw_rows(drawing, circuits, name):
     ct_x, ct_y = feed - 0.5 - ct_w - 0.6, TRACK_B - 1.5 - ct_l - 0.6
     mim(drawing, cell, ct_w, ct_l, ct_x, ct_y)
     drawing.rect(cell, "Metal5", feed - 0.5, ct_y - 0.6, feed + 0.5, TRACK_B - 1.0)
-    middle = ct_y + ct_l / 2
+    middle = round((ct_y + ct_l / 2) / 0.005) * 0.005  # the lead's edges on the 5 nm grid
     drawing.rect(cell, "TopMetal1", -4.0, middle - 0.82, ct_x + 1.0, middle + 0.82)
 
     to_n = db.DVector(nx, 0)

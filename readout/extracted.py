@@ -11,13 +11,17 @@ from readout.measure import MeasurementError
 
 CELL = "core"
 MIM_AREA = 1.5e-3           # F/m2, cap_carea of the kit's cmim_core at its typical corner
-MIM_PERIMETER = 40e-18      # F/m, CJSW of cmim_core
+# The kit's cap_cmim hands l and w to cmim_core in um, so its CJSW of 40e-18 is per um of
+# perimeter (0.9 fF on a 50 fF cap), not per metre.
+MIM_PERIMETER = 40e-12      # F/m
 FEEDBACK_PAIRS = {
     # name: (feedback nets, replica nets, replica units)
     "pmos": (("out1", "in"), ("out1", "in2"), 10),
     "nmos": (("in2", "out2"), ("out2", "sum1"), 5),
 }
 SUPPLY_SIDE = ("vdd",)
+TEST_PLATES = ("test", "in")
+TEST_NOMINAL = 50e-15       # F, Ct_nom
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[afpnum]?)[a-zA-Z]*$")
 
@@ -90,6 +94,14 @@ def balance_percent(found, feedback, replica, units, wiring_only=False):
     return 100.0 * (feedback_total / (replica_total / units) - 1.0)
 
 
+def test_capacitance(found):
+    """Ct with its wiring from test to in, and its error from Ct_nom in percent."""
+    total, devices = between(found, *TEST_PLATES)
+    if devices != 1:
+        raise MeasurementError(f"expected one cmim from test to in, found {devices}")
+    return total, 100.0 * (total / TEST_NOMINAL - 1.0)
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     path = arguments[0] if arguments else os.environ.get("SIGNOFF_NETLIST")
@@ -103,6 +115,11 @@ def main(arguments=None):
             raise MeasurementError("no wiring capacitance: not an extracted netlist")
         coupling = sum(between(found, "in", net)[0] for net in SUPPLY_SIDE)
         print(f"in_vdd_ff = {coupling * 1e15:.4f}")
+        test_total, test_error = test_capacitance(found)
+        print(f"test_in_ff = {test_total * 1e15:.4f}")
+        print(f"test_in_wiring_ff = {between(found, *TEST_PLATES, wiring_only=True)[0] * 1e15:.4f}")
+        print(f"test_cap_offset_pct = {test_error:.4f}")
+        print(f"test_cap_error_pct = {abs(test_error):.4f}")
         for name, (feedback, replica, units) in FEEDBACK_PAIRS.items():
             balance = balance_percent(found, feedback, replica, units)
             print(f"{name}_balance_pct = {balance:.4f}")

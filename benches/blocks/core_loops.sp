@@ -46,7 +46,7 @@ vtest test 0 1
 vsum1 sum1 0 1.3
 
 * CORE AS COMPOSED IN CELLS/CORE.SP, BROKEN AFTER EACH AMPLIFIER
-xct test in cap_cmim w=5.72u l=5.72u
+xct test in cap_cmim w=5.685u l=5.685u
 xpre in out1 ib1 vdd 0 preamp
 vp1 f1 out1 dc 0 ac 0
 ip1 0 f1 dc 0 ac 0

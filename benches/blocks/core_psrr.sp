@@ -28,7 +28,7 @@ cload out 0 2p
 rg4 vdd_pins gain4 1k
 rb4 vdd_pins base4 1k
 xbias iref vref vref2 vg1 vg2 ib_a1 ib_a2 ib_s1 ib_s2 ib_s3 ib_buf ib_servo ib_dac vdd_bias 0 bias
-xct test in cap_cmim w=5.72u l=5.72u
+xct test in cap_cmim w=5.685u l=5.685u
 xpre in out1 ib_a1 vdd_a1 0 preamp
 xfb1 out1 in vg1 out1 reset_p
 xrp1 out1 in2 vg1 out1 reset_p

@@ -90,7 +90,7 @@ ileak_cell det_cell 0 0
 elevel_cell lv_cell 0 out1_cell 0 1
 vlevel_cell lv_cell ls_cell 1.33
 ldc_cell ls_cell det_cell 1e9
-xct_cell test det_cell cap_cmim w=5.72u l=5.72u
+xct_cell test det_cell cap_cmim w=5.685u l=5.685u
 xfb_cell out1_cell det_cell vg1 out1_cell reset_p
 xrp_cell_1 out1_cell in2 vg1 out1_cell reset_p
 xrp_cell_2 out1_cell in2 vg1 out1_cell reset_p
@@ -115,7 +115,7 @@ ileak_rppd det_rppd 0 0
 elevel_rppd lv_rppd 0 out1_rppd 0 1
 vlevel_rppd lv_rppd ls_rppd 1.33
 ldc_rppd ls_rppd det_rppd 1e9
-xct_rppd test det_rppd cap_cmim w=5.72u l=5.72u
+xct_rppd test det_rppd cap_cmim w=5.685u l=5.685u
 xfb_rppd out1_rppd det_rppd vg1 out1_rppd reset_p
 xrp_rppd_1 out1_rppd in2 vg1 out1_rppd reset_p
 xrp_rppd_2 out1_rppd in2 vg1 out1_rppd reset_p
@@ -140,7 +140,7 @@ ileak_gate det_gate 0 0
 elevel_gate lv_gate 0 out1_gate 0 1
 vlevel_gate lv_gate ls_gate 1.33
 ldc_gate ls_gate det_gate 1e9
-xct_gate test det_gate cap_cmim w=5.72u l=5.72u
+xct_gate test det_gate cap_cmim w=5.685u l=5.685u
 xfb_gate out1_gate det_gate vg1 out1_gate reset_p
 xrp_gate_1 out1_gate in2 vg1 out1_gate reset_p
 xrp_gate_2 out1_gate in2 vg1 out1_gate reset_p
@@ -165,7 +165,7 @@ ileak_well det_well 0 0
 elevel_well lv_well 0 out1_well 0 1
 vlevel_well lv_well ls_well 1.33
 ldc_well ls_well det_well 1e9
-xct_well test det_well cap_cmim w=5.72u l=5.72u
+xct_well test det_well cap_cmim w=5.685u l=5.685u
 xfb_well out1_well det_well vg1 out1_well reset_p
 xrp_well_1 out1_well in2 vg1 out1_well reset_p
 xrp_well_2 out1_well in2 vg1 out1_well reset_p
