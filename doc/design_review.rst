@@ -94,9 +94,11 @@ bench or run that covers it. A second reading of the plan added case S1.
        0.005 %. The first channel run on the extracted core did read 16.8 dB of
        PSRR, from 44 fF of wiring between the A1 load gate and vss; that wire
        now runs between vdd walls and the channel reads 39.5 dB at worst.
-     - rows core_function, core_in_coupling, core_pmos_balance and
-       core_nmos_balance (core configuration); every channel row, psrr among
-       them, on the extracted core
+       The plate fringe and test lead add 0.59 fF across Ct, so Ct is drawn
+       at 49.39 fF and the two make Ct_nom within 0.04 %.
+     - rows core_function, core_in_coupling, core_pmos_balance,
+       core_nmos_balance and core_test_cap (core configuration); every channel
+       row, psrr among them, on the extracted core
 
 Review of the drawn-core and model plan
 ---------------------------------------
@@ -152,8 +154,95 @@ rows and the first sign-off logs. Its cases and where they stand:
      - A model with only the stage gains and ratios is linear by
        construction and would read 0.000 % INL.
      - minor
-     - Waits for the model, which is not built yet.
-     - pending (model in signoff/pending)
+     - The model carries the static transfer of S1, S2, S3 and the buffer,
+       each from a block DC sweep at the corner and applied at the stage's
+       output, and holds the core linear. In the linearity record of
+       ``make records`` its INL is 0.015, 0.034 and 0.016 % at tt, slow_cold
+       and fast_hot (model), against 0.035, 0.040 and 0.041 % from the
+       linearity bench (extracted). It shows the transistors'
+       bow at a smaller size, and the rest comes from the core.
+     - the model's linearity record in the datasheet; unit tests of the model
+       and of the record with a bent static transfer
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+A third review read the plan for the baseline holder, the CI time and the
+drawn macro, with today's servo, bias, shaper and channel netlists and the
+locked rows. Its cases are fixed in the plan, and the checks that cover them
+are being built with the holder and the joined fingers. None of these checks
+has run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as planned
+     - Covered by
+   * - 12
+     - A slew-limited follower on OUT itself, biased at a few nA, works in weak
+       inversion and settles on a soft minimum of its input. With 10 fC at
+       100 kcps a 1 V pulse stays above n U_T for 4.1 us, so the held level
+       rises by about 18 mV (30 mV or more at 200 kcps) against the 5 mV goal,
+       whatever I_P/C_P is.
+     - serious
+     - A differential amplifier of gain near 10 on OUT - VBL comes before the
+       follower, and the integrator is rescaled to keep the 150 Hz crossing.
+       The floor falls to about 2.7 mV at 100 kcps. The model carries the
+       noise-envelope offset, about 1 mV at 1 nA and 3.6 mV at 10 nA.
+     - the rate row at 100 and 200 kcps, being built; the model's
+       baseline-shift record, planned
+   * - 13
+     - A model holder written as a hard slew clamp and a linear pole predicts
+       about 2 mV at 100 kcps where the transistors give 14 to 18 mV, and the
+       only model check is one pulse's peak, which the holder does not touch.
+       The rate and line-width records would publish a pass that the
+       transistors miss.
+     - serious
+     - The model's follower obeys its device law, with n and V_0 from two DC
+       points of the servo block, and an agreement row sets the follower's mean
+       shift over 20 pulses at 100 kcps on the servo block, model against
+       transistors, within 1 mV.
+     - the model agreement row, being built
+   * - 14
+     - The goal of 1 mV within 20 us after 60 fC fails on mismatch alone. A 1 %
+       replica error, allowed by the locked matching and by the 1 % wiring
+       balance, leaves a stage-1 tail of 1.3 mV at 20 us (3.9 mV at 3 sigma),
+       so about 40 % of samples fail whatever the holder does.
+     - serious
+     - The goal becomes 50 us, which the tail allowed by the locked 1 % row
+       reaches in 27 to 36 us, and the event rows read from 50 us after the
+       event.
+     - the overload and event rows, being built
+   * - 15
+     - Magic writes each finger as its own device. The five blocks still to
+       draw hold about 250 MOS instances but 1,150 fingers, so a channel
+       simulation grows from about 520 to about 1,430 MOS and CI passes
+       120 minutes on a 2-core machine.
+     - blocker
+     - Each drawn cell's simulated netlist joins parallel fingers into the
+       schematic's devices. Tried on the core, 273 MOS become 88 and the
+       matrix load per iteration falls from 3.75 to 2.6 ms, with LVS and
+       extraction passing and the same pulse. Operating points need fewer
+       iterations, and CI is timed after the first new block.
+     - the joined fingers and a MOS-count row per leaf, being built; CI time
+       in the README
+   * - 16
+     - On silicon the trim averages pulses and returns the test step between
+       readings. The holder passes each negative return at full gain, about
+       0.5 mV of baseline per return with a 1.1 ms memory, so at 20 kHz of
+       pulsing the baseline code is chosen on a reading 10.6 mV high and the
+       part ships at 289 mV. No bench returns the step inside a window.
+     - serious
+     - The production trim averages its pulse readings and reads the baseline
+       with the pulser idle for at least 5 ms after the last return, refusing
+       a reading taken sooner. The model's trim-yield record draws each
+       reading's noise.
+     - unit tests of the trim with a return 1 ms before the baseline reading,
+       being built; the trim-yield record with reading noise, planned
 
 Repairs after the review of the first-cut channel
 -------------------------------------------------
