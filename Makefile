@@ -10,9 +10,8 @@ CROSSING_CORNERS := slow_cold_bcs fast_hot_3v0_bcs fast_hot_3v0_wcs
 CROSSING_BENCHES := pulse linearity psrr
 # the shortest bench of each block configuration, by its run time at tt
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
-OVERLOAD_CORNERS := tt slow_cold fast_hot
 
-.PHONY: all gds layout seeds channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records overload baseline-shift plots clean
+.PHONY: all gds layout seeds channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records baseline-shift plots clean
 
 all: channel
 
@@ -140,15 +139,6 @@ records: model-parameters model-spread
 baseline-shift: layout
 	signoff sim signoff/channel.toml pulse --corner tt --at vdd=3.0,3.3,3.6 --out build/baseline/supply
 	signoff sim signoff/channel.toml pulse --corner tt --at temp=0,27,70 --out build/baseline/temperature
-
-# OVERLOAD RECOVERY (outside CI, results are recorded in doc/datasheet.rst)
-# benches/records.toml lies outside signoff/, so no signoff run takes it up.
-# The corners run one after the other, each about 2.5 CPU-minutes.
-overload: layout
-	@status=0; for corner in $(OVERLOAD_CORNERS); do \
-	  signoff sim benches/records.toml overload --corner $$corner \
-	    --out build/overload/$$corner $(SIGNOFF_FLAGS) || status=1; \
-	done; exit $$status
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ events: a large charge at IN between two 5 fC pulses, 1 nA of leakage, mid codes
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
 .include benches/seeds.sp
+.include benches/seeds_corners.sp
 
 * CHARGES AT IN
 * 5 fC at 10 us, the event as a 100 ns current pulse at 40 us, and 5 fC again

@@ -4,6 +4,7 @@ overload: 60 fC through the test capacitor between two 5 fC pulses, 1 nA of leak
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
 .include benches/seeds.sp
+.include benches/seeds_corners.sp
 
 * TEST STEPS
 * 5 fC at 5 us, 60 fC (six times full scale) at 40 us and 5 fC again 200 us

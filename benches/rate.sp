@@ -4,6 +4,7 @@ rate: 10 fC current pulses at IN at a fixed rate, 1 nA of leakage, mid codes
 .param vsup={vdd} vstart={vdd} ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
 .include benches/seeds.sp
+.include benches/seeds_corners.sp
 
 * PULSE TRAIN
 * 1 uA for 10 ns drawn from IN is 10 fC, a 1 V pulse at OUT. The first pulse

@@ -12,4 +12,3 @@
 .nodeset v(in)={seed_in} v(xdut.xcore.out1)={seed_out1} v(xdut.xcore.in2)={seed_in2} v(xdut.xcore.out2)={seed_out2}
 .nodeset v(xdut.sum1)={seed_sum1} v(xdut.xshaper.v1)={nodeset_v1} v(xdut.xshaper.v2)={nodeset_v2} v(xdut.v3)={nodeset_out} v(out)={nodeset_out}
 .nodeset v(xdut.xservo.vint)={seed_vint}
-.include benches/servo_seeds.sp

@@ -18,8 +18,8 @@
 .param seed_in2={(vdd < 3.15 ? 1.41574 : vdd > 3.45 ? 1.18892 : 1.30148)}
 .param seed_out2={(vdd < 3.15 ? 0.984105 : vdd > 3.45 ? 0.829783 : 0.905999)-0.2*(ileak-1n)/9n}
 .param seed_sum1={(vdd < 3.15 ? 1.41607 : vdd > 3.45 ? 1.18959 : 1.30192)}
-.param seed_vint={(vdd < 3.15 ? 1.50109 : vdd > 3.45 ? 2.20287 : 1.85473)-0.3*(ileak-1n)/9n}
-.param nodeset_out={(vdd < 3.15 ? 0.331007 : vdd > 3.45 ? 0.276655 : 0.303236)+0.005*(bcode-16)}
+.param seed_vint={(vdd < 3.15 ? 1.5006 : vdd > 3.45 ? 2.1999 : 1.85366)-0.3*(ileak-1n)/9n}
+.param nodeset_out={(vdd < 3.15 ? 0.329401 : vdd > 3.45 ? 0.269262 : 0.300107)+0.005*(bcode-16)}
 .param nodeset_v2={seed_vref+(seed_vref-nodeset_out)/4}
 .param nodeset_v1={seed_vref-(nodeset_v2-seed_vref)/2}
 
@@ -151,18 +151,18 @@
 .nodeset v(xdut.xcore.x163.1)=1.41607
 .nodeset v(xdut.xcore.x168.1)=0
 .nodeset v(xdut.xcore.x19.1)=2.11856
-.nodeset v(xdut.xcore.x204.1)=1.71418
-.nodeset v(xdut.xcore.x206.1)=1.31393
-.nodeset v(xdut.xcore.x213.1)=1.41574
-.nodeset v(xdut.xcore.x223.1)=1.41607
-.nodeset v(xdut.xcore.x227.1)=1.34613
-.nodeset v(xdut.xcore.x241.1)=2.11856
-.nodeset v(xdut.xcore.x253.1)=2.11856
-.nodeset v(xdut.xcore.x260.1)=1.09762
-.nodeset v(xdut.xcore.x261.1)=2.11856
-.nodeset v(xdut.xcore.x276.dt)=0
+.nodeset v(xdut.xcore.x194.1)=1.5
+.nodeset v(xdut.xcore.x205.1)=1.71418
+.nodeset v(xdut.xcore.x207.1)=1.31393
+.nodeset v(xdut.xcore.x214.1)=1.41574
+.nodeset v(xdut.xcore.x224.1)=1.41607
+.nodeset v(xdut.xcore.x228.1)=1.34613
+.nodeset v(xdut.xcore.x242.1)=2.11856
+.nodeset v(xdut.xcore.x254.1)=2.11856
+.nodeset v(xdut.xcore.x261.1)=1.09762
+.nodeset v(xdut.xcore.x262.1)=2.11856
+.nodeset v(xdut.xcore.x277.dt)=0
 .nodeset v(xdut.xcore.x28.1)=2.00149
-.nodeset v(xdut.xcore.x285.1)=1.5
 .nodeset v(xdut.xcore.x295.1)=2.11856
 .nodeset v(xdut.xcore.x3.1)=2.11856
 .nodeset v(xdut.xcore.x5.1)=0
@@ -200,22 +200,22 @@
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrf.dt)=0
-.nodeset v(xdut.xshaper.xn3.mid)=0.873718
+.nodeset v(xdut.xshaper.xn3.mid)=0.872915
 .nodeset v(xdut.xshaper.xn3.xc3.1)=1.41655
 .nodeset v(xdut.xshaper.xn3.xra.dt)=0
 .nodeset v(xdut.xshaper.xn3.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.high)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.mid)=2.99992
-.nodeset v(xdut.xshaper.xn3.xtrim.s0)=1.43359e-11
-.nodeset v(xdut.xshaper.xn3.xtrim.s1)=1.4336e-11
+.nodeset v(xdut.xshaper.xn3.xtrim.s0)=1.4336e-11
+.nodeset v(xdut.xshaper.xn3.xtrim.s1)=1.43358e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s2)=1.43359e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s3)=1.43359e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s4)=2.99983
-.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.68645
-.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.68298
-.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.67604
-.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.66215
-.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.66167
+.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.68685
+.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.68338
+.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.67642
+.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.66251
+.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.66203
 .nodeset v(xdut.xshaper.xn3.xtrim.xcq.1)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd0.coden)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd1.coden)=2.99983
@@ -230,40 +230,40 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.xrf.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq2.dt)=0
-.nodeset v(xdut.xshaper.xs1.nz)=0.753256
+.nodeset v(xdut.xshaper.xs1.nz)=0.753261
 .nodeset v(xdut.xshaper.xs1.tail)=2.14885
 .nodeset v(xdut.xshaper.xs1.x1)=0.761892
-.nodeset v(xdut.xshaper.xs1.x2)=0.753256
-.nodeset v(xdut.xshaper.xs1.xcc.1)=0.753256
+.nodeset v(xdut.xshaper.xs1.x2)=0.753261
+.nodeset v(xdut.xshaper.xs1.xcc.1)=0.753261
 .nodeset v(xdut.xshaper.xs1.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs2.nz)=0.74236
+.nodeset v(xdut.xshaper.xs2.nz)=0.742349
 .nodeset v(xdut.xshaper.xs2.tail)=2.1487
 .nodeset v(xdut.xshaper.xs2.x1)=0.761999
-.nodeset v(xdut.xshaper.xs2.x2)=0.74236
-.nodeset v(xdut.xshaper.xs2.xcc.1)=0.74236
+.nodeset v(xdut.xshaper.xs2.x2)=0.742349
+.nodeset v(xdut.xshaper.xs2.xcc.1)=0.742349
 .nodeset v(xdut.xshaper.xs2.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs3.nz)=0.77289
+.nodeset v(xdut.xshaper.xs3.nz)=0.772932
 .nodeset v(xdut.xshaper.xs3.tail)=2.14913
-.nodeset v(xdut.xshaper.xs3.x1)=0.7617
-.nodeset v(xdut.xshaper.xs3.x2)=0.77289
-.nodeset v(xdut.xshaper.xs3.xcc.1)=0.77289
+.nodeset v(xdut.xshaper.xs3.x1)=0.761699
+.nodeset v(xdut.xshaper.xs3.x2)=0.772932
+.nodeset v(xdut.xshaper.xs3.xcc.1)=0.772932
 .nodeset v(xdut.xshaper.xs3.xrz.dt)=0
 * BUFFER AT SLOW_COLD
-.nodeset v(xdut.xbuffer.xamp.d1)=0.868315
-.nodeset v(xdut.xbuffer.xamp.d2)=0.876515
-.nodeset v(xdut.xbuffer.xamp.tail)=1.21576
-.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.876515
+.nodeset v(xdut.xbuffer.xamp.d1)=0.868316
+.nodeset v(xdut.xbuffer.xamp.d2)=0.876558
+.nodeset v(xdut.xbuffer.xamp.tail)=1.21416
+.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.876558
 .nodeset v(xdut.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xdut.xbuffer.xamp.zc)=0.876515
+.nodeset v(xdut.xbuffer.xamp.zc)=0.876558
 * BASELINE DAC AT SLOW_COLD
 .nodeset v(xdut.xdac.base_0)=2.97359
 .nodeset v(xdut.xdac.base_1)=2.94312
 .nodeset v(xdut.xdac.base_2)=2.90607
 .nodeset v(xdut.xdac.base_3)=2.85547
-.nodeset v(xdut.xdac.bb0)=8.65438e-12
-.nodeset v(xdut.xdac.bb1)=8.65425e-12
-.nodeset v(xdut.xdac.bb2)=8.65425e-12
-.nodeset v(xdut.xdac.bb3)=8.65425e-12
+.nodeset v(xdut.xdac.bb0)=8.65439e-12
+.nodeset v(xdut.xdac.bb1)=8.65439e-12
+.nodeset v(xdut.xdac.bb2)=8.65427e-12
+.nodeset v(xdut.xdac.bb3)=8.65434e-12
 .nodeset v(xdut.xdac.bb4)=3
 .nodeset v(xdut.xdac.bit0_0)=2.97359
 .nodeset v(xdut.xdac.bit0_1)=2.94312
@@ -289,7 +289,7 @@
 .nodeset v(xdut.xdac.bn1)=3
 .nodeset v(xdut.xdac.bn2)=3
 .nodeset v(xdut.xdac.bn3)=3
-.nodeset v(xdut.xdac.bn4)=8.65448e-12
+.nodeset v(xdut.xdac.bn4)=8.65444e-12
 .nodeset v(xdut.xdac.c_base)=0.337484
 .nodeset v(xdut.xdac.c_bit0)=0.000171703
 .nodeset v(xdut.xdac.c_bit1)=0.000343435
@@ -297,89 +297,98 @@
 .nodeset v(xdut.xdac.c_bit3)=0.00137403
 .nodeset v(xdut.xdac.c_bit4)=0.332042
 .nodeset v(xdut.xdac.vblraw)=0.328938
-.nodeset v(xdut.xdac.xcfil.1)=0.328936
+.nodeset v(xdut.xdac.xcfil.1)=0.328937
 .nodeset v(xdut.xdac.xrfil.dt)=0
 .nodeset v(xdut.xdac.xrout.dt)=0
 * SERVO INTERNALS AT SLOW_COLD
-.nodeset v(xdut.xservo.bd)=0.000791519
-.nodeset v(xdut.xservo.bt)=1.07224
-.nodeset v(xdut.xservo.da)=0.638776
-.nodeset v(xdut.xservo.db)=0.639237
-.nodeset v(xdut.xservo.f0)=2.98016
-.nodeset v(xdut.xservo.f1)=2.95908
-.nodeset v(xdut.xservo.f2)=2.93652
-.nodeset v(xdut.xservo.f3)=2.91213
-.nodeset v(xdut.xservo.f4)=2.88539
-.nodeset v(xdut.xservo.f5)=2.8555
-.nodeset v(xdut.xservo.f6)=2.8211
-.nodeset v(xdut.xservo.f7)=2.77939
-.nodeset v(xdut.xservo.f8)=2.72279
-.nodeset v(xdut.xservo.oa0)=0.0853158
-.nodeset v(xdut.xservo.oa1)=0.0679715
-.nodeset v(xdut.xservo.oa10)=0.0202406
-.nodeset v(xdut.xservo.oa11)=0.0174543
-.nodeset v(xdut.xservo.oa12)=0.0148471
-.nodeset v(xdut.xservo.oa13)=0.0123939
-.nodeset v(xdut.xservo.oa14)=0.0100744
-.nodeset v(xdut.xservo.oa15)=0.00787223
-.nodeset v(xdut.xservo.oa16)=0.00577406
-.nodeset v(xdut.xservo.oa17)=0.00376867
-.nodeset v(xdut.xservo.oa18)=0.00184665
-.nodeset v(xdut.xservo.oa2)=0.0574627
-.nodeset v(xdut.xservo.oa3)=0.049768
-.nodeset v(xdut.xservo.oa4)=0.0436259
-.nodeset v(xdut.xservo.oa5)=0.0384736
-.nodeset v(xdut.xservo.oa6)=0.03401
-.nodeset v(xdut.xservo.oa7)=0.0300547
-.nodeset v(xdut.xservo.oa8)=0.0264909
-.nodeset v(xdut.xservo.oa9)=0.0232387
-.nodeset v(xdut.xservo.ob0)=0.0852659
-.nodeset v(xdut.xservo.ob1)=0.0679951
-.nodeset v(xdut.xservo.ob10)=0.0202748
-.nodeset v(xdut.xservo.ob11)=0.0174846
-.nodeset v(xdut.xservo.ob12)=0.0148736
-.nodeset v(xdut.xservo.ob13)=0.0124165
-.nodeset v(xdut.xservo.ob14)=0.0100931
-.nodeset v(xdut.xservo.ob15)=0.00788715
-.nodeset v(xdut.xservo.ob16)=0.00578519
-.nodeset v(xdut.xservo.ob17)=0.00377604
-.nodeset v(xdut.xservo.ob18)=0.00185031
-.nodeset v(xdut.xservo.ob2)=0.0575061
-.nodeset v(xdut.xservo.ob3)=0.0498177
-.nodeset v(xdut.xservo.ob4)=0.0436771
-.nodeset v(xdut.xservo.ob5)=0.0385238
-.nodeset v(xdut.xservo.ob6)=0.0340579
-.nodeset v(xdut.xservo.ob7)=0.0300996
-.nodeset v(xdut.xservo.ob8)=0.0265325
-.nodeset v(xdut.xservo.ob9)=0.0232766
-.nodeset v(xdut.xservo.os)=0.331005
-.nodeset v(xdut.xservo.pm)=2.31715
-.nodeset v(xdut.xservo.pm0)=2.96521
-.nodeset v(xdut.xservo.pm1)=2.98217
-.nodeset v(xdut.xservo.pm2)=2.99247
-.nodeset v(xdut.xservo.po0)=2.96517
-.nodeset v(xdut.xservo.po1)=2.98216
-.nodeset v(xdut.xservo.po2)=2.99246
-.nodeset v(xdut.xservo.sa)=1.12453
-.nodeset v(xdut.xservo.sb)=1.12308
-.nodeset v(xdut.xservo.t0)=2.98016
-.nodeset v(xdut.xservo.t1)=2.95908
-.nodeset v(xdut.xservo.t2)=2.93652
-.nodeset v(xdut.xservo.t3)=2.91213
-.nodeset v(xdut.xservo.t4)=2.88539
-.nodeset v(xdut.xservo.t5)=2.85551
-.nodeset v(xdut.xservo.t6)=2.8211
-.nodeset v(xdut.xservo.t7)=2.77939
-.nodeset v(xdut.xservo.t8)=2.72279
-.nodeset v(xdut.xservo.vi0)=2.94596
-.nodeset v(xdut.xservo.vi1)=2.88414
-.nodeset v(xdut.xservo.vi2)=2.80994
-.nodeset v(xdut.xservo.vi3)=2.71109
-.nodeset v(xdut.xservo.vsh)=0.995134
-.nodeset v(xdut.xservo.xcint.1)=1.50109
-.nodeset v(xdut.xservo.xcpf.1)=0.331005
-.nodeset v(xdut.xservo.xrdeg.dt)=0
-.nodeset v(xdut.xservo.xrpf.dt)=0
+.nodeset v(xdut.xservo.a)=1.43224
+.nodeset v(xdut.xservo.aref)=1.44765
+.nodeset v(xdut.xservo.cl)=0.376292
+.nodeset v(xdut.xservo.ct)=1.10172
+.nodeset v(xdut.xservo.d)=0.702039
+.nodeset v(xdut.xservo.da)=0.554804
+.nodeset v(xdut.xservo.db)=0.556183
+.nodeset v(xdut.xservo.f)=0.643483
+.nodeset v(xdut.xservo.fr)=0.655739
+.nodeset v(xdut.xservo.na)=0.799495
+.nodeset v(xdut.xservo.nb)=0.800572
+.nodeset v(xdut.xservo.np)=0.603972
+.nodeset v(xdut.xservo.nr)=0.80006
+.nodeset v(xdut.xservo.nt)=0.727984
+.nodeset v(xdut.xservo.oa0)=0.0727968
+.nodeset v(xdut.xservo.oa1)=0.0563595
+.nodeset v(xdut.xservo.oa10)=0.0151264
+.nodeset v(xdut.xservo.oa11)=0.0129589
+.nodeset v(xdut.xservo.oa12)=0.010956
+.nodeset v(xdut.xservo.oa13)=0.00909336
+.nodeset v(xdut.xservo.oa14)=0.00735173
+.nodeset v(xdut.xservo.oa15)=0.0057155
+.nodeset v(xdut.xservo.oa16)=0.00417195
+.nodeset v(xdut.xservo.oa17)=0.00271051
+.nodeset v(xdut.xservo.oa18)=0.00132236
+.nodeset v(xdut.xservo.oa2)=0.0466899
+.nodeset v(xdut.xservo.oa3)=0.039793
+.nodeset v(xdut.xservo.oa4)=0.0344161
+.nodeset v(xdut.xservo.oa5)=0.0300009
+.nodeset v(xdut.xservo.oa6)=0.0262496
+.nodeset v(xdut.xservo.oa7)=0.0229844
+.nodeset v(xdut.xservo.oa8)=0.0200906
+.nodeset v(xdut.xservo.oa9)=0.0174899
+.nodeset v(xdut.xservo.ob0)=0.0727306
+.nodeset v(xdut.xservo.ob1)=0.0563694
+.nodeset v(xdut.xservo.ob10)=0.0151592
+.nodeset v(xdut.xservo.ob11)=0.0129884
+.nodeset v(xdut.xservo.ob12)=0.010982
+.nodeset v(xdut.xservo.ob13)=0.00911582
+.nodeset v(xdut.xservo.ob14)=0.00737053
+.nodeset v(xdut.xservo.ob15)=0.00573059
+.nodeset v(xdut.xservo.ob16)=0.00418329
+.nodeset v(xdut.xservo.ob17)=0.00271808
+.nodeset v(xdut.xservo.ob18)=0.00132614
+.nodeset v(xdut.xservo.ob2)=0.0467218
+.nodeset v(xdut.xservo.ob3)=0.0398335
+.nodeset v(xdut.xservo.ob4)=0.0344598
+.nodeset v(xdut.xservo.ob5)=0.0300451
+.nodeset v(xdut.xservo.ob6)=0.0262928
+.nodeset v(xdut.xservo.ob7)=0.0230258
+.nodeset v(xdut.xservo.ob8)=0.0201295
+.nodeset v(xdut.xservo.ob9)=0.0175259
+.nodeset v(xdut.xservo.pm)=2.39135
+.nodeset v(xdut.xservo.pm0)=2.96671
+.nodeset v(xdut.xservo.pm1)=2.98315
+.nodeset v(xdut.xservo.pm2)=2.99294
+.nodeset v(xdut.xservo.po0)=2.96668
+.nodeset v(xdut.xservo.po1)=2.98314
+.nodeset v(xdut.xservo.po2)=2.99294
+.nodeset v(xdut.xservo.rd0)=1.37244
+.nodeset v(xdut.xservo.rd1)=1.37094
+.nodeset v(xdut.xservo.rd2)=1.36945
+.nodeset v(xdut.xservo.rd3)=1.36795
+.nodeset v(xdut.xservo.rd4)=1.36646
+.nodeset v(xdut.xservo.rd5)=1.36498
+.nodeset v(xdut.xservo.sa)=1.37394
+.nodeset v(xdut.xservo.sb)=1.36349
+.nodeset v(xdut.xservo.t)=0.362147
+.nodeset v(xdut.xservo.ta)=1.03282
+.nodeset v(xdut.xservo.tgate)=1.00008
+.nodeset v(xdut.xservo.vi0)=2.94593
+.nodeset v(xdut.xservo.vi1)=2.88407
+.nodeset v(xdut.xservo.vi2)=2.80982
+.nodeset v(xdut.xservo.vi3)=2.71091
+.nodeset v(xdut.xservo.xcd.1)=0.702039
+.nodeset v(xdut.xservo.xcint.1)=1.5006
+.nodeset v(xdut.xservo.xcp.1)=0.643483
+.nodeset v(xdut.xservo.xcpr.1)=0.655739
+.nodeset v(xdut.xservo.xrd0.dt)=0
+.nodeset v(xdut.xservo.xrd1.dt)=0
+.nodeset v(xdut.xservo.xrd2.dt)=0
+.nodeset v(xdut.xservo.xrd3.dt)=0
+.nodeset v(xdut.xservo.xrd4.dt)=0
+.nodeset v(xdut.xservo.xrd5.dt)=0
+.nodeset v(xdut.xservo.xrd6.dt)=0
+.nodeset v(xdut.xservo.xrl.dt)=0
+.nodeset v(xdut.xservo.xrra.dt)=0
+.nodeset v(xdut.xservo.xrrb.dt)=0
 
 .elseif (vdd > 3.45)
 * FIXTURE AND CHANNEL NETS AT FAST_HOT
@@ -509,18 +518,18 @@
 .nodeset v(xdut.xcore.x163.1)=1.18959
 .nodeset v(xdut.xcore.x168.1)=0
 .nodeset v(xdut.xcore.x19.1)=1.77787
-.nodeset v(xdut.xcore.x204.1)=1.38048
-.nodeset v(xdut.xcore.x206.1)=2.00564
-.nodeset v(xdut.xcore.x213.1)=1.18892
-.nodeset v(xdut.xcore.x223.1)=1.18959
-.nodeset v(xdut.xcore.x227.1)=1.19838
-.nodeset v(xdut.xcore.x241.1)=1.77787
-.nodeset v(xdut.xcore.x253.1)=1.77787
-.nodeset v(xdut.xcore.x260.1)=1.75848
-.nodeset v(xdut.xcore.x261.1)=1.77787
-.nodeset v(xdut.xcore.x276.dt)=0
+.nodeset v(xdut.xcore.x194.1)=1.5
+.nodeset v(xdut.xcore.x205.1)=1.38048
+.nodeset v(xdut.xcore.x207.1)=2.00564
+.nodeset v(xdut.xcore.x214.1)=1.18892
+.nodeset v(xdut.xcore.x224.1)=1.18959
+.nodeset v(xdut.xcore.x228.1)=1.19838
+.nodeset v(xdut.xcore.x242.1)=1.77787
+.nodeset v(xdut.xcore.x254.1)=1.77787
+.nodeset v(xdut.xcore.x261.1)=1.75848
+.nodeset v(xdut.xcore.x262.1)=1.77787
+.nodeset v(xdut.xcore.x277.dt)=0
 .nodeset v(xdut.xcore.x28.1)=2.76148
-.nodeset v(xdut.xcore.x285.1)=1.5
 .nodeset v(xdut.xcore.x295.1)=1.77787
 .nodeset v(xdut.xcore.x3.1)=1.77787
 .nodeset v(xdut.xcore.x5.1)=0
@@ -558,7 +567,7 @@
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrf.dt)=0
-.nodeset v(xdut.xshaper.xn3.mid)=0.7332
+.nodeset v(xdut.xshaper.xn3.mid)=0.72949
 .nodeset v(xdut.xshaper.xn3.xc3.1)=1.19002
 .nodeset v(xdut.xshaper.xn3.xra.dt)=0
 .nodeset v(xdut.xshaper.xn3.xrb.dt)=0
@@ -569,17 +578,17 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.s2)=4.76733e-08
 .nodeset v(xdut.xshaper.xn3.xtrim.s3)=4.76733e-08
 .nodeset v(xdut.xshaper.xn3.xtrim.s4)=3.59977
-.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.41692
-.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.41399
-.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.40814
-.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.39644
-.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.39631
+.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.41877
+.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.41582
+.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.40992
+.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.39813
+.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.39799
 .nodeset v(xdut.xshaper.xn3.xtrim.xcq.1)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd0.coden)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd1.coden)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd2.coden)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd3.coden)=3.59977
-.nodeset v(xdut.xshaper.xn3.xtrim.xd4.coden)=4.75916e-08
+.nodeset v(xdut.xshaper.xn3.xtrim.xd4.coden)=4.75915e-08
 .nodeset v(xdut.xshaper.xn3.xtrim.xr0.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xr1.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xr2.dt)=0
@@ -588,31 +597,31 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.xrf.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq2.dt)=0
-.nodeset v(xdut.xshaper.xs1.nz)=0.591068
+.nodeset v(xdut.xshaper.xs1.nz)=0.591097
 .nodeset v(xdut.xshaper.xs1.tail)=1.72309
 .nodeset v(xdut.xshaper.xs1.x1)=0.599036
-.nodeset v(xdut.xshaper.xs1.x2)=0.591068
-.nodeset v(xdut.xshaper.xs1.xcc.1)=0.591068
+.nodeset v(xdut.xshaper.xs1.x2)=0.591097
+.nodeset v(xdut.xshaper.xs1.xcc.1)=0.591097
 .nodeset v(xdut.xshaper.xs1.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs2.nz)=0.580698
+.nodeset v(xdut.xshaper.xs2.nz)=0.580642
 .nodeset v(xdut.xshaper.xs2.tail)=1.72294
 .nodeset v(xdut.xshaper.xs2.x1)=0.599143
-.nodeset v(xdut.xshaper.xs2.x2)=0.580698
-.nodeset v(xdut.xshaper.xs2.xcc.1)=0.580698
+.nodeset v(xdut.xshaper.xs2.x2)=0.580642
+.nodeset v(xdut.xshaper.xs2.xcc.1)=0.580642
 .nodeset v(xdut.xshaper.xs2.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs3.nz)=0.608531
+.nodeset v(xdut.xshaper.xs3.nz)=0.608773
 .nodeset v(xdut.xshaper.xs3.tail)=1.72334
-.nodeset v(xdut.xshaper.xs3.x1)=0.598858
-.nodeset v(xdut.xshaper.xs3.x2)=0.608531
-.nodeset v(xdut.xshaper.xs3.xcc.1)=0.608531
+.nodeset v(xdut.xshaper.xs3.x1)=0.598855
+.nodeset v(xdut.xshaper.xs3.x2)=0.608773
+.nodeset v(xdut.xshaper.xs3.xcc.1)=0.608773
 .nodeset v(xdut.xshaper.xs3.xrz.dt)=0
 * BUFFER AT FAST_HOT
 .nodeset v(xdut.xbuffer.xamp.d1)=0.73566
-.nodeset v(xdut.xbuffer.xamp.d2)=0.744823
-.nodeset v(xdut.xbuffer.xamp.tail)=0.989749
-.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.744823
+.nodeset v(xdut.xbuffer.xamp.d2)=0.745189
+.nodeset v(xdut.xbuffer.xamp.tail)=0.982486
+.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.745189
 .nodeset v(xdut.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xdut.xbuffer.xamp.zc)=0.744823
+.nodeset v(xdut.xbuffer.xamp.zc)=0.745189
 * BASELINE DAC AT FAST_HOT
 .nodeset v(xdut.xdac.base_0)=3.57048
 .nodeset v(xdut.xdac.base_1)=3.53636
@@ -659,85 +668,94 @@
 .nodeset v(xdut.xdac.xrfil.dt)=0
 .nodeset v(xdut.xdac.xrout.dt)=0
 * SERVO INTERNALS AT FAST_HOT
-.nodeset v(xdut.xservo.bd)=0.126856
-.nodeset v(xdut.xservo.bt)=0.824425
-.nodeset v(xdut.xservo.da)=0.471523
-.nodeset v(xdut.xservo.db)=0.472466
-.nodeset v(xdut.xservo.f0)=3.57789
-.nodeset v(xdut.xservo.f1)=3.5544
-.nodeset v(xdut.xservo.f2)=3.52924
-.nodeset v(xdut.xservo.f3)=3.50202
-.nodeset v(xdut.xservo.f4)=3.47215
-.nodeset v(xdut.xservo.f5)=3.43874
-.nodeset v(xdut.xservo.f6)=3.40022
-.nodeset v(xdut.xservo.f7)=3.35341
-.nodeset v(xdut.xservo.f8)=3.28959
-.nodeset v(xdut.xservo.oa0)=0.101616
-.nodeset v(xdut.xservo.oa1)=0.0802642
-.nodeset v(xdut.xservo.oa10)=0.0232553
-.nodeset v(xdut.xservo.oa11)=0.0200233
-.nodeset v(xdut.xservo.oa12)=0.0170084
-.nodeset v(xdut.xservo.oa13)=0.0141795
-.nodeset v(xdut.xservo.oa14)=0.0115118
-.nodeset v(xdut.xservo.oa15)=0.00898526
-.nodeset v(xdut.xservo.oa16)=0.00658342
-.nodeset v(xdut.xservo.oa17)=0.00429263
-.nodeset v(xdut.xservo.oa18)=0.0021014
-.nodeset v(xdut.xservo.oa2)=0.0674614
-.nodeset v(xdut.xservo.oa3)=0.0581684
-.nodeset v(xdut.xservo.oa4)=0.0508059
-.nodeset v(xdut.xservo.oa5)=0.0446698
-.nodeset v(xdut.xservo.oa6)=0.0393841
-.nodeset v(xdut.xservo.oa7)=0.0347238
-.nodeset v(xdut.xservo.oa8)=0.0305438
-.nodeset v(xdut.xservo.oa9)=0.0267447
-.nodeset v(xdut.xservo.ob0)=0.101633
-.nodeset v(xdut.xservo.ob1)=0.0803541
-.nodeset v(xdut.xservo.ob10)=0.0233208
-.nodeset v(xdut.xservo.ob11)=0.0200811
-.nodeset v(xdut.xservo.ob12)=0.0170587
-.nodeset v(xdut.xservo.ob13)=0.0142224
-.nodeset v(xdut.xservo.ob14)=0.0115473
-.nodeset v(xdut.xservo.ob15)=0.00901344
-.nodeset v(xdut.xservo.ob16)=0.00660441
-.nodeset v(xdut.xservo.ob17)=0.00430652
-.nodeset v(xdut.xservo.ob18)=0.0021083
-.nodeset v(xdut.xservo.ob2)=0.0675677
-.nodeset v(xdut.xservo.ob3)=0.0582774
-.nodeset v(xdut.xservo.ob4)=0.0509122
-.nodeset v(xdut.xservo.ob5)=0.044771
-.nodeset v(xdut.xservo.ob6)=0.0394789
-.nodeset v(xdut.xservo.ob7)=0.0348117
-.nodeset v(xdut.xservo.ob8)=0.0306243
-.nodeset v(xdut.xservo.ob9)=0.0268177
-.nodeset v(xdut.xservo.os)=0.276653
-.nodeset v(xdut.xservo.pm)=3.12244
-.nodeset v(xdut.xservo.pm0)=3.55698
-.nodeset v(xdut.xservo.pm1)=3.57804
-.nodeset v(xdut.xservo.pm2)=3.59075
-.nodeset v(xdut.xservo.po0)=3.55693
-.nodeset v(xdut.xservo.po1)=3.57802
-.nodeset v(xdut.xservo.po2)=3.59074
-.nodeset v(xdut.xservo.sa)=0.884822
-.nodeset v(xdut.xservo.sb)=0.882666
-.nodeset v(xdut.xservo.t0)=3.57789
-.nodeset v(xdut.xservo.t1)=3.5544
-.nodeset v(xdut.xservo.t2)=3.52924
-.nodeset v(xdut.xservo.t3)=3.50202
-.nodeset v(xdut.xservo.t4)=3.47215
-.nodeset v(xdut.xservo.t5)=3.43874
-.nodeset v(xdut.xservo.t6)=3.40022
-.nodeset v(xdut.xservo.t7)=3.35341
-.nodeset v(xdut.xservo.t8)=3.28959
-.nodeset v(xdut.xservo.vi0)=3.53973
-.nodeset v(xdut.xservo.vi1)=3.47071
-.nodeset v(xdut.xservo.vi2)=3.38777
-.nodeset v(xdut.xservo.vi3)=3.27703
-.nodeset v(xdut.xservo.vsh)=0.731109
-.nodeset v(xdut.xservo.xcint.1)=2.20287
-.nodeset v(xdut.xservo.xcpf.1)=0.276653
-.nodeset v(xdut.xservo.xrdeg.dt)=0
-.nodeset v(xdut.xservo.xrpf.dt)=0
+.nodeset v(xdut.xservo.a)=2.3412
+.nodeset v(xdut.xservo.aref)=2.29829
+.nodeset v(xdut.xservo.cl)=0.222407
+.nodeset v(xdut.xservo.ct)=1.79726
+.nodeset v(xdut.xservo.d)=1.59715
+.nodeset v(xdut.xservo.da)=0.375155
+.nodeset v(xdut.xservo.db)=0.36954
+.nodeset v(xdut.xservo.f)=1.52616
+.nodeset v(xdut.xservo.fr)=1.49053
+.nodeset v(xdut.xservo.na)=0.653452
+.nodeset v(xdut.xservo.nb)=0.645564
+.nodeset v(xdut.xservo.np)=0.42929
+.nodeset v(xdut.xservo.nr)=0.649567
+.nodeset v(xdut.xservo.nt)=0.569708
+.nodeset v(xdut.xservo.oa0)=0.0906258
+.nodeset v(xdut.xservo.oa1)=0.0700172
+.nodeset v(xdut.xservo.oa10)=0.0186245
+.nodeset v(xdut.xservo.oa11)=0.015945
+.nodeset v(xdut.xservo.oa12)=0.013472
+.nodeset v(xdut.xservo.oa13)=0.0111748
+.nodeset v(xdut.xservo.oa14)=0.00902919
+.nodeset v(xdut.xservo.oa15)=0.00701565
+.nodeset v(xdut.xservo.oa16)=0.00511818
+.nodeset v(xdut.xservo.oa17)=0.00332353
+.nodeset v(xdut.xservo.oa18)=0.0016206
+.nodeset v(xdut.xservo.oa2)=0.057915
+.nodeset v(xdut.xservo.oa3)=0.0492969
+.nodeset v(xdut.xservo.oa4)=0.0425882
+.nodeset v(xdut.xservo.oa5)=0.0370874
+.nodeset v(xdut.xservo.oa6)=0.0324203
+.nodeset v(xdut.xservo.oa7)=0.0283634
+.nodeset v(xdut.xservo.oa8)=0.0247727
+.nodeset v(xdut.xservo.oa9)=0.0215498
+.nodeset v(xdut.xservo.ob0)=0.0901979
+.nodeset v(xdut.xservo.ob1)=0.0696957
+.nodeset v(xdut.xservo.ob10)=0.0185029
+.nodeset v(xdut.xservo.ob11)=0.015838
+.nodeset v(xdut.xservo.ob12)=0.0133791
+.nodeset v(xdut.xservo.ob13)=0.0110958
+.nodeset v(xdut.xservo.ob14)=0.00896384
+.nodeset v(xdut.xservo.ob15)=0.00696374
+.nodeset v(xdut.xservo.ob16)=0.0050795
+.nodeset v(xdut.xservo.ob17)=0.0032979
+.nodeset v(xdut.xservo.ob18)=0.00160786
+.nodeset v(xdut.xservo.ob2)=0.0576388
+.nodeset v(xdut.xservo.ob3)=0.0490504
+.nodeset v(xdut.xservo.ob4)=0.042365
+.nodeset v(xdut.xservo.ob5)=0.0368843
+.nodeset v(xdut.xservo.ob6)=0.0322353
+.nodeset v(xdut.xservo.ob7)=0.0281954
+.nodeset v(xdut.xservo.ob8)=0.0246208
+.nodeset v(xdut.xservo.ob9)=0.0214133
+.nodeset v(xdut.xservo.pm)=3.21035
+.nodeset v(xdut.xservo.pm0)=3.55824
+.nodeset v(xdut.xservo.pm1)=3.57886
+.nodeset v(xdut.xservo.pm2)=3.59115
+.nodeset v(xdut.xservo.po0)=3.55818
+.nodeset v(xdut.xservo.po1)=3.57884
+.nodeset v(xdut.xservo.po2)=3.59114
+.nodeset v(xdut.xservo.rd0)=2.01876
+.nodeset v(xdut.xservo.rd1)=2.02282
+.nodeset v(xdut.xservo.rd2)=2.02689
+.nodeset v(xdut.xservo.rd3)=2.03096
+.nodeset v(xdut.xservo.rd4)=2.03503
+.nodeset v(xdut.xservo.rd5)=2.03911
+.nodeset v(xdut.xservo.sa)=2.01469
+.nodeset v(xdut.xservo.sb)=2.04319
+.nodeset v(xdut.xservo.t)=1.25172
+.nodeset v(xdut.xservo.ta)=0.775399
+.nodeset v(xdut.xservo.tgate)=1.92298
+.nodeset v(xdut.xservo.vi0)=3.53951
+.nodeset v(xdut.xservo.vi1)=3.47025
+.nodeset v(xdut.xservo.vi2)=3.38702
+.nodeset v(xdut.xservo.vi3)=3.27591
+.nodeset v(xdut.xservo.xcd.1)=1.59715
+.nodeset v(xdut.xservo.xcint.1)=2.1999
+.nodeset v(xdut.xservo.xcp.1)=1.52616
+.nodeset v(xdut.xservo.xcpr.1)=1.49053
+.nodeset v(xdut.xservo.xrd0.dt)=0
+.nodeset v(xdut.xservo.xrd1.dt)=0
+.nodeset v(xdut.xservo.xrd2.dt)=0
+.nodeset v(xdut.xservo.xrd3.dt)=0
+.nodeset v(xdut.xservo.xrd4.dt)=0
+.nodeset v(xdut.xservo.xrd5.dt)=0
+.nodeset v(xdut.xservo.xrd6.dt)=0
+.nodeset v(xdut.xservo.xrl.dt)=0
+.nodeset v(xdut.xservo.xrra.dt)=0
+.nodeset v(xdut.xservo.xrrb.dt)=0
 
 .else
 * FIXTURE AND CHANNEL NETS AT TT
@@ -867,18 +885,18 @@
 .nodeset v(xdut.xcore.x163.1)=1.30192
 .nodeset v(xdut.xcore.x168.1)=0
 .nodeset v(xdut.xcore.x19.1)=1.94738
-.nodeset v(xdut.xcore.x204.1)=1.5614
-.nodeset v(xdut.xcore.x206.1)=1.66514
-.nodeset v(xdut.xcore.x213.1)=1.30148
-.nodeset v(xdut.xcore.x223.1)=1.30192
-.nodeset v(xdut.xcore.x227.1)=1.26189
-.nodeset v(xdut.xcore.x241.1)=1.94738
-.nodeset v(xdut.xcore.x253.1)=1.94738
-.nodeset v(xdut.xcore.x260.1)=1.43755
-.nodeset v(xdut.xcore.x261.1)=1.94738
-.nodeset v(xdut.xcore.x276.dt)=0
+.nodeset v(xdut.xcore.x194.1)=1.5
+.nodeset v(xdut.xcore.x205.1)=1.5614
+.nodeset v(xdut.xcore.x207.1)=1.66514
+.nodeset v(xdut.xcore.x214.1)=1.30148
+.nodeset v(xdut.xcore.x224.1)=1.30192
+.nodeset v(xdut.xcore.x228.1)=1.26189
+.nodeset v(xdut.xcore.x242.1)=1.94738
+.nodeset v(xdut.xcore.x254.1)=1.94738
+.nodeset v(xdut.xcore.x261.1)=1.43755
+.nodeset v(xdut.xcore.x262.1)=1.94738
+.nodeset v(xdut.xcore.x277.dt)=0
 .nodeset v(xdut.xcore.x28.1)=2.37549
-.nodeset v(xdut.xcore.x285.1)=1.5
 .nodeset v(xdut.xcore.x295.1)=1.94738
 .nodeset v(xdut.xcore.x3.1)=1.94738
 .nodeset v(xdut.xcore.x5.1)=0
@@ -916,7 +934,7 @@
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrf.dt)=0
-.nodeset v(xdut.xshaper.xn3.mid)=0.802729
+.nodeset v(xdut.xshaper.xn3.mid)=0.801163
 .nodeset v(xdut.xshaper.xn3.xc3.1)=1.30237
 .nodeset v(xdut.xshaper.xn3.xra.dt)=0
 .nodeset v(xdut.xshaper.xn3.xrb.dt)=0
@@ -924,14 +942,14 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.mid)=3.29991
 .nodeset v(xdut.xshaper.xn3.xtrim.s0)=8.03062e-10
 .nodeset v(xdut.xshaper.xn3.xtrim.s1)=8.03062e-10
-.nodeset v(xdut.xshaper.xn3.xtrim.s2)=8.03063e-10
+.nodeset v(xdut.xshaper.xn3.xtrim.s2)=8.03062e-10
 .nodeset v(xdut.xshaper.xn3.xtrim.s3)=8.03062e-10
 .nodeset v(xdut.xshaper.xn3.xtrim.s4)=3.29983
-.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.55056
-.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.54736
-.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.54097
-.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.52818
-.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.528
+.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.55134
+.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.54813
+.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.54172
+.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.52889
+.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.52871
 .nodeset v(xdut.xshaper.xn3.xtrim.xcq.1)=3.29983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd0.coden)=3.29983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd1.coden)=3.29983
@@ -946,31 +964,31 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.xrf.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq2.dt)=0
-.nodeset v(xdut.xshaper.xs1.nz)=0.678205
+.nodeset v(xdut.xshaper.xs1.nz)=0.678216
 .nodeset v(xdut.xshaper.xs1.tail)=1.9454
 .nodeset v(xdut.xshaper.xs1.x1)=0.686396
-.nodeset v(xdut.xshaper.xs1.x2)=0.678205
-.nodeset v(xdut.xshaper.xs1.xcc.1)=0.678205
+.nodeset v(xdut.xshaper.xs1.x2)=0.678216
+.nodeset v(xdut.xshaper.xs1.xcc.1)=0.678216
 .nodeset v(xdut.xshaper.xs1.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs2.nz)=0.667675
+.nodeset v(xdut.xshaper.xs2.nz)=0.667653
 .nodeset v(xdut.xshaper.xs2.tail)=1.94525
 .nodeset v(xdut.xshaper.xs2.x1)=0.686501
-.nodeset v(xdut.xshaper.xs2.x2)=0.667675
-.nodeset v(xdut.xshaper.xs2.xcc.1)=0.667675
+.nodeset v(xdut.xshaper.xs2.x2)=0.667653
+.nodeset v(xdut.xshaper.xs2.xcc.1)=0.667653
 .nodeset v(xdut.xshaper.xs2.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs3.nz)=0.696628
+.nodeset v(xdut.xshaper.xs3.nz)=0.696716
 .nodeset v(xdut.xshaper.xs3.tail)=1.94566
-.nodeset v(xdut.xshaper.xs3.x1)=0.686213
-.nodeset v(xdut.xshaper.xs3.x2)=0.696628
-.nodeset v(xdut.xshaper.xs3.xcc.1)=0.696628
+.nodeset v(xdut.xshaper.xs3.x1)=0.686212
+.nodeset v(xdut.xshaper.xs3.x2)=0.696716
+.nodeset v(xdut.xshaper.xs3.xcc.1)=0.696716
 .nodeset v(xdut.xshaper.xs3.xrz.dt)=0
 * BUFFER AT TT
 .nodeset v(xdut.xbuffer.xamp.d1)=0.807369
-.nodeset v(xdut.xbuffer.xamp.d2)=0.815793
-.nodeset v(xdut.xbuffer.xamp.tail)=1.11005
-.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.815793
+.nodeset v(xdut.xbuffer.xamp.d2)=0.815898
+.nodeset v(xdut.xbuffer.xamp.tail)=1.10694
+.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.815898
 .nodeset v(xdut.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xdut.xbuffer.xamp.zc)=0.815793
+.nodeset v(xdut.xbuffer.xamp.zc)=0.815898
 * BASELINE DAC AT TT
 .nodeset v(xdut.xdac.base_0)=3.27248
 .nodeset v(xdut.xdac.base_1)=3.2407
@@ -1017,83 +1035,92 @@
 .nodeset v(xdut.xdac.xrfil.dt)=0
 .nodeset v(xdut.xdac.xrout.dt)=0
 * SERVO INTERNALS AT TT
-.nodeset v(xdut.xservo.bd)=0.0175044
-.nodeset v(xdut.xservo.bt)=0.959523
-.nodeset v(xdut.xservo.da)=0.565955
-.nodeset v(xdut.xservo.db)=0.566585
-.nodeset v(xdut.xservo.f0)=3.27935
-.nodeset v(xdut.xservo.f1)=3.25742
-.nodeset v(xdut.xservo.f2)=3.23394
-.nodeset v(xdut.xservo.f3)=3.20854
-.nodeset v(xdut.xservo.f4)=3.18069
-.nodeset v(xdut.xservo.f5)=3.14955
-.nodeset v(xdut.xservo.f6)=3.11367
-.nodeset v(xdut.xservo.f7)=3.07014
-.nodeset v(xdut.xservo.f8)=3.01094
-.nodeset v(xdut.xservo.oa0)=0.0913958
-.nodeset v(xdut.xservo.oa1)=0.0725192
-.nodeset v(xdut.xservo.oa10)=0.0213258
-.nodeset v(xdut.xservo.oa11)=0.0183775
-.nodeset v(xdut.xservo.oa12)=0.0156225
-.nodeset v(xdut.xservo.oa13)=0.0130336
-.nodeset v(xdut.xservo.oa14)=0.0105886
-.nodeset v(xdut.xservo.oa15)=0.00826988
-.nodeset v(xdut.xservo.oa16)=0.00606286
-.nodeset v(xdut.xservo.oa17)=0.0039554
-.nodeset v(xdut.xservo.oa18)=0.00193734
-.nodeset v(xdut.xservo.oa2)=0.0611414
-.nodeset v(xdut.xservo.oa3)=0.0528455
-.nodeset v(xdut.xservo.oa4)=0.046247
-.nodeset v(xdut.xservo.oa5)=0.0407287
-.nodeset v(xdut.xservo.oa6)=0.0359607
-.nodeset v(xdut.xservo.oa7)=0.0317455
-.nodeset v(xdut.xservo.oa8)=0.0279554
-.nodeset v(xdut.xservo.oa9)=0.024503
-.nodeset v(xdut.xservo.ob0)=0.0913735
-.nodeset v(xdut.xservo.ob1)=0.0725693
-.nodeset v(xdut.xservo.ob10)=0.0213719
-.nodeset v(xdut.xservo.ob11)=0.0184183
-.nodeset v(xdut.xservo.ob12)=0.0156581
-.nodeset v(xdut.xservo.ob13)=0.0130639
-.nodeset v(xdut.xservo.ob14)=0.0106137
-.nodeset v(xdut.xservo.ob15)=0.00828983
-.nodeset v(xdut.xservo.ob16)=0.00607771
-.nodeset v(xdut.xservo.ob17)=0.00396524
-.nodeset v(xdut.xservo.ob18)=0.00194222
-.nodeset v(xdut.xservo.ob2)=0.0612095
-.nodeset v(xdut.xservo.ob3)=0.0529183
-.nodeset v(xdut.xservo.ob4)=0.0463195
-.nodeset v(xdut.xservo.ob5)=0.0407986
-.nodeset v(xdut.xservo.ob6)=0.0360266
-.nodeset v(xdut.xservo.ob7)=0.0318069
-.nodeset v(xdut.xservo.ob8)=0.0280119
-.nodeset v(xdut.xservo.ob9)=0.0245544
-.nodeset v(xdut.xservo.os)=0.303234
-.nodeset v(xdut.xservo.pm)=2.70635
-.nodeset v(xdut.xservo.pm0)=3.26205
-.nodeset v(xdut.xservo.pm1)=3.28059
-.nodeset v(xdut.xservo.pm2)=3.29181
-.nodeset v(xdut.xservo.po0)=3.26201
-.nodeset v(xdut.xservo.po1)=3.28058
-.nodeset v(xdut.xservo.po2)=3.2918
-.nodeset v(xdut.xservo.sa)=1.01475
-.nodeset v(xdut.xservo.sb)=1.01302
-.nodeset v(xdut.xservo.t0)=3.27935
-.nodeset v(xdut.xservo.t1)=3.25742
-.nodeset v(xdut.xservo.t2)=3.23394
-.nodeset v(xdut.xservo.t3)=3.20854
-.nodeset v(xdut.xservo.t4)=3.18069
-.nodeset v(xdut.xservo.t5)=3.14955
-.nodeset v(xdut.xservo.t6)=3.11367
-.nodeset v(xdut.xservo.t7)=3.07014
-.nodeset v(xdut.xservo.t8)=3.01095
-.nodeset v(xdut.xservo.vi0)=3.24374
-.nodeset v(xdut.xservo.vi1)=3.17935
-.nodeset v(xdut.xservo.vi2)=3.10203
-.nodeset v(xdut.xservo.vi3)=2.99891
-.nodeset v(xdut.xservo.vsh)=0.876454
-.nodeset v(xdut.xservo.xcint.1)=1.85473
-.nodeset v(xdut.xservo.xcpf.1)=0.303234
-.nodeset v(xdut.xservo.xrdeg.dt)=0
-.nodeset v(xdut.xservo.xrpf.dt)=0
+.nodeset v(xdut.xservo.a)=1.87662
+.nodeset v(xdut.xservo.aref)=1.87285
+.nodeset v(xdut.xservo.cl)=0.315801
+.nodeset v(xdut.xservo.ct)=1.44528
+.nodeset v(xdut.xservo.d)=1.12672
+.nodeset v(xdut.xservo.da)=0.477269
+.nodeset v(xdut.xservo.db)=0.476868
+.nodeset v(xdut.xservo.f)=1.06342
+.nodeset v(xdut.xservo.fr)=1.06034
+.nodeset v(xdut.xservo.na)=0.733046
+.nodeset v(xdut.xservo.nb)=0.73181
+.nodeset v(xdut.xservo.np)=0.528559
+.nodeset v(xdut.xservo.nr)=0.732447
+.nodeset v(xdut.xservo.nt)=0.658016
+.nodeset v(xdut.xservo.oa0)=0.0796299
+.nodeset v(xdut.xservo.oa1)=0.0615796
+.nodeset v(xdut.xservo.oa10)=0.0164505
+.nodeset v(xdut.xservo.oa11)=0.0140884
+.nodeset v(xdut.xservo.oa12)=0.011907
+.nodeset v(xdut.xservo.oa13)=0.0098796
+.nodeset v(xdut.xservo.oa14)=0.00798498
+.nodeset v(xdut.xservo.oa15)=0.00620603
+.nodeset v(xdut.xservo.oa16)=0.00452874
+.nodeset v(xdut.xservo.oa17)=0.00294153
+.nodeset v(xdut.xservo.oa18)=0.00143469
+.nodeset v(xdut.xservo.oa2)=0.0509726
+.nodeset v(xdut.xservo.oa3)=0.0434139
+.nodeset v(xdut.xservo.oa4)=0.0375258
+.nodeset v(xdut.xservo.oa5)=0.0326946
+.nodeset v(xdut.xservo.oa6)=0.0285929
+.nodeset v(xdut.xservo.oa7)=0.0250252
+.nodeset v(xdut.xservo.oa8)=0.0218655
+.nodeset v(xdut.xservo.oa9)=0.0190277
+.nodeset v(xdut.xservo.ob0)=0.0794452
+.nodeset v(xdut.xservo.ob1)=0.0614812
+.nodeset v(xdut.xservo.ob10)=0.0164332
+.nodeset v(xdut.xservo.ob11)=0.0140735
+.nodeset v(xdut.xservo.ob12)=0.0118944
+.nodeset v(xdut.xservo.ob13)=0.00986917
+.nodeset v(xdut.xservo.ob14)=0.00797652
+.nodeset v(xdut.xservo.ob15)=0.00619942
+.nodeset v(xdut.xservo.ob16)=0.00452389
+.nodeset v(xdut.xservo.ob17)=0.00293836
+.nodeset v(xdut.xservo.ob18)=0.00143313
+.nodeset v(xdut.xservo.ob2)=0.0509039
+.nodeset v(xdut.xservo.ob3)=0.0433607
+.nodeset v(xdut.xservo.ob4)=0.0374825
+.nodeset v(xdut.xservo.ob5)=0.0326582
+.nodeset v(xdut.xservo.ob6)=0.0285619
+.nodeset v(xdut.xservo.ob7)=0.0249985
+.nodeset v(xdut.xservo.ob8)=0.0218424
+.nodeset v(xdut.xservo.ob9)=0.0190077
+.nodeset v(xdut.xservo.pm)=2.78582
+.nodeset v(xdut.xservo.pm0)=3.26343
+.nodeset v(xdut.xservo.pm1)=3.28149
+.nodeset v(xdut.xservo.pm2)=3.29225
+.nodeset v(xdut.xservo.po0)=3.26339
+.nodeset v(xdut.xservo.po1)=3.28147
+.nodeset v(xdut.xservo.po2)=3.29224
+.nodeset v(xdut.xservo.rd0)=1.69336
+.nodeset v(xdut.xservo.rd1)=1.69372
+.nodeset v(xdut.xservo.rd2)=1.69408
+.nodeset v(xdut.xservo.rd3)=1.69445
+.nodeset v(xdut.xservo.rd4)=1.69481
+.nodeset v(xdut.xservo.rd5)=1.69519
+.nodeset v(xdut.xservo.sa)=1.693
+.nodeset v(xdut.xservo.sb)=1.69556
+.nodeset v(xdut.xservo.t)=0.790885
+.nodeset v(xdut.xservo.ta)=0.916715
+.nodeset v(xdut.xservo.tgate)=1.46137
+.nodeset v(xdut.xservo.vi0)=3.24366
+.nodeset v(xdut.xservo.vi1)=3.17919
+.nodeset v(xdut.xservo.vi2)=3.10176
+.nodeset v(xdut.xservo.vi3)=2.99851
+.nodeset v(xdut.xservo.xcd.1)=1.12672
+.nodeset v(xdut.xservo.xcint.1)=1.85366
+.nodeset v(xdut.xservo.xcp.1)=1.06342
+.nodeset v(xdut.xservo.xcpr.1)=1.06034
+.nodeset v(xdut.xservo.xrd0.dt)=0
+.nodeset v(xdut.xservo.xrd1.dt)=0
+.nodeset v(xdut.xservo.xrd2.dt)=0
+.nodeset v(xdut.xservo.xrd3.dt)=0
+.nodeset v(xdut.xservo.xrd4.dt)=0
+.nodeset v(xdut.xservo.xrd5.dt)=0
+.nodeset v(xdut.xservo.xrd6.dt)=0
+.nodeset v(xdut.xservo.xrl.dt)=0
+.nodeset v(xdut.xservo.xrra.dt)=0
+.nodeset v(xdut.xservo.xrrb.dt)=0
 .endif

@@ -9,17 +9,16 @@ xsrcp np ib vdd vdd sg13_hv_pmos w=1u l=100u                  ; a tenth of a uni
 xnp np np vss vss sg13_hv_nmos w=10u l=10u ng=10              ; ten 1u/10u units at 5 nA
 
 * DIFFERENTIAL AMPLIFIER
-* OUT against VBL with a gain near 40. A falls as OUT rises, so the NMOS followers
-* below pass a fall of OUT at once and a rise only at their slew rate. A bleed of half the
-* load current keeps the drop across the long load within the headroom at 3.0 V.
+* OUT against VBL with a gain near 20. A falls as OUT rises, so the NMOS followers
+* below pass a fall of OUT at once and a rise only at their slew rate. A longer load
+* with a bleed raised the gain but slowed A through the resistor's own capacitance,
+* and the held level sank further under a pulse train.
 xpa na out ta ta sg13_hv_pmos w=40u l=2u ng=4                 ; weak inversion at 0.5 uA, 80 um2 for offset
 xpb nb vbl ta ta sg13_hv_pmos w=40u l=2u ng=4                 ; matches xpa
 xna na na vss vss sg13_hv_nmos w=4u l=10u ng=2                ; two 2u/10u units, balances the drains
 xnb nb nb vss vss sg13_hv_nmos w=4u l=10u ng=2                ; matches xna
 xma a nb vss vss sg13_hv_nmos w=4u l=10u ng=2                 ; copies the VBL side into the load
-xrl vdd a vss rppd w=0.5u l=11100u b=0                        ; 5.64 MOhm, gain gm x R / 2 near 40
-xbl0 bl0 ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; two units in series, 0.25 uA bleed
-xbl1 a ib bl0 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the series string
+xrl vdd a vss rppd w=0.5u l=5550u b=0                         ; 2.82 MOhm, gain gm x R / 2 near 20
 
 * REFERENCE LEVELS
 * A fixed half-tail current through a copy of the load sets AREF where A rests and TGATE
@@ -28,9 +27,7 @@ xbl1 a ib bl0 vdd sg13_hv_pmos w=1u l=10u                     ; next unit of the
 xsrcr nr ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; one unit, 0.5 uA, half the tail
 xnr nr nr vss vss sg13_hv_nmos w=4u l=10u ng=2                ; matches xnb
 xmr tgate nr vss vss sg13_hv_nmos w=4u l=10u ng=2             ; matches xma
-xrra vdd aref vss rppd w=0.5u l=11100u b=0                    ; matches xrl
-xbr0 br0 ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; matches xbl0
-xbr1 aref ib br0 vdd sg13_hv_pmos w=1u l=10u                  ; matches xbl1
+xrra vdd aref vss rppd w=0.5u l=5550u b=0                     ; matches xrl
 xrrb aref tgate vss rppd w=0.5u l=1600u b=0                   ; 0.4 V below AREF, within the swing at 3.0 V
 
 * SLEW-LIMITED FOLLOWER
@@ -48,20 +45,13 @@ xsrca sa ib vdd vdd sg13_hv_pmos w=1u l=40u                   ; a quarter of a u
 xsrcb sb ib vdd vdd sg13_hv_pmos w=1u l=40u                   ; matches xsrca
 xia da fr sa sa sg13_hv_pmos w=20u l=5u ng=2                  ; weak inversion, 100 um2 for offset
 xib db f sb sb sg13_hv_pmos w=20u l=5u ng=2                   ; matches xia
-xrd0 sa rd0 vss rppd w=0.5u l=1094u b=0                       ; fourteen 560 kOhm units, linear to about 0.98 V
+xrd0 sa rd0 vss rppd w=0.5u l=1094u b=0                       ; seven 560 kOhm units, linear to about 0.49 V
 xrd1 rd0 rd1 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
 xrd2 rd1 rd2 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
 xrd3 rd2 rd3 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
 xrd4 rd3 rd4 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
 xrd5 rd4 rd5 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
-xrd6 rd5 rd6 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
-xrd7 rd6 rd7 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
-xrd8 rd7 rd8 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
-xrd9 rd8 rd9 vss rppd w=0.5u l=1094u b=0                      ; next unit of the degeneration
-xrd10 rd9 rd10 vss rppd w=0.5u l=1094u b=0                    ; next unit of the degeneration
-xrd11 rd10 rd11 vss rppd w=0.5u l=1094u b=0                   ; next unit of the degeneration
-xrd12 rd11 rd12 vss rppd w=0.5u l=1094u b=0                   ; next unit of the degeneration
-xrd13 rd12 sb vss rppd w=0.5u l=1094u b=0                     ; next unit of the degeneration
+xrd6 rd5 sb vss rppd w=0.5u l=1094u b=0                       ; next unit of the degeneration
 xla da da vss vss sg13_hv_nmos w=80u l=10u ng=40              ; forty 2u/10u units
 xlb db db vss vss sg13_hv_nmos w=80u l=10u ng=40              ; matches xla
 
@@ -121,22 +111,19 @@ xcint vint vdd cap_cmim w=122u l=122u                         ; 22 pF for 150 Hz
 
 * START-UP BOOST
 * A second follower on A falls a hundred times slower than the holder's, so only an error that
-* lasts for milliseconds, as at power-up, takes it below TGATE's follower. The comparator then
-* lets 50 nA pull the integrator down. Its cap on vss starts it low, so the boost acts at once.
+* lasts for milliseconds, as at power-up, takes it below TGATE's follower. The pair then steers
+* its 50 nA into the mirror that pulls the integrator down. A two-stage comparator here left
+* the channel with no DC solution that the gmin or source steps could reach at slow_cold.
 xfd vdd a d vss sg13_hv_nmos w=1u l=10u                       ; matches xfp
 xid d np vss vss sg13_hv_nmos w=1u l=100u                     ; a tenth of a unit of xnp, 0.5 nA
 xcd d vss cap_cmim w=36.5u l=36.5u                            ; 2 pF, 0.25 V/ms
 xft vdd tgate t vss sg13_hv_nmos w=1u l=10u                   ; matches xfd
 xit t np vss vss sg13_hv_nmos w=1u l=100u                     ; matches xid
 xctail ct ib vdd vdd sg13_hv_pmos w=1u l=100u                 ; a tenth of a unit, 50 nA
-xcmd cl d ct ct sg13_hv_pmos w=4u l=4u                        ; takes the tail while D is low
-xcmt c t ct ct sg13_hv_pmos w=4u l=4u                         ; matches xcmd
+xcmd cl d ct ct sg13_hv_pmos w=4u l=4u                        ; takes the tail while D is below T
+xcmt vss t ct ct sg13_hv_pmos w=4u l=4u                       ; matches xcmd
 xcl cl cl vss vss sg13_hv_nmos w=1u l=10u                     ; mirror diode
-xcm c cl vss vss sg13_hv_nmos w=1u l=10u                      ; C falls while D is below T
-xgs g c vss vss sg13_hv_nmos w=1u l=10u                       ; second stage, pulls G to vss when idle
-xgl g ib vdd vdd sg13_hv_pmos w=1u l=100u                     ; 50 nA load
-xsw vint g sw vss sg13_hv_nmos w=1u l=10u                     ; switch, gate at vss when idle
-xbm sw nt vss vss sg13_hv_nmos w=1u l=10u                     ; unit of xnt, 50 nA pull-down
+xcm vint cl vss vss sg13_hv_nmos w=1u l=10u                   ; 50 nA pull-down at most
 
 * V-TO-I
 * A long PMOS far into strong inversion is its own degeneration, with gate and source on vdd-referred nodes,
