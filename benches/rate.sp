@@ -17,9 +17,9 @@ itrain in 0 pulse(0 1u 20u 1n 1n 9n {1/rate})
 .control
 set wr_singlescale
 set wr_vecnames
-save out
+save out xdut.xservo.f xdut.xservo.fr
 tran 10n 620u 0 200n
-wrdata rate.dat v(out)
+wrdata rate.dat v(out) v(xdut.xservo.f) v(xdut.xservo.fr)
 quit 0
 .endc
 .end

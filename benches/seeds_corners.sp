@@ -18,8 +18,8 @@
 .param seed_in2={(vdd < 3.15 ? 1.41574 : vdd > 3.45 ? 1.18892 : 1.30148)}
 .param seed_out2={(vdd < 3.15 ? 0.984105 : vdd > 3.45 ? 0.829783 : 0.905999)-0.2*(ileak-1n)/9n}
 .param seed_sum1={(vdd < 3.15 ? 1.41607 : vdd > 3.45 ? 1.18959 : 1.30192)}
-.param seed_vint={(vdd < 3.15 ? 1.5006 : vdd > 3.45 ? 2.1999 : 1.85366)-0.3*(ileak-1n)/9n}
-.param nodeset_out={(vdd < 3.15 ? 0.329401 : vdd > 3.45 ? 0.269262 : 0.300107)+0.005*(bcode-16)}
+.param seed_vint={(vdd < 3.15 ? 1.49051 : vdd > 3.45 ? 2.19048 : 1.84369)-0.3*(ileak-1n)/9n}
+.param nodeset_out={(vdd < 3.15 ? 0.330771 : vdd > 3.45 ? 0.27545 : 0.303137)+0.005*(bcode-16)}
 .param nodeset_v2={seed_vref+(seed_vref-nodeset_out)/4}
 .param nodeset_v1={seed_vref-(nodeset_v2-seed_vref)/2}
 
@@ -200,28 +200,28 @@
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrf.dt)=0
-.nodeset v(xdut.xshaper.xn3.mid)=0.872915
+.nodeset v(xdut.xshaper.xn3.mid)=0.8736
 .nodeset v(xdut.xshaper.xn3.xc3.1)=1.41655
 .nodeset v(xdut.xshaper.xn3.xra.dt)=0
 .nodeset v(xdut.xshaper.xn3.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.high)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.mid)=2.99992
-.nodeset v(xdut.xshaper.xn3.xtrim.s0)=1.4336e-11
+.nodeset v(xdut.xshaper.xn3.xtrim.s0)=1.43358e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s1)=1.43358e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s2)=1.43359e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s3)=1.43359e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s4)=2.99983
-.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.68685
-.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.68338
-.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.67642
-.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.66251
-.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.66203
+.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.68651
+.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.68304
+.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.67609
+.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.6622
+.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.66172
 .nodeset v(xdut.xshaper.xn3.xtrim.xcq.1)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd0.coden)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd1.coden)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd2.coden)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd3.coden)=2.99983
-.nodeset v(xdut.xshaper.xn3.xtrim.xd4.coden)=1.43208e-11
+.nodeset v(xdut.xshaper.xn3.xtrim.xd4.coden)=1.43209e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.xr0.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xr1.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xr2.dt)=0
@@ -230,40 +230,40 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.xrf.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq2.dt)=0
-.nodeset v(xdut.xshaper.xs1.nz)=0.753261
+.nodeset v(xdut.xshaper.xs1.nz)=0.753256
 .nodeset v(xdut.xshaper.xs1.tail)=2.14885
 .nodeset v(xdut.xshaper.xs1.x1)=0.761892
-.nodeset v(xdut.xshaper.xs1.x2)=0.753261
-.nodeset v(xdut.xshaper.xs1.xcc.1)=0.753261
+.nodeset v(xdut.xshaper.xs1.x2)=0.753256
+.nodeset v(xdut.xshaper.xs1.xcc.1)=0.753256
 .nodeset v(xdut.xshaper.xs1.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs2.nz)=0.742349
+.nodeset v(xdut.xshaper.xs2.nz)=0.742358
 .nodeset v(xdut.xshaper.xs2.tail)=2.1487
 .nodeset v(xdut.xshaper.xs2.x1)=0.761999
-.nodeset v(xdut.xshaper.xs2.x2)=0.742349
-.nodeset v(xdut.xshaper.xs2.xcc.1)=0.742349
+.nodeset v(xdut.xshaper.xs2.x2)=0.742358
+.nodeset v(xdut.xshaper.xs2.xcc.1)=0.742358
 .nodeset v(xdut.xshaper.xs2.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs3.nz)=0.772932
+.nodeset v(xdut.xshaper.xs3.nz)=0.772896
 .nodeset v(xdut.xshaper.xs3.tail)=2.14913
-.nodeset v(xdut.xshaper.xs3.x1)=0.761699
-.nodeset v(xdut.xshaper.xs3.x2)=0.772932
-.nodeset v(xdut.xshaper.xs3.xcc.1)=0.772932
+.nodeset v(xdut.xshaper.xs3.x1)=0.7617
+.nodeset v(xdut.xshaper.xs3.x2)=0.772896
+.nodeset v(xdut.xshaper.xs3.xcc.1)=0.772896
 .nodeset v(xdut.xshaper.xs3.xrz.dt)=0
 * BUFFER AT SLOW_COLD
-.nodeset v(xdut.xbuffer.xamp.d1)=0.868316
-.nodeset v(xdut.xbuffer.xamp.d2)=0.876558
-.nodeset v(xdut.xbuffer.xamp.tail)=1.21416
-.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.876558
+.nodeset v(xdut.xbuffer.xamp.d1)=0.868315
+.nodeset v(xdut.xbuffer.xamp.d2)=0.876521
+.nodeset v(xdut.xbuffer.xamp.tail)=1.21553
+.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.876521
 .nodeset v(xdut.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xdut.xbuffer.xamp.zc)=0.876558
+.nodeset v(xdut.xbuffer.xamp.zc)=0.876521
 * BASELINE DAC AT SLOW_COLD
 .nodeset v(xdut.xdac.base_0)=2.97359
 .nodeset v(xdut.xdac.base_1)=2.94312
 .nodeset v(xdut.xdac.base_2)=2.90607
 .nodeset v(xdut.xdac.base_3)=2.85547
-.nodeset v(xdut.xdac.bb0)=8.65439e-12
-.nodeset v(xdut.xdac.bb1)=8.65439e-12
-.nodeset v(xdut.xdac.bb2)=8.65427e-12
-.nodeset v(xdut.xdac.bb3)=8.65434e-12
+.nodeset v(xdut.xdac.bb0)=8.65441e-12
+.nodeset v(xdut.xdac.bb1)=8.65441e-12
+.nodeset v(xdut.xdac.bb2)=8.65447e-12
+.nodeset v(xdut.xdac.bb3)=8.65436e-12
 .nodeset v(xdut.xdac.bb4)=3
 .nodeset v(xdut.xdac.bit0_0)=2.97359
 .nodeset v(xdut.xdac.bit0_1)=2.94312
@@ -289,7 +289,7 @@
 .nodeset v(xdut.xdac.bn1)=3
 .nodeset v(xdut.xdac.bn2)=3
 .nodeset v(xdut.xdac.bn3)=3
-.nodeset v(xdut.xdac.bn4)=8.65444e-12
+.nodeset v(xdut.xdac.bn4)=8.65426e-12
 .nodeset v(xdut.xdac.c_base)=0.337484
 .nodeset v(xdut.xdac.c_bit0)=0.000171703
 .nodeset v(xdut.xdac.c_bit1)=0.000343435
@@ -301,84 +301,80 @@
 .nodeset v(xdut.xdac.xrfil.dt)=0
 .nodeset v(xdut.xdac.xrout.dt)=0
 * SERVO INTERNALS AT SLOW_COLD
-.nodeset v(xdut.xservo.a)=1.43224
-.nodeset v(xdut.xservo.aref)=1.44765
-.nodeset v(xdut.xservo.cl)=0.376292
-.nodeset v(xdut.xservo.ct)=1.10172
-.nodeset v(xdut.xservo.d)=0.702039
-.nodeset v(xdut.xservo.da)=0.554804
-.nodeset v(xdut.xservo.db)=0.556183
-.nodeset v(xdut.xservo.f)=0.643483
-.nodeset v(xdut.xservo.fr)=0.655739
-.nodeset v(xdut.xservo.na)=0.799495
-.nodeset v(xdut.xservo.nb)=0.800572
+.nodeset v(xdut.xservo.a)=1.40854
+.nodeset v(xdut.xservo.aref)=1.45182
+.nodeset v(xdut.xservo.cl)=0.0943767
+.nodeset v(xdut.xservo.ct)=0.967885
+.nodeset v(xdut.xservo.d)=0.683194
+.nodeset v(xdut.xservo.da)=0.553513
+.nodeset v(xdut.xservo.db)=0.557387
+.nodeset v(xdut.xservo.f)=0.624655
+.nodeset v(xdut.xservo.fr)=0.65906
+.nodeset v(xdut.xservo.na)=0.797894
+.nodeset v(xdut.xservo.nb)=0.802148
 .nodeset v(xdut.xservo.np)=0.603972
 .nodeset v(xdut.xservo.nr)=0.80006
 .nodeset v(xdut.xservo.nt)=0.727984
-.nodeset v(xdut.xservo.oa0)=0.0727968
-.nodeset v(xdut.xservo.oa1)=0.0563595
-.nodeset v(xdut.xservo.oa10)=0.0151264
-.nodeset v(xdut.xservo.oa11)=0.0129589
-.nodeset v(xdut.xservo.oa12)=0.010956
-.nodeset v(xdut.xservo.oa13)=0.00909336
-.nodeset v(xdut.xservo.oa14)=0.00735173
-.nodeset v(xdut.xservo.oa15)=0.0057155
-.nodeset v(xdut.xservo.oa16)=0.00417195
-.nodeset v(xdut.xservo.oa17)=0.00271051
-.nodeset v(xdut.xservo.oa18)=0.00132236
-.nodeset v(xdut.xservo.oa2)=0.0466899
-.nodeset v(xdut.xservo.oa3)=0.039793
-.nodeset v(xdut.xservo.oa4)=0.0344161
-.nodeset v(xdut.xservo.oa5)=0.0300009
-.nodeset v(xdut.xservo.oa6)=0.0262496
-.nodeset v(xdut.xservo.oa7)=0.0229844
-.nodeset v(xdut.xservo.oa8)=0.0200906
-.nodeset v(xdut.xservo.oa9)=0.0174899
-.nodeset v(xdut.xservo.ob0)=0.0727306
-.nodeset v(xdut.xservo.ob1)=0.0563694
-.nodeset v(xdut.xservo.ob10)=0.0151592
-.nodeset v(xdut.xservo.ob11)=0.0129884
-.nodeset v(xdut.xservo.ob12)=0.010982
-.nodeset v(xdut.xservo.ob13)=0.00911582
-.nodeset v(xdut.xservo.ob14)=0.00737053
-.nodeset v(xdut.xservo.ob15)=0.00573059
-.nodeset v(xdut.xservo.ob16)=0.00418329
-.nodeset v(xdut.xservo.ob17)=0.00271808
-.nodeset v(xdut.xservo.ob18)=0.00132614
-.nodeset v(xdut.xservo.ob2)=0.0467218
-.nodeset v(xdut.xservo.ob3)=0.0398335
-.nodeset v(xdut.xservo.ob4)=0.0344598
-.nodeset v(xdut.xservo.ob5)=0.0300451
-.nodeset v(xdut.xservo.ob6)=0.0262928
-.nodeset v(xdut.xservo.ob7)=0.0230258
-.nodeset v(xdut.xservo.ob8)=0.0201295
-.nodeset v(xdut.xservo.ob9)=0.0175259
-.nodeset v(xdut.xservo.pm)=2.39135
-.nodeset v(xdut.xservo.pm0)=2.96671
-.nodeset v(xdut.xservo.pm1)=2.98315
+.nodeset v(xdut.xservo.oa0)=0.072715
+.nodeset v(xdut.xservo.oa1)=0.0562827
+.nodeset v(xdut.xservo.oa10)=0.01509
+.nodeset v(xdut.xservo.oa11)=0.0129267
+.nodeset v(xdut.xservo.oa12)=0.010928
+.nodeset v(xdut.xservo.oa13)=0.0090695
+.nodeset v(xdut.xservo.oa14)=0.00733195
+.nodeset v(xdut.xservo.oa15)=0.00569976
+.nodeset v(xdut.xservo.oa16)=0.0041602
+.nodeset v(xdut.xservo.oa17)=0.00270272
+.nodeset v(xdut.xservo.oa18)=0.00131848
+.nodeset v(xdut.xservo.oa2)=0.0466179
+.nodeset v(xdut.xservo.oa3)=0.0397257
+.nodeset v(xdut.xservo.oa4)=0.0343534
+.nodeset v(xdut.xservo.oa5)=0.0299427
+.nodeset v(xdut.xservo.oa6)=0.0261959
+.nodeset v(xdut.xservo.oa7)=0.0229351
+.nodeset v(xdut.xservo.oa8)=0.0200457
+.nodeset v(xdut.xservo.oa9)=0.0174493
+.nodeset v(xdut.xservo.ob0)=0.0728099
+.nodeset v(xdut.xservo.ob1)=0.0564446
+.nodeset v(xdut.xservo.ob10)=0.0151951
+.nodeset v(xdut.xservo.ob11)=0.01302
+.nodeset v(xdut.xservo.ob12)=0.0110096
+.nodeset v(xdut.xservo.ob13)=0.00913931
+.nodeset v(xdut.xservo.ob14)=0.00739
+.nodeset v(xdut.xservo.ob15)=0.00574609
+.nodeset v(xdut.xservo.ob16)=0.00419486
+.nodeset v(xdut.xservo.ob17)=0.00272576
+.nodeset v(xdut.xservo.ob18)=0.00132996
+.nodeset v(xdut.xservo.ob2)=0.0467925
+.nodeset v(xdut.xservo.ob3)=0.0398997
+.nodeset v(xdut.xservo.ob4)=0.0345215
+.nodeset v(xdut.xservo.ob5)=0.0301024
+.nodeset v(xdut.xservo.ob6)=0.0263457
+.nodeset v(xdut.xservo.ob7)=0.0230743
+.nodeset v(xdut.xservo.ob8)=0.0201737
+.nodeset v(xdut.xservo.ob9)=0.0175659
+.nodeset v(xdut.xservo.pm)=2.39251
+.nodeset v(xdut.xservo.pm0)=2.9667
+.nodeset v(xdut.xservo.pm1)=2.98314
 .nodeset v(xdut.xservo.pm2)=2.99294
-.nodeset v(xdut.xservo.po0)=2.96668
-.nodeset v(xdut.xservo.po1)=2.98314
+.nodeset v(xdut.xservo.po0)=2.96667
+.nodeset v(xdut.xservo.po1)=2.98313
 .nodeset v(xdut.xservo.po2)=2.99294
-.nodeset v(xdut.xservo.rd0)=1.37244
-.nodeset v(xdut.xservo.rd1)=1.37094
-.nodeset v(xdut.xservo.rd2)=1.36945
-.nodeset v(xdut.xservo.rd3)=1.36795
-.nodeset v(xdut.xservo.rd4)=1.36646
-.nodeset v(xdut.xservo.rd5)=1.36498
-.nodeset v(xdut.xservo.sa)=1.37394
-.nodeset v(xdut.xservo.sb)=1.36349
-.nodeset v(xdut.xservo.t)=0.362147
-.nodeset v(xdut.xservo.ta)=1.03282
-.nodeset v(xdut.xservo.tgate)=1.00008
-.nodeset v(xdut.xservo.vi0)=2.94593
-.nodeset v(xdut.xservo.vi1)=2.88407
-.nodeset v(xdut.xservo.vi2)=2.80982
-.nodeset v(xdut.xservo.vi3)=2.71091
-.nodeset v(xdut.xservo.xcd.1)=0.702039
-.nodeset v(xdut.xservo.xcint.1)=1.5006
-.nodeset v(xdut.xservo.xcp.1)=0.643483
-.nodeset v(xdut.xservo.xcpr.1)=0.655739
+.nodeset v(xdut.xservo.rd0)=1.37138
+.nodeset v(xdut.xservo.rd1)=1.36719
+.nodeset v(xdut.xservo.rd2)=1.36299
+.nodeset v(xdut.xservo.rd3)=1.3588
+.nodeset v(xdut.xservo.rd4)=1.35461
+.nodeset v(xdut.xservo.rd5)=1.35043
+.nodeset v(xdut.xservo.sa)=1.37558
+.nodeset v(xdut.xservo.sb)=1.34625
+.nodeset v(xdut.xservo.t)=0.228281
+.nodeset v(xdut.xservo.ta)=1.03349
+.nodeset v(xdut.xservo.tgate)=0.826582
+.nodeset v(xdut.xservo.xcd.1)=0.683194
+.nodeset v(xdut.xservo.xcint.1)=1.49051
+.nodeset v(xdut.xservo.xcp.1)=0.624655
+.nodeset v(xdut.xservo.xcpr.1)=0.65906
 .nodeset v(xdut.xservo.xrd0.dt)=0
 .nodeset v(xdut.xservo.xrd1.dt)=0
 .nodeset v(xdut.xservo.xrd2.dt)=0
@@ -523,7 +519,7 @@
 .nodeset v(xdut.xcore.x207.1)=2.00564
 .nodeset v(xdut.xcore.x214.1)=1.18892
 .nodeset v(xdut.xcore.x224.1)=1.18959
-.nodeset v(xdut.xcore.x228.1)=1.19838
+.nodeset v(xdut.xcore.x228.1)=1.19837
 .nodeset v(xdut.xcore.x242.1)=1.77787
 .nodeset v(xdut.xcore.x254.1)=1.77787
 .nodeset v(xdut.xcore.x261.1)=1.75848
@@ -551,7 +547,7 @@
 .nodeset v(xdut.xcore.xpre_vbp)=2.00564
 .nodeset v(xdut.xcore.xpre_vbpc)=1.75848
 .nodeset v(xdut.xcore.xpre_vcg)=1.38048
-.nodeset v(xdut.xcore.xpre_x)=1.19838
+.nodeset v(xdut.xcore.xpre_x)=1.19837
 .nodeset v(xdut.xcore.xst2_da)=0.987272
 .nodeset v(xdut.xcore.xst2_tail)=1.81166
 .nodeset v(xdut.xcore.xst2_vbn)=0.685118
@@ -567,7 +563,7 @@
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrf.dt)=0
-.nodeset v(xdut.xshaper.xn3.mid)=0.72949
+.nodeset v(xdut.xshaper.xn3.mid)=0.732596
 .nodeset v(xdut.xshaper.xn3.xc3.1)=1.19002
 .nodeset v(xdut.xshaper.xn3.xra.dt)=0
 .nodeset v(xdut.xshaper.xn3.xrb.dt)=0
@@ -578,17 +574,17 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.s2)=4.76733e-08
 .nodeset v(xdut.xshaper.xn3.xtrim.s3)=4.76733e-08
 .nodeset v(xdut.xshaper.xn3.xtrim.s4)=3.59977
-.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.41877
-.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.41582
-.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.40992
-.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.39813
-.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.39799
+.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.41722
+.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.41429
+.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.40843
+.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.39672
+.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.39658
 .nodeset v(xdut.xshaper.xn3.xtrim.xcq.1)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd0.coden)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd1.coden)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd2.coden)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd3.coden)=3.59977
-.nodeset v(xdut.xshaper.xn3.xtrim.xd4.coden)=4.75915e-08
+.nodeset v(xdut.xshaper.xn3.xtrim.xd4.coden)=4.75916e-08
 .nodeset v(xdut.xshaper.xn3.xtrim.xr0.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xr1.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xr2.dt)=0
@@ -597,31 +593,31 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.xrf.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq2.dt)=0
-.nodeset v(xdut.xshaper.xs1.nz)=0.591097
+.nodeset v(xdut.xshaper.xs1.nz)=0.591073
 .nodeset v(xdut.xshaper.xs1.tail)=1.72309
 .nodeset v(xdut.xshaper.xs1.x1)=0.599036
-.nodeset v(xdut.xshaper.xs1.x2)=0.591097
-.nodeset v(xdut.xshaper.xs1.xcc.1)=0.591097
+.nodeset v(xdut.xshaper.xs1.x2)=0.591073
+.nodeset v(xdut.xshaper.xs1.xcc.1)=0.591073
 .nodeset v(xdut.xshaper.xs1.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs2.nz)=0.580642
+.nodeset v(xdut.xshaper.xs2.nz)=0.580689
 .nodeset v(xdut.xshaper.xs2.tail)=1.72294
 .nodeset v(xdut.xshaper.xs2.x1)=0.599143
-.nodeset v(xdut.xshaper.xs2.x2)=0.580642
-.nodeset v(xdut.xshaper.xs2.xcc.1)=0.580642
+.nodeset v(xdut.xshaper.xs2.x2)=0.580689
+.nodeset v(xdut.xshaper.xs2.xcc.1)=0.580689
 .nodeset v(xdut.xshaper.xs2.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs3.nz)=0.608773
+.nodeset v(xdut.xshaper.xs3.nz)=0.60857
 .nodeset v(xdut.xshaper.xs3.tail)=1.72334
-.nodeset v(xdut.xshaper.xs3.x1)=0.598855
-.nodeset v(xdut.xshaper.xs3.x2)=0.608773
-.nodeset v(xdut.xshaper.xs3.xcc.1)=0.608773
+.nodeset v(xdut.xshaper.xs3.x1)=0.598857
+.nodeset v(xdut.xshaper.xs3.x2)=0.60857
+.nodeset v(xdut.xshaper.xs3.xcc.1)=0.60857
 .nodeset v(xdut.xshaper.xs3.xrz.dt)=0
 * BUFFER AT FAST_HOT
 .nodeset v(xdut.xbuffer.xamp.d1)=0.73566
-.nodeset v(xdut.xbuffer.xamp.d2)=0.745189
-.nodeset v(xdut.xbuffer.xamp.tail)=0.982486
-.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.745189
+.nodeset v(xdut.xbuffer.xamp.d2)=0.744881
+.nodeset v(xdut.xbuffer.xamp.tail)=0.988564
+.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.744881
 .nodeset v(xdut.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xdut.xbuffer.xamp.zc)=0.745189
+.nodeset v(xdut.xbuffer.xamp.zc)=0.744881
 * BASELINE DAC AT FAST_HOT
 .nodeset v(xdut.xdac.base_0)=3.57048
 .nodeset v(xdut.xdac.base_1)=3.53636
@@ -668,84 +664,80 @@
 .nodeset v(xdut.xdac.xrfil.dt)=0
 .nodeset v(xdut.xdac.xrout.dt)=0
 * SERVO INTERNALS AT FAST_HOT
-.nodeset v(xdut.xservo.a)=2.3412
-.nodeset v(xdut.xservo.aref)=2.29829
-.nodeset v(xdut.xservo.cl)=0.222407
-.nodeset v(xdut.xservo.ct)=1.79726
-.nodeset v(xdut.xservo.d)=1.59715
-.nodeset v(xdut.xservo.da)=0.375155
-.nodeset v(xdut.xservo.db)=0.36954
-.nodeset v(xdut.xservo.f)=1.52616
-.nodeset v(xdut.xservo.fr)=1.49053
-.nodeset v(xdut.xservo.na)=0.653452
-.nodeset v(xdut.xservo.nb)=0.645564
+.nodeset v(xdut.xservo.a)=2.26921
+.nodeset v(xdut.xservo.aref)=2.29999
+.nodeset v(xdut.xservo.cl)=0.168295
+.nodeset v(xdut.xservo.ct)=1.67613
+.nodeset v(xdut.xservo.d)=1.53738
+.nodeset v(xdut.xservo.da)=0.370381
+.nodeset v(xdut.xservo.db)=0.374401
+.nodeset v(xdut.xservo.f)=1.46641
+.nodeset v(xdut.xservo.fr)=1.49194
+.nodeset v(xdut.xservo.na)=0.647338
+.nodeset v(xdut.xservo.nb)=0.651742
 .nodeset v(xdut.xservo.np)=0.42929
 .nodeset v(xdut.xservo.nr)=0.649567
 .nodeset v(xdut.xservo.nt)=0.569708
-.nodeset v(xdut.xservo.oa0)=0.0906258
-.nodeset v(xdut.xservo.oa1)=0.0700172
-.nodeset v(xdut.xservo.oa10)=0.0186245
-.nodeset v(xdut.xservo.oa11)=0.015945
-.nodeset v(xdut.xservo.oa12)=0.013472
-.nodeset v(xdut.xservo.oa13)=0.0111748
-.nodeset v(xdut.xservo.oa14)=0.00902919
-.nodeset v(xdut.xservo.oa15)=0.00701565
-.nodeset v(xdut.xservo.oa16)=0.00511818
-.nodeset v(xdut.xservo.oa17)=0.00332353
-.nodeset v(xdut.xservo.oa18)=0.0016206
-.nodeset v(xdut.xservo.oa2)=0.057915
-.nodeset v(xdut.xservo.oa3)=0.0492969
-.nodeset v(xdut.xservo.oa4)=0.0425882
-.nodeset v(xdut.xservo.oa5)=0.0370874
-.nodeset v(xdut.xservo.oa6)=0.0324203
-.nodeset v(xdut.xservo.oa7)=0.0283634
-.nodeset v(xdut.xservo.oa8)=0.0247727
-.nodeset v(xdut.xservo.oa9)=0.0215498
-.nodeset v(xdut.xservo.ob0)=0.0901979
-.nodeset v(xdut.xservo.ob1)=0.0696957
-.nodeset v(xdut.xservo.ob10)=0.0185029
-.nodeset v(xdut.xservo.ob11)=0.015838
-.nodeset v(xdut.xservo.ob12)=0.0133791
-.nodeset v(xdut.xservo.ob13)=0.0110958
-.nodeset v(xdut.xservo.ob14)=0.00896384
-.nodeset v(xdut.xservo.ob15)=0.00696374
-.nodeset v(xdut.xservo.ob16)=0.0050795
-.nodeset v(xdut.xservo.ob17)=0.0032979
-.nodeset v(xdut.xservo.ob18)=0.00160786
-.nodeset v(xdut.xservo.ob2)=0.0576388
-.nodeset v(xdut.xservo.ob3)=0.0490504
-.nodeset v(xdut.xservo.ob4)=0.042365
-.nodeset v(xdut.xservo.ob5)=0.0368843
-.nodeset v(xdut.xservo.ob6)=0.0322353
-.nodeset v(xdut.xservo.ob7)=0.0281954
-.nodeset v(xdut.xservo.ob8)=0.0246208
-.nodeset v(xdut.xservo.ob9)=0.0214133
-.nodeset v(xdut.xservo.pm)=3.21035
-.nodeset v(xdut.xservo.pm0)=3.55824
-.nodeset v(xdut.xservo.pm1)=3.57886
-.nodeset v(xdut.xservo.pm2)=3.59115
-.nodeset v(xdut.xservo.po0)=3.55818
-.nodeset v(xdut.xservo.po1)=3.57884
-.nodeset v(xdut.xservo.po2)=3.59114
-.nodeset v(xdut.xservo.rd0)=2.01876
-.nodeset v(xdut.xservo.rd1)=2.02282
-.nodeset v(xdut.xservo.rd2)=2.02689
-.nodeset v(xdut.xservo.rd3)=2.03096
-.nodeset v(xdut.xservo.rd4)=2.03503
-.nodeset v(xdut.xservo.rd5)=2.03911
-.nodeset v(xdut.xservo.sa)=2.01469
-.nodeset v(xdut.xservo.sb)=2.04319
-.nodeset v(xdut.xservo.t)=1.25172
-.nodeset v(xdut.xservo.ta)=0.775399
-.nodeset v(xdut.xservo.tgate)=1.92298
-.nodeset v(xdut.xservo.vi0)=3.53951
-.nodeset v(xdut.xservo.vi1)=3.47025
-.nodeset v(xdut.xservo.vi2)=3.38702
-.nodeset v(xdut.xservo.vi3)=3.27591
-.nodeset v(xdut.xservo.xcd.1)=1.59715
-.nodeset v(xdut.xservo.xcint.1)=2.1999
-.nodeset v(xdut.xservo.xcp.1)=1.52616
-.nodeset v(xdut.xservo.xcpr.1)=1.49053
+.nodeset v(xdut.xservo.oa0)=0.0904085
+.nodeset v(xdut.xservo.oa1)=0.0698128
+.nodeset v(xdut.xservo.oa10)=0.018527
+.nodeset v(xdut.xservo.oa11)=0.0158587
+.nodeset v(xdut.xservo.oa12)=0.0133968
+.nodeset v(xdut.xservo.oa13)=0.0111106
+.nodeset v(xdut.xservo.oa14)=0.00897594
+.nodeset v(xdut.xservo.oa15)=0.00697323
+.nodeset v(xdut.xservo.oa16)=0.0050865
+.nodeset v(xdut.xservo.oa17)=0.00330249
+.nodeset v(xdut.xservo.oa18)=0.00161012
+.nodeset v(xdut.xservo.oa2)=0.0577233
+.nodeset v(xdut.xservo.oa3)=0.0491175
+.nodeset v(xdut.xservo.oa4)=0.0424209
+.nodeset v(xdut.xservo.oa5)=0.0369321
+.nodeset v(xdut.xservo.oa6)=0.0322767
+.nodeset v(xdut.xservo.oa7)=0.0282315
+.nodeset v(xdut.xservo.oa8)=0.0246524
+.nodeset v(xdut.xservo.oa9)=0.021441
+.nodeset v(xdut.xservo.ob0)=0.0904147
+.nodeset v(xdut.xservo.ob1)=0.0699001
+.nodeset v(xdut.xservo.ob10)=0.0186007
+.nodeset v(xdut.xservo.ob11)=0.0159245
+.nodeset v(xdut.xservo.ob12)=0.0134545
+.nodeset v(xdut.xservo.ob13)=0.0111601
+.nodeset v(xdut.xservo.ob14)=0.00901722
+.nodeset v(xdut.xservo.ob15)=0.00700626
+.nodeset v(xdut.xservo.ob16)=0.00511126
+.nodeset v(xdut.xservo.ob17)=0.00331899
+.nodeset v(xdut.xservo.ob18)=0.00161836
+.nodeset v(xdut.xservo.ob2)=0.0578307
+.nodeset v(xdut.xservo.ob3)=0.0492301
+.nodeset v(xdut.xservo.ob4)=0.0425326
+.nodeset v(xdut.xservo.ob5)=0.03704
+.nodeset v(xdut.xservo.ob6)=0.0323792
+.nodeset v(xdut.xservo.ob7)=0.0283276
+.nodeset v(xdut.xservo.ob8)=0.0247414
+.nodeset v(xdut.xservo.ob9)=0.0215224
+.nodeset v(xdut.xservo.pm)=3.21457
+.nodeset v(xdut.xservo.pm0)=3.5582
+.nodeset v(xdut.xservo.pm1)=3.57883
+.nodeset v(xdut.xservo.pm2)=3.59114
+.nodeset v(xdut.xservo.po0)=3.55814
+.nodeset v(xdut.xservo.po1)=3.57881
+.nodeset v(xdut.xservo.po2)=3.59113
+.nodeset v(xdut.xservo.rd0)=2.00711
+.nodeset v(xdut.xservo.rd1)=2.00419
+.nodeset v(xdut.xservo.rd2)=2.00127
+.nodeset v(xdut.xservo.rd3)=1.99835
+.nodeset v(xdut.xservo.rd4)=1.99544
+.nodeset v(xdut.xservo.rd5)=1.99252
+.nodeset v(xdut.xservo.sa)=2.01004
+.nodeset v(xdut.xservo.sb)=1.98962
+.nodeset v(xdut.xservo.t)=1.13054
+.nodeset v(xdut.xservo.ta)=0.778448
+.nodeset v(xdut.xservo.tgate)=1.77495
+.nodeset v(xdut.xservo.xcd.1)=1.53738
+.nodeset v(xdut.xservo.xcint.1)=2.19048
+.nodeset v(xdut.xservo.xcp.1)=1.46641
+.nodeset v(xdut.xservo.xcpr.1)=1.49194
 .nodeset v(xdut.xservo.xrd0.dt)=0
 .nodeset v(xdut.xservo.xrd1.dt)=0
 .nodeset v(xdut.xservo.xrd2.dt)=0
@@ -934,22 +926,22 @@
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrf.dt)=0
-.nodeset v(xdut.xshaper.xn3.mid)=0.801163
+.nodeset v(xdut.xshaper.xn3.mid)=0.802679
 .nodeset v(xdut.xshaper.xn3.xc3.1)=1.30237
 .nodeset v(xdut.xshaper.xn3.xra.dt)=0
 .nodeset v(xdut.xshaper.xn3.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.high)=3.29983
 .nodeset v(xdut.xshaper.xn3.xtrim.mid)=3.29991
 .nodeset v(xdut.xshaper.xn3.xtrim.s0)=8.03062e-10
-.nodeset v(xdut.xshaper.xn3.xtrim.s1)=8.03062e-10
-.nodeset v(xdut.xshaper.xn3.xtrim.s2)=8.03062e-10
-.nodeset v(xdut.xshaper.xn3.xtrim.s3)=8.03062e-10
+.nodeset v(xdut.xshaper.xn3.xtrim.s1)=8.03063e-10
+.nodeset v(xdut.xshaper.xn3.xtrim.s2)=8.03063e-10
+.nodeset v(xdut.xshaper.xn3.xtrim.s3)=8.03063e-10
 .nodeset v(xdut.xshaper.xn3.xtrim.s4)=3.29983
-.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.55134
-.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.54813
-.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.54172
-.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.52889
-.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.52871
+.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.55059
+.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.54739
+.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.54099
+.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.5282
+.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.52802
 .nodeset v(xdut.xshaper.xn3.xtrim.xcq.1)=3.29983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd0.coden)=3.29983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd1.coden)=3.29983
@@ -964,31 +956,31 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.xrf.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xrq2.dt)=0
-.nodeset v(xdut.xshaper.xs1.nz)=0.678216
+.nodeset v(xdut.xshaper.xs1.nz)=0.678205
 .nodeset v(xdut.xshaper.xs1.tail)=1.9454
 .nodeset v(xdut.xshaper.xs1.x1)=0.686396
-.nodeset v(xdut.xshaper.xs1.x2)=0.678216
-.nodeset v(xdut.xshaper.xs1.xcc.1)=0.678216
+.nodeset v(xdut.xshaper.xs1.x2)=0.678205
+.nodeset v(xdut.xshaper.xs1.xcc.1)=0.678205
 .nodeset v(xdut.xshaper.xs1.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs2.nz)=0.667653
+.nodeset v(xdut.xshaper.xs2.nz)=0.667675
 .nodeset v(xdut.xshaper.xs2.tail)=1.94525
 .nodeset v(xdut.xshaper.xs2.x1)=0.686501
-.nodeset v(xdut.xshaper.xs2.x2)=0.667653
-.nodeset v(xdut.xshaper.xs2.xcc.1)=0.667653
+.nodeset v(xdut.xshaper.xs2.x2)=0.667675
+.nodeset v(xdut.xshaper.xs2.xcc.1)=0.667675
 .nodeset v(xdut.xshaper.xs2.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs3.nz)=0.696716
+.nodeset v(xdut.xshaper.xs3.nz)=0.69663
 .nodeset v(xdut.xshaper.xs3.tail)=1.94566
-.nodeset v(xdut.xshaper.xs3.x1)=0.686212
-.nodeset v(xdut.xshaper.xs3.x2)=0.696716
-.nodeset v(xdut.xshaper.xs3.xcc.1)=0.696716
+.nodeset v(xdut.xshaper.xs3.x1)=0.686213
+.nodeset v(xdut.xshaper.xs3.x2)=0.69663
+.nodeset v(xdut.xshaper.xs3.xcc.1)=0.69663
 .nodeset v(xdut.xshaper.xs3.xrz.dt)=0
 * BUFFER AT TT
 .nodeset v(xdut.xbuffer.xamp.d1)=0.807369
-.nodeset v(xdut.xbuffer.xamp.d2)=0.815898
-.nodeset v(xdut.xbuffer.xamp.tail)=1.10694
-.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.815898
+.nodeset v(xdut.xbuffer.xamp.d2)=0.815796
+.nodeset v(xdut.xbuffer.xamp.tail)=1.10995
+.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.815796
 .nodeset v(xdut.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xdut.xbuffer.xamp.zc)=0.815898
+.nodeset v(xdut.xbuffer.xamp.zc)=0.815796
 * BASELINE DAC AT TT
 .nodeset v(xdut.xdac.base_0)=3.27248
 .nodeset v(xdut.xdac.base_1)=3.2407
@@ -1035,84 +1027,80 @@
 .nodeset v(xdut.xdac.xrfil.dt)=0
 .nodeset v(xdut.xdac.xrout.dt)=0
 * SERVO INTERNALS AT TT
-.nodeset v(xdut.xservo.a)=1.87662
-.nodeset v(xdut.xservo.aref)=1.87285
-.nodeset v(xdut.xservo.cl)=0.315801
-.nodeset v(xdut.xservo.ct)=1.44528
-.nodeset v(xdut.xservo.d)=1.12672
-.nodeset v(xdut.xservo.da)=0.477269
-.nodeset v(xdut.xservo.db)=0.476868
-.nodeset v(xdut.xservo.f)=1.06342
-.nodeset v(xdut.xservo.fr)=1.06034
-.nodeset v(xdut.xservo.na)=0.733046
-.nodeset v(xdut.xservo.nb)=0.73181
+.nodeset v(xdut.xservo.a)=1.83149
+.nodeset v(xdut.xservo.aref)=1.87538
+.nodeset v(xdut.xservo.cl)=0.219183
+.nodeset v(xdut.xservo.ct)=1.31644
+.nodeset v(xdut.xservo.d)=1.08995
+.nodeset v(xdut.xservo.da)=0.474668
+.nodeset v(xdut.xservo.db)=0.479335
+.nodeset v(xdut.xservo.f)=1.02667
+.nodeset v(xdut.xservo.fr)=1.06241
+.nodeset v(xdut.xservo.na)=0.729689
+.nodeset v(xdut.xservo.nb)=0.735125
 .nodeset v(xdut.xservo.np)=0.528559
 .nodeset v(xdut.xservo.nr)=0.732447
 .nodeset v(xdut.xservo.nt)=0.658016
-.nodeset v(xdut.xservo.oa0)=0.0796299
-.nodeset v(xdut.xservo.oa1)=0.0615796
-.nodeset v(xdut.xservo.oa10)=0.0164505
-.nodeset v(xdut.xservo.oa11)=0.0140884
-.nodeset v(xdut.xservo.oa12)=0.011907
-.nodeset v(xdut.xservo.oa13)=0.0098796
-.nodeset v(xdut.xservo.oa14)=0.00798498
-.nodeset v(xdut.xservo.oa15)=0.00620603
-.nodeset v(xdut.xservo.oa16)=0.00452874
-.nodeset v(xdut.xservo.oa17)=0.00294153
-.nodeset v(xdut.xservo.oa18)=0.00143469
-.nodeset v(xdut.xservo.oa2)=0.0509726
-.nodeset v(xdut.xservo.oa3)=0.0434139
-.nodeset v(xdut.xservo.oa4)=0.0375258
-.nodeset v(xdut.xservo.oa5)=0.0326946
-.nodeset v(xdut.xservo.oa6)=0.0285929
-.nodeset v(xdut.xservo.oa7)=0.0250252
-.nodeset v(xdut.xservo.oa8)=0.0218655
-.nodeset v(xdut.xservo.oa9)=0.0190277
-.nodeset v(xdut.xservo.ob0)=0.0794452
-.nodeset v(xdut.xservo.ob1)=0.0614812
-.nodeset v(xdut.xservo.ob10)=0.0164332
-.nodeset v(xdut.xservo.ob11)=0.0140735
-.nodeset v(xdut.xservo.ob12)=0.0118944
-.nodeset v(xdut.xservo.ob13)=0.00986917
-.nodeset v(xdut.xservo.ob14)=0.00797652
-.nodeset v(xdut.xservo.ob15)=0.00619942
-.nodeset v(xdut.xservo.ob16)=0.00452389
-.nodeset v(xdut.xservo.ob17)=0.00293836
-.nodeset v(xdut.xservo.ob18)=0.00143313
-.nodeset v(xdut.xservo.ob2)=0.0509039
-.nodeset v(xdut.xservo.ob3)=0.0433607
-.nodeset v(xdut.xservo.ob4)=0.0374825
-.nodeset v(xdut.xservo.ob5)=0.0326582
-.nodeset v(xdut.xservo.ob6)=0.0285619
-.nodeset v(xdut.xservo.ob7)=0.0249985
-.nodeset v(xdut.xservo.ob8)=0.0218424
-.nodeset v(xdut.xservo.ob9)=0.0190077
-.nodeset v(xdut.xservo.pm)=2.78582
-.nodeset v(xdut.xservo.pm0)=3.26343
-.nodeset v(xdut.xservo.pm1)=3.28149
-.nodeset v(xdut.xservo.pm2)=3.29225
-.nodeset v(xdut.xservo.po0)=3.26339
-.nodeset v(xdut.xservo.po1)=3.28147
+.nodeset v(xdut.xservo.oa0)=0.0794885
+.nodeset v(xdut.xservo.oa1)=0.0614467
+.nodeset v(xdut.xservo.oa10)=0.0163873
+.nodeset v(xdut.xservo.oa11)=0.0140325
+.nodeset v(xdut.xservo.oa12)=0.0118583
+.nodeset v(xdut.xservo.oa13)=0.00983807
+.nodeset v(xdut.xservo.oa14)=0.00795053
+.nodeset v(xdut.xservo.oa15)=0.00617859
+.nodeset v(xdut.xservo.oa16)=0.00450825
+.nodeset v(xdut.xservo.oa17)=0.00292793
+.nodeset v(xdut.xservo.oa18)=0.00142792
+.nodeset v(xdut.xservo.oa2)=0.0508479
+.nodeset v(xdut.xservo.oa3)=0.0432973
+.nodeset v(xdut.xservo.oa4)=0.0374171
+.nodeset v(xdut.xservo.oa5)=0.0325938
+.nodeset v(xdut.xservo.oa6)=0.0284997
+.nodeset v(xdut.xservo.oa7)=0.0249397
+.nodeset v(xdut.xservo.oa8)=0.0217875
+.nodeset v(xdut.xservo.oa9)=0.0189572
+.nodeset v(xdut.xservo.ob0)=0.0795841
+.nodeset v(xdut.xservo.ob1)=0.0616123
+.nodeset v(xdut.xservo.ob10)=0.0164957
+.nodeset v(xdut.xservo.ob11)=0.0141289
+.nodeset v(xdut.xservo.ob12)=0.0119426
+.nodeset v(xdut.xservo.ob13)=0.00991029
+.nodeset v(xdut.xservo.ob14)=0.00801062
+.nodeset v(xdut.xservo.ob15)=0.00622657
+.nodeset v(xdut.xservo.ob16)=0.00454417
+.nodeset v(xdut.xservo.ob17)=0.00295182
+.nodeset v(xdut.xservo.ob18)=0.00143983
+.nodeset v(xdut.xservo.ob2)=0.0510271
+.nodeset v(xdut.xservo.ob3)=0.0434761
+.nodeset v(xdut.xservo.ob4)=0.0375901
+.nodeset v(xdut.xservo.ob5)=0.0327581
+.nodeset v(xdut.xservo.ob6)=0.0286541
+.nodeset v(xdut.xservo.ob7)=0.0250832
+.nodeset v(xdut.xservo.ob8)=0.0219196
+.nodeset v(xdut.xservo.ob9)=0.0190776
+.nodeset v(xdut.xservo.pm)=2.78813
+.nodeset v(xdut.xservo.pm0)=3.26341
+.nodeset v(xdut.xservo.pm1)=3.28147
+.nodeset v(xdut.xservo.pm2)=3.29224
+.nodeset v(xdut.xservo.po0)=3.26337
+.nodeset v(xdut.xservo.po1)=3.28146
 .nodeset v(xdut.xservo.po2)=3.29224
-.nodeset v(xdut.xservo.rd0)=1.69336
-.nodeset v(xdut.xservo.rd1)=1.69372
-.nodeset v(xdut.xservo.rd2)=1.69408
-.nodeset v(xdut.xservo.rd3)=1.69445
-.nodeset v(xdut.xservo.rd4)=1.69481
-.nodeset v(xdut.xservo.rd5)=1.69519
-.nodeset v(xdut.xservo.sa)=1.693
-.nodeset v(xdut.xservo.sb)=1.69556
-.nodeset v(xdut.xservo.t)=0.790885
-.nodeset v(xdut.xservo.ta)=0.916715
-.nodeset v(xdut.xservo.tgate)=1.46137
-.nodeset v(xdut.xservo.vi0)=3.24366
-.nodeset v(xdut.xservo.vi1)=3.17919
-.nodeset v(xdut.xservo.vi2)=3.10176
-.nodeset v(xdut.xservo.vi3)=2.99851
-.nodeset v(xdut.xservo.xcd.1)=1.12672
-.nodeset v(xdut.xservo.xcint.1)=1.85366
-.nodeset v(xdut.xservo.xcp.1)=1.06342
-.nodeset v(xdut.xservo.xcpr.1)=1.06034
+.nodeset v(xdut.xservo.rd0)=1.68747
+.nodeset v(xdut.xservo.rd1)=1.68322
+.nodeset v(xdut.xservo.rd2)=1.67897
+.nodeset v(xdut.xservo.rd3)=1.67473
+.nodeset v(xdut.xservo.rd4)=1.67048
+.nodeset v(xdut.xservo.rd5)=1.66625
+.nodeset v(xdut.xservo.sa)=1.69172
+.nodeset v(xdut.xservo.sb)=1.66201
+.nodeset v(xdut.xservo.t)=0.662017
+.nodeset v(xdut.xservo.ta)=0.918215
+.nodeset v(xdut.xservo.tgate)=1.30003
+.nodeset v(xdut.xservo.xcd.1)=1.08995
+.nodeset v(xdut.xservo.xcint.1)=1.84369
+.nodeset v(xdut.xservo.xcp.1)=1.02667
+.nodeset v(xdut.xservo.xcpr.1)=1.06241
 .nodeset v(xdut.xservo.xrd0.dt)=0
 .nodeset v(xdut.xservo.xrd1.dt)=0
 .nodeset v(xdut.xservo.xrd2.dt)=0

@@ -3,13 +3,10 @@ startup: vdd ramped from 0 in 10 us with the bias reference present
 .include cells/channel.sp
 .param vsup={vdd} vstart=0 ileak=1n gcode=16 bcode=16
 .include benches/fixture.sp
-.include benches/seeds.sp
-.include benches/seeds_corners.sp
 
-* NO UIC
-* The seeds serve the operating point at full supply. With uic, ngspice would start
-* the transient from the .nodeset levels, at rest instead of from zero, so the
-* transient solves its own start at the sources' zero-time values, vdd off.
+* NO SEEDS
+* With uic, ngspice starts the transient from the .nodeset levels, so a seeded
+* start-up would begin at rest instead of from zero.
 
 vtest tsrc 0 1.5
 
@@ -21,7 +18,7 @@ op
 wrdata op.dat v(out)
 destroy all
 option method=gear reltol=1e-5 trtol=1
-tran 10u 25m 0 10u
+tran 10u 25m 0 10u uic
 wrdata startup.dat v(out)
 quit 0
 .endc

@@ -2,7 +2,7 @@
 
 * BIAS
 xref ib ib vdd vdd sg13_hv_pmos w=20u l=10u ng=20             ; twenty 1u/10u units at 0.5 uA
-xtail ta ib vdd vdd sg13_hv_pmos w=2u l=10u ng=2              ; two units, 1 uA for the amplifier
+xtail ta ib vdd vdd sg13_hv_pmos w=8u l=10u ng=8              ; eight units, 4 uA for the amplifier
 xsrct nt ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; one unit, 0.5 uA into the 50 nA diode
 xnt nt nt vss vss sg13_hv_nmos w=10u l=10u ng=10              ; ten 1u/10u units at 50 nA
 xsrcp np ib vdd vdd sg13_hv_pmos w=1u l=100u                  ; a tenth of a unit, 50 nA into the 5 nA diode
@@ -10,25 +10,26 @@ xnp np np vss vss sg13_hv_nmos w=10u l=10u ng=10              ; ten 1u/10u units
 
 * DIFFERENTIAL AMPLIFIER
 * OUT against VBL with a gain near 20. A falls as OUT rises, so the NMOS followers
-* below pass a fall of OUT at once and a rise only at their slew rate. A longer load
-* with a bleed raised the gain but slowed A through the resistor's own capacitance,
-* and the held level sank further under a pulse train.
-xpa na out ta ta sg13_hv_pmos w=40u l=2u ng=4                 ; weak inversion at 0.5 uA, 80 um2 for offset
-xpb nb vbl ta ta sg13_hv_pmos w=40u l=2u ng=4                 ; matches xpa
-xna na na vss vss sg13_hv_nmos w=4u l=10u ng=2                ; two 2u/10u units, balances the drains
-xnb nb nb vss vss sg13_hv_nmos w=4u l=10u ng=2                ; matches xna
-xma a nb vss vss sg13_hv_nmos w=4u l=10u ng=2                 ; copies the VBL side into the load
-xrl vdd a vss rppd w=0.5u l=5550u b=0                         ; 2.82 MOhm, gain gm x R / 2 near 20
+* below pass a fall of OUT at once and a rise only at their slew rate. The gain is set
+* by the drop across the load, so the tail runs at 4 uA to keep the load short and A
+* fast: a long load's own capacitance held A down after each pulse, and the held
+* level sank further under a pulse train.
+xpa na out ta ta sg13_hv_pmos w=160u l=2u ng=16               ; weak inversion at 2 uA, 320 um2 for offset
+xpb nb vbl ta ta sg13_hv_pmos w=160u l=2u ng=16               ; matches xpa
+xna na na vss vss sg13_hv_nmos w=16u l=10u ng=8               ; eight 2u/10u units, balances the drains
+xnb nb nb vss vss sg13_hv_nmos w=16u l=10u ng=8               ; matches xna
+xma a nb vss vss sg13_hv_nmos w=16u l=10u ng=8                ; copies the VBL side into the load
+xrl vdd a vss rppd w=0.5u l=1387u b=0                         ; 705 kOhm, 1.41 V drop, gain near 20
 
 * REFERENCE LEVELS
 * A fixed half-tail current through a copy of the load sets AREF where A rests and TGATE
 * below it, the boost threshold. Taken from the pair's own currents, both levels jumped by
 * 0.3 V as OUT came off the rail after 1 pC, nearly firing the boost.
-xsrcr nr ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; one unit, 0.5 uA, half the tail
-xnr nr nr vss vss sg13_hv_nmos w=4u l=10u ng=2                ; matches xnb
-xmr tgate nr vss vss sg13_hv_nmos w=4u l=10u ng=2             ; matches xma
-xrra vdd aref vss rppd w=0.5u l=5550u b=0                     ; matches xrl
-xrrb aref tgate vss rppd w=0.5u l=1600u b=0                   ; 0.4 V below AREF, within the swing at 3.0 V
+xsrcr nr ib vdd vdd sg13_hv_pmos w=4u l=10u ng=4              ; four units, 2 uA, half the tail
+xnr nr nr vss vss sg13_hv_nmos w=16u l=10u ng=8               ; matches xnb
+xmr tgate nr vss vss sg13_hv_nmos w=16u l=10u ng=8            ; matches xma
+xrra vdd aref vss rppd w=0.5u l=1387u b=0                     ; matches xrl
+xrrb aref tgate vss rppd w=0.5u l=560u b=0                    ; 0.56 V below AREF, so the idle pair leaks under 0.1 pA
 
 * SLEW-LIMITED FOLLOWER
 xfp vdd a f vss sg13_hv_nmos w=1u l=10u                       ; follower, weak inversion at 5 nA
@@ -126,11 +127,9 @@ xcl cl cl vss vss sg13_hv_nmos w=1u l=10u                     ; mirror diode
 xcm vint cl vss vss sg13_hv_nmos w=1u l=10u                   ; 50 nA pull-down at most
 
 * V-TO-I
-* A long PMOS far into strong inversion is its own degeneration, with gate and source on vdd-referred nodes,
-* so neither its noise nor vdd ripple reaches SUM1.
-xvi0 vi0 vint vdd vdd sg13_hv_pmos w=2u l=10u                 ; 2u/50u in five, 1.25 uS at 0.5 uA
-xvi1 vi1 vint vi0 vdd sg13_hv_pmos w=2u l=10u                 ; next unit of the series string
-xvi2 vi2 vint vi1 vdd sg13_hv_pmos w=2u l=10u                 ; next unit of the series string
-xvi3 vi3 vint vi2 vdd sg13_hv_pmos w=2u l=10u                 ; next unit of the series string
-xvi4 sum1 vint vi3 vdd sg13_hv_pmos w=2u l=10u                ; next unit of the series string
+* A long PMOS far into strong inversion is its own degeneration, with gate and source on
+* vdd-referred nodes, so neither its noise nor vdd ripple reaches SUM1. It is one device:
+* the inner nodes of a series string floated while the boost waited at power-up, fell to
+* vss through the fixture's shunts and stopped the start-up transient.
+xvi sum1 vint vdd vdd sg13_hv_pmos w=2u l=50u                 ; 1.25 uS at 0.5 uA
 .ends

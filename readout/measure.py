@@ -413,13 +413,22 @@ def interval_means(levels, size):
     return levels[: count * size].reshape(count, size).mean(axis=1)
 
 
-def steady_level(first, second, third, floor=1e-6):
-    """Limit of three equally spaced points of an exponential approach (Aitken's extrapolation).
+def steady_shift(shifts, errors, rest_error, smallest_move=50e-6):
+    """Level shift at which an integrating loop comes to rest under a pulse train.
 
-    A train too short for the approach to show its curve (changes below `floor`, or
-    not shrinking) gives the last point.
+    `shifts` and `errors` are interval means of the level between pulses and of the
+    integrator's input error. The loop rests where the error is back at `rest_error`;
+    the error's slope against the level, taken from the second interval to the last,
+    gives the move still to come.
     """
-    step, next_step = second - first, third - second
-    if abs(next_step) < floor or abs(step) <= abs(next_step) or step * next_step <= 0:
-        return float(third)
-    return float(third - next_step * next_step / (next_step - step))
+    shifts = np.asarray(shifts, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if shifts.size < 3 or shifts.shape != errors.shape:
+        raise MeasurementError("need at least three intervals of shift and error")
+    move = shifts[-1] - shifts[1]
+    if abs(move) < smallest_move:
+        raise MeasurementError("the level did not move enough over the train to read the loop's slope")
+    slope = (errors[-1] - errors[1]) / move
+    if slope == 0:
+        raise MeasurementError("the integrator's error does not follow the level")
+    return float(shifts[-1] + (rest_error - errors[-1]) / slope)

@@ -335,7 +335,7 @@ PROBE_FIRST_MID = 10.005e-6    # s, the 5 fC current pulse before the event
 EVENT_START = 40e-6            # s, leading edge of the 100 ns event
 EVENT_QUIET = 50e-6            # s, the event's own return, left out of the excursion
 EVENT_SETTLE = 1e-3            # s, by when OUT must be back within 1 mV
-PROBE_SECOND_MID = 1060.005e-6  # s, the 5 fC current pulse after the event
+PROBE_SECOND_MID = 2060.005e-6  # s, the 5 fC current pulse after the event
 EVENT_PROBE_SETTLE = 5e-6      # s, the run's 1 us steps need a longer baseline window
 
 
@@ -346,7 +346,7 @@ def events_bench(folder):
     before_probe = time <= PROBE_SECOND_MID - 5e-9
     early_time, early_value = time[before_probe], value[before_probe]
     deep_time, deep = measure.largest_deviation(
-        early_time, early_value, rest, EVENT_START + EVENT_QUIET, PROBE_SECOND_MID - 5e-9)
+        early_time, early_value, rest, EVENT_START + EVENT_QUIET, EVENT_START + EVENT_SETTLE)
     settled = measure.settled_at(early_time, early_value, rest, SETTLE_BANDS[1], EVENT_START)
 
     _print("baseline_mv", rest * 1e3)
@@ -368,25 +368,34 @@ TRAIN_INTERVAL = 100e-6        # s, length of the intervals whose mean shifts ar
 def rate_bench(folder):
     """Shift of the level between pulses against the rest before the train.
 
-    The shift is read over 100 us intervals. steady_shift_mv is the limit of the last
-    three intervals' exponential approach, settle_mv the change over the last two.
+    The shift and the holder's integrator error (follower against its reference) are
+    read over 100 us intervals. steady_shift_mv is where the loop comes to rest, from
+    the error still left at the end of the train; settle_mv is the change over the
+    last two intervals.
     """
-    time, value = _wave(folder, "rate.dat", "v(out)")
+    table = measure.read_table(folder / "rate.dat", ["time", "v(out)", "v(xdut.xservo.f)", "v(xdut.xservo.fr)"])
+    time, value = table["time"], table["v(out)"]
+    error = table["v(xdut.xservo.f)"] - table["v(xdut.xservo.fr)"]
     _check_op(time, value, TRAIN_START)
     rest = measure.baseline(time, value, *TRAIN_REST)
+    rest_error = measure.baseline(time, error, *TRAIN_REST)
     starts = measure.train_starts(time, value, rest, TRAIN_THRESHOLD)
     period = float(np.median(np.diff(starts)))
     count = int(round((time[-1] - TRAIN_START) / period))
+    size = max(1, int(round(TRAIN_INTERVAL / period)))
     pulses = TRAIN_START + period * np.arange(1, count)
     levels = measure.levels_before(time, value, pulses, TRAIN_LEAD) - rest
-    intervals = measure.interval_means(levels, max(1, int(round(TRAIN_INTERVAL / period))))
+    shifts = measure.interval_means(levels, size)
+    edges = TRAIN_START + period * size * np.arange(shifts.size + 1)
+    errors = np.array([measure.baseline(time, error, start, stop) for start, stop in zip(edges[:-1], edges[1:])])
 
     _print("rate_kcps", 1e-3 / period)
     _print("baseline_mv", rest * 1e3)
     _print("pulses", float(count))
-    _print("shift_mv", intervals[-1] * 1e3)
-    _print("settle_mv", abs(intervals[-1] - intervals[-2]) * 1e3)
-    _print("steady_shift_mv", measure.steady_level(*intervals[-3:]) * 1e3)
+    _print("shift_mv", shifts[-1] * 1e3)
+    _print("settle_mv", abs(shifts[-1] - shifts[-2]) * 1e3)
+    _print("follower_error_mv", (errors[-1] - rest_error) * 1e3)
+    _print("steady_shift_mv", measure.steady_shift(shifts, errors, rest_error) * 1e3)
 
 
 BENCHES = {

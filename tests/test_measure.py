@@ -305,14 +305,20 @@ def test_interval_means_too_short(levels, size):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_steady_level_of_an_exponential(sign):
-    points = [sign * 4e-3 * (1 - math.exp(-k * 0.25)) for k in (2, 3, 4)]
-    assert measure.steady_level(*points) == pytest.approx(sign * 4e-3, rel=1e-9)
+def test_steady_shift_of_a_linear_loop(sign):
+    gain = -12.0                                   # error per volt of level
+    shifts = sign * np.array([0.1e-3, 0.5e-3, 1.0e-3, 1.4e-3])
+    rest = -20e-3
+    final = sign * 4e-3
+    errors = rest + gain * (shifts - final)
+    assert measure.steady_shift(shifts, errors, rest) == pytest.approx(final, rel=1e-9)
 
 
-def test_steady_level_of_a_flat_or_ringing_train():
-    assert measure.steady_level(1e-3, 1e-3, 1e-3) == 1e-3
-    assert measure.steady_level(1e-3, 2e-3, 1.5e-3) == 1.5e-3
+def test_steady_shift_refuses_a_still_level_or_short_train():
+    with pytest.raises(MeasurementError):
+        measure.steady_shift([1e-3, 1e-3, 1.01e-3], [0.0, 0.1, 0.2], 0.0)
+    with pytest.raises(MeasurementError):
+        measure.steady_shift([1e-3, 2e-3], [0.0, 0.1], 0.0)
 
 
 def test_train_starts_needs_pulses():

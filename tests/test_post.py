@@ -313,7 +313,7 @@ EVENT_SHIFT_DECAY = 200e-6
 
 
 def write_event_run(folder, shift, decay=EVENT_SHIFT_DECAY, after_gain=0.5):
-    time = np.linspace(0, 1080e-6, 108001)
+    time = np.linspace(0, 2080e-6, 208001)
     value = 0.3 + overload_shape(time, decay, shift, start=post.EVENT_START)
     value = semigaussian(time, post.PROBE_FIRST_MID, 0.475e-6, 0.5, value)
     value = semigaussian(time, post.PROBE_SECOND_MID, 0.475e-6, after_gain, value)
@@ -340,25 +340,29 @@ def test_events_bench_refuses_missing_or_unsettled_runs(tmp_path):
 
 
 # PULSE TRAIN
-def write_train_run(folder, period, sag, count):
+def write_train_run(folder, period, count, final=-3e-3, gain=-12.0, rest_error=-20e-3, tau=1e-3):
+    """Pulses on a level that sinks towards `final`, and the follower error that drives it."""
     time = np.arange(0, post.TRAIN_START + count * period, 10e-9)
-    value = np.full(time.size, 0.3)
+    after = np.clip(time - post.TRAIN_START, 0, None)
+    level = final * (1 - np.exp(-after / tau))
+    value = 0.3 + level
     for index in range(count):
-        begin = post.TRAIN_START + index * period
-        value = semigaussian(time, begin, 0.3e-6, 1.0, value)
-        value -= sag * (1 - np.exp(-index / 30.0)) * ((time >= begin) & (time < begin + period))
-    write_table(folder / "rate.dat", ["time", "v(out)"], [time, value])
+        value = semigaussian(time, post.TRAIN_START + index * period, 0.3e-6, 1.0, value)
+    error = rest_error + gain * (level - final) * (time >= post.TRAIN_START)
+    fr = np.full(time.size, 1.0)
+    write_table(folder / "rate.dat", ["time", "v(out)", "v(xdut.xservo.f)", "v(xdut.xservo.fr)"],
+                [time, value, fr + error, fr])
 
 
 @pytest.mark.parametrize("period", [10e-6, 5e-6])
 def test_rate_bench_known_answer(tmp_path, capsys, period):
     count = int(round(600e-6 / period))
-    write_train_run(tmp_path, period, 3e-3, count)
+    write_train_run(tmp_path, period, count)
     assert post.main(["rate", str(tmp_path)]) == 0
     printed = printed_figures(capsys)
     assert printed["rate_kcps"] == pytest.approx(1e-3 / period, rel=1e-3)
     assert printed["baseline_mv"] == pytest.approx(300, abs=1e-3)
-    assert -3.0 < printed["shift_mv"] < -2.0
+    assert -2.0 < printed["shift_mv"] < -1.0
     assert printed["steady_shift_mv"] == pytest.approx(-3.0, abs=0.05)
     assert 0 < printed["settle_mv"] < 0.5
 
@@ -366,5 +370,7 @@ def test_rate_bench_known_answer(tmp_path, capsys, period):
 def test_rate_bench_refuses_missing_or_flat_runs(tmp_path):
     assert post.main(["rate", str(tmp_path)]) == 1
     time = np.linspace(0, 500e-6, 5001)
-    write_table(tmp_path / "rate.dat", ["time", "v(out)"], [time, np.full_like(time, 0.3)])
+    flat = np.full_like(time, 0.3)
+    write_table(tmp_path / "rate.dat", ["time", "v(out)", "v(xdut.xservo.f)", "v(xdut.xservo.fr)"],
+                [time, flat, flat, flat])
     assert post.main(["rate", str(tmp_path)]) == 1
