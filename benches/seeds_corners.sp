@@ -18,8 +18,8 @@
 .param seed_in2={(vdd < 3.15 ? 1.41574 : vdd > 3.45 ? 1.18892 : 1.30148)}
 .param seed_out2={(vdd < 3.15 ? 0.984105 : vdd > 3.45 ? 0.829783 : 0.905999)-0.2*(ileak-1n)/9n}
 .param seed_sum1={(vdd < 3.15 ? 1.41607 : vdd > 3.45 ? 1.18959 : 1.30192)}
-.param seed_vint={(vdd < 3.15 ? 1.49051 : vdd > 3.45 ? 2.19048 : 1.84369)-0.3*(ileak-1n)/9n}
-.param nodeset_out={(vdd < 3.15 ? 0.330771 : vdd > 3.45 ? 0.27545 : 0.303137)+0.005*(bcode-16)}
+.param seed_vint={(vdd < 3.15 ? 1.49052 : vdd > 3.45 ? 2.1905 : 1.84371)-0.3*(ileak-1n)/9n}
+.param nodeset_out={(vdd < 3.15 ? 0.330804 : vdd > 3.45 ? 0.27549 : 0.303194)+0.005*(bcode-16)}
 .param nodeset_v2={seed_vref+(seed_vref-nodeset_out)/4}
 .param nodeset_v1={seed_vref-(nodeset_v2-seed_vref)/2}
 
@@ -200,7 +200,7 @@
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrf.dt)=0
-.nodeset v(xdut.xshaper.xn3.mid)=0.8736
+.nodeset v(xdut.xshaper.xn3.mid)=0.873616
 .nodeset v(xdut.xshaper.xn3.xc3.1)=1.41655
 .nodeset v(xdut.xshaper.xn3.xra.dt)=0
 .nodeset v(xdut.xshaper.xn3.xrb.dt)=0
@@ -211,10 +211,10 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.s2)=1.43359e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s3)=1.43359e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s4)=2.99983
-.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.68651
-.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.68304
+.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.6865
+.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.68303
 .nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.67609
-.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.6622
+.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.66219
 .nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.66172
 .nodeset v(xdut.xshaper.xn3.xtrim.xcq.1)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd0.coden)=2.99983
@@ -242,19 +242,19 @@
 .nodeset v(xdut.xshaper.xs2.x2)=0.742358
 .nodeset v(xdut.xshaper.xs2.xcc.1)=0.742358
 .nodeset v(xdut.xshaper.xs2.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs3.nz)=0.772896
+.nodeset v(xdut.xshaper.xs3.nz)=0.772895
 .nodeset v(xdut.xshaper.xs3.tail)=2.14913
 .nodeset v(xdut.xshaper.xs3.x1)=0.7617
-.nodeset v(xdut.xshaper.xs3.x2)=0.772896
-.nodeset v(xdut.xshaper.xs3.xcc.1)=0.772896
+.nodeset v(xdut.xshaper.xs3.x2)=0.772895
+.nodeset v(xdut.xshaper.xs3.xcc.1)=0.772895
 .nodeset v(xdut.xshaper.xs3.xrz.dt)=0
 * BUFFER AT SLOW_COLD
 .nodeset v(xdut.xbuffer.xamp.d1)=0.868315
-.nodeset v(xdut.xbuffer.xamp.d2)=0.876521
-.nodeset v(xdut.xbuffer.xamp.tail)=1.21553
-.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.876521
+.nodeset v(xdut.xbuffer.xamp.d2)=0.87652
+.nodeset v(xdut.xbuffer.xamp.tail)=1.21556
+.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.87652
 .nodeset v(xdut.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xdut.xbuffer.xamp.zc)=0.876521
+.nodeset v(xdut.xbuffer.xamp.zc)=0.87652
 * BASELINE DAC AT SLOW_COLD
 .nodeset v(xdut.xdac.base_0)=2.97359
 .nodeset v(xdut.xdac.base_1)=2.94312
@@ -262,7 +262,7 @@
 .nodeset v(xdut.xdac.base_3)=2.85547
 .nodeset v(xdut.xdac.bb0)=8.65441e-12
 .nodeset v(xdut.xdac.bb1)=8.65441e-12
-.nodeset v(xdut.xdac.bb2)=8.65447e-12
+.nodeset v(xdut.xdac.bb2)=8.65429e-12
 .nodeset v(xdut.xdac.bb3)=8.65436e-12
 .nodeset v(xdut.xdac.bb4)=3
 .nodeset v(xdut.xdac.bit0_0)=2.97359
@@ -303,13 +303,15 @@
 * SERVO INTERNALS AT SLOW_COLD
 .nodeset v(xdut.xservo.a)=1.40854
 .nodeset v(xdut.xservo.aref)=1.45182
-.nodeset v(xdut.xservo.cl)=0.0943767
+.nodeset v(xdut.xservo.cl)=0.0943324
 .nodeset v(xdut.xservo.ct)=0.967885
 .nodeset v(xdut.xservo.d)=0.683194
-.nodeset v(xdut.xservo.da)=0.553513
+.nodeset v(xdut.xservo.da)=0.553514
 .nodeset v(xdut.xservo.db)=0.557387
-.nodeset v(xdut.xservo.f)=0.624655
-.nodeset v(xdut.xservo.fr)=0.65906
+.nodeset v(xdut.xservo.f)=0.624648
+.nodeset v(xdut.xservo.fd)=2.98053
+.nodeset v(xdut.xservo.fr)=0.659052
+.nodeset v(xdut.xservo.frd)=2.98051
 .nodeset v(xdut.xservo.na)=0.797894
 .nodeset v(xdut.xservo.nb)=0.802148
 .nodeset v(xdut.xservo.np)=0.603972
@@ -320,7 +322,7 @@
 .nodeset v(xdut.xservo.oa10)=0.01509
 .nodeset v(xdut.xservo.oa11)=0.0129267
 .nodeset v(xdut.xservo.oa12)=0.010928
-.nodeset v(xdut.xservo.oa13)=0.0090695
+.nodeset v(xdut.xservo.oa13)=0.00906951
 .nodeset v(xdut.xservo.oa14)=0.00733195
 .nodeset v(xdut.xservo.oa15)=0.00569976
 .nodeset v(xdut.xservo.oa16)=0.0041602
@@ -360,21 +362,23 @@
 .nodeset v(xdut.xservo.po0)=2.96667
 .nodeset v(xdut.xservo.po1)=2.98313
 .nodeset v(xdut.xservo.po2)=2.99294
-.nodeset v(xdut.xservo.rd0)=1.37138
-.nodeset v(xdut.xservo.rd1)=1.36719
+.nodeset v(xdut.xservo.rd0)=1.37137
+.nodeset v(xdut.xservo.rd1)=1.36718
 .nodeset v(xdut.xservo.rd2)=1.36299
 .nodeset v(xdut.xservo.rd3)=1.3588
 .nodeset v(xdut.xservo.rd4)=1.35461
-.nodeset v(xdut.xservo.rd5)=1.35043
-.nodeset v(xdut.xservo.sa)=1.37558
-.nodeset v(xdut.xservo.sb)=1.34625
-.nodeset v(xdut.xservo.t)=0.228281
-.nodeset v(xdut.xservo.ta)=1.03349
-.nodeset v(xdut.xservo.tgate)=0.826582
+.nodeset v(xdut.xservo.rd5)=1.35042
+.nodeset v(xdut.xservo.sa)=1.37557
+.nodeset v(xdut.xservo.sb)=1.34624
+.nodeset v(xdut.xservo.t)=0.22828
+.nodeset v(xdut.xservo.ta)=1.03353
+.nodeset v(xdut.xservo.tgate)=0.826581
 .nodeset v(xdut.xservo.xcd.1)=0.683194
-.nodeset v(xdut.xservo.xcint.1)=1.49051
-.nodeset v(xdut.xservo.xcp.1)=0.624655
-.nodeset v(xdut.xservo.xcpr.1)=0.65906
+.nodeset v(xdut.xservo.xcfd.1)=2.98053
+.nodeset v(xdut.xservo.xcfrd.1)=2.98051
+.nodeset v(xdut.xservo.xcint.1)=1.49052
+.nodeset v(xdut.xservo.xcp.1)=0.624648
+.nodeset v(xdut.xservo.xcpr.1)=0.659052
 .nodeset v(xdut.xservo.xrd0.dt)=0
 .nodeset v(xdut.xservo.xrd1.dt)=0
 .nodeset v(xdut.xservo.xrd2.dt)=0
@@ -519,7 +523,7 @@
 .nodeset v(xdut.xcore.x207.1)=2.00564
 .nodeset v(xdut.xcore.x214.1)=1.18892
 .nodeset v(xdut.xcore.x224.1)=1.18959
-.nodeset v(xdut.xcore.x228.1)=1.19837
+.nodeset v(xdut.xcore.x228.1)=1.19838
 .nodeset v(xdut.xcore.x242.1)=1.77787
 .nodeset v(xdut.xcore.x254.1)=1.77787
 .nodeset v(xdut.xcore.x261.1)=1.75848
@@ -547,7 +551,7 @@
 .nodeset v(xdut.xcore.xpre_vbp)=2.00564
 .nodeset v(xdut.xcore.xpre_vbpc)=1.75848
 .nodeset v(xdut.xcore.xpre_vcg)=1.38048
-.nodeset v(xdut.xcore.xpre_x)=1.19837
+.nodeset v(xdut.xcore.xpre_x)=1.19838
 .nodeset v(xdut.xcore.xst2_da)=0.987272
 .nodeset v(xdut.xcore.xst2_tail)=1.81166
 .nodeset v(xdut.xcore.xst2_vbn)=0.685118
@@ -563,7 +567,7 @@
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrf.dt)=0
-.nodeset v(xdut.xshaper.xn3.mid)=0.732596
+.nodeset v(xdut.xshaper.xn3.mid)=0.732615
 .nodeset v(xdut.xshaper.xn3.xc3.1)=1.19002
 .nodeset v(xdut.xshaper.xn3.xra.dt)=0
 .nodeset v(xdut.xshaper.xn3.xrb.dt)=0
@@ -574,11 +578,11 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.s2)=4.76733e-08
 .nodeset v(xdut.xshaper.xn3.xtrim.s3)=4.76733e-08
 .nodeset v(xdut.xshaper.xn3.xtrim.s4)=3.59977
-.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.41722
-.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.41429
-.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.40843
-.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.39672
-.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.39658
+.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.41721
+.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.41428
+.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.40842
+.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.39671
+.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.39657
 .nodeset v(xdut.xshaper.xn3.xtrim.xcq.1)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd0.coden)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd1.coden)=3.59977
@@ -599,25 +603,25 @@
 .nodeset v(xdut.xshaper.xs1.x2)=0.591073
 .nodeset v(xdut.xshaper.xs1.xcc.1)=0.591073
 .nodeset v(xdut.xshaper.xs1.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs2.nz)=0.580689
+.nodeset v(xdut.xshaper.xs2.nz)=0.58069
 .nodeset v(xdut.xshaper.xs2.tail)=1.72294
 .nodeset v(xdut.xshaper.xs2.x1)=0.599143
-.nodeset v(xdut.xshaper.xs2.x2)=0.580689
-.nodeset v(xdut.xshaper.xs2.xcc.1)=0.580689
+.nodeset v(xdut.xshaper.xs2.x2)=0.58069
+.nodeset v(xdut.xshaper.xs2.xcc.1)=0.58069
 .nodeset v(xdut.xshaper.xs2.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs3.nz)=0.60857
+.nodeset v(xdut.xshaper.xs3.nz)=0.608569
 .nodeset v(xdut.xshaper.xs3.tail)=1.72334
 .nodeset v(xdut.xshaper.xs3.x1)=0.598857
-.nodeset v(xdut.xshaper.xs3.x2)=0.60857
-.nodeset v(xdut.xshaper.xs3.xcc.1)=0.60857
+.nodeset v(xdut.xshaper.xs3.x2)=0.608569
+.nodeset v(xdut.xshaper.xs3.xcc.1)=0.608569
 .nodeset v(xdut.xshaper.xs3.xrz.dt)=0
 * BUFFER AT FAST_HOT
 .nodeset v(xdut.xbuffer.xamp.d1)=0.73566
-.nodeset v(xdut.xbuffer.xamp.d2)=0.744881
-.nodeset v(xdut.xbuffer.xamp.tail)=0.988564
-.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.744881
+.nodeset v(xdut.xbuffer.xamp.d2)=0.744879
+.nodeset v(xdut.xbuffer.xamp.tail)=0.988603
+.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.744879
 .nodeset v(xdut.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xdut.xbuffer.xamp.zc)=0.744881
+.nodeset v(xdut.xbuffer.xamp.zc)=0.744879
 * BASELINE DAC AT FAST_HOT
 .nodeset v(xdut.xdac.base_0)=3.57048
 .nodeset v(xdut.xdac.base_1)=3.53636
@@ -664,15 +668,17 @@
 .nodeset v(xdut.xdac.xrfil.dt)=0
 .nodeset v(xdut.xdac.xrout.dt)=0
 * SERVO INTERNALS AT FAST_HOT
-.nodeset v(xdut.xservo.a)=2.26921
+.nodeset v(xdut.xservo.a)=2.26922
 .nodeset v(xdut.xservo.aref)=2.29999
-.nodeset v(xdut.xservo.cl)=0.168295
+.nodeset v(xdut.xservo.cl)=0.168288
 .nodeset v(xdut.xservo.ct)=1.67613
 .nodeset v(xdut.xservo.d)=1.53738
-.nodeset v(xdut.xservo.da)=0.370381
+.nodeset v(xdut.xservo.da)=0.370382
 .nodeset v(xdut.xservo.db)=0.374401
 .nodeset v(xdut.xservo.f)=1.46641
-.nodeset v(xdut.xservo.fr)=1.49194
+.nodeset v(xdut.xservo.fd)=3.57799
+.nodeset v(xdut.xservo.fr)=1.49193
+.nodeset v(xdut.xservo.frd)=3.57799
 .nodeset v(xdut.xservo.na)=0.647338
 .nodeset v(xdut.xservo.nb)=0.651742
 .nodeset v(xdut.xservo.np)=0.42929
@@ -684,8 +690,8 @@
 .nodeset v(xdut.xservo.oa11)=0.0158587
 .nodeset v(xdut.xservo.oa12)=0.0133968
 .nodeset v(xdut.xservo.oa13)=0.0111106
-.nodeset v(xdut.xservo.oa14)=0.00897594
-.nodeset v(xdut.xservo.oa15)=0.00697323
+.nodeset v(xdut.xservo.oa14)=0.00897595
+.nodeset v(xdut.xservo.oa15)=0.00697324
 .nodeset v(xdut.xservo.oa16)=0.0050865
 .nodeset v(xdut.xservo.oa17)=0.00330249
 .nodeset v(xdut.xservo.oa18)=0.00161012
@@ -693,12 +699,12 @@
 .nodeset v(xdut.xservo.oa3)=0.0491175
 .nodeset v(xdut.xservo.oa4)=0.0424209
 .nodeset v(xdut.xservo.oa5)=0.0369321
-.nodeset v(xdut.xservo.oa6)=0.0322767
-.nodeset v(xdut.xservo.oa7)=0.0282315
+.nodeset v(xdut.xservo.oa6)=0.0322768
+.nodeset v(xdut.xservo.oa7)=0.0282316
 .nodeset v(xdut.xservo.oa8)=0.0246524
 .nodeset v(xdut.xservo.oa9)=0.021441
 .nodeset v(xdut.xservo.ob0)=0.0904147
-.nodeset v(xdut.xservo.ob1)=0.0699001
+.nodeset v(xdut.xservo.ob1)=0.0699
 .nodeset v(xdut.xservo.ob10)=0.0186007
 .nodeset v(xdut.xservo.ob11)=0.0159245
 .nodeset v(xdut.xservo.ob12)=0.0134545
@@ -711,10 +717,10 @@
 .nodeset v(xdut.xservo.ob2)=0.0578307
 .nodeset v(xdut.xservo.ob3)=0.0492301
 .nodeset v(xdut.xservo.ob4)=0.0425326
-.nodeset v(xdut.xservo.ob5)=0.03704
+.nodeset v(xdut.xservo.ob5)=0.0370399
 .nodeset v(xdut.xservo.ob6)=0.0323792
-.nodeset v(xdut.xservo.ob7)=0.0283276
-.nodeset v(xdut.xservo.ob8)=0.0247414
+.nodeset v(xdut.xservo.ob7)=0.0283275
+.nodeset v(xdut.xservo.ob8)=0.0247413
 .nodeset v(xdut.xservo.ob9)=0.0215224
 .nodeset v(xdut.xservo.pm)=3.21457
 .nodeset v(xdut.xservo.pm0)=3.5582
@@ -723,21 +729,23 @@
 .nodeset v(xdut.xservo.po0)=3.55814
 .nodeset v(xdut.xservo.po1)=3.57881
 .nodeset v(xdut.xservo.po2)=3.59113
-.nodeset v(xdut.xservo.rd0)=2.00711
-.nodeset v(xdut.xservo.rd1)=2.00419
-.nodeset v(xdut.xservo.rd2)=2.00127
-.nodeset v(xdut.xservo.rd3)=1.99835
-.nodeset v(xdut.xservo.rd4)=1.99544
+.nodeset v(xdut.xservo.rd0)=2.0071
+.nodeset v(xdut.xservo.rd1)=2.00418
+.nodeset v(xdut.xservo.rd2)=2.00126
+.nodeset v(xdut.xservo.rd3)=1.99834
+.nodeset v(xdut.xservo.rd4)=1.99543
 .nodeset v(xdut.xservo.rd5)=1.99252
-.nodeset v(xdut.xservo.sa)=2.01004
-.nodeset v(xdut.xservo.sb)=1.98962
+.nodeset v(xdut.xservo.sa)=2.01003
+.nodeset v(xdut.xservo.sb)=1.98961
 .nodeset v(xdut.xservo.t)=1.13054
-.nodeset v(xdut.xservo.ta)=0.778448
+.nodeset v(xdut.xservo.ta)=0.778487
 .nodeset v(xdut.xservo.tgate)=1.77495
 .nodeset v(xdut.xservo.xcd.1)=1.53738
-.nodeset v(xdut.xservo.xcint.1)=2.19048
+.nodeset v(xdut.xservo.xcfd.1)=3.57799
+.nodeset v(xdut.xservo.xcfrd.1)=3.57799
+.nodeset v(xdut.xservo.xcint.1)=2.1905
 .nodeset v(xdut.xservo.xcp.1)=1.46641
-.nodeset v(xdut.xservo.xcpr.1)=1.49194
+.nodeset v(xdut.xservo.xcpr.1)=1.49193
 .nodeset v(xdut.xservo.xrd0.dt)=0
 .nodeset v(xdut.xservo.xrd1.dt)=0
 .nodeset v(xdut.xservo.xrd2.dt)=0
@@ -926,22 +934,22 @@
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrf.dt)=0
-.nodeset v(xdut.xshaper.xn3.mid)=0.802679
+.nodeset v(xdut.xshaper.xn3.mid)=0.802708
 .nodeset v(xdut.xshaper.xn3.xc3.1)=1.30237
 .nodeset v(xdut.xshaper.xn3.xra.dt)=0
 .nodeset v(xdut.xshaper.xn3.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.high)=3.29983
 .nodeset v(xdut.xshaper.xn3.xtrim.mid)=3.29991
 .nodeset v(xdut.xshaper.xn3.xtrim.s0)=8.03062e-10
-.nodeset v(xdut.xshaper.xn3.xtrim.s1)=8.03063e-10
-.nodeset v(xdut.xshaper.xn3.xtrim.s2)=8.03063e-10
-.nodeset v(xdut.xshaper.xn3.xtrim.s3)=8.03063e-10
+.nodeset v(xdut.xshaper.xn3.xtrim.s1)=8.03062e-10
+.nodeset v(xdut.xshaper.xn3.xtrim.s2)=8.03062e-10
+.nodeset v(xdut.xshaper.xn3.xtrim.s3)=8.03062e-10
 .nodeset v(xdut.xshaper.xn3.xtrim.s4)=3.29983
-.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.55059
-.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.54739
-.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.54099
-.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.5282
-.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.52802
+.nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.55057
+.nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.54737
+.nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.54098
+.nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.52819
+.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.52801
 .nodeset v(xdut.xshaper.xn3.xtrim.xcq.1)=3.29983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd0.coden)=3.29983
 .nodeset v(xdut.xshaper.xn3.xtrim.xd1.coden)=3.29983
@@ -968,19 +976,19 @@
 .nodeset v(xdut.xshaper.xs2.x2)=0.667675
 .nodeset v(xdut.xshaper.xs2.xcc.1)=0.667675
 .nodeset v(xdut.xshaper.xs2.xrz.dt)=0
-.nodeset v(xdut.xshaper.xs3.nz)=0.69663
+.nodeset v(xdut.xshaper.xs3.nz)=0.696629
 .nodeset v(xdut.xshaper.xs3.tail)=1.94566
 .nodeset v(xdut.xshaper.xs3.x1)=0.686213
-.nodeset v(xdut.xshaper.xs3.x2)=0.69663
-.nodeset v(xdut.xshaper.xs3.xcc.1)=0.69663
+.nodeset v(xdut.xshaper.xs3.x2)=0.696629
+.nodeset v(xdut.xshaper.xs3.xcc.1)=0.696629
 .nodeset v(xdut.xshaper.xs3.xrz.dt)=0
 * BUFFER AT TT
 .nodeset v(xdut.xbuffer.xamp.d1)=0.807369
-.nodeset v(xdut.xbuffer.xamp.d2)=0.815796
-.nodeset v(xdut.xbuffer.xamp.tail)=1.10995
-.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.815796
+.nodeset v(xdut.xbuffer.xamp.d2)=0.815794
+.nodeset v(xdut.xbuffer.xamp.tail)=1.11001
+.nodeset v(xdut.xbuffer.xamp.xcc.1)=0.815794
 .nodeset v(xdut.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xdut.xbuffer.xamp.zc)=0.815796
+.nodeset v(xdut.xbuffer.xamp.zc)=0.815794
 * BASELINE DAC AT TT
 .nodeset v(xdut.xdac.base_0)=3.27248
 .nodeset v(xdut.xdac.base_1)=3.2407
@@ -1027,15 +1035,17 @@
 .nodeset v(xdut.xdac.xrfil.dt)=0
 .nodeset v(xdut.xdac.xrout.dt)=0
 * SERVO INTERNALS AT TT
-.nodeset v(xdut.xservo.a)=1.83149
+.nodeset v(xdut.xservo.a)=1.83148
 .nodeset v(xdut.xservo.aref)=1.87538
-.nodeset v(xdut.xservo.cl)=0.219183
+.nodeset v(xdut.xservo.cl)=0.219181
 .nodeset v(xdut.xservo.ct)=1.31644
-.nodeset v(xdut.xservo.d)=1.08995
+.nodeset v(xdut.xservo.d)=1.08994
 .nodeset v(xdut.xservo.da)=0.474668
 .nodeset v(xdut.xservo.db)=0.479335
-.nodeset v(xdut.xservo.f)=1.02667
-.nodeset v(xdut.xservo.fr)=1.06241
+.nodeset v(xdut.xservo.f)=1.02666
+.nodeset v(xdut.xservo.fd)=3.27956
+.nodeset v(xdut.xservo.fr)=1.0624
+.nodeset v(xdut.xservo.frd)=3.27955
 .nodeset v(xdut.xservo.na)=0.729689
 .nodeset v(xdut.xservo.nb)=0.735125
 .nodeset v(xdut.xservo.np)=0.528559
@@ -1064,10 +1074,10 @@
 .nodeset v(xdut.xservo.ob1)=0.0616123
 .nodeset v(xdut.xservo.ob10)=0.0164957
 .nodeset v(xdut.xservo.ob11)=0.0141289
-.nodeset v(xdut.xservo.ob12)=0.0119426
+.nodeset v(xdut.xservo.ob12)=0.0119427
 .nodeset v(xdut.xservo.ob13)=0.00991029
 .nodeset v(xdut.xservo.ob14)=0.00801062
-.nodeset v(xdut.xservo.ob15)=0.00622657
+.nodeset v(xdut.xservo.ob15)=0.00622658
 .nodeset v(xdut.xservo.ob16)=0.00454417
 .nodeset v(xdut.xservo.ob17)=0.00295182
 .nodeset v(xdut.xservo.ob18)=0.00143983
@@ -1086,21 +1096,23 @@
 .nodeset v(xdut.xservo.po0)=3.26337
 .nodeset v(xdut.xservo.po1)=3.28146
 .nodeset v(xdut.xservo.po2)=3.29224
-.nodeset v(xdut.xservo.rd0)=1.68747
-.nodeset v(xdut.xservo.rd1)=1.68322
-.nodeset v(xdut.xservo.rd2)=1.67897
-.nodeset v(xdut.xservo.rd3)=1.67473
+.nodeset v(xdut.xservo.rd0)=1.68746
+.nodeset v(xdut.xservo.rd1)=1.68321
+.nodeset v(xdut.xservo.rd2)=1.67896
+.nodeset v(xdut.xservo.rd3)=1.67472
 .nodeset v(xdut.xservo.rd4)=1.67048
-.nodeset v(xdut.xservo.rd5)=1.66625
-.nodeset v(xdut.xservo.sa)=1.69172
-.nodeset v(xdut.xservo.sb)=1.66201
+.nodeset v(xdut.xservo.rd5)=1.66624
+.nodeset v(xdut.xservo.sa)=1.69171
+.nodeset v(xdut.xservo.sb)=1.662
 .nodeset v(xdut.xservo.t)=0.662017
-.nodeset v(xdut.xservo.ta)=0.918215
+.nodeset v(xdut.xservo.ta)=0.918272
 .nodeset v(xdut.xservo.tgate)=1.30003
-.nodeset v(xdut.xservo.xcd.1)=1.08995
-.nodeset v(xdut.xservo.xcint.1)=1.84369
-.nodeset v(xdut.xservo.xcp.1)=1.02667
-.nodeset v(xdut.xservo.xcpr.1)=1.06241
+.nodeset v(xdut.xservo.xcd.1)=1.08994
+.nodeset v(xdut.xservo.xcfd.1)=3.27956
+.nodeset v(xdut.xservo.xcfrd.1)=3.27955
+.nodeset v(xdut.xservo.xcint.1)=1.84371
+.nodeset v(xdut.xservo.xcp.1)=1.02666
+.nodeset v(xdut.xservo.xcpr.1)=1.0624
 .nodeset v(xdut.xservo.xrd0.dt)=0
 .nodeset v(xdut.xservo.xrd1.dt)=0
 .nodeset v(xdut.xservo.xrd2.dt)=0
