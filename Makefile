@@ -88,10 +88,12 @@ mismatch: layout
 # The model bench runs its block runs at each corner and leaves its parameter set in
 # build/model/CORNER; the spread bench runs the same block runs at 1 nA over mismatch
 # samples. The linearity record sets the transistor points of a whole sign-off run
-# (LINEARITY_RUNS) beside the model's.
+# (LINEARITY_RUNS) beside the model's, and the rate record the rate bench's shifts
+# (RATE_RUNS, a folder of one run folder a corner) beside its own at 100 and 200 kcps.
 MODEL_CORNERS := tt slow_cold fast_hot
 MODEL_SAMPLES ?= 20
 LINEARITY_RUNS ?= build/signoff/channel/spec/linearity
+RATE_RUNS ?=
 MODEL_FILES = $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)/model_parameters.json)
 
 model-parameters: layout
@@ -107,6 +109,7 @@ records: model-parameters model-spread
 	$(PYTHON) -m readout.records linearity $(MODEL_FILES) --bench $(LINEARITY_RUNS) | tee build/records/linearity.txt
 	$(PYTHON) -m readout.records noise $(MODEL_FILES) | tee build/records/noise.txt
 	$(PYTHON) -m readout.records yield $(MODEL_FILES) --spread build/model/spread/spec/model_spread | tee build/records/yield.txt
+	$(PYTHON) -m readout.records rate $(MODEL_FILES) $(if $(RATE_RUNS),--bench $(RATE_RUNS)) | tee build/records/rate.txt
 
 # BASELINE SHIFT OVER SUPPLY AND TEMPERATURE (outside CI, recorded in doc/datasheet.rst)
 # The pulse bench at tt and mid codes, its supply and its temperature moved one at a time.

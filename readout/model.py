@@ -12,9 +12,20 @@ amplify by -G2 and -G3 with their own time constants, and the buffer follows:
     stage(s) = G / (1 + S s + P s^2)
 
 where S is the sum and P the product of the stage's RC time constant and the
-delay of its amplifier. G3 follows the gain-trim ratio of the code. The servo
-sources K / (s (1 + s tau_f)) times (OUT - baseline) back into SUM1. With three
+delay of its amplifier. G3 follows the gain-trim ratio of the code. With three
 equal stages and no errors the peak is 0.2707 N G2 G3 / C1 per unit charge.
+
+The servo is a baseline holder. Its amplifier turns OUT into A through the static
+transfer of a DC sweep (gain G_d at rest, saturating where the tail current meets
+the load) and the pole of node A. The NMOS follower F on A carries
+
+    I_F = I_P exp((kappa A - F - V_0) / (n U_T))
+
+against its sink I_P into C_P, so C_P dF/dt = I_P [exp((kappa A - F - V_0) / (n U_T)) - 1].
+kappa, the follower's gain at I_P, carries the body effect of a source that is not on
+its bulk. F falls at most I_P / C_P and rises at full strength. The integrator sources
+K / (1 + s tau_r) times the error of F, referred to OUT by G_d kappa, into SUM1.
+Without holder parameters the servo is the linear K / (s (1 + s tau_f)).
 
 Each shaper stage also carries its static transfer from a DC sweep, applied at
 its output, so the model's INL comes from the circuit.
@@ -34,6 +45,7 @@ FWHM_PER_SIGMA = 2.0 * math.sqrt(2.0 * math.log(2.0))
 TEST_EDGE = 10e-9              # s, rise of the test step
 TIME_STEP = 2e-9               # s
 DETECTOR_CAPACITANCE = 2e-12   # F, the pixel that the core noise run sees
+BOLTZMANN_PER_CHARGE = 8.617333262e-5   # V/K
 
 
 class ModelError(ValueError):
@@ -70,6 +82,85 @@ class Stage:
 
 
 @dataclass
+class Holder:
+    temperature: float         # K
+    amplifier_input: list      # OUT from its rest, V
+    amplifier_output: list     # A from its rest, V
+    amplifier_first: float     # s, S of node A
+    amplifier_second: float    # s^2, P of node A
+    amplifier_gain: float      # G_d, -dA/dOUT at rest
+    follower_gain: float       # kappa, dF/dA at I_P
+    slope: float               # n
+    offset: float              # V, V_0 = kappa A - F at I_P
+    slew: float                # V/s, I_P / C_P
+    gate_rest: float           # V, A at rest
+
+    @property
+    def scale(self):
+        """n U_T."""
+        return self.slope * BOLTZMANN_PER_CHARGE * self.temperature
+
+    @property
+    def loop_gain(self):
+        """F per OUT at DC, G_d kappa."""
+        return self.amplifier_gain * self.follower_gain
+
+    @property
+    def follower_time(self):
+        """Small-signal time constant of the follower, n U_T C_P / I_P."""
+        return self.scale / self.slew
+
+    def noise_offset(self, sigma_gate):
+        """Rise of the held baseline at OUT from gate noise sigma_gate (V rms at A).
+
+        The follower settles where the mean of exp(kappa A / n U_T) holds, which lifts F by
+        kappa^2 sigma^2 / (2 n U_T); the loop takes that back at OUT through G_d kappa.
+        """
+        return self.follower_gain * sigma_gate ** 2 / (2.0 * self.scale * self.amplifier_gain)
+
+
+class HolderRun:
+    """Amplifier, node A and follower stepped together; F is returned from its rest."""
+
+    def __init__(self, holder, step):
+        self.holder = holder
+        self.step_size = step
+        self.node = Section(1.0, holder.amplifier_first, holder.amplifier_second, step)
+        self.table = (np.asarray(holder.amplifier_input), np.asarray(holder.amplifier_output))
+        self.decay = holder.slew * step / holder.scale
+
+    def start(self, batch):
+        return {"node": self.node.start(batch), "follower": np.zeros(batch)}
+
+    def gate(self, out):
+        """A from its rest for OUT from its rest; the sweep's ends hold outside it."""
+        return np.interp(out, *self.table)
+
+    def step(self, state, out):
+        state["node"], gate = self.node.step(state["node"], self.gate(out))
+        scale = self.holder.scale
+        target = self.holder.follower_gain * gate
+        # exact for A held over the step: exp(x / n U_T) - 1 decays with I_P / (C_P n U_T)
+        excess = (state["follower"] - target) / scale
+        excess = np.logaddexp(math.log(-math.expm1(-self.decay)), excess - self.decay)
+        state["follower"] = target + scale * excess
+        return state, state["follower"]
+
+
+def holder_response(holder, time, out, step):
+    """F from its rest for OUT from its rest given at `time`, with SUM1 held (the loop open)."""
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    run = HolderRun(holder, step)
+    state = run.start(1)
+    follower = np.zeros(grid.size)
+    drive = np.interp(grid, time, out)
+    for index in range(1, grid.size):
+        state, value = run.step(state, drive[index - 1:index] * 0.5 + drive[index:index + 1] * 0.5)
+        follower[index] = value[0]
+    return grid, follower
+
+
+@dataclass
 class Parameters:
     corner: str
     cores: list                # Core at each leakage, rising
@@ -87,6 +178,7 @@ class Parameters:
     baseline_codes: list       # baseline codes
     baseline_levels: list      # V, VBL of each code
     baseline_rest: float       # V, OUT with the servo closed at the reference code
+    holder: Holder = None
 
     @property
     def c1(self):
@@ -148,6 +240,40 @@ def _stage(record, where):
     return stage
 
 
+HOLDER_NUMBERS = ("temperature", "amplifier_first", "amplifier_second", "amplifier_gain", "follower_gain",
+                  "slope", "offset", "slew", "gate_rest")
+
+
+def _holder(record):
+    """The holder's parameters; an explicit null stands for the linear servo."""
+    where = "holder"
+    if "holder" not in record:
+        raise ModelError("parameters: missing holder")
+    record = record["holder"]
+    if record is None:
+        return None
+    if not isinstance(record, dict):
+        raise ModelError("holder: not a table")
+    values = {name: _number(record, name, where) for name in HOLDER_NUMBERS}
+    values["amplifier_input"] = _numbers(record, "amplifier_input", where)
+    values["amplifier_output"] = _numbers(record, "amplifier_output", where)
+    holder = Holder(**values)
+    if len(holder.amplifier_input) != len(holder.amplifier_output) or len(holder.amplifier_input) < 3:
+        raise ModelError("holder: amplifier transfer columns differ in length or hold fewer than three points")
+    if np.any(np.diff(holder.amplifier_input) <= 0):
+        raise ModelError("holder: amplifier transfer input must rise")
+    if not holder.amplifier_input[0] < 0 < holder.amplifier_input[-1]:
+        raise ModelError("holder: amplifier transfer does not hold the rest")
+    if np.any(np.diff(holder.amplifier_output) > 0):
+        raise ModelError("holder: A must fall as OUT rises")
+    for name in ("temperature", "amplifier_gain", "follower_gain", "slope", "slew"):
+        if getattr(holder, name) <= 0:
+            raise ModelError(f"holder: {name} must be positive")
+    if holder.amplifier_first < 0 or holder.amplifier_second < 0:
+        raise ModelError("holder: node A time constants must not be negative")
+    return holder
+
+
 def from_dict(record):
     """Parameters from a plain dict; every field is checked."""
     if not isinstance(record, dict):
@@ -201,7 +327,8 @@ def from_dict(record):
         trim_reference=int(_number(trim, "reference", "trim")),
         shaper_noise_frequency=frequency, shaper_noise_density=density,
         baseline_codes=baseline_codes, baseline_levels=levels,
-        baseline_rest=_number(baseline, "rest", "baseline"))
+        baseline_rest=_number(baseline, "rest", "baseline"),
+        holder=_holder(record))
 
 
 def to_dict(parameters):
@@ -219,6 +346,10 @@ def to_dict(parameters):
                          "density": list(parameters.shaper_noise_density)},
         "baseline": {"codes": list(parameters.baseline_codes), "levels": list(parameters.baseline_levels),
                      "rest": parameters.baseline_rest},
+        "holder": None if parameters.holder is None else {
+            **{name: getattr(parameters.holder, name) for name in HOLDER_NUMBERS},
+            "amplifier_input": list(parameters.holder.amplifier_input),
+            "amplifier_output": list(parameters.holder.amplifier_output)},
     }
 
 
@@ -330,11 +461,14 @@ def response(parameters, charges, leakage=1e-9, code=None, stop=10e-6, step=TIME
         "s2": Section(parameters.s2.gain, parameters.s2.first, parameters.s2.second, step),
         "s3": Section(parameters.s3.gain * ratio, parameters.s3.first, parameters.s3.second, step),
         "buffer": Section(parameters.buffer.gain, parameters.buffer.first, parameters.buffer.second, step),
-        "filter": Section(1.0, parameters.servo_filter, 0.0, step),
+        "filter": Section(1.0, servo_rest(parameters), 0.0, step),
     }
+    holder = None if parameters.holder is None else HolderRun(parameters.holder, step)
     statics = {name: _static(getattr(parameters, name)) if static else None
                for name in ("s1", "s2", "s3", "buffer")}
     states = {name: section.start(charges.size) for name, section in sections.items()}
+    if holder is not None:
+        states["holder"] = holder.start(charges.size)
     count = int(round(stop / step)) + 1
     time = np.arange(count) * step
     output = np.zeros((count, charges.size))
@@ -352,10 +486,101 @@ def response(parameters, charges, leakage=1e-9, code=None, stop=10e-6, step=TIME
             states[name], value = sections[name].step(states[name], value)
             value = _apply(statics[name], value, name)
         out = value
-        states["filter"], filtered = sections["filter"].step(states["filter"], out)
+        error = out
+        if holder is not None:
+            states["holder"], follower = holder.step(states["holder"], out)
+            error = -follower / parameters.holder.loop_gain
+        states["filter"], filtered = sections["filter"].step(states["filter"], error)
         servo_current = servo_current + parameters.servo_integrator * filtered * step
         output[index] = out
     return time, output
+
+
+def _shaper_resistance(parameters, code=None):
+    """OUT per current out of SUM1 at DC."""
+    ratio = 1.0 if code is None else parameters.code_ratio(code)
+    return parameters.s1.gain * parameters.s2.gain * parameters.s3.gain * ratio * parameters.buffer.gain
+
+
+def holder_train(parameters, arrivals, charge, stop, step=20e-9, leakage=1e-9, code=None):
+    """OUT from its rest under pulse trains, with the holder's loop closed.
+
+    arrivals holds one array of arrival times for each train. The channel's pulse
+    response is taken once, open loop, and the trains are its sums; the servo current
+    reaches OUT through the shaper's DC transresistance, since it moves only at the
+    loop's bandwidth. Arrivals fall on the step grid. Returns the grid, OUT of shape
+    (len(arrivals), len(grid)), the servo's share of OUT, the grid index of each
+    arrival and the pulse's peaking time in steps.
+    """
+    if parameters.holder is None:
+        raise ModelError("the parameter set has no holder")
+    ratio = int(round(step / TIME_STEP))
+    if ratio < 1 or not math.isclose(ratio * TIME_STEP, step, rel_tol=1e-9):
+        raise ModelError(f"the train step must be a multiple of {TIME_STEP:g} s")
+    open_loop = Parameters(**{**parameters.__dict__, "servo_integrator": 0.0})
+    _, pulse = response(open_loop, [charge], leakage, code, stop=30e-6)
+    pulse = pulse[::ratio, 0]
+    lag = int(np.argmax(pulse))
+    count = int(round(stop / step)) + 1
+    grid = np.arange(count) * step
+    size = 1 << int(math.ceil(math.log2(count + pulse.size)))
+    kernel = np.fft.rfft(pulse, size)
+    indices, opens = [], []
+    for times in arrivals:
+        index = np.round(np.asarray(times, dtype=float) / step).astype(int)
+        index = index[(index >= 0) & (index < count)]
+        impulses = np.bincount(index, minlength=count).astype(float)
+        opens.append(np.fft.irfft(np.fft.rfft(impulses, size) * kernel, size)[:count])
+        indices.append(index)
+    opens = np.ascontiguousarray(np.array(opens).T)
+    batch = opens.shape[1]
+    resistance = _shaper_resistance(parameters, code)
+    run = HolderRun(parameters.holder, step)
+    state = run.start(batch)
+    section = Section(1.0, servo_rest(parameters), 0.0, step)
+    filter_state = section.start(batch)
+    current = np.zeros(batch)
+    servo = np.zeros_like(opens)
+    for index in range(1, count):
+        state, follower = run.step(state, opens[index] - resistance * current)
+        filter_state, filtered = section.step(filter_state, -follower / parameters.holder.loop_gain)
+        current = current + parameters.servo_integrator * filtered * step
+        servo[index] = -resistance * current
+    output = opens + servo
+    return grid, output.T, servo.T, indices, lag
+
+
+def output_density(parameters, frequency, leakage=1e-9, detector=DETECTOR_CAPACITANCE):
+    """Noise density at OUT in V^2/Hz, every core source and the shaper's own, loop closed."""
+    frequency = np.asarray(frequency, dtype=float)
+    current, shaper, sensitivity = transfers(parameters, frequency, leakage)
+    weight = np.abs(current * shaper * sensitivity) ** 2
+    total = sum(density * weight for density in core_noise(parameters.core(leakage), frequency, detector).values())
+    shaper_density = np.interp(frequency, parameters.shaper_noise_frequency, parameters.shaper_noise_density,
+                               left=0.0, right=0.0)
+    return total + shaper_density * np.abs(sensitivity) ** 2
+
+
+def holder_noise(parameters, leakage=1e-9):
+    """OUT noise in V rms, the same at node A in V rms, and the held baseline's rise in V."""
+    if parameters.holder is None:
+        raise ModelError("the parameter set has no holder")
+    holder = parameters.holder
+    frequency = np.logspace(0, 8, 1601)
+    density = output_density(parameters, frequency, leakage)
+    s = 2j * math.pi * frequency
+    node = holder.amplifier_gain / (1.0 + s * holder.amplifier_first + s * s * holder.amplifier_second)
+    sigma = integrate_density(frequency, np.sqrt(density))
+    sigma_gate = integrate_density(frequency, np.sqrt(density) * np.abs(node))
+    return sigma, sigma_gate, holder.noise_offset(sigma_gate)
+
+
+def servo_rest(parameters):
+    """The servo's filter besides the holder's own poles, from the fitted tau_f."""
+    if parameters.holder is None:
+        return parameters.servo_filter
+    holder = parameters.holder
+    return max(parameters.servo_filter - holder.follower_time - holder.amplifier_first, 0.0)
 
 
 def peaks(time, output):
@@ -407,7 +632,11 @@ def transfers(parameters, frequency, leakage=1e-9, code=None):
     current = current / (1.0 + core.delay * s + core.delay2 * s * s)
     shaper = (_section(parameters.s1, s) * _section(parameters.s2, s)
               * _section(parameters.s3, s, parameters.s3.gain * ratio) * _section(parameters.buffer, s))
-    servo = parameters.servo_integrator / (s * (1.0 + s * parameters.servo_filter))
+    servo = parameters.servo_integrator / (s * (1.0 + s * servo_rest(parameters)))
+    if parameters.holder is not None:
+        holder = parameters.holder
+        servo = servo / ((1.0 + s * holder.follower_time)
+                         * (1.0 + s * holder.amplifier_first + s * s * holder.amplifier_second))
     sensitivity = 1.0 / (1.0 + shaper * servo)
     return current, shaper, sensitivity
 

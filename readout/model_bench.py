@@ -29,6 +29,22 @@ OUT_REST = 0.3                   # V, OUT of the open shaper during its AC and n
 SWEEP_TOP = 1.5e-6               # A out of SUM1, V1 about 0.78 V above its rest
 SECOND_DETECTOR = 4e-12          # F
 MIDDLE_CODE = 16
+HOLDER_REST_OUT = 0.3            # V, VBL of the holder runs and the middle of the baseline range
+HOLDER_SUM1 = 1.3                # V, SUM1 held at VREF, so the integrator stays open
+HOLDER_SWEEP = (0.0, 1.6, 0.002) # V, OUT of the amplifier's static transfer
+HOLDER_FIT = 0.003               # V, OUT either side of rest for G_d and kappa
+TRAIN_START = 10e-6              # s
+TRAIN_PERIOD = 10e-6             # s, 100 kcps
+TRAIN_PULSES = 20
+TRAIN_CHARGE = 10e-15            # C, its pulse scaled to 1 V
+TRAIN_GRID = 100e-9              # s, points of the pulse train
+TRAIN_FLOOR = 1e-4               # V, train points below this are left to the linear interpolation
+SLEW_STEP = 0.5                  # V at OUT, A saturates and the follower is off
+SLEW_DELAY = 5e-6                # s, from the end of the train
+SLEW_WINDOW = (5e-6, 19e-6)      # s, after the step
+SLEW_HOLD = 20e-6                # s
+HOLDER_STEP = 10e-9              # s, model steps of the agreement
+REST_TOLERANCE = 1e-4            # V, F drift before the train
 
 PREAMBLE = """.include {header}
 .include {netlist}
@@ -189,6 +205,71 @@ quit 0
 """
 
 
+# Servo alone, from an ideal 10 uA bias as in its block bench. SUM1 is held, so the
+# loop stays open and the integrator plays no part. The boost's nodes are seeded idle,
+# because the operating point has a second solution with the boost switch on.
+HOLDER = """servo alone: {name}
+.include {header}
+.include {netlist}
+.option rshunt=1e12 gmin=1e-14 method=gear
+vsupply vdd 0 {vdd}
+ibias ib 0 10u
+vbl vbl 0 {vbl}
+vsum sum1 0 {sum1}
+vout out 0 {drive}
+xservo out vbl sum1 ib vdd 0 servo
+iextra xservo.f 0 0
+vforce fset 0 0
+rforce fset xservo.f 1e15
+.nodeset v(xservo.t)=1.1 v(xservo.g)=0 v(xservo.c)=2.1 v(xservo.d)=1.5
+.control
+set wr_singlescale
+set wr_vecnames
+{analyses}
+quit 0
+.endc
+.end
+"""
+
+HOLDER_SWEEP_RUN = """op
+let boost_v = v(xservo.g)
+echo "boost_v = $&boost_v"
+dc vout {low} {high} {step}
+wrdata {name}.dat v(xservo.a) v(xservo.f) v(xservo.fr)
+"""
+
+# Two DC points of the follower at one gate: at its sink current I_P, then with I_P
+# more drawn from F. I_P is read with the gate low, where the follower carries nothing
+# and a source forces F to its first level.
+HOLDER_TRAIN_RUN = """op
+let boost_v = v(xservo.g)
+echo "boost_v = $&boost_v"
+let gate_first = v(xservo.a)
+let follower_first = v(xservo.f)
+echo "gate_first = $&gate_first"
+echo "follower_first = $&follower_first"
+alter vout dc = {low_gate}
+alter vforce dc = $&follower_first
+alter rforce resistance = 1
+op
+let sink = -i(vforce)
+echo "sink = $&sink"
+alter rforce resistance = 1e15
+alter vout dc = {rest}
+alter iextra dc = $&sink
+op
+let gate_second = v(xservo.a)
+let follower_second = v(xservo.f)
+echo "gate_second = $&gate_second"
+echo "follower_second = $&follower_second"
+alter iextra dc = 0
+ac dec 20 1k 100meg
+wrdata {name}_ac.dat v(xservo.a)
+tran 100n {stop}
+wrdata {name}.dat v(xservo.f) v(xservo.fr)
+"""
+
+
 # EXTRACTION
 
 def _band(frequency, low, high):
@@ -306,6 +387,85 @@ def crossing(x, y, level):
     return float(x[index - 1] + (level - y[index - 1]) * (x[index] - x[index - 1]) / (y[index] - y[index - 1]))
 
 
+def holder_statics(out, gate, follower, reference, fit=HOLDER_FIT):
+    """Rest, G_d, kappa and the amplifier's transfer from a DC sweep of OUT.
+
+    The rest is the OUT where F meets its reference FR, as the integrator would hold it.
+    """
+    out, gate, follower, reference = (np.real(np.asarray(column)) for column in (out, gate, follower, reference))
+    if np.any(np.diff(out) <= 0):
+        raise MeasurementError("the holder sweep does not rise in OUT")
+    error = reference - follower
+    rest = crossing(out, error, 0.0)
+    near = np.abs(out - rest) <= fit
+    if np.count_nonzero(near) < 3:
+        raise MeasurementError("fewer than three sweep points near the holder's rest")
+    gain = -np.polyfit(out[near], gate[near], 1)[0]
+    kappa = np.polyfit(gate[near], follower[near], 1)[0]
+    if gain <= 0 or kappa <= 0:
+        raise MeasurementError("the holder's amplifier or follower has the wrong sign")
+    gate_rest = float(np.interp(rest, out, gate))
+    return {"rest": rest, "gain": float(gain), "follower_gain": float(kappa), "gate_rest": gate_rest,
+            "input": out - rest, "output": gate - gate_rest}
+
+
+def follower_law(first, second, kappa, temperature_c):
+    """n and V_0 of I_F = I_P exp((kappa A - F - V_0) / n U_T) from two DC points.
+
+    first and second hold the gate and follower voltages at I_P and at 2 I_P.
+    """
+    thermal = model.BOLTZMANN_PER_CHARGE * (temperature_c + 273.15)
+    drop = (kappa * second["gate"] - second["follower"]) - (kappa * first["gate"] - first["follower"])
+    if drop <= 0:
+        raise MeasurementError("the follower's gate-source voltage does not grow with its current")
+    slope = drop / (thermal * math.log(2.0))
+    return {"slope": float(slope), "offset": float(kappa * first["gate"] - first["follower"])}
+
+
+def slew_rate(time, follower, start, window=SLEW_WINDOW):
+    """Fall of F per second while the follower is off, from a line through the window."""
+    time, follower = np.real(np.asarray(time)), np.real(np.asarray(follower))
+    mask = (time >= start + window[0]) & (time <= start + window[1])
+    if np.count_nonzero(mask) < 5:
+        raise MeasurementError("fewer than five points in the slew window")
+    slope = -np.polyfit(time[mask], follower[mask], 1)[0]
+    if slope <= 0:
+        raise MeasurementError("the follower does not fall while its gate is low")
+    return float(slope)
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform between two instants."""
+    time, value = np.real(np.asarray(time)), np.real(np.asarray(value))
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    if grid.size < 3 or start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"the waveform does not cover {start:g} to {stop:g} s")
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def train_wave(pulse_time, pulse, start=TRAIN_START, period=TRAIN_PERIOD, count=TRAIN_PULSES,
+               grid=TRAIN_GRID, floor=TRAIN_FLOOR):
+    """PWL points of a pulse train at OUT from its rest, pulses scaled to 1 V peak.
+
+    Points where the train and both neighbours lie within `floor` of zero are left out.
+    """
+    pulse = np.asarray(pulse) / np.max(pulse)
+    stop = start + period * count
+    time = np.arange(0.0, stop + grid / 2, grid)
+    wave = np.zeros(time.size)
+    for index in range(count):
+        wave += np.interp(time - start - index * period, pulse_time, pulse, left=0.0, right=0.0)
+    quiet = np.abs(wave) < floor
+    keep = ~(quiet & np.roll(quiet, 1) & np.roll(quiet, -1))
+    keep[0] = keep[-1] = True
+    return time[keep], wave[keep]
+
+
+def pwl(time, value, offset):
+    pairs = [f"{t:.9e} {v + offset:.7f}" for t, v in zip(time, value)]
+    return "\n".join("+ " + " ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4))
+
+
 # BLOCK RUNS
 
 class Bench:
@@ -405,21 +565,114 @@ class Bench:
             raise MeasurementError("the baseline DAC sweep does not rise over codes 0 to 31")
         return codes, [float(value) for value in levels]
 
-    def parameters(self, corner, leakages=LEAKAGES):
+    def holder_sweep(self):
+        low, high, step = HOLDER_SWEEP
+        analyses = HOLDER_SWEEP_RUN.format(name="holder_sweep", low=low, high=high, step=step)
+        printed = self._run(HOLDER, "holder_sweep", wanted=("boost_v",), vbl=HOLDER_REST_OUT,
+                            sum1=HOLDER_SUM1, drive=f"{HOLDER_REST_OUT}", analyses=analyses)
+        self._idle(printed)
+        table = self._table("holder_sweep.dat", ["v-sweep", "v(xservo.a)", "v(xservo.f)", "v(xservo.fr)"])
+        return holder_statics(table["v-sweep"], table["v(xservo.a)"], table["v(xservo.f)"],
+                              table["v(xservo.fr)"])
+
+    def _idle(self, printed):
+        if printed["boost_v"] > 0.5 * float(self.settings["vdd"]):
+            raise MeasurementError("the servo's operating point has its start-up boost on")
+
+    def holder(self, pulse_time, pulse):
+        """Holder parameters, and the F and FR waveforms of the 100 kcps train on transistors."""
+        statics = self.holder_sweep()
+        rest = statics["rest"]
+        train_time, train = train_wave(pulse_time, pulse)
+        slew_start = train_time[-1] + SLEW_DELAY
+        edge = 10e-9
+        time = np.concatenate([train_time, [slew_start, slew_start + edge, slew_start + SLEW_HOLD,
+                                            slew_start + SLEW_HOLD + edge]])
+        value = np.concatenate([train, [0.0, SLEW_STEP, SLEW_STEP, 0.0]])
+        stop = slew_start + SLEW_HOLD + 2 * edge
+        drive = f"dc {rest:.6f} ac 1 pwl(\n{pwl(time, value, rest)})"
+        analyses = HOLDER_TRAIN_RUN.format(name="holder_train", low_gate=f"{rest + SLEW_STEP:.6f}",
+                                           rest=f"{rest:.6f}", stop=f"{stop:.6e}")
+        printed = self._run(HOLDER, "holder_train", vbl=HOLDER_REST_OUT, sum1=HOLDER_SUM1, drive=drive,
+                            analyses=analyses, wanted=("boost_v", "gate_first", "follower_first", "sink",
+                                                       "gate_second", "follower_second"))
+        self._idle(printed)
+        if printed["sink"] <= 0:
+            raise MeasurementError("the follower's sink carries no current")
+        law = follower_law({"gate": printed["gate_first"], "follower": printed["follower_first"]},
+                           {"gate": printed["gate_second"], "follower": printed["follower_second"]},
+                           statics["follower_gain"], self.temp)
+
+        ac = self._table("holder_train_ac.dat", ["frequency", "v(xservo.a)"])
+        node = stage_fit(np.real(ac["frequency"]), ac["v(xservo.a)"])
+        wave = self._table("holder_train.dat", ["time", "v(xservo.f)", "v(xservo.fr)"])
+        wave_time = np.real(wave["time"])
+        slew = slew_rate(wave_time, wave["v(xservo.f)"], slew_start)
+        holder = model.Holder(
+            temperature=self.temp + 273.15,
+            amplifier_input=[float(v) for v in statics["input"]],
+            amplifier_output=[float(v) for v in statics["output"]],
+            amplifier_first=node["first"], amplifier_second=node["second"],
+            amplifier_gain=statics["gain"], follower_gain=statics["follower_gain"],
+            slope=law["slope"], offset=law["offset"], slew=slew, gate_rest=statics["gate_rest"])
+        train = {"time": wave_time, "follower": np.real(wave["v(xservo.f)"]),
+                 "reference": np.real(wave["v(xservo.fr)"]), "drive_time": train_time, "drive": train}
+        return holder, train
+
+    def parameters(self, corner, leakages=LEAKAGES, holder=True):
         cores = [self.core(leakage) for leakage in leakages]
         stages, servo, noise, rest = self.shaper()
         codes, ratios = self.trim()
         baseline_codes, levels = self.dac()
-        return model.Parameters(
+        parameters = model.Parameters(
             corner=corner, cores=cores, s1=stages["s1"], s2=stages["s2"], s3=stages["s3"],
             buffer=stages["buffer"], servo_integrator=servo["integrator"], servo_filter=servo["filter"],
             trim_codes=codes, trim_ratio=ratios, trim_reference=MIDDLE_CODE,
             shaper_noise_frequency=[float(v) for v in np.real(noise["frequency"])],
             shaper_noise_density=[float(v) for v in np.abs(noise["onoise_spectrum"]) ** 2],
             baseline_codes=baseline_codes, baseline_levels=levels, baseline_rest=rest)
+        if holder:
+            open_loop = model.Parameters(**{**parameters.__dict__, "servo_integrator": 0.0})
+            pulse_time, pulse = model.response(open_loop, [TRAIN_CHARGE], leakages[0], MIDDLE_CODE, stop=30e-6)
+            parameters.holder, self.train = self.holder(pulse_time, pulse[:, 0])
+        return parameters
 
 
 # FIGURES
+
+def holder_agreement(holder, train, start=TRAIN_START, stop=TRAIN_START + TRAIN_PERIOD * TRAIN_PULSES,
+                     before=5e-6, step=HOLDER_STEP):
+    """Mean shift of F - FR over the train against before it, on transistors and in the model."""
+    time = train["time"]
+    shifts = {}
+    for name in ("follower", "reference"):
+        wave = train[name]
+        rest = window_mean(time, wave, start - before, start)
+        if abs(wave[0] - rest) > REST_TOLERANCE:
+            raise MeasurementError(f"the holder run's {name} drifts {abs(wave[0] - rest) * 1e3:.3f} mV "
+                                   "before the train")
+        shifts[name] = window_mean(time, wave, start, stop) - rest
+    grid, follower = model.holder_response(holder, train["drive_time"], train["drive"], step)
+    modelled = window_mean(grid, follower, start, stop) - window_mean(grid, follower, start - before, start)
+    measured = shifts["follower"] - shifts["reference"]
+    return {"transistors": measured, "follower": shifts["follower"], "reference": shifts["reference"],
+            "model": modelled, "difference": abs(modelled - measured)}
+
+
+def holder_report(holder, train):
+    agreement = holder_agreement(holder, train)
+    print(f"holder_gain = {holder.amplifier_gain:.4f}")
+    print(f"holder_node_ns = {holder.amplifier_first * 1e9:.1f}")
+    print(f"follower_gain = {holder.follower_gain:.4f}")
+    print(f"follower_slope = {holder.slope:.4f}")
+    print(f"follower_offset_v = {holder.offset:.4f}")
+    print(f"follower_slew_mv_us = {holder.slew * 1e-3:.4f}")
+    print(f"holder_follower_shift_mv = {agreement['follower'] * 1e3:.3f}")
+    print(f"holder_reference_shift_mv = {agreement['reference'] * 1e3:.3f}")
+    print(f"holder_shift_mv = {agreement['transistors'] * 1e3:.3f}")
+    print(f"holder_model_shift_mv = {agreement['model'] * 1e3:.3f}")
+    print(f"holder_agreement_mv = {agreement['difference'] * 1e3:.3f}")
+
 
 def report(parameters, measured_amplitude):
     """Print the model's figures; measured_amplitude is the transistors' 5 fC peak in volts."""
@@ -492,16 +745,18 @@ def main(argv=None):
 
     bench = Bench(folder, header, netlist, vdd, temp)
     try:
-        parameters = bench.parameters(corner, LEAKAGES[:1] if arguments.spread else LEAKAGES)
-        model.save(parameters, Path(folder) / "model_parameters.json")
         if arguments.spread:
+            parameters = bench.parameters(corner, LEAKAGES[:1], holder=False)
             spread_report(parameters)
             return 0
+        parameters = bench.parameters(corner)
+        model.save(parameters, Path(folder) / "model_parameters.json")
         if arguments.parameters:
             model.save(parameters, arguments.parameters)
             return 0
         shot = Channel(folder, header, netlist).simulate(MIDDLE_CODE, MIDDLE_CODE, temp, vdd, with_pulse=True)
         report(parameters, shot["peak"] - shot["baseline"])
+        holder_report(parameters.holder, bench.train)
     except (SimulationError, MeasurementError, model.ModelError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1

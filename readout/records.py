@@ -1,16 +1,19 @@
-"""Long records from the channel model: linearity, noise and trim yield.
+"""Long records from the channel model: linearity, noise, trim yield and count rate.
 
     python3 -m readout.records linearity PARAMETERS... [--bench RUNS]
     python3 -m readout.records noise PARAMETERS...
     python3 -m readout.records yield PARAMETERS... --spread SAMPLES [--parts N]
+    python3 -m readout.records rate PARAMETERS... [--bench RUNS] [--seed N]
 
 PARAMETERS are model_parameters.json files that the model bench wrote at one corner
-each; RUNS holds the linearity bench's run folders, one per corner; SAMPLES holds
-the run folders of the spread bench over mismatch samples.
+each; RUNS holds a bench's run folders, one per corner (the linearity bench, or the
+rate bench whose log prints shift_<rate>k_mv); SAMPLES holds the run folders of the
+spread bench over mismatch samples.
 """
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -29,6 +32,14 @@ SPREAD_FIGURES = ("charge_ratio", "test_capacitance_ff", "c1_pf", "g2", "g3", "b
                   "trim_ratio_0", "trim_ratio_31", "baseline_rest_mv", "baseline_step_mv")
 KIT_RPPD_SIGMA = 0.033         # sheet resistance, one sigma, from the kit's statistical library
 KIT_CMIM_SIGMA = 0.033         # area capacitance, one sigma, from the kit's statistical library
+RATES_KCPS = (1, 2, 5, 10, 20, 50, 100, 200, 500)
+BENCH_RATES_KCPS = (100, 200)
+RATE_CHARGE = 10e-15           # C, 1 V at OUT
+RATE_RUN = 10e-3               # s, each train
+RATE_START = 20e-6             # s, first arrival
+PILEUP_BEFORE = 8e-6           # s, a pulse this close before another distorts its peak
+PILEUP_AFTER = 2e-6            # s, the same after it
+BENCH_SHIFT = re.compile(r"^\s*shift_(\d+(?:\.\d+)?)k_mv\s*=\s*(\S+)\s*$")
 GAIN_LIMITS = (98.0, 102.0)    # mV/fC
 BASELINE_LIMITS = (290.0, 310.0)  # mV
 
@@ -246,6 +257,149 @@ def yield_(arguments):
         print(f"yield_pct = {record['yield_pct']:.3f}")
 
 
+# COUNT RATE
+
+def trains(stop=RATE_RUN, rates_kcps=RATES_KCPS, seed=1, start=RATE_START):
+    """Periodic trains, then fixed-seed Poisson trains, one of each at every rate."""
+    periodic = [np.arange(start, stop, 1e-3 / rate) for rate in rates_kcps]
+    generator = np.random.default_rng(seed)
+    poisson = []
+    for rate in rates_kcps:
+        count = int(rate * 1e3 * stop * 1.5) + 20
+        times = start + np.cumsum(generator.exponential(1e-3 / rate, count))
+        poisson.append(times[times < stop])
+    return periodic + poisson
+
+
+def clean(arrivals, before=PILEUP_BEFORE, after=PILEUP_AFTER):
+    """True for each arrival with no other arrival from `before` ahead of it to `after` past it."""
+    arrivals = np.asarray(arrivals, dtype=float)
+    if arrivals.size < 2:
+        return np.ones(arrivals.size, dtype=bool)
+    gap_before = np.concatenate([[np.inf], np.diff(arrivals)])
+    gap_after = np.concatenate([np.diff(arrivals), [np.inf]])
+    return (gap_before >= before) & (gap_after >= after)
+
+
+def rate_record(parameters, charge, seed=1, stop=RATE_RUN, rates_kcps=RATES_KCPS, step=20e-9):
+    """Baseline shift and peak heights of every train, read over the run's second half.
+
+    Returns one dict a train, periodic trains first, with the shift (V, the servo's
+    share of OUT), its drift between the two quarters of the window, each arrival's
+    peak against the idle baseline and whether a pile-up inspector keeps it.
+    """
+    arrivals = trains(stop, rates_kcps, seed)
+    grid, output, servo, indices, lag = model.holder_train(parameters, arrivals, charge, stop, step)
+    half, quarter = grid.size // 2, (3 * grid.size) // 4
+    rows = []
+    for number, (times, out, share, index) in enumerate(zip(arrivals, output, servo, indices)):
+        inside = (index >= half) & (index + lag < grid.size)
+        heights = out[index[inside] + lag]
+        kept = clean(grid[index])[inside]
+        rows.append({
+            "kind": "periodic" if number < len(rates_kcps) else "poisson",
+            "rate_kcps": rates_kcps[number % len(rates_kcps)],
+            "shift": float(np.mean(share[half:])),
+            "drift": float(np.mean(share[quarter:]) - np.mean(share[half:quarter])),
+            "heights": heights, "clean": kept})
+    return rows
+
+
+def bench_shifts(folder, corner):
+    """shift_<rate>k_mv figures of the rate bench at one corner, in mV by rate in kcps."""
+    root = Path(folder)
+    if not root.is_dir():
+        raise MeasurementError(f"rate bench folder {root} does not exist")
+    corner_folder = root / corner
+    if not corner_folder.is_dir():
+        raise MeasurementError(f"rate bench folder {corner_folder} does not exist")
+    shifts = {}
+    for log in sorted(corner_folder.glob("*.log")):
+        for line in log.read_text().splitlines():
+            match = BENCH_SHIFT.match(line)
+            if match:
+                try:
+                    shifts[float(match.group(1))] = float(match.group(2))
+                except ValueError as error:
+                    raise MeasurementError(f"{log}: unreadable line {line!r}") from error
+    missing = [rate for rate in BENCH_RATES_KCPS if float(rate) not in shifts]
+    if missing:
+        raise MeasurementError(f"{corner_folder}: no shift_{missing[0]}k_mv in its logs")
+    return shifts
+
+
+def line_charge(energy_kev):
+    return energy_kev * 1e3 / model.PAIR_ENERGY_EV * measure.ELECTRON_CHARGE
+
+
+def line_rows(parameters, rows, charge, energy_kev, noise_ev, step=20e-9):
+    """Line position and width of each train: periodic trains take every pulse, Poisson
+    trains those that the pile-up inspector keeps."""
+    open_loop = model.Parameters(**{**parameters.__dict__, "servo_integrator": 0.0})
+    ratio = int(round(step / model.TIME_STEP))
+    isolated = float(np.max(model.response(open_loop, [charge], stop=6e-6)[1][::ratio]))
+    volts_per_ev = isolated / (energy_kev * 1e3)
+    table = []
+    for row in rows:
+        heights = row["heights"] if row["kind"] == "periodic" else row["heights"][row["clean"]]
+        share = 100.0 * np.count_nonzero(row["clean"]) / max(row["clean"].size, 1)
+        if heights.size < 2:
+            table.append({**row, "count": int(heights.size), "clean_pct": share, "shift_ev": math.nan,
+                          "wander_ev": math.nan, "total_ev": math.nan})
+            continue
+        wander = model.FWHM_PER_SIGMA * float(np.std(heights, ddof=1)) / volts_per_ev
+        table.append({**row, "count": int(heights.size), "clean_pct": share,
+                      "shift_ev": (float(np.mean(heights)) - isolated) / volts_per_ev,
+                      "wander_ev": wander, "total_ev": math.hypot(noise_ev, wander)})
+    return table
+
+
+def _cell(value, form):
+    return "-" if value is None or (isinstance(value, float) and math.isnan(value)) else format(value, form)
+
+
+def rate(arguments):
+    for parameters in _load_all(arguments.parameters):
+        holder = parameters.holder
+        if holder is None:
+            raise model.ModelError(f"{parameters.corner}: the parameter set has no holder")
+        sigma, sigma_gate, offset = model.holder_noise(parameters)
+        bench = bench_shifts(arguments.bench, parameters.corner) if arguments.bench else {}
+        print(f"[{parameters.corner}] model, holder loop closed, 10 fC pulses (1 V at OUT), 1 nA, mid codes, "
+              f"{RATE_RUN * 1e3:g} ms a train, shift averaged over its second half, Poisson seed {arguments.seed}")
+        print(f"noise envelope: OUT {sigma * 1e3:.3f} mV rms, node A {sigma_gate * 1e3:.2f} mV rms, "
+              f"G_d {holder.amplifier_gain:.2f}, n {holder.slope:.3f}, kappa {holder.follower_gain:.3f}, "
+              f"n U_T {holder.scale * 1e3:.2f} mV")
+        print(f"noise_offset_mv = {offset * 1e3:.3f}")
+        rows = rate_record(parameters, RATE_CHARGE, arguments.seed)
+        periodic = [row for row in rows if row["kind"] == "periodic"]
+        poisson = [row for row in rows if row["kind"] == "poisson"]
+        print("rate_kcps  periodic_mv  poisson_mv  periodic_drift_mv  poisson_drift_mv  "
+              "periodic_with_noise_mv  poisson_with_noise_mv  transistors_mv")
+        for first, second in zip(periodic, poisson):
+            measured = bench.get(float(first["rate_kcps"])) if first["rate_kcps"] in BENCH_RATES_KCPS else None
+            label = _cell(measured, "+.3f") if arguments.bench or first["rate_kcps"] not in BENCH_RATES_KCPS \
+                else "(no run)"
+            print(f"{first['rate_kcps']:9g}  {first['shift'] * 1e3:+11.3f}  {second['shift'] * 1e3:+10.3f}  "
+                  f"{first['drift'] * 1e3:+17.3f}  {second['drift'] * 1e3:+16.3f}  "
+                  f"{(first['shift'] + offset) * 1e3:+22.3f}  {(second['shift'] + offset) * 1e3:+21.3f}  {label}")
+        noise_ev = model.line_width_ev(model.enc(parameters)["total"])
+        print(f"line widths: electronic noise {noise_ev:.0f} eV FWHM at 1 nA; each pulse's peak is read "
+              f"against the idle baseline at the peaking time, so the held baseline's wander widens the "
+              f"line and its mean shift moves it; Poisson trains keep only pulses with no other arrival "
+              f"from {PILEUP_BEFORE * 1e6:g} us before to {PILEUP_AFTER * 1e6:g} us after, as a pile-up "
+              f"inspector would, and periodic trains keep every pulse")
+        print("line_kev  rate_kcps  train     pulses  clean_pct  shift_ev  wander_fwhm_ev  total_fwhm_ev  total_pct")
+        for energy in LINES_KEV:
+            charge = line_charge(energy)
+            for row in line_rows(parameters, rate_record(parameters, charge, arguments.seed), charge, energy,
+                                 noise_ev):
+                print(f"{energy:8g}  {row['rate_kcps']:9g}  {row['kind']:8s}  {row['count']:6d}  "
+                      f"{row['clean_pct']:9.1f}  {_cell(row['shift_ev'], '+8.0f')}  "
+                      f"{_cell(row['wander_ev'], '14.0f')}  {_cell(row['total_ev'], '13.0f')}  "
+                      f"{_cell(row['total_ev'] / (energy * 10), '9.3f')}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
@@ -259,9 +413,13 @@ def main(argv=None):
     command.add_argument("--spread", required=True)
     command.add_argument("--parts", type=int, default=10000)
     command.add_argument("--seed", type=int, default=1)
+    command = commands.add_parser("rate")
+    command.add_argument("parameters", nargs="+")
+    command.add_argument("--bench")
+    command.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args(argv)
     try:
-        {"linearity": linearity, "noise": noise, "yield": yield_}[arguments.command](arguments)
+        {"linearity": linearity, "noise": noise, "yield": yield_, "rate": rate}[arguments.command](arguments)
     except (model.ModelError, MeasurementError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

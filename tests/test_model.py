@@ -188,3 +188,156 @@ def test_crossing_and_short_band():
         model_bench.crossing([0, 1, 2], [0.1, 0.3, 0.5], 0.7)
     with pytest.raises(MeasurementError):
         model_bench.stage_fit([1.0, 2.0], np.array([1.0, 1.0]))
+
+
+# BASELINE HOLDER
+
+def holder(slope=1.3, kappa=0.8, gain=10.0, slew=200.0, first=0.0):
+    swing = 0.9
+    out = [-1.0, -0.2, -0.1, 0.0, 0.1, 0.2, 1.0]
+    gate = [float(swing * math.tanh(-gain * value / swing)) for value in out]
+    return model.Holder(temperature=300.0, amplifier_input=out, amplifier_output=gate, amplifier_first=first,
+                        amplifier_second=0.0, amplifier_gain=gain, follower_gain=kappa, slope=slope,
+                        offset=0.5, slew=slew, gate_rest=2.35)
+
+
+def rectangles(duty, step, period=10e-6, stop=3e-3, height=1.0):
+    """Each step holds the mean of its ends, so an edge on a grid point holds the pulse one step longer."""
+    time, value = [0.0], [0.0]
+    for start in np.arange(period, stop, period):
+        end = start + duty * period - step
+        time += [start, start + 1e-9, end, end + 1e-9]
+        value += [0.0, height, height, 0.0]
+    return np.array(time), np.array(value)
+
+
+def test_follower_settles_on_the_soft_minimum_of_a_rectangular_train():
+    # off for a share d of each period, the follower falls by n U_T ln(1 / (1 - d))
+    part = holder()
+    for duty in (0.2, 0.5):
+        time, value = rectangles(duty, 100e-9)
+        grid, follower = model.holder_response(part, time, value, 100e-9)
+        late = grid > 2e-3
+        expected = -part.scale * math.log(1.0 / (1.0 - duty))
+        assert np.mean(follower[late]) == pytest.approx(expected, rel=0.04)
+    assert part.scale == pytest.approx(1.3 * 0.025864, rel=1e-3)
+
+
+def test_follower_rises_at_once_and_falls_at_its_slew_rate():
+    part = holder(slew=2.5e3)
+    time = np.array([0.0, 1e-6, 1.001e-6, 5e-6, 5.001e-6, 8e-6])
+    value = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    grid, follower = model.holder_response(part, time, value, 10e-9)
+    fall = np.interp(4e-6, grid, follower) - np.interp(2e-6, grid, follower)
+    assert fall == pytest.approx(-2.5e3 * 2e-6, rel=0.01)
+    # a negative excursion at OUT lifts A by 0.72 V, and F comes within n U_T ln(tau / t) of it
+    grid, follower = model.holder_response(part, time, -0.1 * value, 10e-9)
+    target = 0.8 * 0.9 * math.tanh(1 / 0.9)
+    expected = target + part.scale * math.log(1 - math.exp(-3e-6 / part.follower_time))
+    assert np.interp(4e-6, grid, follower) == pytest.approx(expected, rel=0.01)
+    assert expected > target - 2 * part.scale
+
+
+def test_noise_offset_and_follower_time():
+    part = holder()
+    # kappa sigma_A^2 / (2 n U_T G_d): 0.8 x (20 mV)^2 / (2 x 33.6 mV x 10)
+    assert part.noise_offset(0.02) == pytest.approx(0.8 * 0.02 ** 2 / (2 * part.scale * 10), rel=1e-9)
+    assert part.noise_offset(0.02) == pytest.approx(0.476e-3, rel=0.01)
+    assert part.follower_time == pytest.approx(part.scale / 200.0)
+    assert part.loop_gain == pytest.approx(8.0)
+
+
+def test_holder_in_the_loop_pulls_a_pulse_train_down_more_at_higher_rate():
+    parameters = ideal(integrator=2.4e-4)
+    parameters.holder = holder(slew=2.5e3)
+    arrivals = [np.arange(20e-6, 1e-3, period) for period in (100e-6, 10e-6)]
+    grid, output, servo, indices, lag = model.holder_train(parameters, arrivals, 10e-15, 1e-3)
+    slow, fast = np.mean(servo[0][grid.size // 2:]), np.mean(servo[1][grid.size // 2:])
+    assert fast < slow < 0
+    assert output[1][indices[1][5] + lag] == pytest.approx(1.0, abs=0.05)
+    with pytest.raises(model.ModelError):
+        model.holder_train(ideal(), arrivals, 10e-15, 1e-3)
+
+
+def test_holder_parameters_round_trip_and_garbled_holder_fails(tmp_path):
+    parameters = ideal()
+    parameters.holder = holder()
+    path = tmp_path / "parameters.json"
+    model.save(parameters, path)
+    assert model.load(path).holder.slope == pytest.approx(1.3)
+    for change in ({"slope": "one"}, {"slope": -1.3}, {"amplifier_output": [0.0, 0.1, 0.0]},
+                   {"amplifier_input": [0.1, 0.2, 0.3], "amplifier_output": [0.0, -0.1, -0.2]},
+                   {"amplifier_output": [0.5, 0.4, 0.3, 0.2, 0.1, 0.0, 0.1]}):
+        record = model.to_dict(parameters)
+        record["holder"].update(change)
+        path.write_text(json.dumps(record))
+        with pytest.raises(model.ModelError):
+            model.load(path)
+    record = model.to_dict(parameters)
+    del record["holder"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(model.ModelError):
+        model.load(path)
+
+
+def test_holder_statics_from_a_sweep():
+    out = np.arange(0.0, 1.6, 0.002)
+    gate = 2.35 - 0.94 * np.tanh(10 * (out - 0.304) / 0.94)
+    follower = 0.83 * gate - 0.5
+    reference = np.full(out.shape, 0.83 * 2.35 - 0.5)
+    statics = model_bench.holder_statics(out, gate, follower, reference)
+    assert statics["rest"] == pytest.approx(0.304, abs=1e-4)
+    assert statics["gain"] == pytest.approx(10.0, rel=2e-3)
+    assert statics["follower_gain"] == pytest.approx(0.83, rel=1e-6)
+    assert statics["gate_rest"] == pytest.approx(2.35, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        model_bench.holder_statics(out, 4.7 - gate, 0.83 * (4.7 - gate) - 0.5, reference)
+
+
+def test_follower_law_from_two_dc_points():
+    thermal = model.BOLTZMANN_PER_CHARGE * 300.15
+    first = {"gate": 2.35, "follower": 1.45}
+    second = {"gate": 2.35, "follower": 1.45 - 1.34 * thermal * math.log(2)}
+    law = model_bench.follower_law(first, second, 0.83, 27.0)
+    assert law["slope"] == pytest.approx(1.34, rel=1e-6)
+    assert law["offset"] == pytest.approx(0.83 * 2.35 - 1.45)
+    with pytest.raises(MeasurementError):
+        model_bench.follower_law(second, first, 0.83, 27.0)
+
+
+def test_slew_rate_and_window_mean():
+    time = np.linspace(0, 30e-6, 301)
+    follower = 1.45 - 2.5e3 * np.clip(time - 5e-6, 0, None)
+    assert model_bench.slew_rate(time, follower, 5e-6) == pytest.approx(2.5e3, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        model_bench.slew_rate(time, 2.9 - follower, 5e-6)
+    with pytest.raises(MeasurementError):
+        model_bench.slew_rate(time[:100], follower[:100], 5e-6)
+    assert model_bench.window_mean([0, 1, 2], [0, 1, 0], 0, 2) == pytest.approx(0.5)
+    assert model_bench.window_mean([0, 1, 2], [0, 1, 0], 0.5, 1.5) == pytest.approx(0.75)
+    with pytest.raises(MeasurementError):
+        model_bench.window_mean([0, 1, 2], [0, 1, 0], 0, 3)
+
+
+def test_train_wave_holds_twenty_one_volt_pulses():
+    pulse_time = np.linspace(0, 10e-6, 5001)
+    pulse = 0.5 * (pulse_time / TAU) ** 2 * np.exp(-pulse_time / TAU)
+    time, wave = model_bench.train_wave(pulse_time, pulse)
+    assert np.max(wave) == pytest.approx(1.0, abs=0.01)
+    assert np.count_nonzero((wave[1:-1] > wave[:-2]) & (wave[1:-1] >= wave[2:]) & (wave[1:-1] > 0.5)) == 20
+    assert time[-1] == pytest.approx(210e-6)
+
+
+def test_holder_agreement_refuses_a_run_that_drifts_before_the_train():
+    part = holder(slew=2.5e3)
+    drive_time, drive = model_bench.train_wave(np.linspace(0, 5e-6, 51), np.sin(np.linspace(0, np.pi, 51)))
+    time = np.linspace(0, 215e-6, 2151)
+    train = {"time": time, "follower": 1.45 + 0.0 * time, "reference": 1.46 + 0.0 * time,
+             "drive_time": drive_time, "drive": drive}
+    agreement = model_bench.holder_agreement(part, train)
+    assert agreement["transistors"] == pytest.approx(0.0, abs=1e-12)
+    assert agreement["difference"] == pytest.approx(abs(agreement["model"]))
+    assert agreement["model"] < -1e-3
+    train["follower"] = 1.45 + 100.0 * np.clip(10e-6 - time, 0, None)
+    with pytest.raises(MeasurementError):
+        model_bench.holder_agreement(part, train)

@@ -74,3 +74,57 @@ def test_linearity_record_of_a_bent_buffer():
     part.buffer = records.model.Stage(1.0, 0.0, 0.0, [-1.0, 0.0, 0.6, 1.3], [-1.0, 0.0, 0.6, 1.25])
     charges, deviation = records.linearity_record(part, [1, 2, 4, 6, 8, 10, 12])
     assert np.max(np.abs(deviation)) > 0.3
+
+
+# COUNT RATE
+
+def test_clean_keeps_lone_pulses():
+    # 25 us follows 20 us by 5 us, 41 us follows 40 us by 1 us
+    arrivals = [0.0, 20e-6, 25e-6, 40e-6, 41e-6, 80e-6]
+    assert list(records.clean(arrivals)) == [True, True, False, False, False, True]
+    assert list(records.clean([10e-6])) == [True]
+
+
+def test_trains_are_periodic_then_poisson_with_a_fixed_seed():
+    first = records.trains(stop=20e-3, rates_kcps=(10, 100), seed=3)
+    second = records.trains(stop=20e-3, rates_kcps=(10, 100), seed=3)
+    assert len(first) == 4
+    assert np.allclose(np.diff(first[1]), 10e-6)
+    assert np.array_equal(first[3], second[3])
+    assert len(first[3]) == pytest.approx(2000, rel=0.1)
+    assert not np.array_equal(first[3], records.trains(stop=20e-3, rates_kcps=(10, 100), seed=4)[3])
+
+
+def test_bench_shifts_read_and_refuse(tmp_path):
+    corner = tmp_path / "tt"
+    corner.mkdir()
+    (corner / "post.log").write_text("shift_100k_mv = -2.5\nshift_200k_mv = -4.75\nother = 1\n")
+    assert records.bench_shifts(tmp_path, "tt") == {100.0: -2.5, 200.0: -4.75}
+    with pytest.raises(MeasurementError):
+        records.bench_shifts(tmp_path / "absent", "tt")
+    with pytest.raises(MeasurementError):
+        records.bench_shifts(tmp_path, "fast_hot")
+    (corner / "post.log").write_text("shift_100k_mv = -2.5\n")
+    with pytest.raises(MeasurementError):
+        records.bench_shifts(tmp_path, "tt")
+    (corner / "post.log").write_text("shift_100k_mv = -2.5\nshift_200k_mv = nan-ish\n")
+    with pytest.raises(MeasurementError):
+        records.bench_shifts(tmp_path, "tt")
+
+
+def test_line_charge():
+    # 59.5 keV makes 12,823 pairs, 2.05 fC
+    assert records.line_charge(59.5) == pytest.approx(2.054e-15, rel=1e-3)
+
+
+def test_rate_record_of_an_ideal_holder():
+    from test_model import holder
+    part = ideal(integrator=2.4e-4)
+    part.holder = holder(slew=2.5e3)
+    rows = records.rate_record(part, 10e-15, stop=1e-3, rates_kcps=(10, 100))
+    assert [row["kind"] for row in rows] == ["periodic", "periodic", "poisson", "poisson"]
+    assert rows[1]["shift"] < rows[0]["shift"] < 0
+    widths = records.line_rows(part, rows, 10e-15, 10e-15 / 1.602176634e-19 * 4.64e-3, 1000.0)
+    assert widths[0]["wander_ev"] == pytest.approx(0.0, abs=30.0)
+    assert widths[0]["total_ev"] == pytest.approx(1000.0, abs=5.0)
+    assert abs(widths[1]["shift_ev"]) > abs(widths[0]["shift_ev"])
