@@ -264,7 +264,8 @@ def _holder(record):
         raise ModelError("holder: amplifier transfer input must rise")
     if not holder.amplifier_input[0] < 0 < holder.amplifier_input[-1]:
         raise ModelError("holder: amplifier transfer does not hold the rest")
-    if np.any(np.diff(holder.amplifier_output) > 0):
+    # the saturated ends of a DC sweep wiggle by a fraction of a microvolt
+    if np.any(np.diff(holder.amplifier_output) > 1e-6):
         raise ModelError("holder: A must fall as OUT rises")
     for name in ("temperature", "amplifier_gain", "follower_gain", "slope", "slew"):
         if getattr(holder, name) <= 0:
