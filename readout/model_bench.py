@@ -206,8 +206,8 @@ quit 0
 
 
 # Servo alone, from an ideal 10 uA bias as in its block bench. SUM1 is held, so the
-# loop stays open and the integrator plays no part. The boost's nodes are seeded idle,
-# because the operating point has a second solution with the boost switch on.
+# loop stays open and the integrator plays no part. The boost's followers are seeded
+# idle, D above T, and a run whose D sits below T is refused.
 HOLDER = """servo alone: {name}
 .include {header}
 .include {netlist}
@@ -221,7 +221,7 @@ xservo out vbl sum1 ib vdd 0 servo
 iextra xservo.f 0 0
 vforce fset 0 0
 rforce fset xservo.f 1e15
-.nodeset v(xservo.t)=1.1 v(xservo.g)=0 v(xservo.c)=2.1 v(xservo.d)=1.5
+.nodeset v(xservo.t)=0.8 v(xservo.d)=1.1
 .control
 set wr_singlescale
 set wr_vecnames
@@ -232,7 +232,7 @@ quit 0
 """
 
 HOLDER_SWEEP_RUN = """op
-let boost_v = v(xservo.g)
+let boost_v = v(xservo.t) - v(xservo.d)
 echo "boost_v = $&boost_v"
 dc vout {low} {high} {step}
 wrdata {name}.dat v(xservo.a) v(xservo.f) v(xservo.fr)
@@ -242,7 +242,7 @@ wrdata {name}.dat v(xservo.a) v(xservo.f) v(xservo.fr)
 # more drawn from F. I_P is read with the gate low, where the follower carries nothing
 # and a source forces F to its first level.
 HOLDER_TRAIN_RUN = """op
-let boost_v = v(xservo.g)
+let boost_v = v(xservo.t) - v(xservo.d)
 echo "boost_v = $&boost_v"
 let gate_first = v(xservo.a)
 let follower_first = v(xservo.f)
@@ -576,7 +576,7 @@ class Bench:
                               table["v(xservo.fr)"])
 
     def _idle(self, printed):
-        if printed["boost_v"] > 0.5 * float(self.settings["vdd"]):
+        if printed["boost_v"] > 0:
             raise MeasurementError("the servo's operating point has its start-up boost on")
 
     def holder(self, pulse_time, pulse):
