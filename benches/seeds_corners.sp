@@ -17,7 +17,7 @@
 .param seed_out1={(vdd < 3.15 ? 2.11856 : vdd > 3.45 ? 1.77787 : 1.94738)+0.35*(ileak-1n)/9n}
 .param seed_in2={(vdd < 3.15 ? 1.41574 : vdd > 3.45 ? 1.18892 : 1.30148)}
 .param seed_out2={(vdd < 3.15 ? 0.984105 : vdd > 3.45 ? 0.829783 : 0.905999)-0.2*(ileak-1n)/9n}
-.param seed_sum1={(vdd < 3.15 ? 1.41607 : vdd > 3.45 ? 1.18959 : 1.30192)}
+.param seed_sum1={(vdd < 3.15 ? 1.41607 : vdd > 3.45 ? 1.18958 : 1.30192)}
 .param seed_vint={(vdd < 3.15 ? 1.50109 : vdd > 3.45 ? 2.20287 : 1.85473)-0.3*(ileak-1n)/9n}
 .param nodeset_out={(vdd < 3.15 ? 0.331007 : vdd > 3.45 ? 0.276655 : 0.303236)+0.005*(bcode-16)}
 .param nodeset_v2={seed_vref+(seed_vref-nodeset_out)/4}
@@ -151,18 +151,18 @@
 .nodeset v(xdut.xcore.x163.1)=1.41607
 .nodeset v(xdut.xcore.x168.1)=0
 .nodeset v(xdut.xcore.x19.1)=2.11856
-.nodeset v(xdut.xcore.x204.1)=1.71418
-.nodeset v(xdut.xcore.x206.1)=1.31393
-.nodeset v(xdut.xcore.x213.1)=1.41574
-.nodeset v(xdut.xcore.x223.1)=1.41607
-.nodeset v(xdut.xcore.x227.1)=1.34613
-.nodeset v(xdut.xcore.x241.1)=2.11856
-.nodeset v(xdut.xcore.x253.1)=2.11856
-.nodeset v(xdut.xcore.x260.1)=1.09762
-.nodeset v(xdut.xcore.x261.1)=2.11856
-.nodeset v(xdut.xcore.x276.dt)=0
+.nodeset v(xdut.xcore.x194.1)=1.5
+.nodeset v(xdut.xcore.x205.1)=1.71418
+.nodeset v(xdut.xcore.x207.1)=1.31393
+.nodeset v(xdut.xcore.x214.1)=1.41574
+.nodeset v(xdut.xcore.x224.1)=1.41607
+.nodeset v(xdut.xcore.x228.1)=1.34613
+.nodeset v(xdut.xcore.x242.1)=2.11856
+.nodeset v(xdut.xcore.x254.1)=2.11856
+.nodeset v(xdut.xcore.x261.1)=1.09762
+.nodeset v(xdut.xcore.x262.1)=2.11856
+.nodeset v(xdut.xcore.x277.dt)=0
 .nodeset v(xdut.xcore.x28.1)=2.00149
-.nodeset v(xdut.xcore.x285.1)=1.5
 .nodeset v(xdut.xcore.x295.1)=2.11856
 .nodeset v(xdut.xcore.x3.1)=2.11856
 .nodeset v(xdut.xcore.x5.1)=0
@@ -207,9 +207,9 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.high)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.mid)=2.99992
 .nodeset v(xdut.xshaper.xn3.xtrim.s0)=1.43359e-11
-.nodeset v(xdut.xshaper.xn3.xtrim.s1)=1.4336e-11
+.nodeset v(xdut.xshaper.xn3.xtrim.s1)=1.43359e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s2)=1.43359e-11
-.nodeset v(xdut.xshaper.xn3.xtrim.s3)=1.43359e-11
+.nodeset v(xdut.xshaper.xn3.xtrim.s3)=1.4336e-11
 .nodeset v(xdut.xshaper.xn3.xtrim.s4)=2.99983
 .nodeset v(xdut.xshaper.xn3.xtrim.t0)=1.68645
 .nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.68298
@@ -260,10 +260,10 @@
 .nodeset v(xdut.xdac.base_1)=2.94312
 .nodeset v(xdut.xdac.base_2)=2.90607
 .nodeset v(xdut.xdac.base_3)=2.85547
-.nodeset v(xdut.xdac.bb0)=8.65438e-12
-.nodeset v(xdut.xdac.bb1)=8.65425e-12
-.nodeset v(xdut.xdac.bb2)=8.65425e-12
-.nodeset v(xdut.xdac.bb3)=8.65425e-12
+.nodeset v(xdut.xdac.bb0)=8.65437e-12
+.nodeset v(xdut.xdac.bb1)=8.6544e-12
+.nodeset v(xdut.xdac.bb2)=8.6544e-12
+.nodeset v(xdut.xdac.bb3)=8.6544e-12
 .nodeset v(xdut.xdac.bb4)=3
 .nodeset v(xdut.xdac.bit0_0)=2.97359
 .nodeset v(xdut.xdac.bit0_1)=2.94312
@@ -289,7 +289,7 @@
 .nodeset v(xdut.xdac.bn1)=3
 .nodeset v(xdut.xdac.bn2)=3
 .nodeset v(xdut.xdac.bn3)=3
-.nodeset v(xdut.xdac.bn4)=8.65448e-12
+.nodeset v(xdut.xdac.bn4)=8.65434e-12
 .nodeset v(xdut.xdac.c_base)=0.337484
 .nodeset v(xdut.xdac.c_bit0)=0.000171703
 .nodeset v(xdut.xdac.c_bit1)=0.000343435
@@ -503,24 +503,24 @@
 .nodeset v(xdut.xcore.x12.1)=1.77787
 .nodeset v(xdut.xcore.x144.1)=1.77787
 .nodeset v(xdut.xcore.x152.1)=1.77787
-.nodeset v(xdut.xcore.x157.1)=1.18959
+.nodeset v(xdut.xcore.x157.1)=1.18958
 .nodeset v(xdut.xcore.x158.1)=1.77787
-.nodeset v(xdut.xcore.x16.1)=1.18959
-.nodeset v(xdut.xcore.x163.1)=1.18959
+.nodeset v(xdut.xcore.x16.1)=1.18958
+.nodeset v(xdut.xcore.x163.1)=1.18958
 .nodeset v(xdut.xcore.x168.1)=0
 .nodeset v(xdut.xcore.x19.1)=1.77787
-.nodeset v(xdut.xcore.x204.1)=1.38048
-.nodeset v(xdut.xcore.x206.1)=2.00564
-.nodeset v(xdut.xcore.x213.1)=1.18892
-.nodeset v(xdut.xcore.x223.1)=1.18959
-.nodeset v(xdut.xcore.x227.1)=1.19838
-.nodeset v(xdut.xcore.x241.1)=1.77787
-.nodeset v(xdut.xcore.x253.1)=1.77787
-.nodeset v(xdut.xcore.x260.1)=1.75848
-.nodeset v(xdut.xcore.x261.1)=1.77787
-.nodeset v(xdut.xcore.x276.dt)=0
+.nodeset v(xdut.xcore.x194.1)=1.5
+.nodeset v(xdut.xcore.x205.1)=1.38048
+.nodeset v(xdut.xcore.x207.1)=2.00564
+.nodeset v(xdut.xcore.x214.1)=1.18892
+.nodeset v(xdut.xcore.x224.1)=1.18958
+.nodeset v(xdut.xcore.x228.1)=1.19838
+.nodeset v(xdut.xcore.x242.1)=1.77787
+.nodeset v(xdut.xcore.x254.1)=1.77787
+.nodeset v(xdut.xcore.x261.1)=1.75848
+.nodeset v(xdut.xcore.x262.1)=1.77787
+.nodeset v(xdut.xcore.x277.dt)=0
 .nodeset v(xdut.xcore.x28.1)=2.76148
-.nodeset v(xdut.xcore.x285.1)=1.5
 .nodeset v(xdut.xcore.x295.1)=1.77787
 .nodeset v(xdut.xcore.x3.1)=1.77787
 .nodeset v(xdut.xcore.x5.1)=0
@@ -528,7 +528,7 @@
 .nodeset v(xdut.xcore.x58.1)=1.77787
 .nodeset v(xdut.xcore.x59.1)=2.00564
 .nodeset v(xdut.xcore.x7.1)=1.77787
-.nodeset v(xdut.xcore.x94.1)=1.18959
+.nodeset v(xdut.xcore.x94.1)=1.18958
 .nodeset v(xdut.xcore.x98.1)=1.52322
 .nodeset v(xdut.xcore.xfb1_n1)=1.76252
 .nodeset v(xdut.xcore.xfb1_n2)=1.74301
@@ -552,7 +552,7 @@
 * SHAPER AT FAST_HOT
 .nodeset v(xdut.xshaper.n2)=1.18933
 .nodeset v(xdut.xshaper.n3)=1.19002
-.nodeset v(xdut.xshaper.xn1.xc1.1)=1.18959
+.nodeset v(xdut.xshaper.xn1.xc1.1)=1.18958
 .nodeset v(xdut.xshaper.xn1.xr1.dt)=0
 .nodeset v(xdut.xshaper.xn2.xc2.1)=1.18933
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
@@ -573,13 +573,13 @@
 .nodeset v(xdut.xshaper.xn3.xtrim.t1)=1.41399
 .nodeset v(xdut.xshaper.xn3.xtrim.t2)=1.40814
 .nodeset v(xdut.xshaper.xn3.xtrim.t3)=1.39644
-.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.39631
+.nodeset v(xdut.xshaper.xn3.xtrim.t4)=1.3963
 .nodeset v(xdut.xshaper.xn3.xtrim.xcq.1)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd0.coden)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd1.coden)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd2.coden)=3.59977
 .nodeset v(xdut.xshaper.xn3.xtrim.xd3.coden)=3.59977
-.nodeset v(xdut.xshaper.xn3.xtrim.xd4.coden)=4.75916e-08
+.nodeset v(xdut.xshaper.xn3.xtrim.xd4.coden)=4.75915e-08
 .nodeset v(xdut.xshaper.xn3.xtrim.xr0.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xr1.dt)=0
 .nodeset v(xdut.xshaper.xn3.xtrim.xr2.dt)=0
@@ -867,18 +867,18 @@
 .nodeset v(xdut.xcore.x163.1)=1.30192
 .nodeset v(xdut.xcore.x168.1)=0
 .nodeset v(xdut.xcore.x19.1)=1.94738
-.nodeset v(xdut.xcore.x204.1)=1.5614
-.nodeset v(xdut.xcore.x206.1)=1.66514
-.nodeset v(xdut.xcore.x213.1)=1.30148
-.nodeset v(xdut.xcore.x223.1)=1.30192
-.nodeset v(xdut.xcore.x227.1)=1.26189
-.nodeset v(xdut.xcore.x241.1)=1.94738
-.nodeset v(xdut.xcore.x253.1)=1.94738
-.nodeset v(xdut.xcore.x260.1)=1.43755
-.nodeset v(xdut.xcore.x261.1)=1.94738
-.nodeset v(xdut.xcore.x276.dt)=0
+.nodeset v(xdut.xcore.x194.1)=1.5
+.nodeset v(xdut.xcore.x205.1)=1.5614
+.nodeset v(xdut.xcore.x207.1)=1.66514
+.nodeset v(xdut.xcore.x214.1)=1.30148
+.nodeset v(xdut.xcore.x224.1)=1.30192
+.nodeset v(xdut.xcore.x228.1)=1.26189
+.nodeset v(xdut.xcore.x242.1)=1.94738
+.nodeset v(xdut.xcore.x254.1)=1.94738
+.nodeset v(xdut.xcore.x261.1)=1.43755
+.nodeset v(xdut.xcore.x262.1)=1.94738
+.nodeset v(xdut.xcore.x277.dt)=0
 .nodeset v(xdut.xcore.x28.1)=2.37549
-.nodeset v(xdut.xcore.x285.1)=1.5
 .nodeset v(xdut.xcore.x295.1)=1.94738
 .nodeset v(xdut.xcore.x3.1)=1.94738
 .nodeset v(xdut.xcore.x5.1)=0
