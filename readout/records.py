@@ -2,7 +2,7 @@
 
     python3 -m readout.records linearity PARAMETERS... [--bench RUNS]
     python3 -m readout.records noise PARAMETERS...
-    python3 -m readout.records yield PARAMETERS... --spread SAMPLES [--parts N]
+    python3 -m readout.records yield PARAMETERS... --spread SAMPLES [--parts N] [--noise MV]
 
 PARAMETERS are model_parameters.json files that the model bench wrote at one corner
 each; RUNS holds the linearity bench's run folders, one per corner; SAMPLES holds
@@ -31,6 +31,10 @@ KIT_RPPD_SIGMA = 0.033         # sheet resistance, one sigma, from the kit's sta
 KIT_CMIM_SIGMA = 0.033         # area capacitance, one sigma, from the kit's statistical library
 GAIN_LIMITS = (98.0, 102.0)    # mV/fC
 BASELINE_LIMITS = (290.0, 310.0)  # mV
+READING_NOISE_MV = 2.7         # rms of one silicon reading at 100 mV/fC, the ENC of about 170 e- at OUT
+PULSE_PERIOD_S = 50e-6         # 20 kHz of test pulses
+HOLDER_LIFT_MV = 0.5           # baseline lift per return of the test step
+HOLDER_MEMORY_S = 1.1e-3
 
 
 def _load_all(paths):
@@ -181,17 +185,59 @@ def draw_parts(parameters, sigmas, count, generator, kit_rppd=True, kit_cmim=Tru
              "baseline_scale": scale[index], "test_capacitance": cmim[index]} for index in range(count)]
 
 
-def trim_part(part, nominal):
-    """The production trim, driven by the part's model readings."""
-    def pulse(gain_code, baseline_code):
-        base = part.baseline(baseline_code)
-        peak = base + part.gain(gain_code, nominal) * TEST_CHARGE_FC
-        return trim.Reading(baseline_mv=base, peak_mv=peak, end_mv=base, charge_fc=TEST_CHARGE_FC)
+class Tester:
+    """The production tester on one model part.
 
-    return trim.trim(pulse, lambda gain_code, baseline_code: part.baseline(baseline_code))
+    Its readings carry the channel's own noise, which is charge noise at IN and so
+    scales with the part's gain: READING_NOISE_MV at 100 mV/fC on a pulse's peak,
+    and the same on a baseline reading, which is taken as one sample of OUT. The
+    pre-pulse level of a pulse reading is a long mean and is drawn noiseless. The
+    test step returns at the end of each pulse period, and each return lifts the
+    baseline by HOLDER_LIFT_MV, which decays with HOLDER_MEMORY_S.
+    """
+
+    def __init__(self, part, nominal, generator, noise_mv=READING_NOISE_MV):
+        if not noise_mv >= 0:
+            raise ValueError(f"reading noise must be 0 mV or more, not {noise_mv}")
+        self.part = part
+        self.nominal = nominal
+        self.generator = generator
+        self.noise_mv = noise_mv
+        self.clock_s = 0.0
+        self.lift_mv = 0.0           # at lift_s
+        self.lift_s = 0.0
+        self.gain_code = None
+
+    def lift(self):
+        return self.lift_mv * math.exp(-(self.clock_s - self.lift_s) / HOLDER_MEMORY_S)
+
+    def noise(self, gain_code):
+        scale = self.part.gain(gain_code, self.nominal) / trim.GAIN_TARGET
+        return self.noise_mv * scale * self.generator.standard_normal() if self.noise_mv else 0.0
+
+    def pulse(self, gain_code, baseline_code):
+        self.gain_code = gain_code
+        base = self.part.baseline(baseline_code) + self.lift()
+        peak = base + self.part.gain(gain_code, self.nominal) * TEST_CHARGE_FC + self.noise(gain_code)
+        self.clock_s += PULSE_PERIOD_S
+        self.lift_mv, self.lift_s = self.lift() + HOLDER_LIFT_MV, self.clock_s
+        return trim.Reading(baseline_mv=base, peak_mv=peak, end_mv=base, charge_fc=TEST_CHARGE_FC,
+                            returned_s=self.clock_s)
+
+    def baseline(self, gain_code, baseline_code, not_before_s):
+        if not_before_s is not None:
+            self.clock_s = max(self.clock_s, not_before_s)
+        level = self.part.baseline(baseline_code) + self.lift() + self.noise(gain_code)
+        return trim.BaselineReading(level_mv=level, taken_s=self.clock_s)
 
 
-def yield_record(parameters, sigmas, count, seed):
+def trim_part(part, nominal, generator, noise_mv=READING_NOISE_MV):
+    """The production trim, driven by the part's model readings through a tester."""
+    tester = Tester(part, nominal, generator, noise_mv)
+    return trim.trim(tester.pulse, tester.baseline, noise_mv, noise_mv)
+
+
+def yield_record(parameters, sigmas, count, seed, noise_mv=READING_NOISE_MV):
     generator = np.random.default_rng(seed)
     nominal = model.gain_mv_fc(parameters) \
         * parameters.cores[0].test_capacitance / NOMINAL_TEST_CAPACITANCE
@@ -201,23 +247,30 @@ def yield_record(parameters, sigmas, count, seed):
              draw_parts(parameters, sigmas, count, generator, kit_rppd=typical, kit_cmim=typical)]
     untrimmed_gain = np.array([part.gain(16, nominal) for part in parts])
     untrimmed_baseline = np.array([part.baseline(16) for part in parts])
-    gains, baselines, absolute, refused = [], [], [], 0
+    readings = np.random.default_rng([seed, 1])
+    gains, baselines, absolute, refused, off_gain, off_baseline = [], [], [], 0, 0, 0
+    counts = None
     for part in parts:
         try:
-            result = trim_part(part, nominal)
+            result = trim_part(part, nominal, readings, noise_mv)
+            exact = trim_part(part, nominal, readings, 0.0)
         except trim.TrimRefused:
             refused += 1
             continue
+        counts = (result.pulses_per_code, result.baselines_per_code)
+        off_gain += result.gain_code != exact.gain_code
+        off_baseline += result.baseline_code != exact.baseline_code
         gains.append(part.gain(result.gain_code, nominal))
-        baselines.append(result.baseline_mv)
+        baselines.append(part.baseline(result.baseline_code))
         absolute.append(gains[-1] * NOMINAL_TEST_CAPACITANCE / (corner_capacitance * part.test_capacitance))
     gains, baselines, absolute = map(np.asarray, (gains, baselines, absolute))
     inside = ((gains >= GAIN_LIMITS[0]) & (gains <= GAIN_LIMITS[1])
               & (baselines >= BASELINE_LIMITS[0]) & (baselines <= BASELINE_LIMITS[1]))
     return {
-        "parts": count, "refused": refused,
+        "parts": count, "refused": refused, "noise_mv": noise_mv, "per_code": counts,
         "untrimmed_gain": untrimmed_gain, "untrimmed_baseline": untrimmed_baseline,
         "gain": gains, "baseline": baselines, "absolute_gain": absolute,
+        "gain_codes_off": off_gain, "baseline_codes_off": off_baseline,
         "yield_pct": 100.0 * np.count_nonzero(inside) / count,
     }
 
@@ -234,14 +287,22 @@ def yield_(arguments):
           f"baseline rest in mV): " + ", ".join(f"{name} {value:.5f}" for name, value in sigmas.items()))
     print(f"kit tolerances at tt: rppd sheet sigma {KIT_RPPD_SIGMA * 100:.1f} %, "
           f"cap_cmim area sigma {KIT_CMIM_SIGMA * 100:.1f} %")
+    print(f"reading noise {arguments.noise} mV rms at 100 mV/fC, scaled with each part's gain, on each "
+          f"pulse peak and each baseline reading; each return of the test step lifts the baseline "
+          f"{HOLDER_LIFT_MV} mV for {HOLDER_MEMORY_S * 1e3:.1f} ms, pulses every {PULSE_PERIOD_S * 1e6:.0f} us")
     for parameters in _load_all(arguments.parameters):
-        record = yield_record(parameters, sigmas, arguments.parts, arguments.seed)
+        record = yield_record(parameters, sigmas, arguments.parts, arguments.seed, arguments.noise)
         print(f"[{parameters.corner}] model, {record['parts']} parts, seed {arguments.seed}")
+        if record["per_code"]:
+            print(f"pulses_per_code = {record['per_code'][0]}")
+            print(f"baselines_per_code = {record['per_code'][1]}")
         print(_summary("untrimmed gain", record["untrimmed_gain"], "mV/fC"))
         print(_summary("untrimmed baseline", record["untrimmed_baseline"], "mV"))
         print(_summary("trimmed gain", record["gain"], "mV/fC"))
         print(_summary("trimmed baseline", record["baseline"], "mV"))
         print(_summary("gain against true charge", record["absolute_gain"], "mV/fC"))
+        print(f"gain_codes_off_noiseless = {record['gain_codes_off']}")
+        print(f"baseline_codes_off_noiseless = {record['baseline_codes_off']}")
         print(f"refused = {record['refused']}")
         print(f"yield_pct = {record['yield_pct']:.3f}")
 
@@ -259,10 +320,11 @@ def main(argv=None):
     command.add_argument("--spread", required=True)
     command.add_argument("--parts", type=int, default=10000)
     command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--noise", type=float, default=READING_NOISE_MV, help="mV rms of one reading")
     arguments = parser.parse_args(argv)
     try:
         {"linearity": linearity, "noise": noise, "yield": yield_}[arguments.command](arguments)
-    except (model.ModelError, MeasurementError, OSError) as error:
+    except (model.ModelError, MeasurementError, OSError, trim.TrimRefused, ValueError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     return 0

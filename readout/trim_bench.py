@@ -5,6 +5,7 @@ corner's own supply and temperature. Run from the project root by signoff, which
 sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -19,11 +20,18 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 STEP_VOLTS = 0.1
-STEP_START = 2e-6
+STEP_START = 0.5e-6
 STEP_MID = STEP_START + 5e-9   # middle of the 10 ns test edge
+BASELINE_SPAN = 0.4e-6         # before the step
+PEAK_SPAN = 2.5e-6             # after the step, twice the latest peak at any corner
+PULSE_STOP = STEP_MID + 6e-6   # the pulse is back within 3 mV at slow_cold
+IDLE_STOP = 1e-6
+SETTLE_STOP = 20e-3            # code step: the pins move at once, then the channel settles
 TEST_CAPACITANCE = 50e-15
 CONDITION_TOLERANCE = 0.05     # C and V: simulated against intended conditions
 PIN_RESISTANCE = 1e3           # rgainN and rbaseN of the fixture
+TEMP_STEP = 6.0                # C, largest step of the condition sweep
+READING_NOISE_MV = 0.0         # noiseless transient
 
 CHANNEL = """.include {header}
 .include {netlist}
@@ -34,33 +42,66 @@ CHANNEL = """.include {header}
 .include {root}/benches/fixture.sp
 """
 
+# A reading carried over from the last operating point sets noopiter=0, so that
+# Newton starts from the carried node voltages before any gmin stepping. At tt
+# on the extracted core it converged in 14 iterations against about 4,000 of
+# gmin stepping from the fixed seeds, to the same output within 1 uV. With an
+# operating point that cheap, the pulse runs twice: at 10 ns steps up to the end
+# of the peak window, and at 100 ns steps to the end of the return window, which
+# only has to be within 10 mV and costs a quarter of the iterations there.
 DECK = """trim reading {name}
-""" + CHANNEL + """{seed}vtest tsrc 0 pwl(0 1.5 2u 1.5 2.01u {low})
-.option method=gear
+""" + CHANNEL + """{seed}vtest tsrc 0 pwl(0 1.5 {step_start} 1.5 {step_end} {low})
+.option method=gear{options}
 .control
 set wr_singlescale
 set wr_vecnames
 save out therm vdd i(vtest)
-tran {step} {stop} 0 10n
+tran {step} {stop} 0 {max_step}
 wrdata {name}_tran.dat v(out) i(vtest) v(therm) v(vdd)
-wrnodev {name}_nodes.txt
+{tail}wrnodev {name}_nodes.txt
 quit 0
 .endc
 .end
 """
 
 # A reading at new codes starts from the operating point of the last reading,
-# carried over in a DC sweep. At vhold = 1 a current into each changed pin holds
-# it at its old level through the fixture's pin resistor, and at vhold = 0 every
-# pin sits at its new level. From fixed seeds alone the operating point fell to
-# the transient fallback at slow_cold for many codes.
+# carried over in a transient. At t = 0 a current into each changed pin holds it
+# at its old level through the fixture's pin resistor, so Newton starts from the
+# carried node voltages; the holds drop within 10 ns and the channel then
+# settles for 20 ms, about 18 servo time constants, so the end of the run is a
+# baseline reading at the new codes as well. From fixed seeds alone the
+# operating point fell to the transient fallback at slow_cold for many codes. A
+# DC sweep of the holds failed wherever the baseline DAC's output jumped (80 mV
+# at bit 4) and fell to gmin stepping, about 4,000 iterations a step, where this
+# transient takes 400 to 600 (tt, extracted core). A hold fading over 100 us
+# ended one such run on NaN node voltages, which the nodeset reader refuses.
 STEP = """code step {name}
 """ + CHANNEL + """.include {seed}
 vtest tsrc 0 1.5
-vhold hold 0 1
+vhold hold 0 pwl(0 1 10n 0)
 {holds}
+.option method=gear reltol=1e-4 noopiter=0
 .control
-dc vhold 1 0 -0.05
+set wr_singlescale
+set wr_vecnames
+save out therm vdd
+tran 10u {stop} 0 1m
+wrdata {name}_tran.dat v(out) v(therm) v(vdd)
+wrnodev {name}_nodes.txt
+quit 0
+.endc
+.end
+"""
+
+# The last operating point is carried to the corner's supply and temperature in
+# one DC sweep, the supply jumping at each temperature step. Newton straight from
+# 27 C to 0 C failed at slow_cold and fell to source stepping (8,300 iterations);
+# the sweep took 99.
+CONDITIONS = """condition step {name}
+""" + CHANNEL + """.include {seed}
+vtest tsrc 0 1.5
+.control
+dc {sweep}
 wrnodev {name}_nodes.txt
 quit 0
 .endc
@@ -87,6 +128,20 @@ quit 0
 """
 
 
+def condition_sweep(old, new):
+    """The dc sweep arguments from old to new (temperature, supply): supply inner, temperature outer."""
+    (old_temp, old_vdd), (new_temp, new_vdd) = old, new
+    parts = []
+    if new_vdd != old_vdd:
+        parts.append(f"vsupply {old_vdd!r} {new_vdd!r} {new_vdd - old_vdd!r}")
+    if new_temp != old_temp:
+        steps = math.ceil(abs(new_temp - old_temp) / TEMP_STEP)
+        parts.append(f"temp {old_temp!r} {new_temp!r} {(new_temp - old_temp) / steps!r}")
+    if not parts:
+        raise ValueError("no change of conditions to sweep")
+    return " ".join(parts)
+
+
 def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
@@ -103,46 +158,44 @@ def hold_sources(old_codes, new_codes, vdd):
 
 
 class Channel:
-    """Reads of the simulated channel through ngspice, one deck a reading."""
+    """Reads of the simulated channel through ngspice, one deck a reading.
+
+    The simulated test step never returns, and every run starts from a DC
+    operating point, so each run's pre-step level is a baseline read with the
+    pulser idle. A baseline reading at the codes and conditions of the last run
+    is taken from that run; one at new codes is the end of the code step's run.
+    """
 
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
-        self.count = 0
+        self.count = 0           # readings simulated
+        self.runs = 0            # ngspice runs, code and condition steps included
+        self.clock_s = 0.0       # simulated time of all readings
         self.last = None
+
+    def _run(self, deck, name):
+        self.runs += 1
+        return run(deck, self.folder, name)
 
     def simulate(self, gain_code, baseline_code, temp, vdd, with_pulse):
         self.count += 1
         name = f"reading{self.count:02d}"
         failures = []
-        settings = dict(
-            name=name, header=self.header, netlist=self.netlist, root=ROOT, temp=temp,
-            vsup=vdd, vstart=vdd, gain_code=gain_code, baseline_code=baseline_code,
-            low=1.5 - STEP_VOLTS if with_pulse else 1.5,
-            step="2n" if with_pulse else "10n", stop="11u" if with_pulse else "2u")
-        step_mid = STEP_MID
-        for attempt, start in enumerate(self._starts(gain_code, baseline_code, temp, vdd)):
+        for attempt, start in enumerate(self._starts()):
             label = name if attempt == 0 else f"{name}_retry{attempt}"
-            seeds = f".include {ROOT}/benches/seeds.sp\n"
             try:
-                if start == "power-up":
-                    step_mid = POWER_UP_STEP + (STEP_MID - STEP_START)
-                    stop = POWER_UP_STEP + (9e-6 if with_pulse else 1e-6)
-                    deck = POWER_UP.format(power_up_stop=f"{stop:.6e}", **{**settings, "vstart": 0})
-                elif start == "step":
-                    seeds += f".include {self._step(label, gain_code, baseline_code, temp, vdd)}\n"
-                    deck = DECK.format(seed=seeds, **settings)
-                else:
-                    deck = DECK.format(seed=seeds, **settings)
-                run(deck, self.folder, label)
+                run_name, timing = self._start(start, label, name, gain_code, baseline_code, temp, vdd, with_pulse)
                 break
             except SimulationError as error:
                 failures.append(str(error))
         else:
             raise SimulationError("; ".join(failures))
-        wave = measure.read_table(self.folder / f"{name}_tran.dat",
-                                  ["time", "v(out)", "i(vtest)", "v(therm)", "v(vdd)"])
+        step_mid = timing["step_mid"]
+        self.clock_s += timing["stop"]
+        columns = ["time", "v(out)", "v(therm)", "v(vdd)"] + (["i(vtest)"] if with_pulse else [])
+        wave = measure.read_table(self.folder / f"{run_name}_tran.dat", columns)
         simulated_temp = 27.0 + (float(wave["v(therm)"][-1]) - 1.0) / 0.01
         simulated_vdd = float(wave["v(vdd)"][-1])
         if abs(simulated_temp - temp) > CONDITION_TOLERANCE or abs(simulated_vdd - vdd) > CONDITION_TOLERANCE:
@@ -150,23 +203,63 @@ class Channel:
                 f"{name}: simulated {simulated_temp:.2f} C and {simulated_vdd:.3f} V, "
                 f"meant {temp} C and {vdd} V")
         time, out = wave["time"], wave["v(out)"]
-        if step_mid == STEP_MID:
-            base = measure.baseline(time, out, step_mid - 1e-6, step_mid - 5e-9)
-            rest = float(out[0])
-        else:
-            base = measure.baseline(time, out, step_mid - 0.2e-3, step_mid - 5e-9)
-            rest = measure.value_at(time, out, step_mid - 1e-3)
+        base = measure.baseline(time, out, timing["base_start"], step_mid - 5e-9)
+        rest = measure.value_at(time, out, timing["rest"])
         if abs(base - rest) > 1e-3:
             raise SimulationError(f"{name}: output not at rest before the test step")
         self.last = dict(codes=(gain_code, baseline_code), conditions=(temp, vdd),
-                         nodeset=self._nodeset(name))
+                         nodeset=self._nodeset(run_name), baseline=base)
         result = {"baseline": base, "temp": simulated_temp, "vdd": simulated_vdd, "time": time, "out": out}
         if with_pulse:
-            _, peak_value = measure.peak(time, out, step_mid, step_mid + 4e-6)
+            _, peak_value = measure.peak(time, out, step_mid, step_mid + PEAK_SPAN)
             window = (time >= step_mid - 20e-9) & (time <= step_mid + 1e-6)
             charge = abs(float(np.trapezoid(wave["i(vtest)"][window], time[window])))
-            result.update(peak=peak_value, end=float(out[-1]), charge=charge)
+            if timing["tail"]:
+                tail = measure.read_table(self.folder / f"{run_name}_tail.dat", ["time", "v(out)"])
+                if abs(float(tail["time"][-1]) - timing["stop"]) > 1e-9:
+                    raise SimulationError(f"{name}: the return run ends at {tail['time'][-1]:g} s")
+                end = float(tail["v(out)"][-1])
+            else:
+                end = float(out[-1])
+            result.update(peak=peak_value, end=end, charge=charge)
         return result
+
+    def _start(self, start, label, name, gain_code, baseline_code, temp, vdd, with_pulse):
+        """Run one way of starting a reading; returns the run whose data holds it and its timing.
+
+        The timing gives the test step's middle, the start of the baseline window,
+        the instant that must lie within 1 mV of that baseline, the end of the
+        reading, and whether the end comes from a separate return run.
+        """
+        stop = PULSE_STOP if with_pulse else IDLE_STOP
+        settings = dict(
+            name=name, header=self.header, netlist=self.netlist, root=ROOT, temp=temp,
+            vsup=vdd, vstart=vdd, gain_code=gain_code, baseline_code=baseline_code,
+            step_start=f"{STEP_START:.6e}", step_end=f"{STEP_START + 10e-9:.6e}",
+            low=1.5 - STEP_VOLTS if with_pulse else 1.5,
+            step="2n" if with_pulse else "10n", stop=f"{stop:.6e}", max_step="10n" if with_pulse else "50n",
+            tail="")
+        timing = dict(step_mid=STEP_MID, base_start=STEP_MID - BASELINE_SPAN, rest=0.0, stop=stop, tail=False)
+        seeds = f".include {ROOT}/benches/seeds.sp\n"
+        if start == "power-up":
+            step_mid = POWER_UP_STEP + (STEP_MID - STEP_START)
+            stop = POWER_UP_STEP + (PULSE_STOP - STEP_START if with_pulse else IDLE_STOP)
+            self._run(POWER_UP.format(power_up_stop=f"{stop:.6e}", **{**settings, "vstart": 0}), label)
+            return name, dict(step_mid=step_mid, base_start=step_mid - 0.2e-3, rest=step_mid - 1e-3,
+                              stop=stop, tail=False)
+        if start == "carried":
+            nodeset, settled = self._carry(label, gain_code, baseline_code, temp, vdd)
+            if settled and not with_pulse:
+                return settled, dict(step_mid=SETTLE_STOP, base_start=SETTLE_STOP - 2e-3, rest=SETTLE_STOP - 4e-3,
+                                     stop=SETTLE_STOP, tail=False)
+            if with_pulse:
+                settings.update(stop=f"{STEP_MID + PEAK_SPAN + 0.1e-6:.6e}",
+                                tail=f"tran 100n {stop:.6e} 0 100n\nwrdata {name}_tail.dat v(out)\n")
+                timing["tail"] = True
+            self._run(DECK.format(seed=seeds + f".include {nodeset}\n", options=" noopiter=0", **settings), label)
+        else:
+            self._run(DECK.format(seed=seeds, options="", **settings), label)
+        return name, timing
 
     def _nodeset(self, name):
         """The node voltages at the end of a run, as .nodeset cards in a file."""
@@ -177,28 +270,45 @@ class Channel:
         cards = [".nodeset " + line[len(".ic "):] for line in lines if line.startswith(".ic ")]
         if not cards:
             raise SimulationError(f"{name}: no node voltages were written")
+        for card in cards:
+            try:
+                value = float(card.rsplit("=", 1)[1])
+            except (IndexError, ValueError):
+                raise SimulationError(f"{name}: unreadable node voltage: {card}") from None
+            if not math.isfinite(value):
+                raise SimulationError(f"{name}: node voltage is not finite: {card}")
         path = self.folder / f"{name}_nodeset.sp"
         path.write_text("\n".join(cards) + "\n")
         return path
 
-    def _starts(self, gain_code, baseline_code, temp, vdd):
+    def _starts(self):
         """Ways to start a reading, in turn: from the last reading, from the fixed seeds, from power-up."""
-        starts = ["seeds", "power-up"]
-        if self.last and self.last["conditions"] == (temp, vdd):
-            starts.insert(0, "step")
-        return starts
+        return (["carried"] if self.last else []) + ["seeds", "power-up"]
 
-    def _step(self, name, gain_code, baseline_code, temp, vdd):
-        """Carry the last operating point over to new codes; returns the nodeset file."""
-        if self.last["codes"] == (gain_code, baseline_code):
-            return self.last["nodeset"]
-        step_name = f"{name}_step"
-        run(STEP.format(name=step_name, header=self.header, netlist=self.netlist, root=ROOT,
-                        temp=temp, vsup=vdd, vstart=vdd, gain_code=gain_code, baseline_code=baseline_code,
-                        seed=self.last["nodeset"],
-                        holds=hold_sources(self.last["codes"], (gain_code, baseline_code), vdd)),
-            self.folder, step_name)
-        return self._nodeset(step_name)
+    def _carry(self, name, gain_code, baseline_code, temp, vdd):
+        """Carry the last operating point over to new codes, then to new conditions.
+
+        Returns the nodeset file, and the code step's run when that run ends at the
+        asked codes and conditions (None otherwise).
+        """
+        nodeset, settled = self.last["nodeset"], None
+        old_codes, new_codes = self.last["codes"], (gain_code, baseline_code)
+        old_temp, old_vdd = self.last["conditions"]
+        common = dict(header=self.header, netlist=self.netlist, root=ROOT, temp=old_temp,
+                      vsup=old_vdd, vstart=old_vdd, gain_code=gain_code, baseline_code=baseline_code)
+        if old_codes != new_codes:
+            settled = f"{name}_step"
+            self._run(STEP.format(name=settled, seed=nodeset, stop=f"{SETTLE_STOP:.6e}",
+                                  holds=hold_sources(old_codes, new_codes, old_vdd), **common), settled)
+            nodeset = self._nodeset(settled)
+        if (old_temp, old_vdd) != (temp, vdd):
+            settled = None
+            sweep_name = f"{name}_conditions"
+            self._run(CONDITIONS.format(name=sweep_name, seed=nodeset,
+                                        sweep=condition_sweep((old_temp, old_vdd), (temp, vdd)), **common),
+                      sweep_name)
+            nodeset = self._nodeset(sweep_name)
+        return nodeset, settled
 
     def reading(self, gain_code, baseline_code, temp=TRIM_TEMP, vdd=TRIM_VDD):
         shot = self.simulate(gain_code, baseline_code, temp, vdd, with_pulse=True)
@@ -209,8 +319,16 @@ class Channel:
     def pulse_reading(self, gain_code, baseline_code):
         return self.reading(gain_code, baseline_code)[0]
 
-    def baseline_reading(self, gain_code, baseline_code):
-        return self.simulate(gain_code, baseline_code, TRIM_TEMP, TRIM_VDD, with_pulse=False)["baseline"] * 1e3
+    def baseline_reading(self, gain_code, baseline_code, not_before_s):
+        if not_before_s is not None:
+            self.clock_s = max(self.clock_s, not_before_s)
+        taken = self.clock_s
+        last = self.last
+        if last and last["codes"] == (gain_code, baseline_code) and last["conditions"] == (TRIM_TEMP, TRIM_VDD):
+            level = last["baseline"]
+        else:
+            level = self.simulate(gain_code, baseline_code, TRIM_TEMP, TRIM_VDD, with_pulse=False)["baseline"]
+        return trim.BaselineReading(level_mv=level * 1e3, taken_s=taken)
 
 
 def main():
@@ -233,7 +351,10 @@ def main():
         except trim.TrimRefused as refusal:
             print(f"untrimmed gain reading refused: {refusal}")
 
-        result = trim.trim(channel.pulse_reading, channel.baseline_reading)
+        # On silicon a reading's 2.7 mV rms asks for 13 pulse and 5 baseline readings a
+        # code. The transient is noiseless, so its reading noise is 0 mV and the
+        # procedure reads each code once.
+        result = trim.trim(channel.pulse_reading, channel.baseline_reading, READING_NOISE_MV, READING_NOISE_MV)
         final, final_shot = channel.reading(result.gain_code, result.baseline_code, corner_temp, corner_vdd)
         final.check()
     except (trim.TrimRefused, SimulationError, MeasurementError) as error:
@@ -257,7 +378,12 @@ def main():
     print(f"baseline_at_corner_mv = {final.baseline_mv:.2f}")
     print(f"injected_charge_fc = {true_charge_fc:.4f}")
     print(f"gain_true_mv_fc = {(final.peak_mv - final.baseline_mv) / true_charge_fc:.3f}")
-    print(f"readings = {channel.count}")
+    print(f"reading_noise_mv = {READING_NOISE_MV:.1f}")
+    print(f"pulses_per_code = {result.pulses_per_code}")
+    print(f"baselines_per_code = {result.baselines_per_code}")
+    print(f"readings = {result.readings + 2}")
+    print(f"simulated_readings = {channel.count}")
+    print(f"ngspice_runs = {channel.runs}")
     return 0
 
 
