@@ -347,13 +347,19 @@ def events_bench(folder):
     early_time, early_value = time[before_probe], value[before_probe]
     deep_time, deep = measure.largest_deviation(
         early_time, early_value, rest, EVENT_START + EVENT_QUIET, EVENT_START + EVENT_SETTLE)
-    settled = measure.settled_at(early_time, early_value, rest, SETTLE_BANDS[1], EVENT_START)
+    # A return later than the run's window is printed as the window's end, which is
+    # above the 1 ms row, so the row fails with a figure in place of no figure.
+    if abs(early_value[-1] - rest) > SETTLE_BANDS[1]:
+        settled, late = early_time[-1], 1.0
+    else:
+        settled, late = measure.settled_at(early_time, early_value, rest, SETTLE_BANDS[1], EVENT_START), 0.0
 
     _print("baseline_mv", rest * 1e3)
     _print("out_max_v", measure.largest(early_value))
     _print("excursion_mv", deep * 1e3)
     _print("excursion_at_us", (deep_time - EVENT_START) * 1e6)
     _print("settle_1mv_us", (settled - EVENT_START) * 1e6)
+    _print("settle_beyond_run", late)
     _gain_pair(time, value, PROBE_FIRST_MID, PROBE_SECOND_MID, NOISE_CHARGE * 1e15, EVENT_PROBE_SETTLE)
 
 

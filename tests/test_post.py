@@ -331,11 +331,19 @@ def test_events_bench_known_answer(tmp_path, capsys, shift):
     settle = SHIFT_RISE + EVENT_SHIFT_DECAY * np.log(abs(shift) / 1e-3)
     assert printed["settle_1mv_us"] == pytest.approx(settle * 1e6, abs=0.1)
     assert printed["gain_change_pct"] == pytest.approx(0.2, abs=0.005)
+    assert printed["settle_beyond_run"] == 0
 
 
-def test_events_bench_refuses_missing_or_unsettled_runs(tmp_path):
-    assert post.main(["events", str(tmp_path)]) == 1
+def test_events_bench_late_return_reads_the_window_end(tmp_path, capsys):
     write_event_run(tmp_path, -20e-3, decay=2e-3)
+    assert post.main(["events", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    assert printed["settle_beyond_run"] == 1
+    assert printed["settle_1mv_us"] == pytest.approx((post.PROBE_SECOND_MID - 5e-9 - post.EVENT_START) * 1e6, abs=0.1)
+    assert printed["settle_1mv_us"] > post.EVENT_SETTLE * 1e6
+
+
+def test_events_bench_refuses_missing_runs(tmp_path):
     assert post.main(["events", str(tmp_path)]) == 1
 
 
