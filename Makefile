@@ -115,7 +115,7 @@ mismatch: layout
 # build/model/CORNER; the spread bench runs the same block runs at 1 nA over mismatch
 # samples. The linearity record sets the transistor points of a whole sign-off run
 # (LINEARITY_RUNS) beside the model's, and the rate record the rate bench's shifts
-# (RATE_RUNS, a folder of one run folder a corner) beside its own at 100 and 200 kcps.
+# (RATE_RUNS, the spec/rate folder of a sign-off run) beside its own at 100 and 200 kcps.
 MODEL_CORNERS := tt slow_cold fast_hot
 MODEL_SAMPLES ?= 20
 LINEARITY_RUNS ?= build/signoff/channel/spec/linearity

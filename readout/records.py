@@ -7,7 +7,8 @@
 
 PARAMETERS are model_parameters.json files that the model bench wrote at one corner
 each; RUNS holds a bench's run folders, one per corner (the linearity bench, or the
-rate bench whose log prints shift_<rate>k_mv); SAMPLES holds the run folders of the
+rate bench's spec/rate folder, with a run folder CORNER_rate_<N>k for each rate);
+SAMPLES holds the run folders of the
 spread bench over mismatch samples.
 """
 
@@ -39,7 +40,7 @@ RATE_RUN = 10e-3               # s, each train
 RATE_START = 20e-6             # s, first arrival
 PILEUP_BEFORE = 8e-6           # s, a pulse this close before another distorts its peak
 PILEUP_AFTER = 2e-6            # s, the same after it
-BENCH_SHIFT = re.compile(r"^\s*shift_(\d+(?:\.\d+)?)k_mv\s*=\s*(\S+)\s*$")
+BENCH_SHIFT = re.compile(r"^\s*steady_shift_mv\s*=\s*(\S+)\s*$")
 GAIN_LIMITS = (98.0, 102.0)    # mV/fC
 BASELINE_LIMITS = (290.0, 310.0)  # mV
 READING_NOISE_MV = 2.7         # rms of one silicon reading at 100 mV/fC, the ENC of about 170 e- at OUT
@@ -367,25 +368,24 @@ def rate_record(parameters, charge, seed=1, stop=RATE_RUN, rates_kcps=RATES_KCPS
 
 
 def bench_shifts(folder, corner):
-    """shift_<rate>k_mv figures of the rate bench at one corner, in mV by rate in kcps."""
+    """steady_shift_mv of the rate bench at one corner, in mV by rate in kcps."""
     root = Path(folder)
     if not root.is_dir():
         raise MeasurementError(f"rate bench folder {root} does not exist")
-    corner_folder = root / corner
-    if not corner_folder.is_dir():
-        raise MeasurementError(f"rate bench folder {corner_folder} does not exist")
     shifts = {}
-    for log in sorted(corner_folder.glob("*.log")):
+    for rate_kcps in BENCH_RATES_KCPS:
+        log = root / f"{corner}_rate_{rate_kcps}k" / "post.log"
+        if not log.is_file():
+            raise MeasurementError(f"{log} does not exist")
         for line in log.read_text().splitlines():
             match = BENCH_SHIFT.match(line)
             if match:
                 try:
-                    shifts[float(match.group(1))] = float(match.group(2))
+                    shifts[float(rate_kcps)] = float(match.group(1))
                 except ValueError as error:
                     raise MeasurementError(f"{log}: unreadable line {line!r}") from error
-    missing = [rate for rate in BENCH_RATES_KCPS if float(rate) not in shifts]
-    if missing:
-        raise MeasurementError(f"{corner_folder}: no shift_{missing[0]}k_mv in its logs")
+        if float(rate_kcps) not in shifts:
+            raise MeasurementError(f"{log}: no steady_shift_mv")
     return shifts
 
 

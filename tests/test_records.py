@@ -181,21 +181,21 @@ def test_trains_are_periodic_then_poisson_with_a_fixed_seed():
 
 
 def test_bench_shifts_read_and_refuse(tmp_path):
-    corner = tmp_path / "tt"
-    corner.mkdir()
-    (corner / "post.log").write_text("shift_100k_mv = -2.5\nshift_200k_mv = -4.75\nother = 1\n")
+    for rate, shift in ((100, "-2.5"), (200, "-4.75")):
+        folder = tmp_path / f"tt_rate_{rate}k"
+        folder.mkdir()
+        (folder / "post.log").write_text(f"shift_mv = -1\nsteady_shift_mv = {shift}\nother = 1\n")
     assert records.bench_shifts(tmp_path, "tt") == {100.0: -2.5, 200.0: -4.75}
     with pytest.raises(MeasurementError):
         records.bench_shifts(tmp_path / "absent", "tt")
     with pytest.raises(MeasurementError):
         records.bench_shifts(tmp_path, "fast_hot")
-    (corner / "post.log").write_text("shift_100k_mv = -2.5\n")
+    (tmp_path / "tt_rate_200k" / "post.log").write_text("shift_mv = -1\n")
     with pytest.raises(MeasurementError):
         records.bench_shifts(tmp_path, "tt")
-    (corner / "post.log").write_text("shift_100k_mv = -2.5\nshift_200k_mv = nan-ish\n")
+    (tmp_path / "tt_rate_200k" / "post.log").write_text("steady_shift_mv = nan-ish\n")
     with pytest.raises(MeasurementError):
         records.bench_shifts(tmp_path, "tt")
-
 
 def test_line_charge():
     # 59.5 keV makes 12,823 pairs, 2.05 fC
