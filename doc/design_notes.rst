@@ -302,9 +302,107 @@ model-parameters``, extracted core in every block run).
 Overload
 --------
 
-- A 60 fC charge at fast_hot (``make overload``, extracted) pulls OUT 20.9 mV
-  below its baseline, and OUT stays outside 10 mV of it until 1.04 ms after the
-  overload (5.7 us at tt). The filtered OUT reaches 0.81 V against VBL at
-  0.27 V, which turns on the servo's start-up boost, and the boost moves the
-  integrator by 8 mV against 1.7 mV at tt. No row of the specification covers
-  overload, so the circuit is unchanged and the datasheet states the figure.
+- With the linear servo, a 60 fC charge at fast_hot pulled OUT 20.9 mV below its
+  baseline for 1.04 ms, because the filtered OUT turned on the start-up boost.
+  The baseline holder below replaced that servo; the overload row now holds the
+  return within 1 mV to 50 us, and it comes back in 8 us at every corner.
+
+Baseline holder
+---------------
+
+The holder replaced the linear servo in cells/servo.sp. Unless a bullet names the
+servo block bench, the figures come from the channel benches with the core
+extracted, run one bench at one corner with ``signoff sim``.
+
+- The first holder drew its reference levels AREF and TGATE from the pair's own
+  currents. After 1 pC at IN both jumped by 0.3 V as OUT came off the rail, and
+  the boost came within 73 mV of firing (tt). A fixed half-tail current through
+  a copy of the load now sets them.
+- With the pair at 1 uA and a 1.88 MOhm load the amplifier gain was near 13, and
+  10 fC at 100 kcps sank the held level by about 4.3 mV (tt, projected from a
+  1 ms train). A 2.82 MOhm load (gain near 20) gave -4.1 mV. A 5.64 MOhm load
+  with a bleed (gain near 40) made it worse, -15 mV: the long rppd load's own
+  capacitance held node A down for microseconds after each pulse, and the
+  follower settles on the low points of A. The amplifier now runs at 4 uA with a
+  705 kOhm load, the same 1.41 V drop and gain, and node A settles in 120 ns;
+  100 kcps gives -3.3 to -3.7 mV over the corners.
+- At 200 kcps OUT never returns within n U_T / G_d of its rest between pulses,
+  so the follower's soft minimum sinks the level by 10 to 14 mV (tt, fast_hot)
+  in every design tried. The row stays pending, out of reach, with the records
+  of the attempts.
+- The channel's operating point could not be found at slow_cold: the gmin and
+  source steps failed, and the bench read a false state with OUT at 96 mV. Two
+  causes were found. The V-to-I was a string of five PMOS units whose inner nodes
+  float while the string is off, which the steps pass through; it is one
+  2u/50u device now. A two-stage boost comparator in the DC loop also defeated
+  the steps; the boost is one pair now, steering its 50 nA into the pull-down
+  mirror.
+- The one-pair boost leaked a few pA into the integrator at rest, which lowered
+  the baseline by 2.2 mV at tt and 6.3 mV at fast_hot. TGATE now sits 0.56 V
+  below AREF, so the idle pair leaks under 0.1 pA.
+- The start-up transient stopped with 'timestep too small' at IREF at every
+  corner, just as the boost began to pull the integrator down. The inner nodes
+  of the V-to-I string had fallen to vss through the fixture's 1 Tohm shunts
+  during the 5 ms that the boost waits, and snapped back as the string turned
+  on. The one-device V-to-I starts up in 6.9 ms at tt and 8.7 ms at slow_cold.
+- At fast_hot, 150 fC and 60 fC left OUT 2.2 mV high for a millisecond. As the
+  pair came out of saturation, A spiked upward, and the follower, with its
+  drain on vdd, rose at full strength and held the peak. The follower now draws
+  its drain current from a 50 nA source, so it rises at 22 mV/us; the return
+  within 1 mV takes 15 us after 150 fC at fast_hot.
+- With that current source, a 1 pC event at fast_hot stopped the transient
+  when the source's drain node snapped down as the follower left saturation.
+  150 fF on the node lets the run go through.
+- After 1 pC the core itself leaves IN 3 mV high for about 60 us, and OUT
+  undershoots by 16 to 18 mV for about 150 us at tt and fast_hot; at slow_cold
+  OUT is still clipped 50 us after the event. No holder change moved this, so
+  the events_1p row is pending until the core has a preamp clamp. The holder
+  follows the undershoot at full gain and lifts OUT 1.3 mV at fast_hot, which
+  keeps it beyond 1 mV of rest for more than 2 ms.
+- The rate bench first extrapolated the steady level from the last three
+  intervals of the train. At slow_cold the intervals fell almost linearly and
+  the extrapolation gave -77 mV from a level at -1.7 mV. The bench now reads
+  where the loop comes to rest from the integrator's remaining error (follower
+  against reference) and its slope against the level over the train.
+- A planted fault with the follower's sink a hundred times too large does not
+  make the holder linear here: the follower's 50 nA drain source cannot carry
+  it, F collapses and OUT rests at 105 mV. The planted fault leaves out the
+  follower's 2 pF instead, which sinks the level to -13.7 mV at 100 kcps (tt).
+
+CI time
+-------
+
+- A whole CI took 41 min 43 s and 262 CPU-minutes. Magic writes every finger of
+  the drawn core as its own device (273 MOS for 86 in the schematic), and each
+  operating point went through about 4,000 iterations of gmin stepping. The
+  simulated core now joins the fingers of each device (``readout.fingers``), and
+  every bench starts Newton from seeds of every node at its corner
+  (``make seeds``), 13 to 18 iterations where the gmin steps took 3,449 to 4,791.
+- Seeds in a ``tran ... uic`` start the transient from the seeded levels, so the
+  start-up bench read 4.6 ms in place of 6.6 ms. It keeps no seeds.
+- ngspice applies a ``.param`` inside ``.if`` whatever the condition. Seed
+  parameters pick the corner through a supply expression; only the ``.nodeset``
+  lines sit inside ``.if`` blocks.
+- Once ``make layout`` extracts, a layout fault that breaks LVS fails the build,
+  which the fault check counts as no catch. That fault builds with ``make gds``.
+- Every linearity run made three rest-check runs before the staircase. The
+  staircase run checks its own rest now and runs again only if it moved.
+- The fixture's ``noopiter`` sent every trim reading to gmin stepping, even from a
+  carried state. Readings started from a carried state set ``noopiter=0``. A DC
+  sweep that carried the state across baseline codes fell to gmin stepping when
+  the DAC's decoder switched inside one step; a 20 ms transient carries it now,
+  and its end is the baseline reading. From 27 C straight to 0 C Newton failed at
+  slow_cold; a sweep in steps of at most 6 C carries the state.
+
+Test capacitor
+--------------
+
+- Ct was sized alone to 50 fF, but the MIM's fringe and the test lead add 0.59 fF
+  from test to IN on the extracted core, so the test path injected 1.2 % more
+  than Ct_nom x dV. Ct is drawn 5.685 um square (49.39 fF), and the core_test_cap
+  row holds Ct with its wiring within 0.25 % of 50 fF (0.038 % under).
+- The capacitance reader took the kit's MIM sidewall term as per metre; it is per
+  um, a factor of a million. The balance rows did not move, because the feedback
+  and replica units are the same size.
+- An ideal 0.59 fF wiring capacitor in the core schematic was refused by LVS, so
+  the schematic holds the drawn Ct and reads 1.2 % low through Ct.

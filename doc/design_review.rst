@@ -168,10 +168,10 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 A third review read the plan for the baseline holder, the CI time and the
-drawn macro, with today's servo, bias, shaper and channel netlists and the
-locked rows. Its cases are fixed in the plan, and the checks that cover them
-are being built with the holder and the joined fingers. None of these checks
-has run yet.
+drawn macro, with the servo, bias, shaper and channel netlists of the time and
+the locked rows. Its cases are fixed in the plan. The checks that cover them now
+run in CI, except the records, which run with ``make records``; the rows that
+the holder misses are in signoff/pending with their attempts.
 
 .. list-table::
    :header-rows: 1
@@ -190,11 +190,13 @@ has run yet.
        whatever I_P/C_P is.
      - serious
      - A differential amplifier of gain near 10 on OUT - VBL comes before the
-       follower, and the integrator is rescaled to keep the 150 Hz crossing.
+       follower, and the integrator is rescaled to keep the 150 Hz crossing
+       (built with a gain near 15 at node A).
        The floor falls to about 2.7 mV at 100 kcps. The model carries the
        noise-envelope offset, about 1 mV at 1 nA and 3.6 mV at 10 nA.
-     - the rate row at 100 and 200 kcps, being built; the model's
-       baseline-shift record, planned
+     - rows rate_100k and rate_200k with their settled rows (rate bench,
+       every corner); rate_200k is out of reach and pending; the model's
+       rate record (``make records``)
    * - 13
      - A model holder written as a hard slew clamp and a linear pole predicts
        about 2 mV at 100 kcps where the transistors give 14 to 18 mV, and the
@@ -206,7 +208,7 @@ has run yet.
        points of the servo block, and an agreement row sets the follower's mean
        shift over 20 pulses at 100 kcps on the servo block, model against
        transistors, within 1 mV.
-     - the model agreement row, being built
+     - row holder_agreement (model bench, every corner)
    * - 14
      - The goal of 1 mV within 20 us after 60 fC fails on mismatch alone. A 1 %
        replica error, allowed by the locked matching and by the 1 % wiring
@@ -216,7 +218,8 @@ has run yet.
      - The goal becomes 50 us, which the tail allowed by the locked 1 % row
        reaches in 27 to 36 us, and the event rows read from 50 us after the
        event.
-     - the overload and event rows, being built
+     - rows overload, events_150f and events_1p with their return and gain
+       rows; the 1 pC excursion and return are pending
    * - 15
      - Magic writes each finger as its own device. The five blocks still to
        draw hold about 250 MOS instances but 1,150 fingers, so a channel
@@ -228,8 +231,8 @@ has run yet.
        matrix load per iteration falls from 3.75 to 2.6 ms, with LVS and
        extraction passing and the same pulse. Operating points need fewer
        iterations, and CI is timed after the first new block.
-     - the joined fingers and a MOS-count row per leaf, being built; CI time
-       in the README
+     - the joined core netlist (``make layout``) and row core_devices; CI
+       time and CPU-minutes in the README
    * - 16
      - On silicon the trim averages pulses and returns the test step between
        readings. The holder passes each negative return at full gain, about
@@ -241,8 +244,8 @@ has run yet.
        with the pulser idle for at least 5 ms after the last return, refusing
        a reading taken sooner. The model's trim-yield record draws each
        reading's noise.
-     - unit tests of the trim with a return 1 ms before the baseline reading,
-       being built; the trim-yield record with reading noise, planned
+     - unit tests of the trim, among them a return 1 ms before the baseline
+       reading, which is refused; the trim-yield record (``make records``)
 
 Repairs after the review of the first-cut channel
 -------------------------------------------------

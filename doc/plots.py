@@ -1,10 +1,11 @@
 """Datasheet plots of the whole channel with the extracted core at tt, slow_cold and fast_hot.
 
 Writes doc/pulse.png, doc/leakage.png, doc/linearity.png, doc/noise.png,
-doc/psrr.png and doc/enc.png from the pulse, leakage, linearity (1 nA), noise,
-psrr and model folders of a whole sign-off run of signoff/channel.toml. The ENC
-plot draws the model from the parameter set that the model bench left at each
-corner, with the noise bench's figure at 1 nA beside it. The run root defaults to
+doc/psrr.png, doc/enc.png, doc/rate.png and doc/events.png from the pulse,
+leakage, linearity (1 nA), noise, psrr, model, rate and events folders of a whole
+sign-off run of signoff/channel.toml. The ENC and rate plots draw the model from
+the parameter set that the model bench left at each corner, with the transistor
+figures beside it. The run root defaults to
 build/signoff/channel/spec, where `signoff run signoff/channel.toml` leaves it,
 and `make plots RUNS=FOLDER` or `python3 doc/plots.py FOLDER` reads another one.
 
@@ -98,6 +99,33 @@ def read_model(folder):
     return model.load(folder / "model_parameters.json")
 
 
+def read_rate(runs):
+    """Model shift against rate, periodic and Poisson, and the rate bench's steady shifts."""
+    curves = {}
+    for corner in CORNERS:
+        parameters = read_model(run_folder(runs, "model", corner))
+        rows = records.rate_record(parameters, records.RATE_CHARGE)
+        bench = records.bench_shifts(runs / "rate", corner)
+        periodic = [(row["rate_kcps"], row["shift"] * 1e3) for row in rows if row["kind"] == "periodic"]
+        poisson = [(row["rate_kcps"], row["shift"] * 1e3) for row in rows if row["kind"] == "poisson"]
+        curves[corner] = (periodic, poisson, sorted(bench.items()))
+    return curves
+
+
+def read_events(runs):
+    """OUT against its rest after each event, from the events bench at every corner."""
+    curves = {}
+    for corner in CORNERS:
+        for event in ("150f", "1p"):
+            folder = run_folder(runs, "events", f"{corner}_event_{event}")
+            table = measure.read_table(folder / "events.dat", ["time", "v(out)"])
+            time, value = table["time"], table["v(out)"]
+            rest = measure.baseline(time, value, *post.REST_WINDOW)
+            after = (time > post.EVENT_START + 1e-6) & (time < post.PROBE_SECOND_MID - 5e-9)
+            curves[(corner, event)] = ((time[after] - post.EVENT_START) * 1e6, (value[after] - rest) * 1e3)
+    return curves
+
+
 def read_enc(runs):
     """Model ENC from 1 to 10 nA and the noise bench's ENC at 1 nA, at every corner."""
     parameters = each_corner(runs, "model", read_model)
@@ -178,6 +206,31 @@ def draw_enc(curves):
     save(figure, axes, "enc")
 
 
+def draw_rate(curves):
+    figure, axes = axes_for("Baseline shift against rate, 10 fC pulses, 1 nA, model and extracted core",
+                            "rate (kcps)", "baseline shift (mV)")
+    for corner, (periodic, poisson, bench) in curves.items():
+        color = CORNERS[corner]
+        axes.semilogx(*zip(*periodic), color=color, label=f"{corner}, model, periodic")
+        axes.semilogx(*zip(*poisson), "--", color=color, label=f"{corner}, model, Poisson")
+        axes.plot(*zip(*bench), "o", color=color, label=f"{corner}, rate bench")
+    axes.set_ylim(-30, 5)
+    axes.axhspan(-5, 5, color="tab:green", alpha=0.08)
+    save(figure, axes, "rate")
+
+
+def draw_events(curves):
+    figure, axes = axes_for("Return after a large event at IN, 1 nA, extracted core",
+                            "time after the event (us)", "OUT - rest (mV)")
+    for (corner, event), (time, output) in curves.items():
+        axes.semilogx(time, output, "-" if event == "150f" else ":", color=CORNERS[corner],
+                      label=f"{corner}, {'150 fC' if event == '150f' else '1 pC'}")
+    axes.set_ylim(-20, 5)
+    axes.axvline(post.EVENT_QUIET * 1e6, color="grey", lw=0.5)
+    axes.axvline(post.EVENT_SETTLE * 1e6, color="grey", lw=0.5)
+    save(figure, axes, "events")
+
+
 PLOTS = (
     ("pulse", partial(each_corner, bench="pulse", read=read_pulse), draw_pulse),
     ("leakage", partial(each_corner, bench="leakage", read=read_leakage), draw_leakage),
@@ -185,6 +238,8 @@ PLOTS = (
     ("noise", partial(each_corner, bench="noise", read=read_noise), draw_noise),
     ("psrr", partial(each_corner, bench="psrr", read=read_psrr), draw_psrr),
     ("enc", read_enc, draw_enc),
+    ("rate", read_rate, draw_rate),
+    ("events", read_events, draw_events),
 )
 
 
