@@ -94,6 +94,7 @@ class Holder:
     offset: float              # V, V_0 = kappa A - F at I_P
     slew: float                # V/s, I_P / C_P
     gate_rest: float           # V, A at rest
+    rise: float                # V/s, most that F rises, (I_D - I_P) / C_P from the drain source I_D
 
     @property
     def scale(self):
@@ -128,6 +129,7 @@ class HolderRun:
         self.node = Section(1.0, holder.amplifier_first, holder.amplifier_second, step)
         self.table = (np.asarray(holder.amplifier_input), np.asarray(holder.amplifier_output))
         self.decay = holder.slew * step / holder.scale
+        self.most_rise = holder.rise * step
 
     def start(self, batch):
         return {"node": self.node.start(batch), "follower": np.zeros(batch)}
@@ -143,7 +145,8 @@ class HolderRun:
         # exact for A held over the step: exp(x / n U_T) - 1 decays with I_P / (C_P n U_T)
         excess = (state["follower"] - target) / scale
         excess = np.logaddexp(math.log(-math.expm1(-self.decay)), excess - self.decay)
-        state["follower"] = target + scale * excess
+        # the drain source caps the follower's current, so F rises no faster than `rise`
+        state["follower"] = np.minimum(target + scale * excess, state["follower"] + self.most_rise)
         return state, state["follower"]
 
 
@@ -241,7 +244,7 @@ def _stage(record, where):
 
 
 HOLDER_NUMBERS = ("temperature", "amplifier_first", "amplifier_second", "amplifier_gain", "follower_gain",
-                  "slope", "offset", "slew", "gate_rest")
+                  "slope", "offset", "slew", "gate_rest", "rise")
 
 
 def _holder(record):
@@ -267,7 +270,7 @@ def _holder(record):
     # the saturated ends of a DC sweep wiggle by a fraction of a microvolt
     if np.any(np.diff(holder.amplifier_output) > 1e-6):
         raise ModelError("holder: A must fall as OUT rises")
-    for name in ("temperature", "amplifier_gain", "follower_gain", "slope", "slew"):
+    for name in ("temperature", "amplifier_gain", "follower_gain", "slope", "slew", "rise"):
         if getattr(holder, name) <= 0:
             raise ModelError(f"holder: {name} must be positive")
     if holder.amplifier_first < 0 or holder.amplifier_second < 0:

@@ -43,6 +43,8 @@ SLEW_STEP = 0.5                  # V at OUT, A saturates and the follower is off
 SLEW_DELAY = 5e-6                # s, from the end of the train
 SLEW_WINDOW = (5e-6, 19e-6)      # s, after the step
 SLEW_HOLD = 20e-6                # s
+RISE_WINDOW = (0.3e-6, 1.3e-6)   # s after the step's return, while F climbs at its drain source's limit
+RISE_TAIL = 4e-6                 # s of run after the return
 HOLDER_STEP = 10e-9              # s, model steps of the agreement
 REST_TOLERANCE = 1e-4            # V, F drift before the train
 
@@ -422,6 +424,18 @@ def follower_law(first, second, kappa, temperature_c):
     return {"slope": float(slope), "offset": float(kappa * first["gate"] - first["follower"])}
 
 
+def rise_rate(time, follower, start, window=RISE_WINDOW):
+    """Rise of F per second after its gate returns high, from a line through the window."""
+    time, follower = np.real(np.asarray(time)), np.real(np.asarray(follower))
+    mask = (time >= start + window[0]) & (time <= start + window[1])
+    if np.count_nonzero(mask) < 5:
+        raise MeasurementError("fewer than five points in the rise window")
+    slope = np.polyfit(time[mask], follower[mask], 1)[0]
+    if slope <= 0:
+        raise MeasurementError("the follower does not rise when its gate returns")
+    return float(slope)
+
+
 def slew_rate(time, follower, start, window=SLEW_WINDOW):
     """Fall of F per second while the follower is off, from a line through the window."""
     time, follower = np.real(np.asarray(time)), np.real(np.asarray(follower))
@@ -589,7 +603,7 @@ class Bench:
         time = np.concatenate([train_time, [slew_start, slew_start + edge, slew_start + SLEW_HOLD,
                                             slew_start + SLEW_HOLD + edge]])
         value = np.concatenate([train, [0.0, SLEW_STEP, SLEW_STEP, 0.0]])
-        stop = slew_start + SLEW_HOLD + 2 * edge
+        stop = slew_start + SLEW_HOLD + 2 * edge + RISE_TAIL
         drive = f"dc {rest:.6f} ac 1 pwl(\n{pwl(time, value, rest)})"
         analyses = HOLDER_TRAIN_RUN.format(name="holder_train", low_gate=f"{rest + SLEW_STEP:.6f}",
                                            rest=f"{rest:.6f}", stop=f"{stop:.6e}")
@@ -608,13 +622,14 @@ class Bench:
         wave = self._table("holder_train.dat", ["time", "v(xservo.f)", "v(xservo.fr)"])
         wave_time = np.real(wave["time"])
         slew = slew_rate(wave_time, wave["v(xservo.f)"], slew_start)
+        rise = rise_rate(wave_time, wave["v(xservo.f)"], slew_start + SLEW_HOLD + edge)
         holder = model.Holder(
             temperature=self.temp + 273.15,
             amplifier_input=[float(v) for v in statics["input"]],
             amplifier_output=[float(v) for v in statics["output"]],
             amplifier_first=node["first"], amplifier_second=node["second"],
             amplifier_gain=statics["gain"], follower_gain=statics["follower_gain"],
-            slope=law["slope"], offset=law["offset"], slew=slew, gate_rest=statics["gate_rest"])
+            slope=law["slope"], offset=law["offset"], slew=slew, gate_rest=statics["gate_rest"], rise=rise)
         train = {"time": wave_time, "follower": np.real(wave["v(xservo.f)"]),
                  "reference": np.real(wave["v(xservo.fr)"]), "drive_time": train_time, "drive": train}
         return holder, train
@@ -667,6 +682,7 @@ def holder_report(holder, train):
     print(f"follower_slope = {holder.slope:.4f}")
     print(f"follower_offset_v = {holder.offset:.4f}")
     print(f"follower_slew_mv_us = {holder.slew * 1e-3:.4f}")
+    print(f"follower_rise_mv_us = {holder.rise * 1e-3:.4f}")
     print(f"holder_follower_shift_mv = {agreement['follower'] * 1e3:.3f}")
     print(f"holder_reference_shift_mv = {agreement['reference'] * 1e3:.3f}")
     print(f"holder_shift_mv = {agreement['transistors'] * 1e3:.3f}")

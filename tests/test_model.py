@@ -192,13 +192,13 @@ def test_crossing_and_short_band():
 
 # BASELINE HOLDER
 
-def holder(slope=1.3, kappa=0.8, gain=10.0, slew=200.0, first=0.0):
+def holder(slope=1.3, kappa=0.8, gain=10.0, slew=200.0, first=0.0, rise=1e9):
     swing = 0.9
     out = [-1.0, -0.2, -0.1, 0.0, 0.1, 0.2, 1.0]
     gate = [float(swing * math.tanh(-gain * value / swing)) for value in out]
     return model.Holder(temperature=300.0, amplifier_input=out, amplifier_output=gate, amplifier_first=first,
                         amplifier_second=0.0, amplifier_gain=gain, follower_gain=kappa, slope=slope,
-                        offset=0.5, slew=slew, gate_rest=2.35)
+                        offset=0.5, slew=slew, gate_rest=2.35, rise=rise)
 
 
 def rectangles(duty, step, period=10e-6, stop=3e-3, height=1.0):
@@ -259,13 +259,26 @@ def test_holder_in_the_loop_pulls_a_pulse_train_down_more_at_higher_rate():
         model.holder_train(ideal(), arrivals, 10e-15, 1e-3)
 
 
+@pytest.mark.parametrize("rise", [2e4, 8e4])
+def test_follower_rises_no_faster_than_its_drain_source(rise):
+    part = holder(slew=2.5e3, rise=rise)
+    step = 10e-9
+    time = np.array([0.0, 20e-6, 20e-6 + step, 40e-6])
+    out = np.array([0.5, 0.5, -0.2, -0.2])     # gate low, then far above rest at 20 us
+    grid, follower = model.holder_response(part, time, out, step)
+    low = float(np.interp(20e-6, grid, follower))
+    assert low == pytest.approx(-2.5e3 * 20e-6, rel=0.05)
+    climb = float(np.interp(21e-6, grid, follower)) - float(np.interp(20.2e-6, grid, follower))
+    assert climb == pytest.approx(rise * 0.8e-6, rel=0.05)
+
+
 def test_holder_parameters_round_trip_and_garbled_holder_fails(tmp_path):
     parameters = ideal()
     parameters.holder = holder()
     path = tmp_path / "parameters.json"
     model.save(parameters, path)
     assert model.load(path).holder.slope == pytest.approx(1.3)
-    for change in ({"slope": "one"}, {"slope": -1.3}, {"amplifier_output": [0.0, 0.1, 0.0]},
+    for change in ({"slope": "one"}, {"slope": -1.3}, {"rise": 0.0}, {"amplifier_output": [0.0, 0.1, 0.0]},
                    {"amplifier_input": [0.1, 0.2, 0.3], "amplifier_output": [0.0, -0.1, -0.2]},
                    {"amplifier_output": [0.5, 0.4, 0.3, 0.2, 0.1, 0.0, 0.1]}):
         record = model.to_dict(parameters)
