@@ -38,15 +38,20 @@ layout: gds
 
 # OPERATING POINT SEEDS
 # Rewrite benches/seeds_corners.sp after a change of any cell or of the layout: the
-# operating point of every node at each sign-off corner, found by the gmin steps.
+# operating point of every node at each sign-off corner, searched from the last seeds.
+# benches/seeds_rig.sp takes the same operating points on the core's schematic, for
+# the stability rig.
 SEED_CORNERS := tt slow_cold fast_hot
 
 seeds: layout
 	@for corner in $(SEED_CORNERS); do \
 	  signoff sim benches/records.toml operating_point --corner $$corner --out build/seeds/$$corner || exit 1; \
+	  signoff sim benches/records.toml operating_point --corner $$corner --schematic --out build/seeds/schematic_$$corner || exit 1; \
 	done
 	$(PYTHON) -m readout.seeds $(foreach corner,$(SEED_CORNERS),build/seeds/$(corner)/spec/operating_point/$(corner)/nodes.txt) > build/seeds/seeds_corners.sp
+	$(PYTHON) -m readout.seeds --rig $(foreach corner,$(SEED_CORNERS),build/seeds/schematic_$(corner)/spec/operating_point/$(corner)/nodes.txt) > build/seeds/seeds_rig.sp
 	mv build/seeds/seeds_corners.sp benches/seeds_corners.sp
+	mv build/seeds/seeds_rig.sp benches/seeds_rig.sp
 
 # CHANNEL AT ONE CORNER
 channel: layout

@@ -18,8 +18,8 @@
 .param seed_in2={(vdd < 3.15 ? 1.41574 : vdd > 3.45 ? 1.18892 : 1.30148)}
 .param seed_out2={(vdd < 3.15 ? 0.984105 : vdd > 3.45 ? 0.829783 : 0.905999)-0.2*(ileak-1n)/9n}
 .param seed_sum1={(vdd < 3.15 ? 1.41607 : vdd > 3.45 ? 1.18959 : 1.30192)}
-.param seed_vint={(vdd < 3.15 ? 1.49052 : vdd > 3.45 ? 2.1905 : 1.84371)-0.3*(ileak-1n)/9n}
-.param nodeset_out={(vdd < 3.15 ? 0.330804 : vdd > 3.45 ? 0.27549 : 0.303194)+0.005*(bcode-16)}
+.param seed_vint={(vdd < 3.15 ? 1.49052 : vdd > 3.45 ? 2.1905 : 1.8437)-0.3*(ileak-1n)/9n}
+.param nodeset_out={(vdd < 3.15 ? 0.330804 : vdd > 3.45 ? 0.27549 : 0.303193)+0.005*(bcode-16)}
 .param nodeset_v2={seed_vref+(seed_vref-nodeset_out)/4}
 .param nodeset_v1={seed_vref-(nodeset_v2-seed_vref)/2}
 
@@ -260,10 +260,10 @@
 .nodeset v(xdut.xdac.base_1)=2.94312
 .nodeset v(xdut.xdac.base_2)=2.90607
 .nodeset v(xdut.xdac.base_3)=2.85547
-.nodeset v(xdut.xdac.bb0)=8.65441e-12
-.nodeset v(xdut.xdac.bb1)=8.65441e-12
-.nodeset v(xdut.xdac.bb2)=8.65429e-12
-.nodeset v(xdut.xdac.bb3)=8.65436e-12
+.nodeset v(xdut.xdac.bb0)=8.65432e-12
+.nodeset v(xdut.xdac.bb1)=8.65432e-12
+.nodeset v(xdut.xdac.bb2)=8.65438e-12
+.nodeset v(xdut.xdac.bb3)=8.65427e-12
 .nodeset v(xdut.xdac.bb4)=3
 .nodeset v(xdut.xdac.bit0_0)=2.97359
 .nodeset v(xdut.xdac.bit0_1)=2.94312
@@ -289,7 +289,7 @@
 .nodeset v(xdut.xdac.bn1)=3
 .nodeset v(xdut.xdac.bn2)=3
 .nodeset v(xdut.xdac.bn3)=3
-.nodeset v(xdut.xdac.bn4)=8.65426e-12
+.nodeset v(xdut.xdac.bn4)=8.65435e-12
 .nodeset v(xdut.xdac.c_base)=0.337484
 .nodeset v(xdut.xdac.c_bit0)=0.000171703
 .nodeset v(xdut.xdac.c_bit1)=0.000343435
@@ -303,15 +303,13 @@
 * SERVO INTERNALS AT SLOW_COLD
 .nodeset v(xdut.xservo.a)=1.40854
 .nodeset v(xdut.xservo.aref)=1.45182
-.nodeset v(xdut.xservo.cl)=0.0943324
+.nodeset v(xdut.xservo.cl)=0.0943323
 .nodeset v(xdut.xservo.ct)=0.967885
-.nodeset v(xdut.xservo.d)=0.683194
+.nodeset v(xdut.xservo.d)=0.683195
 .nodeset v(xdut.xservo.da)=0.553514
 .nodeset v(xdut.xservo.db)=0.557387
-.nodeset v(xdut.xservo.f)=0.624648
-.nodeset v(xdut.xservo.fd)=2.98053
-.nodeset v(xdut.xservo.fr)=0.659052
-.nodeset v(xdut.xservo.frd)=2.98051
+.nodeset v(xdut.xservo.f)=0.624656
+.nodeset v(xdut.xservo.fr)=0.65906
 .nodeset v(xdut.xservo.na)=0.797894
 .nodeset v(xdut.xservo.nb)=0.802148
 .nodeset v(xdut.xservo.np)=0.603972
@@ -362,23 +360,21 @@
 .nodeset v(xdut.xservo.po0)=2.96667
 .nodeset v(xdut.xservo.po1)=2.98313
 .nodeset v(xdut.xservo.po2)=2.99294
-.nodeset v(xdut.xservo.rd0)=1.37137
-.nodeset v(xdut.xservo.rd1)=1.36718
+.nodeset v(xdut.xservo.rd0)=1.37138
+.nodeset v(xdut.xservo.rd1)=1.36719
 .nodeset v(xdut.xservo.rd2)=1.36299
 .nodeset v(xdut.xservo.rd3)=1.3588
-.nodeset v(xdut.xservo.rd4)=1.35461
-.nodeset v(xdut.xservo.rd5)=1.35042
-.nodeset v(xdut.xservo.sa)=1.37557
-.nodeset v(xdut.xservo.sb)=1.34624
-.nodeset v(xdut.xservo.t)=0.22828
+.nodeset v(xdut.xservo.rd4)=1.35462
+.nodeset v(xdut.xservo.rd5)=1.35043
+.nodeset v(xdut.xservo.sa)=1.37558
+.nodeset v(xdut.xservo.sb)=1.34625
+.nodeset v(xdut.xservo.t)=0.228281
 .nodeset v(xdut.xservo.ta)=1.03353
-.nodeset v(xdut.xservo.tgate)=0.826581
-.nodeset v(xdut.xservo.xcd.1)=0.683194
-.nodeset v(xdut.xservo.xcfd.1)=2.98053
-.nodeset v(xdut.xservo.xcfrd.1)=2.98051
+.nodeset v(xdut.xservo.tgate)=0.826582
+.nodeset v(xdut.xservo.xcd.1)=0.683195
 .nodeset v(xdut.xservo.xcint.1)=1.49052
-.nodeset v(xdut.xservo.xcp.1)=0.624648
-.nodeset v(xdut.xservo.xcpr.1)=0.659052
+.nodeset v(xdut.xservo.xcp.1)=0.624656
+.nodeset v(xdut.xservo.xcpr.1)=0.65906
 .nodeset v(xdut.xservo.xrd0.dt)=0
 .nodeset v(xdut.xservo.xrd1.dt)=0
 .nodeset v(xdut.xservo.xrd2.dt)=0
@@ -523,7 +519,7 @@
 .nodeset v(xdut.xcore.x207.1)=2.00564
 .nodeset v(xdut.xcore.x214.1)=1.18892
 .nodeset v(xdut.xcore.x224.1)=1.18959
-.nodeset v(xdut.xcore.x228.1)=1.19838
+.nodeset v(xdut.xcore.x228.1)=1.19837
 .nodeset v(xdut.xcore.x242.1)=1.77787
 .nodeset v(xdut.xcore.x254.1)=1.77787
 .nodeset v(xdut.xcore.x261.1)=1.75848
@@ -551,7 +547,7 @@
 .nodeset v(xdut.xcore.xpre_vbp)=2.00564
 .nodeset v(xdut.xcore.xpre_vbpc)=1.75848
 .nodeset v(xdut.xcore.xpre_vcg)=1.38048
-.nodeset v(xdut.xcore.xpre_x)=1.19838
+.nodeset v(xdut.xcore.xpre_x)=1.19837
 .nodeset v(xdut.xcore.xst2_da)=0.987272
 .nodeset v(xdut.xcore.xst2_tail)=1.81166
 .nodeset v(xdut.xcore.xst2_vbn)=0.685118
@@ -670,15 +666,13 @@
 * SERVO INTERNALS AT FAST_HOT
 .nodeset v(xdut.xservo.a)=2.26922
 .nodeset v(xdut.xservo.aref)=2.29999
-.nodeset v(xdut.xservo.cl)=0.168288
+.nodeset v(xdut.xservo.cl)=0.168289
 .nodeset v(xdut.xservo.ct)=1.67613
 .nodeset v(xdut.xservo.d)=1.53738
-.nodeset v(xdut.xservo.da)=0.370382
+.nodeset v(xdut.xservo.da)=0.370381
 .nodeset v(xdut.xservo.db)=0.374401
-.nodeset v(xdut.xservo.f)=1.46641
-.nodeset v(xdut.xservo.fd)=3.57799
-.nodeset v(xdut.xservo.fr)=1.49193
-.nodeset v(xdut.xservo.frd)=3.57799
+.nodeset v(xdut.xservo.f)=1.46642
+.nodeset v(xdut.xservo.fr)=1.49194
 .nodeset v(xdut.xservo.na)=0.647338
 .nodeset v(xdut.xservo.nb)=0.651742
 .nodeset v(xdut.xservo.np)=0.42929
@@ -729,23 +723,21 @@
 .nodeset v(xdut.xservo.po0)=3.55814
 .nodeset v(xdut.xservo.po1)=3.57881
 .nodeset v(xdut.xservo.po2)=3.59113
-.nodeset v(xdut.xservo.rd0)=2.0071
-.nodeset v(xdut.xservo.rd1)=2.00418
-.nodeset v(xdut.xservo.rd2)=2.00126
-.nodeset v(xdut.xservo.rd3)=1.99834
-.nodeset v(xdut.xservo.rd4)=1.99543
-.nodeset v(xdut.xservo.rd5)=1.99252
-.nodeset v(xdut.xservo.sa)=2.01003
-.nodeset v(xdut.xservo.sb)=1.98961
+.nodeset v(xdut.xservo.rd0)=2.00711
+.nodeset v(xdut.xservo.rd1)=2.00419
+.nodeset v(xdut.xservo.rd2)=2.00127
+.nodeset v(xdut.xservo.rd3)=1.99835
+.nodeset v(xdut.xservo.rd4)=1.99544
+.nodeset v(xdut.xservo.rd5)=1.99253
+.nodeset v(xdut.xservo.sa)=2.01004
+.nodeset v(xdut.xservo.sb)=1.98962
 .nodeset v(xdut.xservo.t)=1.13054
 .nodeset v(xdut.xservo.ta)=0.778487
 .nodeset v(xdut.xservo.tgate)=1.77495
 .nodeset v(xdut.xservo.xcd.1)=1.53738
-.nodeset v(xdut.xservo.xcfd.1)=3.57799
-.nodeset v(xdut.xservo.xcfrd.1)=3.57799
 .nodeset v(xdut.xservo.xcint.1)=2.1905
-.nodeset v(xdut.xservo.xcp.1)=1.46641
-.nodeset v(xdut.xservo.xcpr.1)=1.49193
+.nodeset v(xdut.xservo.xcp.1)=1.46642
+.nodeset v(xdut.xservo.xcpr.1)=1.49194
 .nodeset v(xdut.xservo.xrd0.dt)=0
 .nodeset v(xdut.xservo.xrd1.dt)=0
 .nodeset v(xdut.xservo.xrd2.dt)=0
@@ -934,7 +926,7 @@
 .nodeset v(xdut.xshaper.xn2.xra.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrb.dt)=0
 .nodeset v(xdut.xshaper.xn2.xrf.dt)=0
-.nodeset v(xdut.xshaper.xn3.mid)=0.802708
+.nodeset v(xdut.xshaper.xn3.mid)=0.802707
 .nodeset v(xdut.xshaper.xn3.xc3.1)=1.30237
 .nodeset v(xdut.xshaper.xn3.xra.dt)=0
 .nodeset v(xdut.xshaper.xn3.xrb.dt)=0
@@ -1035,19 +1027,17 @@
 .nodeset v(xdut.xdac.xrfil.dt)=0
 .nodeset v(xdut.xdac.xrout.dt)=0
 * SERVO INTERNALS AT TT
-.nodeset v(xdut.xservo.a)=1.83148
+.nodeset v(xdut.xservo.a)=1.8315
 .nodeset v(xdut.xservo.aref)=1.87538
-.nodeset v(xdut.xservo.cl)=0.219181
+.nodeset v(xdut.xservo.cl)=0.219166
 .nodeset v(xdut.xservo.ct)=1.31644
-.nodeset v(xdut.xservo.d)=1.08994
-.nodeset v(xdut.xservo.da)=0.474668
+.nodeset v(xdut.xservo.d)=1.08996
+.nodeset v(xdut.xservo.da)=0.474669
 .nodeset v(xdut.xservo.db)=0.479335
-.nodeset v(xdut.xservo.f)=1.02666
-.nodeset v(xdut.xservo.fd)=3.27956
-.nodeset v(xdut.xservo.fr)=1.0624
-.nodeset v(xdut.xservo.frd)=3.27955
-.nodeset v(xdut.xservo.na)=0.729689
-.nodeset v(xdut.xservo.nb)=0.735125
+.nodeset v(xdut.xservo.f)=1.02668
+.nodeset v(xdut.xservo.fr)=1.06241
+.nodeset v(xdut.xservo.na)=0.72969
+.nodeset v(xdut.xservo.nb)=0.735124
 .nodeset v(xdut.xservo.np)=0.528559
 .nodeset v(xdut.xservo.nr)=0.732447
 .nodeset v(xdut.xservo.nt)=0.658016
@@ -1056,34 +1046,34 @@
 .nodeset v(xdut.xservo.oa10)=0.0163873
 .nodeset v(xdut.xservo.oa11)=0.0140325
 .nodeset v(xdut.xservo.oa12)=0.0118583
-.nodeset v(xdut.xservo.oa13)=0.00983807
-.nodeset v(xdut.xservo.oa14)=0.00795053
-.nodeset v(xdut.xservo.oa15)=0.00617859
-.nodeset v(xdut.xservo.oa16)=0.00450825
-.nodeset v(xdut.xservo.oa17)=0.00292793
+.nodeset v(xdut.xservo.oa13)=0.00983808
+.nodeset v(xdut.xservo.oa14)=0.00795054
+.nodeset v(xdut.xservo.oa15)=0.0061786
+.nodeset v(xdut.xservo.oa16)=0.00450826
+.nodeset v(xdut.xservo.oa17)=0.00292794
 .nodeset v(xdut.xservo.oa18)=0.00142792
 .nodeset v(xdut.xservo.oa2)=0.0508479
 .nodeset v(xdut.xservo.oa3)=0.0432973
-.nodeset v(xdut.xservo.oa4)=0.0374171
+.nodeset v(xdut.xservo.oa4)=0.0374172
 .nodeset v(xdut.xservo.oa5)=0.0325938
-.nodeset v(xdut.xservo.oa6)=0.0284997
+.nodeset v(xdut.xservo.oa6)=0.0284998
 .nodeset v(xdut.xservo.oa7)=0.0249397
 .nodeset v(xdut.xservo.oa8)=0.0217875
 .nodeset v(xdut.xservo.oa9)=0.0189572
-.nodeset v(xdut.xservo.ob0)=0.0795841
+.nodeset v(xdut.xservo.ob0)=0.079584
 .nodeset v(xdut.xservo.ob1)=0.0616123
 .nodeset v(xdut.xservo.ob10)=0.0164957
 .nodeset v(xdut.xservo.ob11)=0.0141289
-.nodeset v(xdut.xservo.ob12)=0.0119427
-.nodeset v(xdut.xservo.ob13)=0.00991029
-.nodeset v(xdut.xservo.ob14)=0.00801062
-.nodeset v(xdut.xservo.ob15)=0.00622658
-.nodeset v(xdut.xservo.ob16)=0.00454417
-.nodeset v(xdut.xservo.ob17)=0.00295182
+.nodeset v(xdut.xservo.ob12)=0.0119426
+.nodeset v(xdut.xservo.ob13)=0.00991028
+.nodeset v(xdut.xservo.ob14)=0.00801061
+.nodeset v(xdut.xservo.ob15)=0.00622657
+.nodeset v(xdut.xservo.ob16)=0.00454416
+.nodeset v(xdut.xservo.ob17)=0.00295181
 .nodeset v(xdut.xservo.ob18)=0.00143983
 .nodeset v(xdut.xservo.ob2)=0.0510271
 .nodeset v(xdut.xservo.ob3)=0.0434761
-.nodeset v(xdut.xservo.ob4)=0.0375901
+.nodeset v(xdut.xservo.ob4)=0.03759
 .nodeset v(xdut.xservo.ob5)=0.0327581
 .nodeset v(xdut.xservo.ob6)=0.0286541
 .nodeset v(xdut.xservo.ob7)=0.0250832
@@ -1096,23 +1086,21 @@
 .nodeset v(xdut.xservo.po0)=3.26337
 .nodeset v(xdut.xservo.po1)=3.28146
 .nodeset v(xdut.xservo.po2)=3.29224
-.nodeset v(xdut.xservo.rd0)=1.68746
-.nodeset v(xdut.xservo.rd1)=1.68321
-.nodeset v(xdut.xservo.rd2)=1.67896
-.nodeset v(xdut.xservo.rd3)=1.67472
-.nodeset v(xdut.xservo.rd4)=1.67048
-.nodeset v(xdut.xservo.rd5)=1.66624
-.nodeset v(xdut.xservo.sa)=1.69171
-.nodeset v(xdut.xservo.sb)=1.662
+.nodeset v(xdut.xservo.rd0)=1.68747
+.nodeset v(xdut.xservo.rd1)=1.68322
+.nodeset v(xdut.xservo.rd2)=1.67897
+.nodeset v(xdut.xservo.rd3)=1.67473
+.nodeset v(xdut.xservo.rd4)=1.67049
+.nodeset v(xdut.xservo.rd5)=1.66625
+.nodeset v(xdut.xservo.sa)=1.69172
+.nodeset v(xdut.xservo.sb)=1.66202
 .nodeset v(xdut.xservo.t)=0.662017
-.nodeset v(xdut.xservo.ta)=0.918272
+.nodeset v(xdut.xservo.ta)=0.918271
 .nodeset v(xdut.xservo.tgate)=1.30003
-.nodeset v(xdut.xservo.xcd.1)=1.08994
-.nodeset v(xdut.xservo.xcfd.1)=3.27956
-.nodeset v(xdut.xservo.xcfrd.1)=3.27955
-.nodeset v(xdut.xservo.xcint.1)=1.84371
-.nodeset v(xdut.xservo.xcp.1)=1.02666
-.nodeset v(xdut.xservo.xcpr.1)=1.0624
+.nodeset v(xdut.xservo.xcd.1)=1.08996
+.nodeset v(xdut.xservo.xcint.1)=1.8437
+.nodeset v(xdut.xservo.xcp.1)=1.02668
+.nodeset v(xdut.xservo.xcpr.1)=1.06241
 .nodeset v(xdut.xservo.xrd0.dt)=0
 .nodeset v(xdut.xservo.xrd1.dt)=0
 .nodeset v(xdut.xservo.xrd2.dt)=0

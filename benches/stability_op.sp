@@ -13,10 +13,6 @@ cdet_ref in_ref 0 2p
 ileak_ref in_ref 0 {ileak}
 rtest_ref tsrc test_ref 50
 cload_ref out_ref 0 2p
-.nodeset v(xref.vref)=1.3 v(xref.vref2)=1.3 v(xref.vg1)=1.2 v(xref.vg2)=1.8 v(xref.vbl)=0.3
-.nodeset v(in_ref)=0.63 v(xref.xcore.out1)=1.95 v(xref.xcore.in2)=1.3 v(xref.xcore.out2)=0.9
-.nodeset v(xref.sum1)=1.3 v(xref.xshaper.v1)=1.175 v(xref.xshaper.v2)=1.55 v(xref.v3)=0.3 v(out_ref)=0.3
-.nodeset v(xref.xservo.vint)=1.85
 
 .control
 set wr_singlescale

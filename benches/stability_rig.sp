@@ -101,6 +101,7 @@ cw_out out 0 50f
 .nodeset v(in)=0.63 v(out1)=1.95 v(in2)=1.3 v(out2)=0.9
 .nodeset v(sum1)=1.3 v(v1)=1.175 v(v2)=1.55 v(v3)=0.3 v(out)=0.3
 .nodeset v(xservo.vint)=1.85
+.include benches/seeds_rig.sp
 
 * LOOP PROBES
 vp_a1 out1 x_a1 dc 0 ac 0

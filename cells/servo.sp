@@ -32,17 +32,10 @@ xrra vdd aref vss rppd w=0.5u l=1387u b=0                     ; matches xrl
 xrrb aref tgate vss rppd w=0.5u l=560u b=0                    ; 0.56 V below AREF, so the idle pair leaks under 0.1 pA
 
 * SLEW-LIMITED FOLLOWER
-* F falls at I_P/C_P and rises at the 50 nA of its drain source. With the drain on vdd, a
-* spike of A as the pair came out of saturation after an overload was held by F as by a
-* peak detector, and moved the baseline by 2 mV for a millisecond at fast_hot.
-xfpd fd ib vdd vdd sg13_hv_pmos w=1u l=100u                   ; a tenth of a unit, 50 nA, 22 mV/us up
-xcfd fd vdd cap_cmim w=10u l=10u                              ; 150 fF, the transient stopped as this node snapped down after 1 pC
-xfp fd a f vss sg13_hv_nmos w=1u l=10u                        ; follower, weak inversion at 5 nA
+xfp vdd a f vss sg13_hv_nmos w=1u l=10u                       ; follower, weak inversion at 5 nA
 xip f np vss vss sg13_hv_nmos w=1u l=10u                      ; unit of xnp, 5 nA
 xcp f vss cap_cmim w=36.5u l=36.5u                            ; 2 pF, 2.5 V/ms slew, pole near 10 kHz
-xfrd frd ib vdd vdd sg13_hv_pmos w=1u l=100u                  ; matches xfpd
-xcfrd frd vdd cap_cmim w=10u l=10u                            ; matches xcfd
-xfr frd aref fr vss sg13_hv_nmos w=1u l=10u                   ; matches xfp
+xfr vdd aref fr vss sg13_hv_nmos w=1u l=10u                   ; matches xfp
 xipr fr np vss vss sg13_hv_nmos w=1u l=10u                    ; matches xip
 xcpr fr vss cap_cmim w=36.5u l=36.5u                          ; matches xcp
 

@@ -345,14 +345,21 @@ extracted, run one bench at one corner with ``signoff sim``.
   of the V-to-I string had fallen to vss through the fixture's 1 Tohm shunts
   during the 5 ms that the boost waits, and snapped back as the string turned
   on. The one-device V-to-I starts up in 6.9 ms at tt and 8.7 ms at slow_cold.
-- At fast_hot, 150 fC and 60 fC left OUT 2.2 mV high for a millisecond. As the
-  pair came out of saturation, A spiked upward, and the follower, with its
-  drain on vdd, rose at full strength and held the peak. The follower now draws
-  its drain current from a 50 nA source, so it rises at 22 mV/us; the return
-  within 1 mV takes 15 us after 150 fC at fast_hot.
-- With that current source, a 1 pC event at fast_hot stopped the transient
-  when the source's drain node snapped down as the follower left saturation.
-  150 fF on the node lets the run go through.
+- At fast_hot, 150 fC and 60 fC leave OUT 2.2 to 2.3 mV high for a millisecond
+  or more. As the pair comes out of saturation, A spikes upward, and the
+  follower, with its drain on vdd, rises at full strength and holds the peak.
+  50 nA bleeds into NA and NB, to keep NA from collapsing while OUT clips, did
+  not help. A 50 nA source in the follower's drain did (8 us at fast_hot, with
+  150 fF on its drain so that a 1 pC run went through), but with it the
+  stability rig, built on the schematic, found no operating point at tt by any
+  seeds or steps tried, so it was taken out again. The overload and 150 fC return
+  rows at fast_hot are pending.
+- The stability rig's reference macro missed its operating point at one corner
+  or another once the holder was in: its rough seeds on the macro misled the
+  gmin steps. The macro is now unseeded, and the rig takes seeds of every node at
+  slow_cold and fast_hot from the channel's operating point on the schematic
+  (``make seeds``); at tt those full seeds stopped Newton and the steps alike,
+  and the rough ones reach it.
 - After 1 pC the core itself leaves IN 3 mV high for about 60 us, and OUT
   undershoots by 16 to 18 mV for about 150 us at tt and fast_hot; at slow_cold
   OUT is still clipped 50 us after the event. No holder change moved this, so
@@ -364,10 +371,10 @@ extracted, run one bench at one corner with ``signoff sim``.
   the extrapolation gave -77 mV from a level at -1.7 mV. The bench now reads
   where the loop comes to rest from the integrator's remaining error (follower
   against reference) and its slope against the level over the train.
-- A planted fault with the follower's sink a hundred times too large does not
-  make the holder linear here: the follower's 50 nA drain source cannot carry
-  it, F collapses and OUT rests at 105 mV. The planted fault leaves out the
-  follower's 2 pF instead, which sinks the level to -13.7 mV at 100 kcps (tt).
+- A planted fault with the follower's sink a hundred times too large did not
+  make the holder linear while the follower had its 50 nA drain source: F
+  collapsed and OUT rested at 105 mV. The planted fault leaves out the
+  follower's 2 pF instead, which sank the level to -13.7 mV at 100 kcps (tt).
 
 CI time
 -------

@@ -322,9 +322,16 @@ def overload_bench(folder):
     _print("baseline_mv", rest * 1e3)
     _print("out_max_v", measure.largest(early_value))
     _print("first_return_us", (back - OVERLOAD_MID) * 1e6)
+    # A return later than the window is printed as the window's end, above the 50 us
+    # row, so the row fails with a figure in place of no figure.
+    late = 0.0
     for band in SETTLE_BANDS:
-        instant = measure.settled_at(early_time, early_value, rest, band, OVERLOAD_MID)
+        if abs(early_value[-1] - rest) > band:
+            instant, late = early_time[-1], 1.0
+        else:
+            instant = measure.settled_at(early_time, early_value, rest, band, OVERLOAD_MID)
         _print(f"settle_{band * 1e3:.0f}mv_us", (instant - OVERLOAD_MID) * 1e6)
+    _print("settle_beyond_run", late)
     _print("shift_mv", shift * 1e3)
     _print("shift_at_us", (shift_time - OVERLOAD_MID) * 1e6)
     _gain_pair(time, value, PAIR_FIRST_MID, SECOND_MID, TEST_CAPACITANCE * PULSE_STEP * 1e15)

@@ -1,7 +1,9 @@
 """Operating point seeds of every channel node at each sign-off corner, from wrnodev files.
 
 Run as `python3 -m readout.seeds TT SLOW_COLD FAST_HOT > benches/seeds_corners.sp`, each
-argument the nodes.txt of the operating_point bench at that corner.
+argument the nodes.txt of the operating_point bench at that corner. With --rig, the
+arguments are the same bench's nodes on the core's schematic, and the output seeds the
+stability rig (the channel's blocks at the top level) and the macro beside it (xref).
 """
 
 import re
@@ -119,17 +121,59 @@ def seeds_text(corners):
     return "\n".join(lines) + "\n"
 
 
+def rig_names(node):
+    """The rig's and the reference macro's names of a channel node."""
+    if node in ("in", "out"):
+        return [node, f"{node}_ref"]
+    if not node.startswith("xdut."):
+        return []
+    inner = node[len("xdut."):]
+    flat = inner
+    for level, rig_level in (("xcore.", ""), ("xshaper.", ""), ("xbuffer.xamp.", "xbuffer.")):
+        if inner.startswith(level):
+            flat = rig_level + inner[len(level):]
+            break
+    return [flat, f"xref.{inner}"]
+
+
+def rig_text(corners):
+    """Seeds of the stability rig and its reference macro for {corner: {node: volts}}."""
+    names = [name for name, _ in SELECT]
+    if sorted(corners) != sorted(names):
+        raise MeasurementError(f"need the corners {', '.join(names)}")
+    nodes = set(corners["tt"])
+    for name in names:
+        if set(corners[name]) != nodes:
+            raise MeasurementError(f"{name} has other nodes than tt")
+    lines = ["* OPERATING POINT SEEDS OF THE STABILITY RIG AT EACH CORNER",
+             "* Written by make seeds from the operating point of the channel on the core's",
+             "* schematic, at 1 nA and mid codes: each node under the rig's name and under the",
+             "* reference macro's, at slow_cold and fast_hot. The supply picks the corner."]
+    # No block at tt: there the rig's own rough seeds reach the operating point through
+    # the gmin steps, and the full seeds stopped both Newton and the steps.
+    for name, condition in SELECT[1:]:
+        lines += ["", f".if ({condition})"]
+        for node in sorted(nodes):
+            for target in rig_names(node):
+                lines.append(f".nodeset v({target})={corners[name][node]:.6g}")
+        lines.append(".endif")
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
+    rig = bool(arguments) and arguments[0] == "--rig"
+    if rig:
+        arguments = arguments[1:]
     if len(arguments) != len(SELECT):
-        print("usage: python3 -m readout.seeds TT SLOW_COLD FAST_HOT", file=sys.stderr)
+        print("usage: python3 -m readout.seeds [--rig] TT SLOW_COLD FAST_HOT", file=sys.stderr)
         return 2
     try:
         corners = {}
         for (name, _), path in zip(SELECT, arguments):
             with open(path) as handle:
                 corners[name] = read_nodes(handle.read())
-        sys.stdout.write(seeds_text(corners))
+        sys.stdout.write(rig_text(corners) if rig else seeds_text(corners))
     except (OSError, MeasurementError) as error:
         print(f"seeds: {error}", file=sys.stderr)
         return 1

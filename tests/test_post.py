@@ -283,11 +283,12 @@ def test_overload_bench_undershoot_beyond_10mv(tmp_path, capsys):
     assert printed["shift_mv"] == pytest.approx(-20, abs=0.01)
 
 
-def test_overload_bench_refuses_missing_unsettled_or_garbled_runs(tmp_path):
+def test_overload_bench_refuses_missing_or_garbled_runs_and_marks_a_late_return(tmp_path, capsys):
     assert post.main(["overload", str(tmp_path)]) == 1
 
     write_overload_run(tmp_path, shift_decay=1e-3)
-    assert post.main(["overload", str(tmp_path)]) == 1
+    assert post.main(["overload", str(tmp_path)]) == 0
+    assert "settle_beyond_run = 1" in capsys.readouterr().out
 
     write_overload_run(tmp_path)
     run = tmp_path / "overload.dat"

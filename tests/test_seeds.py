@@ -58,3 +58,25 @@ def test_corners_must_agree(tmp_path, capsys):
         seeds.seeds_text({"tt": corner(0.0), "slow_cold": corner(0.1)})
     assert seeds.main([str(tmp_path / "none.txt")] * 3) == 1
     assert seeds.main([]) == 2
+
+
+def test_rig_names_of_channel_nodes():
+    assert seeds.rig_names("in") == ["in", "in_ref"]
+    assert seeds.rig_names("xdut.xcore.xpre.n1") == ["xpre.n1", "xref.xcore.xpre.n1"]
+    assert seeds.rig_names("xdut.xshaper.v1") == ["v1", "xref.xshaper.v1"]
+    assert seeds.rig_names("xdut.xbuffer.xamp.d1") == ["xbuffer.d1", "xref.xbuffer.xamp.d1"]
+    assert seeds.rig_names("xdut.xservo.vint") == ["xservo.vint", "xref.xservo.vint"]
+    assert seeds.rig_names("therm") == []
+
+
+def test_rig_seeds_at_slow_cold_and_fast_hot_only():
+    text = seeds.rig_text({"tt": corner(0.0), "slow_cold": corner(0.1), "fast_hot": corner(-0.1)})
+    lines = text.splitlines()
+    first = lines.index(".if (vdd < 3.15)")
+    second = lines.index(".if (vdd > 3.45)")
+    assert ".nodeset v(xbias.np)=2.5" in lines[first:second]
+    assert ".nodeset v(xref.xbias.np)=2.3" in lines[second:]
+    assert ".nodeset v(out_ref)=0.4" in lines[first:second]
+    assert not any("=2.4" in line for line in lines if line.startswith(".nodeset v(xbias.np)"))
+    with pytest.raises(MeasurementError):
+        seeds.rig_text({"tt": corner(0.0), "slow_cold": corner(0.1)})
