@@ -43,7 +43,7 @@ SLEW_STEP = 0.5                  # V at OUT, A saturates and the follower is off
 SLEW_DELAY = 5e-6                # s, from the end of the train
 SLEW_WINDOW = (5e-6, 19e-6)      # s, after the step
 SLEW_HOLD = 20e-6                # s
-RISE_WINDOW = (0.3e-6, 1.3e-6)   # s after the step's return, while F climbs at its drain source's limit
+RISE_WINDOW = (0.0, 2e-6)        # s after the step's return, where F climbs back
 RISE_TAIL = 4e-6                 # s of run after the return
 HOLDER_STEP = 10e-9              # s, model steps of the agreement
 REST_TOLERANCE = 1e-4            # V, F drift before the train
@@ -425,15 +425,19 @@ def follower_law(first, second, kappa, temperature_c):
 
 
 def rise_rate(time, follower, start, window=RISE_WINDOW):
-    """Rise of F per second after its gate returns high, from a line through the window."""
+    """Steepest rise of F per second after its gate returns high.
+
+    The follower rises by its law, or at most at what its drain can source; the
+    steepest slope in the window bounds the model's rise from above.
+    """
     time, follower = np.real(np.asarray(time)), np.real(np.asarray(follower))
     mask = (time >= start + window[0]) & (time <= start + window[1])
     if np.count_nonzero(mask) < 5:
         raise MeasurementError("fewer than five points in the rise window")
-    slope = np.polyfit(time[mask], follower[mask], 1)[0]
+    slope = float(np.max(np.diff(follower[mask]) / np.diff(time[mask])))
     if slope <= 0:
         raise MeasurementError("the follower does not rise when its gate returns")
-    return float(slope)
+    return slope
 
 
 def slew_rate(time, follower, start, window=SLEW_WINDOW):

@@ -354,3 +354,12 @@ def test_holder_agreement_refuses_a_run_that_drifts_before_the_train():
     train["follower"] = 1.45 + 100.0 * np.clip(10e-6 - time, 0, None)
     with pytest.raises(MeasurementError):
         model_bench.holder_agreement(part, train)
+
+
+@pytest.mark.parametrize("first, second", [(2e4, 8e4), (8e4, 2e4)])
+def test_rise_rate_takes_the_steepest_climb(first, second):
+    time = np.linspace(0, 2e-6, 201)
+    follower = np.where(time < 1e-6, first * time, first * 1e-6 + second * (time - 1e-6))
+    assert model_bench.rise_rate(time, follower, 0.0) == pytest.approx(max(first, second), rel=1e-6)
+    with pytest.raises(MeasurementError):
+        model_bench.rise_rate(time, np.zeros(time.size), 0.0)
