@@ -14,8 +14,7 @@ schematic's estimated wire loads on the other blocks) or schematic (every block
 from its schematic), or model (readout/model.py, whose parameters come from
 block runs of the extracted core and the other blocks at the same corner). The
 macro has no clocked or synthesised logic, so no logic bench, flow or logic
-fault applies. Baseline holding against count rate is a later mode of the servo
-and is not part of this macro.
+fault applies.
 
 Ports
 -----
@@ -57,20 +56,39 @@ reset PMOS (W = 1 um, L = 200 um as four series devices) carries
 the detector leakage. Ten replica units of the feedback pair hand the input
 current to stage 2, and five replica units of stage 2 hand 50 times the input
 current to the shaper, with both feedback poles cancelled. The shaper
-(tau = 465 ns, gains 1, -2 and -4) and the buffer form the pulse, and the servo
-holds the output baseline at VBL.
+(tau = 465 ns, gains 1, -2 and -4) and the buffer form the pulse, and the
+baseline holder holds the output baseline at VBL between pulses.
+
+The holder amplifies OUT against VBL with a gain near 15 (4 uA pair, 705 kOhm
+load) at node A, which falls as OUT rises. An NMOS follower with a 5 nA sink
+into 2 pF follows A down at no more than 2.5 mV/us and up at full strength, so
+a pulse barely moves its output F, while a slow move of the baseline, or any
+move of OUT downward, passes at the loop's full gain. A degenerated OTA
+integrates F against a matched reference follower into 22 pF, and a long PMOS
+turns the integrator's level into the current into SUM1. The loop crosses at
+about 160 Hz with 84 deg of margin (servo block at tt). A second follower, 100
+times slower, fires a 50 nA pull-down on the integrator only when OUT has been
+high for milliseconds, as at power-up.
 
 Production trim
 ---------------
 
-The trim runs at 27 C, 3.3 V and 1 nA (readout/trim.py). With the baseline code
+The trim runs at 27 C, 3.3 V and 1 nA (readout/trim.py). Each reading is the
+mean of a number of pulses (or baseline readings) chosen from the stated reading
+noise, so that the averaged noise stays under a quarter of a code step: 13
+pulses for the 2.7 mV rms of one reading on silicon against a 3 mV gain step, 5
+baseline readings against a 5 mV step. The transistor bench has no noise, states
+0 mV and reads each code once. The baseline is read with the pulser idle for at
+least 5 ms after the last return of the test step, and a reading taken sooner is
+refused, because the holder lifts the baseline by about 0.5 mV at each return
+and remembers it for about 1 ms. With the baseline code
 at 31 it reads a 5 fC pulse at gain code 16, predicts the code for 100 mV/fC from
 the nominal step of 0.6 mV/fC per code, reads it, and from then on predicts from
 the step measured between its last two readings. It stops when two adjacent
 codes bracket 100 mV/fC, or an end code falls short, and keeps the nearer. The
 baseline code is found the same way from the baseline read at code 31, with a
-nominal step of 5 mV per code. A trim took 7 or 8 readings in every run of
-2026-12-22, the untrimmed and the final reading included. A reading is refused when its pre-pulse baseline
+nominal step of 5 mV per code; the baseline at code 31 is an idle reading of its
+own. A reading is refused when its pre-pulse baseline
 lies outside 200 to 500 mV, when the pulse is not back within 10 mV of it by the
 end of the window, or when a reading falls as the code rises. The gain is
 referred to Ct_nom x dV.
@@ -78,10 +96,12 @@ referred to Ct_nom x dV.
 Figures at every corner
 -----------------------
 
-Extracted (ext.) figures are from the CI sign-off run of 2026-12-22 (.ci/run
-on a fresh clone), schematic (sch.) figures from the schematic run of the same
-day (``make schematic``: the channel configuration with the core's schematic
-in place of its layout). Corners: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
+Extracted (ext.) figures are from the CI sign-off run of 2026-12-22 with the
+baseline holder (.ci/run on a fresh clone), except the lowest OUT2, which is
+from the run before it with the linear servo. Schematic (sch.) figures are from
+the schematic run of the same day (``make schematic``: the channel
+configuration with the core's schematic in place of its layout), made with the
+linear servo and not run again with the holder. Corners: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
 0 C, rppd, MIM and
 HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
 
@@ -102,55 +122,55 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - 974.9
      - 1165.9
      - 1164.6
-     - 807.7
+     - 807.6
      - 806.6
    * - Trimmed gain (mV/fC)
      - 98 to 102
-     - 100.12
+     - 100.17
      - 100.01
-     - 99.75
+     - 99.81
      - 99.68
-     - 99.72
+     - 99.77
      - 100.16
    * - Trimmed baseline at 27 C, 3.3 V (mV)
      - 290 to 310
+     - 298.1
      - 298.2
-     - 298.2
+     - 300.1
      - 300.3
-     - 300.3
-     - 300.2
+     - 300.0
      - 300.2
    * - Gain change, 1 to 10 nA (%)
      - at most 2
-     - 0.65
+     - 0.66
      - 0.48
-     - 0.53
+     - 0.54
      - 0.37
      - 0.80
      - 0.63
    * - Tail five peaking times after the peak (%)
      - at most 1
-     - 0.129
+     - 0.131
      - 0.104
-     - 0.134
+     - 0.136
      - 0.096
-     - 0.119
+     - 0.120
      - 0.109
    * - INL, 0.5 to 12 fC at 1 nA (% of 12 fC)
      - at most 1
-     - 0.035
+     - 0.036
      - 0.026
-     - 0.040
-     - 0.031
      - 0.041
+     - 0.031
+     - 0.042
      - 0.033
    * - INL at 10 nA (% of 12 fC)
      - at most 1
-     - 0.012
+     - 0.014
      - 0.008
      - 0.019
      - 0.015
-     - 0.019
+     - 0.020
      - 0.015
    * - Lowest OUT2, 12 fC at 10 nA (V)
      - at least 0.25
@@ -162,19 +182,19 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - 0.363
    * - ENC, 2 pF at 1 nA (e- rms)
      - at most 400 (250 stretch)
-     - 154.9
+     - 155.1
      - 154.8
-     - 161.9
+     - 161.4
      - 161.3
-     - 150.5
+     - 151.6
      - 151.3
    * - PSRR, worst DC to 1 MHz (dB)
      - at least 20
-     - 41.9
+     - 42.0
      - 42.9
-     - 42.5
+     - 41.4
      - 42.6
-     - 39.5
+     - 39.6
      - 39.5
    * - PSRR at 1 MHz (dB)
      - at least 30 (stretch)
@@ -194,11 +214,11 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - 67.0
    * - Start-up settling (ms)
      - at most 20
-     - 6.61
+     - 6.93
      - 6.62
-     - 7.09
+     - 8.65
      - 7.11
-     - 6.13
+     - 5.01
      - 6.14
    * - Power (mW)
      - at most 8 at tt
@@ -210,27 +230,27 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - not bounded
    * - Model against transistors, 5 fC peak (%)
      - at most 3
-     - 0.020
+     - 0.021
      - not run
-     - 0.023
+     - 0.022
      - not run
-     - 0.081
+     - 0.084
      - not run
    * - Model gain change, 1 to 10 nA (%)
      - at most 2 (project row)
      - 0.74
      - not run
-     - 0.65
+     - 0.66
      - not run
      - 0.84
      - not run
    * - Model tail, 1 to 10 nA (%)
      - at most 1 (project row)
-     - 0.141
+     - 0.155
      - not run
-     - 0.134
+     - 0.152
      - not run
-     - 0.145
+     - 0.155
      - not run
 
 The ENC is referred to charge drawn from ``in`` (noise bench, 5 fC current
@@ -249,9 +269,12 @@ at 104 mV), which the bench refuses. That sample is not in the CI
 configuration, which simulates the extracted core, where all ten samples and
 the 100-sample record below converged.
 
-The extracted core raises the gain at mid codes by 0.7 % at tt (pulse bench,
-101.4 against 100.6 mV/fC), and the extraction puts 0.6 fF of wiring between
-``test`` and ``in`` beside the 50 fF Ct. The trim takes the difference out. The
+The extraction puts 0.59 fF of wiring between ``test`` and ``in`` beside Ct, so
+Ct is drawn 49.39 fF and the two make 49.98 fF, 0.038 % under Ct_nom (row
+core_test_cap, extracted). A 5 fC current pulse at IN and the same charge through
+Ct read within 0.04 % at tt (pulse and noise benches, extracted). On the
+schematic, which holds the drawn Ct without its wiring, the test path injects
+1.2 % less than Ct_nom x dV. The
 gain change with leakage and the tail grow by 25 to 60 % on the extracted core
 and stay below half of their limits. The PSRR at 1 MHz falls from 61 to 44 dB
 at tt on the extracted core, and its worst point from DC to 1 MHz stays above
@@ -928,44 +951,173 @@ the 100-sample transistor record above (0.30 mV/fC and 1.36 mV). Its untrimmed
 baseline sigma is larger than the transistor record's 5.1 mV because it adds
 the rppd sheet tolerance, which a mismatch run does not draw.
 
-Overload recovery
------------------
+Baseline holder
+---------------
 
-A 60 fC charge (five times full scale) through the test capacitor at 1 nA and
-codes 16 and 16, between two 5 fC pulses 235 us apart, on transistors with the
-core extracted (``make overload``, 2026-12-22). Times are from the overload
-step. The largest shift is searched from 5 us after the first return within
-10 mV up to the second pulse.
+Transistor figures come from the CI run of 2026-12-22 (.ci/run on a fresh clone,
+extracted core, the rate, overload, events and model benches at each corner);
+the model figures from ``make records`` on the parameter sets of the same run.
+The rate bench draws 10 fC (1 V at OUT) as 10 ns current pulses from IN, 1 nA,
+mid codes, for 600 us after 20 us of rest. It reads the level 20 ns before each
+pulse, averages it over 100 us intervals, and takes the steady level from the
+holder integrator's remaining error (follower against reference) and its slope
+against the level over the train; settle is the change over the last two
+intervals. The overload bench steps 60 fC through Ct between two 5 fC pulses;
+the events bench draws 150 fC or 1 pC from IN as a 100 ns current pulse between
+two 5 fC current pulses 2.02 ms apart. A return later than a run's window is
+printed as the window's end.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Back within 10 mV
-     - Back within 1 mV
-     - Largest baseline shift
-     - 5 fC gain 200 us after, against before
-   * - tt
-     - 5.7 us
-     - 2.28 ms
-     - -5.1 mV at 106 us
-     - 99.98 %
-   * - slow_cold
-     - 7.0 us
-     - 2.09 ms
-     - -4.7 mV at 102 us
-     - 100.02 %
-   * - fast_hot
-     - 1.04 ms
-     - 3.95 ms
-     - -20.9 mV at 71 us
-     - 99.94 %
+   * - Figure (transistors, extracted core)
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Steady shift, 100 kcps (mV)
+     - within 5
+     - -3.26
+     - -3.67
+     - -3.35
+   * - Change over the last two intervals, 100 kcps (mV)
+     - at most 0.5
+     - 0.22
+     - 0.26
+     - 0.24
+   * - Steady shift, 200 kcps (mV)
+     - within 5 (pending)
+     - -13.2
+     - not settled (+104 read)
+     - -10.3
+   * - Change over the last two intervals, 200 kcps (mV)
+     - at most 0.5 (pending)
+     - 1.08
+     - 1.96
+     - 0.88
+   * - Back within 1 mV after 60 fC through Ct (us)
+     - at most 50 (pending at fast_hot)
+     - 7.9
+     - 8.6
+     - beyond the 200 us run
+   * - Deepest excursion from 50 us after 150 fC (mV)
+     - within 10
+     - -0.16
+     - -1.16
+     - +2.23
+   * - Back within 1 mV after 150 fC (us)
+     - at most 1000 (pending at fast_hot)
+     - 17
+     - 58
+     - beyond the 2 ms run
+   * - 5 fC gain after 150 fC against before (%)
+     - within 0.2
+     - 0.000
+     - 0.000
+     - 0.001
+   * - Deepest excursion from 50 us after 1 pC (mV)
+     - within 10 (pending)
+     - -16.6
+     - +2246 (still clipped)
+     - -15.9
+   * - Back within 1 mV after 1 pC (us)
+     - at most 1000 (pending at fast_hot)
+     - 757
+     - 705
+     - beyond the 2 ms run
+   * - 5 fC gain after 1 pC against before (%)
+     - within 0.2
+     - -0.003
+     - -0.001
+     - 0.002
+   * - Follower shift over 20 pulses at 100 kcps, model against transistors (mV)
+     - at most 1 (pending at slow_cold)
+     - 0.42
+     - 1.26
+     - 0.02
 
-OUT rises to 2.85 V at tt (3.26 V at fast_hot) and OUT2 is pulled to vss for
-the duration. The return within 1 mV takes the servo's 1 ms time constant at
-every corner. At fast_hot the overload turns on the servo's start-up boost,
-which leaves the baseline 20.9 mV low for about 1 ms (design notes). The gain
-of the next pulse is unchanged within 0.06 %.
+The model's rate record (``make records``, periodic and Poisson trains of 10 fC
+at 1 nA, 10 ms each, the shift averaged over the second half, Poisson seed 1)
+gives the holder's mean shift of OUT against rate. The noise-envelope offset,
+G_d sigma^2 / (2 n U_T) referred to OUT, is +1.02, +1.11 and +0.88 mV at tt,
+slow_cold and fast_hot; the trim takes out its share at 1 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate (kcps)
+     - tt periodic (mV)
+     - tt Poisson (mV)
+     - slow_cold periodic (mV)
+     - slow_cold Poisson (mV)
+     - rate bench, tt / slow_cold / fast_hot (mV)
+   * - 1
+     - -0.02
+     - -0.01
+     - -0.02
+     - -0.01
+     - -
+   * - 2
+     - -0.04
+     - -0.05
+     - -0.04
+     - -0.05
+     - -
+   * - 5
+     - -0.09
+     - -0.09
+     - -0.09
+     - -0.09
+     - -
+   * - 10
+     - -0.19
+     - -0.21
+     - -0.18
+     - -0.21
+     - -
+   * - 20
+     - -0.38
+     - -0.38
+     - -0.37
+     - -0.37
+     - -
+   * - 50
+     - -1.03
+     - -0.89
+     - -1.05
+     - -0.88
+     - -
+   * - 100
+     - -2.59
+     - -2.06
+     - -2.88
+     - -2.06
+     - -3.258 / -3.670 / -3.351
+   * - 200
+     - -15.19
+     - -3.95
+     - -45.06
+     - -4.19
+     - -13.249 / +104.320 / -10.305
+   * - 500
+     - -469.41
+     - -18.89
+     - -445.63
+     - -98.05
+     - -
+
+Periodic trains at 500 kcps keep OUT above rest at every instant between pulses,
+and the held level runs away (still falling 92 mV over the second half of the
+train at tt); Poisson trains leave gaps and hold. The rate bench's figures are
+the level between pulses at steady state, the model's the mean shift of the
+holder's share of OUT, so the two differ by the pile-up between pulses at
+200 kcps.
+
+A 59.5 keV line has 1645 eV FWHM of electronic noise at 1 nA (model, tt). The
+held baseline's wander adds in quadrature and its mean shift moves the line:
+at 100 kcps, Poisson with a pile-up inspector that keeps a pulse with no other
+arrival from 8 us before to 2 us after, the line moves by -460 eV and widens by
+1 eV to 1646 eV FWHM; at 200 kcps by -874 eV to 1647 eV.
 
 Plots
 -----
@@ -982,3 +1134,5 @@ the noise bench's figure at 1 nA. doc/layout_plot.py draws the core layout.
 .. image:: noise.png
 .. image:: enc.png
 .. image:: psrr.png
+.. image:: rate.png
+.. image:: events.png

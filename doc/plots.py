@@ -207,7 +207,7 @@ def draw_enc(curves):
 
 
 def draw_rate(curves):
-    figure, axes = axes_for("Baseline shift against rate, 10 fC pulses, 1 nA, model and extracted core",
+    figure, axes = axes_for("Baseline shift against rate, 10 fC at 1 nA",
                             "rate (kcps)", "baseline shift (mV)")
     for corner, (periodic, poisson, bench) in curves.items():
         color = CORNERS[corner]

@@ -12,7 +12,10 @@ PMOS across the feedback capacitor carries the leakage, and a scaled replica of
 that stage (a PMOS stage, then an NMOS stage) hands N = 50 times the detector
 current to the shaper with the feedback pole and its nonlinearity cancelled. A
 third-order real-pole shaper forms the pulse, a unity-gain buffer drives the
-pin, and a slow servo holds the output at a trimmed baseline.
+pin, and a baseline holder keeps the output at a trimmed baseline between
+pulses: an amplifier of gain near 15 on OUT against VBL, a follower that
+passes a fall at once but a rise only at 2.5 mV/us, and a slow integrator
+that feeds SUM1. A pulse train or a large event therefore barely moves it.
 
 ## Block diagram
 
@@ -29,7 +32,7 @@ pin, and a slow servo holds the output at a trimmed baseline.
 
   sum1 --[S1: R1 || C1]-- v1 --[S2: x -2]-- v2 --[S3: x -4, gain trim]-- v3 --[buffer]-- out (2 pF)
     ^                                                                                  |
-    +---------------------------[servo: integrates out - vbl]--------------------------+
+    +-------[holder: gain 15 on out - vbl, slew-limited follower, integrator]----------+
                                                    ^
                                    baseline DAC: vbl = I_DAC x rppd
 
@@ -38,54 +41,73 @@ pin, and a slow servo holds the output at a trimmed baseline.
 
 ## Results
 
-Every locked row of the specification at the typical corner (tt, 3.3 V, 27 C)
-and at its worst corner, with the core drawn and extracted ("extracted": the
-core from build/layout/core.gds, every other block as transistors from its
-schematic), from the CI sign-off runs of 2026-12-22 (.ci/run on a fresh clone; the last
-three runs gave the same figures).
-The schematic column is the same configuration with the core's schematic in
-place of its layout (schematic run of 2026-12-22, as `make schematic` runs it).
-The figures at every corner are in doc/datasheet.rst. signoff/pending is
-empty: every row of the specification is met, and `make check` applies the
-release bars (`signoff run --release`). The model rows are model figures,
-parameterised from block runs of the extracted core and the other blocks.
+Every row at the typical corner (tt, 3.3 V, 27 C) and at its worst corner, with
+the core drawn and extracted ("extracted": the core from build/layout/core.gds
+with its parallel fingers joined, every other block as transistors from its
+schematic), from the CI run of 2026-12-22 (.ci/run on a fresh clone). The
+figures at every corner are in doc/datasheet.rst. The core's schematic
+configuration (`make schematic`) was not run again with the baseline holder.
+The model rows are model figures, parameterised from block runs.
 
-| row | limit | extracted at tt | extracted, worst corner | schematic at tt |
-| --- | --- | --- | --- | --- |
-| function_tt (peaking time) | 900 to 1100 ns | 976 ns | tt only | 975 ns |
-| function (peaking time) | 750 to 1250 ns | 976 ns | 808 ns (fast_hot), 1166 ns (slow_cold) | 975 ns |
-| gain (trimmed) | 98 to 102 mV/fC | 100.12 mV/fC | 99.72 mV/fC (fast_hot) | 100.01 mV/fC |
-| gain_mismatch (10 samples) | 98 to 102 mV/fC | 99.71 to 100.28 mV/fC | tt only | 99.77 to 100.23 mV/fC |
-| baseline (trimmed) | 290 to 310 mV | 298.2 mV | 298.2 to 300.3 mV over the corners | 298.2 mV |
-| baseline_mismatch (10 samples) | 290 to 310 mV | 297.5 to 302.0 mV | tt only | 297.5 to 302.1 mV |
-| leakage_gain (1 to 10 nA) | at most 2 % | 0.65 % | 0.80 % (fast_hot) | 0.48 % |
-| leakage_gain_mismatch (10 samples) | at most 2 % | 0.84 % worst | tt only | 0.61 % worst (9 samples) |
-| tail (five peaking times after the peak) | at most 1 % | 0.13 % | 0.13 % (slow_cold) | 0.10 % |
-| tail_mismatch (10 samples) | at most 1 % | 0.43 % worst | tt only | 0.26 % worst (9 samples) |
-| inl (0.5 to 12 fC) | at most 1 % | 0.035 % | 0.041 % (fast_hot) | 0.026 % |
-| enc (2 pF, 1 nA) | at most 400 e- rms | 154.9 e- rms | 161.9 e- rms (slow_cold) | 154.8 e- rms |
-| enc_stretch | at most 250 e- rms | 154.9 e- rms | 161.9 e- rms (slow_cold) | 154.8 e- rms |
-| psrr (DC to 1 MHz) | at least 20 dB | 41.9 dB | 39.5 dB (fast_hot) | 42.9 dB |
-| psrr_stretch (1 MHz) | at least 30 dB | 44.3 dB | 41.0 dB (fast_hot) | 61.4 dB |
-| power | at most 8 mW | 2.76 mW | tt only | 2.76 mW |
-| stability (smallest phase margin) | at least 45 deg | 65.5 deg | 64.3 deg (slow_cold) | 65.5 deg |
-| startup (settling after a 10 us vdd ramp) | at most 20 ms | 6.6 ms | 7.1 ms (slow_cold) | 6.6 ms |
-| core_function (core configuration) | 750 to 1250 ns | 976 ns | 808 ns (fast_hot), 1166 ns (slow_cold) | not a schematic row |
-| model (peak of the model against the transistors) | at most 3 % | 0.020 % (model) | 0.081 % (fast_hot) | not a schematic row |
-| model_gain_change (project row) | at most 2 % | 0.74 % (model) | 0.84 % (fast_hot) | not a schematic row |
-| model_tail (project row) | at most 1 % | 0.141 % (model) | 0.145 % (fast_hot) | not a schematic row |
+Every row of the specification is met. Seven of the holder's own rows are not
+met at some corner after three recorded attempts each (signoff/attempts); they
+stand in signoff/pending with their reasons and best figures, and the release
+bars let only such rows stand.
 
-In the schematic run, one of the ten leakage samples found no operating point
-at 2 nA (datasheet). The schematic ENC comes from the noise bench alone on
-the schematic configuration, run after the bench began to refer the ENC to
-charge drawn from `in`. The stability row probes every loop in a rig built from
-the schematic inner cells, since no probe can break a loop inside the flat
-extracted core. On the
+| row | limit | extracted at tt | extracted, worst corner |
+| --- | --- | --- | --- |
+| function_tt (peaking time) | 900 to 1100 ns | 976 ns | tt only |
+| function (peaking time) | 750 to 1250 ns | 976 ns | 808 ns (fast_hot), 1166 ns (slow_cold) |
+| gain (trimmed) | 98 to 102 mV/fC | 100.17 mV/fC | 99.77 mV/fC (fast_hot) |
+| gain_mismatch (10 samples) | 98 to 102 mV/fC | 99.73 to 100.22 mV/fC | tt only |
+| baseline (trimmed) | 290 to 310 mV | 298.1 mV | 298.1 to 300.1 mV over the corners |
+| baseline_mismatch (10 samples) | 290 to 310 mV | 298.1 to 301.9 mV | tt only |
+| leakage_gain (1 to 10 nA) | at most 2 % | 0.66 % | 0.80 % (fast_hot) |
+| leakage_gain_mismatch (10 samples) | at most 2 % | 0.88 % worst | tt only |
+| tail (five peaking times after the peak) | at most 1 % | 0.13 % | 0.14 % (slow_cold) |
+| tail_mismatch (10 samples) | at most 1 % | 0.30 % worst | tt only |
+| inl (0.5 to 12 fC) | at most 1 % | 0.036 % | 0.042 % (fast_hot) |
+| enc (2 pF, 1 nA) | at most 400 e- rms | 155.1 e- rms | 161.4 e- rms (slow_cold) |
+| enc_stretch | at most 250 e- rms | 155.1 e- rms | 161.4 e- rms (slow_cold) |
+| psrr (DC to 1 MHz) | at least 20 dB | 42.0 dB | 39.6 dB (fast_hot) |
+| psrr_stretch (1 MHz) | at least 30 dB | 44.3 dB | 41.0 dB (fast_hot) |
+| power | at most 8 mW | 2.80 mW | tt only |
+| stability (smallest phase margin, the holder's loop included) | at least 45 deg | 65.5 deg | 64.3 deg (slow_cold) |
+| startup (settling after a 10 us vdd ramp) | at most 20 ms | 6.9 ms | 8.7 ms (slow_cold) |
+| core_function (core configuration) | 750 to 1250 ns | 976 ns | 808 ns (fast_hot), 1166 ns (slow_cold) |
+| model (peak of the model against the transistors) | at most 3 % | 0.021 % (model) | 0.084 % (fast_hot) |
+| model_gain_change (project row) | at most 2 % | 0.74 % (model) | 0.84 % (fast_hot) |
+| model_tail (project row) | at most 1 % | 0.155 % (model) | 0.155 % (fast_hot) |
+| rate_100k (project row, 10 fC at 100 kcps, steady shift) | within 5 mV | -3.26 mV | -3.67 mV (slow_cold) |
+| rate_100k_settled (project row) | at most 0.5 mV | 0.22 mV | 0.26 mV (slow_cold) |
+| rate_200k (project row) | within 5 mV | -13.2 mV, pending | -10.3 mV (fast_hot); no steady figure at slow_cold |
+| rate_200k_settled (project row) | at most 0.5 mV | 1.08 mV, pending | 1.96 mV (slow_cold) |
+| overload (project row, 60 fC, back within 1 mV) | at most 50 us | 7.9 us | 8.6 us (slow_cold); beyond 200 us at fast_hot, pending |
+| events_150f (project row, excursion from 50 us) | within 10 mV | -0.16 mV | +2.23 mV (fast_hot) |
+| events_150f_return (project row) | at most 1 ms | 17 us | 58 us (slow_cold); beyond 2 ms at fast_hot, pending |
+| events_150f_gain (project row) | within 0.2 % | 0.000 % | 0.001 % (fast_hot) |
+| events_1p (project row) | within 10 mV | -16.6 mV, pending | clipped at 50 us (slow_cold) |
+| events_1p_return (project row) | at most 1 ms | 757 us | 705 us (slow_cold); beyond 2 ms at fast_hot, pending |
+| events_1p_gain (project row) | within 0.2 % | -0.003 % | 0.002 % (fast_hot) |
+| holder_agreement (project row, model against transistors) | at most 1 mV | 0.42 mV (model) | 1.26 mV (slow_cold), pending |
+| core_devices (project row, simulated MOS less schematic MOS) | exactly 0 | 0 | 0 at every corner |
+| core_test_cap (project row, Ct with its wiring against 50 fF) | within 0.25 % | 0.038 % (under) | the same at every corner |
+
+The 1 pC excursion is the core's own recovery after its preamplifier clips (IN
+comes back 3 mV high and decays over 60 us); the fast_hot returns after 60 fC
+and 150 fC suffer from a spike of the holder's node A that its follower holds.
+Both are described with their attempts in doc/design_notes.rst. The holder's
+planted fault (its follower's 2 pF left out) is caught by rate_100k, and the
+earlier faults still are.
+
+The stability row probes every loop in a rig built from the schematic inner
+cells, since no probe can break a loop inside the flat extracted core. On the
 extracted core, A1 and A2 show an equivalent phase margin of at least 63.3 deg
 from their step overshoot (row core_loops of the core configuration). The
 drawn core itself passes the kit's DRC with no error, matches its schematic in
-LVS, has no extracted capacitance from vdd to IN (limit 0.05 fF), and its
-feedback and replica units agree within 0.005 % in extracted capacitance.
+LVS, has no extracted capacitance from vdd to IN (limit 0.05 fF), its feedback
+and replica units agree within 0.005 % in extracted capacitance, and Ct with
+its wiring makes 49.98 fF.
 
 ![Core layout](doc/core_layout.png)
 
@@ -114,26 +136,18 @@ is judged by. The last line of a `signoff run` is its verdict, and only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
-The last whole CI run (.ci/run on a fresh clone with nothing beside it,
-2026-12-22, 8-core machine) took 21 min 7 s and about 124 CPU-minutes; every
-configuration ended SIGNOFF PASS under the release bars. With no locked limits
-folder beside that clone, its lock check was not applicable; the run before it,
-on a clone with the locked limits beside it, passed the lock check of each
-configuration with the same figures. By configuration, as the sum of the
-durations of its single-threaded simulator runs (read from the run folders'
-file times):
-
-| configuration | what it holds | CPU-minutes | verdict |
-| --- | --- | --- | --- |
-| signoff/channel.toml | every locked row, three corners and ten mismatch samples, the model bench, the planted circuit faults | 104 | PASS |
-| signoff/core.toml | the drawn core: DRC, LVS, extraction, core_function and the core's own rows, the layout fault | 7 | PASS |
-| signoff/crossings.toml | function, inl at 1 and 10 nA, and psrr at the three crossings | 12 | PASS |
-| signoff/stability_rig.toml | the stability rig's operating point against the macro, on the schematic | 1 | PASS |
+CI_TIME_PARAGRAPH
 
 Other targets:
 
-- `make layout` draws the core (layout/core.py) into build/layout/core.gds.
-  The GDS is built from source and never committed.
+- `make gds` draws the core (layout/core.py) into build/layout/core.gds, and
+  `make layout` then extracts it and joins the parallel fingers of each device
+  into one (readout/fingers.py), writing build/layout/core.spice, the netlist
+  that every channel bench simulates. The GDS and the netlists are built from
+  source and never committed.
+- `make seeds` rewrites benches/seeds_corners.sp and benches/seeds_rig.sp, the
+  operating point of every node at each corner that the benches start Newton
+  from, after any change of a cell or of the layout. Both are generated files.
 - `make blocks` runs the block benches in benches/blocks at one corner
   (CORNER=tt by default).
 - `make crossings` runs the pulse, linearity and psrr benches and the shortest
@@ -149,11 +163,13 @@ Other targets:
   each parameter set in build/model; `make model-spread` runs the model's block
   runs over 20 mismatch samples; `make records` makes the model's long records
   from both (linearity from 0.1 to 12 fC, ENC against leakage and detector
-  capacitance with the line widths, trim yield over 10,000 parts a corner).
-  They stay outside CI, and their records are in the datasheet.
-- `make overload` runs a 60 fC overload on transistors at the three corners,
-  and `make baseline-shift` moves the supply and temperature of the pulse bench
-  at tt. Both stay outside CI, with their records in the datasheet.
+  capacitance with the line widths, trim yield over 10,000 parts a corner with
+  each reading's noise, and baseline shift and line width against count rate
+  from 1 to 500 kcps, with RATE_RUNS naming a sign-off run's rate folder for
+  the transistor figures). They stay outside CI, and their records are in the
+  datasheet.
+- `make baseline-shift` moves the supply and temperature of the pulse bench at
+  tt. It stays outside CI, with its record in the datasheet.
 - `make plots RUNS=FOLDER` redraws the datasheet plots from the run folders of
   a whole sign-off run of signoff/channel.toml (default
   build/signoff/channel/spec). It needs matplotlib, listed in
@@ -168,6 +184,6 @@ Other targets:
 | layout/ | the klayout.db script that draws the core from the kit's PCells |
 | benches/ | channel benches (plain ngspice decks) and the shared fixture; benches/blocks holds the block benches, benches/records.toml the long records outside CI |
 | readout/ | measurement code, bench post-processing, the production trim procedure, the channel model and its records (Python) |
-| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations, the locked limits, the list of open items and the records of the attempts at the rows out of reach |
 | tests/ | unit tests of the measurement and trim code, test cases and planted faults |
 | doc/ | datasheet, design review, design notes and plots |

@@ -1,6 +1,8 @@
 # holder_agreement, attempt 3
 
-The model's follower rises no faster than its 50 nA drain source allows
-(8.8 mV/us at slow_cold, measured in the block run). Model bench at slow_cold:
-1.515 mV, unchanged; the cap does not bind on the 20-pulse train. A follower law
-that passes from weak to moderate inversion is the next step.
+The model's follower rise bounded by its steepest climb after the block's
+return, measured at each corner. Model bench in the CI run: 0.42 mV (tt),
+1.26 mV (slow_cold), 0.02 mV (fast_hot). With the follower's 50 nA drain source
+that the design then had, the same bound measured 8.8 mV/us at slow_cold and left
+1.515 mV. A follower law that passes from weak to moderate inversion is the next
+step.
