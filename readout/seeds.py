@@ -76,8 +76,8 @@ def choice(levels):
     return f"vdd < 3.15 ? {slow_cold:.6g} : vdd > 3.45 ? {fast_hot:.6g} : {tt:.6g}"
 
 
-def seeds_text(corners):
-    """The seeds file for {corner: {node: volts}} of the three sign-off corners."""
+def corner_nodes(corners):
+    """The corner names and the node set, which every corner must share."""
     names = [name for name, _ in SELECT]
     if sorted(corners) != sorted(names):
         raise MeasurementError(f"need the corners {', '.join(names)}")
@@ -85,6 +85,12 @@ def seeds_text(corners):
     for name in names:
         if set(corners[name]) != nodes:
             raise MeasurementError(f"{name} has other nodes than tt")
+    return names, nodes
+
+
+def seeds_text(corners):
+    """The seeds file for {corner: {node: volts}} of the three sign-off corners."""
+    names, nodes = corner_nodes(corners)
 
     lines = ["* OPERATING POINT SEEDS AT EACH CORNER",
              "* Written by make seeds from the operating point at 1 nA and mid codes. From",
@@ -138,13 +144,7 @@ def rig_names(node):
 
 def rig_text(corners):
     """Seeds of the stability rig and its reference macro for {corner: {node: volts}}."""
-    names = [name for name, _ in SELECT]
-    if sorted(corners) != sorted(names):
-        raise MeasurementError(f"need the corners {', '.join(names)}")
-    nodes = set(corners["tt"])
-    for name in names:
-        if set(corners[name]) != nodes:
-            raise MeasurementError(f"{name} has other nodes than tt")
+    names, nodes = corner_nodes(corners)
     lines = ["* OPERATING POINT SEEDS OF THE STABILITY RIG AT EACH CORNER",
              "* Written by make seeds from the operating point of the channel on the core's",
              "* schematic, at 1 nA and mid codes: each node under the rig's name and under the",
