@@ -136,7 +136,17 @@ is judged by. The last line of a `signoff run` is its verdict, and only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
-CI_TIME_PARAGRAPH
+The last whole CI run (`time bash .ci/run` on a fresh clone with the locked
+limits beside it and an empty HOME, 2026-12-22, 8-core machine) took 11 min 6 s
+and 57.7 CPU-minutes (57 min 15 s user, 29 s sys). The channel configuration
+ended SIGNOFF OPEN, with only the seven holder rows of signoff/pending open, and
+the core, crossings and stability rig configurations SIGNOFF PASS, each with its
+lock check passed. At that rate a 2-core machine needs about 30 minutes. The
+time came down from 41 min 43 s and 262 CPU-minutes by simulating the drawn
+core with its parallel fingers joined (273 MOS become the schematic's 86, row
+core_devices), by starting every operating point from seeds of every node at
+its corner instead of about 4,000 iterations of gmin stepping, and by a trim
+bench that carries its operating points from reading to reading.
 
 Other targets:
 
