@@ -45,7 +45,11 @@ CHANNEL = """.include {header}
 # A reading carried over from the last operating point sets noopiter=0, so that
 # Newton starts from the carried node voltages before any gmin stepping. At tt
 # on the extracted core it converged in 14 iterations against about 4,000 of
-# gmin stepping from the fixed seeds, to the same output within 1 uV. With an
+# gmin stepping from the fixed seeds, to the same output within 1 uV. When only
+# the gain code changes, Newton goes straight from the kept state at the old
+# gain code: it converged without gmin stepping for six gain steps of up to
+# three codes at tt, slow_cold and fast_hot, to the same pulse within 1 uV,
+# while every baseline code step tried that way fell to gmin stepping. With an
 # operating point that cheap, the pulse runs twice: at 10 ns steps up to the end
 # of the peak window, and at 100 ns steps to the end of the return window, which
 # only has to be within 10 mV and costs a quarter of the iterations there.
@@ -162,8 +166,11 @@ class Channel:
 
     The simulated test step never returns, and every run starts from a DC
     operating point, so each run's pre-step level is a baseline read with the
-    pulser idle. A baseline reading at the codes and conditions of the last run
-    is taken from that run; one at new codes is the end of the code step's run.
+    pulser idle. Each reading's operating point and baseline are kept by codes
+    and conditions. A baseline reading at codes already read is taken from that
+    reading, one at new codes is the end of the code step's run, and a reading
+    starts from the kept state at its own codes where there is one, else from the
+    last.
     """
 
     def __init__(self, folder, header, netlist):
@@ -173,6 +180,7 @@ class Channel:
         self.count = 0           # readings simulated
         self.runs = 0            # ngspice runs, code and condition steps included
         self.clock_s = 0.0       # simulated time of all readings
+        self.states = {}         # (codes, conditions): nodeset and baseline
         self.last = None
 
     def _run(self, deck, name):
@@ -183,7 +191,7 @@ class Channel:
         self.count += 1
         name = f"reading{self.count:02d}"
         failures = []
-        for attempt, start in enumerate(self._starts()):
+        for attempt, start in enumerate(self._starts((gain_code, baseline_code), (temp, vdd))):
             label = name if attempt == 0 else f"{name}_retry{attempt}"
             try:
                 run_name, timing = self._start(start, label, name, gain_code, baseline_code, temp, vdd, with_pulse)
@@ -209,6 +217,7 @@ class Channel:
             raise SimulationError(f"{name}: output not at rest before the test step")
         self.last = dict(codes=(gain_code, baseline_code), conditions=(temp, vdd),
                          nodeset=self._nodeset(run_name), baseline=base)
+        self.states[(self.last["codes"], self.last["conditions"])] = self.last
         result = {"baseline": base, "temp": simulated_temp, "vdd": simulated_vdd, "time": time, "out": out}
         if with_pulse:
             _, peak_value = measure.peak(time, out, step_mid, step_mid + PEAK_SPAN)
@@ -247,18 +256,21 @@ class Channel:
             self._run(POWER_UP.format(power_up_stop=f"{stop:.6e}", **{**settings, "vstart": 0}), label)
             return name, dict(step_mid=step_mid, base_start=step_mid - 0.2e-3, rest=step_mid - 1e-3,
                               stop=stop, tail=False)
-        if start == "carried":
+        if start == "seeds":
+            self._run(DECK.format(seed=seeds, options="", **settings), label)
+            return name, timing
+        if start == "direct":
+            nodeset = self._source((gain_code, baseline_code), (temp, vdd))["nodeset"]
+        else:
             nodeset, settled = self._carry(label, gain_code, baseline_code, temp, vdd)
             if settled and not with_pulse:
                 return settled, dict(step_mid=SETTLE_STOP, base_start=SETTLE_STOP - 2e-3, rest=SETTLE_STOP - 4e-3,
                                      stop=SETTLE_STOP, tail=False)
-            if with_pulse:
-                settings.update(stop=f"{STEP_MID + PEAK_SPAN + 0.1e-6:.6e}",
-                                tail=f"tran 100n {stop:.6e} 0 100n\nwrdata {name}_tail.dat v(out)\n")
-                timing["tail"] = True
-            self._run(DECK.format(seed=seeds + f".include {nodeset}\n", options=" noopiter=0", **settings), label)
-        else:
-            self._run(DECK.format(seed=seeds, options="", **settings), label)
+        if with_pulse:
+            settings.update(stop=f"{STEP_MID + PEAK_SPAN + 0.1e-6:.6e}",
+                            tail=f"tran 100n {stop:.6e} 0 100n\nwrdata {name}_tail.dat v(out)\n")
+            timing["tail"] = True
+        self._run(DECK.format(seed=seeds + f".include {nodeset}\n", options=" noopiter=0", **settings), label)
         return name, timing
 
     def _nodeset(self, name):
@@ -281,19 +293,31 @@ class Channel:
         path.write_text("\n".join(cards) + "\n")
         return path
 
-    def _starts(self):
-        """Ways to start a reading, in turn: from the last reading, from the fixed seeds, from power-up."""
-        return (["carried"] if self.last else []) + ["seeds", "power-up"]
+    def _starts(self, codes, conditions):
+        """Ways to start a reading, in turn: straight from a kept state, carried from one, from the fixed seeds, from power-up."""
+        if not self.states:
+            return ["seeds", "power-up"]
+        source = self._source(codes, conditions)
+        direct = source["conditions"] == conditions and source["codes"][1] == codes[1] and source["codes"] != codes
+        return (["direct"] if direct else []) + ["carried", "seeds", "power-up"]
+
+    def _source(self, codes, conditions):
+        """The kept state to carry from: the same codes and conditions, else the same codes, else the last."""
+        if (codes, conditions) in self.states:
+            return self.states[(codes, conditions)]
+        same_codes = [state for (kept, _), state in self.states.items() if kept == codes]
+        return same_codes[-1] if same_codes else self.last
 
     def _carry(self, name, gain_code, baseline_code, temp, vdd):
-        """Carry the last operating point over to new codes, then to new conditions.
+        """Carry a kept operating point over to new codes, then to new conditions.
 
         Returns the nodeset file, and the code step's run when that run ends at the
         asked codes and conditions (None otherwise).
         """
-        nodeset, settled = self.last["nodeset"], None
-        old_codes, new_codes = self.last["codes"], (gain_code, baseline_code)
-        old_temp, old_vdd = self.last["conditions"]
+        source = self._source((gain_code, baseline_code), (temp, vdd))
+        nodeset, settled = source["nodeset"], None
+        old_codes, new_codes = source["codes"], (gain_code, baseline_code)
+        old_temp, old_vdd = source["conditions"]
         common = dict(header=self.header, netlist=self.netlist, root=ROOT, temp=old_temp,
                       vsup=old_vdd, vstart=old_vdd, gain_code=gain_code, baseline_code=baseline_code)
         if old_codes != new_codes:
@@ -323,9 +347,9 @@ class Channel:
         if not_before_s is not None:
             self.clock_s = max(self.clock_s, not_before_s)
         taken = self.clock_s
-        last = self.last
-        if last and last["codes"] == (gain_code, baseline_code) and last["conditions"] == (TRIM_TEMP, TRIM_VDD):
-            level = last["baseline"]
+        kept = self.states.get(((gain_code, baseline_code), (TRIM_TEMP, TRIM_VDD)))
+        if kept:
+            level = kept["baseline"]
         else:
             level = self.simulate(gain_code, baseline_code, TRIM_TEMP, TRIM_VDD, with_pulse=False)["baseline"]
         return trim.BaselineReading(level_mv=level * 1e3, taken_s=taken)

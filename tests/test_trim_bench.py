@@ -90,7 +90,7 @@ def test_nodeset_refuses_missing_and_garbled_voltages(tmp_path, text):
         trim_bench.Channel(tmp_path, "h", "n")._nodeset("run")
 
 
-def test_baseline_reading_reuses_the_last_run_at_the_same_codes(tmp_path, monkeypatch):
+def test_baseline_reading_reuses_a_reading_at_the_same_codes(tmp_path, monkeypatch):
     calls = []
 
     def simulate(self, gain_code, baseline_code, temp, vdd, with_pulse):
@@ -99,12 +99,36 @@ def test_baseline_reading_reuses_the_last_run_at_the_same_codes(tmp_path, monkey
 
     monkeypatch.setattr(trim_bench.Channel, "simulate", simulate)
     channel = trim_bench.Channel(tmp_path, "h", "n")
-    channel.last = dict(codes=(14, 31), conditions=(trim_bench.TRIM_TEMP, trim_bench.TRIM_VDD),
-                        nodeset=None, baseline=0.3781)
-    reused = channel.baseline_reading(14, 31, None)
-    assert reused.level_mv == pytest.approx(378.1) and calls == []
+    trim_conditions = (trim_bench.TRIM_TEMP, trim_bench.TRIM_VDD)
+    for codes, baseline in (((14, 31), 0.3781), ((13, 31), 0.3779)):
+        channel.last = dict(codes=codes, conditions=trim_conditions, nodeset=None, baseline=baseline)
+        channel.states[(codes, trim_conditions)] = channel.last
+    assert channel.baseline_reading(14, 31, None).level_mv == pytest.approx(378.1)
+    assert channel.baseline_reading(13, 31, None).level_mv == pytest.approx(377.9)
+    assert calls == []
     assert channel.baseline_reading(14, 15, None).level_mv == pytest.approx(295.1)
     assert calls == [(14, 15, False)]
-    channel.last["conditions"] = (0.0, 3.0)
-    channel.baseline_reading(14, 31, None)
-    assert calls[-1] == (14, 31, False)
+
+
+def test_carry_source_prefers_the_same_codes(tmp_path):
+    channel = trim_bench.Channel(tmp_path, "h", "n")
+    trim_conditions = (trim_bench.TRIM_TEMP, trim_bench.TRIM_VDD)
+    for codes in ((14, 15), (14, 16)):
+        channel.last = dict(codes=codes, conditions=trim_conditions, nodeset=f"{codes}", baseline=0.3)
+        channel.states[(codes, trim_conditions)] = channel.last
+    assert channel._source((14, 15), trim_conditions)["codes"] == (14, 15)
+    assert channel._source((14, 15), (70.0, 3.6))["codes"] == (14, 15)
+    assert channel._source((14, 14), trim_conditions)["codes"] == (14, 16)
+
+
+def test_only_a_gain_code_change_goes_straight_from_a_kept_state(tmp_path):
+    channel = trim_bench.Channel(tmp_path, "h", "n")
+    trim_conditions = (trim_bench.TRIM_TEMP, trim_bench.TRIM_VDD)
+    assert channel._starts((16, 16), trim_conditions) == ["seeds", "power-up"]
+    channel.last = dict(codes=(16, 31), conditions=trim_conditions, nodeset="kept", baseline=0.378)
+    channel.states[((16, 31), trim_conditions)] = channel.last
+    assert channel._starts((13, 31), trim_conditions) == ["direct", "carried", "seeds", "power-up"]
+    assert channel._starts((16, 15), trim_conditions) == ["carried", "seeds", "power-up"]
+    assert channel._starts((13, 15), trim_conditions) == ["carried", "seeds", "power-up"]
+    assert channel._starts((13, 31), (0.0, 3.0)) == ["carried", "seeds", "power-up"]
+    assert channel._starts((16, 31), (0.0, 3.0)) == ["carried", "seeds", "power-up"]
