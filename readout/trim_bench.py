@@ -45,11 +45,10 @@ CHANNEL = """.include {header}
 # A reading carried over from the last operating point sets noopiter=0, so that
 # Newton starts from the carried node voltages before any gmin stepping. At tt
 # on the extracted core it converged in 14 iterations against about 4,000 of
-# gmin stepping from the fixed seeds, to the same output within 1 uV. When only
-# the gain code changes, Newton goes straight from the kept state at the old
-# gain code: it converged without gmin stepping for six gain steps of up to
-# three codes at tt, slow_cold and fast_hot, to the same pulse within 1 uV,
-# while every baseline code step tried that way fell to gmin stepping. With an
+# gmin stepping from the fixed seeds, to the same output within 1 uV. Newton
+# straight from a kept state at other codes is no shortcut: it fell to gmin
+# stepping for every baseline code step tried, and at slow_cold once for a gain
+# step of one code, where gmin and source stepping took 30 s. With an
 # operating point that cheap, the pulse runs twice: at 10 ns steps up to the end
 # of the peak window, and at 100 ns steps to the end of the return window, which
 # only has to be within 10 mV and costs a quarter of the iterations there.
@@ -191,7 +190,7 @@ class Channel:
         self.count += 1
         name = f"reading{self.count:02d}"
         failures = []
-        for attempt, start in enumerate(self._starts((gain_code, baseline_code), (temp, vdd))):
+        for attempt, start in enumerate(self._starts()):
             label = name if attempt == 0 else f"{name}_retry{attempt}"
             try:
                 run_name, timing = self._start(start, label, name, gain_code, baseline_code, temp, vdd, with_pulse)
@@ -259,13 +258,10 @@ class Channel:
         if start == "seeds":
             self._run(DECK.format(seed=seeds, options="", **settings), label)
             return name, timing
-        if start == "direct":
-            nodeset = self._source((gain_code, baseline_code), (temp, vdd))["nodeset"]
-        else:
-            nodeset, settled = self._carry(label, gain_code, baseline_code, temp, vdd)
-            if settled and not with_pulse:
-                return settled, dict(step_mid=SETTLE_STOP, base_start=SETTLE_STOP - 2e-3, rest=SETTLE_STOP - 4e-3,
-                                     stop=SETTLE_STOP, tail=False)
+        nodeset, settled = self._carry(label, gain_code, baseline_code, temp, vdd)
+        if settled and not with_pulse:
+            return settled, dict(step_mid=SETTLE_STOP, base_start=SETTLE_STOP - 2e-3, rest=SETTLE_STOP - 4e-3,
+                                 stop=SETTLE_STOP, tail=False)
         if with_pulse:
             settings.update(stop=f"{STEP_MID + PEAK_SPAN + 0.1e-6:.6e}",
                             tail=f"tran 100n {stop:.6e} 0 100n\nwrdata {name}_tail.dat v(out)\n")
@@ -293,13 +289,9 @@ class Channel:
         path.write_text("\n".join(cards) + "\n")
         return path
 
-    def _starts(self, codes, conditions):
-        """Ways to start a reading, in turn: straight from a kept state, carried from one, from the fixed seeds, from power-up."""
-        if not self.states:
-            return ["seeds", "power-up"]
-        source = self._source(codes, conditions)
-        direct = source["conditions"] == conditions and source["codes"][1] == codes[1] and source["codes"] != codes
-        return (["direct"] if direct else []) + ["carried", "seeds", "power-up"]
+    def _starts(self):
+        """Ways to start a reading, in turn: carried from a kept state, from the fixed seeds, from power-up."""
+        return (["carried"] if self.states else []) + ["seeds", "power-up"]
 
     def _source(self, codes, conditions):
         """The kept state to carry from: the same codes and conditions, else the same codes, else the last."""

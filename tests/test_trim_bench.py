@@ -119,16 +119,3 @@ def test_carry_source_prefers_the_same_codes(tmp_path):
     assert channel._source((14, 15), trim_conditions)["codes"] == (14, 15)
     assert channel._source((14, 15), (70.0, 3.6))["codes"] == (14, 15)
     assert channel._source((14, 14), trim_conditions)["codes"] == (14, 16)
-
-
-def test_only_a_gain_code_change_goes_straight_from_a_kept_state(tmp_path):
-    channel = trim_bench.Channel(tmp_path, "h", "n")
-    trim_conditions = (trim_bench.TRIM_TEMP, trim_bench.TRIM_VDD)
-    assert channel._starts((16, 16), trim_conditions) == ["seeds", "power-up"]
-    channel.last = dict(codes=(16, 31), conditions=trim_conditions, nodeset="kept", baseline=0.378)
-    channel.states[((16, 31), trim_conditions)] = channel.last
-    assert channel._starts((13, 31), trim_conditions) == ["direct", "carried", "seeds", "power-up"]
-    assert channel._starts((16, 15), trim_conditions) == ["carried", "seeds", "power-up"]
-    assert channel._starts((13, 15), trim_conditions) == ["carried", "seeds", "power-up"]
-    assert channel._starts((13, 31), (0.0, 3.0)) == ["carried", "seeds", "power-up"]
-    assert channel._starts((16, 31), (0.0, 3.0)) == ["carried", "seeds", "power-up"]
