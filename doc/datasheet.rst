@@ -14,7 +14,10 @@ schematic's estimated wire loads on the other blocks) or schematic (every block
 from its schematic), or model (readout/model.py, whose parameters come from
 block runs of the extracted core and the other blocks at the same corner). The
 macro has no clocked or synthesised logic, so no logic bench, flow or logic
-fault applies.
+fault applies. The records outside CI (trim records, baseline shift,
+crossings, mismatch record, model against the transistors and the long model
+records other than the rate record) were made with the linear servo that the
+baseline holder replaced, and have not been run again with the holder.
 
 Ports
 -----

@@ -208,7 +208,8 @@ the holder misses are in signoff/pending with their attempts.
        points of the servo block, and an agreement row sets the follower's mean
        shift over 20 pulses at 100 kcps on the servo block, model against
        transistors, within 1 mV.
-     - row holder_agreement (model bench, every corner)
+     - row holder_agreement (model bench, every corner), pending at
+       slow_cold
    * - 14
      - The goal of 1 mV within 20 us after 60 fC fails on mismatch alone. A 1 %
        replica error, allowed by the locked matching and by the 1 % wiring
@@ -219,7 +220,8 @@ the holder misses are in signoff/pending with their attempts.
        reaches in 27 to 36 us, and the event rows read from 50 us after the
        event.
      - rows overload, events_150f and events_1p with their return and gain
-       rows; the 1 pC excursion and return are pending
+       rows; the 1 pC excursion, the 1 pC return at fast_hot and the fast_hot
+       returns after 60 fC and 150 fC are pending
    * - 15
      - Magic writes each finger as its own device. The five blocks still to
        draw hold about 250 MOS instances but 1,150 fingers, so a channel
