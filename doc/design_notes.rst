@@ -371,6 +371,20 @@ extracted, run one bench at one corner with ``signoff sim``.
   the extrapolation gave -77 mV from a level at -1.7 mV. The bench now reads
   where the loop comes to rest from the integrator's remaining error (follower
   against reference) and its slope against the level over the train.
+- With the linear servo, 1 pC at IN at fast_hot stopped the transient 35 us after
+  the event ('timestep too small' at IREF). With the holder's one-device V-to-I
+  the events bench runs through at every corner; its tolerance is reltol=1e-4.
+- The model's holder first missed the transistors by 9.2 mV (tt, model bench):
+  the reference follower held the peaks of AREF, which then came from the
+  pair's own currents and rose for 2 us after each pulse. The fixed reference
+  string above removed the pump. The plain follower law, exp((V_g - V_s -
+  V_0) / n U_T), also missed the follower's bulk on vss by 25 %; the law now
+  carries the follower's DC gain kappa (about 0.82) from the block's sweep, and
+  n from two currents at one gate.
+- The servo block alone has a second operating point with the boost on. The
+  model bench seeds the boost's followers idle and refuses a run with D below T.
+  The saturated ends of its DC sweep wiggle by 0.1 nV, which first failed the
+  check that A falls as OUT rises; the check allows 1 uV.
 - A planted fault with the follower's sink a hundred times too large did not
   make the holder linear while the follower had its 50 nA drain source: F
   collapsed and OUT rested at 105 mV. The planted fault leaves out the
@@ -400,6 +414,14 @@ CI time
   the DAC's decoder switched inside one step; a 20 ms transient carries it now,
   and its end is the baseline reading. From 27 C straight to 0 C Newton failed at
   slow_cold; a sweep in steps of at most 6 C carries the state.
+- A code hold that faded over 100 us ended a trim run on NaN node voltages with no
+  error from ngspice. The code nodes now drop at once, and the reader of carried
+  levels refuses non-finite or unreadable values.
+- Newton straight from one gain code's state to the next fell to source stepping
+  at slow_cold once the fingers were joined (30 s a step). Every code change goes
+  through the settling run again.
+- A longer step limit on the trim's pulse read the gain 0.3 % high (gear, 50 ns).
+  The peak keeps its 10 ns limit, and only the return window runs at 100 ns.
 
 Test capacitor
 --------------

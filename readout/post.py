@@ -293,6 +293,17 @@ SETTLE_BANDS = (10e-3, 1e-3)   # V
 SHIFT_DELAY = 5e-6             # s, five peaking times, so the overload's own fall stays out of the shift
 
 
+def _settled_or_end(time, value, rest, band, start):
+    """Instant from which OUT stays within `band` of rest, and 1.0 where that is past the run.
+
+    A return later than the run is given as the run's end, which lies above every
+    row's limit, so the row fails with a figure in place of no figure.
+    """
+    if abs(value[-1] - rest) > band:
+        return float(time[-1]), 1.0
+    return measure.settled_at(time, value, rest, band, start), 0.0
+
+
 def _rest(time, value, first_mid, settle=1e-6):
     _check_op(time, value, first_mid, settle=settle)
     return measure.baseline(time, value, *REST_WINDOW)
@@ -322,14 +333,10 @@ def overload_bench(folder):
     _print("baseline_mv", rest * 1e3)
     _print("out_max_v", measure.largest(early_value))
     _print("first_return_us", (back - OVERLOAD_MID) * 1e6)
-    # A return later than the window is printed as the window's end, above the 50 us
-    # row, so the row fails with a figure in place of no figure.
     late = 0.0
     for band in SETTLE_BANDS:
-        if abs(early_value[-1] - rest) > band:
-            instant, late = early_time[-1], 1.0
-        else:
-            instant = measure.settled_at(early_time, early_value, rest, band, OVERLOAD_MID)
+        instant, beyond = _settled_or_end(early_time, early_value, rest, band, OVERLOAD_MID)
+        late = max(late, beyond)
         _print(f"settle_{band * 1e3:.0f}mv_us", (instant - OVERLOAD_MID) * 1e6)
     _print("settle_beyond_run", late)
     _print("shift_mv", shift * 1e3)
@@ -354,12 +361,7 @@ def events_bench(folder):
     early_time, early_value = time[before_probe], value[before_probe]
     deep_time, deep = measure.largest_deviation(
         early_time, early_value, rest, EVENT_START + EVENT_QUIET, EVENT_START + EVENT_SETTLE)
-    # A return later than the run's window is printed as the window's end, which is
-    # above the 1 ms row, so the row fails with a figure in place of no figure.
-    if abs(early_value[-1] - rest) > SETTLE_BANDS[1]:
-        settled, late = early_time[-1], 1.0
-    else:
-        settled, late = measure.settled_at(early_time, early_value, rest, SETTLE_BANDS[1], EVENT_START), 0.0
+    settled, late = _settled_or_end(early_time, early_value, rest, SETTLE_BANDS[1], EVENT_START)
 
     _print("baseline_mv", rest * 1e3)
     _print("out_max_v", measure.largest(early_value))
