@@ -136,13 +136,15 @@ is judged by. The last line of a `signoff run` is its verdict, and only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
-The last whole CI run (`time bash .ci/run` on a fresh clone with the locked
-limits beside it and an empty HOME, 2026-12-22, 8-core machine) took 11 min 5 s
-and 55.3 CPU-minutes (54 min 52 s user, 28 s sys). The channel configuration
-ended SIGNOFF OPEN, with only the seven holder rows of signoff/pending open, and
-the core, crossings and stability rig configurations SIGNOFF PASS, each with its
-lock check passed. A 2-core machine that keeps both cores busy needs about
-28 minutes. The
+The last whole CI run (`HOME=$(mktemp -d) CI=true time bash .ci/run` on a fresh
+clone of main in a temporary folder, 2026-12-22, 8-core machine) took 10 min 32 s
+and 53.7 CPU-minutes (3,194 s user, 26 s sys). The channel configuration ended
+SIGNOFF OPEN, with only the seven holder rows of signoff/pending open, and the
+core, crossings and stability rig configurations SIGNOFF PASS; every planted
+fault was caught. With no locked limits beside that clone, its lock check was
+not applicable; the run before it, on a clone beside the locked limits, passed
+the lock check of each configuration in 11 min 5 s and 55.3 CPU-minutes. A
+2-core machine that keeps both cores busy needs about 27 minutes. The
 time came down from 41 min 43 s and 262 CPU-minutes by simulating the drawn
 core with its parallel fingers joined (273 MOS become the schematic's 86, row
 core_devices), by starting every operating point from seeds of every node at
