@@ -4,10 +4,9 @@ Run as `python3 -m readout.extracted [NETLIST]`; NETLIST defaults to $SIGNOFF_NE
 """
 
 import os
-import re
 import sys
 
-from readout.measure import MeasurementError
+from readout.measure import MeasurementError, spice_value
 
 CELL = "core"
 MIM_AREA = 1.5e-3           # F/m2, cap_carea of the kit's cmim_core at its typical corner
@@ -22,17 +21,7 @@ FEEDBACK_PAIRS = {
 SUPPLY_SIDE = ("vdd",)
 TEST_PLATES = ("test", "in")
 TEST_NOMINAL = 50e-15       # F, Ct_nom
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[afpnum]?)[a-zA-Z]*$")
 
-
-def value(text):
-    """A SPICE number such as 4.1e-15, 4.1f or 8.11u."""
-    match = NUMBER.match(text.lower())
-    if not match:
-        raise MeasurementError(f"unreadable number {text!r}")
-    suffix = match.group(2)
-    return float(match.group(1)) * (1e6 if suffix == "meg" else SCALE[suffix])
 
 
 def capacitors(text, cell=CELL):
@@ -61,11 +50,11 @@ def capacitors(text, cell=CELL):
         elif inside and keyword.startswith("c"):
             if len(words) < 4:
                 raise MeasurementError(f"capacitor line too short: {line!r}")
-            found.append((words[1].lower(), words[2].lower(), value(words[3]), False))
+            found.append((words[1].lower(), words[2].lower(), spice_value(words[3], strict=False), False))
         elif inside and keyword.startswith("x") and "cap_cmim" in [word.lower() for word in words]:
             params = dict(word.lower().split("=", 1) for word in words if "=" in word)
             try:
-                width, length = value(params["w"]), value(params["l"])
+                width, length = spice_value(params["w"], strict=False), spice_value(params["l"], strict=False)
             except KeyError as error:
                 raise MeasurementError(f"cmim without {error}: {line!r}") from error
             farads = MIM_AREA * width * length + 2 * MIM_PERIMETER * (width + length)

@@ -7,24 +7,13 @@ MOS the simulated netlist holds against the schematic.
 
 import argparse
 import os
-import re
 import sys
 
-from readout.measure import MeasurementError
+from readout.measure import MeasurementError, spice_value
 
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 JUNCTIONS = ("ad", "as", "pd", "ps")
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[afpnum]?)$")
 
-
-def value(text):
-    """A SPICE number such as 2.68u, 1.9p or 1.67516n, with no unit letters after the scale."""
-    match = NUMBER.match(text.lower())
-    if not match:
-        raise MeasurementError(f"unreadable number {text!r}")
-    suffix = match.group(2)
-    return float(match.group(1)) * (1e6 if suffix == "meg" else SCALE[suffix])
 
 
 def number(farads_or_metres):
@@ -98,7 +87,7 @@ def join_text(text):
             continue
         fixed = tuple(sorted((key, text.lower()) for key, text in params.items()
                              if key not in ("w", "ng", "m", *JUNCTIONS) and key != "l"))
-        key = (model, gate, bulk, frozenset((drain, source)), value(params["l"]), fixed)
+        key = (model, gate, bulk, frozenset((drain, source)), spice_value(params["l"]), fixed)
         if key not in groups:
             groups[key] = {"name": name, "nets": [drain, gate, source, bulk], "model": model,
                            "params": params, "w": 0.0, "ng": 0,
@@ -106,13 +95,13 @@ def join_text(text):
             order.append(groups[key])
             output.append(groups[key])
         joined = groups[key]
-        joined["w"] += value(params["w"])
-        joined["ng"] += int(round(value(params.get("ng", "1"))))
+        joined["w"] += spice_value(params["w"])
+        joined["ng"] += int(round(spice_value(params.get("ng", "1"))))
         same = drain == joined["nets"][0]
         for side, other in (("d", "s"), ("s", "d")):
             target = side if same else other
-            joined["junction"]["a" + target] += value(params.get("a" + side, "0"))
-            joined["junction"]["p" + target] += value(params.get("p" + side, "0"))
+            joined["junction"]["a" + target] += spice_value(params.get("a" + side, "0"))
+            joined["junction"]["p" + target] += spice_value(params.get("p" + side, "0"))
     written = []
     for item in output:
         if isinstance(item, str):

@@ -1,6 +1,7 @@
 """Waveform and spectrum measurements used by the benches and the production trim."""
 
 import math
+import re
 
 import numpy as np
 
@@ -10,6 +11,24 @@ BOLTZMANN = 1.380649e-23
 
 class MeasurementError(ValueError):
     """A waveform or table that cannot give the asked figure."""
+
+
+# SPICE NUMBERS
+SPICE_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[afpnum]?)([a-z]*)$")
+
+
+def spice_value(text, strict=True):
+    """A SPICE number such as 2.68u, 1.9p or 4.1e-15.
+
+    Strict refuses unit letters after the scale (2.68um), which a netlist that is written
+    back out must not carry; otherwise they are dropped as ngspice drops them (4.1fF).
+    """
+    match = SPICE_NUMBER.match(text.lower())
+    if not match or (strict and match.group(3)):
+        raise MeasurementError(f"unreadable number {text!r}")
+    suffix = match.group(2)
+    return float(match.group(1)) * (1e6 if suffix == "meg" else SPICE_SCALE[suffix])
 
 
 # DATA FILES

@@ -14,14 +14,6 @@ def read_case():
         return extracted.capacitors(handle.read())
 
 
-def test_values_with_suffixes():
-    assert extracted.value("4.1f") == pytest.approx(4.1e-15)
-    assert extracted.value("8.11u") == pytest.approx(8.11e-6)
-    assert extracted.value("1.3e-17") == pytest.approx(1.3e-17)
-    with pytest.raises(MeasurementError):
-        extracted.value("abc")
-
-
 def test_between_sums_both_orders():
     found = read_case()
     total, devices = extracted.between(found, "vdd", "in")

@@ -1,7 +1,7 @@
 import pytest
 
 from readout import fingers
-from readout.measure import MeasurementError
+from readout.measure import spice_value
 
 CASE = "tests/cases/fingers_core.spice"
 SCHEMATIC = "tests/cases/fingers_schematic.sp"
@@ -21,14 +21,6 @@ def read_case():
         return handle.read()
 
 
-def test_values_with_suffixes():
-    assert fingers.value("1.67516n") == pytest.approx(1.67516e-9)
-    assert fingers.value("2.68u") == pytest.approx(2.68e-6)
-    assert fingers.value("0.2m") == pytest.approx(2e-4)
-    with pytest.raises(MeasurementError):
-        fingers.value("2.68um")
-
-
 def test_join_known_answer():
     text, count, devices = fingers.join_text(read_case())
     assert (count, devices) == (6, 3)
@@ -36,14 +28,14 @@ def test_join_known_answer():
     assert set(joined) == {"X0", "X3", "X5"}
     name, nets, model, params = joined["X0"]
     assert nets == ["mid", "in", "vss", "vss"]
-    assert fingers.value(params["w"]) == pytest.approx(6e-6)
+    assert spice_value(params["w"]) == pytest.approx(6e-6)
     assert params["ng"] == "3"
-    assert fingers.value(params["l"]) == pytest.approx(0.5e-6)
+    assert spice_value(params["l"]) == pytest.approx(0.5e-6)
     # the flipped finger X1 puts its source area on mid and its drain area on vss
-    assert fingers.value(params["ad"]) == pytest.approx(3e-12)
-    assert fingers.value(params["pd"]) == pytest.approx(12e-6)
-    assert fingers.value(params["as"]) == pytest.approx(5e-12)
-    assert fingers.value(params["ps"]) == pytest.approx(14e-6)
+    assert spice_value(params["ad"]) == pytest.approx(3e-12)
+    assert spice_value(params["pd"]) == pytest.approx(12e-6)
+    assert spice_value(params["as"]) == pytest.approx(5e-12)
+    assert spice_value(params["ps"]) == pytest.approx(14e-6)
     assert params["pre_layout"] == "0"
 
 
@@ -53,7 +45,7 @@ def test_join_keeps_capacitors_and_other_lengths():
     assert "C0 in mid 1.5f" in lines
     assert "C1 out vss 0.2f" in lines
     assert "X6 out vss cap_cmim l=5u w=5u" in lines
-    assert fingers.value(joined_devices(text)["X5"][3]["l"]) == pytest.approx(1e-6)
+    assert spice_value(joined_devices(text)["X5"][3]["l"]) == pytest.approx(1e-6)
     assert "X4" not in joined_devices(text)
 
 

@@ -19,6 +19,29 @@ def semigaussian(time, start, tau, height, base=0.3):
 
 # PULSE
 
+def test_spice_values_with_suffixes():
+    assert measure.spice_value("1.67516n") == pytest.approx(1.67516e-9)
+    assert measure.spice_value("2.68u") == pytest.approx(2.68e-6)
+    assert measure.spice_value("0.2m") == pytest.approx(2e-4)
+    assert measure.spice_value("3meg") == pytest.approx(3e6)
+    assert measure.spice_value("-1.3e-17") == pytest.approx(-1.3e-17)
+
+
+def test_spice_value_unit_letters_only_when_loose():
+    assert measure.spice_value("4.1fF", strict=False) == pytest.approx(4.1e-15)
+    assert measure.spice_value("8.11um", strict=False) == pytest.approx(8.11e-6)
+    with pytest.raises(MeasurementError):
+        measure.spice_value("2.68um")
+
+
+def test_spice_value_garbled_refused():
+    for text in ("abc", "", "1.2.3", "u", "--1"):
+        with pytest.raises(MeasurementError):
+            measure.spice_value(text)
+        with pytest.raises(MeasurementError):
+            measure.spice_value(text, strict=False)
+
+
 def test_pulse_known_shape():
     time = np.linspace(0, 8e-6, 4001)
     value = semigaussian(time, 2e-6, 0.5e-6, 0.5)

@@ -3,8 +3,6 @@ from pathlib import Path
 
 import pytest
 
-pytest.importorskip("matplotlib")
-
 SCRIPT = Path(__file__).resolve().parent.parent / "doc" / "plots.py"
 BENCHES = ("pulse", "leakage", "linearity", "noise", "psrr")
 

@@ -186,7 +186,7 @@ Other targets:
 - `make plots RUNS=FOLDER` redraws the datasheet plots from the run folders of
   a whole sign-off run of signoff/channel.toml (default
   build/signoff/channel/spec). It needs matplotlib, listed in
-  requirements-plots.txt, which CI does not install. `$PYTHON_EXE
+  requirements-plots.txt, which CI installs for the plot script's unit test. `$PYTHON_EXE
   doc/layout_plot.py` redraws the core layout picture.
 
 ## Layout of the project
