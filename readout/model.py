@@ -17,13 +17,14 @@ equal stages and no errors the peak is 0.2707 N G2 G3 / C1 per unit charge.
 
 The servo is a baseline holder. Its amplifier turns OUT into A through the static
 transfer of a DC sweep (gain G_d at rest, saturating where the tail current meets
-the load) and the pole of node A. The NMOS follower F on A carries
+the load) and the pole of node A. The NMOS follower F on A carries the EKV current
 
-    I_F = I_P exp((kappa A - F - V_0) / (n U_T))
+    I_F = I_S ln^2(1 + exp((kappa A - F - V_0) / (2 n U_T) + c)),  c = ln(exp(sqrt(I_P / I_S)) - 1)
 
-against its sink I_P into C_P, so C_P dF/dt = I_P [exp((kappa A - F - V_0) / (n U_T)) - 1].
-kappa, the follower's gain at I_P, carries the body effect of a source that is not on
-its bulk. F falls at most I_P / C_P and rises at full strength. The integrator sources
+which is I_P at kappa A - F = V_0, exponential below a few I_S and square-law above,
+and its drain source caps it at I_D. So C_P dF/dt = min(I_F, I_D) - I_P against its sink
+I_P into C_P. kappa, the follower's gain at I_P, carries the body effect of a source that
+is not on its bulk. F falls at most I_P / C_P and rises at most (I_D - I_P) / C_P. The integrator sources
 K / (1 + s tau_r) times the error of F, referred to OUT by G_d kappa, into SUM1.
 Without holder parameters the servo is the linear K / (s (1 + s tau_f)).
 
@@ -44,6 +45,11 @@ PAIR_ENERGY_EV = 4.64          # eV per electron-hole pair in CZT
 FWHM_PER_SIGMA = 2.0 * math.sqrt(2.0 * math.log(2.0))
 TEST_EDGE = 10e-9              # s, rise of the test step
 TIME_STEP = 2e-9               # s
+FOLLOWER_ITERATIONS = 30       # Newton steps of the follower at most; it converges in a few
+NOISE_RUN = 2e-3               # s of seeded noise for the holder's noise-envelope offset
+NOISE_STEP = 10e-9             # s
+NOISE_BATCH = 4                # noise records averaged
+NOISE_SEED = 11
 DETECTOR_CAPACITANCE = 2e-12   # F, the pixel that the core noise run sees
 BOLTZMANN_PER_CHARGE = 8.617333262e-5   # V/K
 
@@ -95,6 +101,7 @@ class Holder:
     slew: float                # V/s, I_P / C_P
     gate_rest: float           # V, A at rest
     rise: float                # V/s, most that F rises, (I_D - I_P) / C_P from the drain source I_D
+    specific: float = 1e6      # I_S / I_P of the EKV law; large is weak inversion throughout
 
     @property
     def scale(self):
@@ -110,6 +117,11 @@ class Holder:
     def follower_time(self):
         """Small-signal time constant of the follower, n U_T C_P / I_P."""
         return self.scale / self.slew
+
+    def current(self, drive):
+        """I_F / I_P, uncapped, for kappa A - F - V_0 = drive."""
+        shift = math.log(math.expm1(1.0 / math.sqrt(self.specific)))
+        return self.specific * np.logaddexp(0.0, np.asarray(drive) / (2.0 * self.scale) + shift) ** 2
 
     def noise_offset(self, sigma_gate):
         """Rise of the held baseline at OUT from gate noise sigma_gate (V rms at A).
@@ -140,14 +152,51 @@ class HolderRun:
 
     def step(self, state, out):
         state["node"], gate = self.node.step(state["node"], self.gate(out))
-        scale = self.holder.scale
-        target = self.holder.follower_gain * gate
-        # exact for A held over the step: exp(x / n U_T) - 1 decays with I_P / (C_P n U_T)
-        excess = (state["follower"] - target) / scale
-        excess = np.logaddexp(math.log(-math.expm1(-self.decay)), excess - self.decay)
-        # the drain source caps the follower's current, so F rises no faster than `rise`
-        state["follower"] = np.minimum(target + scale * excess, state["follower"] + self.most_rise)
+        state["follower"] = self.follow(state["follower"], self.holder.follower_gain * gate)
         return state, state["follower"]
+
+    def follow(self, follower, target):
+        """F after one backward-Euler step with kappa A held at `target` (both from rest).
+
+        In w = drive / (2 n U_T) + c the step solves K - 2 n U_T w - h (I_P / C_P) s softplus(w)^2 = 0,
+        whose left side falls and is concave, so Newton from above its root comes down onto
+        it without overshoot. The drain source's cap then holds F to its steepest rise.
+        """
+        holder = self.holder
+        width = 2.0 * holder.scale
+        shift = math.log(math.expm1(1.0 / math.sqrt(holder.specific)))
+        known = target - follower + self.decay * holder.scale + width * shift
+        weight = self.decay * holder.scale * holder.specific
+        guess = known / width
+        squared = np.sqrt(np.maximum(known, 1e-300) / weight)
+        start = np.log(np.expm1(np.minimum(squared, 700.0)))
+        closer = (known > 0) & (start < guess)
+        closer[closer] &= (known[closer] - width * start[closer]
+                           - weight * np.logaddexp(0.0, start[closer]) ** 2) <= 0
+        point = np.where(closer, start, guess)
+        for _ in range(FOLLOWER_ITERATIONS):
+            soft = np.logaddexp(0.0, point)
+            residual = known - width * point - weight * soft ** 2
+            slope = width + 2.0 * weight * soft * 0.5 * (1.0 + np.tanh(point / 2.0))
+            change = residual / slope
+            point = point + change
+            if np.max(np.abs(change)) < 1e-9:
+                break
+        drive = width * (point - shift)
+        return np.minimum(target - drive, follower + self.most_rise)
+
+
+def follower_response(holder, time, gate, step):
+    """F from its rest for A from its rest given at `time`: the follower alone, node A given."""
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    run = HolderRun(holder, step)
+    follower = np.zeros(grid.size)
+    drive = holder.follower_gain * np.interp(grid, time, gate)
+    value = np.zeros(1)
+    for index in range(1, grid.size):
+        value = run.follow(value, drive[index - 1:index] * 0.5 + drive[index:index + 1] * 0.5)
+        follower[index] = value[0]
+    return grid, follower
 
 
 def holder_response(holder, time, out, step):
@@ -244,7 +293,7 @@ def _stage(record, where):
 
 
 HOLDER_NUMBERS = ("temperature", "amplifier_first", "amplifier_second", "amplifier_gain", "follower_gain",
-                  "slope", "offset", "slew", "gate_rest", "rise")
+                  "slope", "offset", "slew", "gate_rest", "rise", "specific")
 
 
 def _holder(record):
@@ -270,7 +319,7 @@ def _holder(record):
     # the saturated ends of a DC sweep wiggle by a fraction of a microvolt
     if np.any(np.diff(holder.amplifier_output) > 1e-6):
         raise ModelError("holder: A must fall as OUT rises")
-    for name in ("temperature", "amplifier_gain", "follower_gain", "slope", "slew", "rise"):
+    for name in ("temperature", "amplifier_gain", "follower_gain", "slope", "slew", "rise", "specific"):
         if getattr(holder, name) <= 0:
             raise ModelError(f"holder: {name} must be positive")
     if holder.amplifier_first < 0 or holder.amplifier_second < 0:
@@ -565,8 +614,14 @@ def output_density(parameters, frequency, leakage=1e-9, detector=DETECTOR_CAPACI
     return total + shaper_density * np.abs(sensitivity) ** 2
 
 
-def holder_noise(parameters, leakage=1e-9):
-    """OUT noise in V rms, the same at node A in V rms, and the held baseline's rise in V."""
+def holder_noise(parameters, leakage=1e-9, seed=NOISE_SEED, duration=NOISE_RUN, step=NOISE_STEP,
+                 batch=NOISE_BATCH):
+    """OUT noise in V rms, the same at node A in V rms, and the held baseline's rise in V.
+
+    The rise comes from the holder's own law run on seeded Gaussian noise with OUT's
+    density, open loop, so the follower's soft maximum and its drain cap both act on
+    the noise peaks. The loop takes the mean rise of F back at OUT through G_d kappa.
+    """
     if parameters.holder is None:
         raise ModelError("the parameter set has no holder")
     holder = parameters.holder
@@ -576,7 +631,34 @@ def holder_noise(parameters, leakage=1e-9):
     node = holder.amplifier_gain / (1.0 + s * holder.amplifier_first + s * s * holder.amplifier_second)
     sigma = integrate_density(frequency, np.sqrt(density))
     sigma_gate = integrate_density(frequency, np.sqrt(density) * np.abs(node))
-    return sigma, sigma_gate, holder.noise_offset(sigma_gate)
+
+    noise = noise_wave(lambda grid: output_density(parameters, grid, leakage), duration, step, batch, seed)
+    return sigma, sigma_gate, follower_rise(holder, noise, step) / holder.loop_gain
+
+
+def follower_rise(holder, noise, step):
+    """Mean of F from its rest over the second half of OUT's noise columns, loop open."""
+    run = HolderRun(holder, step)
+    state = run.start(noise.shape[1])
+    settled = noise.shape[0] // 2
+    total = np.zeros(noise.shape[1])
+    for index in range(noise.shape[0]):
+        state, follower = run.step(state, noise[index])
+        if index >= settled:
+            total += follower
+    return float(np.mean(total)) / (noise.shape[0] - settled)
+
+
+def noise_wave(density, duration, step, batch, seed):
+    """Columns of seeded Gaussian noise with the one-sided density(frequency) in V^2/Hz."""
+    count = int(round(duration / step))
+    frequency = np.fft.rfftfreq(count, step)
+    generator = np.random.default_rng(seed)
+    amplitude = np.zeros(frequency.size)
+    amplitude[1:] = np.sqrt(np.asarray(density(frequency[1:])) * count / (4.0 * step))
+    spectrum = amplitude[:, None] * (generator.standard_normal((frequency.size, batch))
+                                     + 1j * generator.standard_normal((frequency.size, batch)))
+    return np.fft.irfft(spectrum, count, axis=0)
 
 
 def servo_rest(parameters):

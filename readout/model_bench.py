@@ -46,6 +46,10 @@ SLEW_HOLD = 20e-6                # s
 RISE_WINDOW = (0.0, 2e-6)        # s after the step's return, where F climbs back
 RISE_TAIL = 4e-6                 # s of run after the return
 HOLDER_STEP = 10e-9              # s, model steps of the agreement
+FOLLOWER_CURRENTS = (1.0, 2.0, 5.0)   # the follower's DC points, in I_P
+WEAK_SPECIFIC = 1e6              # I_S in I_P, weak inversion throughout
+STRONG_SPECIFIC = 1e-4           # I_S in I_P, square law throughout
+ORDERS = ("first", "second", "third")
 REST_TOLERANCE = 1e-4            # V, F drift before the train
 
 PREAMBLE = """.include {header}
@@ -240,9 +244,10 @@ dc vout {low} {high} {step}
 wrdata {name}.dat v(xservo.a) v(xservo.f) v(xservo.fr)
 """
 
-# Two DC points of the follower at one gate: at its sink current I_P, then with I_P
-# more drawn from F. I_P is read with the gate low, where the follower carries nothing
-# and a source forces F to its first level.
+# Three DC points of the follower at one gate: at its sink current I_P, then with I_P
+# and with 4 I_P more drawn from F. I_P is read with the gate low, where the follower
+# carries nothing and a source forces F to its first level. 5 I_P stays under the drain
+# source's cap.
 HOLDER_TRAIN_RUN = """op
 let boost_v = v(xservo.t) - v(xservo.d)
 echo "boost_v = $&boost_v"
@@ -264,11 +269,18 @@ let gate_second = v(xservo.a)
 let follower_second = v(xservo.f)
 echo "gate_second = $&gate_second"
 echo "follower_second = $&follower_second"
+let extra = 4 * sink
+alter iextra dc = $&extra
+op
+let gate_third = v(xservo.a)
+let follower_third = v(xservo.f)
+echo "gate_third = $&gate_third"
+echo "follower_third = $&follower_third"
 alter iextra dc = 0
 ac dec 20 1k 100meg
 wrdata {name}_ac.dat v(xservo.a)
 tran 100n {stop}
-wrdata {name}.dat v(xservo.f) v(xservo.fr)
+wrdata {name}.dat v(xservo.f) v(xservo.fr) v(xservo.a)
 """
 
 
@@ -411,17 +423,44 @@ def holder_statics(out, gate, follower, reference, fit=HOLDER_FIT):
             "input": out - rest, "output": gate - gate_rest}
 
 
-def follower_law(first, second, kappa, temperature_c):
-    """n and V_0 of I_F = I_P exp((kappa A - F - V_0) / n U_T) from two DC points.
+def follower_law(points, kappa, temperature_c, currents=FOLLOWER_CURRENTS):
+    """n, V_0 and I_S / I_P of the follower's EKV law from DC points at I_P, 2 I_P and 5 I_P.
 
-    first and second hold the gate and follower voltages at I_P and at 2 I_P.
+    points holds the gate and follower voltages at each current. With g(i) = 2 ln(exp(sqrt(i)) - 1),
+    kappa A - F = V_E + n U_T g(I / I_S), so the ratio of the two drops fixes I_S alone: ln 5 / ln 2
+    in weak inversion, (sqrt 5 - 1) / (sqrt 2 - 1) in strong. A ratio at the weak end or below
+    reads as weak inversion throughout.
     """
     thermal = model.BOLTZMANN_PER_CHARGE * (temperature_c + 273.15)
-    drop = (kappa * second["gate"] - second["follower"]) - (kappa * first["gate"] - first["follower"])
-    if drop <= 0:
+    drive = [kappa * point["gate"] - point["follower"] for point in points]
+    drops = [drive[1] - drive[0], drive[2] - drive[0]]
+    if drops[0] <= 0 or drops[1] <= drops[0]:
         raise MeasurementError("the follower's gate-source voltage does not grow with its current")
-    slope = drop / (thermal * math.log(2.0))
-    return {"slope": float(slope), "offset": float(kappa * first["gate"] - first["follower"])}
+    first, second, third = currents
+
+    def g(level):
+        return 2.0 * math.log(math.expm1(math.sqrt(level)))
+
+    def ratio(specific):
+        return (g(third / specific) - g(first / specific)) / (g(second / specific) - g(first / specific))
+
+    measured = drops[1] / drops[0]
+    weak, strong = ratio(WEAK_SPECIFIC), ratio(STRONG_SPECIFIC)
+    if measured <= weak:
+        specific = WEAK_SPECIFIC
+    elif measured >= strong:
+        raise MeasurementError(f"the follower's drops ratio {measured:.3f} lies beyond square law")
+    else:
+        low, high = math.log(STRONG_SPECIFIC), math.log(WEAK_SPECIFIC)
+        for _ in range(100):
+            middle = 0.5 * (low + high)
+            if ratio(math.exp(middle)) > measured:
+                low = middle
+            else:
+                high = middle
+        specific = math.exp(0.5 * (low + high))
+    slope = drops[0] / (thermal * (g(second / specific) - g(first / specific)))
+    return {"slope": float(slope), "offset": float(drive[0]), "specific": float(specific / first)}
 
 
 def rise_rate(time, follower, start, window=RISE_WINDOW):
@@ -612,18 +651,17 @@ class Bench:
         analyses = HOLDER_TRAIN_RUN.format(name="holder_train", low_gate=f"{rest + SLEW_STEP:.6f}",
                                            rest=f"{rest:.6f}", stop=f"{stop:.6e}")
         printed = self._run(HOLDER, "holder_train", vbl=HOLDER_REST_OUT, sum1=HOLDER_SUM1, drive=drive,
-                            analyses=analyses, wanted=("boost_v", "gate_first", "follower_first", "sink",
-                                                       "gate_second", "follower_second"))
+                            analyses=analyses, wanted=("boost_v", "sink") + tuple(
+                                f"{kind}_{order}" for order in ORDERS for kind in ("gate", "follower")))
         self._idle(printed)
         if printed["sink"] <= 0:
             raise MeasurementError("the follower's sink carries no current")
-        law = follower_law({"gate": printed["gate_first"], "follower": printed["follower_first"]},
-                           {"gate": printed["gate_second"], "follower": printed["follower_second"]},
-                           statics["follower_gain"], self.temp)
+        law = follower_law([{"gate": printed[f"gate_{order}"], "follower": printed[f"follower_{order}"]}
+                            for order in ORDERS], statics["follower_gain"], self.temp)
 
         ac = self._table("holder_train_ac.dat", ["frequency", "v(xservo.a)"])
         node = stage_fit(np.real(ac["frequency"]), ac["v(xservo.a)"])
-        wave = self._table("holder_train.dat", ["time", "v(xservo.f)", "v(xservo.fr)"])
+        wave = self._table("holder_train.dat", ["time", "v(xservo.f)", "v(xservo.fr)", "v(xservo.a)"])
         wave_time = np.real(wave["time"])
         slew = slew_rate(wave_time, wave["v(xservo.f)"], slew_start)
         rise = rise_rate(wave_time, wave["v(xservo.f)"], slew_start + SLEW_HOLD + edge)
@@ -633,9 +671,11 @@ class Bench:
             amplifier_output=[float(v) for v in statics["output"]],
             amplifier_first=node["first"], amplifier_second=node["second"],
             amplifier_gain=statics["gain"], follower_gain=statics["follower_gain"],
-            slope=law["slope"], offset=law["offset"], slew=slew, gate_rest=statics["gate_rest"], rise=rise)
+            slope=law["slope"], offset=law["offset"], slew=slew, gate_rest=statics["gate_rest"], rise=rise,
+            specific=law["specific"])
         train = {"time": wave_time, "follower": np.real(wave["v(xservo.f)"]),
-                 "reference": np.real(wave["v(xservo.fr)"]), "drive_time": train_time, "drive": train}
+                 "reference": np.real(wave["v(xservo.fr)"]), "gate": np.real(wave["v(xservo.a)"]),
+                 "drive_time": train_time, "drive": train}
         return holder, train
 
     def parameters(self, corner, leakages=LEAKAGES, holder=True):
@@ -674,8 +714,14 @@ def holder_agreement(holder, train, start=TRAIN_START, stop=TRAIN_START + TRAIN_
     grid, follower = model.holder_response(holder, train["drive_time"], train["drive"], step)
     modelled = window_mean(grid, follower, start, stop) - window_mean(grid, follower, start - before, start)
     measured = shifts["follower"] - shifts["reference"]
+
+    # the model's follower alone, driven by the transistors' own node A
+    gate = train["gate"] - window_mean(time, train["gate"], start - before, start)
+    grid, follower = model.follower_response(holder, time, gate, step)
+    alone = window_mean(grid, follower, start, stop) - window_mean(grid, follower, start - before, start)
     return {"transistors": measured, "follower": shifts["follower"], "reference": shifts["reference"],
-            "model": modelled, "difference": abs(modelled - measured)}
+            "model": modelled, "difference": abs(modelled - measured),
+            "follower_alone": alone, "follower_difference": abs(alone - measured)}
 
 
 def holder_report(holder, train):
@@ -692,6 +738,19 @@ def holder_report(holder, train):
     print(f"holder_shift_mv = {agreement['transistors'] * 1e3:.3f}")
     print(f"holder_model_shift_mv = {agreement['model'] * 1e3:.3f}")
     print(f"holder_agreement_mv = {agreement['difference'] * 1e3:.3f}")
+    print(f"follower_specific = {holder.specific:.4g}")
+    print(f"holder_follower_alone_mv = {agreement['follower_difference'] * 1e3:.3f}")
+
+
+def noise_report(parameters):
+    """The held baseline's noise-envelope offset at the ends of the leakage range."""
+    offsets = {}
+    for leakage in (LEAKAGES[0], LEAKAGES[-1]):
+        sigma, _, offsets[leakage] = model.holder_noise(parameters, leakage)
+        label = f"{leakage * 1e9:g}n"
+        print(f"out_noise_{label}_mv = {sigma * 1e3:.3f}")
+        print(f"noise_offset_{label}_mv = {offsets[leakage] * 1e3:.3f}")
+    print(f"leakage_baseline_noise_mv = {(offsets[LEAKAGES[-1]] - offsets[LEAKAGES[0]]) * 1e3:.3f}")
 
 
 def report(parameters, measured_amplitude):
@@ -777,6 +836,7 @@ def main(argv=None):
         shot = Channel(folder, header, netlist).simulate(MIDDLE_CODE, MIDDLE_CODE, temp, vdd, with_pulse=True)
         report(parameters, shot["peak"] - shot["baseline"])
         holder_report(parameters.holder, bench.train)
+        noise_report(parameters)
     except (SimulationError, MeasurementError, model.ModelError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1

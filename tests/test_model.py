@@ -247,6 +247,34 @@ def test_noise_offset_and_follower_time():
     assert part.loop_gain == pytest.approx(8.0)
 
 
+def test_noise_wave_has_its_density():
+    step = 100e-9
+    noise = model.noise_wave(lambda frequency: np.where(frequency < 1e5, 4e-12, 1e-12), 20e-3, step, 2, 5)
+    assert noise.shape == (200000, 2)
+    # 4e-12 V^2/Hz to 100 kHz and 1e-12 from there to 5 MHz
+    assert np.var(noise) == pytest.approx(4e-12 * 1e5 + 1e-12 * 4.9e6, rel=0.03)
+    spectrum = np.abs(np.fft.rfft(noise[:, 0])) ** 2 * 2 * step / noise.shape[0]
+    frequency = np.fft.rfftfreq(noise.shape[0], step)
+    low, high = np.mean(spectrum[(frequency > 1e3) & (frequency < 9e4)]), np.mean(spectrum[frequency > 2e5])
+    assert low / high == pytest.approx(4.0, rel=0.1)
+    again = model.noise_wave(lambda frequency: np.full(frequency.shape, 1e-12), 1e-3, step, 2, 5)
+    assert np.array_equal(again, model.noise_wave(lambda frequency: np.full(frequency.shape, 1e-12), 1e-3, step, 2, 5))
+
+
+def test_follower_rides_the_soft_maximum_of_noise():
+    # a weak follower far slower than the noise settles kappa^2 sigma_A^2 / (2 n U_T) above rest
+    part = holder(slew=2.5e3)
+    step = 100e-9
+    sigma_out = 3e-3
+    noise = model.noise_wave(lambda frequency: np.full(frequency.shape, 2 * sigma_out ** 2 * step), 10e-3, step, 4, 3)
+    rise = model.follower_rise(part, noise, step)
+    gain = -np.interp(0.1, part.amplifier_input, part.amplifier_output) / 0.1   # the table's own slope at rest
+    expected = (0.8 * gain * sigma_out) ** 2 / (2 * part.scale)
+    assert rise == pytest.approx(expected, rel=0.15)
+    capped = holder(slew=2.5e3, rise=1.25e3)
+    assert 0 < model.follower_rise(capped, noise, step) < 0.7 * rise
+
+
 def test_holder_in_the_loop_pulls_a_pulse_train_down_more_at_higher_rate():
     parameters = ideal(integrator=2.4e-4)
     parameters.holder = holder(slew=2.5e3)
@@ -307,15 +335,69 @@ def test_holder_statics_from_a_sweep():
         model_bench.holder_statics(out, 4.7 - gate, 0.83 * (4.7 - gate) - 0.5, reference)
 
 
-def test_follower_law_from_two_dc_points():
+def ekv_points(slope, specific, offset=0.5, kappa=0.83, gate=2.35, currents=(1.0, 2.0, 5.0)):
+    """Gate and follower voltages of an EKV follower at the given currents in I_P."""
     thermal = model.BOLTZMANN_PER_CHARGE * 300.15
-    first = {"gate": 2.35, "follower": 1.45}
-    second = {"gate": 2.35, "follower": 1.45 - 1.34 * thermal * math.log(2)}
-    law = model_bench.follower_law(first, second, 0.83, 27.0)
-    assert law["slope"] == pytest.approx(1.34, rel=1e-6)
-    assert law["offset"] == pytest.approx(0.83 * 2.35 - 1.45)
+
+    def level(current):
+        return 2.0 * math.log(math.expm1(math.sqrt(current / specific)))
+
+    return [{"gate": gate, "follower": kappa * gate - offset - slope * thermal * (level(current) - level(1.0))}
+            for current in currents]
+
+
+def test_follower_law_weak_inversion():
+    law = model_bench.follower_law(ekv_points(1.34, 1e7), 0.83, 27.0)
+    assert law["slope"] == pytest.approx(1.34, rel=1e-3)
+    assert law["offset"] == pytest.approx(0.5)
+    assert law["specific"] >= 1e5
+
+
+@pytest.mark.parametrize("specific", [0.3, 3.0])
+def test_follower_law_moderate_inversion(specific):
+    law = model_bench.follower_law(ekv_points(1.25, specific), 0.83, 27.0)
+    assert law["specific"] == pytest.approx(specific, rel=1e-3)
+    assert law["slope"] == pytest.approx(1.25, rel=1e-3)
+    assert law["offset"] == pytest.approx(0.5)
+
+
+def test_follower_law_refuses_a_shrinking_drop():
+    points = ekv_points(1.34, 1e7)
     with pytest.raises(MeasurementError):
-        model_bench.follower_law(second, first, 0.83, 27.0)
+        model_bench.follower_law(points[::-1], 0.83, 27.0)
+    with pytest.raises(MeasurementError):
+        model_bench.follower_law([points[0], points[2], points[1]], 0.83, 27.0)
+
+
+def test_ekv_current_limits():
+    weak, moderate = holder(), holder()
+    moderate.specific = 0.5
+    for part in (weak, moderate):
+        assert float(part.current(0.0)) == pytest.approx(1.0, rel=1e-9)
+    # weak inversion: one n U_T more is e times the current
+    assert float(weak.current(weak.scale)) == pytest.approx(math.e, rel=1e-3)
+    # far above I_S the current grows with the square of the drive
+    high, higher = float(moderate.current(20 * moderate.scale)), float(moderate.current(40 * moderate.scale))
+    assert higher / high == pytest.approx(4.0, rel=0.15)
+    assert float(moderate.current(moderate.scale)) < math.e
+
+
+@pytest.mark.parametrize("specific", [1e6, 0.5])
+def test_follower_step_against_a_fine_integration(specific):
+    part = holder(slew=2.5e3, rise=5e4)
+    part.specific = specific
+    step, fine = 10e-9, 1e-11
+    target = 0.15
+    run = model.HolderRun(part, step)
+    coarse = np.zeros(1)
+    for _ in range(300):
+        coarse = run.follow(coarse, np.array([target]))
+    follower = 0.0
+    for _ in range(300 * int(round(step / fine))):
+        current = min(float(part.current(target - follower)), 1.0 + part.rise / part.slew)
+        follower += fine * part.slew * (current - 1.0)
+    assert float(coarse[0]) == pytest.approx(follower, abs=2e-4)
+    assert 0.0 < follower < target
 
 
 def test_slew_rate_and_window_mean():
@@ -345,12 +427,15 @@ def test_holder_agreement_refuses_a_run_that_drifts_before_the_train():
     part = holder(slew=2.5e3)
     drive_time, drive = model_bench.train_wave(np.linspace(0, 5e-6, 51), np.sin(np.linspace(0, np.pi, 51)))
     time = np.linspace(0, 215e-6, 2151)
-    train = {"time": time, "follower": 1.45 + 0.0 * time, "reference": 1.46 + 0.0 * time,
+    # node A on transistors as the model's own amplifier makes it, so the follower alone agrees
+    gate = 2.35 + np.interp(np.interp(time, drive_time, drive), part.amplifier_input, part.amplifier_output)
+    train = {"time": time, "follower": 1.45 + 0.0 * time, "reference": 1.46 + 0.0 * time, "gate": gate,
              "drive_time": drive_time, "drive": drive}
     agreement = model_bench.holder_agreement(part, train)
     assert agreement["transistors"] == pytest.approx(0.0, abs=1e-12)
     assert agreement["difference"] == pytest.approx(abs(agreement["model"]))
     assert agreement["model"] < -1e-3
+    assert agreement["follower_alone"] == pytest.approx(agreement["model"], rel=0.02)
     train["follower"] = 1.45 + 100.0 * np.clip(10e-6 - time, 0, None)
     with pytest.raises(MeasurementError):
         model_bench.holder_agreement(part, train)
