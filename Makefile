@@ -11,7 +11,7 @@ CROSSING_BENCHES := pulse linearity psrr
 # the shortest bench of each block configuration, by its run time at tt
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
 
-.PHONY: all gds layout seeds channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records baseline-shift plots clean
+.PHONY: all gds layout layout-xor seeds channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records baseline-shift plots clean
 
 all: channel
 
@@ -35,6 +35,23 @@ layout: gds
 	  echo "layout: no extracted key was removed from signoff/core.toml" >&2; exit 1; fi
 	signoff extract build/layout/extract.toml core
 	$(PYTHON) -m readout.fingers join build/extracted/core.spice build/layout/core.spice
+
+# CORE LAYOUT AGAINST A REVISION (outside CI, which depends on no revision)
+# Draws the core with the layout/ folder of REF and with the working tree's, both
+# on the working tree's cells, and fails on any shape or label that differs.
+REF ?=
+
+layout-xor:
+	@if [ -z "$(REF)" ]; then echo "layout-xor: give REF=<git revision>" >&2; exit 1; fi
+	rm -rf build/xor && mkdir -p build/xor/ref build/xor/work
+	git archive $(REF) layout | tar -x -C build/xor/ref
+	cp -r layout build/xor/work/
+	@for side in ref work; do \
+	  cp -r cells build/xor/$$side/ || exit 1; \
+	  scratch=$$(mktemp -d); TMPDIR=$$scratch $(PYTHON_EXE) build/xor/$$side/layout/core.py; status=$$?; rm -rf $$scratch; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+	$(PYTHON_EXE) layout/xor.py build/xor/ref/build/layout/core.gds build/xor/work/build/layout/core.gds core
 
 # OPERATING POINT SEEDS
 # Rewrite benches/seeds_corners.sp after a change of any cell or of the layout: the

@@ -158,6 +158,9 @@ Other targets:
   into one (readout/fingers.py), writing build/layout/core.spice, the netlist
   that every channel bench simulates. The GDS and the netlists are built from
   source and never committed.
+- `make layout-xor REF=<revision>` draws the core with the layout scripts of
+  another revision and with the working tree's, and fails unless the two GDS
+  are the same on every layer. It stays outside CI.
 - `make seeds` rewrites benches/seeds_corners.sp and benches/seeds_rig.sp, the
   operating point of every node at each corner that the benches start Newton
   from, after any change of a cell or of the layout. Both are generated files.
@@ -194,7 +197,7 @@ Other targets:
 | path | contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit file per block; shaper.sp and channel.sp are the levels above the leaves |
-| layout/ | the klayout.db script that draws the core from the kit's PCells |
+| layout/ | the klayout.db scripts that draw the blocks from the kit's PCells, on the shared drawing primitives of layout/draw.py |
 | benches/ | channel benches (plain ngspice decks) and the shared fixture; benches/blocks holds the block benches, benches/records.toml the long records outside CI |
 | readout/ | measurement code, bench post-processing, the production trim procedure, the channel model and its records (Python) |
 | signoff/ | the sign-off configurations, the locked limits, the list of open items and the records of the attempts at the rows out of reach |
