@@ -15,26 +15,34 @@ CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices cor
 
 all: channel
 
-# CORE LAYOUT
+# DRAWN BLOCKS
 # The kit's PCell library writes scratch modules under TMPDIR at import, and two
 # runs that share it (fault copies built side by side) fail, so each run has its own.
-# A new drawing removes the joined netlist of the old one, so nothing simulates a
+# A new drawing removes the joined netlists of the old one, so nothing simulates a
 # netlist of another layout.
-gds:
-	@rm -f build/layout/core.spice
-	@scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/core.py; status=$$?; rm -rf $$scratch; exit $$status
+DRAWN := core buffer
 
-# SIMULATED CORE NETLIST
+gds:
+	@rm -f $(foreach block,$(DRAWN),build/layout/$(block).spice)
+	@for block in $(DRAWN); do \
+	  scratch=$$(mktemp -d); TMPDIR=$$scratch $(PYTHON_EXE) layout/$$block.py; status=$$?; rm -rf $$scratch; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# SIMULATED NETLISTS OF THE DRAWN BLOCKS
 # signoff refuses to extract while the extracted key names a netlist not yet written,
-# so Magic's netlist comes from a copy of signoff/core.toml without that key. The
-# joined netlist has one device per schematic device, with every extracted capacitance.
+# so Magic's netlist comes from a copy of the block's configuration without that key.
+# The joined netlist has one device per schematic device, with every extracted capacitance.
 layout: gds
 	@mkdir -p build/layout
-	sed -e '/^extracted = "build\/layout\/{cell}.spice"$$/d' signoff/core.toml > build/layout/extract.toml
-	@if cmp -s signoff/core.toml build/layout/extract.toml; then \
-	  echo "layout: no extracted key was removed from signoff/core.toml" >&2; exit 1; fi
-	signoff extract build/layout/extract.toml core
-	$(PYTHON) -m readout.fingers join build/extracted/core.spice build/layout/core.spice
+	@for block in $(DRAWN); do \
+	  sed -e '/^extracted = "build\/layout\/{cell}.spice"$$/d' signoff/$$block.toml > build/layout/extract_$$block.toml; \
+	  if cmp -s signoff/$$block.toml build/layout/extract_$$block.toml; then \
+	    echo "layout: no extracted key was removed from signoff/$$block.toml" >&2; exit 1; fi; \
+	  echo "signoff extract build/layout/extract_$$block.toml $$block"; \
+	  signoff extract build/layout/extract_$$block.toml $$block || exit 1; \
+	  $(PYTHON) -m readout.fingers join build/extracted/$$block.spice build/layout/$$block.spice || exit 1; \
+	done
 
 # CORE LAYOUT AGAINST A REVISION (outside CI, which depends on no revision)
 # Draws the core with the layout/ folder of REF and with the working tree's, both
