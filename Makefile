@@ -118,12 +118,12 @@ crossings: layout
 	  done; \
 	done; exit $$status
 
-# CHANNEL ON THE SCHEMATIC CORE (for the datasheet's side-by-side figures)
+# CHANNEL ON THE SCHEMATICS OF THE DRAWN BLOCKS (for the datasheet's side-by-side figures)
 schematic:
 	@mkdir -p build
 	sed -e '/^layout = "build\/layout\/{cell}.gds"$$/d' -e '/^extracted = "build\/layout\/{cell}.spice"$$/d' signoff/channel.toml > build/channel_schematic.toml
 	@if cmp -s signoff/channel.toml build/channel_schematic.toml; then \
-	  echo "schematic: no core layout key was removed from signoff/channel.toml" >&2; exit 1; fi
+	  echo "schematic: no layout key was removed from signoff/channel.toml" >&2; exit 1; fi
 	signoff run build/channel_schematic.toml --only spec
 
 # LONG MISMATCH RUN (results are recorded in doc/datasheet.rst)

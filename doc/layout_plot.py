@@ -1,17 +1,21 @@
-"""Generates doc/core_layout.png from build/layout/core.gds (run `make layout` first)."""
+"""Generates doc/CELL_layout.png from build/layout/CELL.gds (run `make layout` first); CELL is core by default."""
 
 import os
+import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+SIZES = {"core": (1000, 760), "buffer": (1000, 300)}
 
+cell = sys.argv[1] if len(sys.argv) > 1 else "core"
+width, height = SIZES.get(cell, (1000, 760))
 view = lay.LayoutView()
-view.load_layout(str(ROOT / "build" / "layout" / "core.gds"))
+view.load_layout(str(ROOT / "build" / "layout" / f"{cell}.gds"))
 view.load_layer_props(str(LAYERS))
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(str(ROOT / "doc" / "core_layout.png"), 1000, 760)
+view.save_image(str(ROOT / "doc" / f"{cell}_layout.png"), width, height)

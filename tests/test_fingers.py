@@ -84,3 +84,25 @@ def test_garbled_or_missing_input_fails(tmp_path):
     assert fingers.main(["join", str(empty), str(tmp_path / "out.spice")]) == 1
     assert fingers.main(["count", str(empty), "--schematic", SCHEMATIC, "--cell", "other"]) == 1
     assert fingers.main(["count", str(tmp_path / "none.spice"), "--schematic", SCHEMATIC]) == 1
+
+
+def test_count_of_a_flat_cell_against_its_hierarchy(tmp_path, capsys):
+    flat = "tests/cases/fingers_buffer.spice"
+    schematic = "tests/cases/fingers_buffer_schematic.sp"
+    assert fingers.main(["count", flat, "--schematic", schematic, "--cell", "follower"]) == 0
+    output = capsys.readouterr().out
+    assert "mos_simulated = 7" in output
+    assert "mos_schematic = 4" in output
+    assert "mos_difference = 3" in output
+    joined = tmp_path / "joined.spice"
+    assert fingers.main(["join", flat, str(joined)]) == 0
+    assert "7 MOS fingers joined into 4 devices" in capsys.readouterr().out
+    assert fingers.main(["count", str(joined), "--schematic", schematic, "--cell", "follower"]) == 0
+    assert "mos_difference = 0" in capsys.readouterr().out
+
+
+def test_count_of_a_missing_cell_fails(capsys):
+    flat = "tests/cases/fingers_buffer.spice"
+    schematic = "tests/cases/fingers_buffer_schematic.sp"
+    assert fingers.main(["count", flat, "--schematic", schematic, "--cell", "buffer"]) == 1
+    assert "no subcircuit buffer" in capsys.readouterr().err

@@ -111,6 +111,16 @@ its wiring makes 49.98 fF.
 
 ![Core layout](doc/core_layout.png)
 
+The output buffer is drawn too (131 x 38.5 um, 5,046 um2), with its input pair
+and its mirror each in ABBA order and Cc over xm7. It passes DRC and LVS, and
+its extracted netlist, which every channel bench now simulates, holds its eight
+MOS. As a follower into 2.2 pF it keeps a loop phase margin of 78.2 deg at tt,
+82.5 deg at slow_cold and 73.1 deg at fast_hot (row buffer_margin of the buffer
+configuration), taken from its closed-loop response since its loop is closed
+inside the flat netlist.
+
+![Buffer layout](doc/buffer_layout.png)
+
 ## Ports
 
 | port | kind | use |
@@ -153,10 +163,11 @@ bench that carries its operating points from reading to reading.
 
 Other targets:
 
-- `make gds` draws the core (layout/core.py) into build/layout/core.gds, and
-  `make layout` then extracts it and joins the parallel fingers of each device
-  into one (readout/fingers.py), writing build/layout/core.spice, the netlist
-  that every channel bench simulates. The GDS and the netlists are built from
+- `make gds` draws the core (layout/core.py) and the output buffer
+  (layout/buffer.py) into build/layout/core.gds and build/layout/buffer.gds,
+  and `make layout` then extracts each and joins the parallel fingers of each
+  device into one (readout/fingers.py), writing build/layout/core.spice and
+  build/layout/buffer.spice, the netlists that every channel bench simulates. The GDS and the netlists are built from
   source and never committed.
 - `make layout-xor REF=<revision>` draws the core with the layout scripts of
   another revision and with the working tree's, and fails unless the two GDS
@@ -171,8 +182,8 @@ Other targets:
   signoff/crossings.corners.toml (ss at 0 C with bcs passives, ff at 70 C with
   bcs and with wcs passives, all at 3.0 V), each run in its own folder under
   build/crossings. It stays outside CI, and its table is in the datasheet.
-- `make schematic` runs every row of signoff/channel.toml with the core's
-  schematic in place of its layout, for the datasheet's side-by-side figures.
+- `make schematic` runs every row of signoff/channel.toml with the schematics
+  of the drawn blocks in place of their layouts, for the datasheet's side-by-side figures.
 - `make mismatch` runs 100 mismatch samples of the leakage and trim benches and
   prints their spread. It stays outside CI, and its record is in the datasheet.
 - `make model-parameters` runs the model bench at the three corners and keeps
@@ -190,7 +201,8 @@ Other targets:
   a whole sign-off run of signoff/channel.toml (default
   build/signoff/channel/spec). It needs matplotlib, listed in
   requirements-plots.txt, which CI does not install. `$PYTHON_EXE
-  doc/layout_plot.py` redraws the core layout picture.
+  doc/layout_plot.py [CELL]` redraws the layout picture of the core or of
+  another drawn cell (doc/CELL_layout.png).
 
 ## Layout of the project
 
