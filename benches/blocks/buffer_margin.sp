@@ -10,9 +10,9 @@ Cload out 0 2.2p   ; 2 pF load plus 0.2 pF wire load estimate
 
 * The extracted cell joins the inverting input to out inside one flat netlist, so no probe
 * can break the loop. With unity feedback the closed-loop response is H = T/(1+T), and the
-* loop gain is taken back as T = H/(1-H). On the schematic this reads within a degree or two
-* of the probed loop of the buffer_loop bench, the difference being the mirror's pole, which
-* the two inputs of the pair see unequally.
+* loop gain is taken back as T = H/(1-H). On the schematic this reads 0.4 to 0.5 deg above the
+* probed loop of the buffer_loop bench at the three corners, since the two inputs of the pair
+* do not see the mirror's pole equally.
 
 .control
 set num_threads=1
