@@ -11,7 +11,7 @@ CROSSING_BENCHES := pulse linearity psrr
 # the shortest bench of each block configuration, by its run time at tt
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
 
-.PHONY: all gds layout layout-xor seeds channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records baseline-shift plots clean
+.PHONY: all gds layout layout-xor seeds channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records leakage-noise baseline-shift plots clean
 
 all: channel
 
@@ -166,6 +166,12 @@ records: model-parameters model-spread
 	$(PYTHON) -m readout.records noise $(MODEL_FILES) | tee build/records/noise.txt
 	$(PYTHON) -m readout.records yield $(MODEL_FILES) --spread build/model/spread/spec/model_spread | tee build/records/yield.txt
 	$(PYTHON) -m readout.records rate $(MODEL_FILES) $(if $(RATE_RUNS),--bench $(RATE_RUNS)) | tee build/records/rate.txt
+
+# HELD BASELINE UNDER SHOT NOISE (outside CI, recorded in doc/datasheet.rst)
+# Two 10 ms transients at tt and 10 nA, with the leakage's shot noise as a seeded
+# current at IN and without it; about 40 minutes on one core.
+leakage-noise: layout
+	signoff sim benches/records.toml leakage_noise --corner tt --out build/records/leakage_noise
 
 # BASELINE SHIFT OVER SUPPLY AND TEMPERATURE (outside CI, recorded in doc/datasheet.rst)
 # The pulse bench at tt and mid codes, its supply and its temperature moved one at a time.

@@ -25,6 +25,7 @@ OP_AGREEMENT = 1e-3           # V, transient baseline against the operating poin
 BASELINE_RANGE = (0.15, 0.55)  # V, a plausible output baseline at any code
 SHOT_CHECK_TOLERANCE = 1.0    # %, modelled leakage noise against 2qI
 NOISE_CHARGE = 5e-15          # C, the current pulse that the noise bench draws from IN
+NOISE_WINDOW = (7e-3, 10e-3)  # s, where the held baseline is read with and without shot noise
 
 
 def _print(name, value, digits=5):
@@ -413,6 +414,22 @@ def rate_bench(folder):
     _print("steady_shift_mv", measure.steady_shift(shifts, errors, rest_error) * 1e3)
 
 
+def leakage_noise_bench(folder, window=NOISE_WINDOW):
+    """Mean of OUT over the window with the leakage's shot noise and without it."""
+    means = {}
+    for name in ("noisy", "quiet"):
+        time, value = _wave(folder, f"{name}.dat", "v(out)")
+        if time[0] > window[0] or time[-1] < window[1]:
+            raise MeasurementError(f"{name}.dat does not cover {window[0]:g} to {window[1]:g} s")
+        means[name] = measure.baseline(time, value, *window)
+        if name == "noisy":
+            inside = (time >= window[0]) & (time <= window[1])
+            _print("out_rms_mv", float(np.std(np.real(value[inside]))) * 1e3)
+    _print("out_mean_noisy_mv", means["noisy"] * 1e3)
+    _print("out_mean_quiet_mv", means["quiet"] * 1e3)
+    _print("noise_offset_mv", (means["noisy"] - means["quiet"]) * 1e3)
+
+
 BENCHES = {
     "pulse": pulse_bench,
     "leakage": leakage_bench,
@@ -427,6 +444,7 @@ BENCHES = {
     "overload": overload_bench,
     "events": events_bench,
     "rate": rate_bench,
+    "leakage_noise": leakage_noise_bench,
 }
 
 

@@ -383,3 +383,27 @@ def test_rate_bench_refuses_missing_or_flat_runs(tmp_path):
     write_table(tmp_path / "rate.dat", ["time", "v(out)", "v(xdut.xservo.f)", "v(xdut.xservo.fr)"],
                 [time, flat, flat, flat])
     assert post.main(["rate", str(tmp_path)]) == 1
+
+
+def test_leakage_noise_known_offset(tmp_path, capsys):
+    time = np.linspace(0, 10e-3, 20001)
+    noise = 4e-3 * np.sin(2 * np.pi * 1e5 * time)
+    write_table(tmp_path / "noisy.dat", ["time", "v(out)"], [time, 0.3025 + noise])
+    write_table(tmp_path / "quiet.dat", ["time", "v(out)"], [time, 0.3 + 0.0 * time])
+    assert post.main(["leakage_noise", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "noise_offset_mv = 2.5" in printed
+    assert "out_rms_mv = 2.82" in printed
+    # the other order gives the opposite sign
+    write_table(tmp_path / "noisy.dat", ["time", "v(out)"], [time, 0.3 + 0.0 * time])
+    write_table(tmp_path / "quiet.dat", ["time", "v(out)"], [time, 0.3025 + noise])
+    assert post.main(["leakage_noise", str(tmp_path)]) == 0
+    assert "noise_offset_mv = -2.5" in capsys.readouterr().out
+
+
+def test_leakage_noise_short_or_missing_run_fails(tmp_path):
+    time = np.linspace(0, 8e-3, 1001)
+    write_table(tmp_path / "noisy.dat", ["time", "v(out)"], [time, 0.3 + 0.0 * time])
+    assert post.main(["leakage_noise", str(tmp_path)]) == 1
+    write_table(tmp_path / "quiet.dat", ["time", "v(out)"], [time, 0.3 + 0.0 * time])
+    assert post.main(["leakage_noise", str(tmp_path)]) == 1
