@@ -260,6 +260,8 @@ alter vforce dc = $&follower_first
 alter rforce resistance = 1
 op
 let sink = -i(vforce)
+let extra = 4 * sink
+set extra_current = "$&extra"
 echo "sink = $&sink"
 alter rforce resistance = 1e15
 alter vout dc = {rest}
@@ -269,8 +271,7 @@ let gate_second = v(xservo.a)
 let follower_second = v(xservo.f)
 echo "gate_second = $&gate_second"
 echo "follower_second = $&follower_second"
-let extra = 4 * sink
-alter iextra dc = $&extra
+alter iextra dc = $extra_current
 op
 let gate_third = v(xservo.a)
 let follower_third = v(xservo.f)
