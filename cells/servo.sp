@@ -28,7 +28,8 @@ xrl vdd a vss rppd w=0.5u l=1387u b=0                         ; 705 kOhm, 1.41 V
 xsrcr nr ib vdd vdd sg13_hv_pmos w=4u l=10u ng=4              ; four units, 2 uA, half the tail
 xnr nr nr vss vss sg13_hv_nmos w=16u l=10u ng=8               ; matches xnb
 xmr tgate nr vss vss sg13_hv_nmos w=16u l=10u ng=8            ; matches xma
-xrra vdd aref vss rppd w=0.5u l=1387u b=0                     ; matches xrl
+xrrc vdd tup vss rppd w=0.5u l=827u b=0                       ; with xrra matches xrl
+xrra tup aref vss rppd w=0.5u l=560u b=0                      ; 0.56 V above AREF, the release threshold
 xrrb aref tgate vss rppd w=0.5u l=560u b=0                    ; 0.56 V below AREF, so the idle pair leaks under 0.1 pA
 
 * SLEW-LIMITED FOLLOWER
@@ -125,6 +126,25 @@ xcmd cl d ct ct sg13_hv_pmos w=4u l=4u                        ; takes the tail w
 xcmt vss t ct ct sg13_hv_pmos w=4u l=4u                       ; matches xcmd
 xcl cl cl vss vss sg13_hv_nmos w=1u l=10u                     ; mirror diode
 xcm vint cl vss vss sg13_hv_nmos w=1u l=10u                   ; 50 nA pull-down at most
+
+* RELEASE BOOST
+* The mirror of the start-up boost. While A sits above TUP, the timer pair lets U charge
+* at 0.25 V/ms from about 0.8 V below TUP, so only OUT held low for milliseconds, as
+* after leakage beyond the range, takes U above TUP. The second pair then steers its
+* 200 nA into the mirror that pushes the integrator up. When A falls back below TUP the
+* timer's 50 nA pulls U down within tens of microseconds and the push stops.
+xiq pq np vss vss sg13_hv_nmos w=1u l=10u                     ; unit of xnp, 5 nA
+xpq pq pq vdd vdd sg13_hv_pmos w=1u l=10u                     ; PMOS diode at 5 nA
+xiu u pq vdd vdd sg13_hv_pmos w=1u l=100u                     ; a tenth of xpq, 0.5 nA
+xcu u vss cap_cmim w=36.5u l=36.5u                            ; 2 pF, 0.25 V/ms
+xttail tm nt vss vss sg13_hv_nmos w=1u l=10u                  ; unit of xnt, 50 nA
+xta vdd a tm vss sg13_hv_nmos w=4u l=4u                       ; takes the tail while A is above TUP
+xtb u tup tm vss sg13_hv_nmos w=4u l=4u                       ; holds U down otherwise
+xrtail rt nt vss vss sg13_hv_nmos w=4u l=10u ng=4             ; four units of xnt, 200 nA
+xrmu rl u rt vss sg13_hv_nmos w=4u l=4u                       ; takes the tail while U is above TUP
+xrmv vdd tup rt vss sg13_hv_nmos w=4u l=4u                    ; matches xrmu
+xrd rl rl vdd vdd sg13_hv_pmos w=10u l=10u ng=10              ; ten units, so leakage at RL reaches VINT divided by ten
+xrm vint rl vdd vdd sg13_hv_pmos w=1u l=10u                   ; 20 nA push-up at most
 
 * V-TO-I
 * A long PMOS far into strong inversion is its own degeneration, with gate and source on

@@ -430,6 +430,35 @@ def leakage_noise_bench(folder, window=NOISE_WINDOW):
     _print("noise_offset_mv", (means["noisy"] - means["quiet"]) * 1e3)
 
 
+# RETURN FROM LEAKAGE BEYOND THE RANGE
+BURST_START = 0.2e-3           # s, start of the burst's leading edge
+BURST_RETURN = 4.205e-3        # s, midpoint of the return to 1 nA
+BURST_REST = (0.1e-3, 0.195e-3)  # s, rest before the burst
+RECOVERY_BAND = 10e-3          # V
+
+
+def recovery_bench(folder):
+    """Time from the return of the leakage to 1 nA until OUT stays within 10 mV of its rest before the burst.
+
+    A run still outside the band at its end gives the window's length, which lies
+    above the row's limit.
+    """
+    table = measure.read_table(folder / "recovery.dat", ["time", "v(out)", "v(xdut.xservo.vint)"])
+    time, value, integrator = table["time"], table["v(out)"], table["v(xdut.xservo.vint)"]
+    _check_op(time, value, BURST_REST[1], settle=BURST_REST[1] - BURST_REST[0])
+    rest = measure.baseline(time, value, *BURST_REST)
+    burst = (time >= BURST_START) & (time <= BURST_RETURN)
+    after = time >= BURST_RETURN
+    instant, beyond = _settled_or_end(time, value, rest, RECOVERY_BAND, BURST_RETURN)
+
+    _print("baseline_mv", rest * 1e3)
+    _print("burst_out_max_v", measure.largest(value[burst]))
+    _print("return_out_min_v", measure.smallest(value[after]))
+    _print("integrator_min_v", measure.smallest(integrator[burst | after]))
+    _print("settle_ms", (instant - BURST_RETURN) * 1e3)
+    _print("settle_beyond_run", beyond)
+
+
 BENCHES = {
     "pulse": pulse_bench,
     "leakage": leakage_bench,
@@ -445,6 +474,7 @@ BENCHES = {
     "events": events_bench,
     "rate": rate_bench,
     "leakage_noise": leakage_noise_bench,
+    "recovery": recovery_bench,
 }
 
 

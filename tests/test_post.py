@@ -407,3 +407,76 @@ def test_leakage_noise_short_or_missing_run_fails(tmp_path):
     assert post.main(["leakage_noise", str(tmp_path)]) == 1
     write_table(tmp_path / "quiet.dat", ["time", "v(out)"], [time, 0.3 + 0.0 * time])
     assert post.main(["leakage_noise", str(tmp_path)]) == 1
+
+
+# RETURN FROM LEAKAGE BEYOND THE RANGE
+RECOVERY_COLUMNS = ["time", "v(out)", "v(xdut.xservo.vint)"]
+FLOOR_HELD = 3e-3          # s that OUT sits on its floor after the return
+
+
+def write_recovery_run(folder, tau=0.5e-3, overshoot=0.0):
+    """OUT pinned high by the burst, on its floor after the return, then back to rest from below."""
+    time = np.arange(0, 25.3e-3, 1e-6)
+    release = post.BURST_RETURN + FLOOR_HELD
+    after = np.clip(time - release, 0, None)
+    approach = 0.3 - 0.21 * np.exp(-after / tau) + overshoot * (after / tau) * np.exp(1 - after / tau)
+    value = np.where(time < post.BURST_START, 0.3,
+                     np.where(time < post.BURST_RETURN, 3.0, np.where(time < release, 0.09, approach)))
+    integrator = np.where(time < post.BURST_START, 1.84, np.where(time < release, 0.2, 1.84))
+    write_table(folder / "recovery.dat", RECOVERY_COLUMNS, [time, value, integrator])
+
+
+def test_recovery_bench_known_answer(tmp_path, capsys):
+    write_recovery_run(tmp_path)
+    assert post.main(["recovery", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    settle = FLOOR_HELD + 0.5e-3 * np.log(0.21 / 10e-3)
+    assert printed["settle_ms"] == pytest.approx(settle * 1e3, abs=2e-3)
+    assert printed["settle_beyond_run"] == 0
+    assert printed["baseline_mv"] == pytest.approx(300, abs=1e-3)
+    assert printed["burst_out_max_v"] == pytest.approx(3.0)
+    assert printed["return_out_min_v"] == pytest.approx(0.09)
+    assert printed["integrator_min_v"] == pytest.approx(0.2)
+
+
+def test_recovery_bench_overshoot_above_the_band(tmp_path, capsys):
+    write_recovery_run(tmp_path, tau=0.2e-3, overshoot=0.15)
+    assert post.main(["recovery", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    time = np.arange(0, 25.3e-3, 1e-7)
+    after = np.clip(time - post.BURST_RETURN - FLOOR_HELD, 0, None)
+    error = -0.21 * np.exp(-after / 0.2e-3) + 0.15 * (after / 0.2e-3) * np.exp(1 - after / 0.2e-3)
+    last_outside = time[np.flatnonzero(np.abs(error) > 10e-3)[-1]]
+    assert printed["settle_ms"] > (FLOOR_HELD + 0.2e-3 * np.log(21)) * 1e3
+    assert printed["settle_ms"] == pytest.approx((last_outside - post.BURST_RETURN) * 1e3, abs=2e-3)
+
+
+def test_recovery_bench_late_return_fails_the_row(tmp_path, capsys):
+    write_recovery_run(tmp_path, tau=10e-3)
+    assert post.main(["recovery", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    assert printed["settle_beyond_run"] == 1
+    assert printed["settle_ms"] > 20
+
+
+def test_recovery_bench_refuses_missing_garbled_or_empty_runs(tmp_path):
+    assert post.main(["recovery", str(tmp_path)]) == 1
+
+    write_recovery_run(tmp_path)
+    run = tmp_path / "recovery.dat"
+    lines = run.read_text().splitlines()
+    lines[5000] = lines[5000].replace("e-", "x-", 1)
+    run.write_text("\n".join(lines) + "\n")
+    assert post.main(["recovery", str(tmp_path)]) == 1
+
+    time = np.arange(0, 25.3e-3, 1e-6)
+    write_table(run, ["time", "v(out)"], [time, np.full_like(time, 0.3)])
+    assert post.main(["recovery", str(tmp_path)]) == 1
+
+    write_table(run, RECOVERY_COLUMNS, [time, np.full_like(time, 0.3), np.full_like(time, 1.84)])
+    assert post.main(["recovery", str(tmp_path)]) == 1
+
+    value = np.where(time < post.BURST_RETURN, 0.3, 0.09)
+    value[0] = 0.31
+    write_table(run, RECOVERY_COLUMNS, [time, value, np.full_like(time, 1.84)])
+    assert post.main(["recovery", str(tmp_path)]) == 1
