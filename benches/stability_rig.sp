@@ -100,7 +100,7 @@ cw_out out 0 50f
 .nodeset v(vref)=1.3 v(vref2)=1.3 v(vg1)=1.2 v(vg2)=1.8 v(vbl)=0.3
 .nodeset v(in)=0.63 v(out1)=1.95 v(in2)=1.3 v(out2)=0.9
 .nodeset v(sum1)=1.3 v(v1)=1.175 v(v2)=1.55 v(v3)=0.3 v(out)=0.3
-.nodeset v(xservo.vint)=1.85
+.nodeset v(xservo.vint)=1.85 v(xservo.fd)={vsup-0.05} v(xservo.frd)={vsup-0.05}
 .include benches/seeds_rig.sp
 
 * LOOP PROBES

@@ -7,9 +7,11 @@ xsrct nt ib vdd vdd sg13_hv_pmos w=1u l=10u                   ; one unit, 0.5 uA
 xnt nt nt vss vss sg13_hv_nmos w=10u l=10u ng=10              ; ten 1u/10u units at 50 nA
 xsrcp np ib vdd vdd sg13_hv_pmos w=1u l=100u                  ; a tenth of a unit, 50 nA into the 5 nA diode
 xnp np np vss vss sg13_hv_nmos w=10u l=10u ng=10              ; ten 1u/10u units at 5 nA
+xiq pq np vss vss sg13_hv_nmos w=1u l=10u                     ; unit of xnp, 5 nA
+xpq pq pq vdd vdd sg13_hv_pmos w=1u l=10u                     ; PMOS diode at 5 nA
 
 * DIFFERENTIAL AMPLIFIER
-* OUT against VBL with a gain near 20. A falls as OUT rises, so the NMOS followers
+* OUT against VBL with a gain near 15. A falls as OUT rises, so the NMOS followers
 * below pass a fall of OUT at once and a rise only at their slew rate. The gain is set
 * by the drop across the load, so the tail runs at 4 uA to keep the load short and A
 * fast: a long load's own capacitance held A down after each pulse, and the held
@@ -19,7 +21,7 @@ xpb nb vbl ta ta sg13_hv_pmos w=160u l=2u ng=16               ; matches xpa
 xna na na vss vss sg13_hv_nmos w=16u l=10u ng=8               ; eight 2u/10u units, balances the drains
 xnb nb nb vss vss sg13_hv_nmos w=16u l=10u ng=8               ; matches xna
 xma a nb vss vss sg13_hv_nmos w=16u l=10u ng=8                ; copies the VBL side into the load
-xrl vdd a vss rppd w=0.5u l=1387u b=0                         ; 705 kOhm, 1.41 V drop, gain near 20
+xrl vdd a vss rppd w=0.5u l=1387u b=0                         ; 705 kOhm, 1.41 V drop, gain near 15
 
 * REFERENCE LEVELS
 * A fixed half-tail current through a copy of the load sets AREF where A rests and TGATE
@@ -33,10 +35,15 @@ xrra tup aref vss rppd w=0.5u l=560u b=0                      ; 0.56 V above ARE
 xrrb aref tgate vss rppd w=0.5u l=560u b=0                    ; 0.56 V below AREF, so the idle pair leaks under 0.1 pA
 
 * SLEW-LIMITED FOLLOWER
-xfp vdd a f vss sg13_hv_nmos w=1u l=10u                       ; follower, weak inversion at 5 nA
+* F falls at I_P/C_P and rises at most at the 15 nA of its drain source. With the drain on
+* vdd, F held the spike of A as the pair came out of saturation after an overload, and it
+* answered the noise peaks of A in full, so the held level rose with leakage.
+xfpd fd pq vdd vdd sg13_hv_pmos w=3u l=10u ng=3               ; three units of xpq, 15 nA, 5 mV/us up
+xfp fd a f vss sg13_hv_nmos w=1u l=10u                        ; follower, weak inversion at 5 nA
 xip f np vss vss sg13_hv_nmos w=1u l=10u                      ; unit of xnp, 5 nA
 xcp f vss cap_cmim w=36.5u l=36.5u                            ; 2 pF, 2.5 V/ms slew, pole near 10 kHz
-xfr vdd aref fr vss sg13_hv_nmos w=1u l=10u                   ; matches xfp
+xfrd frd pq vdd vdd sg13_hv_pmos w=3u l=10u ng=3              ; matches xfpd
+xfr frd aref fr vss sg13_hv_nmos w=1u l=10u                   ; matches xfp
 xipr fr np vss vss sg13_hv_nmos w=1u l=10u                    ; matches xip
 xcpr fr vss cap_cmim w=36.5u l=36.5u                          ; matches xcp
 
@@ -133,8 +140,6 @@ xcm vint cl vss vss sg13_hv_nmos w=1u l=10u                   ; 50 nA pull-down 
 * after leakage beyond the range, takes U above TUP. The second pair then steers its
 * 200 nA into the mirror that pushes the integrator up. When A falls back below TUP the
 * timer's 50 nA pulls U down within tens of microseconds and the push stops.
-xiq pq np vss vss sg13_hv_nmos w=1u l=10u                     ; unit of xnp, 5 nA
-xpq pq pq vdd vdd sg13_hv_pmos w=1u l=10u                     ; PMOS diode at 5 nA
 xiu u pq vdd vdd sg13_hv_pmos w=1u l=100u                     ; a tenth of xpq, 0.5 nA
 xcu u vss cap_cmim w=36.5u l=36.5u                            ; 2 pF, 0.25 V/ms
 xttail tm nt vss vss sg13_hv_nmos w=1u l=10u                  ; unit of xnt, 50 nA

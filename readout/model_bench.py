@@ -43,7 +43,7 @@ SLEW_STEP = 0.5                  # V at OUT, A saturates and the follower is off
 SLEW_DELAY = 5e-6                # s, from the end of the train
 SLEW_WINDOW = (5e-6, 19e-6)      # s, after the step
 SLEW_HOLD = 20e-6                # s
-RISE_WINDOW = (0.0, 2e-6)        # s after the step's return, where F climbs back
+RISE_WINDOW = (0.5e-6, 2.5e-6)   # s after the step's return, where F climbs back
 RISE_TAIL = 4e-6                 # s of run after the return
 HOLDER_STEP = 10e-9              # s, model steps of the agreement
 FOLLOWER_CURRENTS = (1.0, 2.0, 5.0)   # the follower's DC points, in I_P
@@ -227,6 +227,7 @@ xservo out vbl sum1 ib vdd 0 servo
 iextra xservo.f 0 0
 vforce fset 0 0
 rforce fset xservo.f 1e15
+rdrain xservo.fd vdd 1e15
 .nodeset v(xservo.t)=0.8 v(xservo.d)=1.1
 .control
 set wr_singlescale
@@ -246,9 +247,11 @@ wrdata {name}.dat v(xservo.a) v(xservo.f) v(xservo.fr)
 
 # Three DC points of the follower at one gate: at its sink current I_P, then with I_P
 # and with 4 I_P more drawn from F. I_P is read with the gate low, where the follower
-# carries nothing and a source forces F to its first level. 5 I_P stays under the drain
-# source's cap.
-HOLDER_TRAIN_RUN = """op
+# carries nothing and a source forces F to its first level. The follower's drain is tied
+# to vdd for these points, since 5 I_P is beyond its drain source, which the transient
+# below measures as the rise rate.
+HOLDER_TRAIN_RUN = """alter rdrain resistance = 1
+op
 let boost_v = v(xservo.t) - v(xservo.d)
 echo "boost_v = $&boost_v"
 let gate_first = v(xservo.a)
@@ -278,6 +281,7 @@ let follower_third = v(xservo.f)
 echo "gate_third = $&gate_third"
 echo "follower_third = $&follower_third"
 alter iextra dc = 0
+alter rdrain resistance = 1e15
 ac dec 20 1k 100meg
 wrdata {name}_ac.dat v(xservo.a)
 tran 100n {stop}
@@ -465,16 +469,16 @@ def follower_law(points, kappa, temperature_c, currents=FOLLOWER_CURRENTS):
 
 
 def rise_rate(time, follower, start, window=RISE_WINDOW):
-    """Steepest rise of F per second after its gate returns high.
+    """Rise of F per second after its gate returns high, the median slope over the window.
 
-    The follower rises by its law, or at most at what its drain can source; the
-    steepest slope in the window bounds the model's rise from above.
+    The follower climbs at what its drain source gives less I_P. The window starts half a
+    microsecond after the return, once the drain node's own charge has gone into F.
     """
     time, follower = np.real(np.asarray(time)), np.real(np.asarray(follower))
     mask = (time >= start + window[0]) & (time <= start + window[1])
     if np.count_nonzero(mask) < 5:
         raise MeasurementError("fewer than five points in the rise window")
-    slope = float(np.max(np.diff(follower[mask]) / np.diff(time[mask])))
+    slope = float(np.median(np.diff(follower[mask]) / np.diff(time[mask])))
     if slope <= 0:
         raise MeasurementError("the follower does not rise when its gate returns")
     return slope

@@ -202,7 +202,7 @@ def power_bench(folder):
 
 
 def startup_bench(folder):
-    op_level = _check_level(_op_value(folder, "op.dat", "v(out)"))
+    _check_level(_op_value(folder, "op.dat", "v(out)"))
     time, value = _wave(folder, "startup.dat", "v(out)")
     final = float(value[-1])
     if abs(final - op_level) > 10e-3:
@@ -216,7 +216,7 @@ def startup_bench(folder):
 
 
 def stability_bench(folder):
-    op_level = _check_level(_op_value(folder, "op.dat", "v(out)"))
+    _check_level(_op_value(folder, "op.dat", "v(out)"))
     loops = [name[len("loop_"):-len("_v.dat")] for name in sorted(os.listdir(folder))
              if name.startswith("loop_") and name.endswith("_v.dat")]
     if not loops:

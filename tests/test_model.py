@@ -442,9 +442,13 @@ def test_holder_agreement_refuses_a_run_that_drifts_before_the_train():
 
 
 @pytest.mark.parametrize("first, second", [(2e4, 8e4), (8e4, 2e4)])
-def test_rise_rate_takes_the_steepest_climb(first, second):
-    time = np.linspace(0, 2e-6, 201)
-    follower = np.where(time < 1e-6, first * time, first * 1e-6 + second * (time - 1e-6))
-    assert model_bench.rise_rate(time, follower, 0.0) == pytest.approx(max(first, second), rel=1e-6)
+def test_rise_rate_takes_the_climb_after_the_drain_charge(first, second):
+    time = np.linspace(0, 3e-6, 301)
+    surge = np.where(time < 0.5e-6, 5 * first * time, 5 * first * 0.5e-6)
+    later = np.where(time < 1e-6, first * np.clip(time - 0.5e-6, 0, None),
+                     first * 0.5e-6 + second * (time - 1e-6))
+    assert model_bench.rise_rate(time, surge + later, 0.0) == pytest.approx(second, rel=1e-6)
     with pytest.raises(MeasurementError):
         model_bench.rise_rate(time, np.zeros(time.size), 0.0)
+    with pytest.raises(MeasurementError):
+        model_bench.rise_rate(time[:100], surge[:100], 0.0)
