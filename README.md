@@ -121,6 +121,23 @@ inside the flat netlist.
 
 ![Buffer layout](doc/buffer_layout.png)
 
+The bias is drawn as well (449 x 163.7 um, 73,501 um2). Its two 40 pF filters
+are five MIM pieces each, joined on TopMetal1, and they sit with the two 5 pF
+caps over the mirrors, the PMOS rows and the rppd and pseudo-resistor strings,
+which are wired below Metal5. Every bottom plate is on vss, a vss roof on
+TopMetal2 covers the caps and the references, and no vdd wire runs above them
+(the extracted netlist has 0.52 fF from vdd to VREF2 and 0.04 fF to VREF). The
+tracking units of M1 and M2 are drawn like the core's units at the north edge,
+which faces the core, and the eight sinks stand in one row with xn0 among them.
+The cell passes DRC and LVS, where the five pieces of a filter merge into the
+schematic's single cap_cmim, and its extracted netlist holds the schematic's 59
+MOS. Its sinks copy IREF within 0.043 % at every corner (row bias_sinks of the
+bias configuration). With the bias extracted, the pulse bench at tt reads
+100.14 mV/fC, 976 ns and 303.1 mV, and the psrr bench 44.3 dB at worst and
+46.6 dB at 1 MHz, against 42.0 and 44.4 dB with the bias schematic.
+
+![Bias layout](doc/bias_layout.png)
+
 ## Ports
 
 | port | kind | use |
@@ -163,11 +180,11 @@ bench that carries its operating points from reading to reading.
 
 Other targets:
 
-- `make gds` draws the core (layout/core.py) and the output buffer
-  (layout/buffer.py) into build/layout/core.gds and build/layout/buffer.gds,
+- `make gds` draws the core (layout/core.py), the output buffer
+  (layout/buffer.py) and the bias (layout/bias.py) into build/layout/CELL.gds,
   and `make layout` then extracts each and joins the parallel fingers of each
-  device into one (readout/fingers.py), writing build/layout/core.spice and
-  build/layout/buffer.spice, the netlists that every channel bench simulates. The GDS and the netlists are built from
+  device into one (readout/fingers.py), writing build/layout/CELL.spice, the
+  netlists that every channel bench simulates. The GDS and the netlists are built from
   source and never committed.
 - `make layout-xor REF=<revision>` draws the core with the layout scripts of
   another revision and with the working tree's, and fails unless the two GDS
