@@ -40,10 +40,12 @@ xrrb aref tgate vss rppd w=0.5u l=560u b=0                    ; 0.56 V below ARE
 * answered the noise peaks of A in full, so the held level rose with leakage.
 xfpd fd pq vdd vdd sg13_hv_pmos w=3u l=10u ng=3               ; three units of xpq, 15 nA, 5 mV/us up
 xfp fd a f vss sg13_hv_nmos w=1u l=10u                        ; follower, weak inversion at 5 nA
+xcfd fd f cap_cmim w=6u l=6u                                  ; 55 fF, keeps FD from snapping, and returns all it takes to F
 xip f np vss vss sg13_hv_nmos w=1u l=10u                      ; unit of xnp, 5 nA
 xcp f vss cap_cmim w=36.5u l=36.5u                            ; 2 pF, 2.5 V/ms slew, pole near 10 kHz
 xfrd frd pq vdd vdd sg13_hv_pmos w=3u l=10u ng=3              ; matches xfpd
 xfr frd aref fr vss sg13_hv_nmos w=1u l=10u                   ; matches xfp
+xcfrd frd fr cap_cmim w=6u l=6u                               ; matches xcfd
 xipr fr np vss vss sg13_hv_nmos w=1u l=10u                    ; matches xip
 xcpr fr vss cap_cmim w=36.5u l=36.5u                          ; matches xcp
 

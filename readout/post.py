@@ -202,7 +202,7 @@ def power_bench(folder):
 
 
 def startup_bench(folder):
-    _check_level(_op_value(folder, "op.dat", "v(out)"))
+    op_level = _check_level(_op_value(folder, "op.dat", "v(out)"))
     time, value = _wave(folder, "startup.dat", "v(out)")
     final = float(value[-1])
     if abs(final - op_level) > 10e-3:
