@@ -2,16 +2,20 @@
 
 Run as `python3 -m readout.fingers join EXTRACTED JOINED` to write the joined netlist,
 or as `python3 -m readout.fingers count [NETLIST]` (a command bench) to print how many
-MOS the simulated netlist holds against the schematic.
+MOS the simulated netlist holds against the schematic, whose files are each given with
+--schematic.
 """
 
 import argparse
 import os
 import sys
 
+import numpy
+
 from readout.measure import MeasurementError, spice_value
 
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+KIT_DEVICES = {"rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim", "npn13g2", "npn13g2l", "npn13g2v"}
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
@@ -119,6 +123,76 @@ def join_text(text):
     return "\n".join(written) + "\n", fingers, len(order)
 
 
+# FLOATING NETS
+# Magic gives each rppd body a net of its own, tied to ground by 1e15 ohm and joined to
+# its neighbours by capacitors alone. A chain of such nets made the shaper's transient
+# fifteen times slower with the same timepoints, so each is folded into the capacitors
+# between the nets it couples: the capacitance matrix's Schur complement, exact for a
+# node that only capacitors reach.
+
+def fold_floating(lines):
+    """Lines with every capacitor-only net that carries an Rfloat folded away; returns (lines, count)."""
+    floating = set()
+    devices = set()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower().startswith("rfloat"):
+            floating.add(words[1])
+        elif words[0].lower() == ".subckt":
+            devices.update(words[2:])
+        elif not words[0].lower().startswith("c"):
+            devices.update(word for word in words[1:] if "=" not in word)
+    floating -= devices
+    if not floating:
+        return lines, 0
+    caps, kept = [], []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith("rfloat") and words[1] in floating:
+            continue
+        if words and words[0].lower().startswith("c") and (words[1] in floating or words[2] in floating):
+            caps.append((words[1], words[2], spice_value(words[3])))
+            continue
+        kept.append(line)
+    inner = sorted(floating)
+    outer = sorted({net for a, b, _ in caps for net in (a, b)} - floating)
+    index = {net: position for position, net in enumerate(inner + outer)}
+    matrix = numpy.zeros((len(index), len(index)))
+    for a, b, value in caps:
+        i, j = index[a], index[b]
+        matrix[i, i] += value
+        matrix[j, j] += value
+        matrix[i, j] -= value
+        matrix[j, i] -= value
+    count = len(inner)
+    inner_block = matrix[:count, :count]
+    if numpy.linalg.matrix_rank(inner_block) < count:
+        raise MeasurementError("a group of floating nets couples to no other net")
+    reduced = matrix[count:, count:] - matrix[count:, :count] @ numpy.linalg.solve(inner_block, matrix[:count, count:])
+    existing = {}
+    for position, line in enumerate(kept):
+        words = line.split()
+        if words and words[0].lower().startswith("c") and not words[0].startswith("*"):
+            existing[frozenset(words[1:3])] = position
+    added = []
+    for i, a in enumerate(outer):
+        for j in range(i + 1, len(outer)):
+            value = -reduced[i, j]
+            if value <= 1e-21:
+                continue
+            pair = frozenset((a, outer[j]))
+            if pair in existing:
+                words = kept[existing[pair]].split()
+                words[3] = number(spice_value(words[3]) + value)
+                kept[existing[pair]] = " ".join(words)
+            else:
+                added.append(f"Cf{len(added)} {a} {outer[j]} {number(value)}")
+    ends = next(position for position in range(len(kept) - 1, -1, -1) if kept[position].lower().startswith(".ends"))
+    return kept[:ends] + added + kept[ends:], count
+
+
 # COUNTING
 
 def subcircuits(text):
@@ -142,7 +216,11 @@ def subcircuits(text):
 
 
 def mos_count(cells, cell, stack=()):
-    """MOS devices inside `cell`, its subcircuit instances expanded."""
+    """MOS devices inside `cell`, its subcircuit instances expanded.
+
+    An instance of a subcircuit that none of the files holds fails, rather than
+    counting as no MOS, so a level above its leaves needs every file of the levels below.
+    """
     if cell not in cells:
         raise MeasurementError(f"no subcircuit {cell}")
     if cell in stack:
@@ -156,9 +234,20 @@ def mos_count(cells, cell, stack=()):
             total += 1
             continue
         positional = [word.lower() for word in words[1:] if "=" not in word]
-        if positional and positional[-1] in cells:
-            total += mos_count(cells, positional[-1], (*stack, cell))
+        if not positional or positional[-1] in KIT_DEVICES:
+            continue
+        if positional[-1] not in cells:
+            raise MeasurementError(f"{words[0]} in {cell} is an instance of {positional[-1]}, which no file holds")
+        total += mos_count(cells, positional[-1], (*stack, cell))
     return total
+
+
+def read_subcircuits(paths):
+    text = ""
+    for path in paths:
+        with open(path) as handle:
+            text += handle.read() + "\n"
+    return subcircuits(text)
 
 
 # COMMANDS
@@ -168,9 +257,10 @@ def join_file(source, target):
         text, fingers, devices = join_text(handle.read())
     if devices == 0:
         raise MeasurementError(f"no MOS in {source}")
+    lines, folded = fold_floating(text.splitlines())
     with open(target, "w") as handle:
-        handle.write(text)
-    return fingers, devices
+        handle.write("\n".join(lines) + "\n")
+    return fingers, devices, folded
 
 
 def main(arguments=None):
@@ -181,22 +271,23 @@ def main(arguments=None):
     join.add_argument("joined")
     count = commands.add_parser("count")
     count.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
-    count.add_argument("--schematic", default="cells/core.sp")
+    count.add_argument("--schematic", action="append",
+                       help="a file of the schematic, given once for each file of a hierarchy (default cells/core.sp)")
     count.add_argument("--cell", default="core")
     options = parser.parse_args(sys.argv[1:] if arguments is None else arguments)
     try:
         if options.command == "join":
-            fingers, devices = join_file(options.extracted, options.joined)
-            print(f"fingers: {fingers} MOS fingers joined into {devices} devices in {options.joined}")
+            fingers, devices, folded = join_file(options.extracted, options.joined)
+            print(f"fingers: {fingers} MOS fingers joined into {devices} devices in {options.joined}, "
+                  f"{folded} floating nets folded")
             return 0
         if not options.netlist:
             raise MeasurementError("no netlist given and SIGNOFF_NETLIST is not set")
-        with open(options.netlist) as handle:
-            simulated = mos_count(subcircuits(handle.read()), options.cell)
-        with open(options.schematic) as handle:
-            drawn = mos_count(subcircuits(handle.read()), options.cell)
+        simulated = mos_count(read_subcircuits([options.netlist]), options.cell)
+        schematic = options.schematic or ["cells/core.sp"]
+        drawn = mos_count(read_subcircuits(schematic), options.cell)
         if drawn == 0:
-            raise MeasurementError(f"no MOS in {options.cell} of {options.schematic}")
+            raise MeasurementError(f"no MOS in {options.cell} of {', '.join(schematic)}")
         print(f"mos_simulated = {simulated}")
         print(f"mos_schematic = {drawn}")
         print(f"mos_difference = {simulated - drawn}")

@@ -98,3 +98,51 @@ def test_count_of_a_missing_cell_fails(capsys):
     schematic = "tests/cases/fingers_buffer_schematic.sp"
     assert fingers.main(["count", flat, "--schematic", schematic, "--cell", "buffer"]) == 1
     assert "no subcircuit buffer" in capsys.readouterr().err
+
+
+def test_count_follows_hierarchy_across_files(tmp_path, capsys):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt top a b vdd vss\nxl a b vdd vss leaf\nxr a b vss rppd w=1u l=2u b=0\n.ends top\n")
+    leaf = tmp_path / "leaf.sp"
+    leaf.write_text(".subckt leaf a b vdd vss\nxn a b vss vss sg13_hv_nmos w=1u l=1u\n"
+                    "xp a b vdd vdd sg13_hv_pmos w=1u l=1u\n.ends leaf\n")
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt top a b vdd vss\nX0 a b vss vss sg13_hv_nmos w=1u l=1u\n"
+                    "X1 a b vdd vdd sg13_hv_pmos w=1u l=1u\nX2 a b vss rppd w=1u l=2u b=0\n.ends top\n")
+    arguments = ["count", str(flat), "--cell", "top", "--schematic", str(top)]
+    assert fingers.main(arguments + ["--schematic", str(leaf)]) == 0
+    output = capsys.readouterr().out
+    assert "mos_schematic = 2" in output
+    assert "mos_difference = 0" in output
+    # without the leaf's file the count fails rather than finding no MOS in xl
+    assert fingers.main(arguments) == 1
+    assert "leaf, which no file holds" in capsys.readouterr().err
+
+
+def test_floating_nets_fold_into_their_neighbours():
+    lines = [".subckt cell a b vss",
+             "X0 a b vss rppd w=1u l=2u b=0",
+             "Cw0 a body1 2e-15",
+             "Cw1 body1 body2 3e-15",
+             "Cw2 body2 b 6e-15",
+             "Cw3 body1 vss 1e-15",
+             "Cw4 a b 1e-15",
+             "Rfloat0 body1 0 1e15",
+             "Rfloat1 body2 0 1e15",
+             ".ends cell"]
+    folded, count = fingers.fold_floating(lines)
+    assert count == 2
+    assert not any("body" in line or line.startswith("Rfloat") for line in folded)
+    caps = {frozenset(line.split()[1:3]): spice_value(line.split()[3]) for line in folded if line.startswith("C")}
+    # node elimination by hand: body2 is 3 fF and 6 fF in series, 2 fF from body1 to b
+    # then body1 sees a (2 fF), vss (1 fF) and b (2 fF), 5 fF in all
+    assert caps[frozenset(("a", "b"))] == pytest.approx(1e-15 + 2e-15 * 2e-15 / 5e-15)
+    assert caps[frozenset(("a", "vss"))] == pytest.approx(2e-15 * 1e-15 / 5e-15)
+    assert caps[frozenset(("b", "vss"))] == pytest.approx(2e-15 * 1e-15 / 5e-15)
+    assert folded[-1] == ".ends cell"
+
+
+def test_net_on_a_device_is_never_folded():
+    lines = [".subckt cell a vss", "X0 a body vss rppd w=1u l=2u b=0", "Cw0 body vss 1e-15",
+             "Rfloat0 body 0 1e15", ".ends cell"]
+    assert fingers.fold_floating(lines) == (lines, 0)
