@@ -30,12 +30,4 @@ xn2 v1 n2 v2 vss shaper_net2
 * THIRD STAGE
 xs3 vref n3 v3 ib3 vdd vss opamp
 xn3 v2 n3 v3 g0 g1 g2 g3 g4 vdd vss shaper_net3
-
-* WIRES
-csum1 sum1 vss 50f ; wire load estimate
-cv1 v1 vss 30f ; wire load estimate
-cn2 n2 vss 20f ; wire load estimate
-cv2 v2 vss 30f ; wire load estimate
-cn3 n3 vss 20f ; wire load estimate
-cv3 v3 vss 30f ; wire load estimate
 .ends shaper
