@@ -163,11 +163,13 @@ bench that carries its operating points from reading to reading.
 
 Other targets:
 
-- `make gds` draws the core (layout/core.py) and the output buffer
-  (layout/buffer.py) into build/layout/core.gds and build/layout/buffer.gds,
-  and `make layout` then extracts each and joins the parallel fingers of each
-  device into one (readout/fingers.py), writing build/layout/core.spice and
-  build/layout/buffer.spice, the netlists that every channel bench simulates. The GDS and the netlists are built from
+- `make gds` draws the core (layout/core.py), the shaper (layout/shaper.py)
+  and the output buffer (layout/buffer.py) into build/layout, and `make layout`
+  then extracts each and joins the parallel fingers of each device into one
+  (readout/fingers.py), folding the floating rppd body nets that Magic writes
+  into the capacitances between their neighbours. This writes
+  build/layout/core.spice, shaper.spice and buffer.spice, the netlists that
+  every channel bench simulates. The GDS and the netlists are built from
   source and never committed.
 - `make layout-xor REF=<revision>` draws the core with the layout scripts of
   another revision and with the working tree's, and fails unless the two GDS
