@@ -7,7 +7,7 @@ TOP_VIA2 = (133, 0)
 TOP_METAL2 = (134, 0)
 WELL_GAP = 6.0
 STRIPE_PITCH = 0.8  # rppd units of 0.5 um
-STRIPES = 20  # a 430 kOhm unit as 20 stripes of 42.3 um
+STRIPES = 25  # a 430 kOhm unit as 25 stripes of 33.86 um
 LADDER_PITCH = 2.6  # ladder stripe, its return line, a space
 
 
@@ -209,11 +209,13 @@ def draw_shaper(drawing, circuits):
     pins["vdd"] = ("Metal2", db.DBox(0, vdd_bottom, 2.0, vdd_bottom + 2.0))
 
     # GLOBAL CHANNEL
-    # n2 and sum1 sit low, v3 at the top, a vss track between the channel and the vdd rail.
-    channel = ["vss", "n2", "sum1", "v1", "n3", "v2", "t0", "t1", "t2", "t3", "t4",
-               "s0", "s1", "s2", "s3", "s4", "vdd", "high", "v3"]
+    # n2 and sum1 sit low and v3 at the top, with a vss track between the channel and the
+    # vdd rail and vss shields either side of v1. The ladder's taps share the tracks of the
+    # nets that end west of the ladder.
+    channel = [("vss",), ("n2", "t0"), ("sum1", "t1"), ("shield1", "t2"), ("v1", "t3"), ("shield2", "t4"),
+               ("n3",), ("v2",), ("s0",), ("s1",), ("s2",), ("s3",), ("s4",), ("vdd",), ("high",), ("v3",)]
     channel_y = row_top_y + 1.0
-    gc = tracks(channel, channel_y)
+    gc = {net: channel_y + (index + 0.5) * PITCH for index, names in enumerate(channel) for net in names}
     band_y = channel_y + len(channel) * PITCH + 2.0
 
     # risers in the gaps: (net, x, from, to) with a via to Metal4 at each end that is a track
@@ -276,6 +278,10 @@ def draw_shaper(drawing, circuits):
         drawing.via(top, x_vss, base_y + 1.0, "Metal2", "Metal3")
         riser("vss", x_vss, base_y + 1.0, gc["vss"])
         wiring.drop("vss", x_vss, gc["vss"])
+    shield_x = s_x[1] - 3.0
+    riser("vss", shield_x, gc["vss"], gc["shield2"])
+    for shield in ("shield1", "shield2"):
+        wiring.drop("vss", shield_x, gc[shield])
 
     # high from the codes' rail up to its track
     high_x = codes_x + codes_width - 1.0
@@ -307,7 +313,7 @@ def draw_shaper(drawing, circuits):
     # array: every unit drawn alike, each end dropped to its track
     unit = microns(net1["xr1"]["params"]["l"])
     stripe_l = round(unit / STRIPES, 4)
-    x += 1.0
+    x += 2.0  # keeps the array's end stubs 1 um from the risers of gap two on the same tracks
     dummies = []
     for _ in range(2):
         dummies.append(dummy(drawing, top, x, part_y, stripe_l))
@@ -327,16 +333,16 @@ def draw_shaper(drawing, circuits):
     for head in dummies:
         wiring.stub("vss", ("Metal1", head, head.center().x), gc["vss"])
 
-    # ladder: xrf in ten stripes, then single stripes of 1 um, each top end brought down
-    # beside its stripe. Each length is drawn on the kit's 5 nm grid (xr0 5.085 um for 5.083).
+    # ladder: xrf in twenty stripes, xr0 to xr2 as single stripes of 1 um with each top end
+    # brought down beside its stripe, xr3 and xr4 folded to the array's height. Each length
+    # is drawn on the kit's 5 nm grid (xr0 5.085 um for 5.083).
     x += 1.5
     trim_l = microns(trim["xrf"]["params"]["l"])
-    first, last, x = stripe_unit(drawing, top, x, part_y, 0.5, round(trim_l / 10, 4), 10, STRIPE_PITCH)
+    first, last, x = stripe_unit(drawing, top, x, part_y, 0.5, round(trim_l / 20, 4), 20, STRIPE_PITCH)
     wiring.stub("n3", ("Metal1", first, first.center().x), gc["n3"])
     wiring.stub("t4", ("Metal1", last, last.center().x), gc["t4"])
     x += 1.5
-    for name, bottom_net, top_net in (("xr0", "v2", "t0"), ("xr1", "t0", "t1"), ("xr2", "t1", "t2"),
-                                      ("xr3", "t2", "t3")):
+    for name, bottom_net, top_net in (("xr0", "v2", "t0"), ("xr1", "t0", "t1"), ("xr2", "t1", "t2")):
         params = trim[name]["params"]
         rppd = drawing.pcell("rppd", w=params["w"], l=f"{round(microns(params['l']) / 0.005) * 0.005:.3f}u", b="0")
         drawing.place(top, rppd, x, part_y)
@@ -348,11 +354,13 @@ def draw_shaper(drawing, circuits):
         wiring.stub(top_net, ("Metal1", db.DBox(back - 0.15, part_y - 1.1, back + 0.15, part_y - 0.7), back),
                     gc[top_net])
         x += LADDER_PITCH
-    params = trim["xr4"]["params"]
-    first, last, x = stripe_unit(drawing, top, x, part_y, microns(params["w"]), round(microns(params["l"]) / 2, 4),
-                                 2, 1.36)
-    wiring.stub("t3", ("Metal1", first, first.center().x), gc["t3"])
-    wiring.stub("t4", ("Metal1", last, last.center().x), gc["t4"])
+    for name, start, end, count in (("xr3", "t2", "t3", 2), ("xr4", "t3", "t4", 4)):
+        params = trim[name]["params"]
+        first, last, x = stripe_unit(drawing, top, x, part_y, microns(params["w"]),
+                                     round(microns(params["l"]) / count, 4), count, 1.36)
+        wiring.stub(start, ("Metal1", first, first.center().x), gc[start])
+        wiring.stub(end, ("Metal1", last, last.center().x), gc[end])
+        x += 1.5
 
     # switches hang from their own vss rail, gates and channels dropped to the tracks
     names = {"a": "v2", "b": "n3"}
@@ -384,12 +392,19 @@ def draw_shaper(drawing, circuits):
     drawing.via(top, first.center().x, vdd_bottom + 1.0, "Metal2", "Metal3")
     riser("vdd", first.center().x, vdd_bottom + 1.0, gc["vdd"])
     wiring.stub("high", ("Metal1", last, last.center().x), gc["high"])
+    # Cq in two equal squares, no taller than the array
     device = trim["xcq"]
+    side = round(math.sqrt(microns(device["params"]["w"]) * microns(device["params"]["l"]) / 2), 2)
     x += 3.0
-    cq = mim(drawing, top, microns(device["params"]["w"]), microns(device["params"]["l"]), x, part_y)
-    wiring.tab("vss", "Metal5", cq.left + 0.8, cq.bottom, gc["vss"], [(gc["vss"], "Metal4")])
-    wiring.tab("high", "TopMetal1", cq.left + 4.0, plate(drawing, cq).bottom + 1.0, gc["high"],
-               [(gc["high"], "Metal4")])
+    pieces = []
+    for _ in range(2):
+        piece = mim(drawing, top, side, side, x, part_y)
+        wiring.tab("vss", "Metal5", piece.left + 0.8, piece.bottom, gc["vss"], [(gc["vss"], "Metal4")])
+        wiring.tab("high", "TopMetal1", piece.left + 4.0, plate(drawing, piece).bottom + 1.0, gc["high"],
+                   [(gc["high"], "Metal4")])
+        pieces.append(piece)
+        x = piece.right + 3.0
+    cq = pieces[0] + pieces[1]
     width = math.ceil(max(row_right, cq.right + 2.0))
     height = math.ceil(max(cq.top, part_y + stripe_l, rail_y + 2.0) + 2.0)
 
@@ -398,6 +413,10 @@ def draw_shaper(drawing, circuits):
     pins["v3"] = ("Metal4", db.DBox(width - 0.4, gc["v3"] - 0.2, width, gc["v3"] + 0.2))
     wiring.reach("vss", gc["vss"], 0.5)
     wiring.reach("vss", gc["vss"], width - 0.5)
+    shield_right = max(wiring.tracks[(net, gc[net])][1] for net in ("sum1", "v1")) + 1.0
+    for shield in ("shield1", "shield2"):
+        wiring.reach("vss", gc[shield], 0.5)
+        wiring.reach("vss", gc[shield], max(shield_right, shield_x))
 
     # VSS STRAPS ON TOPMETAL2
     # over sum1 (pin, riser, track and C1) and over vref (bus and risers), and over Cq,
@@ -419,8 +438,9 @@ def draw_shaper(drawing, circuits):
     # a comb, since TopMetal2 wider than 30 um needs slits
     vss_strap(cq_stack - 1.0, gc["vss"] - 1.0, cq_stack + 1.0, cq.top + 1.0)
     vss_strap(cq_stack - 1.0, cq.top - 3.0, cq.right + 1.0, cq.top + 1.0)
-    finger = (cq.right + 1.0 - cq_stack) / 3
-    for index in range(3):
+    fingers = math.ceil((cq.right + 1.0 - cq_stack) / 24.0)
+    finger = (cq.right + 1.0 - cq_stack) / fingers
+    for index in range(fingers):
         left = cq_stack + index * finger
         vss_strap(left, cq.bottom - 1.0, left + finger - 2.5, cq.top)
     return top, pins, wiring, (width, height)
