@@ -314,14 +314,14 @@
 .nodeset v(xref.xdac.base_2)=2.90607
 .nodeset v(xdac.base_3)=2.85547
 .nodeset v(xref.xdac.base_3)=2.85547
-.nodeset v(xdac.bb0)=8.6544e-12
-.nodeset v(xref.xdac.bb0)=8.6544e-12
-.nodeset v(xdac.bb1)=8.6544e-12
-.nodeset v(xref.xdac.bb1)=8.6544e-12
-.nodeset v(xdac.bb2)=8.6545e-12
-.nodeset v(xref.xdac.bb2)=8.6545e-12
-.nodeset v(xdac.bb3)=8.65435e-12
-.nodeset v(xref.xdac.bb3)=8.65435e-12
+.nodeset v(xdac.bb0)=8.6543e-12
+.nodeset v(xref.xdac.bb0)=8.6543e-12
+.nodeset v(xdac.bb1)=8.65432e-12
+.nodeset v(xref.xdac.bb1)=8.65432e-12
+.nodeset v(xdac.bb2)=8.65438e-12
+.nodeset v(xref.xdac.bb2)=8.65438e-12
+.nodeset v(xdac.bb3)=8.6544e-12
+.nodeset v(xref.xdac.bb3)=8.6544e-12
 .nodeset v(xdac.bb4)=3
 .nodeset v(xref.xdac.bb4)=3
 .nodeset v(xdac.bit0_0)=2.97359
@@ -372,8 +372,8 @@
 .nodeset v(xref.xdac.bn2)=3
 .nodeset v(xdac.bn3)=3
 .nodeset v(xref.xdac.bn3)=3
-.nodeset v(xdac.bn4)=8.65447e-12
-.nodeset v(xref.xdac.bn4)=8.65447e-12
+.nodeset v(xdac.bn4)=8.65449e-12
+.nodeset v(xref.xdac.bn4)=8.65449e-12
 .nodeset v(xdac.c_base)=0.337484
 .nodeset v(xref.xdac.c_base)=0.337484
 .nodeset v(xdac.c_bit0)=0.000171703
@@ -398,8 +398,8 @@
 .nodeset v(xref.xservo.a)=1.40854
 .nodeset v(xservo.aref)=1.45182
 .nodeset v(xref.xservo.aref)=1.45182
-.nodeset v(xservo.cl)=0.094335
-.nodeset v(xref.xservo.cl)=0.094335
+.nodeset v(xservo.cl)=0.0943349
+.nodeset v(xref.xservo.cl)=0.0943349
 .nodeset v(xservo.ct)=0.967885
 .nodeset v(xref.xservo.ct)=0.967885
 .nodeset v(xservo.d)=0.683192
@@ -596,14 +596,14 @@
 .nodeset v(xref.xshaper.xn3.xtrim.high)=2.99983
 .nodeset v(xn3.xtrim.mid)=2.99992
 .nodeset v(xref.xshaper.xn3.xtrim.mid)=2.99992
-.nodeset v(xn3.xtrim.s0)=1.4336e-11
-.nodeset v(xref.xshaper.xn3.xtrim.s0)=1.4336e-11
-.nodeset v(xn3.xtrim.s1)=1.4336e-11
-.nodeset v(xref.xshaper.xn3.xtrim.s1)=1.4336e-11
+.nodeset v(xn3.xtrim.s0)=1.43358e-11
+.nodeset v(xref.xshaper.xn3.xtrim.s0)=1.43358e-11
+.nodeset v(xn3.xtrim.s1)=1.43359e-11
+.nodeset v(xref.xshaper.xn3.xtrim.s1)=1.43359e-11
 .nodeset v(xn3.xtrim.s2)=1.4336e-11
 .nodeset v(xref.xshaper.xn3.xtrim.s2)=1.4336e-11
-.nodeset v(xn3.xtrim.s3)=1.4336e-11
-.nodeset v(xref.xshaper.xn3.xtrim.s3)=1.4336e-11
+.nodeset v(xn3.xtrim.s3)=1.43359e-11
+.nodeset v(xref.xshaper.xn3.xtrim.s3)=1.43359e-11
 .nodeset v(xn3.xtrim.s4)=2.99983
 .nodeset v(xref.xshaper.xn3.xtrim.s4)=2.99983
 .nodeset v(xn3.xtrim.t0)=1.68651
@@ -626,8 +626,8 @@
 .nodeset v(xref.xshaper.xn3.xtrim.xd2.coden)=2.99983
 .nodeset v(xn3.xtrim.xd3.coden)=2.99983
 .nodeset v(xref.xshaper.xn3.xtrim.xd3.coden)=2.99983
-.nodeset v(xn3.xtrim.xd4.coden)=1.43209e-11
-.nodeset v(xref.xshaper.xn3.xtrim.xd4.coden)=1.43209e-11
+.nodeset v(xn3.xtrim.xd4.coden)=1.43208e-11
+.nodeset v(xref.xshaper.xn3.xtrim.xd4.coden)=1.43208e-11
 .nodeset v(xn3.xtrim.xr0.dt)=0
 .nodeset v(xref.xshaper.xn3.xtrim.xr0.dt)=0
 .nodeset v(xn3.xtrim.xr1.dt)=0
@@ -1087,8 +1087,8 @@
 .nodeset v(xref.xservo.da)=0.370381
 .nodeset v(xservo.db)=0.374401
 .nodeset v(xref.xservo.db)=0.374401
-.nodeset v(xservo.f)=1.46642
-.nodeset v(xref.xservo.f)=1.46642
+.nodeset v(xservo.f)=1.46641
+.nodeset v(xref.xservo.f)=1.46641
 .nodeset v(xservo.fr)=1.49194
 .nodeset v(xref.xservo.fr)=1.49194
 .nodeset v(xservo.na)=0.647338
@@ -1219,8 +1219,8 @@
 .nodeset v(xref.xservo.xcd.1)=1.53738
 .nodeset v(xservo.xcint.1)=2.19048
 .nodeset v(xref.xservo.xcint.1)=2.19048
-.nodeset v(xservo.xcp.1)=1.46642
-.nodeset v(xref.xservo.xcp.1)=1.46642
+.nodeset v(xservo.xcp.1)=1.46641
+.nodeset v(xref.xservo.xcp.1)=1.46641
 .nodeset v(xservo.xcpr.1)=1.49194
 .nodeset v(xref.xservo.xcpr.1)=1.49194
 .nodeset v(xservo.xrd0.dt)=0
@@ -1263,8 +1263,8 @@
 .nodeset v(xref.xshaper.xn2.xrb.dt)=0
 .nodeset v(xn2.xrf.dt)=0
 .nodeset v(xref.xshaper.xn2.xrf.dt)=0
-.nodeset v(xn3.mid)=0.732595
-.nodeset v(xref.xshaper.xn3.mid)=0.732595
+.nodeset v(xn3.mid)=0.732596
+.nodeset v(xref.xshaper.xn3.mid)=0.732596
 .nodeset v(xn3.xc3.1)=1.19002
 .nodeset v(xref.xshaper.xn3.xc3.1)=1.19002
 .nodeset v(xn3.xra.dt)=0
