@@ -121,6 +121,21 @@ inside the flat netlist.
 
 ![Buffer layout](doc/buffer_layout.png)
 
+The shaper is drawn as one cell (439 x 97 um, 41,832 um2 by signoff's
+measure): S1, S2, S3 and the code buffers west to east on one vss rail, one
+channel of tracks above them, and C1, C2 and C3 side by side beside one array
+of the 430 kOhm units with two dummies at each end, the trim ladder and its
+switches next to it. sum1 enters on the west edge, v3 leaves on the east edge,
+and the codes, biases and vref enter from the south. vss runs on TopMetal2
+over sum1, vref and Cq, and vss tracks shield the channel from the vdd rail
+and v1 from its neighbours. It passes DRC and LVS against the shaper's
+hierarchy, its simulated netlist holds its 49 MOS, and alone it peaks at
+946 ns at tt, 1136 ns at slow_cold and 778 ns at fast_hot (row
+shaper_peaking of the shaper configuration, 948, 1136 and 778 ns on the
+schematic).
+
+![Shaper layout](doc/shaper_layout.png)
+
 ## Ports
 
 | port | kind | use |
