@@ -1,6 +1,6 @@
 import math
 
-from draw import (LAYER, PITCH, ROOT, Drawing, Wiring, db, link, microns, mim, plate, rails, read_netlist,
+from draw import (PITCH, ROOT, Drawing, Wiring, db, link, microns, mim, plate, rails, read_netlist,
                   row, row_top, tracks)
 
 TOP_VIA2 = (133, 0)
@@ -12,9 +12,9 @@ LADDER_PITCH = 2.6  # ladder stripe, its return line, a space
 
 
 # OPAMP
-# As the buffer: NMOS row on the vss rail, PMOS row from the vdd rail, one channel between.
-# The pair and the mirror go in ABBA order, Rz and Cc sit right of the NMOS row under xm7.
-# inn takes the channel's top track, the farthest from out.
+# Drawn as the buffer, with the NMOS row on the vss rail, the PMOS row from the vdd rail and
+# one channel between. The pair and the mirror go in ABBA order, and Rz and Cc sit right of
+# the NMOS row under xm7. inn takes the channel's top track, the farthest from out.
 def draw_opamp(drawing, devices):
     cell = drawing.layout.create_cell("shaper_opamp")
     wiring = Wiring(drawing, cell)
@@ -130,7 +130,6 @@ def stripe_unit(drawing, cell, x, y, width, length, count, pitch):
     """count straight rppd stripes in series, linked head to head; returns the end heads and the next x."""
     rppd = drawing.pcell("rppd", w=f"{width:g}u", l=f"{length:g}u", b="0")
     low, high = head_boxes(drawing, rppd)
-    ends = []
     for index in range(count):
         drawing.place(cell, rppd, x + index * pitch, y)
         if index + 1 < count:
@@ -181,7 +180,7 @@ def draw_shaper(drawing, circuits):
         vss_strap(x - 1.0, y - 1.0, x + 1.0, y + 1.0)
 
     # OPAMP ROW
-    # S1, S2, the codes and S3 west to east on one vss rail, gaps of vertical risers between
+    # S1, S2, S3 and the codes west to east on one vss rail, with gaps for the risers
     base_y = 4.0  # vref bus under the vss rail
     vref_y = 1.6
     gaps = [8.0, 8.5, 8.5, 16.0]
@@ -218,11 +217,11 @@ def draw_shaper(drawing, circuits):
     gc = {net: channel_y + (index + 0.5) * PITCH for index, names in enumerate(channel) for net in names}
     band_y = channel_y + len(channel) * PITCH + 2.0
 
-    # risers in the gaps: (net, x, from, to) with a via to Metal4 at each end that is a track
+    # left edges of the gaps
     gap1 = s_x[0] - gaps[0]
     gap2 = s_x[0] + opamp_width
     gap3 = s_x[1] + opamp_width
-    gap5 = s_x[2] + opamp_width
+    gap4 = s_x[2] + opamp_width
 
     def south_pin(net, x):
         pins[net] = ("Metal3", db.DBox(x - 0.2, 0.0, x + 0.2, 0.4))
@@ -255,16 +254,16 @@ def draw_shaper(drawing, circuits):
         drawing.via(top, vref_x, vref_y, "Metal3", "Metal4")
         vref_risers.append(vref_x)
     wiring.add("vref", "Metal4", vref_risers[0] - 0.2, vref_y - 0.2, vref_risers[-1] + 0.2, vref_y + 0.2)
-    riser("vref", vref_risers[0] + 0.0, 0.0, vref_y)
+    riser("vref", vref_risers[0], 0.0, vref_y)
     south_pin("vref", vref_risers[0])
 
     # S3 out: v3 up to the channel and east to the edge; then the codes' risers
-    bar("v3", pin_y("out"), gap5 + 1.0, gap5 - 0.2)
-    riser("v3", gap5 + 1.0, pin_y("out"), gc["v3"])
-    wiring.drop("v3", gap5 + 1.0, gc["v3"])
+    bar("v3", pin_y("out"), gap4 + 1.0, gap4 - 0.2)
+    riser("v3", gap4 + 1.0, pin_y("out"), gc["v3"])
+    wiring.drop("v3", gap4 + 1.0, gc["v3"])
     for index in range(5):
-        g_x = gap5 + 3.0 + index * 1.0
-        s_riser = gap5 + 9.0 + index * 1.0
+        g_x = gap4 + 3.0 + index * 1.0
+        s_riser = gap4 + 9.0 + index * 1.0
         g_net, s_net = f"g{index}", f"s{index}"
         bar(g_net, base_y + code_pins[g_net], g_x, codes_x + 0.2)
         riser(g_net, g_x, 0.0, base_y + code_pins[g_net])
@@ -274,7 +273,7 @@ def draw_shaper(drawing, circuits):
         wiring.drop(s_net, s_riser, gc[s_net])
 
     # vss up to the shield track beside S2 and beside the codes
-    for x_vss in (s_x[1] - 3.0, gap5 + 14.5):
+    for x_vss in (s_x[1] - 3.0, gap4 + 14.5):
         drawing.via(top, x_vss, base_y + 1.0, "Metal2", "Metal3")
         riser("vss", x_vss, base_y + 1.0, gc["vss"])
         wiring.drop("vss", x_vss, gc["vss"])
@@ -297,7 +296,7 @@ def draw_shaper(drawing, circuits):
     net3 = circuits["shaper_net3"]["devices"]
     part_y = band_y + 1.0
     x = 6.0
-    cap_nets = []
+    caps = []
     for device, top_net, bottom_net in ((net1["xc1"], "sum1", "v1"), (net2["xc2"], "n2", "v2"),
                                         (net3["xc3"], "n3", "v3")):
         side = microns(device["params"]["w"])
@@ -306,11 +305,11 @@ def draw_shaper(drawing, circuits):
         wiring.tab(bottom_net, "Metal5", cap.left + 0.8, cap.bottom, gc[bottom_net], [(gc[bottom_net], "Metal4")])
         wiring.tab(top_net, "TopMetal1", cap.left + 4.0, top_plate.bottom + 1.0, gc[top_net],
                    [(gc[top_net], "Metal4")])
-        cap_nets.append((cap, top_net))
+        caps.append(cap)
         x = cap.right + 3.0
-    c1_box = cap_nets[0][0]
+    c1_box = caps[0]
 
-    # array: every unit drawn alike, each end dropped to its track
+    # array, every unit drawn alike
     unit = microns(net1["xr1"]["params"]["l"])
     stripe_l = round(unit / STRIPES, 4)
     x += 2.0  # keeps the array's end stubs 1 um from the risers of gap two on the same tracks
@@ -333,9 +332,10 @@ def draw_shaper(drawing, circuits):
     for head in dummies:
         wiring.stub("vss", ("Metal1", head, head.center().x), gc["vss"])
 
-    # ladder: xrf in twenty stripes, xr0 to xr2 as single stripes of 1 um with each top end
-    # brought down beside its stripe, xr3 and xr4 folded to the array's height. Each length
-    # is drawn on the kit's 5 nm grid (xr0 5.085 um for 5.083).
+    # ladder beside the array
+    # xrf takes twenty stripes, and xr3 and xr4 fold to the array's height. xr0 to xr2 stand
+    # alone, each with its top end brought down beside its stripe. Lengths go on the kit's
+    # 5 nm grid, so xr0 is drawn 5.085 um long for 5.083.
     x += 1.5
     trim_l = microns(trim["xrf"]["params"]["l"])
     first, last, x = stripe_unit(drawing, top, x, part_y, 0.5, round(trim_l / 20, 4), 20, STRIPE_PITCH)
@@ -362,7 +362,7 @@ def draw_shaper(drawing, circuits):
         wiring.stub(end, ("Metal1", last, last.center().x), gc[end])
         x += 1.5
 
-    # switches hang from their own vss rail, gates and channels dropped to the tracks
+    # switches hanging from their own vss rail
     names = {"a": "v2", "b": "n3"}
     switches = {name: {**trim[name], "nets": [names.get(net, net) for net in trim[name]["nets"]]}
                 for name in ("xm0", "xm1", "xm2", "xm3", "xm4")}
@@ -384,14 +384,15 @@ def draw_shaper(drawing, circuits):
     wiring.drop("vss", spine_x, gc["vss"])
     x = switch_right + 5.0
 
-    # quiet supply: vdd, two units in series, high; then its 2 pF on vss
+    # quiet supply from vdd through two units to high, and its 2 pF
     first, last, x = stripe_unit(drawing, top, x, part_y, 0.5, stripe_l, 2 * STRIPES, STRIPE_PITCH)
     wiring.stub("vdd", ("Metal1", first, first.center().x), gc["vdd"])
-    if not s_x[2] < first.center().x < gap5:
+    if not s_x[2] < first.center().x < gap4:
         raise ValueError("the quiet supply's vdd end must sit over S3's vdd rail")
     drawing.via(top, first.center().x, vdd_bottom + 1.0, "Metal2", "Metal3")
     riser("vdd", first.center().x, vdd_bottom + 1.0, gc["vdd"])
     wiring.stub("high", ("Metal1", last, last.center().x), gc["high"])
+
     # Cq in two equal squares, no taller than the array
     device = trim["xcq"]
     side = round(math.sqrt(microns(device["params"]["w"]) * microns(device["params"]["l"]) / 2), 2)
