@@ -73,12 +73,6 @@ xs2 vref n2 x_s2 ib_s2 vdd 0 opamp
 xn2 v1 n2 v2 0 shaper_net2
 xs3 vref n3 x_s3 ib_s3 vdd 0 opamp
 xn3 v2 n3 v3 gain0 gain1 gain2 gain3 gain4 vdd 0 shaper_net3
-csum1 sum1 0 50f
-cv1 v1 0 30f
-cn2 n2 0 20f
-cv2 v2 0 30f
-cn3 n3 0 20f
-cv3 v3 0 30f
 
 * BUFFER
 xbuffer v3 out x_buffer ib_buf vdd 0 buffer_amp

@@ -138,6 +138,21 @@ bias configuration). With the bias extracted, the pulse bench at tt reads
 
 ![Bias layout](doc/bias_layout.png)
 
+The shaper is drawn as one cell (439 x 97 um, 41,832 um2 by signoff's
+measure): S1, S2, S3 and the code buffers west to east on one vss rail, one
+channel of tracks above them, and C1, C2 and C3 side by side beside one array
+of the 430 kOhm units with two dummies at each end, the trim ladder and its
+switches next to it. sum1 enters on the west edge, v3 leaves on the east edge,
+and the codes, biases and vref enter from the south. vss runs on TopMetal2
+over sum1, vref and Cq, and vss tracks shield the channel from the vdd rail
+and v1 from its neighbours. It passes DRC and LVS against the shaper's
+hierarchy, its simulated netlist holds its 49 MOS, and alone it peaks at
+946 ns at tt, 1136 ns at slow_cold and 778 ns at fast_hot (row
+shaper_peaking of the shaper configuration, 948, 1136 and 778 ns on the
+schematic).
+
+![Shaper layout](doc/shaper_layout.png)
+
 ## Ports
 
 | port | kind | use |
@@ -180,11 +195,13 @@ bench that carries its operating points from reading to reading.
 
 Other targets:
 
-- `make gds` draws the core (layout/core.py), the output buffer
-  (layout/buffer.py) and the bias (layout/bias.py) into build/layout/CELL.gds,
-  and `make layout` then extracts each and joins the parallel fingers of each
-  device into one (readout/fingers.py), writing build/layout/CELL.spice, the
-  netlists that every channel bench simulates. The GDS and the netlists are built from
+- `make gds` draws the core (layout/core.py), the shaper (layout/shaper.py),
+  the output buffer (layout/buffer.py) and the bias (layout/bias.py) into
+  build/layout, and `make layout` then extracts each and joins the parallel
+  fingers of each device into one (readout/fingers.py), folding the floating
+  rppd body nets that Magic writes into the capacitances between their
+  neighbours. This writes build/layout/CELL.spice, the netlists that every
+  channel bench simulates. The GDS and the netlists are built from
   source and never committed.
 - `make layout-xor REF=<revision>` draws the core with the layout scripts of
   another revision and with the working tree's, and fails unless the two GDS
