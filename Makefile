@@ -11,7 +11,7 @@ CROSSING_BENCHES := pulse linearity psrr
 # the shortest bench of each block configuration, by its run time at tt
 CROSSING_BLOCKS := core:core_devices shaper:shaper_trim support:bias_devices core_psrr:core_psrr core_psrr_a1:core_psrr_a1
 
-.PHONY: all gds layout layout-xor seeds channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records leakage-noise baseline-shift plots clean
+.PHONY: all gds layout layout-xor seeds channel check test signoff blocks crossings schematic mismatch model-parameters model-spread records leakage-noise rate-long baseline-shift plots clean
 
 all: channel
 
@@ -172,6 +172,11 @@ records: model-parameters model-spread
 # current at IN and without it; about 40 minutes on one core.
 leakage-noise: layout
 	signoff sim benches/records.toml leakage_noise --corner tt --out build/records/leakage_noise
+
+# HELD BASELINE AT 200 KCPS (outside CI, recorded in doc/datasheet.rst)
+# 5 ms of 10 fC pulses at tt, where the rate bench's 600 us train has not settled.
+rate-long: layout
+	signoff sim benches/records.toml rate_long --corner tt --out build/records/rate_long
 
 # BASELINE SHIFT OVER SUPPLY AND TEMPERATURE (outside CI, recorded in doc/datasheet.rst)
 # The pulse bench at tt and mid codes, its supply and its temperature moved one at a time.

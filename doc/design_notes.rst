@@ -352,8 +352,8 @@ extracted, run one bench at one corner with ``signoff sim``.
   not help. A 50 nA source in the follower's drain did (8 us at fast_hot, with
   150 fF on its drain so that a 1 pC run went through), but with it the
   stability rig, built on the schematic, found no operating point at tt by any
-  seeds or steps tried, so it was taken out again. The overload and 150 fC return
-  rows at fast_hot are pending.
+  seeds or steps tried, so it was taken out again until the cause below was
+  found.
 - The stability rig's reference macro missed its operating point at one corner
   or another once the holder was in: its rough seeds on the macro misled the
   gmin steps. The macro is now unseeded, and the rig takes seeds of every node at
@@ -389,6 +389,48 @@ extracted, run one bench at one corner with ``signoff sim``.
   make the holder linear while the follower had its 50 nA drain source: F
   collapsed and OUT rested at 105 mV. The planted fault leaves out the
   follower's 2 pF instead, which sank the level to -13.7 mV at 100 kcps (tt).
+- The rig's operating point at tt with the follower's drain source was traced
+  to its seeds. The rig carries full seeds only at slow_cold and fast_hot, and
+  at tt its rough seeds left the new drain node FD at 0 V, from which neither
+  Newton nor the gmin and source steps reached the solution. The channel benches
+  converged because every other node started from its tt seed. A rough seed of
+  FD and FRD just below vdd, where they rest with the source in triode, lets the
+  rig converge at tt in one run of dynamic gmin steps. A first try that let the
+  rig settle in a 20 ms transient from its rough seeds stopped at 6.4 ms with
+  'timestep too small', so the seeds do not come from a transient.
+- The drain source at 50 nA let F rise at 22 mV/us, which still answered most
+  noise peaks of A at 10 nA, and the model's noise-envelope offset moved the
+  baseline by 2.6 mV from 1 to 10 nA at slow_cold. At 15 nA (three units of a
+  5 nA PMOS diode) F rises at 5 mV/us and the move is 1.4 mV at every corner,
+  while 10 fC at 100 kcps stays at -3.2 mV (tt).
+- The 150 fF that first sat from FD to vdd was a charge store. When the
+  follower wanted more than its source, FD fell and the cap's charge went into
+  F, so F's first half microsecond still rose at 11 mV/us and a noise peak could
+  take up to 0.4 pC past the limit. Without any cap, start-up and recovery
+  stopped at 5 to 8 ms with 'timestep too small' as FD snapped between the rails.
+  A 55 fF cap from FD to F keeps FD from snapping, and every charge it takes
+  from FD goes back into F, so the current into F stays that of the source.
+- The model's rise rate was the steepest slope of F after a step and read the
+  drain node's own charge in the first half microsecond. It is now the median
+  slope from 0.5 to 2.5 us after the step. The follower's DC points at 2 I_P
+  and 5 I_P are taken with FD tied to vdd, since 5 I_P is past the source.
+- The holder's training run computed 4 I_P in one operating point and used it
+  in the next. ngspice drops the first plot's vectors when a new op begins
+  ('RHS "4 * sink" invalid'), so the current travels as a shell variable.
+- Leakage of 100 nA for 4 ms, then back to 1 nA, left OUT on its floor for about
+  100 ms: the start-up boost and the leakage pulled the integrator down by
+  1.5 V, and only the OTA brought it back at 14 mV/ms. A release boost, the
+  mirror of the start-up one, now pushes the integrator up at 20 nA once A has
+  sat 0.56 V above AREF for about 3 ms, and OUT is back within 10 mV in 5.1 to
+  7.2 ms over the corners. Start-up from zero still takes 4.9 to 8.9 ms.
+- A planted fault with the follower's 2 pF left out no longer applied once the
+  follower had its drain source. It was written again on the new servo.
+- With the follower's EKV law and the rise measured as above, the model's
+  holder agrees with the transistors within 0.55 mV at every corner (model
+  bench, 0.31, 0.55 and 0.20 mV at tt, slow_cold and fast_hot). The run that
+  drives the model's follower with the transistors' own A(t) gives 0.44 mV at
+  slow_cold, so most of what is left lies in the follower, and no large-signal
+  law of the amplifier was needed to meet the row.
 
 CI time
 -------

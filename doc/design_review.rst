@@ -208,8 +208,7 @@ the holder misses are in signoff/pending with their attempts.
        points of the servo block, and an agreement row sets the follower's mean
        shift over 20 pulses at 100 kcps on the servo block, model against
        transistors, within 1 mV.
-     - row holder_agreement (model bench, every corner), pending at
-       slow_cold
+     - row holder_agreement (model bench, every corner)
    * - 14
      - The goal of 1 mV within 20 us after 60 fC fails on mismatch alone. A 1 %
        replica error, allowed by the locked matching and by the 1 % wiring
@@ -220,8 +219,7 @@ the holder misses are in signoff/pending with their attempts.
        reaches in 27 to 36 us, and the event rows read from 50 us after the
        event.
      - rows overload, events_150f and events_1p with their return and gain
-       rows; the 1 pC excursion, the 1 pC return at fast_hot and the fast_hot
-       returns after 60 fC and 150 fC are pending
+       rows; the 1 pC excursion and the 1 pC return at fast_hot are pending
    * - 15
      - Magic writes each finger as its own device. The five blocks still to
        draw hold about 250 MOS instances but 1,150 fingers, so a channel
@@ -248,6 +246,78 @@ the holder misses are in signoff/pending with their attempts.
        reading's noise.
      - unit tests of the trim, among them a return 1 ms before the baseline
        reading, which is refused; the trim-yield record (``make records``)
+
+A fourth review read the holder as built, its open cases and the plan for the
+drawn macro. Cases 17, 19, 20 and 21 are fixed in the circuits and layouts; case
+18 belongs to the macro's configuration and its abstract, which come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Covered by
+   * - 17
+     - Leakage of 100 nA for 2 ms, then back to 1 nA, leaves the integrator
+       near its high-current end and OUT on its floor, and only the OTA brings
+       it back at about 14 mV/ms. A bound on the integrator's swing alone cannot
+       meet 20 ms.
+     - serious
+     - A release boost, the mirror of the start-up boost, pushes the
+       integrator up at 20 nA once OUT has sat about 37 mV low for about 3 ms.
+       It does not fire on 60 fC, 150 fC or 1 pC at any corner, and start-up
+       from zero runs with both boosts.
+     - row recovery (recovery bench, every corner) and its planted fault
+       holder_no_release; rows startup, overload and the event rows
+   * - 18
+     - A per-shape LEF abstract leaves tracks over the macro open to the chip's
+       router; vss bounce against the detector's return reaches OUT; the codes
+       at vdd levels cannot be driven by 1.2 V logic.
+     - serious
+     - Not built yet: the macro's configuration, its LEF abstract with every
+       routing layer obstructed, the integration table and the ground-path row
+       come with the drawn macro.
+     - the macro's configuration (not built yet)
+   * - 19
+     - The follower's rise limit was withdrawn because the stability rig
+       found no operating point at tt, and the model's follower did not clip
+       noise peaks as a rise limit does.
+     - serious
+     - The rig's tt search started FD at 0 V from its rough seeds; FD and FRD
+       are now seeded just below vdd, where they rest. The follower's drain
+       comes from a 15 nA source (5 mV/us up), with 55 fF from FD to F so
+       that FD cannot snap and holds no charge for F. The model's follower
+       current is min(I_EKV, I_drain), with the rise from the same block run.
+     - rows stability, overload and events_150f_return at every corner; row
+       leakage_baseline_noise (model, every corner); the shot-noise record in
+       the datasheet
+   * - 20
+     - holder_agreement at slow_cold had two causes, the follower leaving weak
+       inversion and node A's large-signal return, and the EKV law mends only
+       the first.
+     - moderate
+     - The follower takes the EKV law from three DC points, and a run drives
+       the model's follower with the transistors' own A(t). With these the row
+       is met at every corner, and the split shows most of what remains in the
+       follower, so no large-signal law of the amplifier was added.
+     - row holder_agreement (model bench, every corner); the model bench
+       prints holder_follower_alone_mv
+   * - 21
+     - vdd straps over VREF2's 40 pF, the bias between core and shaper across
+       SUM1, and OUT past S2's input node n2 would each cost the PSRR or the
+       gain.
+     - moderate
+     - Each drawn block keeps vss on upper metal over its references, SUM1
+       and every capacitor with its bottom plate on vss, and runs vdd only over
+       vdd-referred capacitors and plain circuitry; the bias pins face the core
+       from the north and the shaper's n2 track lies farthest from v3. The
+       placement of the blocks and OUT's route to the servo come with the
+       macro.
+     - row psrr on the extracted blocks (every corner); the macro's PSRR row
+       (not built yet)
 
 Repairs after the review of the first-cut channel
 -------------------------------------------------
