@@ -20,7 +20,7 @@ all: channel
 # runs that share it (fault copies built side by side) fail, so each run has its own.
 # A new drawing removes the joined netlists of the old one, so nothing simulates a
 # netlist of another layout.
-DRAWN := core buffer bias
+DRAWN := core buffer bias servo
 
 gds:
 	@rm -f $(foreach block,$(DRAWN),build/layout/$(block).spice)

@@ -8,7 +8,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-SIZES = {"core": (1000, 760), "buffer": (1000, 300), "bias": (1000, 380)}
+SIZES = {"core": (1000, 760), "buffer": (1000, 300), "bias": (1000, 380), "servo": (1000, 560)}
 
 cell = sys.argv[1] if len(sys.argv) > 1 else "core"
 width, height = SIZES.get(cell, (1000, 760))

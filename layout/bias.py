@@ -1,128 +1,10 @@
 import math
 
-from draw import (PITCH, ROOT, Drawing, Wiring, active_width, db, link, microns, mim, mim_pieces, plate, rails,
-                  read_netlist, row, row_top)
+from draw import (PITCH, ROOT, Drawing, Wiring, active_width, db, draw_resistor, draw_string, link, mim,
+                  mim_pieces, place_string, plate, rails, read_netlist, row, row_top, track_set)
 
 MARGIN = 15.0  # west band of risers under a vss plate
-GAP = 1.0  # between the upright actives of a string, as in the reset units
-TIE = 0.5
 SEGMENT = 62.5  # longest rppd segment under the north cap row
-RES_PITCH = 2.0
-RSH = 260.0  # rppd ohm per square
-RZ = 35.0  # rppd end resistance, ohm um
-
-
-# SERIES STRINGS
-# Each string is drawn like the core's reset units: upright devices in one row, linked at head and
-# foot in turn, the gates joined in poly and brought to a Metal2 bus, and a tie strip at the left
-# that carries the well of a PMOS string to its start. Both ends of an even string sit at the foot,
-# which faces the channel above once the string is mirrored into place.
-def draw_string(drawing, devices, names, well=None):
-    order = [devices[name] for name in names]
-    pmos = order[0]["model"].endswith("pmos")
-    width, length = microns(order[0]["params"]["w"]), microns(order[0]["params"]["l"])
-    if len(order) % 2:
-        raise ValueError(f"string {names[0]} must have an even number of devices")
-    start = next(net for net in (order[0]["nets"][0], order[0]["nets"][2])
-                 if net not in (order[1]["nets"][0], order[1]["nets"][2]))
-    nodes, node = [], start
-    for device in order:
-        node = device["nets"][2] if node == device["nets"][0] else device["nets"][0]
-        nodes.append(node)
-    if pmos and well != start:
-        raise ValueError(f"string {names[0]} ties its well to its start, {start}, not {well}")
-    cell = drawing.layout.create_cell(f"string_{names[0]}")
-
-    # floor plan
-    tie_x, foot = 1.0, 1.0
-    active_x = [tie_x + TIE + GAP + index * (width + GAP) for index in range(len(order))]
-    right = active_x[-1] + width
-    span = math.ceil((right + 1.0) * 10) / 10
-    device = drawing.pcell("pmosHV" if pmos else "nmosHV", w=f"{width:g}u", l=f"{length:g}u", ng="1")
-    head = foot + drawing.active(device).width()
-    gate_y = foot + round((length + 0.68) / 2 / 0.005) * 0.005
-
-    # devices, gates joined in poly
-    for x in active_x:
-        drawing.place(cell, device, x + width, foot, rotation=90)
-    for index, (x1, x2) in enumerate(zip(active_x, active_x[1:])):
-        y = head - 0.27 if index % 2 == 0 else foot + 0.03
-        drawing.rect(cell, "Metal1", x1, y, x2 + width, y + 0.24)
-        drawing.rect(cell, "GatPoly", x1 + width + 0.1, gate_y - 0.25, x2 - 0.1, gate_y + 0.25)
-    middle = (len(order) - 2) // 2
-    contact_x = (active_x[middle] + width + active_x[middle + 1]) / 2
-    drawing.square(cell, "Cont", contact_x, gate_y, 0.16)
-    drawing.square(cell, "Metal1", contact_x, gate_y, 0.42)
-    drawing.square(cell, "Via1", contact_x, gate_y, 0.19)
-    drawing.rect(cell, "Metal2", 0, gate_y - 0.25, span, gate_y + 0.25)
-
-    # implants, well and tie strip
-    drawing.rect(cell, "ThickGateOx", 0, foot - 1.0, span, head + 1.0)
-    if pmos:
-        drawing.rect(cell, "NWell", 0, foot - 1.0, span, head + 1.0)
-        drawing.rect(cell, "pSD", active_x[0] - 0.4, foot - 0.3, right + 0.4, head + 0.3)
-    else:
-        drawing.rect(cell, "pSD", tie_x - 0.1, foot - 0.1, tie_x + TIE + 0.1, head + 0.1)
-    drawing.rect(cell, "Activ", tie_x, foot, tie_x + TIE, head)
-    drawing.rect(cell, "Metal1", tie_x, foot, tie_x + TIE, head)
-    y = foot + 0.2
-    while y + 0.2 < head:
-        drawing.square(cell, "Cont", tie_x + TIE / 2, y, 0.16)
-        y += 1.0
-    if pmos:
-        drawing.rect(cell, "Metal1", tie_x, foot + 0.03, active_x[0] + width, foot + 0.27)
-
-    ends = {start: (active_x[0] + width / 2, foot + 0.15), nodes[-1]: (active_x[-1] + width / 2, foot + 0.15)}
-    inner = {net: (active_x[index] + width + GAP / 2, head - 0.15 if index % 2 == 0 else foot + 0.15)
-             for index, net in enumerate(nodes[:-1])}
-    return cell, {"span": span, "height": head + 1.0, "ends": ends, "inner": inner,
-                  "gate": (order[0]["nets"][1], gate_y), "start": start, "end": nodes[-1]}
-
-
-def place_string(drawing, cell, string, x, top):
-    """A string mirrored so that its foot faces up, its top edge at top; returns its terminals."""
-    child, places = string
-    drawing.place(cell, child, x, top, mirror=True)
-    terminals = []
-    for net, (lx, ly) in {**places["ends"], **places["inner"]}.items():
-        box = db.DBox(x + lx - 0.2, top - ly - 0.2, x + lx + 0.2, top - ly + 0.2)
-        terminals.append((net, ("Metal1", box, x + lx)))
-    net, gate_y = places["gate"]
-    terminals.append((net, ("Metal2", db.DBox(x, top - gate_y - 0.25, x + places["span"], top - gate_y + 0.25), x + 0.4)))
-    return terminals
-
-
-# RESISTORS
-# A long rppd is drawn as an even number of equal upright segments joined by Metal1 at their
-# heads, both ends at the top. Every joint adds two end resistances, which the segments give
-# back in length so that the string keeps the schematic's value.
-def draw_resistor(drawing, cell, device, x, top):
-    width, total = microns(device["params"]["w"]), microns(device["params"]["l"])
-    count = 2 * math.ceil(total / (2 * SEGMENT))
-    joint = 2 * RZ / width * (width + 0.006) / RSH
-    length = round((total - joint * (count - 1)) / count / 0.005) * 0.005
-    segment = drawing.pcell("rppd", w=device["params"]["w"], l=f"{length:g}u", b="0")
-    bottom = top - length - 0.43
-    for index in range(count):
-        drawing.place(cell, segment, x + index * RES_PITCH, bottom)
-    for index in range(count - 1):
-        left = x + index * RES_PITCH
-        y = bottom - 0.43 if index % 2 == 0 else bottom + length + 0.13
-        drawing.rect(cell, "Metal1", left + 0.02, y, left + RES_PITCH + 0.48, y + 0.3)
-    first, last = device["nets"][:2]
-    heads = {first: x + 0.25, last: x + (count - 1) * RES_PITCH + 0.25}
-    y = bottom + length + 0.28
-    terminals = [(net, ("Metal1", db.DBox(hx - 0.2, y - 0.15, hx + 0.2, y + 0.15), hx)) for net, hx in heads.items()]
-    return terminals, x + (count - 1) * RES_PITCH + 0.7, bottom - 0.61
-
-
-def track_set(nets, bottom):
-    """Channel tracks bottom up; a tuple shares one height between nets whose spans never meet."""
-    found = {}
-    for index, group in enumerate(nets):
-        for net in group if isinstance(group, tuple) else (group,):
-            found[net] = bottom + (index + 0.5) * PITCH
-    return found
 
 
 # BIAS
@@ -230,7 +112,7 @@ def draw_bias(drawing, circuits):
                 raise ValueError(f"string {item} reaches the vdd rail")
             x += strings[item][1]["span"] + 3.0
         else:
-            terminals, end, bottom = draw_resistor(drawing, cell, devices[item], x, hang - 0.8)
+            terminals, end, bottom = draw_resistor(drawing, cell, devices[item], x, hang - 0.8, SEGMENT)
             if bottom < band_bottom:
                 raise ValueError(f"resistor {item} reaches the vdd rail")
             x = end + 3.0
