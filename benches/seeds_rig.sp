@@ -6,8 +6,8 @@
 .if (vdd < 3.15)
 .nodeset v(in)=0.703189
 .nodeset v(in_ref)=0.703189
-.nodeset v(out)=0.330771
-.nodeset v(out_ref)=0.330771
+.nodeset v(out)=0.330898
+.nodeset v(out_ref)=0.330898
 .nodeset v(ib_a1)=1.31395
 .nodeset v(xref.ib_a1)=1.31395
 .nodeset v(ib_a2)=1.86271
@@ -26,8 +26,8 @@
 .nodeset v(xref.ib_servo)=1.68996
 .nodeset v(sum1)=1.41607
 .nodeset v(xref.sum1)=1.41607
-.nodeset v(v3)=0.330652
-.nodeset v(xref.v3)=0.330652
+.nodeset v(v3)=0.33078
+.nodeset v(xref.v3)=0.33078
 .nodeset v(vbl)=0.328937
 .nodeset v(xref.vbl)=0.328937
 .nodeset v(vg1)=1.29722
@@ -132,16 +132,16 @@
 .nodeset v(xref.xbias.xrt2.dt)=0
 .nodeset v(xbuffer.d1)=0.868315
 .nodeset v(xref.xbuffer.xamp.d1)=0.868315
-.nodeset v(xbuffer.d2)=0.876521
-.nodeset v(xref.xbuffer.xamp.d2)=0.876521
-.nodeset v(xbuffer.tail)=1.21553
-.nodeset v(xref.xbuffer.xamp.tail)=1.21553
-.nodeset v(xbuffer.xcc.1)=0.876521
-.nodeset v(xref.xbuffer.xamp.xcc.1)=0.876521
+.nodeset v(xbuffer.d2)=0.876518
+.nodeset v(xref.xbuffer.xamp.d2)=0.876518
+.nodeset v(xbuffer.tail)=1.21565
+.nodeset v(xref.xbuffer.xamp.tail)=1.21565
+.nodeset v(xbuffer.xcc.1)=0.876518
+.nodeset v(xref.xbuffer.xamp.xcc.1)=0.876518
 .nodeset v(xbuffer.xrz.dt)=0
 .nodeset v(xref.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xbuffer.zc)=0.876521
-.nodeset v(xref.xbuffer.xamp.zc)=0.876521
+.nodeset v(xbuffer.zc)=0.876518
+.nodeset v(xref.xbuffer.xamp.zc)=0.876518
 .nodeset v(in2)=1.41574
 .nodeset v(xref.xcore.in2)=1.41574
 .nodeset v(out1)=2.11856
@@ -314,14 +314,14 @@
 .nodeset v(xref.xdac.base_2)=2.90607
 .nodeset v(xdac.base_3)=2.85547
 .nodeset v(xref.xdac.base_3)=2.85547
-.nodeset v(xdac.bb0)=8.6543e-12
-.nodeset v(xref.xdac.bb0)=8.6543e-12
-.nodeset v(xdac.bb1)=8.65432e-12
-.nodeset v(xref.xdac.bb1)=8.65432e-12
-.nodeset v(xdac.bb2)=8.65438e-12
-.nodeset v(xref.xdac.bb2)=8.65438e-12
-.nodeset v(xdac.bb3)=8.6544e-12
-.nodeset v(xref.xdac.bb3)=8.6544e-12
+.nodeset v(xdac.bb0)=8.65441e-12
+.nodeset v(xref.xdac.bb0)=8.65441e-12
+.nodeset v(xdac.bb1)=8.65441e-12
+.nodeset v(xref.xdac.bb1)=8.65441e-12
+.nodeset v(xdac.bb2)=8.65441e-12
+.nodeset v(xref.xdac.bb2)=8.65441e-12
+.nodeset v(xdac.bb3)=8.65441e-12
+.nodeset v(xref.xdac.bb3)=8.65441e-12
 .nodeset v(xdac.bb4)=3
 .nodeset v(xref.xdac.bb4)=3
 .nodeset v(xdac.bit0_0)=2.97359
@@ -372,8 +372,8 @@
 .nodeset v(xref.xdac.bn2)=3
 .nodeset v(xdac.bn3)=3
 .nodeset v(xref.xdac.bn3)=3
-.nodeset v(xdac.bn4)=8.65449e-12
-.nodeset v(xref.xdac.bn4)=8.65449e-12
+.nodeset v(xdac.bn4)=8.65442e-12
+.nodeset v(xref.xdac.bn4)=8.65442e-12
 .nodeset v(xdac.c_base)=0.337484
 .nodeset v(xref.xdac.c_base)=0.337484
 .nodeset v(xdac.c_bit0)=0.000171703
@@ -394,112 +394,116 @@
 .nodeset v(xref.xdac.xrfil.dt)=0
 .nodeset v(xdac.xrout.dt)=0
 .nodeset v(xref.xdac.xrout.dt)=0
-.nodeset v(xservo.a)=1.40854
-.nodeset v(xref.xservo.a)=1.40854
-.nodeset v(xservo.aref)=1.45182
-.nodeset v(xref.xservo.aref)=1.45182
-.nodeset v(xservo.cl)=0.0943349
-.nodeset v(xref.xservo.cl)=0.0943349
-.nodeset v(xservo.ct)=0.967885
-.nodeset v(xref.xservo.ct)=0.967885
-.nodeset v(xservo.d)=0.683192
-.nodeset v(xref.xservo.d)=0.683192
-.nodeset v(xservo.da)=0.553513
-.nodeset v(xref.xservo.da)=0.553513
-.nodeset v(xservo.db)=0.557387
-.nodeset v(xref.xservo.db)=0.557387
-.nodeset v(xservo.f)=0.624653
-.nodeset v(xref.xservo.f)=0.624653
-.nodeset v(xservo.fr)=0.65906
-.nodeset v(xref.xservo.fr)=0.65906
-.nodeset v(xservo.na)=0.797894
-.nodeset v(xref.xservo.na)=0.797894
-.nodeset v(xservo.nb)=0.802148
-.nodeset v(xref.xservo.nb)=0.802148
-.nodeset v(xservo.np)=0.603972
-.nodeset v(xref.xservo.np)=0.603972
+.nodeset v(xservo.a)=1.4063
+.nodeset v(xref.xservo.a)=1.4063
+.nodeset v(xservo.aref)=1.45154
+.nodeset v(xref.xservo.aref)=1.45154
+.nodeset v(xservo.cl)=0.0982882
+.nodeset v(xref.xservo.cl)=0.0982882
+.nodeset v(xservo.ct)=0.967669
+.nodeset v(xref.xservo.ct)=0.967669
+.nodeset v(xservo.d)=0.681415
+.nodeset v(xref.xservo.d)=0.681415
+.nodeset v(xservo.da)=0.553421
+.nodeset v(xref.xservo.da)=0.553421
+.nodeset v(xservo.db)=0.55747
+.nodeset v(xref.xservo.db)=0.55747
+.nodeset v(xservo.f)=0.622874
+.nodeset v(xref.xservo.f)=0.622874
+.nodeset v(xservo.fd)=2.98782
+.nodeset v(xref.xservo.fd)=2.98782
+.nodeset v(xservo.fr)=0.658828
+.nodeset v(xref.xservo.fr)=0.658828
+.nodeset v(xservo.frd)=2.98781
+.nodeset v(xref.xservo.frd)=2.98781
+.nodeset v(xservo.na)=0.797744
+.nodeset v(xref.xservo.na)=0.797744
+.nodeset v(xservo.nb)=0.802294
+.nodeset v(xref.xservo.nb)=0.802294
+.nodeset v(xservo.np)=0.603971
+.nodeset v(xref.xservo.np)=0.603971
 .nodeset v(xservo.nr)=0.80006
 .nodeset v(xref.xservo.nr)=0.80006
 .nodeset v(xservo.nt)=0.727984
 .nodeset v(xref.xservo.nt)=0.727984
-.nodeset v(xservo.oa0)=0.072715
-.nodeset v(xref.xservo.oa0)=0.072715
-.nodeset v(xservo.oa1)=0.0562827
-.nodeset v(xref.xservo.oa1)=0.0562827
-.nodeset v(xservo.oa10)=0.01509
-.nodeset v(xref.xservo.oa10)=0.01509
-.nodeset v(xservo.oa11)=0.0129267
-.nodeset v(xref.xservo.oa11)=0.0129267
-.nodeset v(xservo.oa12)=0.010928
-.nodeset v(xref.xservo.oa12)=0.010928
-.nodeset v(xservo.oa13)=0.0090695
-.nodeset v(xref.xservo.oa13)=0.0090695
-.nodeset v(xservo.oa14)=0.00733195
-.nodeset v(xref.xservo.oa14)=0.00733195
-.nodeset v(xservo.oa15)=0.00569976
-.nodeset v(xref.xservo.oa15)=0.00569976
-.nodeset v(xservo.oa16)=0.0041602
-.nodeset v(xref.xservo.oa16)=0.0041602
-.nodeset v(xservo.oa17)=0.00270272
-.nodeset v(xref.xservo.oa17)=0.00270272
-.nodeset v(xservo.oa18)=0.00131848
-.nodeset v(xref.xservo.oa18)=0.00131848
-.nodeset v(xservo.oa2)=0.0466179
-.nodeset v(xref.xservo.oa2)=0.0466179
-.nodeset v(xservo.oa3)=0.0397257
-.nodeset v(xref.xservo.oa3)=0.0397257
-.nodeset v(xservo.oa4)=0.0343534
-.nodeset v(xref.xservo.oa4)=0.0343534
-.nodeset v(xservo.oa5)=0.0299427
-.nodeset v(xref.xservo.oa5)=0.0299427
-.nodeset v(xservo.oa6)=0.0261959
-.nodeset v(xref.xservo.oa6)=0.0261959
-.nodeset v(xservo.oa7)=0.0229351
-.nodeset v(xref.xservo.oa7)=0.0229351
-.nodeset v(xservo.oa8)=0.0200457
-.nodeset v(xref.xservo.oa8)=0.0200457
-.nodeset v(xservo.oa9)=0.0174493
-.nodeset v(xref.xservo.oa9)=0.0174493
-.nodeset v(xservo.ob0)=0.0728099
-.nodeset v(xref.xservo.ob0)=0.0728099
-.nodeset v(xservo.ob1)=0.0564446
-.nodeset v(xref.xservo.ob1)=0.0564446
-.nodeset v(xservo.ob10)=0.0151951
-.nodeset v(xref.xservo.ob10)=0.0151951
-.nodeset v(xservo.ob11)=0.01302
-.nodeset v(xref.xservo.ob11)=0.01302
-.nodeset v(xservo.ob12)=0.0110096
-.nodeset v(xref.xservo.ob12)=0.0110096
-.nodeset v(xservo.ob13)=0.00913931
-.nodeset v(xref.xservo.ob13)=0.00913931
-.nodeset v(xservo.ob14)=0.00739001
-.nodeset v(xref.xservo.ob14)=0.00739001
-.nodeset v(xservo.ob15)=0.0057461
-.nodeset v(xref.xservo.ob15)=0.0057461
-.nodeset v(xservo.ob16)=0.00419486
-.nodeset v(xref.xservo.ob16)=0.00419486
-.nodeset v(xservo.ob17)=0.00272576
-.nodeset v(xref.xservo.ob17)=0.00272576
-.nodeset v(xservo.ob18)=0.00132996
-.nodeset v(xref.xservo.ob18)=0.00132996
-.nodeset v(xservo.ob2)=0.0467925
-.nodeset v(xref.xservo.ob2)=0.0467925
-.nodeset v(xservo.ob3)=0.0398997
-.nodeset v(xref.xservo.ob3)=0.0398997
-.nodeset v(xservo.ob4)=0.0345215
-.nodeset v(xref.xservo.ob4)=0.0345215
-.nodeset v(xservo.ob5)=0.0301024
-.nodeset v(xref.xservo.ob5)=0.0301024
-.nodeset v(xservo.ob6)=0.0263457
-.nodeset v(xref.xservo.ob6)=0.0263457
-.nodeset v(xservo.ob7)=0.0230743
-.nodeset v(xref.xservo.ob7)=0.0230743
-.nodeset v(xservo.ob8)=0.0201737
-.nodeset v(xref.xservo.ob8)=0.0201737
-.nodeset v(xservo.ob9)=0.0175659
-.nodeset v(xref.xservo.ob9)=0.0175659
-.nodeset v(xservo.pm)=2.39251
-.nodeset v(xref.xservo.pm)=2.39251
+.nodeset v(xservo.oa0)=0.0727093
+.nodeset v(xref.xservo.oa0)=0.0727093
+.nodeset v(xservo.oa1)=0.0562773
+.nodeset v(xref.xservo.oa1)=0.0562773
+.nodeset v(xservo.oa10)=0.0150875
+.nodeset v(xref.xservo.oa10)=0.0150875
+.nodeset v(xservo.oa11)=0.0129245
+.nodeset v(xref.xservo.oa11)=0.0129245
+.nodeset v(xservo.oa12)=0.010926
+.nodeset v(xref.xservo.oa12)=0.010926
+.nodeset v(xservo.oa13)=0.00906783
+.nodeset v(xref.xservo.oa13)=0.00906783
+.nodeset v(xservo.oa14)=0.00733056
+.nodeset v(xref.xservo.oa14)=0.00733056
+.nodeset v(xservo.oa15)=0.00569865
+.nodeset v(xref.xservo.oa15)=0.00569865
+.nodeset v(xservo.oa16)=0.00415937
+.nodeset v(xref.xservo.oa16)=0.00415937
+.nodeset v(xservo.oa17)=0.00270217
+.nodeset v(xref.xservo.oa17)=0.00270217
+.nodeset v(xservo.oa18)=0.0013182
+.nodeset v(xref.xservo.oa18)=0.0013182
+.nodeset v(xservo.oa2)=0.0466128
+.nodeset v(xref.xservo.oa2)=0.0466128
+.nodeset v(xservo.oa3)=0.039721
+.nodeset v(xref.xservo.oa3)=0.039721
+.nodeset v(xservo.oa4)=0.034349
+.nodeset v(xref.xservo.oa4)=0.034349
+.nodeset v(xservo.oa5)=0.0299386
+.nodeset v(xref.xservo.oa5)=0.0299386
+.nodeset v(xservo.oa6)=0.0261921
+.nodeset v(xref.xservo.oa6)=0.0261921
+.nodeset v(xservo.oa7)=0.0229316
+.nodeset v(xref.xservo.oa7)=0.0229316
+.nodeset v(xservo.oa8)=0.0200425
+.nodeset v(xref.xservo.oa8)=0.0200425
+.nodeset v(xservo.oa9)=0.0174464
+.nodeset v(xref.xservo.oa9)=0.0174464
+.nodeset v(xservo.ob0)=0.0728155
+.nodeset v(xref.xservo.ob0)=0.0728155
+.nodeset v(xservo.ob1)=0.0564499
+.nodeset v(xref.xservo.ob1)=0.0564499
+.nodeset v(xservo.ob10)=0.0151976
+.nodeset v(xref.xservo.ob10)=0.0151976
+.nodeset v(xservo.ob11)=0.0130223
+.nodeset v(xref.xservo.ob11)=0.0130223
+.nodeset v(xservo.ob12)=0.0110115
+.nodeset v(xref.xservo.ob12)=0.0110115
+.nodeset v(xservo.ob13)=0.00914095
+.nodeset v(xref.xservo.ob13)=0.00914095
+.nodeset v(xservo.ob14)=0.00739137
+.nodeset v(xref.xservo.ob14)=0.00739137
+.nodeset v(xservo.ob15)=0.00574718
+.nodeset v(xref.xservo.ob15)=0.00574718
+.nodeset v(xservo.ob16)=0.00419567
+.nodeset v(xref.xservo.ob16)=0.00419567
+.nodeset v(xservo.ob17)=0.00272629
+.nodeset v(xref.xservo.ob17)=0.00272629
+.nodeset v(xservo.ob18)=0.00133023
+.nodeset v(xref.xservo.ob18)=0.00133023
+.nodeset v(xservo.ob2)=0.0467975
+.nodeset v(xref.xservo.ob2)=0.0467975
+.nodeset v(xservo.ob3)=0.0399044
+.nodeset v(xref.xservo.ob3)=0.0399044
+.nodeset v(xservo.ob4)=0.0345258
+.nodeset v(xref.xservo.ob4)=0.0345258
+.nodeset v(xservo.ob5)=0.0301064
+.nodeset v(xref.xservo.ob5)=0.0301064
+.nodeset v(xservo.ob6)=0.0263494
+.nodeset v(xref.xservo.ob6)=0.0263494
+.nodeset v(xservo.ob7)=0.0230777
+.nodeset v(xref.xservo.ob7)=0.0230777
+.nodeset v(xservo.ob8)=0.0201768
+.nodeset v(xref.xservo.ob8)=0.0201768
+.nodeset v(xservo.ob9)=0.0175687
+.nodeset v(xref.xservo.ob9)=0.0175687
+.nodeset v(xservo.pm)=2.39259
+.nodeset v(xref.xservo.pm)=2.39259
 .nodeset v(xservo.pm0)=2.9667
 .nodeset v(xref.xservo.pm0)=2.9667
 .nodeset v(xservo.pm1)=2.98314
@@ -512,38 +516,56 @@
 .nodeset v(xref.xservo.po1)=2.98313
 .nodeset v(xservo.po2)=2.99294
 .nodeset v(xref.xservo.po2)=2.99294
-.nodeset v(xservo.rd0)=1.37138
-.nodeset v(xref.xservo.rd0)=1.37138
-.nodeset v(xservo.rd1)=1.36719
-.nodeset v(xref.xservo.rd1)=1.36719
-.nodeset v(xservo.rd2)=1.36299
-.nodeset v(xref.xservo.rd2)=1.36299
-.nodeset v(xservo.rd3)=1.3588
-.nodeset v(xref.xservo.rd3)=1.3588
-.nodeset v(xservo.rd4)=1.35461
-.nodeset v(xref.xservo.rd4)=1.35461
-.nodeset v(xservo.rd5)=1.35043
-.nodeset v(xref.xservo.rd5)=1.35043
-.nodeset v(xservo.sa)=1.37558
-.nodeset v(xref.xservo.sa)=1.37558
-.nodeset v(xservo.sb)=1.34624
-.nodeset v(xref.xservo.sb)=1.34624
-.nodeset v(xservo.t)=0.228281
-.nodeset v(xref.xservo.t)=0.228281
-.nodeset v(xservo.ta)=1.03349
-.nodeset v(xref.xservo.ta)=1.03349
-.nodeset v(xservo.tgate)=0.826582
-.nodeset v(xref.xservo.tgate)=0.826582
-.nodeset v(xservo.vint)=1.49051
-.nodeset v(xref.xservo.vint)=1.49051
-.nodeset v(xservo.xcd.1)=0.683192
-.nodeset v(xref.xservo.xcd.1)=0.683192
-.nodeset v(xservo.xcint.1)=1.49051
-.nodeset v(xref.xservo.xcint.1)=1.49051
-.nodeset v(xservo.xcp.1)=0.624653
-.nodeset v(xref.xservo.xcp.1)=0.624653
-.nodeset v(xservo.xcpr.1)=0.65906
-.nodeset v(xref.xservo.xcpr.1)=0.65906
+.nodeset v(xservo.pq)=2.26221
+.nodeset v(xref.xservo.pq)=2.26221
+.nodeset v(xservo.rd0)=1.37084
+.nodeset v(xref.xservo.rd0)=1.37084
+.nodeset v(xservo.rd1)=1.36646
+.nodeset v(xref.xservo.rd1)=1.36646
+.nodeset v(xservo.rd2)=1.36208
+.nodeset v(xref.xservo.rd2)=1.36208
+.nodeset v(xservo.rd3)=1.3577
+.nodeset v(xref.xservo.rd3)=1.3577
+.nodeset v(xservo.rd4)=1.35332
+.nodeset v(xref.xservo.rd4)=1.35332
+.nodeset v(xservo.rd5)=1.34895
+.nodeset v(xref.xservo.rd5)=1.34895
+.nodeset v(xservo.rl)=2.59603
+.nodeset v(xref.xservo.rl)=2.59603
+.nodeset v(xservo.rt)=1.11441
+.nodeset v(xref.xservo.rt)=1.11441
+.nodeset v(xservo.sa)=1.37523
+.nodeset v(xref.xservo.sa)=1.37523
+.nodeset v(xservo.sb)=1.34457
+.nodeset v(xref.xservo.sb)=1.34457
+.nodeset v(xservo.t)=0.228064
+.nodeset v(xref.xservo.t)=0.228064
+.nodeset v(xservo.ta)=1.03356
+.nodeset v(xref.xservo.ta)=1.03356
+.nodeset v(xservo.tgate)=0.826298
+.nodeset v(xref.xservo.tgate)=0.826298
+.nodeset v(xservo.tm)=0.622978
+.nodeset v(xref.xservo.tm)=0.622978
+.nodeset v(xservo.tup)=2.07678
+.nodeset v(xref.xservo.tup)=2.07678
+.nodeset v(xservo.u)=0.622984
+.nodeset v(xref.xservo.u)=0.622984
+.nodeset v(xservo.vint)=1.49055
+.nodeset v(xref.xservo.vint)=1.49055
+.nodeset v(xservo.xcd.1)=0.681415
+.nodeset v(xref.xservo.xcd.1)=0.681415
+.nodeset v(xservo.xcfd.1)=2.98782
+.nodeset v(xref.xservo.xcfd.1)=2.98782
+.nodeset v(xservo.xcfrd.1)=2.98781
+.nodeset v(xref.xservo.xcfrd.1)=2.98781
+.nodeset v(xservo.xcint.1)=1.49055
+.nodeset v(xref.xservo.xcint.1)=1.49055
+.nodeset v(xservo.xcp.1)=0.622874
+.nodeset v(xref.xservo.xcp.1)=0.622874
+.nodeset v(xservo.xcpr.1)=0.658828
+.nodeset v(xref.xservo.xcpr.1)=0.658828
+.nodeset v(xservo.xcu.1)=0.622984
+.nodeset v(xref.xservo.xcu.1)=0.622984
 .nodeset v(xservo.xrd0.dt)=0
 .nodeset v(xref.xservo.xrd0.dt)=0
 .nodeset v(xservo.xrd1.dt)=0
@@ -564,14 +586,16 @@
 .nodeset v(xref.xservo.xrra.dt)=0
 .nodeset v(xservo.xrrb.dt)=0
 .nodeset v(xref.xservo.xrrb.dt)=0
+.nodeset v(xservo.xrrc.dt)=0
+.nodeset v(xref.xservo.xrrc.dt)=0
 .nodeset v(n2)=1.41581
 .nodeset v(xref.xshaper.n2)=1.41581
 .nodeset v(n3)=1.41655
 .nodeset v(xref.xshaper.n3)=1.41655
-.nodeset v(v1)=1.27959
-.nodeset v(xref.xshaper.v1)=1.27959
-.nodeset v(v2)=1.68824
-.nodeset v(xref.xshaper.v2)=1.68824
+.nodeset v(v1)=1.27961
+.nodeset v(xref.xshaper.v1)=1.27961
+.nodeset v(v2)=1.68821
+.nodeset v(xref.xshaper.v2)=1.68821
 .nodeset v(xn1.xc1.1)=1.41607
 .nodeset v(xref.xshaper.xn1.xc1.1)=1.41607
 .nodeset v(xn1.xr1.dt)=0
@@ -584,8 +608,8 @@
 .nodeset v(xref.xshaper.xn2.xrb.dt)=0
 .nodeset v(xn2.xrf.dt)=0
 .nodeset v(xref.xshaper.xn2.xrf.dt)=0
-.nodeset v(xn3.mid)=0.8736
-.nodeset v(xref.xshaper.xn3.mid)=0.8736
+.nodeset v(xn3.mid)=0.873664
+.nodeset v(xref.xshaper.xn3.mid)=0.873664
 .nodeset v(xn3.xc3.1)=1.41655
 .nodeset v(xref.xshaper.xn3.xc3.1)=1.41655
 .nodeset v(xn3.xra.dt)=0
@@ -596,26 +620,26 @@
 .nodeset v(xref.xshaper.xn3.xtrim.high)=2.99983
 .nodeset v(xn3.xtrim.mid)=2.99992
 .nodeset v(xref.xshaper.xn3.xtrim.mid)=2.99992
-.nodeset v(xn3.xtrim.s0)=1.43358e-11
-.nodeset v(xref.xshaper.xn3.xtrim.s0)=1.43358e-11
+.nodeset v(xn3.xtrim.s0)=1.4336e-11
+.nodeset v(xref.xshaper.xn3.xtrim.s0)=1.4336e-11
 .nodeset v(xn3.xtrim.s1)=1.43359e-11
 .nodeset v(xref.xshaper.xn3.xtrim.s1)=1.43359e-11
-.nodeset v(xn3.xtrim.s2)=1.4336e-11
-.nodeset v(xref.xshaper.xn3.xtrim.s2)=1.4336e-11
+.nodeset v(xn3.xtrim.s2)=1.43359e-11
+.nodeset v(xref.xshaper.xn3.xtrim.s2)=1.43359e-11
 .nodeset v(xn3.xtrim.s3)=1.43359e-11
 .nodeset v(xref.xshaper.xn3.xtrim.s3)=1.43359e-11
 .nodeset v(xn3.xtrim.s4)=2.99983
 .nodeset v(xref.xshaper.xn3.xtrim.s4)=2.99983
-.nodeset v(xn3.xtrim.t0)=1.68651
-.nodeset v(xref.xshaper.xn3.xtrim.t0)=1.68651
-.nodeset v(xn3.xtrim.t1)=1.68304
-.nodeset v(xref.xshaper.xn3.xtrim.t1)=1.68304
-.nodeset v(xn3.xtrim.t2)=1.67609
-.nodeset v(xref.xshaper.xn3.xtrim.t2)=1.67609
-.nodeset v(xn3.xtrim.t3)=1.6622
-.nodeset v(xref.xshaper.xn3.xtrim.t3)=1.6622
-.nodeset v(xn3.xtrim.t4)=1.66172
-.nodeset v(xref.xshaper.xn3.xtrim.t4)=1.66172
+.nodeset v(xn3.xtrim.t0)=1.68648
+.nodeset v(xref.xshaper.xn3.xtrim.t0)=1.68648
+.nodeset v(xn3.xtrim.t1)=1.68301
+.nodeset v(xref.xshaper.xn3.xtrim.t1)=1.68301
+.nodeset v(xn3.xtrim.t2)=1.67606
+.nodeset v(xref.xshaper.xn3.xtrim.t2)=1.67606
+.nodeset v(xn3.xtrim.t3)=1.66217
+.nodeset v(xref.xshaper.xn3.xtrim.t3)=1.66217
+.nodeset v(xn3.xtrim.t4)=1.66169
+.nodeset v(xref.xshaper.xn3.xtrim.t4)=1.66169
 .nodeset v(xn3.xtrim.xcq.1)=2.99983
 .nodeset v(xref.xshaper.xn3.xtrim.xcq.1)=2.99983
 .nodeset v(xn3.xtrim.xd0.coden)=2.99983
@@ -626,8 +650,8 @@
 .nodeset v(xref.xshaper.xn3.xtrim.xd2.coden)=2.99983
 .nodeset v(xn3.xtrim.xd3.coden)=2.99983
 .nodeset v(xref.xshaper.xn3.xtrim.xd3.coden)=2.99983
-.nodeset v(xn3.xtrim.xd4.coden)=1.43208e-11
-.nodeset v(xref.xshaper.xn3.xtrim.xd4.coden)=1.43208e-11
+.nodeset v(xn3.xtrim.xd4.coden)=1.43209e-11
+.nodeset v(xref.xshaper.xn3.xtrim.xd4.coden)=1.43209e-11
 .nodeset v(xn3.xtrim.xr0.dt)=0
 .nodeset v(xref.xshaper.xn3.xtrim.xr0.dt)=0
 .nodeset v(xn3.xtrim.xr1.dt)=0
@@ -656,28 +680,28 @@
 .nodeset v(xref.xshaper.xs1.xcc.1)=0.753256
 .nodeset v(xs1.xrz.dt)=0
 .nodeset v(xref.xshaper.xs1.xrz.dt)=0
-.nodeset v(xs2.nz)=0.742358
-.nodeset v(xref.xshaper.xs2.nz)=0.742358
+.nodeset v(xs2.nz)=0.742359
+.nodeset v(xref.xshaper.xs2.nz)=0.742359
 .nodeset v(xs2.tail)=2.1487
 .nodeset v(xref.xshaper.xs2.tail)=2.1487
 .nodeset v(xs2.x1)=0.761999
 .nodeset v(xref.xshaper.xs2.x1)=0.761999
-.nodeset v(xs2.x2)=0.742358
-.nodeset v(xref.xshaper.xs2.x2)=0.742358
-.nodeset v(xs2.xcc.1)=0.742358
-.nodeset v(xref.xshaper.xs2.xcc.1)=0.742358
+.nodeset v(xs2.x2)=0.742359
+.nodeset v(xref.xshaper.xs2.x2)=0.742359
+.nodeset v(xs2.xcc.1)=0.742359
+.nodeset v(xref.xshaper.xs2.xcc.1)=0.742359
 .nodeset v(xs2.xrz.dt)=0
 .nodeset v(xref.xshaper.xs2.xrz.dt)=0
-.nodeset v(xs3.nz)=0.772896
-.nodeset v(xref.xshaper.xs3.nz)=0.772896
+.nodeset v(xs3.nz)=0.772893
+.nodeset v(xref.xshaper.xs3.nz)=0.772893
 .nodeset v(xs3.tail)=2.14913
 .nodeset v(xref.xshaper.xs3.tail)=2.14913
 .nodeset v(xs3.x1)=0.7617
 .nodeset v(xref.xshaper.xs3.x1)=0.7617
-.nodeset v(xs3.x2)=0.772896
-.nodeset v(xref.xshaper.xs3.x2)=0.772896
-.nodeset v(xs3.xcc.1)=0.772896
-.nodeset v(xref.xshaper.xs3.xcc.1)=0.772896
+.nodeset v(xs3.x2)=0.772893
+.nodeset v(xref.xshaper.xs3.x2)=0.772893
+.nodeset v(xs3.xcc.1)=0.772893
+.nodeset v(xref.xshaper.xs3.xcc.1)=0.772893
 .nodeset v(xs3.xrz.dt)=0
 .nodeset v(xref.xshaper.xs3.xrz.dt)=0
 .endif
@@ -685,8 +709,8 @@
 .if (vdd > 3.45)
 .nodeset v(in)=0.525221
 .nodeset v(in_ref)=0.525221
-.nodeset v(out)=0.275449
-.nodeset v(out_ref)=0.275449
+.nodeset v(out)=0.275615
+.nodeset v(out_ref)=0.275615
 .nodeset v(ib_a1)=2.00568
 .nodeset v(xref.ib_a1)=2.00568
 .nodeset v(ib_a2)=2.60707
@@ -705,8 +729,8 @@
 .nodeset v(xref.ib_servo)=2.4109
 .nodeset v(sum1)=1.18959
 .nodeset v(xref.sum1)=1.18959
-.nodeset v(v3)=0.275175
-.nodeset v(xref.v3)=0.275175
+.nodeset v(v3)=0.275341
+.nodeset v(xref.v3)=0.275341
 .nodeset v(vbl)=0.273241
 .nodeset v(xref.vbl)=0.273241
 .nodeset v(vg1)=1.13425
@@ -811,16 +835,16 @@
 .nodeset v(xref.xbias.xrt2.dt)=0
 .nodeset v(xbuffer.d1)=0.73566
 .nodeset v(xref.xbuffer.xamp.d1)=0.73566
-.nodeset v(xbuffer.d2)=0.744881
-.nodeset v(xref.xbuffer.xamp.d2)=0.744881
-.nodeset v(xbuffer.tail)=0.988564
-.nodeset v(xref.xbuffer.xamp.tail)=0.988564
-.nodeset v(xbuffer.xcc.1)=0.744881
-.nodeset v(xref.xbuffer.xamp.xcc.1)=0.744881
+.nodeset v(xbuffer.d2)=0.744873
+.nodeset v(xref.xbuffer.xamp.d2)=0.744873
+.nodeset v(xbuffer.tail)=0.988726
+.nodeset v(xref.xbuffer.xamp.tail)=0.988726
+.nodeset v(xbuffer.xcc.1)=0.744873
+.nodeset v(xref.xbuffer.xamp.xcc.1)=0.744873
 .nodeset v(xbuffer.xrz.dt)=0
 .nodeset v(xref.xbuffer.xamp.xrz.dt)=0
-.nodeset v(xbuffer.zc)=0.744881
-.nodeset v(xref.xbuffer.xamp.zc)=0.744881
+.nodeset v(xbuffer.zc)=0.744873
+.nodeset v(xref.xbuffer.xamp.zc)=0.744873
 .nodeset v(in2)=1.18892
 .nodeset v(xref.xcore.in2)=1.18892
 .nodeset v(out1)=1.77787
@@ -1073,112 +1097,116 @@
 .nodeset v(xref.xdac.xrfil.dt)=0
 .nodeset v(xdac.xrout.dt)=0
 .nodeset v(xref.xdac.xrout.dt)=0
-.nodeset v(xservo.a)=2.26921
-.nodeset v(xref.xservo.a)=2.26921
-.nodeset v(xservo.aref)=2.29999
-.nodeset v(xref.xservo.aref)=2.29999
-.nodeset v(xservo.cl)=0.168292
-.nodeset v(xref.xservo.cl)=0.168292
-.nodeset v(xservo.ct)=1.67613
-.nodeset v(xref.xservo.ct)=1.67613
-.nodeset v(xservo.d)=1.53738
-.nodeset v(xref.xservo.d)=1.53738
-.nodeset v(xservo.da)=0.370381
-.nodeset v(xref.xservo.da)=0.370381
-.nodeset v(xservo.db)=0.374401
-.nodeset v(xref.xservo.db)=0.374401
-.nodeset v(xservo.f)=1.46641
-.nodeset v(xref.xservo.f)=1.46641
-.nodeset v(xservo.fr)=1.49194
-.nodeset v(xref.xservo.fr)=1.49194
-.nodeset v(xservo.na)=0.647338
-.nodeset v(xref.xservo.na)=0.647338
-.nodeset v(xservo.nb)=0.651742
-.nodeset v(xref.xservo.nb)=0.651742
+.nodeset v(xservo.a)=2.26727
+.nodeset v(xref.xservo.a)=2.26727
+.nodeset v(xservo.aref)=2.29971
+.nodeset v(xref.xservo.aref)=2.29971
+.nodeset v(xservo.cl)=0.169511
+.nodeset v(xref.xservo.cl)=0.169511
+.nodeset v(xservo.ct)=1.6759
+.nodeset v(xref.xservo.ct)=1.6759
+.nodeset v(xservo.d)=1.53577
+.nodeset v(xref.xservo.d)=1.53577
+.nodeset v(xservo.da)=0.370267
+.nodeset v(xref.xservo.da)=0.370267
+.nodeset v(xservo.db)=0.374505
+.nodeset v(xref.xservo.db)=0.374505
+.nodeset v(xservo.f)=1.4648
+.nodeset v(xref.xservo.f)=1.4648
+.nodeset v(xservo.fd)=3.58548
+.nodeset v(xref.xservo.fd)=3.58548
+.nodeset v(xservo.fr)=1.49171
+.nodeset v(xref.xservo.fr)=1.49171
+.nodeset v(xservo.frd)=3.58547
+.nodeset v(xref.xservo.frd)=3.58547
+.nodeset v(xservo.na)=0.647171
+.nodeset v(xref.xservo.na)=0.647171
+.nodeset v(xservo.nb)=0.651905
+.nodeset v(xref.xservo.nb)=0.651905
 .nodeset v(xservo.np)=0.42929
 .nodeset v(xref.xservo.np)=0.42929
 .nodeset v(xservo.nr)=0.649567
 .nodeset v(xref.xservo.nr)=0.649567
 .nodeset v(xservo.nt)=0.569708
 .nodeset v(xref.xservo.nt)=0.569708
-.nodeset v(xservo.oa0)=0.0904085
-.nodeset v(xref.xservo.oa0)=0.0904085
-.nodeset v(xservo.oa1)=0.0698128
-.nodeset v(xref.xservo.oa1)=0.0698128
-.nodeset v(xservo.oa10)=0.018527
-.nodeset v(xref.xservo.oa10)=0.018527
-.nodeset v(xservo.oa11)=0.0158587
-.nodeset v(xref.xservo.oa11)=0.0158587
-.nodeset v(xservo.oa12)=0.0133968
-.nodeset v(xref.xservo.oa12)=0.0133968
-.nodeset v(xservo.oa13)=0.0111106
-.nodeset v(xref.xservo.oa13)=0.0111106
-.nodeset v(xservo.oa14)=0.00897595
-.nodeset v(xref.xservo.oa14)=0.00897595
-.nodeset v(xservo.oa15)=0.00697324
-.nodeset v(xref.xservo.oa15)=0.00697324
-.nodeset v(xservo.oa16)=0.0050865
-.nodeset v(xref.xservo.oa16)=0.0050865
-.nodeset v(xservo.oa17)=0.00330249
-.nodeset v(xref.xservo.oa17)=0.00330249
-.nodeset v(xservo.oa18)=0.00161012
-.nodeset v(xref.xservo.oa18)=0.00161012
-.nodeset v(xservo.oa2)=0.0577233
-.nodeset v(xref.xservo.oa2)=0.0577233
-.nodeset v(xservo.oa3)=0.0491175
-.nodeset v(xref.xservo.oa3)=0.0491175
-.nodeset v(xservo.oa4)=0.0424209
-.nodeset v(xref.xservo.oa4)=0.0424209
-.nodeset v(xservo.oa5)=0.0369321
-.nodeset v(xref.xservo.oa5)=0.0369321
-.nodeset v(xservo.oa6)=0.0322767
-.nodeset v(xref.xservo.oa6)=0.0322767
-.nodeset v(xservo.oa7)=0.0282316
-.nodeset v(xref.xservo.oa7)=0.0282316
-.nodeset v(xservo.oa8)=0.0246524
-.nodeset v(xref.xservo.oa8)=0.0246524
-.nodeset v(xservo.oa9)=0.021441
-.nodeset v(xref.xservo.oa9)=0.021441
-.nodeset v(xservo.ob0)=0.0904147
-.nodeset v(xref.xservo.ob0)=0.0904147
-.nodeset v(xservo.ob1)=0.0699
-.nodeset v(xref.xservo.ob1)=0.0699
-.nodeset v(xservo.ob10)=0.0186007
-.nodeset v(xref.xservo.ob10)=0.0186007
-.nodeset v(xservo.ob11)=0.0159245
-.nodeset v(xref.xservo.ob11)=0.0159245
-.nodeset v(xservo.ob12)=0.0134545
-.nodeset v(xref.xservo.ob12)=0.0134545
-.nodeset v(xservo.ob13)=0.0111601
-.nodeset v(xref.xservo.ob13)=0.0111601
-.nodeset v(xservo.ob14)=0.00901722
-.nodeset v(xref.xservo.ob14)=0.00901722
-.nodeset v(xservo.ob15)=0.00700626
-.nodeset v(xref.xservo.ob15)=0.00700626
-.nodeset v(xservo.ob16)=0.00511126
-.nodeset v(xref.xservo.ob16)=0.00511126
-.nodeset v(xservo.ob17)=0.00331899
-.nodeset v(xref.xservo.ob17)=0.00331899
-.nodeset v(xservo.ob18)=0.00161836
-.nodeset v(xref.xservo.ob18)=0.00161836
-.nodeset v(xservo.ob2)=0.0578307
-.nodeset v(xref.xservo.ob2)=0.0578307
-.nodeset v(xservo.ob3)=0.0492301
-.nodeset v(xref.xservo.ob3)=0.0492301
-.nodeset v(xservo.ob4)=0.0425326
-.nodeset v(xref.xservo.ob4)=0.0425326
-.nodeset v(xservo.ob5)=0.0370399
-.nodeset v(xref.xservo.ob5)=0.0370399
-.nodeset v(xservo.ob6)=0.0323792
-.nodeset v(xref.xservo.ob6)=0.0323792
-.nodeset v(xservo.ob7)=0.0283275
-.nodeset v(xref.xservo.ob7)=0.0283275
-.nodeset v(xservo.ob8)=0.0247413
-.nodeset v(xref.xservo.ob8)=0.0247413
-.nodeset v(xservo.ob9)=0.0215224
-.nodeset v(xref.xservo.ob9)=0.0215224
-.nodeset v(xservo.pm)=3.21457
-.nodeset v(xref.xservo.pm)=3.21457
+.nodeset v(xservo.oa0)=0.0904035
+.nodeset v(xref.xservo.oa0)=0.0904035
+.nodeset v(xservo.oa1)=0.0698082
+.nodeset v(xref.xservo.oa1)=0.0698082
+.nodeset v(xservo.oa10)=0.0185248
+.nodeset v(xref.xservo.oa10)=0.0185248
+.nodeset v(xservo.oa11)=0.0158568
+.nodeset v(xref.xservo.oa11)=0.0158568
+.nodeset v(xservo.oa12)=0.0133951
+.nodeset v(xref.xservo.oa12)=0.0133951
+.nodeset v(xservo.oa13)=0.0111092
+.nodeset v(xref.xservo.oa13)=0.0111092
+.nodeset v(xservo.oa14)=0.00897473
+.nodeset v(xref.xservo.oa14)=0.00897473
+.nodeset v(xservo.oa15)=0.00697227
+.nodeset v(xref.xservo.oa15)=0.00697227
+.nodeset v(xservo.oa16)=0.00508578
+.nodeset v(xref.xservo.oa16)=0.00508578
+.nodeset v(xservo.oa17)=0.00330201
+.nodeset v(xref.xservo.oa17)=0.00330201
+.nodeset v(xservo.oa18)=0.00160988
+.nodeset v(xref.xservo.oa18)=0.00160988
+.nodeset v(xservo.oa2)=0.0577189
+.nodeset v(xref.xservo.oa2)=0.0577189
+.nodeset v(xservo.oa3)=0.0491134
+.nodeset v(xref.xservo.oa3)=0.0491134
+.nodeset v(xservo.oa4)=0.0424171
+.nodeset v(xref.xservo.oa4)=0.0424171
+.nodeset v(xservo.oa5)=0.0369285
+.nodeset v(xref.xservo.oa5)=0.0369285
+.nodeset v(xservo.oa6)=0.0322735
+.nodeset v(xref.xservo.oa6)=0.0322735
+.nodeset v(xservo.oa7)=0.0282286
+.nodeset v(xref.xservo.oa7)=0.0282286
+.nodeset v(xservo.oa8)=0.0246497
+.nodeset v(xref.xservo.oa8)=0.0246497
+.nodeset v(xservo.oa9)=0.0214385
+.nodeset v(xref.xservo.oa9)=0.0214385
+.nodeset v(xservo.ob0)=0.0904196
+.nodeset v(xref.xservo.ob0)=0.0904196
+.nodeset v(xservo.ob1)=0.0699046
+.nodeset v(xref.xservo.ob1)=0.0699046
+.nodeset v(xservo.ob10)=0.0186029
+.nodeset v(xref.xservo.ob10)=0.0186029
+.nodeset v(xservo.ob11)=0.0159264
+.nodeset v(xref.xservo.ob11)=0.0159264
+.nodeset v(xservo.ob12)=0.0134561
+.nodeset v(xref.xservo.ob12)=0.0134561
+.nodeset v(xservo.ob13)=0.0111616
+.nodeset v(xref.xservo.ob13)=0.0111616
+.nodeset v(xservo.ob14)=0.00901842
+.nodeset v(xref.xservo.ob14)=0.00901842
+.nodeset v(xservo.ob15)=0.00700722
+.nodeset v(xref.xservo.ob15)=0.00700722
+.nodeset v(xservo.ob16)=0.00511197
+.nodeset v(xref.xservo.ob16)=0.00511197
+.nodeset v(xservo.ob17)=0.00331946
+.nodeset v(xref.xservo.ob17)=0.00331946
+.nodeset v(xservo.ob18)=0.0016186
+.nodeset v(xref.xservo.ob18)=0.0016186
+.nodeset v(xservo.ob2)=0.057835
+.nodeset v(xref.xservo.ob2)=0.057835
+.nodeset v(xservo.ob3)=0.0492341
+.nodeset v(xref.xservo.ob3)=0.0492341
+.nodeset v(xservo.ob4)=0.0425364
+.nodeset v(xref.xservo.ob4)=0.0425364
+.nodeset v(xservo.ob5)=0.0370434
+.nodeset v(xref.xservo.ob5)=0.0370434
+.nodeset v(xservo.ob6)=0.0323824
+.nodeset v(xref.xservo.ob6)=0.0323824
+.nodeset v(xservo.ob7)=0.0283305
+.nodeset v(xref.xservo.ob7)=0.0283305
+.nodeset v(xservo.ob8)=0.0247441
+.nodeset v(xref.xservo.ob8)=0.0247441
+.nodeset v(xservo.ob9)=0.0215249
+.nodeset v(xref.xservo.ob9)=0.0215249
+.nodeset v(xservo.pm)=3.21467
+.nodeset v(xref.xservo.pm)=3.21467
 .nodeset v(xservo.pm0)=3.5582
 .nodeset v(xref.xservo.pm0)=3.5582
 .nodeset v(xservo.pm1)=3.57883
@@ -1191,38 +1219,56 @@
 .nodeset v(xref.xservo.po1)=3.57881
 .nodeset v(xservo.po2)=3.59113
 .nodeset v(xref.xservo.po2)=3.59113
-.nodeset v(xservo.rd0)=2.00711
-.nodeset v(xref.xservo.rd0)=2.00711
-.nodeset v(xservo.rd1)=2.00419
-.nodeset v(xref.xservo.rd1)=2.00419
-.nodeset v(xservo.rd2)=2.00127
-.nodeset v(xref.xservo.rd2)=2.00127
-.nodeset v(xservo.rd3)=1.99835
-.nodeset v(xref.xservo.rd3)=1.99835
-.nodeset v(xservo.rd4)=1.99544
-.nodeset v(xref.xservo.rd4)=1.99544
-.nodeset v(xservo.rd5)=1.99253
-.nodeset v(xref.xservo.rd5)=1.99253
-.nodeset v(xservo.sa)=2.01004
-.nodeset v(xref.xservo.sa)=2.01004
-.nodeset v(xservo.sb)=1.98962
-.nodeset v(xref.xservo.sb)=1.98962
-.nodeset v(xservo.t)=1.13054
-.nodeset v(xref.xservo.t)=1.13054
-.nodeset v(xservo.ta)=0.778448
-.nodeset v(xref.xservo.ta)=0.778448
-.nodeset v(xservo.tgate)=1.77495
-.nodeset v(xref.xservo.tgate)=1.77495
-.nodeset v(xservo.vint)=2.19048
-.nodeset v(xref.xservo.vint)=2.19048
-.nodeset v(xservo.xcd.1)=1.53738
-.nodeset v(xref.xservo.xcd.1)=1.53738
-.nodeset v(xservo.xcint.1)=2.19048
-.nodeset v(xref.xservo.xcint.1)=2.19048
-.nodeset v(xservo.xcp.1)=1.46641
-.nodeset v(xref.xservo.xcp.1)=1.46641
-.nodeset v(xservo.xcpr.1)=1.49194
-.nodeset v(xref.xservo.xcpr.1)=1.49194
+.nodeset v(xservo.pq)=3.05286
+.nodeset v(xref.xservo.pq)=3.05286
+.nodeset v(xservo.rd0)=2.00658
+.nodeset v(xref.xservo.rd0)=2.00658
+.nodeset v(xservo.rd1)=2.00349
+.nodeset v(xref.xservo.rd1)=2.00349
+.nodeset v(xservo.rd2)=2.00042
+.nodeset v(xref.xservo.rd2)=2.00042
+.nodeset v(xservo.rd3)=1.99734
+.nodeset v(xref.xservo.rd3)=1.99734
+.nodeset v(xservo.rd4)=1.99427
+.nodeset v(xref.xservo.rd4)=1.99427
+.nodeset v(xservo.rd5)=1.9912
+.nodeset v(xref.xservo.rd5)=1.9912
+.nodeset v(xservo.rl)=3.46148
+.nodeset v(xref.xservo.rl)=3.46148
+.nodeset v(xservo.rt)=1.87014
+.nodeset v(xref.xservo.rt)=1.87014
+.nodeset v(xservo.sa)=2.00966
+.nodeset v(xref.xservo.sa)=2.00966
+.nodeset v(xservo.sb)=1.98814
+.nodeset v(xref.xservo.sb)=1.98814
+.nodeset v(xservo.t)=1.13032
+.nodeset v(xref.xservo.t)=1.13032
+.nodeset v(xservo.ta)=0.778528
+.nodeset v(xref.xservo.ta)=0.778528
+.nodeset v(xservo.tgate)=1.77468
+.nodeset v(xref.xservo.tgate)=1.77468
+.nodeset v(xservo.tm)=1.46086
+.nodeset v(xref.xservo.tm)=1.46086
+.nodeset v(xservo.tup)=2.82475
+.nodeset v(xref.xservo.tup)=2.82475
+.nodeset v(xservo.u)=1.46087
+.nodeset v(xref.xservo.u)=1.46087
+.nodeset v(xservo.vint)=2.19055
+.nodeset v(xref.xservo.vint)=2.19055
+.nodeset v(xservo.xcd.1)=1.53577
+.nodeset v(xref.xservo.xcd.1)=1.53577
+.nodeset v(xservo.xcfd.1)=3.58548
+.nodeset v(xref.xservo.xcfd.1)=3.58548
+.nodeset v(xservo.xcfrd.1)=3.58547
+.nodeset v(xref.xservo.xcfrd.1)=3.58547
+.nodeset v(xservo.xcint.1)=2.19055
+.nodeset v(xref.xservo.xcint.1)=2.19055
+.nodeset v(xservo.xcp.1)=1.4648
+.nodeset v(xref.xservo.xcp.1)=1.4648
+.nodeset v(xservo.xcpr.1)=1.49171
+.nodeset v(xref.xservo.xcpr.1)=1.49171
+.nodeset v(xservo.xcu.1)=1.46087
+.nodeset v(xref.xservo.xcu.1)=1.46087
 .nodeset v(xservo.xrd0.dt)=0
 .nodeset v(xref.xservo.xrd0.dt)=0
 .nodeset v(xservo.xrd1.dt)=0
@@ -1243,14 +1289,16 @@
 .nodeset v(xref.xservo.xrra.dt)=0
 .nodeset v(xservo.xrrb.dt)=0
 .nodeset v(xref.xservo.xrrb.dt)=0
+.nodeset v(xservo.xrrc.dt)=0
+.nodeset v(xref.xservo.xrrc.dt)=0
 .nodeset v(n2)=1.18933
 .nodeset v(xref.xshaper.n2)=1.18933
 .nodeset v(n3)=1.19002
 .nodeset v(xref.xshaper.n3)=1.19002
-.nodeset v(v1)=1.07465
-.nodeset v(xref.xshaper.v1)=1.07465
-.nodeset v(v2)=1.41869
-.nodeset v(xref.xshaper.v2)=1.41869
+.nodeset v(v1)=1.07467
+.nodeset v(xref.xshaper.v1)=1.07467
+.nodeset v(v2)=1.41865
+.nodeset v(xref.xshaper.v2)=1.41865
 .nodeset v(xn1.xc1.1)=1.18959
 .nodeset v(xref.xshaper.xn1.xc1.1)=1.18959
 .nodeset v(xn1.xr1.dt)=0
@@ -1263,8 +1311,8 @@
 .nodeset v(xref.xshaper.xn2.xrb.dt)=0
 .nodeset v(xn2.xrf.dt)=0
 .nodeset v(xref.xshaper.xn2.xrf.dt)=0
-.nodeset v(xn3.mid)=0.732596
-.nodeset v(xref.xshaper.xn3.mid)=0.732596
+.nodeset v(xn3.mid)=0.732678
+.nodeset v(xref.xshaper.xn3.mid)=0.732678
 .nodeset v(xn3.xc3.1)=1.19002
 .nodeset v(xref.xshaper.xn3.xc3.1)=1.19002
 .nodeset v(xn3.xra.dt)=0
@@ -1285,16 +1333,16 @@
 .nodeset v(xref.xshaper.xn3.xtrim.s3)=4.76733e-08
 .nodeset v(xn3.xtrim.s4)=3.59977
 .nodeset v(xref.xshaper.xn3.xtrim.s4)=3.59977
-.nodeset v(xn3.xtrim.t0)=1.41722
-.nodeset v(xref.xshaper.xn3.xtrim.t0)=1.41722
-.nodeset v(xn3.xtrim.t1)=1.41429
-.nodeset v(xref.xshaper.xn3.xtrim.t1)=1.41429
-.nodeset v(xn3.xtrim.t2)=1.40843
-.nodeset v(xref.xshaper.xn3.xtrim.t2)=1.40843
-.nodeset v(xn3.xtrim.t3)=1.39672
-.nodeset v(xref.xshaper.xn3.xtrim.t3)=1.39672
-.nodeset v(xn3.xtrim.t4)=1.39658
-.nodeset v(xref.xshaper.xn3.xtrim.t4)=1.39658
+.nodeset v(xn3.xtrim.t0)=1.41718
+.nodeset v(xref.xshaper.xn3.xtrim.t0)=1.41718
+.nodeset v(xn3.xtrim.t1)=1.41425
+.nodeset v(xref.xshaper.xn3.xtrim.t1)=1.41425
+.nodeset v(xn3.xtrim.t2)=1.40839
+.nodeset v(xref.xshaper.xn3.xtrim.t2)=1.40839
+.nodeset v(xn3.xtrim.t3)=1.39668
+.nodeset v(xref.xshaper.xn3.xtrim.t3)=1.39668
+.nodeset v(xn3.xtrim.t4)=1.39654
+.nodeset v(xref.xshaper.xn3.xtrim.t4)=1.39654
 .nodeset v(xn3.xtrim.xcq.1)=3.59977
 .nodeset v(xref.xshaper.xn3.xtrim.xcq.1)=3.59977
 .nodeset v(xn3.xtrim.xd0.coden)=3.59977
@@ -1305,8 +1353,8 @@
 .nodeset v(xref.xshaper.xn3.xtrim.xd2.coden)=3.59977
 .nodeset v(xn3.xtrim.xd3.coden)=3.59977
 .nodeset v(xref.xshaper.xn3.xtrim.xd3.coden)=3.59977
-.nodeset v(xn3.xtrim.xd4.coden)=4.75915e-08
-.nodeset v(xref.xshaper.xn3.xtrim.xd4.coden)=4.75915e-08
+.nodeset v(xn3.xtrim.xd4.coden)=4.75916e-08
+.nodeset v(xref.xshaper.xn3.xtrim.xd4.coden)=4.75916e-08
 .nodeset v(xn3.xtrim.xr0.dt)=0
 .nodeset v(xref.xshaper.xn3.xtrim.xr0.dt)=0
 .nodeset v(xn3.xtrim.xr1.dt)=0
@@ -1323,40 +1371,40 @@
 .nodeset v(xref.xshaper.xn3.xtrim.xrq.dt)=0
 .nodeset v(xn3.xtrim.xrq2.dt)=0
 .nodeset v(xref.xshaper.xn3.xtrim.xrq2.dt)=0
-.nodeset v(xs1.nz)=0.591073
-.nodeset v(xref.xshaper.xs1.nz)=0.591073
+.nodeset v(xs1.nz)=0.591072
+.nodeset v(xref.xshaper.xs1.nz)=0.591072
 .nodeset v(xs1.tail)=1.72309
 .nodeset v(xref.xshaper.xs1.tail)=1.72309
 .nodeset v(xs1.x1)=0.599036
 .nodeset v(xref.xshaper.xs1.x1)=0.599036
-.nodeset v(xs1.x2)=0.591073
-.nodeset v(xref.xshaper.xs1.x2)=0.591073
-.nodeset v(xs1.xcc.1)=0.591073
-.nodeset v(xref.xshaper.xs1.xcc.1)=0.591073
+.nodeset v(xs1.x2)=0.591072
+.nodeset v(xref.xshaper.xs1.x2)=0.591072
+.nodeset v(xs1.xcc.1)=0.591072
+.nodeset v(xref.xshaper.xs1.xcc.1)=0.591072
 .nodeset v(xs1.xrz.dt)=0
 .nodeset v(xref.xshaper.xs1.xrz.dt)=0
-.nodeset v(xs2.nz)=0.580689
-.nodeset v(xref.xshaper.xs2.nz)=0.580689
+.nodeset v(xs2.nz)=0.58069
+.nodeset v(xref.xshaper.xs2.nz)=0.58069
 .nodeset v(xs2.tail)=1.72294
 .nodeset v(xref.xshaper.xs2.tail)=1.72294
 .nodeset v(xs2.x1)=0.599143
 .nodeset v(xref.xshaper.xs2.x1)=0.599143
-.nodeset v(xs2.x2)=0.580689
-.nodeset v(xref.xshaper.xs2.x2)=0.580689
-.nodeset v(xs2.xcc.1)=0.580689
-.nodeset v(xref.xshaper.xs2.xcc.1)=0.580689
+.nodeset v(xs2.x2)=0.58069
+.nodeset v(xref.xshaper.xs2.x2)=0.58069
+.nodeset v(xs2.xcc.1)=0.58069
+.nodeset v(xref.xshaper.xs2.xcc.1)=0.58069
 .nodeset v(xs2.xrz.dt)=0
 .nodeset v(xref.xshaper.xs2.xrz.dt)=0
-.nodeset v(xs3.nz)=0.60857
-.nodeset v(xref.xshaper.xs3.nz)=0.60857
+.nodeset v(xs3.nz)=0.608565
+.nodeset v(xref.xshaper.xs3.nz)=0.608565
 .nodeset v(xs3.tail)=1.72334
 .nodeset v(xref.xshaper.xs3.tail)=1.72334
 .nodeset v(xs3.x1)=0.598857
 .nodeset v(xref.xshaper.xs3.x1)=0.598857
-.nodeset v(xs3.x2)=0.60857
-.nodeset v(xref.xshaper.xs3.x2)=0.60857
-.nodeset v(xs3.xcc.1)=0.60857
-.nodeset v(xref.xshaper.xs3.xcc.1)=0.60857
+.nodeset v(xs3.x2)=0.608565
+.nodeset v(xref.xshaper.xs3.x2)=0.608565
+.nodeset v(xs3.xcc.1)=0.608565
+.nodeset v(xref.xshaper.xs3.xcc.1)=0.608565
 .nodeset v(xs3.xrz.dt)=0
 .nodeset v(xref.xshaper.xs3.xrz.dt)=0
 .endif
