@@ -176,6 +176,49 @@ run each bullet names.
   alone differs by 0.3 % on the PMOS row and 1.3 % on the NMOS row, where
   0.022 fF of stage 2's own in2 to OUT2 coupling lands across Cf2 alone.
 
+Block layouts
+-------------
+
+The shaper, buffer, bias, baseline DAC and servo are drawn one cell each on
+the shared primitives of layout/draw.py. The figures here come from each
+block's own configuration (signoff/BLOCK.toml, extracted) unless a bullet
+names another run.
+
+- The bias's VG1 and VG2 filter caps first had their Metal5 bottom plates
+  left as islands, joined to nothing, so LVS saw them open. Every bottom plate
+  now drops to the vss plate of the west band or to the vss rail under it.
+- A wall placed at an assumed inset of the 58 um cmim plate broke TM1.b, as
+  in the core. The bias reads the kit's plate margin from the plate as drawn,
+  for each size of piece.
+- A track of nq ran beside VG2 in the bias's channel and coupled 22 fF to it
+  (extracted netlist). That channel now keeps an empty track between VG2 and
+  nq, and VG2 rises to its cap east of the north row's plates.
+- The rppd body terminal of each segment is a net of its own in the
+  extracted netlist, so joining fingers left the shaper and the bias with
+  floating nets that no schematic holds. The join folds each such net's
+  capacitance into its neighbours' (readout.fingers).
+- The shaper's wire-load estimates would have counted the wiring twice once
+  the shaper is extracted; they left cells/shaper.sp, and with them the
+  stability rig's copies of the same caps.
+- The DAC's step bench first took a fresh operating point at each code, which
+  stalled on the rppd model at slow_cold, and a DC sweep of the code stalled
+  where every bit turns at once. The codes now follow one another in a single
+  transient (dac_step bench).
+- The servo reuses the bias's series strings and long rppd resistors; those
+  drawings moved into layout/draw.py, and the bias's GDS is unchanged by the
+  move (layout/xor.py on both GDS, identical on all 36 layers).
+- With the servo extracted, the return after 1 pC at fast_hot reads 207 us,
+  against 2.0 ms with the servo's schematic (events bench at fast_hot, every
+  block extracted). On the schematic the holder followed the core's undershoot
+  and lifted OUT; the extracted wiring on the follower's nodes is the change
+  between the two runs, and the row is met at every corner now. Which node
+  carries the difference was not isolated.
+- The holder's two planted faults (the follower's 2 pF and the release
+  boost's output device left out) edited only cells/servo.sp, which no
+  channel bench simulates once the servo is extracted. Each fault now leaves
+  the device out of the schematic and the layout alike and builds with
+  ``make layout``.
+
 Channel on the extracted core
 -----------------------------
 
