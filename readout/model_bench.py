@@ -52,6 +52,8 @@ STRONG_SPECIFIC = 1e-4           # I_S in I_P, square law throughout
 ORDERS = ("first", "second", "third")
 REST_TOLERANCE = 1e-4            # V, F drift before the train
 
+# cells/shaper.sp brings S3's network for the trim run; the netlist's own shaper, extracted or not,
+# is defined first and stays.
 PREAMBLE = """.include {header}
 .include {netlist}
 .include {root}/cells/shaper.sp
@@ -165,8 +167,11 @@ quit 0
 .end
 """
 
+# The drawn shaper is one flat cell, so the trim ladder is read from its schematic in S3's
+# network; ngspice keeps the first definition of a subcircuit, so a netlist that already
+# holds gain_trim keeps its own.
 TRIM = """gain trim codes
-""" + PREAMBLE + """
+""" + PREAMBLE + """.include {root}/cells/gain_trim.sp
 vv2 v2 0 1.55
 vn3 n3 0 1.3
 vv3 v3 0 0.3
@@ -228,6 +233,8 @@ iextra xservo.f 0 0
 vforce fset 0 0
 rforce fset xservo.f 1e15
 rdrain xservo.fd vdd 1e15
+vvint vintset 0 0
+rvint vintset xservo.vint 1e15
 .nodeset v(xservo.t)=0.8 v(xservo.d)=1.1
 .control
 set wr_singlescale
@@ -249,7 +256,11 @@ wrdata {name}.dat v(xservo.a) v(xservo.f) v(xservo.fr)
 # and with 4 I_P more drawn from F. I_P is read with the gate low, where the follower
 # carries nothing and a source forces F to its first level. The follower's drain is tied
 # to vdd for these points, since 5 I_P is beyond its drain source, which the transient
-# below measures as the rise rate.
+# below measures as the rise rate. The integrator is held at its level of the first point
+# while the follower is loaded: F then stands below FR, and an open integrator would pin
+# VINT at a rail, which left the drawn points ill-conditioned (Newton and the gmin and
+# source steps failed, and the transient op ended 3 to 15 mV off, on the extracted servo
+# at tt). The drawn points come from one DC sweep of the extra current in steps of I_P.
 HOLDER_TRAIN_RUN = """alter rdrain resistance = 1
 op
 let boost_v = v(xservo.t) - v(xservo.d)
@@ -258,30 +269,33 @@ let gate_first = v(xservo.a)
 let follower_first = v(xservo.f)
 echo "gate_first = $&gate_first"
 echo "follower_first = $&follower_first"
+let vint_first = v(xservo.vint)
+alter vvint dc = $&vint_first
+alter rvint resistance = 1
 alter vout dc = {low_gate}
 alter vforce dc = $&follower_first
 alter rforce resistance = 1
 op
 let sink = -i(vforce)
 let extra = 4 * sink
+set sink_current = "$&sink"
 set extra_current = "$&extra"
 echo "sink = $&sink"
 alter rforce resistance = 1e15
 alter vout dc = {rest}
-alter iextra dc = $&sink
-op
-let gate_second = v(xservo.a)
-let follower_second = v(xservo.f)
+dc iextra 0 $extra_current $sink_current
+let sweep_points = length(v(xservo.f))
+let gate_second = v(xservo.a)[1]
+let follower_second = v(xservo.f)[1]
+let gate_third = v(xservo.a)[4]
+let follower_third = v(xservo.f)[4]
+echo "sweep_points = $&sweep_points"
 echo "gate_second = $&gate_second"
 echo "follower_second = $&follower_second"
-alter iextra dc = $extra_current
-op
-let gate_third = v(xservo.a)
-let follower_third = v(xservo.f)
 echo "gate_third = $&gate_third"
 echo "follower_third = $&follower_third"
-alter iextra dc = 0
 alter rdrain resistance = 1e15
+alter rvint resistance = 1e15
 ac dec 20 1k 100meg
 wrdata {name}_ac.dat v(xservo.a)
 tran 100n {stop}
@@ -656,11 +670,13 @@ class Bench:
         analyses = HOLDER_TRAIN_RUN.format(name="holder_train", low_gate=f"{rest + SLEW_STEP:.6f}",
                                            rest=f"{rest:.6f}", stop=f"{stop:.6e}")
         printed = self._run(HOLDER, "holder_train", vbl=HOLDER_REST_OUT, sum1=HOLDER_SUM1, drive=drive,
-                            analyses=analyses, wanted=("boost_v", "sink") + tuple(
+                            analyses=analyses, wanted=("boost_v", "sink", "sweep_points") + tuple(
                                 f"{kind}_{order}" for order in ORDERS for kind in ("gate", "follower")))
         self._idle(printed)
         if printed["sink"] <= 0:
             raise MeasurementError("the follower's sink carries no current")
+        if printed["sweep_points"] != 5:
+            raise MeasurementError(f"the follower's sweep of 0 to 4 I_P gave {printed['sweep_points']:g} points, not 5")
         law = follower_law([{"gate": printed[f"gate_{order}"], "follower": printed[f"follower_{order}"]}
                             for order in ORDERS], statics["follower_gain"], self.temp)
 

@@ -146,3 +146,93 @@ def test_net_on_a_device_is_never_folded():
     lines = [".subckt cell a vss", "X0 a body vss rppd w=1u l=2u b=0", "Cw0 body vss 1e-15",
              "Rfloat0 body 0 1e15", ".ends cell"]
     assert fingers.fold_floating(lines) == (lines, 0)
+
+
+
+def chain_case(width="0.5u", body="vss"):
+    return [".subckt blk a b x vss",
+            "X1 a j1 vss rppd w=0.5u l=100u b=0",
+            "X2 j1 j2 vss rppd w=0.5u l=100u b=0",
+            f"X3 b j2 {body} rppd w={width} l=200u b=0",   # turned the other way round
+            "C1 j1 vss 3e-15",
+            "C2 j2 x 8e-15",
+            "C3 a vss 1e-15",
+            "Xm x a vss vss sg13_hv_nmos w=1u l=1u",
+            ".ends blk"]
+
+
+def test_series_segments_join_into_one_resistor():
+    lines, segments, resistors = fingers.join_series(chain_case())
+    assert (segments, resistors) == (3, 1)
+    rppd = [fingers.parse_rppd(line) for line in lines if fingers.parse_rppd(line)]
+    assert len(rppd) == 1
+    name, nets, params = rppd[0]
+    assert name == "X1" and set(nets[:2]) == {"a", "b"} and nets[2] == "vss"
+    joint = 2 * 35e-6 / 0.5e-6 * 0.506e-6 / 260.0       # 0.2725 um a joint
+    assert spice_value(params["l"]) == pytest.approx(400e-6 + 2 * joint, rel=1e-9)
+    caps = {frozenset(line.split()[1:3]): spice_value(line.split()[3]) for line in lines
+            if line.split()[0][0] in "Cc"}
+    whole = 400e-6 + 3 * joint
+    first, second = (100e-6 + joint) / whole, (200e-6 + 2 * joint) / whole
+    # the model's own end capacitances of the segments, less those of the joined device
+    end = [fingers.model_end_capacitance(length, 0.5e-6) for length in (100e-6, 100e-6, 200e-6)]
+    joined = fingers.model_end_capacitance(400e-6 + 2 * joint, 0.5e-6)
+    own_a = end[0] + (end[0] + end[1]) * (1 - first) + (end[1] + end[2]) * (1 - second) - joined
+    own_b = end[2] + (end[0] + end[1]) * first + (end[1] + end[2]) * second - joined
+    assert 0 < own_a < 0.2e-15 and 0 < own_b < 0.2e-15
+    # j1 lies a quarter of the way from a: most of its 3 fF goes to a
+    assert caps[frozenset(("a", "vss"))] == pytest.approx(1e-15 + 3e-15 * (1 - first) + own_a, rel=1e-9)
+    assert caps[frozenset(("b", "vss"))] == pytest.approx(3e-15 * first + own_b, rel=1e-9)
+    assert caps[frozenset(("a", "x"))] == pytest.approx(8e-15 * (1 - second), rel=1e-9)
+    assert caps[frozenset(("b", "x"))] == pytest.approx(8e-15 * second, rel=1e-9)
+    assert not any("j1" in line.split() or "j2" in line.split() for line in lines)
+
+
+def test_series_cap_between_two_joints_of_a_run_spans_it_by_the_square_of_their_distance():
+    case = chain_case()
+    case.insert(-1, "C9 j1 j2 4e-15")
+    lines, _, _ = fingers.join_series(case)
+    caps = {frozenset(line.split()[1:3]): spice_value(line.split()[3]) for line in lines
+            if line.split()[0][0] in "Cc"}
+    joint = 2 * 35e-6 / 0.5e-6 * 0.506e-6 / 260.0
+    whole = 400e-6 + 3 * joint
+    distance = (100e-6 + joint) / whole
+    assert caps[frozenset(("a", "b"))] == pytest.approx(4e-15 * distance ** 2, rel=1e-9)
+
+
+def test_long_chain_keeps_a_node_between_sections():
+    count = fingers.SECTION + 2
+    lines = [".subckt blk a b vss"]
+    nets = ["a"] + [f"j{index}" for index in range(1, count)] + ["b"]
+    for index in range(count):
+        lines.append(f"X{index} {nets[index]} {nets[index + 1]} vss rppd w=0.5u l=10u b=0")
+    lines.append(".ends blk")
+    joined, segments, resistors = fingers.join_series(lines)
+    assert (segments, resistors) == (count, 2)
+    devices = [fingers.parse_rppd(line) for line in joined if fingers.parse_rppd(line)]
+    kept = f"j{fingers.SECTION}"
+    assert sorted(tuple(device[1][:2]) for device in devices) == sorted([("a", kept), (kept, "b")])
+
+
+def test_series_join_stops_at_a_change_of_width_or_body_or_a_device():
+    for case in (chain_case(width="1u"), chain_case(body="vdd")):
+        lines, segments, resistors = fingers.join_series(case)
+        assert (segments, resistors) == (2, 1)
+        assert sum(1 for line in lines if fingers.parse_rppd(line)) == 2
+    tapped = chain_case() + []
+    tapped.insert(-1, "Xt j1 a vss vss sg13_hv_nmos w=1u l=1u")
+    lines, segments, resistors = fingers.join_series(tapped)
+    assert (segments, resistors) == (2, 1)
+    assert sum(1 for line in lines if fingers.parse_rppd(line)) == 2
+
+
+def test_series_join_garbled_or_looped_fails():
+    with pytest.raises(fingers.MeasurementError):
+        fingers.join_series([".subckt blk a vss", "X1 a j1 vss rppd w=0.5u b=0", ".ends blk"])
+    with pytest.raises(fingers.MeasurementError):
+        fingers.join_series([".subckt blk a vss", "X1 a j1 vss rppd w=0.5u l=1u b=2", ".ends blk"])
+    with pytest.raises(fingers.MeasurementError):
+        fingers.join_series([".subckt blk a vss", "X1 j1 j2 vss rppd w=0.5u l=1u b=0",
+                             "X2 j2 j1 vss rppd w=0.5u l=1u b=0", ".ends blk"])
+    with pytest.raises(fingers.MeasurementError):
+        fingers.join_series([".subckt blk a vss", "X1 a j1 vss rppd w=0.5u l=1u b=0"])

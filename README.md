@@ -14,7 +14,7 @@ current to the shaper with the feedback pole and its nonlinearity cancelled. A
 third-order real-pole shaper forms the pulse, a unity-gain buffer drives the
 pin, and a baseline holder keeps the output at a trimmed baseline between
 pulses: an amplifier of gain near 15 on OUT against VBL, a follower that
-passes a fall at once but a rise only at 2.5 mV/us, and a slow integrator
+passes a fall at once but a rise only at a few mV/us, and a slow integrator
 that feeds SUM1. A pulse train or a large event therefore barely moves it.
 
 ## Block diagram
@@ -138,8 +138,7 @@ bias configuration). With the bias extracted, the pulse bench at tt reads
 
 ![Bias layout](doc/bias_layout.png)
 
-The shaper is drawn as one cell (439 x 97 um, 41,832 um2 by signoff's
-measure): S1, S2, S3 and the code buffers west to east on one vss rail, one
+The shaper is drawn as one cell (439 x 95.3 um, 41,832 um2): S1, S2, S3 and the code buffers west to east on one vss rail, one
 channel of tracks above them, and C1, C2 and C3 side by side beside one array
 of the 430 kOhm units with two dummies at each end, the trim ladder and its
 switches next to it. sum1 enters on the west edge, v3 leaves on the east edge,
@@ -152,6 +151,51 @@ shaper_peaking of the shaper configuration, 948, 1136 and 778 ns on the
 schematic).
 
 ![Shaper layout](doc/shaper_layout.png)
+
+The baseline DAC is drawn as one cell (299 x 90.0 um, 26,922 um2). Its current
+cells are upright series strings of 1u/8u fingers, one column each, in mirror
+order about the single LSB column with two dummies at each end, and the
+reference mirror is drawn as the same columns; the steering switches and code
+inverters sit south of the array, and the 10 pF filter cap lies over it with its
+bottom plate on vss. It passes DRC and LVS, its simulated netlist holds the
+schematic's 62 MOS (466 fingers joined), and alone, with 10 uA into ib, VBL
+steps by STEP_TT mV per code at tt, STEP_SC mV at slow_cold and STEP_FH mV at
+fast_hot, the rppd spread of the untrimmed baseline (row baseline_dac_step of
+the baseline DAC configuration), with the carry from code 15 to 16 within
+CARRY of one step. A layout fault that puts the LSB cell's output on the bit 1
+track is caught by LVS.
+
+![Baseline DAC layout](doc/baseline_dac_layout.png)
+
+The servo, the baseline holder with its integrator and V-to-I, is drawn as one
+cell (482 x 272.6 um, 131,374 um2). The OTA loads cross over two rows, the
+amplifier loads and the reference copies run in ABCDE EDCBA order about xma,
+and the degeneration units, the load and the reference string share one rppd
+array with dummies. The 22 pF integrator cap, the one cap with its bottom plate
+on vdd, closes the block to the north under vdd straps only; the follower and
+reference caps sit over the sinks with their bottom plates on vss, under a
+TopMetal2 vss roof, and A, F and FR keep an empty track on each side. It passes
+DRC and LVS, its simulated netlist holds the schematic's 95 MOS (303 fingers
+joined), and alone, with SUM1 held at 1.3 V and VBL at 0.3 V, the holder
+amplifier's gain G_d is GD_TT at tt, GD_SC at slow_cold and GD_FH at fast_hot
+(row servo_holder_gain of the servo configuration).
+
+![Servo layout](doc/servo_layout.png)
+
+### Block areas
+
+Bounding boxes of the drawn cells (`make gds`, build/layout/CELL.gds), before
+the macro's own placement and wiring, which come with the macro:
+
+| block | size (um) | area (um2) |
+| --- | --- | --- |
+| core | 374.9 x 214.1 | 80,277 |
+| shaper | 439.0 x 95.3 | 41,832 |
+| buffer | 131.0 x 38.5 | 5,046 |
+| bias | 449.0 x 163.7 | 73,501 |
+| baseline DAC | 299.0 x 90.0 | 26,922 |
+| servo | 482.0 x 272.6 | 131,374 |
+| sum | | 358,952 (0.359 mm2, 72 % of the plan's 0.5 mm2 budget) |
 
 ## Ports
 
@@ -167,7 +211,7 @@ schematic).
 
 ## Use
 
-    make            # draws the core, then runs every channel bench at the typical corner
+    make            # draws the six blocks, then runs every channel bench at the typical corner
     make check      # runs the unit tests, then the whole sign-off on each configuration in signoff/
 
 `make check` is the test command of the project and of CI (.ci/run). It needs
@@ -196,7 +240,8 @@ bench that carries its operating points from reading to reading.
 Other targets:
 
 - `make gds` draws the core (layout/core.py), the shaper (layout/shaper.py),
-  the output buffer (layout/buffer.py) and the bias (layout/bias.py) into
+  the output buffer (layout/buffer.py), the bias (layout/bias.py), the
+  baseline DAC (layout/baseline_dac.py) and the servo (layout/servo.py) into
   build/layout, and `make layout` then extracts each and joins the parallel
   fingers of each device into one (readout/fingers.py), folding the floating
   rppd body nets that Magic writes into the capacitances between their
