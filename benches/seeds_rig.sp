@@ -314,14 +314,14 @@
 .nodeset v(xref.xdac.base_2)=2.90607
 .nodeset v(xdac.base_3)=2.85547
 .nodeset v(xref.xdac.base_3)=2.85547
-.nodeset v(xdac.bb0)=8.65438e-12
-.nodeset v(xref.xdac.bb0)=8.65438e-12
-.nodeset v(xdac.bb1)=8.65438e-12
-.nodeset v(xref.xdac.bb1)=8.65438e-12
-.nodeset v(xdac.bb2)=8.65438e-12
-.nodeset v(xref.xdac.bb2)=8.65438e-12
-.nodeset v(xdac.bb3)=8.6544e-12
-.nodeset v(xref.xdac.bb3)=8.6544e-12
+.nodeset v(xdac.bb0)=8.65441e-12
+.nodeset v(xref.xdac.bb0)=8.65441e-12
+.nodeset v(xdac.bb1)=8.65441e-12
+.nodeset v(xref.xdac.bb1)=8.65441e-12
+.nodeset v(xdac.bb2)=8.65441e-12
+.nodeset v(xref.xdac.bb2)=8.65441e-12
+.nodeset v(xdac.bb3)=8.65441e-12
+.nodeset v(xref.xdac.bb3)=8.65441e-12
 .nodeset v(xdac.bb4)=3
 .nodeset v(xref.xdac.bb4)=3
 .nodeset v(xdac.bit0_0)=2.97359
@@ -372,8 +372,8 @@
 .nodeset v(xref.xdac.bn2)=3
 .nodeset v(xdac.bn3)=3
 .nodeset v(xref.xdac.bn3)=3
-.nodeset v(xdac.bn4)=8.6545e-12
-.nodeset v(xref.xdac.bn4)=8.6545e-12
+.nodeset v(xdac.bn4)=8.65442e-12
+.nodeset v(xref.xdac.bn4)=8.65442e-12
 .nodeset v(xdac.c_base)=0.337484
 .nodeset v(xref.xdac.c_base)=0.337484
 .nodeset v(xdac.c_bit0)=0.000171703
@@ -398,8 +398,8 @@
 .nodeset v(xref.xservo.a)=1.4063
 .nodeset v(xservo.aref)=1.45154
 .nodeset v(xref.xservo.aref)=1.45154
-.nodeset v(xservo.cl)=0.0982885
-.nodeset v(xref.xservo.cl)=0.0982885
+.nodeset v(xservo.cl)=0.0982882
+.nodeset v(xref.xservo.cl)=0.0982882
 .nodeset v(xservo.ct)=0.967669
 .nodeset v(xref.xservo.ct)=0.967669
 .nodeset v(xservo.d)=0.681415
@@ -624,8 +624,8 @@
 .nodeset v(xref.xshaper.xn3.xtrim.s0)=1.4336e-11
 .nodeset v(xn3.xtrim.s1)=1.43359e-11
 .nodeset v(xref.xshaper.xn3.xtrim.s1)=1.43359e-11
-.nodeset v(xn3.xtrim.s2)=1.4336e-11
-.nodeset v(xref.xshaper.xn3.xtrim.s2)=1.4336e-11
+.nodeset v(xn3.xtrim.s2)=1.43359e-11
+.nodeset v(xref.xshaper.xn3.xtrim.s2)=1.43359e-11
 .nodeset v(xn3.xtrim.s3)=1.43359e-11
 .nodeset v(xref.xshaper.xn3.xtrim.s3)=1.43359e-11
 .nodeset v(xn3.xtrim.s4)=2.99983
@@ -650,8 +650,8 @@
 .nodeset v(xref.xshaper.xn3.xtrim.xd2.coden)=2.99983
 .nodeset v(xn3.xtrim.xd3.coden)=2.99983
 .nodeset v(xref.xshaper.xn3.xtrim.xd3.coden)=2.99983
-.nodeset v(xn3.xtrim.xd4.coden)=1.43208e-11
-.nodeset v(xref.xshaper.xn3.xtrim.xd4.coden)=1.43208e-11
+.nodeset v(xn3.xtrim.xd4.coden)=1.43209e-11
+.nodeset v(xref.xshaper.xn3.xtrim.xd4.coden)=1.43209e-11
 .nodeset v(xn3.xtrim.xr0.dt)=0
 .nodeset v(xref.xshaper.xn3.xtrim.xr0.dt)=0
 .nodeset v(xn3.xtrim.xr1.dt)=0
@@ -1353,8 +1353,8 @@
 .nodeset v(xref.xshaper.xn3.xtrim.xd2.coden)=3.59977
 .nodeset v(xn3.xtrim.xd3.coden)=3.59977
 .nodeset v(xref.xshaper.xn3.xtrim.xd3.coden)=3.59977
-.nodeset v(xn3.xtrim.xd4.coden)=4.75915e-08
-.nodeset v(xref.xshaper.xn3.xtrim.xd4.coden)=4.75915e-08
+.nodeset v(xn3.xtrim.xd4.coden)=4.75916e-08
+.nodeset v(xref.xshaper.xn3.xtrim.xd4.coden)=4.75916e-08
 .nodeset v(xn3.xtrim.xr0.dt)=0
 .nodeset v(xref.xshaper.xn3.xtrim.xr0.dt)=0
 .nodeset v(xn3.xtrim.xr1.dt)=0

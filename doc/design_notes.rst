@@ -217,7 +217,64 @@ names another run.
   boost's output device left out) edited only cells/servo.sp, which no
   channel bench simulates once the servo is extracted. Each fault now leaves
   the device out of the schematic and the layout alike and builds with
-  ``make layout``.
+  ``make layout``. On the extracted servo at tt they read -5.77 mV at
+  100 kcps and 21.1 ms of recovery (rate and recovery benches on a patched
+  copy).
+- The first whole CI with all six blocks extracted took 36 min 50 s and
+  179 CPU-minutes, over the budget of 30 minutes and 150 CPU-minutes. A first
+  guess blamed the 2,864 couplings below 10 aF, half of the blocks'
+  capacitors, but the pulse bench ran 22.3 s without them against 22.4 s
+  with them (ngspice alone, tt). Magic writes each straight rppd segment as
+  its own device, 558 against 34 in the schematics, each a model with a
+  thermal node: with every rppd replaced by a plain resistor the same run
+  took 10.8 s. An attempt joined each run of five segments into one rppd in
+  the simulated netlists (10.7 s for the same run), with the joints'
+  capacitors projected on the run's ends for the linear voltage along it.
+  Joining a whole chain into one device had put the model's own capacitance
+  at its two ends and lost the delay of the distributed charge (shaper alone
+  956 ns and 98.9 mV/fC against 940 ns and 101.7 mV/fC with every segment);
+  runs of five gave 940 ns and 101.6 mV/fC. The joined length must take back
+  the joints' end resistances, and signoff's netlist check compares it with
+  the schematic within 1 %, which showed that the shaper's units were drawn
+  0.6 % and its ladder's xrf 1.4 % above the schematic, since they gave no
+  joint resistance back; LVS, comparing the summed length, let that pass.
+  With the joins the whole CI took 32 min 33 s and 143 CPU-minutes, but
+  three operating points that had converged before fell to a false state
+  (the stability rig at tt, linearity at 10 nA at the slow_cold_bcs
+  crossing, and the planted replica fault's leakage run at tt): Newton and
+  the gmin and source steps failed, and ngspice's 10 us transient fallback
+  stopped with VREF, VREF2, VG1 and VG2, the bias's nA filter nodes, far from
+  their levels (VREF at 2 mV), so the core and the holder sat dead with OUT
+  at 105 mV. Seeds at tt from the channel's own operating point, a smaller
+  gmin, and a 20 ms transient fallback (``optran``, which failed on its time
+  step) did not mend them. The joins and the shaper's and DAC's redrawn
+  lengths were taken back, so the blocks are simulated with every segment
+  again, and the CI budget is not met (README, CI time). The shaper's drawn
+  units stand 0.6 % above the schematic; the trim takes it out.
+- With every block extracted the start-up bench's operating point, taken
+  without seeds, fell to a false state with OUT at 81.6 mV at tt (CI run).
+  The bench now seeds its operating point, and its transient starts without
+  ``uic`` from its own operating point at t = 0, where vdd is 0 V; OUT
+  starts at 0 V and settles in 7.59 ms at tt (startup bench, every block
+  extracted). That t = 0 point, far from the seeds, is found by ngspice's
+  transient fallback, which signoff notes; with no supply there is no other
+  state to find.
+- A planted replica fault shapes the channel's pulse with a long tail, and
+  the model bench's holder train then left F 300 mV below its rest when the
+  follower's slew was measured 5 us later, so the bench stopped with no
+  figure and the fault was not counted as caught. The slew step now comes
+  150 us after the train (model_tail 4.27 % on the patched copy at tt).
+- With the shaper extracted, the model bench's trim run found no gain_trim,
+  which only the shaper's schematic holds; it now reads the ladder from the
+  schematic in S3's network. Its three DC points of the follower fell to
+  ngspice's transient op on the extracted servo at tt, and two ways of
+  reaching the same point left F 3 and 15 mV below the servo schematic's
+  figure: with F pulled below FR, the open
+  integrator pinned VINT at a rail. VINT is now held at its level of the
+  first point while the follower is loaded, and the points come from one DC
+  sweep of the drawn current; F then reads 1.04096 V at 2 I_P, against
+  1.04104 V with the servo's schematic (ngspice runs of the model bench's
+  deck, tt).
 
 Channel on the extracted core
 -----------------------------
@@ -485,7 +542,8 @@ CI time
   every bench starts Newton from seeds of every node at its corner
   (``make seeds``), 13 to 18 iterations where the gmin steps took 3,449 to 4,791.
 - Seeds in a ``tran ... uic`` start the transient from the seeded levels, so the
-  start-up bench read 4.6 ms in place of 6.6 ms. It keeps no seeds.
+  start-up bench read 4.6 ms in place of 6.6 ms. Its transient runs without
+  ``uic`` now, and the seeds steer only its operating point (Block layouts).
 - ngspice applies a ``.param`` inside ``.if`` whatever the condition. Seed
   parameters pick the corner through a supply expression; only the ``.nodeset``
   lines sit inside ``.if`` blocks.

@@ -1,7 +1,7 @@
 import math
 
 from draw import (PITCH, ROOT, Drawing, Wiring, active_width, db, finger_width, link, microns, mim, plate, rails, read_netlist,
-                  row, row_top, segment_length, tracks)
+                  row, row_top, tracks)
 
 # CURRENT CELL ARRAY
 # Every column is one series string of 1u/8u fingers in one active, turned upright with vdd at
@@ -181,20 +181,21 @@ def lanes(devices, names, start):
 
 # RESISTORS
 # Each rppd is a chain of equal straight PCell segments, joined end to end on Metal1, so that no
-# bend needs a length of its own. The segments give each joint's two end resistances back in
-# length, so that the chain keeps the schematic's value; their length stays on the 5 nm grid.
-def segments(length, room, width, share=1.0):
+# bend needs a length of its own. The segment length stays on the 5 nm grid.
+def segments(length, room):
     count = math.ceil(length / room)
-    return count, segment_length(length, count, width, share)
+    while round(length / count * 200, 6) != round(length / count * 200):
+        count += 1
+    return count, round(length / count, 3)
 
 
-def draw_resistor(drawing, cell, name, device, x, y, room, pitch, lying=False, share=1.0):
+def draw_resistor(drawing, cell, name, device, x, y, room, pitch, lying=False):
     """A segment chain with its lower left corner at (x, y), upright or lying with its segments stacked.
 
     Returns its two ends as terminals, the lower one first, and its extent.
     """
     params = device["params"]
-    count, length = segments(microns(params["l"]), room, microns(params["w"]), share)
+    count, length = segments(microns(params["l"]), room)
     segment = drawing.pcell("rppd", w=params["w"], l=f"{length:g}u", b=params["b"])
     low, high = drawing.boxes(segment, "Metal1")
     chain = drawing.layout.create_cell(name)
@@ -263,12 +264,8 @@ def draw_baseline_dac(drawing, circuits):
     rout_ends, rout_box = draw_resistor(drawing, cell, "xrout_chain", devices["xrout"], ib_x + 3.0, 3.0,
                                         ROUT_SEGMENT, 1.9, lying=True)
     rfil_y = rout_box.top + 1.5
-    # xrfil's short segments have 105 joints, whose end resistances come to 1.6 % of it, more
-    # than the 1 % that LVS allows on the summed length; it gives half back and is drawn 0.8 %
-    # above its schematic value, which moves only the corner of VBL's filter, since no DC
-    # current runs through it.
     rfil_ends, rfil_box = draw_resistor(drawing, cell, "xrfil_chain", devices["xrfil"], ib_x + 3.0, rfil_y,
-                                        vdd_y - 1.5 - rfil_y - 1.3, 1.4, share=0.5)
+                                        vdd_y - 1.5 - rfil_y - 1.3, 1.4)
     rfil_end = rfil_box.right
     for net, end in zip(sorted(devices["xrout"]["nets"][:2], key=lambda net: net != "vss"), rout_ends):
         if net == "vss":

@@ -439,18 +439,11 @@ def place_string(drawing, cell, string, x, top):
 # A long rppd is drawn as an even number of equal upright segments joined by Metal1 at their
 # heads, both ends at the top. Every joint adds two end resistances, which the segments give
 # back in length so that the string keeps the schematic's value.
-def segment_length(total, count, width, share=1.0):
-    """Length of each of count equal segments in series that, with the two end resistances
-    of each joint, make an rppd of total um; on the 5 nm grid. A share below 1 gives back
-    only that part of the joints' resistance."""
-    joint = 2 * RZ / width * (width + 0.006) / RSH
-    return round((total - share * joint * (count - 1)) / count / 0.005) * 0.005
-
-
 def draw_resistor(drawing, cell, device, x, top, segment):
     width, total = microns(device["params"]["w"]), microns(device["params"]["l"])
     count = 2 * math.ceil(total / (2 * segment))
-    length = segment_length(total, count, width)
+    joint = 2 * RZ / width * (width + 0.006) / RSH
+    length = round((total - joint * (count - 1)) / count / 0.005) * 0.005
     segment = drawing.pcell("rppd", w=device["params"]["w"], l=f"{length:g}u", b="0")
     bottom = top - length - 0.43
     for index in range(count):

@@ -1,15 +1,13 @@
 import math
 
 from draw import (PITCH, ROOT, Drawing, Wiring, db, link, microns, mim, plate, rails, read_netlist,
-                  row, row_top, segment_length, tracks)
+                  row, row_top, tracks)
 
 TOP_VIA2 = (133, 0)
 TOP_METAL2 = (134, 0)
 WELL_GAP = 6.0
 STRIPE_PITCH = 0.8  # rppd units of 0.5 um
-STRIPES = 25  # a 430 kOhm unit as 25 stripes of 33.6 um, the joints' end resistances given back
-XRF_STRIPES = 12  # the ladder's 194 kOhm as 12 stripes of 31.6 um: 20 shorter ones put its 19 joints'
-                  # end resistances beyond what LVS's 1 % on the summed length lets them give back
+STRIPES = 25  # a 430 kOhm unit as 25 stripes of 33.86 um
 LADDER_PITCH = 2.6  # ladder stripe, its return line, a space
 
 
@@ -313,7 +311,7 @@ def draw_shaper(drawing, circuits):
 
     # array, every unit drawn alike
     unit = microns(net1["xr1"]["params"]["l"])
-    stripe_l = segment_length(unit, STRIPES, 0.5)
+    stripe_l = round(unit / STRIPES, 4)
     x += 2.0  # keeps the array's end stubs 1 um from the risers of gap two on the same tracks
     dummies = []
     for _ in range(2):
@@ -335,13 +333,12 @@ def draw_shaper(drawing, circuits):
         wiring.stub("vss", ("Metal1", head, head.center().x), gc["vss"])
 
     # ladder beside the array
-    # xrf takes twelve stripes, and xr3 and xr4 fold to the array's height. xr0 to xr2 stand
+    # xrf takes twenty stripes, and xr3 and xr4 fold to the array's height. xr0 to xr2 stand
     # alone, each with its top end brought down beside its stripe. Lengths go on the kit's
     # 5 nm grid, so xr0 is drawn 5.085 um long for 5.083.
     x += 1.5
     trim_l = microns(trim["xrf"]["params"]["l"])
-    first, last, x = stripe_unit(drawing, top, x, part_y, 0.5, segment_length(trim_l, XRF_STRIPES, 0.5), XRF_STRIPES,
-                                 STRIPE_PITCH)
+    first, last, x = stripe_unit(drawing, top, x, part_y, 0.5, round(trim_l / 20, 4), 20, STRIPE_PITCH)
     wiring.stub("n3", ("Metal1", first, first.center().x), gc["n3"])
     wiring.stub("t4", ("Metal1", last, last.center().x), gc["t4"])
     x += 1.5
@@ -360,7 +357,7 @@ def draw_shaper(drawing, circuits):
     for name, start, end, count in (("xr3", "t2", "t3", 2), ("xr4", "t3", "t4", 4)):
         params = trim[name]["params"]
         first, last, x = stripe_unit(drawing, top, x, part_y, microns(params["w"]),
-                                     segment_length(microns(params["l"]), count, microns(params["w"])), count, 1.36)
+                                     round(microns(params["l"]) / count, 4), count, 1.36)
         wiring.stub(start, ("Metal1", first, first.center().x), gc[start])
         wiring.stub(end, ("Metal1", last, last.center().x), gc[end])
         x += 1.5

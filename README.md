@@ -42,17 +42,21 @@ that feeds SUM1. A pulse train or a large event therefore barely moves it.
 ## Results
 
 Every row at the typical corner (tt, 3.3 V, 27 C) and at its worst corner, with
-the core drawn and extracted ("extracted": the core from build/layout/core.gds
-with its parallel fingers joined, every other block as transistors from its
-schematic), from the CI run of 2026-12-22 (.ci/run on a fresh clone). The
-figures at every corner are in doc/datasheet.rst. The core's schematic
-configuration (`make schematic`) was not run again with the baseline holder.
-The model rows are model figures, parameterised from block runs.
+all six blocks drawn and extracted ("extracted": the core, the shaper, the
+buffer, the bias, the baseline DAC and the servo from their GDS in build/layout,
+each device's parallel fingers and each resistor's straight segments joined),
+from the CI run of CI_DATE (.ci/run on a fresh clone). The stability row probes
+its loops in a rig whose amplifiers and reset units come from their schematics
+(no probe can break a loop inside a flat extracted netlist), with the extracted
+bias, DAC and servo beside them. The figures at every corner are in
+doc/datasheet.rst. The model rows are model figures, parameterised from block
+runs.
 
-Every row of the specification is met. Seven of the holder's own rows are not
-met at some corner after three recorded attempts each (signoff/attempts); they
-stand in signoff/pending with their reasons and best figures, and the release
-bars let only such rows stand.
+Every row of the specification is met. Three of the holder's own rows are not
+met at some corner after three recorded attempts each (signoff/attempts):
+rate_200k and rate_200k_settled at 1 us peaking, and events_1p, whose excursion
+is the core's own. They stand in signoff/pending with their reasons and best
+figures, and the release bars let only such rows stand.
 
 | row | limit | extracted at tt | extracted, worst corner |
 | --- | --- | --- | --- |
@@ -94,11 +98,10 @@ bars let only such rows stand.
 | core_test_cap (project row, Ct with its wiring against 50 fF) | within 0.25 % | 0.038 % (under) | the same at every corner |
 
 The 1 pC excursion is the core's own recovery after its preamplifier clips (IN
-comes back 3 mV high and decays over 60 us); the fast_hot returns after 60 fC
-and 150 fC suffer from a spike of the holder's node A that its follower holds.
-Both are described with their attempts in doc/design_notes.rst. The holder's
-planted fault (its follower's 2 pF left out) is caught by rate_100k, and the
-earlier faults still are.
+comes back 3 mV high and decays over 60 us), described with its attempts in
+doc/design_notes.rst. The holder's planted faults (its follower's 2 pF left
+out, and its release boost's output device left out) are caught by rate_100k
+and recovery, and the earlier faults still are.
 
 The stability row probes every loop in a rig built from the schematic inner
 cells, since no probe can break a loop inside the flat extracted core. On the
