@@ -5,19 +5,22 @@ The channel turns the charge of one CZT pixel into a unipolar pulse of
 100 mV/fC peaking at 1 us, on a trimmed 300 mV baseline, into a 2 pF load. It is
 a hard analog macro on sg13_hv devices, rppd resistors and cap_cmim capacitors,
 DC-coupled to a 2 pF pixel with 1 to 10 nA of leakage, and runs from one 3.0 to
-3.6 V supply over 0 to 70 C. The preamplifier and reset core with its replicas
-is drawn (layout/core.py) and every channel bench simulates it as extracted.
+3.6 V supply over 0 to 70 C. All six blocks are drawn (the core, the shaper,
+the buffer, the bias, the baseline DAC and the servo, layout/*.py) and every
+channel bench simulates them as extracted.
 
-Each figure below names the run that made it and its view: extracted (the core
-from its layout, every other block as transistors from its schematic, the
-schematic's estimated wire loads on the other blocks) or schematic (every block
-from its schematic), or model (readout/model.py, whose parameters come from
-block runs of the extracted core and the other blocks at the same corner). The
-macro has no clocked or synthesised logic, so no logic bench, flow or logic
+Each figure below names the run that made it and its view: extracted (every
+block from its layout, with each device's parallel fingers joined; where a
+figure is older than the drawing of a block, the run it names says which blocks
+were then extracted) or schematic (every block from its schematic), or model
+(readout/model.py, whose parameters come from block runs at the same corner).
+The macro has no clocked or synthesised logic, so no logic bench, flow or logic
 fault applies. The records outside CI (trim records, baseline shift,
 crossings, mismatch record, model against the transistors and the long model
 records other than the rate record) were made with the linear servo that the
-baseline holder replaced, and have not been run again with the holder.
+baseline holder replaced, on the extracted core alone, and have not been run
+again with the holder or the other blocks drawn; the tables in this datasheet
+that come from them say so.
 
 Ports
 -----
@@ -405,6 +408,75 @@ signoff/core.toml``, 2026-12-22, extracted):
 The wiring alone across Cf2 differs by 1.3 % because 0.022 fF of stage 2's
 own in2 to OUT2 coupling lands across the feedback unit only. Against the
 600 fF unit it is a ratio error of 0.004 %, which is what the tail sees.
+
+Drawn blocks
+------------
+
+Each block besides the core is drawn as one cell by its script in layout/ and
+signed off alone in its own configuration (signoff/BLOCK.toml): DRC with no
+error, LVS against its schematic, its simulated netlist holding the
+schematic's MOS count once the fingers are joined, and one row from its block
+bench on the extracted block at every corner. Figures from the CI run of
+2026-12-23 (extracted); the areas are the cells' bounding boxes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Block row
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Core
+     - 374.9 x 214.1
+     - 80,277
+     - core_function, peaking time (ns)
+     - 975.9
+     - 1165.8
+     - 807.5
+   * - Shaper
+     - 439.0 x 95.3
+     - 41,832
+     - shaper_peaking, S1 to S3 alone (ns)
+     - 946
+     - 1136
+     - 778
+   * - Buffer
+     - 131.0 x 38.5
+     - 5,046
+     - buffer_margin, loop margin into 2.2 pF (deg)
+     - 78.2
+     - 82.5
+     - 73.1
+   * - Bias
+     - 449.0 x 163.7
+     - 73,501
+     - bias_sinks, largest sink error against IREF (%)
+     - 0.020
+     - 0.043
+     - 0.006
+   * - Baseline DAC
+     - 299.0 x 90.0
+     - 26,922
+     - baseline_dac_step, VBL per code (mV)
+     - 5.01
+     - 5.48
+     - 4.55
+   * - Servo
+     - 482.0 x 272.6
+     - 131,374
+     - servo_holder_gain, G_d at rest (V/V)
+     - 14.97
+     - 17.52
+     - 12.00
+
+The six cells add up to 358,952 um2, 0.359 mm2 against the plan's 0.5 mm2
+budget, before the macro's own placement and wiring. The shaper, the baseline
+DAC and the core each carry a planted layout fault that their configurations
+catch (C1's plates swapped, the LSB cell's output on the bit 1 track, a
+replica gate on OUT1), and the buffer a Miller plate on the wrong node.
 
 Trim records
 ------------

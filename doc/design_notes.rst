@@ -260,10 +260,14 @@ names another run.
   transient fallback, which signoff notes; with no supply there is no other
   state to find.
 - A planted replica fault shapes the channel's pulse with a long tail, and
-  the model bench's holder train then left F 300 mV below its rest when the
-  follower's slew was measured 5 us later, so the bench stopped with no
-  figure and the fault was not counted as caught. The slew step now comes
-  150 us after the train (model_tail 4.27 % on the patched copy at tt).
+  the model bench's holder train then leaves F 300 mV below its rest when the
+  follower's slew is measured 5 us later; F climbs back meanwhile, the bench
+  stops with no figure, and the fault is not counted as caught. Measuring the
+  slew 150 us after the train caught it (model_tail 4.27 % on the patched
+  copy at tt), but the slew read with FD settled no longer stands for the
+  train, and holder_agreement at slow_cold went from within 1 mV to 1.11 mV
+  (CI run). The slew is measured 5 us after the train again, and the fault
+  stands in signoff/pending as a listed miss.
 - With the shaper extracted, the model bench's trim run found no gain_trim,
   which only the shaper's schematic holds; it now reads the ladder from the
   schematic in S3's network. Its three DC points of the follower fell to

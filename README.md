@@ -162,10 +162,10 @@ reference mirror is drawn as the same columns; the steering switches and code
 inverters sit south of the array, and the 10 pF filter cap lies over it with its
 bottom plate on vss. It passes DRC and LVS, its simulated netlist holds the
 schematic's 62 MOS (466 fingers joined), and alone, with 10 uA into ib, VBL
-steps by STEP_TT mV per code at tt, STEP_SC mV at slow_cold and STEP_FH mV at
+steps by 5.01 mV per code at tt, 5.48 mV at slow_cold and 4.55 mV at
 fast_hot, the rppd spread of the untrimmed baseline (row baseline_dac_step of
 the baseline DAC configuration), with the carry from code 15 to 16 within
-CARRY of one step. A layout fault that puts the LSB cell's output on the bit 1
+0.01 % of one step. A layout fault that puts the LSB cell's output on the bit 1
 track is caught by LVS.
 
 ![Baseline DAC layout](doc/baseline_dac_layout.png)
@@ -180,7 +180,7 @@ reference caps sit over the sinks with their bottom plates on vss, under a
 TopMetal2 vss roof, and A, F and FR keep an empty track on each side. It passes
 DRC and LVS, its simulated netlist holds the schematic's 95 MOS (303 fingers
 joined), and alone, with SUM1 held at 1.3 V and VBL at 0.3 V, the holder
-amplifier's gain G_d is GD_TT at tt, GD_SC at slow_cold and GD_FH at fast_hot
+amplifier's gain G_d is 14.97 at tt, 17.52 at slow_cold and 12.00 at fast_hot
 (row servo_holder_gain of the servo configuration).
 
 ![Servo layout](doc/servo_layout.png)
