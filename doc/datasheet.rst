@@ -102,13 +102,14 @@ referred to Ct_nom x dV.
 Figures at every corner
 -----------------------
 
-Extracted (ext.) figures are from the CI sign-off run of 2026-12-22 with the
-baseline holder (.ci/run on a fresh clone), except the lowest OUT2, which is
-from the run before it with the linear servo. Schematic (sch.) figures are from
-the schematic run of the same day (``make schematic``: the channel
+Extracted (ext.) figures are from the CI sign-off run of 2026-12-23 with all
+six blocks drawn and extracted (.ci/run on a fresh clone; the model rows from
+its model bench), except the lowest OUT2, which is from the run of 2026-12-22
+with the linear servo and the core alone extracted. Schematic (sch.) figures
+are from the schematic run of 2026-12-22 (``make schematic``: the channel
 configuration with the core's schematic in place of its layout), made with the
-linear servo and not run again with the holder. Corners: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
-0 C, rppd, MIM and
+linear servo and not run again with the holder or the other blocks drawn.
+Corners: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, rppd, MIM and
 HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
 
 .. list-table::
@@ -124,27 +125,27 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - fast_hot sch.
    * - Peaking time (ns)
      - 750 to 1250 (900 to 1100 at tt)
-     - 976.1
+     - 975.6
      - 974.9
-     - 1165.9
+     - 1165.5
      - 1164.6
-     - 807.6
+     - 806.9
      - 806.6
    * - Trimmed gain (mV/fC)
      - 98 to 102
-     - 100.17
+     - 99.71
      - 100.01
-     - 99.81
+     - 99.86
      - 99.68
-     - 99.77
+     - 100.05
      - 100.16
    * - Trimmed baseline at 27 C, 3.3 V (mV)
      - 290 to 310
-     - 298.1
+     - 298.3
      - 298.2
-     - 300.1
+     - 300.2
      - 300.3
-     - 300.0
+     - 300.3
      - 300.2
    * - Gain change, 1 to 10 nA (%)
      - at most 2
@@ -152,31 +153,31 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - 0.48
      - 0.54
      - 0.37
-     - 0.80
+     - 0.81
      - 0.63
    * - Tail five peaking times after the peak (%)
      - at most 1
-     - 0.131
+     - 0.107
      - 0.104
-     - 0.136
+     - 0.113
      - 0.096
-     - 0.120
+     - 0.105
      - 0.109
    * - INL, 0.5 to 12 fC at 1 nA (% of 12 fC)
      - at most 1
-     - 0.036
+     - 0.033
      - 0.026
-     - 0.041
+     - 0.039
      - 0.031
-     - 0.042
+     - 0.041
      - 0.033
    * - INL at 10 nA (% of 12 fC)
      - at most 1
-     - 0.014
+     - 0.011
      - 0.008
-     - 0.019
+     - 0.016
      - 0.015
-     - 0.020
+     - 0.017
      - 0.015
    * - Lowest OUT2, 12 fC at 10 nA (V)
      - at least 0.25
@@ -188,47 +189,47 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - 0.363
    * - ENC, 2 pF at 1 nA (e- rms)
      - at most 400 (250 stretch)
-     - 155.1
      - 154.8
-     - 161.4
+     - 154.8
+     - 161.2
      - 161.3
-     - 151.6
+     - 151.5
      - 151.3
    * - PSRR, worst DC to 1 MHz (dB)
      - at least 20
-     - 42.0
+     - 36.1
      - 42.9
-     - 41.4
+     - 33.2
      - 42.6
-     - 39.6
+     - 34.9
      - 39.5
    * - PSRR at 1 MHz (dB)
      - at least 30 (stretch)
-     - 44.3
+     - 48.6
      - 61.4
-     - 47.6
+     - 52.2
      - 60.3
-     - 41.0
+     - 45.4
      - 78.2
    * - Smallest loop phase margin (deg)
      - at least 45
+     - 65.4
      - 65.5
-     - 65.5
+     - 64.2
      - 64.3
-     - 64.3
-     - 67.0
+     - 66.8
      - 67.0
    * - Start-up settling (ms)
      - at most 20
-     - 6.93
+     - 7.59
      - 6.62
-     - 8.65
+     - 9.05
      - 7.11
-     - 5.01
+     - 5.83
      - 6.14
    * - Power (mW)
      - at most 8 at tt
-     - 2.76
+     - 2.80
      - 2.76
      - not bounded
      - not bounded
@@ -238,9 +239,9 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - at most 3
      - 0.021
      - not run
-     - 0.022
+     - 0.028
      - not run
-     - 0.084
+     - 0.042
      - not run
    * - Model gain change, 1 to 10 nA (%)
      - at most 2 (project row)
@@ -248,15 +249,15 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - not run
      - 0.66
      - not run
-     - 0.84
+     - 0.85
      - not run
    * - Model tail, 1 to 10 nA (%)
      - at most 1 (project row)
-     - 0.155
+     - 0.151
      - not run
-     - 0.152
+     - 0.149
      - not run
-     - 0.155
+     - 0.151
      - not run
 
 The ENC is referred to charge drawn from ``in`` (noise bench, 5 fC current
@@ -290,11 +291,13 @@ Loops
 -----
 
 Phase margin and crossing of every loop from its loop gain at the operating
-point (stability bench, Tian's double injection, CI run of 2026-12-22), with the
+point (stability bench, Tian's double injection, CI run of 2026-12-23), with the
 open-loop unity-gain frequency of each shaper opamp. The probed rig is built
-from the schematic inner cells, and the stability rig configuration holds its
-operating point to the macro's within 1 mV (0.0004 mV worst, schematic, CI
-run). A1 and A2 inside the flat extracted core are judged by the overshoot of OUT1 and OUT2
+from the schematic inner cells, with the extracted bias, baseline DAC and servo
+beside them, and the stability rig configuration holds its operating point to
+the macro's within 1 mV (schematic, same CI run). The buffer alone, the
+overshoot rows of the extracted core and the A2 overshoot come from the CI run
+of 2026-12-22. A1 and A2 inside the flat extracted core are judged by the overshoot of OUT1 and OUT2
 after a 0.5 fC step with a 1 ns edge, read as the phase margin of the
 second-order loop with that overshoot (core_step bench, core configuration, CI
 run of 2026-12-22, extracted). At tt the two methods agree within 1 degree for
@@ -308,9 +311,9 @@ A1.
      - slow_cold
      - fast_hot
    * - A1 with Cf1, M1 and the 2 pF detector, probed (schematic rig)
-     - 65.5 deg at 15.5 MHz
-     - 64.3 deg at 16.5 MHz
-     - 67.0 deg at 14.0 MHz
+     - 65.4 deg at 15.5 MHz
+     - 64.2 deg at 16.5 MHz
+     - 66.8 deg at 14.0 MHz
    * - A1 in the extracted core, from the OUT1 overshoot
      - 64.6 deg (5.0 %)
      - 63.3 deg (6.0 %)
@@ -324,29 +327,29 @@ A1.
      - no overshoot
      - no overshoot
    * - S1 (opamp unity gain)
-     - 89.7 deg at 11.4 MHz (30.4 MHz)
-     - 91.1 deg at 10.9 MHz (30.3 MHz)
-     - 87.9 deg at 11.4 MHz (30.3 MHz)
+     - 90.0 deg at 11.4 MHz (30.9 MHz)
+     - 91.4 deg at 11.0 MHz (30.8 MHz)
+     - 88.2 deg at 11.5 MHz (30.9 MHz)
    * - S2 (opamp unity gain)
-     - 84.4 deg at 39.4 MHz (39.1 MHz)
-     - 89.4 deg at 39.2 MHz (39.0 MHz)
-     - 78.8 deg at 38.4 MHz (37.9 MHz)
+     - 85.3 deg at 40.2 MHz (39.9 MHz)
+     - 90.3 deg at 39.9 MHz (39.7 MHz)
+     - 79.7 deg at 39.2 MHz (38.7 MHz)
    * - S3 (opamp unity gain)
-     - 94.4 deg at 41.0 MHz (44.3 MHz)
-     - 98.8 deg at 40.7 MHz (44.0 MHz)
-     - 89.6 deg at 39.9 MHz (43.3 MHz)
+     - 95.4 deg at 42.5 MHz (45.3 MHz)
+     - 99.9 deg at 42.2 MHz (45.0 MHz)
+     - 90.5 deg at 41.4 MHz (44.3 MHz)
    * - Buffer into 2 pF
-     - 78.6 deg at 23.1 MHz
-     - 83.0 deg at 22.5 MHz
-     - 73.9 deg at 22.6 MHz
+     - 76.8 deg at 22.9 MHz
+     - 81.2 deg at 22.3 MHz
+     - 72.1 deg at 22.3 MHz
    * - Buffer alone into 2.2 pF at 0.3 and 1.5 V
      - 78.5 and 78.6 deg
      - 82.9 and 83.2 deg
      - 73.7 and 73.4 deg
    * - Servo
-     - 88.7 deg at 125 Hz
-     - 88.7 deg at 121 Hz
-     - 88.6 deg at 124 Hz
+     - 85.6 deg at 127 Hz
+     - 86.4 deg at 141 Hz
+     - 76.1 deg at 128 Hz
 
 Drawn core
 ----------
@@ -1029,89 +1032,162 @@ the rppd sheet tolerance, which a mismatch run does not draw.
 Baseline holder
 ---------------
 
-Transistor figures come from the CI run of 2026-12-22 (.ci/run on a fresh clone,
-extracted core, the rate, overload, events and model benches at each corner);
-the model figures from ``make records`` on the parameter sets of the same run.
-The rate bench draws 10 fC (1 V at OUT) as 10 ns current pulses from IN, 1 nA,
-mid codes, for 600 us after 20 us of rest. It reads the level 20 ns before each
-pulse, averages it over 100 us intervals, and takes the steady level from the
-holder integrator's remaining error (follower against reference) and its slope
-against the level over the train; settle is the change over the last two
-intervals. The overload bench steps 60 fC through Ct between two 5 fC pulses;
-the events bench draws 150 fC or 1 pC from IN as a 100 ns current pulse between
-two 5 fC current pulses 2.02 ms apart. A return later than a run's window is
-printed as the window's end.
+Transistor figures come from the CI run of 2026-12-23 (.ci/run on a fresh clone,
+every block extracted, the rate, overload, events, recovery, startup and model
+benches at each corner). The rate bench draws 10 fC (1 V at OUT) as 10 ns
+current pulses from IN, 1 nA, mid codes, for 600 us after 20 us of rest. It
+reads the level 20 ns before each pulse, averages it over 100 us intervals, and
+takes the steady level from the holder integrator's remaining error (follower
+against reference) and its slope against the level over the train; settle is
+the change over the last two intervals. The overload bench steps 60 fC through
+Ct between two 5 fC pulses; the events bench draws 150 fC or 1 pC from IN as a
+100 ns current pulse between two 5 fC current pulses 2.02 ms apart. The
+recovery bench draws 99 nA more from IN for 4 ms, which pins OUT at its rail
+and fires the start-up boost, then returns to 1 nA, where the integrator at its
+low end leaves OUT on its floor until the release boost and the OTA bring it
+back. A return later than a run's window is printed as the window's end.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (transistors, extracted core)
+   * - Figure (transistors, every block extracted)
      - Limit
      - tt
      - slow_cold
      - fast_hot
    * - Steady shift, 100 kcps (mV)
      - within 5
-     - -3.26
-     - -3.67
-     - -3.35
+     - -3.28
+     - -3.66
+     - -3.38
    * - Change over the last two intervals, 100 kcps (mV)
      - at most 0.5
-     - 0.22
-     - 0.26
-     - 0.24
+     - 0.21
+     - 0.25
+     - 0.19
    * - Steady shift, 200 kcps (mV)
      - within 5 (pending)
-     - -13.2
-     - not settled (+104 read)
-     - -10.3
+     - -14.8
+     - +48.2 (not settled)
+     - -10.7
    * - Change over the last two intervals, 200 kcps (mV)
      - at most 0.5 (pending)
-     - 1.08
-     - 1.96
-     - 0.88
+     - 1.02
+     - 2.15
+     - 0.62
    * - Back within 1 mV after 60 fC through Ct (us)
-     - at most 50 (pending at fast_hot)
-     - 7.9
-     - 8.6
-     - beyond the 200 us run
+     - at most 50
+     - 8.2
+     - 8.8
+     - 8.9
    * - Deepest excursion from 50 us after 150 fC (mV)
      - within 10
-     - -0.16
-     - -1.16
-     - +2.23
+     - -0.22
+     - -1.17
+     - 0.15
    * - Back within 1 mV after 150 fC (us)
-     - at most 1000 (pending at fast_hot)
-     - 17
+     - at most 1000
+     - 16
      - 58
-     - beyond the 2 ms run
+     - 14
    * - 5 fC gain after 150 fC against before (%)
+     - within 0.2
+     - -0.000
+     - -0.106
+     - 0.001
+   * - Deepest excursion from 50 us after 1 pC (mV)
+     - within 10 (pending)
+     - -16.4
+     - +2244 (still clipped)
+     - -15.8
+   * - Back within 1 mV after 1 pC (us)
+     - at most 1000
+     - 212
+     - 255
+     - 207
+   * - 5 fC gain after 1 pC against before (%)
      - within 0.2
      - 0.000
      - 0.000
      - 0.001
-   * - Deepest excursion from 50 us after 1 pC (mV)
-     - within 10 (pending)
-     - -16.6
-     - +2246 (still clipped)
-     - -15.9
-   * - Back within 1 mV after 1 pC (us)
-     - at most 1000 (pending at fast_hot)
-     - 757
-     - 705
-     - beyond the 2 ms run
-   * - 5 fC gain after 1 pC against before (%)
-     - within 0.2
-     - -0.003
-     - -0.001
-     - 0.002
+   * - Back within 10 mV of the baseline after leakage beyond the range, from the return to 1 nA (ms)
+     - at most 20
+     - 6.96
+     - 7.38
+     - 5.23
+   * - Start-up settling from a 10 us supply ramp (ms)
+     - at most 20
+     - 7.59
+     - 9.05
+     - 5.83
    * - Follower shift over 20 pulses at 100 kcps, model against transistors (mV)
-     - at most 1 (pending at slow_cold)
-     - 0.42
-     - 1.26
-     - 0.02
+     - at most 1
+     - 0.27
+     - 0.09
+     - 0.31
 
-The model's rate record (``make records``, periodic and Poisson trains of 10 fC
+At 200 kcps the 600 us train does not settle at slow_cold, where the follower's
+rise of about 5 mV/us no longer brings F back between pulses; the 5 ms record at
+tt (``make rate-long``, 2026-12-23, servo schematic, core, buffer and bias
+extracted) settles at -11.33 mV, 0.014 mV over its last two intervals.
+
+Baseline shift over leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The leakage bench holds no noise, so its baseline moves only by the holder's
+static error from 1 to 10 nA. The follower rides the lower envelope of G_d
+times OUT's noise, which grows with the leakage's shot noise, so the held
+baseline rises by the noise-envelope offset G_d sigma^2 / (2 n U_T) referred to
+OUT, with the follower's answer to noise peaks clipped at its drain source
+(the model's follower current is min(I_EKV, I_drain)). Figures from the same CI
+run: the noiseless move from its leakage bench, the noise and offset from the
+model bench at each corner, where row leakage_baseline_noise is the move of
+the offset alone (the model's integrator holds the noiseless baseline
+exactly), and the total, the two moves added. The trim takes out the share at
+1 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Baseline at 1 nA, no noise (mV, leakage bench)
+     - 303.37
+     - 331.08
+     - 275.62
+   * - Move of the baseline, 1 to 10 nA, no noise (mV, leakage bench)
+     - +0.28
+     - +0.28
+     - +0.31
+   * - OUT noise at 1 nA / 10 nA (mV rms, model)
+     - 2.43 / 5.42
+     - 2.30 / 5.29
+     - 2.64 / 5.60
+   * - Noise-envelope offset at 1 nA / 10 nA (mV, model)
+     - 0.60 / 2.10
+     - 0.62 / 2.17
+     - 0.54 / 1.96
+   * - Move of the offset, 1 to 10 nA (mV, model, row leakage_baseline_noise, limit 2)
+     - +1.50
+     - +1.55
+     - +1.42
+   * - Total move of the baseline, 1 to 10 nA (mV)
+     - +1.78
+     - +1.83
+     - +1.73
+
+The transistor record of the same move under seeded shot noise at 10 nA
+(``make leakage-noise``, two 10 ms transients at tt, about 40 minutes on one
+core) has not been run with the final servo or with every block drawn, so the
+model's offset is not yet checked against the transistors here. An earlier
+record, with the holder before its follower's drain source and the core alone
+extracted, saw OUT's mean rise by 0.33 mV at 1 nA and by 2.4 mV at 10 nA under
+the shot noise (mean over 6 to 8 ms, still rising).
+
+The model's rate record (``make records`` on the parameter sets of the CI run of
+2026-12-22, core alone extracted, not run again since; periodic and Poisson trains of 10 fC
 at 1 nA, 10 ms each, the shift averaged over the second half, Poisson seed 1)
 gives the holder's mean shift of OUT against rate. The noise-envelope offset,
 G_d sigma^2 / (2 n U_T) referred to OUT, is +1.02, +1.11 and +0.88 mV at tt,

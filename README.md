@@ -44,8 +44,8 @@ that feeds SUM1. A pulse train or a large event therefore barely moves it.
 Every row at the typical corner (tt, 3.3 V, 27 C) and at its worst corner, with
 all six blocks drawn and extracted ("extracted": the core, the shaper, the
 buffer, the bias, the baseline DAC and the servo from their GDS in build/layout,
-each device's parallel fingers and each resistor's straight segments joined),
-from the CI run of CI_DATE (.ci/run on a fresh clone). The stability row probes
+each device's parallel fingers joined),
+from the CI run of 2026-12-23 (.ci/run on a fresh clone). The stability row probes
 its loops in a rig whose amplifiers and reset units come from their schematics
 (no probe can break a loop inside a flat extracted netlist), with the extracted
 bias, DAC and servo beside them. The figures at every corner are in
@@ -61,47 +61,53 @@ figures, and the release bars let only such rows stand.
 | row | limit | extracted at tt | extracted, worst corner |
 | --- | --- | --- | --- |
 | function_tt (peaking time) | 900 to 1100 ns | 976 ns | tt only |
-| function (peaking time) | 750 to 1250 ns | 976 ns | 808 ns (fast_hot), 1166 ns (slow_cold) |
-| gain (trimmed) | 98 to 102 mV/fC | 100.17 mV/fC | 99.77 mV/fC (fast_hot) |
-| gain_mismatch (10 samples) | 98 to 102 mV/fC | 99.73 to 100.22 mV/fC | tt only |
-| baseline (trimmed) | 290 to 310 mV | 298.1 mV | 298.1 to 300.1 mV over the corners |
-| baseline_mismatch (10 samples) | 290 to 310 mV | 298.1 to 301.9 mV | tt only |
-| leakage_gain (1 to 10 nA) | at most 2 % | 0.66 % | 0.80 % (fast_hot) |
-| leakage_gain_mismatch (10 samples) | at most 2 % | 0.88 % worst | tt only |
-| tail (five peaking times after the peak) | at most 1 % | 0.13 % | 0.14 % (slow_cold) |
-| tail_mismatch (10 samples) | at most 1 % | 0.30 % worst | tt only |
-| inl (0.5 to 12 fC) | at most 1 % | 0.036 % | 0.042 % (fast_hot) |
-| enc (2 pF, 1 nA) | at most 400 e- rms | 155.1 e- rms | 161.4 e- rms (slow_cold) |
-| enc_stretch | at most 250 e- rms | 155.1 e- rms | 161.4 e- rms (slow_cold) |
-| psrr (DC to 1 MHz) | at least 20 dB | 42.0 dB | 39.6 dB (fast_hot) |
-| psrr_stretch (1 MHz) | at least 30 dB | 44.3 dB | 41.0 dB (fast_hot) |
+| function (peaking time) | 750 to 1250 ns | 976 ns | 807 ns (fast_hot), 1166 ns (slow_cold) |
+| gain (trimmed) | 98 to 102 mV/fC | 99.71 mV/fC | 99.86 mV/fC (slow_cold) |
+| gain_mismatch (10 samples) | 98 to 102 mV/fC | 99.67 to 100.23 mV/fC | tt only |
+| baseline (trimmed) | 290 to 310 mV | 298.3 mV | 298.3 to 300.3 mV over the corners |
+| baseline_mismatch (10 samples) | 290 to 310 mV | 298.8 to 302.5 mV | tt only |
+| leakage_gain (1 to 10 nA) | at most 2 % | 0.66 % | 0.81 % (fast_hot) |
+| leakage_gain_mismatch (10 samples) | at most 2 % | 0.83 % worst | tt only |
+| tail (five peaking times after the peak) | at most 1 % | 0.11 % | 0.11 % (slow_cold) |
+| tail_mismatch (10 samples) | at most 1 % | 0.34 % worst | tt only |
+| inl (0.5 to 12 fC) | at most 1 % | 0.033 % | 0.041 % (fast_hot) |
+| inl_10na (project row, 0.5 to 12 fC at 10 nA) | at most 1 % | 0.011 % | 0.017 % (fast_hot) |
+| enc (2 pF, 1 nA) | at most 400 e- rms | 154.8 e- rms | 161.2 e- rms (slow_cold) |
+| enc_stretch | at most 250 e- rms | 154.8 e- rms | 161.2 e- rms (slow_cold) |
+| psrr (DC to 1 MHz) | at least 20 dB | 36.1 dB | 33.2 dB (slow_cold) |
+| psrr_stretch (1 MHz) | at least 30 dB | 48.6 dB | 45.4 dB (fast_hot) |
 | power | at most 8 mW | 2.80 mW | tt only |
-| stability (smallest phase margin, the holder's loop included) | at least 45 deg | 65.5 deg | 64.3 deg (slow_cold) |
-| startup (settling after a 10 us vdd ramp) | at most 20 ms | 6.9 ms | 8.7 ms (slow_cold) |
-| core_function (core configuration) | 750 to 1250 ns | 976 ns | 808 ns (fast_hot), 1166 ns (slow_cold) |
-| model (peak of the model against the transistors) | at most 3 % | 0.021 % (model) | 0.084 % (fast_hot) |
-| model_gain_change (project row) | at most 2 % | 0.74 % (model) | 0.84 % (fast_hot) |
-| model_tail (project row) | at most 1 % | 0.155 % (model) | 0.155 % (fast_hot) |
-| rate_100k (project row, 10 fC at 100 kcps, steady shift) | within 5 mV | -3.26 mV | -3.67 mV (slow_cold) |
-| rate_100k_settled (project row) | at most 0.5 mV | 0.22 mV | 0.26 mV (slow_cold) |
-| rate_200k (project row) | within 5 mV | -13.2 mV, pending | -10.3 mV (fast_hot); no steady figure at slow_cold |
-| rate_200k_settled (project row) | at most 0.5 mV | 1.08 mV, pending | 1.96 mV (slow_cold) |
-| overload (project row, 60 fC, back within 1 mV) | at most 50 us | 7.9 us | 8.6 us (slow_cold); beyond 200 us at fast_hot, pending |
-| events_150f (project row, excursion from 50 us) | within 10 mV | -0.16 mV | +2.23 mV (fast_hot) |
-| events_150f_return (project row) | at most 1 ms | 17 us | 58 us (slow_cold); beyond 2 ms at fast_hot, pending |
-| events_150f_gain (project row) | within 0.2 % | 0.000 % | 0.001 % (fast_hot) |
-| events_1p (project row) | within 10 mV | -16.6 mV, pending | clipped at 50 us (slow_cold) |
-| events_1p_return (project row) | at most 1 ms | 757 us | 705 us (slow_cold); beyond 2 ms at fast_hot, pending |
-| events_1p_gain (project row) | within 0.2 % | -0.003 % | 0.002 % (fast_hot) |
-| holder_agreement (project row, model against transistors) | at most 1 mV | 0.42 mV (model) | 1.26 mV (slow_cold), pending |
+| stability (smallest phase margin, the holder's loop included) | at least 45 deg | 65.4 deg | 64.2 deg (slow_cold) |
+| startup (settling after a 10 us vdd ramp) | at most 20 ms | 7.59 ms | 9.05 ms (slow_cold) |
+| model (peak of the model against the transistors) | at most 3 % | 0.021 % (model) | 0.042 % (fast_hot) |
+| model_gain_change (project row) | at most 2 % | 0.74 % (model) | 0.85 % (fast_hot) |
+| model_tail (project row) | at most 1 % | 0.151 % (model) | 0.151 % (fast_hot) |
+| rate_100k (project row, 10 fC at 100 kcps, steady shift) | within 5 mV | -3.28 mV | -3.66 mV (slow_cold) |
+| rate_100k_settled (project row) | at most 0.5 mV | 0.21 mV | 0.25 mV (slow_cold) |
+| rate_200k (project row) | within 5 mV | -14.8 mV, pending | 48.2 mV (slow_cold) |
+| rate_200k_settled (project row) | at most 0.5 mV | 1.02 mV, pending | 2.15 mV (slow_cold) |
+| overload (project row, 60 fC, back within 1 mV) | at most 50 us | 8.2 us | 8.9 us (fast_hot) |
+| events_150f (project row, excursion from 50 us) | within 10 mV | -0.22 mV | -1.17 mV (slow_cold) |
+| events_150f_return (project row) | at most 1 ms | 16 us | 58 us (slow_cold) |
+| events_150f_gain (project row) | within 0.2 % | 0.000 % | -0.106 % (slow_cold) |
+| events_1p (project row) | within 10 mV | -16.4 mV, pending | still clipped at 50 us (slow_cold) |
+| events_1p_return (project row) | at most 1 ms | 212 us | 255 us (slow_cold) |
+| events_1p_gain (project row) | within 0.2 % | 0.000 % | 0.001 % (fast_hot) |
+| recovery (project row, back within 10 mV after leakage beyond the range) | at most 20 ms | 6.96 ms | 7.38 ms (slow_cold) |
+| holder_agreement (project row, model against transistors) | at most 1 mV | 0.27 mV (model) | 0.31 mV (fast_hot) |
+| leakage_baseline_noise (project row, baseline move 1 to 10 nA with the noise-envelope offset) | within 2 mV | 1.50 mV (model) | 1.55 mV (slow_cold) |
 | core_devices (project row, simulated MOS less schematic MOS) | exactly 0 | 0 | 0 at every corner |
 | core_test_cap (project row, Ct with its wiring against 50 fF) | within 0.25 % | 0.038 % (under) | the same at every corner |
+| shaper_peaking, buffer_margin, bias_sinks, baseline_dac_step, servo_holder_gain (block configurations) | see Block areas and doc/datasheet.rst | met | met at every corner |
 
 The 1 pC excursion is the core's own recovery after its preamplifier clips (IN
 comes back 3 mV high and decays over 60 us), described with its attempts in
 doc/design_notes.rst. The holder's planted faults (its follower's 2 pF left
 out, and its release boost's output device left out) are caught by rate_100k
-and recovery, and the earlier faults still are.
+and recovery, and the earlier faults still are but one: replica_short_l_model,
+the short replica aimed at the model bench, stands in signoff/pending as a
+listed miss with its reason, while the same fault aimed at the tail row is
+caught.
 
 The stability row probes every loop in a rig built from the schematic inner
 cells, since no probe can break a loop inside the flat extracted core. On the
@@ -226,19 +232,22 @@ PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
 The last whole CI run (`HOME=$(mktemp -d) CI=true time bash .ci/run` on a fresh
-clone of main in a temporary folder, 2026-12-22, 8-core machine) took 10 min 32 s
-and 53.7 CPU-minutes (3,194 s user, 26 s sys). The channel configuration ended
-SIGNOFF OPEN, with only the seven holder rows of signoff/pending open, and the
-core, crossings and stability rig configurations SIGNOFF PASS; every planted
-fault was caught. With no locked limits beside that clone, its lock check was
-not applicable; the run before it, on a clone beside the locked limits, passed
-the lock check of each configuration in 11 min 5 s and 55.3 CPU-minutes. A
-2-core machine that keeps both cores busy needs about 27 minutes. The
-time came down from 41 min 43 s and 262 CPU-minutes by simulating the drawn
-core with its parallel fingers joined (273 MOS become the schematic's 86, row
-core_devices), by starting every operating point from seeds of every node at
-its corner instead of about 4,000 iterations of gmin stepping, and by a trim
-bench that carries its operating points from reading to reading.
+clone of main in a temporary folder, with the locked limits beside the clone,
+2026-12-23, 8-core machine, all six blocks drawn and extracted) took 35 min 36 s
+and 168.1 CPU-minutes (10,033 s user, 50 s sys). That run was red: every configuration but the channel ended SIGNOFF PASS, the channel's spec check ended OPEN on the three pending holder rows, and its fault check failed on replica_short_l_model, whose pending row the release run does not accept for a fault; the other four planted faults of the channel were caught.
+
+That is over the project's CI budget of 30 minutes and 150 CPU-minutes, which a
+2-core machine needs to land within CI's 120 minutes; at 168.1 CPU-minutes a
+2-core machine that keeps both cores busy needs about 85 minutes. The
+budget is not met and stands open. Every channel run simulates the drawn
+resistors as Magic writes them, one rppd model with a thermal node for each
+straight segment (558 in the drawn blocks against 34 in the schematics), which
+doubles the time of each run; joining them in the simulated netlists brought
+the CI to 32 min 33 s and 143 CPU-minutes but left three operating points in a
+false state, and was taken back (doc/design_notes.rst, Block layouts). A CI
+timing with the buffer as the only new block drawn was not taken: the whole CI
+was run once, at the end. The CI run of 2026-12-22 with the core and buffer
+extracted took 10 min 32 s and 53.7 CPU-minutes.
 
 Other targets:
 
