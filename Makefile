@@ -90,10 +90,20 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The channel's run is the longest by far, so the other configurations run beside it, one
+# after another on two cores; the channel's report prints after theirs. In the CI run of
+# 2026-12-23 they took 8 minutes in all on eight cores, and the channel's spec check, after which its
+# fault copies are made, 16 minutes.
+SIDE_RUNS := $(filter-out signoff/channel.toml,$(SIGNOFF_RUNS))
+
 signoff: layout
-	@status=0; for config in $(SIGNOFF_RUNS); do \
-	  signoff run --release $$config || status=1; \
-	done; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	@mkdir -p build/logs; \
+	signoff run --release signoff/channel.toml > build/logs/channel.log 2>&1 & channel=$$!; \
+	status=0; for config in $(SIDE_RUNS); do \
+	  signoff run --release -j 2 $$config || status=1; \
+	done; \
+	wait $$channel || status=1; cat build/logs/channel.log; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # BLOCK BENCHES
 blocks:

@@ -260,14 +260,23 @@ names another run.
   transient fallback, which signoff notes; with no supply there is no other
   state to find.
 - A planted replica fault shapes the channel's pulse with a long tail, and
-  the model bench's holder train then leaves F 300 mV below its rest when the
-  follower's slew is measured 5 us later; F climbs back meanwhile, the bench
-  stops with no figure, and the fault is not counted as caught. Measuring the
-  slew 150 us after the train caught it (model_tail 4.27 % on the patched
-  copy at tt), but the slew read with FD settled no longer stands for the
-  train, and holder_agreement at slow_cold went from within 1 mV to 1.11 mV
-  (CI run). The slew is measured 5 us after the train again, and the fault
-  stands in signoff/pending as a listed miss.
+  the model bench's holder train then left F 300 mV below its rest when the
+  follower's slew was measured 5 us later: with its gate low, F rose, as FD,
+  pulled low while the follower carried its drain source's full current,
+  climbed back to vdd and lifted F through xcfd. The bench stopped with no
+  figure and the fault was not counted as caught. Moving the step 150 us after
+  the train caught it (model_tail 4.27 % on the patched copy at tt) but moved
+  holder_agreement at slow_cold from 0.09 to 1.11 mV (CI run). A step from
+  rest in a run of its own then gave the same slew as the step after the
+  train, 2.080 against 2.080 mV/us, while its rise was 3.87 mV/us against
+  5.20 (one F deficit of 42 mV at the return against 66 mV; slow_cold, every
+  block extracted, direct ngspice runs of the model bench's servo deck): it
+  was the rise, which depends on the follower's deficit and on FD, that moved
+  the agreement. The slew now comes from the step at rest and the rise from
+  the return of the step after the train. holder_agreement reads 0.265,
+  0.092 and 0.314 mV at tt, slow_cold and fast_hot, and the patched copy
+  gives model_tail 4.28 % at tt (model bench, every block extracted), so the
+  fault is caught again and has left signoff/pending.
 - With the shaper extracted, the model bench's trim run found no gain_trim,
   which only the shaper's schematic holds; it now reads the ladder from the
   schematic in S3's network. Its three DC points of the follower fell to

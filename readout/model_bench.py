@@ -40,7 +40,8 @@ TRAIN_CHARGE = 10e-15            # C, its pulse scaled to 1 V
 TRAIN_GRID = 100e-9              # s, points of the pulse train
 TRAIN_FLOOR = 1e-4               # V, train points below this are left to the linear interpolation
 SLEW_STEP = 0.5                  # V at OUT, A saturates and the follower is off
-SLEW_DELAY = 5e-6                # s, from the end of the train
+SLEW_START = 10e-6               # s, the step of the slew run, from rest
+SLEW_DELAY = 5e-6                # s, from the end of the train to the step whose return gives the rise
 SLEW_WINDOW = (5e-6, 19e-6)      # s, after the step
 SLEW_HOLD = 20e-6                # s
 RISE_WINDOW = (0.5e-6, 2.5e-6)   # s after the step's return, where F climbs back
@@ -243,6 +244,16 @@ set wr_vecnames
 quit 0
 .endc
 .end
+"""
+
+# The slew run steps OUT from rest, with FD settled. After a train the follower's drain
+# node climbs back to vdd once the gate falls, and through xcfd it lifts F in the slew
+# window: after the long-tailed pulse of a faulty channel F then rose with its gate low.
+HOLDER_SLEW_RUN = """op
+let boost_v = v(xservo.t) - v(xservo.d)
+echo "boost_v = $&boost_v"
+tran 100n {stop}
+wrdata {name}.dat v(xservo.f)
 """
 
 HOLDER_SWEEP_RUN = """op
@@ -655,17 +666,38 @@ class Bench:
         if printed["boost_v"] > 0:
             raise MeasurementError("the servo's operating point has its start-up boost on")
 
+    def holder_slew(self, rest):
+        """F's fall per second with its gate low, from a step of OUT at rest."""
+        edge = 10e-9
+        points = [(0.0, 0.0), (SLEW_START, 0.0), (SLEW_START + edge, SLEW_STEP),
+                  (SLEW_START + SLEW_HOLD, SLEW_STEP), (SLEW_START + SLEW_HOLD + edge, 0.0)]
+        time, value = (np.array(column) for column in zip(*points))
+        drive = f"dc {rest:.6f} ac 1 pwl(\n{pwl(time, value, rest)})"
+        stop = SLEW_START + SLEW_HOLD + 2 * edge + RISE_TAIL
+        analyses = HOLDER_SLEW_RUN.format(name="holder_slew", stop=f"{stop:.6e}")
+        printed = self._run(HOLDER, "holder_slew", wanted=("boost_v",), vbl=HOLDER_REST_OUT,
+                            sum1=HOLDER_SUM1, drive=drive, analyses=analyses)
+        self._idle(printed)
+        wave = self._table("holder_slew.dat", ["time", "v(xservo.f)"])
+        return slew_rate(wave["time"], wave["v(xservo.f)"], SLEW_START)
+
     def holder(self, pulse_time, pulse):
-        """Holder parameters, and the F and FR waveforms of the 100 kcps train on transistors."""
+        """Holder parameters, and the F and FR waveforms of the 100 kcps train on transistors.
+
+        The slew comes from a step at rest; the rise from the return of a step just after the
+        train, where the train leaves the follower's deficit and its drain node, on which
+        F's climb depends.
+        """
         statics = self.holder_sweep()
         rest = statics["rest"]
+        slew = self.holder_slew(rest)
         train_time, train = train_wave(pulse_time, pulse)
-        slew_start = train_time[-1] + SLEW_DELAY
+        step_start = train_time[-1] + SLEW_DELAY
         edge = 10e-9
-        time = np.concatenate([train_time, [slew_start, slew_start + edge, slew_start + SLEW_HOLD,
-                                            slew_start + SLEW_HOLD + edge]])
+        time = np.concatenate([train_time, [step_start, step_start + edge, step_start + SLEW_HOLD,
+                                            step_start + SLEW_HOLD + edge]])
         value = np.concatenate([train, [0.0, SLEW_STEP, SLEW_STEP, 0.0]])
-        stop = slew_start + SLEW_HOLD + 2 * edge + RISE_TAIL
+        stop = step_start + SLEW_HOLD + 2 * edge + RISE_TAIL
         drive = f"dc {rest:.6f} ac 1 pwl(\n{pwl(time, value, rest)})"
         analyses = HOLDER_TRAIN_RUN.format(name="holder_train", low_gate=f"{rest + SLEW_STEP:.6f}",
                                            rest=f"{rest:.6f}", stop=f"{stop:.6e}")
@@ -684,8 +716,7 @@ class Bench:
         node = stage_fit(np.real(ac["frequency"]), ac["v(xservo.a)"])
         wave = self._table("holder_train.dat", ["time", "v(xservo.f)", "v(xservo.fr)", "v(xservo.a)"])
         wave_time = np.real(wave["time"])
-        slew = slew_rate(wave_time, wave["v(xservo.f)"], slew_start)
-        rise = rise_rate(wave_time, wave["v(xservo.f)"], slew_start + SLEW_HOLD + edge)
+        rise = rise_rate(wave_time, wave["v(xservo.f)"], step_start + SLEW_HOLD + edge)
         holder = model.Holder(
             temperature=self.temp + 273.15,
             amplifier_input=[float(v) for v in statics["input"]],
