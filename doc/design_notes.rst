@@ -249,8 +249,15 @@ names another run.
   gmin, and a 20 ms transient fallback (``optran``, which failed on its time
   step) did not mend them. The joins and the shaper's and DAC's redrawn
   lengths were taken back, so the blocks are simulated with every segment
-  again, and the CI budget is not met (README, CI time). The shaper's drawn
-  units stand 0.6 % above the schematic; the trim takes it out.
+  again (35 min 36 s and 168 CPU-minutes in the next CI run). The shaper's
+  drawn units stand 0.6 % above the schematic; the trim takes it out. The
+  budget was met otherwise: the planted faults' copies ran their bench at
+  all three corners (45 of the 168 CPU-minutes, by the run folders' times),
+  although each fault failed at every corner, so each now aims at a row held
+  at tt alone; and the block configurations, the crossings and the stability
+  rig ran after the channel, one after another, so they now run beside it
+  on two cores. The whole CI then took 22 min 29 s and
+  141 CPU-minutes (README, CI time).
 - With every block extracted the start-up bench's operating point, taken
   without seeds, fell to a false state with OUT at 81.6 mV at tt (CI run).
   The bench now seeds its operating point, and its transient starts without

@@ -271,7 +271,8 @@ drawn macro. Cases 17, 19, 20 and 21 are fixed in the circuits and layouts; case
        It does not fire on 60 fC, 150 fC or 1 pC at any corner, and start-up
        from zero runs with both boosts.
      - row recovery (recovery bench, every corner) and its planted fault
-       holder_no_release; rows startup, overload and the event rows
+       holder_no_release, caught at tt through row recovery_tt; rows startup,
+       overload and the event rows
    * - 18
      - A per-shape LEF abstract leaves tracks over the macro open to the chip's
        router; vss bounce against the detector's return reaches OUT; the codes
