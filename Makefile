@@ -75,8 +75,12 @@ seeds: layout
 	done
 	$(PYTHON) -m readout.seeds $(foreach corner,$(SEED_CORNERS),build/seeds/$(corner)/spec/operating_point/$(corner)/nodes.txt) > build/seeds/seeds_corners.sp
 	$(PYTHON) -m readout.seeds --rig $(foreach corner,$(SEED_CORNERS),build/seeds/schematic_$(corner)/spec/operating_point/$(corner)/nodes.txt) > build/seeds/seeds_rig.sp
+	$(PYTHON) -m readout.seeds --schematic $(foreach corner,$(SEED_CORNERS),build/seeds/schematic_$(corner)/spec/operating_point/$(corner)/nodes.txt) > build/seeds/seeds_schematic.sp
+	$(PYTHON) -m readout.seeds --rig --schematic $(foreach corner,$(SEED_CORNERS),build/seeds/schematic_$(corner)/spec/operating_point/$(corner)/nodes.txt) > build/seeds/seeds_rig_schematic.sp
 	mv build/seeds/seeds_corners.sp benches/seeds_corners.sp
 	mv build/seeds/seeds_rig.sp benches/seeds_rig.sp
+	mv build/seeds/seeds_schematic.sp benches/seeds_schematic.sp
+	mv build/seeds/seeds_rig_schematic.sp benches/seeds_rig_schematic.sp
 
 # CHANNEL AT ONE CORNER
 channel: layout
@@ -129,9 +133,20 @@ crossings: layout
 	done; exit $$status
 
 # CHANNEL ON THE SCHEMATICS OF THE DRAWN BLOCKS (for the datasheet's side-by-side figures)
+# The benches' seeds name the extracted blocks' inner nodes, which the schematics lack, and
+# without them the operating point at tt fell to a false state with OUT near 105 mV; the
+# benches run here from copies that read benches/seeds_schematic.sp instead, and the
+# stability rig from a copy that reads benches/seeds_rig_schematic.sp.
 schematic:
-	@mkdir -p build
-	sed -e '/^layout = "build\/layout\/{cell}.gds"$$/d' -e '/^extracted = "build\/layout\/{cell}.spice"$$/d' signoff/channel.toml > build/channel_schematic.toml
+	@mkdir -p build/schematic/benches
+	@for deck in benches/*.sp; do \
+	  sed -e 's|^\.include benches/seeds_corners\.sp$$|.include benches/seeds_schematic.sp|' \
+	    -e 's|^\.include benches/seeds_rig\.sp$$|.include benches/seeds_rig_schematic.sp|' \
+	    -e 's|^\.include benches/stability_rig\.sp$$|.include build/schematic/benches/stability_rig.sp|' \
+	    $$deck > build/schematic/$$deck; \
+	done
+	sed -e '/^layout = "build\/layout\/{cell}.gds"$$/d' -e '/^extracted = "build\/layout\/{cell}.spice"$$/d' \
+	  -e 's|^deck = "benches/\([a-z_]*\.sp\)"$$|deck = "build/schematic/benches/\1"|' signoff/channel.toml > build/channel_schematic.toml
 	@if cmp -s signoff/channel.toml build/channel_schematic.toml; then \
 	  echo "schematic: no layout key was removed from signoff/channel.toml" >&2; exit 1; fi
 	signoff run build/channel_schematic.toml --only spec

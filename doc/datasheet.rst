@@ -104,11 +104,11 @@ Figures at every corner
 
 Extracted (ext.) figures are from the CI sign-off run of 2026-12-23 with all
 six blocks drawn and extracted (.ci/run on a fresh clone; the model rows from
-its model bench), except the lowest OUT2, which is from the run of 2026-12-22
-with the linear servo and the core alone extracted. Schematic (sch.) figures
-are from the schematic run of 2026-12-22 (``make schematic``: the channel
-configuration with the core's schematic in place of its layout), made with the
-linear servo and not run again with the holder or the other blocks drawn.
+its model bench; the lowest OUT2 from its linearity bench's post-processing
+log). Schematic (sch.) figures are from the schematic run of 2026-12-23
+(``make schematic``: the channel configuration with every block's schematic in
+place of its layout, started from the schematics' own seeds; the lowest OUT2
+from its linearity bench's post-processing log).
 Corners: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, rppd, MIM and
 HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
 
@@ -126,25 +126,25 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
    * - Peaking time (ns)
      - 750 to 1250 (900 to 1100 at tt)
      - 975.6
-     - 974.9
+     - 974.7
      - 1165.5
-     - 1164.6
+     - 1164.4
      - 806.9
-     - 806.6
+     - 806.4
    * - Trimmed gain (mV/fC)
      - 98 to 102
      - 99.71
-     - 100.01
+     - 100.02
      - 99.86
-     - 99.68
+     - 99.71
      - 100.05
      - 100.16
    * - Trimmed baseline at 27 C, 3.3 V (mV)
      - 290 to 310
      - 298.3
-     - 298.2
+     - 298.3
      - 300.2
-     - 300.3
+     - 300.2
      - 300.3
      - 300.2
    * - Gain change, 1 to 10 nA (%)
@@ -158,59 +158,59 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
    * - Tail five peaking times after the peak (%)
      - at most 1
      - 0.107
-     - 0.104
+     - 0.106
      - 0.113
-     - 0.096
+     - 0.097
      - 0.105
      - 0.109
    * - INL, 0.5 to 12 fC at 1 nA (% of 12 fC)
      - at most 1
      - 0.033
-     - 0.026
+     - 0.027
      - 0.039
-     - 0.031
+     - 0.032
      - 0.041
-     - 0.033
+     - 0.032
    * - INL at 10 nA (% of 12 fC)
      - at most 1
      - 0.011
-     - 0.008
+     - 0.009
      - 0.016
      - 0.015
      - 0.017
      - 0.015
    * - Lowest OUT2, 12 fC at 10 nA (V)
      - at least 0.25
-     - 0.453
-     - 0.454
-     - 0.539
-     - 0.541
-     - 0.362
-     - 0.363
+     - 0.456
+     - 0.458
+     - 0.542
+     - 0.543
+     - 0.365
+     - 0.366
    * - ENC, 2 pF at 1 nA (e- rms)
      - at most 400 (250 stretch)
      - 154.8
      - 154.8
      - 161.2
-     - 161.3
+     - 161.2
      - 151.5
      - 151.3
    * - PSRR, worst DC to 1 MHz (dB)
      - at least 20
      - 36.1
-     - 42.9
+     - 44.6
      - 33.2
-     - 42.6
+     - 41.4
      - 34.9
-     - 39.5
+     - 43.1
    * - PSRR at 1 MHz (dB)
      - at least 30 (stretch)
      - 48.6
-     - 61.4
+     - 61.5
      - 52.2
      - 60.3
      - 45.4
-     - 78.2
+     - 80.7
    * - Smallest loop phase margin (deg)
      - at least 45
      - 65.4
@@ -222,15 +222,15 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
    * - Start-up settling (ms)
      - at most 20
      - 7.59
-     - 6.62
+     - 7.53
      - 9.05
-     - 7.11
+     - 8.94
      - 5.83
-     - 6.14
+     - 5.00
    * - Power (mW)
      - at most 8 at tt
      - 2.80
-     - 2.76
+     - 2.80
      - not bounded
      - not bounded
      - not bounded
@@ -238,27 +238,27 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
    * - Model against transistors, 5 fC peak (%)
      - at most 3
      - 0.021
-     - not run
+     - 0.046
      - 0.028
-     - not run
+     - 0.000
      - 0.042
-     - not run
+     - 0.114
    * - Model gain change, 1 to 10 nA (%)
      - at most 2 (project row)
      - 0.74
-     - not run
+     - 0.56
      - 0.66
-     - not run
+     - 0.49
      - 0.85
-     - not run
+     - 0.66
    * - Model tail, 1 to 10 nA (%)
      - at most 1 (project row)
      - 0.151
-     - not run
+     - 0.078
      - 0.149
-     - not run
+     - 0.085
      - 0.151
-     - not run
+     - 0.070
 
 The ENC is referred to charge drawn from ``in`` (noise bench, 5 fC current
 pulse). Its schematic figures come from the noise bench alone on the schematic
@@ -485,7 +485,9 @@ Trim records
 ------------
 
 The trim bench prints what it started from and what it chose (CI run of
-2026-12-22, extracted). Untrimmed means codes 16 and 16 at 27 C and 3.3 V.
+2026-12-23, every block extracted; the absolute gain from the schematic run of
+the same day). Untrimmed means codes 16 and 16 at 27 C and 3.3 V; readings
+counts every pulse and baseline reading that the trim took.
 
 .. list-table::
    :header-rows: 1
@@ -498,39 +500,40 @@ The trim bench prints what it started from and what it chose (CI run of
      - Readings
      - Absolute gain, schematic (mV/fC)
    * - tt
-     - 101.39
-     - 303.2
+     - 101.02
+     - 303.3
      - 14
      - 15
-     - 7
-     - 101.1
+     - 8
+     - 102.4
    * - slow_cold
-     - 101.13
+     - 100.68
      - 333.3
-     - 14
+     - 15
      - 10
-     - 8
-     - 91.8
+     - 9
+     - 93.0
    * - fast_hot
-     - 101.67
+     - 101.40
      - 273.2
-     - 13
+     - 14
      - 22
-     - 8
-     - 112.4
+     - 9
+     - 113.7
 
 The absolute gain is against the charge that left the test source, which
 carries the cap_cmim corner, so it spreads by about +-10 % (schematic run).
 On the extracted core that charge also includes 6.9 fF of test wiring to vss,
-which never reaches ``in``, so the extracted trim bench reads 80.8 to
-95.8 mV/fC there, and that figure is not a gain against true charge.
+which never reaches ``in``, so the extracted trim bench reads 81.8 to
+97.2 mV/fC there, and that figure is not a gain against true charge.
 
 Baseline shift
 --------------
 
 The output baseline at codes 16 and 16 from the pulse bench, one condition moved
-at a time from tt, 3.3 V and 27 C (``make baseline-shift`` and the leakage
-bench of the CI run, 2026-12-22, extracted).
+at a time from tt, 3.3 V and 27 C (``make baseline-shift`` on 2026-12-23 and
+the leakage and trim benches of the CI run of the same day, every block
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -541,30 +544,30 @@ bench of the CI run, 2026-12-22, extracted).
      - Shift
    * - Leakage (leakage bench)
      - 1 to 10 nA
-     - 303.24 to 303.79 mV
-     - +0.55 mV (+0.57 at slow_cold, +0.61 at fast_hot)
+     - 303.37 to 303.65 mV
+     - +0.28 mV (+0.28 at slow_cold, +0.31 at fast_hot)
    * - Supply
      - 3.0, 3.3, 3.6 V
-     - 302.61, 303.24, 304.43 mV
-     - -0.63 and +1.19 mV
+     - 302.86, 303.37, 303.90 mV
+     - -0.51 and +0.53 mV
    * - Temperature
      - 0, 27, 70 C
-     - 301.71, 303.24, 305.98 mV
-     - -1.53 and +2.74 mV
+     - 301.77, 303.37, 305.74 mV
+     - -1.60 and +2.37 mV
    * - Corner supply and temperature against 27 C and 3.3 V, trimmed codes (trim bench)
      - slow_cold, fast_hot
      - 
-     - -2.1 and +3.8 mV
+     - -2.1 and +2.6 mV
 
-The untrimmed baseline sits at 303 mV at tt, 331 mV at slow_cold and 277 mV at
-fast_hot (pulse bench), because VBL is I x rppd and follows the rppd corner.
+The untrimmed baseline sits at 303 mV at tt, 331 mV at slow_cold and 276 mV at
+fast_hot (leakage bench at 1 nA), because VBL is I x rppd and follows the rppd corner.
 
 Crossings
 ---------
 
 The crossings that the specification's ranges allow and the sign-off corners
-leave out were run once by ``make crossings`` on 2026-12-22: the channel's pulse,
-linearity (1 and 10 nA) and psrr benches with the core extracted, and the
+leave out were run once by ``make crossings`` on 2026-12-23: the channel's pulse,
+linearity (1 and 10 nA) and psrr benches with every block extracted, and the
 shortest bench of each block configuration on the schematic. Trim codes are 16
 and 16. The tables below list the figures that each run printed in its folder
 under build/crossings. The corners are those of signoff/crossings.corners.toml:
@@ -593,25 +596,25 @@ under build/crossings. The corners are those of signoff/crossings.corners.toml:
      - 70 C
      - wcs
 
-Channel, extracted core:
+Channel, every block extracted:
 
 ================  ==============  ================  ========================  =============  ================  ================
 block or channel  bench           figure            limit                     slow_cold_bcs  fast_hot_3v0_bcs  fast_hot_3v0_wcs
 ================  ==============  ================  ========================  =============  ================  ================
-channel           pulse           peaking_ns        750 to 1250 ns            791.7          807.8             1188
-channel           pulse           gain_mv_fc        none (mid codes)          101.6          101.5             101
-channel           pulse           baseline_mv       none (mid codes)          271            274.6             335.4
-channel           linearity 1nA   inl_pct           at most 1 %               0.0437         0.0444            0.0304
+channel           pulse           peaking_ns        750 to 1250 ns            791.5          807               1187
+channel           pulse           gain_mv_fc        none (mid codes)          101.3          101.3             100.6
+channel           pulse           baseline_mv       none (mid codes)          271.4          274.3             335.9
+channel           linearity 1nA   inl_pct           at most 1 %               0.04235        0.04253           0.03
 channel           linearity 1nA   ileak_na          1 nA set                  1              1                 1
-channel           linearity 1nA   out1_max_v        none                      1.877          1.915             2.313
-channel           linearity 1nA   out2_min_v        at least 0.25 V           0.5879         0.6006            0.7884
-channel           linearity 10nA  inl_pct           at most 1 %               0.0182         0.02              0.0342
+channel           linearity 1nA   out1_max_v        none                      1.874          1.911             2.308
+channel           linearity 1nA   out2_min_v        at least 0.25 V           0.5945         0.606             0.7932
+channel           linearity 10nA  inl_pct           at most 1 %               0.01566        0.0171            0.03391
 channel           linearity 10nA  ileak_na          10 nA set                 10             10                10
-channel           linearity 10nA  out1_max_v        none                      2.142          2.195             2.581
-channel           linearity 10nA  out2_min_v        at least 0.25 V           0.3553         0.3521            0.5408
-channel           psrr            psrr_db           at least 20 dB            40.54          39.71             43.78
-channel           psrr            psrr_ac_worst_hz  none                      6.31e+05       6.31e+05          3.55e+05
-channel           psrr            psrr_1mhz_db      at least 30 dB (stretch)  41.82          41.13             48.36
+channel           linearity 10nA  out1_max_v        none                      2.141          2.194             2.578
+channel           linearity 10nA  out2_min_v        at least 0.25 V           0.3594         0.3555            0.5436
+channel           psrr            psrr_db           at least 20 dB            35.66          34.05             35.05
+channel           psrr            psrr_ac_worst_hz  none                      3.981e+04      199.5             1.778e+04
+channel           psrr            psrr_1mhz_db      at least 30 dB (stretch)  45.66          45.45             54.62
 ================  ==============  ================  ========================  =============  ================  ================
 
 
@@ -624,23 +627,23 @@ core              core_devices  vsg_m1_1n              none               0.8209
 core              core_devices  vgs_m2_10n             none               0.9862         0.8263            0.8263
 core              core_devices  gmid_m1_1n             none               13.59          11.99             11.99
 shaper            shaper_trim   g3_code16              none               3.997          3.998             4
-shaper            shaper_trim   step_min_pct           none               0.579          0.579             0.575
-shaper            shaper_trim   step_max_pct           none               0.7            0.7               0.695
+shaper            shaper_trim   step_min_pct           none               0.5793         0.5789            0.5747
+shaper            shaper_trim   step_max_pct           none               0.6998         0.6996            0.6949
 shaper            shaper_trim   monotonic              1                  1              1                 1
-shaper            shaper_trim   condition_drift_pct    none               0.177          0.106             0.0869
+shaper            shaper_trim   condition_drift_pct    none               0.1774         0.1056            0.08686
 support           bias_devices  rppd_ohm_sq            none               230.9          233.8             285.6
 support           bias_devices  n4_vgs_10n             none               0.7846         0.6308            0.6308
 support           bias_devices  p4_vsg_1n              none               0.7738         0.5886            0.5886
-core_psrr         core_psrr     g250                   none               0.000778       0.00285           0.00589
-core_psrr         core_psrr     g1m                    none               0.00214        0.00309           0.00226
+core_psrr         core_psrr     g250                   none               6.902e-05      0.002845          0.005884
+core_psrr         core_psrr     g1m                    none               0.0001632      0.003083          0.002263
 core_psrr_a1      core_psrr_a1  op_ok_cell             1                  1              1                 1
-core_psrr_a1      core_psrr_a1  in_uv_per_v_251k_cell  at most 31.6 uV/V  4.262          10.51             7.696
+core_psrr_a1      core_psrr_a1  in_uv_per_v_251k_cell  at most 31.6 uV/V  4.26           10.51             7.694
 core_psrr_a1      core_psrr_a1  in_uv_per_v_1m_cell    none               17.97          26.77             28.08
 ================  ============  =====================  =================  =============  ================  ================
 
 
 No block stops working and no row is missed at a crossing. The lowest OUT2, with
-12 fC at 10 nA, is 0.352 V at fast_hot_3v0_bcs, above the 0.25 V that the
+12 fC at 10 nA, is 0.356 V at fast_hot_3v0_bcs, above the 0.25 V that the
 follower's sink needs (design review, case 4), so the tracking VG2 holds. The
 A1 input-referred supply figure stays within its 31.6 uV/V budget. The one
 block bench that stopped, bias_devices at slow_cold_bcs (and at slow_cold), did
@@ -740,10 +743,10 @@ runs), the shaper and buffer alone (DC sweep, AC and noise, and once more with
 the servo closed), the gain trim and the baseline DAC over their codes. It then
 runs the whole channel with 5 fC at 1 nA and mid codes, and compares peaks.
 Figures from the model bench at each corner (``make model-parameters``,
-2026-12-22, extracted core in every block run), with the leakage and noise
-benches of the CI run beside them. The model bench of the last CI run (the same
-day) printed the same peak errors, gain changes, tails, ENC, code gains, C1 and
-N at each corner.
+2026-12-23, every block extracted in every block run), with the leakage and
+noise benches of the CI run of 2026-12-23 beside them. The model bench of that
+CI run printed the same peak errors, gain changes, tails, ENC, code gains, C1
+and N at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -753,70 +756,73 @@ N at each corner.
      - slow_cold
      - fast_hot
    * - Peak of 5 fC test charge, model and transistors (mV)
-     - 507.05 and 506.95
-     - 505.10 and 505.21
-     - 508.33 and 507.92
+     - 505.00 and 505.11
+     - 502.74 and 502.88
+     - 506.91 and 506.70
    * - Model against transistors (%)
-     - +0.020
-     - -0.023
-     - +0.081
+     - -0.021
+     - -0.028
+     - +0.042
    * - Gain change 1 to 10 nA, model and leakage bench (%)
-     - 0.74 and 0.65
-     - 0.65 and 0.53
-     - 0.84 and 0.80
+     - 0.74 and 0.66
+     - 0.66 and 0.54
+     - 0.85 and 0.81
    * - Tail at 1 nA, model and leakage bench (%)
-     - 0.141 and 0.129
-     - 0.134 and 0.134
-     - 0.145 and 0.119
+     - 0.151 and 0.107
+     - 0.149 and 0.113
+     - 0.151 and 0.097
    * - Tail at 10 nA, model and leakage bench (%)
-     - 0.067 and 0.111
-     - 0.074 and 0.094
-     - 0.056 and 0.119
+     - 0.087 and 0.099
+     - 0.096 and 0.084
+     - 0.073 and 0.105
    * - ENC at 1 nA, model and noise bench (e- rms)
-     - 150.9 and 154.9
-     - 157.8 and 161.9
-     - 146.5 and 150.5
+     - 150.2 and 154.8
+     - 156.4 and 161.2
+     - 146.9 and 151.5
    * - Model gain at codes 0, 16 and 31, test-referred (mV/fC)
-     - 92.0, 101.4, 112.1
      - 91.7, 101.0, 111.6
-     - 92.3, 101.7, 112.4
+     - 91.3, 100.5, 111.1
+     - 92.0, 101.4, 112.1
    * - Charge ratio N at 1 and 10 nA
-     - 49.82 and 50.38
-     - 49.85 and 50.37
-     - 49.79 and 50.39
+     - 49.80 and 50.37
+     - 49.83 and 50.36
+     - 49.77 and 50.39
    * - Pole-zero errors e1 and e2 at 1 nA (%)
-     - -0.19 and +0.55
-     - -0.21 and +0.51
-     - -0.19 and +0.61
+     - -0.07 and +0.46
+     - -0.10 and +0.42
+     - -0.06 and +0.51
    * - Reset time constants at 1 nA (us)
-     - 7.5 and 3.5
-     - 7.8 and 3.8
-     - 7.4 and 3.3
+     - 7.8 and 3.6
+     - 8.1 and 3.9
+     - 7.6 and 3.4
    * - C1 (pF), R1 (kohm), G2, G3 at code 16
-     - 1.057, 429.7, 2.00, 3.99
-     - 1.166, 470.7, 2.00, 3.98
-     - 0.946, 389.8, 2.00, 3.99
+     - 1.044, 433.1, 2.00, 3.97
+     - 1.153, 474.1, 2.00, 3.96
+     - 0.934, 393.1, 2.00, 3.97
 
-The model's ENC runs 2.6 to 2.7 % below the noise bench at every corner,
-because its output noise integrates 2.5 % lower. The model's ENC parts at tt and 1 nA are 85.7 e- of leakage shot noise, 75.6 e-
-of other parallel noise (M1 and the replicas), 75.3 e- of series 1/f noise,
-33.4 e- of series white noise and 54.2 e- from the shaper. The model's tail
-runs lower than the bench's at 10 nA because the core's response near 20 kHz
-is not a single pole per stage (design notes). With the PMOS replica units
-drawn at L = 45 um in place of 50 um (planted fault), the model's tail rises to
-4.3 % at tt and its row fails.
+The model's ENC runs 2.9 to 3.0 % below the noise bench at every corner. The
+model's ENC parts at tt and 1 nA are 85.5 e- of leakage shot noise, 74.2 e- of
+other parallel noise (M1 and the replicas), 72.3 e- of series 1/f noise,
+40.0 e- of series white noise and 54.0 e- from the shaper. The model's tail
+and the bench's differ by up to 0.05 points, the model's higher at 1 nA,
+because the core's response near 20 kHz is not a single pole per stage (design
+notes). With the PMOS replica units drawn at L = 45 um in place of 50 um
+(planted fault), the model's tail rises to 4.28 % at tt and its row fails
+(model bench on the patched copy, every block extracted; the fault check of
+the CI run of 2026-12-23).
 
 Long records (model)
 --------------------
 
-Made by ``make records`` on 2026-12-22 from the model bench's parameter sets at
-each corner and the spread bench over 20 mismatch samples at tt (both with the
-core extracted). Every figure in this section is a model figure unless it says
-transistors.
+Made by ``make records`` on 2026-12-23 from the model bench's parameter sets at
+each corner and the spread bench over 20 mismatch samples at tt (both with
+every block extracted). Every figure in this section is a model figure unless
+it says transistors.
 
 Linearity from 0.1 to 12 fC in 0.1 fC steps at 1 nA, mid codes, as deviation
 from the best straight line in percent of the 12 fC output, with the linearity
-bench of the CI run (transistors, extracted) beside it:
+bench of the CI run of 2026-12-23 (transistors, every block extracted) beside
+it:
 
 .. list-table::
    :header-rows: 1
@@ -837,65 +843,65 @@ bench of the CI run (transistors, extracted) beside it:
      - 
    * - 0.5
      - +0.010
-     - +0.030
-     - +0.025
-     - +0.037
+     - +0.027
+     - +0.024
+     - +0.033
      - +0.009
-     - +0.036
+     - +0.034
    * - 1
      - +0.006
-     - +0.017
      - +0.016
+     - +0.015
      - +0.019
      - +0.005
      - +0.019
    * - 2
-     - +0.000
-     - -0.005
-     - +0.002
-     - -0.006
      - -0.000
-     - -0.006
+     - -0.003
+     - +0.002
+     - -0.004
+     - -0.001
+     - -0.003
    * - 4
      - -0.004
-     - -0.027
+     - -0.026
      - -0.011
-     - -0.033
-     - -0.004
-     - -0.033
-   * - 6
-     - -0.004
      - -0.032
+     - -0.004
+     - -0.031
+   * - 6
+     - -0.005
+     - -0.030
      - -0.013
      - -0.036
      - -0.004
      - -0.036
    * - 8
      - -0.002
-     - -0.021
+     - -0.020
      - -0.006
      - -0.023
      - -0.002
-     - -0.024
+     - -0.025
    * - 10
      - +0.002
      - +0.002
      - +0.005
-     - +0.004
-     - +0.002
+     - +0.003
+     - +0.001
      - +0.002
    * - 12
      - +0.007
-     - +0.035
+     - +0.033
      - +0.021
-     - +0.040
+     - +0.039
      - +0.006
      - +0.041
    * - INL over the range
      - 0.015
-     - 0.035
+     - 0.033
      - 0.034
-     - 0.040
+     - 0.039
      - 0.016
      - 0.041
 
@@ -916,35 +922,35 @@ per electron-hole pair, at tt:
      - At 59.5 keV (%)
      - At 122 keV (%)
    * - 1
-     - 150.9
-     - 1649
-     - 2.77
-     - 1.35
+     - 150.2
+     - 1641
+     - 2.76
+     - 1.34
    * - 2
-     - 185.4
-     - 2026
-     - 3.41
-     - 1.66
+     - 184.7
+     - 2018
+     - 3.39
+     - 1.65
    * - 3
-     - 213.4
-     - 2332
-     - 3.92
-     - 1.91
+     - 212.6
+     - 2323
+     - 3.90
+     - 1.90
    * - 5
-     - 254.9
-     - 2785
-     - 4.68
-     - 2.28
+     - 254.0
+     - 2775
+     - 4.66
+     - 2.27
    * - 7
-     - 290.4
-     - 3173
-     - 5.33
-     - 2.60
+     - 289.3
+     - 3161
+     - 5.31
+     - 2.59
    * - 10
-     - 333.5
-     - 3644
-     - 6.12
-     - 2.99
+     - 332.3
+     - 3631
+     - 6.10
+     - 2.98
 
 .. list-table::
    :header-rows: 1
@@ -955,39 +961,44 @@ per electron-hole pair, at tt:
      - ENC at fast_hot
      - FWHM at tt (eV)
    * - 1
-     - 145.0
-     - 152.7
-     - 139.1
-     - 1584
-   * - 2
+     - 143.6
      - 150.9
-     - 157.8
-     - 146.5
-     - 1649
+     - 138.6
+     - 1569
+   * - 2
+     - 150.2
+     - 156.4
+     - 146.9
+     - 1641
    * - 3
-     - 157.4
-     - 163.4
-     - 154.7
-     - 1720
+     - 157.5
+     - 162.6
+     - 156.1
+     - 1721
    * - 4
-     - 164.5
-     - 169.4
-     - 163.5
-     - 1798
+     - 165.4
+     - 169.3
+     - 166.0
+     - 1807
 
-At 10 nA the ENC is 359 e- at slow_cold and 309 e- at fast_hot. Above about
-6 nA the leakage shot noise alone passes the 250 e- stretch figure, so the
-specification's 1 nA operating point is where the stretch holds.
+At 10 nA the ENC is 358 e- at slow_cold and 309 e- at fast_hot. From about
+5 nA the ENC passes the 250 e- stretch figure (254 e- at tt), as the leakage
+shot noise grows, so the specification's 1 nA operating point is where the
+stretch holds.
 
 Trim yield over 10,000 model parts at each corner (seed 1). Each part's charge
 ratio, test capacitance, C1, G2, G3, buffer gain, trim-ladder ratio, servo
 offset and DAC step are drawn from normal spreads whose sigmas come from the
-spread bench's 20 mismatch samples (relative sigma 0.16 % for N, 0.11 % for C1,
-G2 and G3, 3.8 mV for the baseline at rest). At tt the kit's rppd sheet
-tolerance (sigma 3.3 %, one third of the bcs to wcs span) scales VBL and the
-kit's cap_cmim tolerance (sigma 3.3 %) scales Ct; at slow_cold and fast_hot both
-sit at their corner values. Each part is trimmed by readout/trim.py itself,
-reading the part's model, and read with the same corner's parameters.
+spread bench's 20 mismatch samples (relative sigma 0.18 % for N, 0.10 % for C1,
+0.13 % for G2 and 0.17 % for G3, 2.5 mV for the baseline at rest). At tt the
+kit's rppd sheet tolerance (sigma 3.3 %, one third of the bcs to wcs span)
+scales VBL and the kit's cap_cmim tolerance (sigma 3.3 %) scales Ct; at
+slow_cold and fast_hot both sit at their corner values. Each part is trimmed by
+readout/trim.py itself, reading the part's model through a tester model: each
+pulse peak and each baseline reading carries 2.7 mV rms of the channel's noise
+at 100 mV/fC, scaled with the part's gain, and each return of the test step
+lifts the baseline by 0.5 mV, fading over 1.1 ms, as the holder does. Each
+part is read with the same corner's parameters.
 
 .. list-table::
    :header-rows: 1
@@ -997,37 +1008,50 @@ reading the part's model, and read with the same corner's parameters.
      - slow_cold
      - fast_hot
    * - Untrimmed gain, codes 16 and 16 (mV/fC)
-     - 101.40, sigma 0.30
-     - 101.00, sigma 0.30
-     - 101.67, sigma 0.30
+     - 100.99, sigma 0.36
+     - 100.53, sigma 0.36
+     - 101.38, sigma 0.36
    * - Untrimmed baseline (mV)
-     - 302.4, sigma 10.9 (259.2 to 340.7)
-     - 330.3, sigma 4.9
-     - 275.8, sigma 4.6
+     - 302.6, sigma 10.6 (260.9 to 340.4)
+     - 330.3, sigma 4.1
+     - 274.8, sigma 3.7
    * - Trimmed gain (mV/fC)
-     - 99.69 to 100.31
-     - 99.68 to 100.32
-     - 99.69 to 100.31
+     - 99.40 to 100.67, sigma 0.21
+     - 99.40 to 100.62, sigma 0.21
+     - 99.45 to 100.59, sigma 0.21
    * - Trimmed baseline (mV)
-     - 297.3 to 302.8
-     - 297.2 to 302.8
-     - 297.7 to 302.3
+     - 295.0 to 304.9, sigma 1.7
+     - 294.6 to 304.8, sigma 1.8
+     - 294.8 to 304.9, sigma 1.6
+   * - Parts the trim refused
+     - 23
+     - 9
+     - 47
    * - Parts within 98 to 102 mV/fC and 290 to 310 mV (%)
-     - 100.0
-     - 100.0
-     - 100.0
+     - 99.77
+     - 99.91
+     - 99.53
+   * - Parts whose gain or baseline code differs from the noiseless trim's
+     - 1380 and 1367
+     - 1347 and 1270
+     - 1324 and 1441
    * - Gain against true charge (mV/fC)
-     - 98.96, sigma 3.34 (87.3 to 113.7)
-     - 90.12
-     - 109.46
+     - 100.14, sigma 3.38 (87.9 to 114.7)
+     - 91.21
+     - 110.78
 
-The trim takes out the untrimmed spread entirely, so the absolute gain against
-the charge at ``in`` spreads only with cap_cmim: about +-10 % at three sigma
-at tt, and -9.9 % and +9.5 % at the slow_cold and fast_hot corners. The model's
-untrimmed gain sigma (0.30 mV/fC) and trimmed baseline sigma (1.4 mV) agree with
-the 100-sample transistor record above (0.30 mV/fC and 1.36 mV). Its untrimmed
-baseline sigma is larger than the transistor record's 5.1 mV because it adds
-the rppd sheet tolerance, which a mismatch run does not draw.
+Every part the trim accepts lands within both limits; the parts outside are
+those it refuses, where a reading does not rise from one code to the next under
+the reading noise (14 of 3,000 parts at fast_hot, at steps between codes 12
+and 23, in a run of the same record), which this record counts as lost. The trim takes
+out the untrimmed spread, so the absolute gain against the charge at ``in``
+spreads only with cap_cmim: about +-10 % at three sigma at tt, and -8.8 % and
++10.8 % at the slow_cold and fast_hot corners. The model's untrimmed gain sigma
+(0.36 mV/fC) stands near the 100-sample transistor record above (0.30 mV/fC),
+and its trimmed baseline sigma (1.7 mV) above that record's 1.36 mV, since the
+transistor trim reads noiselessly. Its untrimmed baseline sigma is larger than
+the transistor record's 5.1 mV because it adds the rppd sheet tolerance, which
+a mismatch run does not draw.
 
 Baseline holder
 ---------------
@@ -1126,6 +1150,14 @@ back. A return later than a run's window is printed as the window's end.
      - 0.09
      - 0.31
 
+The schematic run of 2026-12-23 (``make schematic``, every block on its
+schematic) meets every holder row that the extracted run meets but one: after
+1 pC at fast_hot OUT stays 1.0 to 1.3 mV above its baseline from 0.5 to 2 ms
+after the event, so it is not back within 1 mV in the run's 2 ms, where the
+extracted channel stays 0.5 to 0.7 mV above and is back in 207 us. The lift
+is the holder's answer to the event's return; at 1 mV the row has little
+margin over it on either view.
+
 At 200 kcps the 600 us train does not settle at slow_cold, where the follower's
 rise of about 5 mV/us no longer brings F back between pulses; the 5 ms record at
 tt (``make rate-long``, 2026-12-23, servo schematic, core, buffer and bias
@@ -1186,12 +1218,14 @@ record, with the holder before its follower's drain source and the core alone
 extracted, saw OUT's mean rise by 0.33 mV at 1 nA and by 2.4 mV at 10 nA under
 the shot noise (mean over 6 to 8 ms, still rising).
 
-The model's rate record (``make records`` on the parameter sets of the CI run of
-2026-12-22, core alone extracted, not run again since; periodic and Poisson trains of 10 fC
+The model's rate record (``make records`` on 2026-12-23, on the model bench's
+parameter sets with every block extracted; periodic and Poisson trains of 10 fC
 at 1 nA, 10 ms each, the shift averaged over the second half, Poisson seed 1)
-gives the holder's mean shift of OUT against rate. The noise-envelope offset,
-G_d sigma^2 / (2 n U_T) referred to OUT, is +1.02, +1.11 and +0.88 mV at tt,
-slow_cold and fast_hot; the trim takes out its share at 1 nA.
+gives the holder's mean shift of OUT against rate, beside the rate bench's
+steady shift of the CI run of 2026-12-23 (transistors, every block extracted).
+The noise-envelope offset, G_d sigma^2 / (2 n U_T) referred to OUT with the
+follower's answer clipped at its drain source, is +0.60, +0.62 and +0.54 mV at
+tt, slow_cold and fast_hot; the trim takes out its share at 1 nA.
 
 .. list-table::
    :header-rows: 1
@@ -1201,8 +1235,12 @@ slow_cold and fast_hot; the trim takes out its share at 1 nA.
      - tt Poisson (mV)
      - slow_cold periodic (mV)
      - slow_cold Poisson (mV)
+     - fast_hot periodic (mV)
+     - fast_hot Poisson (mV)
      - rate bench, tt / slow_cold / fast_hot (mV)
    * - 1
+     - -0.02
+     - -0.01
      - -0.02
      - -0.01
      - -0.02
@@ -1213,71 +1251,98 @@ slow_cold and fast_hot; the trim takes out its share at 1 nA.
      - -0.05
      - -0.04
      - -0.05
+     - -0.04
+     - -0.05
      - -
    * - 5
      - -0.09
      - -0.09
      - -0.09
      - -0.09
+     - -0.10
+     - -0.10
      - -
    * - 10
      - -0.19
      - -0.21
-     - -0.18
+     - -0.19
      - -0.21
+     - -0.21
+     - -0.24
      - -
    * - 20
      - -0.38
      - -0.38
-     - -0.37
-     - -0.37
+     - -0.38
+     - -0.38
+     - -0.42
+     - -0.42
      - -
    * - 50
-     - -1.03
-     - -0.89
      - -1.05
-     - -0.88
+     - -0.91
+     - -1.07
+     - -0.91
+     - -1.13
+     - -0.99
      - -
    * - 100
-     - -2.59
-     - -2.06
-     - -2.88
-     - -2.06
-     - -3.258 / -3.670 / -3.351
+     - -2.73
+     - -2.19
+     - -3.10
+     - -2.27
+     - -2.71
+     - -2.33
+     - -3.3 / -3.7 / -3.4
    * - 200
-     - -15.19
-     - -3.95
-     - -45.06
-     - -4.19
-     - -13.249 / +104.320 / -10.305
+     - -52.30
+     - -5.61
+     - -102.18
+     - -8.10
+     - -20.65
+     - -4.89
+     - -14.8 / +48.2 / -10.7
    * - 500
-     - -469.41
-     - -18.89
-     - -445.63
-     - -98.05
+     - -476.71
+     - -289.89
+     - -434.94
+     - -357.43
+     - -459.34
+     - -178.81
      - -
 
-Periodic trains at 500 kcps keep OUT above rest at every instant between pulses,
-and the held level runs away (still falling 92 mV over the second half of the
-train at tt); Poisson trains leave gaps and hold. The rate bench's figures are
-the level between pulses at steady state, the model's the mean shift of the
-holder's share of OUT, so the two differ by the pile-up between pulses at
-200 kcps.
+Up to 100 kcps the model and the rate bench agree within 0.7 mV. At 200 kcps
+periodic they part: the model reads -52.3 mV at tt and -102.2 mV at slow_cold,
+where the rate bench's projection reads -14.8 and +48.2 mV (not settled) and
+the 5 ms transient at tt settles at -11.3 mV. The model's follower climbs back
+at most at the rise it was given, a constant, while on transistors F's climb
+after each pulse depends on its deficit and on the charge that FD returns
+through xcfd (3.9 to 7.2 mV/us at slow_cold for deficits of 42 to 105 mV,
+direct runs of the model bench's servo deck); the model's holder_agreement row
+is judged at 100 kcps only, and no model figure at 200 kcps periodic is relied
+on. Periodic trains at 500 kcps keep OUT above rest at every instant between
+pulses and the held level runs away (still falling 150 mV over the second half
+of the train at tt); Poisson trains at 500 kcps fall too (-290 mV at tt, still
+falling 44 mV over the second half). The rate bench's figures are the level
+between pulses at steady state, the model's the mean shift of the holder's
+share of OUT.
 
-A 59.5 keV line has 1645 eV FWHM of electronic noise at 1 nA (model, tt). The
+A 59.5 keV line has 1641 eV FWHM of electronic noise at 1 nA (model, tt). The
 held baseline's wander adds in quadrature and its mean shift moves the line:
 at 100 kcps, Poisson with a pile-up inspector that keeps a pulse with no other
-arrival from 8 us before to 2 us after, the line moves by -460 eV and widens by
-1 eV to 1646 eV FWHM; at 200 kcps by -874 eV to 1647 eV.
+arrival from 8 us before to 2 us after, the line moves by -462 eV and widens by
+1 eV to 1642 eV FWHM; at 200 kcps by -975 eV to 1645 eV (at slow_cold -1267 eV
+to 1728 eV from 1709 eV).
 
 Plots
 -----
 
 doc/plots.py (``make plots``) draws every plot below from the run folders of a
-whole sign-off run of signoff/channel.toml, here the CI run of 2026-12-22
-(extracted), and the PNGs are committed as generated files. The ENC plot draws
-the model from the parameter sets that the model bench left in that run, with
-the noise bench's figure at 1 nA. doc/layout_plot.py draws the core layout.
+whole sign-off run of signoff/channel.toml, here the CI run of 2026-12-23
+(every block extracted), and the PNGs are committed as generated files. The
+ENC and rate plots draw the model from the parameter sets that the model bench
+left in that run, with the noise bench's figure at 1 nA and the rate bench's
+steady shifts. doc/layout_plot.py draws the block layouts.
 
 .. image:: pulse.png
 .. image:: leakage.png

@@ -295,6 +295,15 @@ names another run.
   sweep of the drawn current; F then reads 1.04096 V at 2 I_P, against
   1.04104 V with the servo's schematic (ngspice runs of the model bench's
   deck, tt).
+- ``make schematic`` with every block drawn fell at tt to a false operating
+  point with OUT near 105 mV in the stability, rate, overload and events
+  benches (2026-12-23). The benches' seeds come from the extracted channel, so
+  most inner nodes that they name (the bias's resistor taps among them) do
+  not exist in the schematics; ngspice ignored those nodesets, the direct
+  Newton missed, and the gmin steps ended in the false state. ``make seeds``
+  now also writes benches/seeds_schematic.sp from the channel's operating
+  point on every block's schematic, which it already took for the stability
+  rig, and ``make schematic`` runs copies of the benches that read it.
 
 Channel on the extracted core
 -----------------------------
@@ -418,6 +427,17 @@ model-parameters``, extracted core in every block run).
 - The static transfer of S1 first ended 0.6 V above rest, and the model
   refused 12 fC at fast_hot, where the smaller C1 lifts the V1 peak to
   0.61 V. The block sweep now reaches 0.78 V above rest.
+- The model's rate record with every block extracted (``make records``,
+  2026-12-23) reads -52.3 mV at tt and -102.2 mV at slow_cold for periodic
+  trains at 200 kcps, against -14.8 mV from the rate bench's projection and
+  -11.3 mV from the 5 ms transient at tt; up to 100 kcps the two agree within
+  0.7 mV. The model caps the follower's climb at one rise rate, while on
+  transistors the climb after each pulse grows with F's deficit and with the
+  charge that FD returns through xcfd (3.9, 5.2 and 7.2 mV/us for deficits of
+  42, 66 and 105 mV at slow_cold, direct runs of the model bench's servo
+  deck). Not mended: the model's follower would need FD as a state of its own.
+  The model's 200 kcps periodic figures are printed but relied on nowhere, and
+  rate_200k stands pending on the transistors' figures.
 
 Overload
 --------
@@ -551,6 +571,15 @@ extracted, run one bench at one corner with ``signoff sim``.
   drives the model's follower with the transistors' own A(t) gives 0.44 mV at
   slow_cold, so most of what is left lies in the follower, and no large-signal
   law of the amplifier was needed to meet the row.
+
+- With every block on its schematic (``make schematic``, 2026-12-23), OUT
+  after 1 pC at fast_hot stays 1.0 to 1.3 mV above its baseline from 0.5 to
+  2 ms after the event, so events_1p_return reads the run's end, 2020 us,
+  against its 1000 us; the extracted channel stays 0.5 to 0.7 mV above and
+  is back in 207 us, so the sign-off row is met. The lift is the holder's
+  answer to the event's return, and the row's 1 mV leaves little margin over
+  it. Not mended in this issue: the extracted view is the one signed off, and
+  the schematic's figure stands in the datasheet beside it.
 
 CI time
 -------

@@ -85,7 +85,7 @@ def linearity(arguments):
             amplitudes = post.linearity_amplitudes(table["time"], table["v(out)"])
             bench_charges = post.LINEARITY_CHARGES_FC
             bench = measure.line_deviation_percent(bench_charges, amplitudes)
-            print("transistors, linearity bench (extracted core), 0.5 to 12 fC")
+            print("transistors, linearity bench of the run given, 0.5 to 12 fC")
             print("charge_fc  transistors_pct")
             for charge, value in zip(bench_charges, bench):
                 print(f"{charge:9.1f}  {value:+.4f}")

@@ -4,6 +4,10 @@ Run as `python3 -m readout.seeds TT SLOW_COLD FAST_HOT > benches/seeds_corners.s
 argument the nodes.txt of the operating_point bench at that corner. With --rig, the
 arguments are the same bench's nodes on the core's schematic, and the output seeds the
 stability rig (the channel's blocks at the top level) and the macro beside it (xref).
+With --schematic, the arguments are the same nodes on every block's schematic, and the
+output is the channel benches' seeds for `make schematic`, whose inner nodes bear the
+schematics' names and not those that the extraction gives; with both flags, the rig's
+seeds for `make schematic`, at every corner.
 """
 
 import re
@@ -88,12 +92,14 @@ def corner_nodes(corners):
     return names, nodes
 
 
-def seeds_text(corners):
+def seeds_text(corners, schematic=False):
     """The seeds file for {corner: {node: volts}} of the three sign-off corners."""
     names, nodes = corner_nodes(corners)
 
-    lines = ["* OPERATING POINT SEEDS AT EACH CORNER",
-             "* Written by make seeds from the operating point at 1 nA and mid codes. From",
+    view = ("* Written by make seeds from the operating point of every block's schematic, for",
+            "* make schematic, at 1 nA and mid codes. From") if schematic else (
+            "* Written by make seeds from the operating point at 1 nA and mid codes. From",)
+    lines = ["* OPERATING POINT SEEDS AT EACH CORNER", *view,
              "* these levels Newton converges directly, where the gmin steps took 3,500 to",
              "* 4,800 iterations. The supply picks the corner. A run far from every corner",
              "* fails the direct Newton and goes on to the gmin steps as before. The servo's",
@@ -142,38 +148,57 @@ def rig_names(node):
     return [flat, f"xref.{inner}"]
 
 
-def rig_text(corners):
-    """Seeds of the stability rig and its reference macro for {corner: {node: volts}}."""
+def rig_text(corners, schematic=False):
+    """Seeds of the stability rig and its reference macro for {corner: {node: volts}}.
+
+    With schematic, for `make schematic`, tt is seeded too: with every block on its
+    schematic the reference macro's rough seeds fell to a false state at tt.
+    """
     names, nodes = corner_nodes(corners)
     lines = ["* OPERATING POINT SEEDS OF THE STABILITY RIG AT EACH CORNER",
              "* Written by make seeds from the operating point of the channel on the core's",
              "* schematic, at 1 nA and mid codes: each node under the rig's name and under the",
              "* reference macro's, at slow_cold and fast_hot. The supply picks the corner."]
-    # No block at tt: there the rig's own rough seeds reach the operating point through
-    # the gmin steps, and the full seeds stopped both Newton and the steps.
-    for name, condition in SELECT[1:]:
-        lines += ["", f".if ({condition})"]
+    if schematic:
+        lines[1:4] = ["* Written by make seeds, for make schematic, from the operating point of the",
+                      "* channel on every block's schematic, at 1 nA and mid codes: each node under",
+                      "* the rig's name and under the reference macro's, at every corner. The supply",
+                      "* picks the corner."]
+    # Without schematic, no block at tt: there the rig's own rough seeds reach the
+    # operating point through the gmin steps, and the full seeds stopped both Newton and
+    # the steps.
+    chain = SELECT[1:] + SELECT[:1] if schematic else SELECT[1:]
+    for position, (name, condition) in enumerate(chain):
+        if schematic:
+            keyword = ".if" if position == 0 else ".elseif" if condition else ".else"
+        else:
+            keyword = ".if"
+        lines += ["", f"{keyword} ({condition})" if condition else keyword]
         for node in sorted(nodes):
             for target in rig_names(node):
                 lines.append(f".nodeset v({target})={corners[name][node]:.6g}")
-        lines.append(".endif")
+        if not schematic or position == len(chain) - 1:
+            lines.append(".endif")
     return "\n".join(lines) + "\n"
 
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    rig = bool(arguments) and arguments[0] == "--rig"
-    if rig:
+    flags = set()
+    while arguments and arguments[0] in ("--rig", "--schematic"):
+        flags.add(arguments[0])
         arguments = arguments[1:]
     if len(arguments) != len(SELECT):
-        print("usage: python3 -m readout.seeds [--rig] TT SLOW_COLD FAST_HOT", file=sys.stderr)
+        print("usage: python3 -m readout.seeds [--rig] [--schematic] TT SLOW_COLD FAST_HOT", file=sys.stderr)
         return 2
     try:
         corners = {}
         for (name, _), path in zip(SELECT, arguments):
             with open(path) as handle:
                 corners[name] = read_nodes(handle.read())
-        sys.stdout.write(rig_text(corners) if rig else seeds_text(corners))
+        schematic = "--schematic" in flags
+        sys.stdout.write(rig_text(corners, schematic) if "--rig" in flags else
+                         seeds_text(corners, schematic))
     except (OSError, MeasurementError) as error:
         print(f"seeds: {error}", file=sys.stderr)
         return 1

@@ -80,3 +80,36 @@ def test_rig_seeds_at_slow_cold_and_fast_hot_only():
     assert not any("=2.4" in line for line in lines if line.startswith(".nodeset v(xbias.np)"))
     with pytest.raises(MeasurementError):
         seeds.rig_text({"tt": corner(0.0), "slow_cold": corner(0.1)})
+
+
+def test_schematic_seeds_say_so_and_keep_the_levels(tmp_path, capsys):
+    levels = {"tt": corner(0.0), "slow_cold": corner(0.1), "fast_hot": corner(-0.1)}
+    plain = seeds.seeds_text(levels).splitlines()
+    schematic = seeds.seeds_text(levels, schematic=True).splitlines()
+    assert "for" in schematic[1] and "schematic" in schematic[1]
+    assert not any("schematic" in line for line in plain)
+    assert [line for line in plain if not line.startswith("*")] == \
+        [line for line in schematic if not line.startswith("*")]
+    paths = []
+    for name, offset in (("tt", 0.0), ("slow_cold", 0.1), ("fast_hot", -0.1)):
+        path = tmp_path / f"{name}.txt"
+        path.write_text(cards(corner(offset)))
+        paths.append(str(path))
+    assert seeds.main(["--schematic", *paths]) == 0
+    assert "every block's schematic" in capsys.readouterr().out
+    assert seeds.main(["--schematic", *paths[:2]]) == 2
+
+
+def test_schematic_rig_seeds_hold_tt_as_well():
+    levels = {"tt": corner(0.0), "slow_cold": corner(0.1), "fast_hot": corner(-0.1)}
+    plain = seeds.rig_text(levels).splitlines()
+    lines = seeds.rig_text(levels, schematic=True).splitlines()
+    assert ".nodeset v(xbias.np)=2.4" not in plain
+    first = lines.index(".if (vdd < 3.15)")
+    second = lines.index(".elseif (vdd > 3.45)")
+    third = lines.index(".else")
+    assert first < second < third < lines.index(".endif")
+    assert ".nodeset v(xbias.np)=2.5" in lines[first:second]
+    assert ".nodeset v(xref.xbias.np)=2.3" in lines[second:third]
+    assert ".nodeset v(xbias.np)=2.4" in lines[third:]
+    assert lines.count(".endif") == 1

@@ -273,7 +273,10 @@ Other targets:
   are the same on every layer. It stays outside CI.
 - `make seeds` rewrites benches/seeds_corners.sp and benches/seeds_rig.sp, the
   operating point of every node at each corner that the benches start Newton
-  from, after any change of a cell or of the layout. Both are generated files.
+  from, after any change of a cell or of the layout, and the same from the
+  schematics' own operating point for `make schematic`
+  (benches/seeds_schematic.sp and benches/seeds_rig_schematic.sp). All four
+  are generated files.
 - `make blocks` runs the block benches in benches/blocks at one corner
   (CORNER=tt by default).
 - `make crossings` runs the pulse, linearity and psrr benches and the shortest
@@ -282,7 +285,8 @@ Other targets:
   bcs and with wcs passives, all at 3.0 V), each run in its own folder under
   build/crossings. It stays outside CI, and its table is in the datasheet.
 - `make schematic` runs every row of signoff/channel.toml with the schematics
-  of the drawn blocks in place of their layouts, for the datasheet's side-by-side figures.
+  of the drawn blocks in place of their layouts, from copies of the benches
+  that read the schematic seeds, for the datasheet's side-by-side figures.
 - `make mismatch` runs 100 mismatch samples of the leakage and trim benches and
   prints their spread. It stays outside CI, and its record is in the datasheet.
 - `make model-parameters` runs the model bench at the three corners and keeps
