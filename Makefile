@@ -95,9 +95,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The channel's run is the longest by far, so the other configurations run beside it, one
-# after another on two cores; the channel's report prints after theirs. In the CI run of
-# 2026-12-23 they took 8 minutes in all on eight cores, and the channel's spec check, after which its
-# fault copies are made, 16 minutes.
+# after another on two cores; the channel's report prints after theirs. They must end before
+# the channel's fault copies, which copy the build folder, are made after its spec check: in
+# the CI run of 2026-12-23 they ended 15.5 minutes after the start and that check at 17.
 SIDE_RUNS := $(filter-out signoff/channel.toml,$(SIGNOFF_RUNS))
 
 signoff: layout

@@ -15,12 +15,10 @@ figure is older than the drawing of a block, the run it names says which blocks
 were then extracted) or schematic (every block from its schematic), or model
 (readout/model.py, whose parameters come from block runs at the same corner).
 The macro has no clocked or synthesised logic, so no logic bench, flow or logic
-fault applies. The records outside CI (trim records, baseline shift,
-crossings, mismatch record, model against the transistors and the long model
-records other than the rate record) were made with the linear servo that the
-baseline holder replaced, on the extracted core alone, and have not been run
-again with the holder or the other blocks drawn; the tables in this datasheet
-that come from them say so.
+fault applies. The records outside CI (schematic run, baseline shift,
+crossings, mismatch record, model parameters and the long model records) were
+run again on 2026-12-23 with every block drawn and extracted; each table names
+its run.
 
 Ports
 -----
@@ -261,31 +259,28 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - 0.070
 
 The ENC is referred to charge drawn from ``in`` (noise bench, 5 fC current
-pulse). Its schematic figures come from the noise bench alone on the schematic
-configuration (``signoff sim``, 2026-12-22), run after the bench took this
-reference. The three model rows come from the model bench, whose block runs
-simulate the extracted core, so the schematic run does not make them.
+pulse). Its schematic figures, the model rows' among them, come from the
+schematic run of 2026-12-23, whose model bench runs its block runs on the
+schematics.
 
-Over the ten mismatch samples at tt of the sign-off, extracted, the trimmed gain
-spans 99.71 to 100.28 mV/fC, the trimmed baseline 297.5 to 302.0 mV, the gain
-change with leakage reaches 0.84 % and the tail 0.43 %. On the schematic the
-same samples give 99.77 to 100.23 mV/fC, 297.5 to 302.1 mV, 0.61 % and
-0.26 %. In the schematic run, sample 3 gave no leakage figures: at 2 nA every
-start, the retries included, ended in the transient fallback's dead state (OUT
-at 104 mV), which the bench refuses. That sample is not in the CI
-configuration, which simulates the extracted core, where all ten samples and
-the 100-sample record below converged.
+Over the ten mismatch samples at tt of the sign-off (CI run of 2026-12-23,
+every block extracted), the trimmed gain spans 99.67 to 100.23 mV/fC, the
+trimmed baseline 298.8 to 302.5 mV, the gain change with leakage reaches
+0.83 % and the tail 0.34 %. On the schematic (schematic run of 2026-12-23) the
+same samples give 99.75 to 100.25 mV/fC, 297.8 to 302.5 mV, 0.61 % and
+0.26 %, and every sample gave its figures.
 
 The extraction puts 0.59 fF of wiring between ``test`` and ``in`` beside Ct, so
 Ct is drawn 49.39 fF and the two make 49.98 fF, 0.038 % under Ct_nom (row
 core_test_cap, extracted). A 5 fC current pulse at IN and the same charge through
 Ct read within 0.04 % at tt (pulse and noise benches, extracted). On the
 schematic, which holds the drawn Ct without its wiring, the test path injects
-1.2 % less than Ct_nom x dV. The
-gain change with leakage and the tail grow by 25 to 60 % on the extracted core
-and stay below half of their limits. The PSRR at 1 MHz falls from 61 to 44 dB
-at tt on the extracted core, and its worst point from DC to 1 MHz stays above
-39 dB at every corner.
+1.2 % less than Ct_nom x dV. With
+every block extracted the gain change with leakage grows by 29 to 46 % and the
+tail by up to 16 %, both below half of their limits. The PSRR at 1 MHz falls
+from 61.5 to 48.6 dB at tt, and its worst point from DC to 1 MHz from 44.6 to
+36.1 dB at tt and to 33.2 dB at slow_cold, above its 20 dB at every corner
+(every-corner table).
 
 Loops
 -----
@@ -295,12 +290,12 @@ point (stability bench, Tian's double injection, CI run of 2026-12-23), with the
 open-loop unity-gain frequency of each shaper opamp. The probed rig is built
 from the schematic inner cells, with the extracted bias, baseline DAC and servo
 beside them, and the stability rig configuration holds its operating point to
-the macro's within 1 mV (schematic, same CI run). The buffer alone, the
-overshoot rows of the extracted core and the A2 overshoot come from the CI run
-of 2026-12-22. A1 and A2 inside the flat extracted core are judged by the overshoot of OUT1 and OUT2
+the macro's within 1 mV (schematic, same CI run). The buffer alone (its
+schematic) and the overshoot rows of the extracted core come from the same CI
+run. A1 and A2 inside the flat extracted core are judged by the overshoot of OUT1 and OUT2
 after a 0.5 fC step with a 1 ns edge, read as the phase margin of the
 second-order loop with that overshoot (core_step bench, core configuration, CI
-run of 2026-12-22, extracted). At tt the two methods agree within 1 degree for
+run of 2026-12-23, extracted). At tt the two methods agree within 1 degree for
 A1.
 
 .. list-table::
@@ -381,7 +376,8 @@ No run can see placement: LVS drops the shorted dummies and the mismatch samples
 ignore where a device sits, so the rows above are read from the layout.
 
 From the extraction of the core configuration (``signoff run
-signoff/core.toml``, 2026-12-22, extracted):
+signoff/core.toml`` in the CI run of 2026-12-23, extracted; the A1 load-gate
+row, which that run does not print, from the extraction of 2026-12-22):
 
 .. list-table::
    :header-rows: 1
@@ -403,7 +399,7 @@ signoff/core.toml``, 2026-12-22, extracted):
      - -0.32 and +1.32
    * - Wiring capacitance in all (fF)
      - not a row
-     - 1994
+     - 1988
    * - A1 load gate to every net but vdd (fF)
      - not a row
      - 9.9 (2.5 to vss)
@@ -656,10 +652,15 @@ Mismatch record
 ---------------
 
 ``make mismatch`` ran 100 fixed-seed mismatch samples at tt of the leakage and
-trim benches on 2026-12-22, with the core extracted (76 min on 8 cores, shared
-with other runs, 486 CPU-minutes). Every sample gave its figures and every one
-meets its limit, so no sample stands in signoff/pending. One leakage sample
-(95) needed two fresh starts at 10 nA before its operating point was at rest.
+trim benches on 2026-12-23, with every block extracted (about 65 min on
+8 cores, shared with other runs). Every trim sample and 99 of the 100 leakage
+samples gave their figures, and every figure meets its limit. Leakage sample 48
+gave no figure: its operating point at 10 nA was not found (ngspice's
+transient fallback stopped with its time step too small), and the bench's
+fresh starts, made for an operating point that moved, then had no data to
+start from; its runs at 1, 2 and 5 nA were made. The CI's ten samples are
+other draws and all pass. This sample stands as a listed miss of this record,
+outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -673,62 +674,63 @@ meets its limit, so no sample stands in signoff/pending. One leakage sample
    * - Trimmed gain (mV/fC)
      - 98 to 102
      - 99.67
-     - 100.28
-     - 99.99
-     - 0.18
+     - 100.30
+     - 99.97
+     - 0.17
    * - Trimmed baseline (mV)
      - 290 to 310
-     - 297.5
-     - 302.4
-     - 300.0
-     - 1.36
+     - 297.6
+     - 302.5
+     - 300.3
+     - 1.44
    * - Gain change, 1 to 10 nA (%)
      - at most 2
      - 0.39
-     - 0.84
-     - 0.65
-     - 0.091
+     - 0.89
+     - 0.66
+     - 0.094
    * - Tail five peaking times after the peak (%)
      - at most 1
-     - 0.030
-     - 0.456
-     - 0.189
-     - 0.082
+     - 0.009
+     - 0.347
+     - 0.165
+     - 0.075
    * - Untrimmed gain, codes 16 and 16 (mV/fC)
      - none
-     - 100.6
-     - 102.3
-     - 101.4
-     - 0.30
+     - 100.4
+     - 101.6
+     - 101.0
+     - 0.29
    * - Untrimmed baseline, codes 16 and 16 (mV)
      - none
-     - 290.6
-     - 315.8
-     - 302.4
-     - 5.1
+     - 297.0
+     - 313.4
+     - 303.6
+     - 3.36
    * - Gain code
      - 0 to 31
-     - 12
+     - 14
      - 15
-     - 13.7
-     - 0.56
+     - 14.5
+     - 0.50
    * - Baseline code
      - 0 to 31
      - 13
-     - 18
-     - 15.5
-     - 1.07
+     - 17
+     - 15.3
+     - 0.74
    * - Trim readings
      - none
      - 7
-     - 7
-     - 7
-     - 0
+     - 8
+     - 7.8
+     - 0.38
 
-The chosen gain codes lie 12 or more codes from either end and the baseline
-codes 13 or more, so the trim ranges keep a wide margin at 100 samples (about
-2.5 sigma). With a sigma of 0.082 % and a mean of 0.19 %, the tail stays near
-0.43 % at three sigma against its 1 % limit.
+The chosen gain codes lie 14 or more codes from either end and the baseline
+codes 13 or more, so the trim ranges keep a wide margin at 100 samples. With a
+sigma of 0.075 % and a mean of 0.165 %, the tail stays near 0.39 % at three
+sigma against its 1 % limit. The gain change and tail are over the 99 leakage
+samples with figures.
 
 Model against the transistors
 -----------------------------
@@ -1047,11 +1049,11 @@ and 23, in a run of the same record), which this record counts as lost. The trim
 out the untrimmed spread, so the absolute gain against the charge at ``in``
 spreads only with cap_cmim: about +-10 % at three sigma at tt, and -8.8 % and
 +10.8 % at the slow_cold and fast_hot corners. The model's untrimmed gain sigma
-(0.36 mV/fC) stands near the 100-sample transistor record above (0.30 mV/fC),
-and its trimmed baseline sigma (1.7 mV) above that record's 1.36 mV, since the
-transistor trim reads noiselessly. Its untrimmed baseline sigma is larger than
-the transistor record's 5.1 mV because it adds the rppd sheet tolerance, which
-a mismatch run does not draw.
+(0.36 mV/fC) stands near the 100-sample transistor record above (0.29 mV/fC),
+and its trimmed baseline sigma (1.7 mV) above that record's 1.44 mV, since the
+transistor trim reads noiselessly. Its untrimmed baseline sigma at tt is larger
+than the transistor record's 3.36 mV because it adds the rppd sheet tolerance,
+which a mismatch run does not draw.
 
 Baseline holder
 ---------------
@@ -1212,7 +1214,9 @@ exactly), and the total, the two moves added. The trim takes out the share at
 
 The transistor record of the same move under seeded shot noise at 10 nA
 (``make leakage-noise``, two 10 ms transients at tt, about 40 minutes on one
-core) has not been run with the final servo or with every block drawn, so the
+core with the core alone extracted) was started on 2026-12-23 with every block
+extracted and stopped at its bench's 120-minute limit, on a machine shared
+with the schematic, mismatch and crossing runs; it has no figure, so the
 model's offset is not yet checked against the transistors here. An earlier
 record, with the holder before its follower's drain source and the core alone
 extracted, saw OUT's mean rise by 0.33 mV at 1 nA and by 2.4 mV at 10 nA under

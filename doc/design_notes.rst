@@ -581,6 +581,15 @@ extracted, run one bench at one corner with ``signoff sim``.
   it. Not mended in this issue: the extracted view is the one signed off, and
   the schematic's figure stands in the datasheet beside it.
 
+- In the 100-sample mismatch record with every block extracted (``make
+  mismatch``, 2026-12-23), leakage sample 48 found no operating point at
+  10 nA: ngspice's transient fallback stopped with its time step too small.
+  The leakage bench starts again from the levels it went to and then from
+  the fixed seeds when an operating point moves, but a run whose operating
+  point fails leaves no data, so its fresh starts failed as well. Not mended
+  in this issue: the ten samples of CI all pass, and the sample stands as a
+  listed miss of the record in the datasheet.
+
 CI time
 -------
 

@@ -169,10 +169,7 @@ def rig_text(corners, schematic=False):
     # the steps.
     chain = SELECT[1:] + SELECT[:1] if schematic else SELECT[1:]
     for position, (name, condition) in enumerate(chain):
-        if schematic:
-            keyword = ".if" if position == 0 else ".elseif" if condition else ".else"
-        else:
-            keyword = ".if"
+        keyword = ".if" if position == 0 or not schematic else ".elseif" if condition else ".else"
         lines += ["", f"{keyword} ({condition})" if condition else keyword]
         for node in sorted(nodes):
             for target in rig_names(node):
