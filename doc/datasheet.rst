@@ -6,7 +6,7 @@ The channel turns the charge of one CZT pixel into a unipolar pulse of
 a hard analog macro on sg13_hv devices, rppd resistors and cap_cmim capacitors,
 DC-coupled to a 2 pF pixel with 1 to 10 nA of leakage, and runs from one 3.0 to
 3.6 V supply over 0 to 70 C. All six blocks are drawn (the core, the shaper,
-the buffer, the bias, the baseline DAC and the servo, layout/*.py) and every
+the buffer, the bias, the baseline DAC and the servo, ``layout/*.py``) and every
 channel bench simulates them as extracted.
 
 Each figure below names the run that made it and its view: extracted (every
