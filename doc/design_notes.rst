@@ -200,6 +200,15 @@ names another run.
 - The shaper's wire-load estimates would have counted the wiring twice once
   the shaper is extracted; they left cells/shaper.sp, and with them the
   stability rig's copies of the same caps.
+- A TopVia1 must lie wholly inside its Metal5 (TV1.c), and TopMetal2 lines
+  wider than 5 um keep 5 um apart where they run side by side for more than
+  50 um (TM2.bR). Neither shows in signoff's DRC: the kit deck measures TV1.c
+  only where Metal5 is present, and its whole run (run_drc.py on the servo)
+  did not flag the straps. A TopVia1 on the baseline DAC's 0.4 um via pad, one
+  at the corner of a core shield wall that ran past its floor, and the servo's
+  straps above the rows, 2.7 and 3.2 um from the last strap over the rows,
+  broke them. The DAC's TopVia1 now has a 1 um Metal5 pad, the core shield's
+  floor takes in every wall, and all the servo's straps keep one 15 um pitch.
 - The DAC's step bench first took a fresh operating point at each code, which
   stalled on the rppd model at slow_cold, and a DC sweep of the code stalled
   where every bit turns at once. The codes now follow one another in a single

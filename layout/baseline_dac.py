@@ -320,6 +320,7 @@ def draw_baseline_dac(drawing, circuits):
     _, end_box, end_x = rfil_last
     end_y = end_box.center().y
     drawing.via(cell, end_x, end_y, "Metal1", "Metal5")
+    drawing.square(cell, "Metal5", end_x, end_y, 1.0)  # TopVia1 landing: the via lies wholly inside Metal5
     drawing.square(cell, "TopVia1", end_x, end_y, 0.42)
     wiring.add(top_net, "TopMetal1", end_x - 0.85, end_y - 0.85, strap_x + 0.85, end_y + 0.85)
     wiring.add(top_net, "TopMetal1", strap_x - 0.85, end_y - 0.85, strap_x + 0.85, plates[landing].bottom + 1.0)

@@ -12,10 +12,13 @@ TM1 = 1.64  # TopMetal1 width and space
 
 
 def vdd_shield(drawing, cell, walls, floor):
-    """TopMetal1 walls over a Metal5 floor that reaches a vdd bottom plate, each wall tied to the floor."""
+    """TopMetal1 walls over a Metal5 floor that reaches a vdd bottom plate, each wall tied to the floor.
+
+    The floor takes in every wall, so each wall's TopVia1 lands wholly on Metal5.
+    """
     walls = walls.merged()
     cell.shapes(drawing.layers["TopMetal1"]).insert(walls)
-    cell.shapes(drawing.layers["Metal5"]).insert(floor.merged())
+    cell.shapes(drawing.layers["Metal5"]).insert((floor + walls).merged())
     for piece in walls.sized(-630).each():  # TopVia1 enclosure and half the via
         corner = next(piece.each_point_hull()).to_dtype(0.001)
         drawing.square(cell, "TopVia1", corner.x, corner.y, 0.42)

@@ -6,7 +6,7 @@ from draw import (PITCH, RES_PITCH, ROOT, Drawing, Wiring, db, draw_resistor, dr
 MARGIN = 30.0  # west band of risers under a vss plate
 WELL_GAP = 6.0  # between n-wells on different nets
 SEGMENT = 110.0  # longest rppd segment beside the integrator cap
-ROOF = (10.0, 15.0)  # TopMetal2 strap width and pitch
+ROOF = (10.0, 15.0)  # TopMetal2 strap width and pitch; the 5 um between straps is the space beside a wide line (TM2.bR)
 
 
 def ordered(below, shared, above):
@@ -247,13 +247,16 @@ def draw_servo(drawing, circuits):
         wiring.reach("vss", channel["vss"], 1.5)
         drawing.via_stack(cell, 1.5, channel["vss"], "Metal4", "Metal5")
     strap, pitch = ROOF
-    rows_top = r4 + 2.0
-    for y in strap_levels(0.5, rows_top, strap, pitch):
+    # Every strap keeps to the one pitch, above the rows too, so no two run closer than the wide-line space.
+    rows = strap_levels(0.5, r4 + 2.0, strap, pitch)
+    above = strap_levels(rows[-1] + pitch, height, strap, pitch)
+    for y in rows:
         roof_strap(drawing, cell, 0.0, width, y, strap)
-    for y in strap_levels(rows_top + 1.5, height, strap, pitch):
+    for y in above:
         roof_strap(drawing, cell, 0.0, cint_x - 3.0, y, strap)
-    drawing.rect(cell, "Metal5", cint_end + 0.6, cint_y - 0.6, column_x + 2.0, cint[0].top + 0.6)
-    for y in strap_levels(cint_y, cint[0].top, strap, pitch):
+    column_top = cint[0].top + 0.6
+    drawing.rect(cell, "Metal5", cint_end + 0.6, cint_y - 0.6, column_x + 2.0, column_top)
+    for y in (y for y in above if y + 6.5 <= column_top):  # each strap's TopMetal1 landing on the column
         drawing.box(cell, "TopMetal2", db.DBox(cint_x - 0.6, y, column_x + 2.0, y + strap))
         drawing.rect(cell, "TopMetal1", column_x - 1.3, y + 3.5, column_x + 1.3, y + 6.5)
         for via_y in (y + 4.2, y + 5.8):
