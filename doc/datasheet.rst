@@ -18,7 +18,17 @@ The macro has no clocked or synthesised logic, so no logic bench, flow or logic
 fault applies. The records outside CI (schematic run, baseline shift,
 crossings, mismatch record, model parameters and the long model records) were
 run again on 2026-12-23 with every block drawn and extracted; each table names
-its run.
+its run. The drawing of 2026-12-24 differs from theirs in three places only: a
+1 um Metal5 pad under the baseline DAC's one TopVia1, 0.9 um2 more vdd Metal5
+under a wall of the core's vdd shield, and the servo's TopMetal2 straps above
+its rows, 1.8 to 2.3 um higher. The servo's extracted wiring grew by 0.8 fF in
+all, with 1.3 fF more from vint to vss (86.9 against 85.6 fF), and the core's
+and the DAC's by under 0.05 fF each (extractions of both drawings, ``make
+layout``). The CI run of 2026-12-24 on the new drawing reads every figure
+that these pages print from the CI run of 2026-12-23 the same, to the digits
+printed, but the worst PSRR at tt (36.0 against 36.1 dB), the start-up at slow_cold (9.04
+against 9.05 ms), the excursion and gain after 150 fC at slow_cold and the
+recovery, whose bench runs at a tighter tolerance now.
 
 Ports
 -----
@@ -100,7 +110,7 @@ referred to Ct_nom x dV.
 Figures at every corner
 -----------------------
 
-Extracted (ext.) figures are from the CI sign-off run of 2026-12-23 with all
+Extracted (ext.) figures are from the CI sign-off run of 2026-12-24 with all
 six blocks drawn and extracted (.ci/run on a fresh clone; the model rows from
 its model bench; the lowest OUT2 from its linearity bench's post-processing
 log). Schematic (sch.) figures are from the schematic run of 2026-12-23
@@ -195,7 +205,7 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - 151.3
    * - PSRR, worst DC to 1 MHz (dB)
      - at least 20
-     - 36.1
+     - 36.0
      - 44.6
      - 33.2
      - 41.4
@@ -221,7 +231,7 @@ HBT wcs) and fast_hot (ff, 3.6 V, 70 C, bcs).
      - at most 20
      - 7.59
      - 7.53
-     - 9.05
+     - 9.04
      - 8.94
      - 5.83
      - 5.00
@@ -263,7 +273,7 @@ pulse). Its schematic figures, the model rows' among them, come from the
 schematic run of 2026-12-23, whose model bench runs its block runs on the
 schematics.
 
-Over the ten mismatch samples at tt of the sign-off (CI run of 2026-12-23,
+Over the ten mismatch samples at tt of the sign-off (CI run of 2026-12-24,
 every block extracted), the trimmed gain spans 99.67 to 100.23 mV/fC, the
 trimmed baseline 298.8 to 302.5 mV, the gain change with leakage reaches
 0.83 % and the tail 0.34 %. On the schematic (schematic run of 2026-12-23) the
@@ -279,14 +289,14 @@ schematic, which holds the drawn Ct without its wiring, the test path injects
 every block extracted the gain change with leakage grows by 29 to 46 % and the
 tail by up to 16 %, both below half of their limits. The PSRR at 1 MHz falls
 from 61.5 to 48.6 dB at tt, and its worst point from DC to 1 MHz from 44.6 to
-36.1 dB at tt and to 33.2 dB at slow_cold, above its 20 dB at every corner
+36.0 dB at tt and to 33.2 dB at slow_cold, above its 20 dB at every corner
 (every-corner table).
 
 Loops
 -----
 
 Phase margin and crossing of every loop from its loop gain at the operating
-point (stability bench, Tian's double injection, CI run of 2026-12-23), with the
+point (stability bench, Tian's double injection, CI run of 2026-12-24), with the
 open-loop unity-gain frequency of each shaper opamp. The probed rig is built
 from the schematic inner cells, with the extracted bias, baseline DAC and servo
 beside them, and the stability rig configuration holds its operating point to
@@ -295,7 +305,7 @@ schematic) and the overshoot rows of the extracted core come from the same CI
 run. A1 and A2 inside the flat extracted core are judged by the overshoot of OUT1 and OUT2
 after a 0.5 fC step with a 1 ns edge, read as the phase margin of the
 second-order loop with that overshoot (core_step bench, core configuration, CI
-run of 2026-12-23, extracted). At tt the two methods agree within 1 degree for
+run of 2026-12-24, extracted). At tt the two methods agree within 1 degree for
 A1.
 
 .. list-table::
@@ -376,7 +386,7 @@ No run can see placement: LVS drops the shorted dummies and the mismatch samples
 ignore where a device sits, so the rows above are read from the layout.
 
 From the extraction of the core configuration (``signoff run
-signoff/core.toml`` in the CI run of 2026-12-23, extracted; the A1 load-gate
+signoff/core.toml`` in the CI run of 2026-12-24, extracted; the A1 load-gate
 row, which that run does not print, from the extraction of 2026-12-22):
 
 .. list-table::
@@ -416,7 +426,7 @@ signed off alone in its own configuration (signoff/BLOCK.toml): DRC with no
 error, LVS against its schematic, its simulated netlist holding the
 schematic's MOS count once the fingers are joined, and one row from its block
 bench on the extracted block at every corner. Figures from the CI run of
-2026-12-23 (extracted); the areas are the cells' bounding boxes.
+2026-12-24 (extracted); the areas are the cells' bounding boxes.
 
 .. list-table::
    :header-rows: 1
@@ -481,8 +491,8 @@ Trim records
 ------------
 
 The trim bench prints what it started from and what it chose (CI run of
-2026-12-23, every block extracted; the absolute gain from the schematic run of
-the same day). Untrimmed means codes 16 and 16 at 27 C and 3.3 V; readings
+2026-12-24, every block extracted; the absolute gain from the schematic run of
+2026-12-23). Untrimmed means codes 16 and 16 at 27 C and 3.3 V; readings
 counts every pulse and baseline reading that the trim took.
 
 .. list-table::
@@ -811,7 +821,7 @@ because the core's response near 20 kHz is not a single pole per stage (design
 notes). With the PMOS replica units drawn at L = 45 um in place of 50 um
 (planted fault), the model's tail rises to 4.28 % at tt and its row fails
 (model bench on the patched copy, every block extracted; the fault check of
-the CI run of 2026-12-23).
+the CI run of 2026-12-24).
 
 Long records (model)
 --------------------
@@ -1058,7 +1068,7 @@ which a mismatch run does not draw.
 Baseline holder
 ---------------
 
-Transistor figures come from the CI run of 2026-12-23 (.ci/run on a fresh clone,
+Transistor figures come from the CI run of 2026-12-24 (.ci/run on a fresh clone,
 every block extracted, the rate, overload, events, recovery, startup and model
 benches at each corner). The rate bench draws 10 fC (1 V at OUT) as 10 ns
 current pulses from IN, 1 nA, mid codes, for 600 us after 20 us of rest. It
@@ -1109,7 +1119,7 @@ back. A return later than a run's window is printed as the window's end.
    * - Deepest excursion from 50 us after 150 fC (mV)
      - within 10
      - -0.22
-     - -1.17
+     - -1.19
      - 0.15
    * - Back within 1 mV after 150 fC (us)
      - at most 1000
@@ -1119,7 +1129,7 @@ back. A return later than a run's window is printed as the window's end.
    * - 5 fC gain after 150 fC against before (%)
      - within 0.2
      - -0.000
-     - -0.106
+     - -0.000
      - 0.001
    * - Deepest excursion from 50 us after 1 pC (mV)
      - within 10 (pending)
@@ -1138,13 +1148,13 @@ back. A return later than a run's window is printed as the window's end.
      - 0.001
    * - Back within 10 mV of the baseline after leakage beyond the range, from the return to 1 nA (ms)
      - at most 20
-     - 6.96
-     - 7.38
-     - 5.23
+     - 7.13
+     - 7.41
+     - 5.24
    * - Start-up settling from a 10 us supply ramp (ms)
      - at most 20
      - 7.59
-     - 9.05
+     - 9.04
      - 5.83
    * - Follower shift over 20 pulses at 100 kcps, model against transistors (mV)
      - at most 1
@@ -1342,7 +1352,7 @@ Plots
 -----
 
 doc/plots.py (``make plots``) draws every plot below from the run folders of a
-whole sign-off run of signoff/channel.toml, here the CI run of 2026-12-23
+whole sign-off run of signoff/channel.toml, here the CI run of 2026-12-24
 (every block extracted), and the PNGs are committed as generated files. The
 ENC and rate plots draw the model from the parameter sets that the model bench
 left in that run, with the noise bench's figure at 1 nA and the rate bench's

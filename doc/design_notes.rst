@@ -407,6 +407,15 @@ Benches
   corners while its output noise agreed with the bench within 3 %. The bench
   now draws 5 fC from IN with a current pulse, as the detector does, and
   fast_hot reads 150.5 e- (``signoff sim`` of the noise bench, extracted).
+- At slow_cold the recovery run stopped at 4.56 ms, 0.35 ms after the return,
+  with 'timestep too small' at the bias's np, once the redrawn servo had
+  grown its extracted wiring by 0.8 fF (1.3 fF more from vint to vss). As the
+  preamp comes off its rail, OUT1 falls 2.5 V within 1 us and VG1 follows
+  down by 0.7 V within 4 us; the inner nodes of the VG1 tracking units, which
+  carry almost no current, then swing beyond the rails from one step to the
+  next. The bench runs at ``reltol=1e-5`` now, through every corner, and reads
+  within 0.05 ms of the run at ``1e-4`` on the earlier drawing (7.41 against
+  7.38 ms at slow_cold, ``signoff sim`` of the recovery bench, extracted).
 
 Model
 -----

@@ -45,7 +45,7 @@ Every row at the typical corner (tt, 3.3 V, 27 C) and at its worst corner, with
 all six blocks drawn and extracted ("extracted": the core, the shaper, the
 buffer, the bias, the baseline DAC and the servo from their GDS in build/layout,
 each device's parallel fingers joined),
-from the CI run of 2026-12-23 (.ci/run on a fresh clone). The stability row probes
+from the CI run of 2026-12-24 (.ci/run on a fresh clone). The stability row probes
 its loops in a rig whose amplifiers and reset units come from their schematics
 (no probe can break a loop inside a flat extracted netlist), with the extracted
 bias, DAC and servo beside them. The figures at every corner are in
@@ -74,11 +74,11 @@ figures, and the release bars let only such rows stand.
 | inl_10na (project row, 0.5 to 12 fC at 10 nA) | at most 1 % | 0.011 % | 0.017 % (fast_hot) |
 | enc (2 pF, 1 nA) | at most 400 e- rms | 154.8 e- rms | 161.2 e- rms (slow_cold) |
 | enc_stretch | at most 250 e- rms | 154.8 e- rms | 161.2 e- rms (slow_cold) |
-| psrr (DC to 1 MHz) | at least 20 dB | 36.1 dB | 33.2 dB (slow_cold) |
+| psrr (DC to 1 MHz) | at least 20 dB | 36.0 dB | 33.2 dB (slow_cold) |
 | psrr_stretch (1 MHz) | at least 30 dB | 48.6 dB | 45.4 dB (fast_hot) |
 | power | at most 8 mW | 2.80 mW | tt only |
 | stability (smallest phase margin, the holder's loop included) | at least 45 deg | 65.4 deg | 64.2 deg (slow_cold) |
-| startup (settling after a 10 us vdd ramp) | at most 20 ms | 7.59 ms | 9.05 ms (slow_cold) |
+| startup (settling after a 10 us vdd ramp) | at most 20 ms | 7.59 ms | 9.04 ms (slow_cold) |
 | model (peak of the model against the transistors) | at most 3 % | 0.021 % (model) | 0.042 % (fast_hot) |
 | model_gain_change (project row) | at most 2 % | 0.74 % (model) | 0.85 % (fast_hot) |
 | model_tail (project row) | at most 1 % | 0.151 % (model) | 0.151 % (fast_hot) |
@@ -87,13 +87,13 @@ figures, and the release bars let only such rows stand.
 | rate_200k (project row) | within 5 mV | -14.8 mV, pending | 48.2 mV (slow_cold) |
 | rate_200k_settled (project row) | at most 0.5 mV | 1.02 mV, pending | 2.15 mV (slow_cold) |
 | overload (project row, 60 fC, back within 1 mV) | at most 50 us | 8.2 us | 8.9 us (fast_hot) |
-| events_150f (project row, excursion from 50 us) | within 10 mV | -0.22 mV | -1.17 mV (slow_cold) |
+| events_150f (project row, excursion from 50 us) | within 10 mV | -0.22 mV | -1.19 mV (slow_cold) |
 | events_150f_return (project row) | at most 1 ms | 16 us | 58 us (slow_cold) |
-| events_150f_gain (project row) | within 0.2 % | 0.000 % | -0.106 % (slow_cold) |
+| events_150f_gain (project row) | within 0.2 % | 0.000 % | 0.001 % (fast_hot) |
 | events_1p (project row) | within 10 mV | -16.4 mV, pending | still clipped at 50 us (slow_cold) |
 | events_1p_return (project row) | at most 1 ms | 212 us | 255 us (slow_cold) |
 | events_1p_gain (project row) | within 0.2 % | 0.000 % | 0.001 % (fast_hot) |
-| recovery (project row, back within 10 mV after leakage beyond the range) | at most 20 ms | 6.96 ms | 7.38 ms (slow_cold) |
+| recovery (project row, back within 10 mV after leakage beyond the range) | at most 20 ms | 7.13 ms | 7.41 ms (slow_cold) |
 | holder_agreement (project row, model against transistors) | at most 1 mV | 0.27 mV (model) | 0.31 mV (fast_hot) |
 | leakage_baseline_noise (project row, baseline move 1 to 10 nA with the noise-envelope offset) | within 2 mV | 1.50 mV (model) | 1.55 mV (slow_cold) |
 | core_devices (project row, simulated MOS less schematic MOS) | exactly 0 | 0 | 0 at every corner |
@@ -234,15 +234,19 @@ signoff/pending with its reason.
 
 The last whole CI run (`HOME=$(mktemp -d) CI=true time bash .ci/run` on a fresh
 clone of main in a temporary folder, with the locked limits beside the clone,
-2026-12-23, 8-core machine, all six blocks drawn and extracted) took 22 min 29 s
-and 140.9 CPU-minutes (8,407 s user, 44 s sys), and passed: every block
-configuration, the crossings and the stability rig ended SIGNOFF PASS, and the
-channel SIGNOFF OPEN on the three rows that stand in signoff/pending, with all
-five of its planted faults caught.
+2026-12-24, 8-core machine with Xeon cores at 2.0 GHz, all six blocks drawn and
+extracted) took 51 min 39 s and 331.8 CPU-minutes (19,798 s user, 109 s sys),
+and passed: every block configuration, the crossings and the stability rig
+ended SIGNOFF PASS, and the channel SIGNOFF OPEN on the three rows that stand in
+signoff/pending, with all five of its planted faults caught.
 
-That is within the project's CI budget of 30 minutes and 150 CPU-minutes, which
-a 2-core machine needs to land within CI's 120 minutes: at 140.9 CPU-minutes a
-2-core machine that keeps both cores busy needs about 71 minutes. `make
+That is over the project's CI budget of 30 minutes and 150 CPU-minutes, which
+a 2-core machine needs to land within CI's 120 minutes, and ci:budget stands
+in signoff/pending. The same sign-off took 22 min 29 s and 140.9 CPU-minutes
+in the CI run of 2026-12-23 on the 8-core machine of that day; on this machine
+a CI run of the redrawn blocks with the recovery bench still at its earlier
+tolerance took 49 min 35 s and 306.4 CPU-minutes (and failed on that bench at
+slow_cold), so each simulation here takes about 2.2 times the CPU time. `make
 signoff` runs the channel's configuration beside the others, which take two
 cores one after another, and each planted fault of the channel but the
 buffer's aims at a row held at the typical corner alone, so that its copy runs
@@ -251,8 +255,8 @@ Magic writes them, one rppd model with a thermal node for each straight
 segment (558 in the drawn blocks against 34 in the schematics), which doubles
 the time of each run; joining them in the simulated netlists left three
 operating points in a false state and was taken back (doc/design_notes.rst,
-Block layouts). The run before, with every fault run at all three corners and
-the configurations one after another, took 35 min 36 s and 168.1 CPU-minutes. A
+Block layouts). An earlier CI run, with every fault run at all three corners
+and the configurations one after another, took 35 min 36 s and 168.1 CPU-minutes. A
 CI timing with the buffer as the only new block drawn was not taken: the whole
 CI was run at the end. The CI run of 2026-12-22 with the core and buffer
 extracted took 10 min 32 s and 53.7 CPU-minutes.
