@@ -15,9 +15,9 @@ iburst in 0 pwl(0 0 0.2m 0 0.21m 99n 4.2m 99n 4.21m 0)
 
 * The window ends 21 ms after the return, just past the row's 20 ms, so a run that
 * has not settled by then fails with its window's length as the figure.
-* At slow_cold, the return kicks VG1 by 0.7 V within 4 us as the preamp comes off its rail,
-* and the inner nodes of the bias's long tracking units then stopped the run at reltol=1e-4
-* ('timestep too small'); at 1e-5 it runs through and settles within 0.05 ms of the same figure.
+* At slow_cold the return kicks VG1 by 0.7 V within 4 us as the preamp comes off its rail;
+* reltol=1e-5 keeps the step through the inner nodes of the bias's long tracking units,
+* where 1e-4 ends the run with 'timestep too small'.
 .option method=gear reltol=1e-5
 .control
 set wr_singlescale

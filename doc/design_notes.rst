@@ -202,13 +202,12 @@ names another run.
   stability rig's copies of the same caps.
 - A TopVia1 must lie wholly inside its Metal5 (TV1.c), and TopMetal2 lines
   wider than 5 um keep 5 um apart where they run side by side for more than
-  50 um (TM2.bR). Neither shows in signoff's DRC: the kit deck measures TV1.c
-  only where Metal5 is present, and its whole run (run_drc.py on the servo)
-  did not flag the straps. A TopVia1 on the baseline DAC's 0.4 um via pad, one
-  at the corner of a core shield wall that ran past its floor, and the servo's
-  straps above the rows, 2.7 and 3.2 um from the last strap over the rows,
-  broke them. The DAC's TopVia1 now has a 1 um Metal5 pad, the core shield's
-  floor takes in every wall, and all the servo's straps keep one 15 um pitch.
+  50 um (TM2.bR). signoff's DRC and the kit deck's run (run_drc.py) pass a
+  TopVia1 that hangs off its Metal5 and straps 2.7 um apart, so the layout
+  scripts meet both by construction: a TopVia1 on a Metal1-to-Metal5 via stack
+  has a 1 um Metal5 pad under it (the stack's own pad is 0.4 um), the core
+  shield's Metal5 floor takes in every TopMetal1 wall, and every servo strap,
+  over the rows and above them, keeps the one 15 um pitch, 5 um apart.
 - The DAC's step bench first took a fresh operating point at each code, which
   stalled on the rppd model at slow_cold, and a DC sweep of the code stalled
   where every bit turns at once. The codes now follow one another in a single
@@ -407,15 +406,13 @@ Benches
   corners while its output noise agreed with the bench within 3 %. The bench
   now draws 5 fC from IN with a current pulse, as the detector does, and
   fast_hot reads 150.5 e- (``signoff sim`` of the noise bench, extracted).
-- At slow_cold the recovery run stopped at 4.56 ms, 0.35 ms after the return,
-  with 'timestep too small' at the bias's np, once the redrawn servo had
-  grown its extracted wiring by 0.8 fF (1.3 fF more from vint to vss). As the
-  preamp comes off its rail, OUT1 falls 2.5 V within 1 us and VG1 follows
-  down by 0.7 V within 4 us; the inner nodes of the VG1 tracking units, which
-  carry almost no current, then swing beyond the rails from one step to the
-  next. The bench runs at ``reltol=1e-5`` now, through every corner, and reads
-  within 0.05 ms of the run at ``1e-4`` on the earlier drawing (7.41 against
-  7.38 ms at slow_cold, ``signoff sim`` of the recovery bench, extracted).
+- At slow_cold the recovery run at ``reltol=1e-4`` stops 0.35 ms after the
+  return with 'timestep too small' at the bias's np. As the preamp comes off
+  its rail, OUT1 falls 2.5 V within 1 us and VG1 follows down by 0.7 V within
+  4 us; the inner nodes of the VG1 tracking units, which carry almost no
+  current, then swing beyond the rails from one step to the next. The bench
+  runs at ``reltol=1e-5`` and goes through every corner (7.13 / 7.41 /
+  5.24 ms at tt / slow_cold / fast_hot, CI run of 2026-12-24, extracted).
 
 Model
 -----
