@@ -21,14 +21,15 @@ run again on 2026-12-23 with every block drawn and extracted; each table names
 its run. The drawing of 2026-12-24 differs from theirs in three places only: a
 1 um Metal5 pad under the baseline DAC's one TopVia1, 0.9 um2 more vdd Metal5
 under a wall of the core's vdd shield, and the servo's TopMetal2 straps above
-its rows, 1.8 to 2.3 um higher. The servo's extracted wiring grew by 0.8 fF in
+its rows, 1.8 to 2.3 um higher. The servo's extracted wiring is 0.8 fF more in
 all, with 1.3 fF more from vint to vss (86.9 against 85.6 fF), and the core's
-and the DAC's by under 0.05 fF each (extractions of both drawings, ``make
+and the DAC's differ by under 0.05 fF each (extractions of both drawings, ``make
 layout``). The CI run of 2026-12-24 on the new drawing reads every figure
 that these pages print from the CI run of 2026-12-23 the same, to the digits
 printed, but the worst PSRR at tt (36.0 against 36.1 dB), the start-up at slow_cold (9.04
 against 9.05 ms), the excursion and gain after 150 fC at slow_cold and the
-recovery, whose bench runs at a tighter tolerance now.
+recovery, whose bench runs at ``reltol=1e-5`` in the CI run of 2026-12-24 and
+at ``1e-4`` in the runs of 2026-12-23.
 
 Ports
 -----

@@ -234,32 +234,28 @@ signoff/pending with its reason.
 
 The last whole CI run (`HOME=$(mktemp -d) CI=true time bash .ci/run` on a fresh
 clone of main in a temporary folder, with the locked limits beside the clone,
-2026-12-24, 8-core machine with Xeon cores at 2.0 GHz, all six blocks drawn and
-extracted) took 51 min 39 s and 331.8 CPU-minutes (19,798 s user, 109 s sys),
-and passed: every block configuration, the crossings and the stability rig
-ended SIGNOFF PASS, and the channel SIGNOFF OPEN on the three rows that stand in
-signoff/pending, with all five of its planted faults caught.
+2026-12-25, 8-core AMD EPYC machine, all six blocks drawn and extracted) took
+26 min 4 s and 161.2 CPU-minutes (9,600 s user, 74 s sys), and passed: every
+block configuration, the crossings and the stability rig ended SIGNOFF PASS,
+and the channel SIGNOFF OPEN on the three rows that stand in signoff/pending,
+with all five of its planted faults caught. Its worst figure for each row of the
+table above, read from the channel's report, is the one that the table prints.
 
-That is over the project's CI budget of 30 minutes and 150 CPU-minutes, which
-a 2-core machine needs to land within CI's 120 minutes, and ci:budget stands
-in signoff/pending. The same sign-off took 22 min 29 s and 140.9 CPU-minutes
-in the CI run of 2026-12-23 on the 8-core machine of that day; on this machine
-a CI run of the redrawn blocks with the recovery bench still at its earlier
-tolerance took 49 min 35 s and 306.4 CPU-minutes (and failed on that bench at
-slow_cold), so each simulation here takes about 2.2 times the CPU time. `make
-signoff` runs the channel's configuration beside the others, which take two
-cores one after another, and each planted fault of the channel but the
-buffer's aims at a row held at the typical corner alone, so that its copy runs
-one bench at one corner. Every channel run simulates the drawn resistors as
-Magic writes them, one rppd model with a thermal node for each straight
-segment (558 in the drawn blocks against 34 in the schematics), which doubles
-the time of each run; joining them in the simulated netlists left three
-operating points in a false state and was taken back (doc/design_notes.rst,
-Block layouts). An earlier CI run, with every fault run at all three corners
-and the configurations one after another, took 35 min 36 s and 168.1 CPU-minutes. A
-CI timing with the buffer as the only new block drawn was not taken: the whole
-CI was run at the end. The CI run of 2026-12-22 with the core and buffer
-extracted took 10 min 32 s and 53.7 CPU-minutes.
+That is within the project's 30 minutes but over its 150 CPU-minutes, the
+budget that lets a 2-core machine land within CI's 120 minutes (at 161.2
+CPU-minutes a 2-core machine that keeps both cores busy needs about 81
+minutes), and ci:budget stands in signoff/pending. The same sign-off took
+22 min 29 s and 140.9 CPU-minutes in the CI run of 2026-12-23, on the machine
+of that day, and 51 min 39 s and 331.8 CPU-minutes in the CI run of 2026-12-24
+on an 8-core machine with Xeon cores at 2.0 GHz: the CPU time moves with the
+machine by more than the budget's margin. `make signoff` runs the channel's
+configuration beside the others, which take two cores one after another, and
+each planted fault of the channel but the buffer's aims at a row held at the
+typical corner alone, so that its copy runs one bench at one corner. Every
+channel run simulates the drawn resistors as Magic writes them, one rppd model
+with a thermal node for each straight segment (558 in the drawn blocks against
+34 in the schematics), which doubles the time of each run; joined, they leave
+three operating points in a false state (Design notes, Block layouts).
 
 Other targets:
 
