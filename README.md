@@ -232,18 +232,21 @@ is judged by. The last line of a `signoff run` is its verdict, and only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
-The last whole CI run (`HOME=$(mktemp -d) CI=true time bash .ci/run` on a fresh
-clone of main in a temporary folder, with the locked limits beside the clone,
-2026-12-25, 8-core AMD EPYC machine, all six blocks drawn and extracted) took
-26 min 4 s and 161.2 CPU-minutes (9,600 s user, 74 s sys), and passed: every
-block configuration, the crossings and the stability rig ended SIGNOFF PASS,
-and the channel SIGNOFF OPEN on the three rows that stand in signoff/pending,
-with all five of its planted faults caught. Its worst figure for each row of the
-table above, read from the channel's report, is the one that the table prints.
+The last two whole CI runs (`HOME=$(mktemp -d) CI=true time bash .ci/run` on a
+fresh clone of main in a temporary folder, with the locked limits beside the
+clone, 2026-12-25, 8-core AMD EPYC machine, all six blocks drawn and extracted,
+on two commits that simulate the same decks) took 26 min 4 s and 161.2
+CPU-minutes (9,600 s user, 74 s sys), and 26 min 8 s and 165.5 CPU-minutes
+(9,858 s user, 75 s sys). Both passed: every block configuration, the
+crossings and the stability rig ended SIGNOFF PASS, and the channel SIGNOFF
+OPEN on the three rows that stand in signoff/pending, with all five of its
+planted faults caught. The channel's reports of the two runs hold the same
+figures, and the worst figure for each row of the table above is the one
+that the table prints.
 
 That is within the project's 30 minutes but over its 150 CPU-minutes, the
-budget that lets a 2-core machine land within CI's 120 minutes (at 161.2
-CPU-minutes a 2-core machine that keeps both cores busy needs about 81
+budget that lets a 2-core machine land within CI's 120 minutes (at 165.5
+CPU-minutes a 2-core machine that keeps both cores busy needs about 83
 minutes), and ci:budget stands in signoff/pending. The same sign-off took
 22 min 29 s and 140.9 CPU-minutes in the CI run of 2026-12-23, on the machine
 of that day, and 51 min 39 s and 331.8 CPU-minutes in the CI run of 2026-12-24
